@@ -1,0 +1,35 @@
+CXX ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
+BIN := build/bin
+MEAS := meas/raw.cpp meas/loop.cpp
+
+.PHONY: all test test-meas signoff lock clean
+
+all: $(BIN)/loopmeas $(BIN)/test_meas cosim
+
+# MEASUREMENT
+$(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS) meas/raw.hpp meas/loop.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ meas/loopmeas.cpp $(MEAS)
+
+$(BIN)/test_meas: meas/test_meas.cpp $(MEAS) meas/raw.hpp meas/loop.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ meas/test_meas.cpp $(MEAS)
+
+# LOGIC CO-SIMULATION
+include rtl/cosim.mk
+
+# TESTS
+test-meas: $(BIN)/test_meas
+	cd build && ./bin/test_meas
+
+signoff: all
+	signoff run signoff/merilo.toml
+
+test: all test-meas signoff
+
+lock: all
+	signoff sim signoff/merilo.toml loop --corner tt
+
+clean:
+	rm -rf build

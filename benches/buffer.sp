@@ -1,0 +1,77 @@
+pulse_gen and output_buffer bench
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbuf vdd_buffer 0 {vdd}
+vss vss 0 0
+
+* REFERENCE AND ENABLE
+* inj_en rises while the reference is low, so the first enabled edge is a reference edge.
+vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rref ref_src ref_in 100
+venable enable_src 0 pwl(0 0 17n 0 17.1n {vdd})
+renable enable_src inj_en 1k
+
+xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
+
+* PULSE_GEN LOADS
+cpulse pulse vss 11f $ replica stage input 6 fF, wire 5 fF
+cpd_clk pd_clk vss 15f $ StrongARM clock input
+crefclk refclk vss 25f $ adc bridge 10 fF, flip-flop clocks 10 fF, retclk 5 fF
+
+* RESTORER STAND-IN
+vclock clock_src 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+rclock clock_src clock 100
+xrn q0 clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp q0 clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xbuffer q0 spine vdd_buffer vss output_buffer
+cspine spine vss 0.5p $ core clock spine
+
+.tran 1p 40n 0 2p
+
+.control
+set num_threads=1
+run
+
+meas tran supply_v find v(vdd) at=0.5n
+let half = supply_v/2
+let low = 0.1*supply_v
+let high = 0.9*supply_v
+
+* PULSE_GEN
+meas tran ref_to_pulse_s trig v(ref_in) val=$&half rise=1 td=30n targ v(pulse) val=$&half rise=1 td=30n
+meas tran pd_delay_s trig v(pulse) val=$&half rise=1 td=30n targ v(pd_clk) val=$&half rise=1 td=30n
+meas tran refclk_rise_s trig v(refclk) val=$&low rise=1 td=30n targ v(refclk) val=$&high rise=1 td=30n
+meas tran pulse_off_v max v(pulse) from=0 to=17n
+meas tran pulse_on_v max v(pulse) from=21n to=26n
+let gate_ok = (pulse_off_v lt low) and (pulse_on_v gt high)
+let ref_to_pulse_ps = ref_to_pulse_s*1e12
+let pd_delay_ps = pd_delay_s*1e12
+let refclk_rise_ps = refclk_rise_s*1e12
+echo "ref_to_pulse_ps = $&ref_to_pulse_ps"
+echo "pd_delay_ps = $&pd_delay_ps"
+echo "refclk_rise_ps = $&refclk_rise_ps"
+echo "gate_ok = $&gate_ok"
+
+* OUTPUT_BUFFER
+meas tran spine_rise_s trig v(spine) val=$&low rise=1 td=30n targ v(spine) val=$&high rise=1 td=30n
+meas tran spine_fall_s trig v(spine) val=$&high fall=1 td=30n targ v(spine) val=$&low fall=1 td=30n
+meas tran delay_rise_s trig v(q0) val=$&half rise=1 td=30n targ v(spine) val=$&half rise=1 td=30n
+meas tran delay_fall_s trig v(q0) val=$&half fall=1 td=30n targ v(spine) val=$&half fall=1 td=30n
+meas tran buffer_current_a avg i(vbuf) from=20n to=30n
+let spine_rise_ps = spine_rise_s*1e12
+let spine_fall_ps = spine_fall_s*1e12
+let buffer_delay_ps = 0.5*(delay_rise_s + delay_fall_s)*1e12
+let buffer_power_mw = -buffer_current_a*supply_v*1e3
+
+* Subtract the spine's own C*V^2*f to leave the buffer's share.
+let buffer_own_mw = buffer_power_mw - 0.5e-12*supply_v*supply_v*1e9*1e3
+echo "spine_rise_ps = $&spine_rise_ps"
+echo "spine_fall_ps = $&spine_fall_ps"
+echo "buffer_delay_ps = $&buffer_delay_ps"
+echo "buffer_power_mw = $&buffer_power_mw"
+echo "buffer_own_mw = $&buffer_own_mw"
+.endc
+
+.end

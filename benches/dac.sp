@@ -1,0 +1,113 @@
+tune_dac levels, major carry and settling
+
+.param tstep=10n tedge=100p
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* CODE BITS
+* Each bit comes from a buf_2 in the loop, and 1 kohm stands in for its output.
+* The dc values set the static codes, and the transient steps 127 to 128.
+vd0 d0_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
+vd1 d1_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
+vd2 d2_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
+vd3 d3_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
+vd4 d4_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
+vd5 d5_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
+vd6 d6_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
+vd7 d7_src 0 dc 0 pwl(0 0 {tstep} 0 {tstep+tedge} {vdd})
+rd0 d0_src d0 1k
+rd1 d1_src d1 1k
+rd2 d2_src d2 1k
+rd3 d3_src d3 1k
+rd4 d4_src d4 1k
+rd5 d5_src d5 1k
+rd6 d6_src d6 1k
+rd7 d7_src d7 1k
+
+xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd vss tune_dac
+vmeas itune ring_in 0
+citune itune vss 10f $ wire between the DAC and the ring
+
+* RING INPUT
+* Copy of the tail bias input of ring_osc: its diode, the gates it drives and
+* its own node cap. The mirror drains sit at vdd, which keeps them saturated.
+xdiode ring_in ring_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in ring_osc
+xcasref vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in ring_osc
+xtail vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as in ring_osc
+cring ring_in vss 5f
+
+.control
+set num_threads=1
+
+* STATIC CODES
+op
+let rail = v(vdd)
+let mid_rail = rail/2
+set high = $&rail
+set half = $&mid_rail
+let i_op = i(vmeas)*1e6
+set i0 = $&i_op
+let v_op = v(itune)
+set v0 = $&v_op
+
+alter vd0 dc = $high
+alter vd1 dc = $high
+alter vd2 dc = $high
+alter vd3 dc = $high
+alter vd4 dc = $high
+alter vd5 dc = $high
+alter vd6 dc = $high
+op
+let i_op = i(vmeas)*1e6
+set i127 = $&i_op
+
+alter vd7 dc = $high
+op
+let i_op = i(vmeas)*1e6
+set i255 = $&i_op
+let v_op = v(itune)
+set v255 = $&v_op
+
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+alter vd4 dc = 0
+alter vd5 dc = 0
+alter vd6 dc = 0
+op
+let i_op = i(vmeas)*1e6
+set i128 = $&i_op
+
+* FIGURES
+let i_min_ua = $i0
+let i_mid_ua = $i128
+let i_max_ua = $i255
+let span = i_max_ua/i_min_ua
+let lsb_ua = (i_max_ua - i_min_ua)/255
+let dnl_major_lsb = ( $i128 - $i127 )/lsb_ua - 1
+let itune_min_v = $v0
+let itune_max_v = $v255
+set target = $&i_mid_ua
+set lsb = $&lsb_ua
+echo "i_min_ua = $&i_min_ua"
+echo "i_mid_ua = $&i_mid_ua"
+echo "i_max_ua = $&i_max_ua"
+echo "span = $&span"
+echo "dnl_major_lsb = $&dnl_major_lsb"
+echo "itune_min_v = $&itune_min_v"
+echo "itune_max_v = $&itune_max_v"
+
+* MAJOR CARRY STEP
+* Settled means within half an LSB of the static code 128 from then on.
+tran 5p 50n
+let t_edge = vecmin(time + (v(d7) lt $half))
+let error = abs(i(vmeas)*1e6 - $target)
+let outside = error gt $lsb/2
+let settle_ns = (vecmax(outside*time) - t_edge)*1e9
+
+echo "settle_ns = $&settle_ns"
+.endc
+.end

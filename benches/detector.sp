@@ -1,0 +1,126 @@
+phase_detector offset bench
+
+.param tau=0
+.param start=2n
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* CLOCK
+* clk and retclk start high with d low, so the operating point holds a late decision and
+* the first retclk fall stores late = 1 before the measured cycle at start.
+vclk clk_src 0 pwl(0 0 0.6n 0 0.65n {vdd} {start} {vdd} {start+50p} 0 {start+5n} 0 {start+5n+50p} {vdd} {start+10n} {vdd} {start+10n+50p} 0)
+rclk clk_src clk_in 100
+xclkn clk clk_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~60 ps edges at the pin
+xclkp clk clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x n, mobility
+cclk clk vss 5f $ pd_clk route
+
+vret ret_src 0 pwl(0 0 0.4n 0 0.45n {vdd} {start} {vdd} {start+50p} 0 {start+5n} 0 {start+5n+50p} {vdd} {start+10n} {vdd} {start+10n+50p} 0)
+rret ret_src ret_in 100
+xretn retclk ret_in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the refclk driver
+xretp retclk ret_in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the refclk driver
+cretclk retclk vss 20f $ logic clock pins and bridge
+
+* RING EDGE
+* A 1 GHz square wave, so d keeps toggling while the sense amplifier holds its decision.
+vd d_src 0 pulse({vdd} 0 {start+tau} 50p 50p 450p 1n)
+rd d_src d_in 100
+xdn d d_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ q2 restorer stand-in
+xdp d d_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ q2 restorer stand-in
+cd d vss 3f $ q2 route
+
+xdut clk d retclk late vdd vss phase_detector
+clate late vss 10f $ d_cosim adc bridge
+
+.control
+set num_threads=1
+
+* BISECTION
+* The first two steps check the bracket, the other ten halve it.
+let lo = -50e-12
+let hi = 50e-12
+let skew_lo = 0
+let skew_hi = 0
+let bracket_ok = 1
+let resolve_ok = 1
+let clk_to_q = 0
+let step = 0
+while step < 12
+  if step = 0
+    let tau_now = lo
+  else
+    if step = 1
+      let tau_now = hi
+    else
+      let tau_now = 0.5*(lo + hi)
+    end
+  end
+  alterparam tau = $&tau_now
+  reset
+  tran 2p 12.4n
+
+  meas tran supply find v(vdd) at=0.2n
+  let half = 0.5*supply
+  let low = 0.1*supply
+  let high = 0.9*supply
+  meas tran t_clk when v(clk)=$&half rise=1 from=1.5n
+  meas tran t_d when v(d)=$&half rise=1 from=1.5n
+  meas tran t_fall when v(retclk)=$&half fall=1 from=1.5n
+  meas tran t_rise when v(retclk)=$&half rise=1 from=$&t_fall
+  let skew = t_d - t_clk
+
+  * DECISION
+  * clk_to_q is taken to the point where the sense amplifier outputs are vdd/2 apart.
+  let sense = abs(v(xdut.early_b) - v(xdut.late_b))
+  meas tran t_decide when sense=$&half rise=1 from=$&t_clk
+  meas tran held find v(xdut.decision) at=$&t_fall
+  let settle = t_fall + 1n
+  let sample = t_rise + 0.2n
+  meas tran late_max max v(late) from=$&settle to=$&sample
+  meas tran late_min min v(late) from=$&settle to=$&sample
+  let decided = held gt half
+  let late_high = late_min gt high
+  let late_low = late_max lt low
+  let clean = (late_high and decided) or (late_low and not decided)
+  if clean = 0
+    let resolve_ok = 0
+  end
+  if t_decide - t_clk gt clk_to_q
+    let clk_to_q = t_decide - t_clk
+  end
+
+  if step = 0
+    let skew_lo = skew
+    if decided
+      let bracket_ok = 0
+    end
+  else
+    if step = 1
+      let skew_hi = skew
+      if not decided
+        let bracket_ok = 0
+      end
+    else
+      if decided
+        let hi = tau_now
+        let skew_hi = skew
+      else
+        let lo = tau_now
+        let skew_lo = skew
+      end
+    end
+  end
+  destroy all
+  let step = step + 1
+end
+
+let offset_ps = 0.5*(skew_lo + skew_hi)*1e12
+let clk_to_q_ns = clk_to_q*1e9
+echo "offset_ps = $&offset_ps"
+echo "resolve_ok = $&resolve_ok"
+echo "bracket_ok = $&bracket_ok"
+echo "clk_to_q_ns = $&clk_to_q_ns"
+.endc
+
+.end

@@ -1,0 +1,111 @@
+injection pulse width bench
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vdac vdd_dac 0 {vdd}
+vss vss 0 0
+
+* REFERENCE AND ENABLE
+vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rref ref_src ref_in 100
+venable enable_src 0 {vdd}
+renable enable_src inj_en 1k
+
+* BAND BITS AND DAC CODE
+* Each bit comes from a buf_2 in the loop; 1 kohm stands in for its output.
+vb0 b0_src 0 0
+vb1 b1_src 0 0
+vb2 b2_src 0 0
+rb0 b0_src b0 1k
+rb1 b1_src b1 1k
+rb2 b2_src b2 1k
+vcode code_src 0 0
+rd0 code_src d0 1k
+rd1 code_src d1 1k
+rd2 code_src d2 1k
+rd3 code_src d3 1k
+rd4 code_src d4 1k
+rd5 code_src d5 1k
+rd6 code_src d6 1k
+rd7 code_src d7 1k
+
+xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
+xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd_dac vss tune_dac
+xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
+
+* WIRES AND NEXT-STAGE LOADS
+cpulse pulse vss 5f $ wire to the ring
+citune itune vss 10f $ wire between the DAC and the ring
+cpd_clk pd_clk vss 15f $ StrongARM clock input
+crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
+cq0 q0 vss 6f $ output_buffer input
+cq1 q1 vss 10f $ divider clock gates
+cq2 q2 vss 4f $ detector input pair
+
+.tran 5p 30n 0 10p
+
+.control
+set num_threads=1
+
+* SUPPLY LEVEL
+op
+let supply_op = v(vdd)
+let half_op = supply_op/2
+set supply = $&supply_op
+set half = $&half_op
+destroy all
+
+* FASTEST BAND AT CODE 255, SLOWEST AT CODE 0
+* The third pulse is measured, after the DAC and vgnd have settled.
+set width_worst = 0
+foreach slow 0 1
+  if $slow = 0
+    alter vb0 dc = 0
+    alter vb1 dc = 0
+    alter vb2 dc = 0
+    alter vcode dc = $supply
+  else
+    alter vb0 dc = $supply
+    alter vb1 dc = $supply
+    alter vb2 dc = $supply
+    alter vcode dc = 0
+  end
+  run
+  let gate_up = 0
+  let gate_down = 0
+  let pulse_up = 0
+  let clock_up = 0
+  meas tran pulse_up when v(pulse)=$half rise=3
+  set pulse_time = $&pulse_up
+  meas tran gate_up when v(xring.gate)=$half rise=1 td=$pulse_time
+  set gate_time = $&gate_up
+  meas tran gate_down when v(xring.gate)=$half fall=1 td=$gate_time
+  meas tran clock_up when v(pd_clk)=$half rise=3
+  meas tran gate_peak max v(xring.gate) from=20n to=30n
+  let width = 1e4
+  if (gate_down > gate_up) and (gate_up > pulse_up) and (pulse_up > 0)
+    let width = (gate_down - gate_up)*1e12
+  end
+  let pulse_to_gate = (gate_up - pulse_up)*1e12
+  let clock_to_gate = (gate_up - clock_up)*1e12
+  if $slow = 0
+    echo "width_ps_fastest_band = $&width"
+    echo "pulse_to_gate_ps_fastest_band = $&pulse_to_gate"
+    echo "clock_to_gate_ps_fastest_band = $&clock_to_gate"
+    echo "gate_peak_v_fastest_band = $&gate_peak"
+  else
+    echo "width_ps_slowest_band = $&width"
+    echo "pulse_to_gate_ps_slowest_band = $&pulse_to_gate"
+    echo "clock_to_gate_ps_slowest_band = $&clock_to_gate"
+    echo "gate_peak_v_slowest_band = $&gate_peak"
+  end
+  if width > $width_worst
+    set width_worst = $&width
+  end
+  destroy all
+end
+echo "width_ps = $width_worst"
+.endc
+
+.end

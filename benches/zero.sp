@@ -1,0 +1,91 @@
+merilo detector zero against the injection's reach
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+
+* REFERENCE
+vref ref_src 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
+rref ref_src ref_in 100
+vinj inj_src 0 {vdd}
+rinj inj_src inj_en 1k
+
+* CODE
+* Band 4 holds 1.0 GHz near mid-code at tt; the code is swept across the top of
+* the lock range, where the one-sided switch stops acting.
+.param code=128
+vb0 b0_src 0 {vdd}
+vb1 b1_src 0 {vdd}
+vb2 b2_src 0 0
+rb0 b0_src b0 1k
+rb1 b1_src b1 1k
+rb2 b2_src b2 1k
+vd0 d0_src 0 {vdd*(code%2)}
+vd1 d1_src 0 {vdd*(floor(code/2)%2)}
+vd2 d2_src 0 {vdd*(floor(code/4)%2)}
+vd3 d3_src 0 {vdd*(floor(code/8)%2)}
+vd4 d4_src 0 {vdd*(floor(code/16)%2)}
+vd5 d5_src 0 {vdd*(floor(code/32)%2)}
+vd6 d6_src 0 {vdd*(floor(code/64)%2)}
+vd7 d7_src 0 {vdd*(floor(code/128)%2)}
+rd0 d0_src d0 1k
+rd1 d1_src d1 1k
+rd2 d2_src d2 1k
+rd3 d3_src d3 1k
+rd4 d4_src d4 1k
+rd5 d5_src d5 1k
+rd6 d6_src d6 1k
+rd7 d7_src d7 1k
+
+* BLOCKS
+xpulse ref_in inj_en pulse pd_clk refclk vdd 0 pulse_gen
+xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd 0 ring_osc
+xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd 0 tune_dac
+xpd pd_clk q2 refclk late vdd 0 phase_detector
+
+* NEXT-STAGE LOADS
+cq0 q0 0 6f $ output_buffer input
+cq1 q1 0 10f $ divider clock gates
+crefclk refclk 0 20f $ logic clock pins and bridge
+clate late 0 10f $ logic input
+
+.control
+set num_threads=1
+option method=trap
+let half = @vdd[dc] / 2
+let code_zero = -1
+let code_edge = -1
+
+* SWEEP
+* A locked ring holds exactly 1.000 ns over the last 40 output cycles; late is
+* read after the last retiming edge.
+foreach c 126 128 130 132 134 136 138
+  alterparam code = $c
+  reset
+  tran 5p 100n 0 5p
+  meas tran t_first when v(q0)=$&half rise=1 td=55n
+  meas tran t_last when v(q0)=$&half rise=41 td=55n
+  meas tran late_v find v(late) at=99n
+  let period_ps = (t_last - t_first) / 40 * 1e12
+  let is_late = late_v > half
+  let is_locked = abs(period_ps - 1000) < 0.5
+  echo "code $c period_ps $&period_ps late $&is_late"
+  if code_zero < 0
+    if is_late = 0
+      let code_zero = $c
+    end
+  end
+  if code_edge < 0
+    if is_locked = 0
+      let code_edge = $c
+    end
+  end
+  destroy all
+end
+
+let margin_codes = code_edge - code_zero
+echo "code_zero = $&code_zero"
+echo "code_edge = $&code_edge"
+echo "margin_codes = $&margin_codes"
+.endc
+.end

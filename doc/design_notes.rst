@@ -1,0 +1,73 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and fix. Figures are from
+schematic runs at tt unless a corner is named.
+
+Ring oscillator
+---------------
+
+Replica stage on the ring's virtual ground
+   *Symptom:* one injection pulse pulled the ring about 230 ps late.
+   *Cause:* the replica's fall drew a node's worth of charge from the shared tail.
+   *Fix:* the replica has its own half-scale tail. Its kick on itune and vcas is absorbed by
+   0.5 pF on each.
+
+Weak correction per pulse
+   *Symptom:* one pulse removed only about 0.3 of a late error with a 1 pF decap on the
+   virtual ground.
+   *Cause:* the virtual ground integrates the ring's charge and gives part of each correction
+   back within a few ns.
+   *Fix:* a 3.5 pF decap slows the give-back. This is only a partial cure: near the zero the
+   share is still 0.27 to 0.45, against 0.9 in the plan's budget.
+
+Supply sensitivity at ss_hot
+   *Symptom:* 47 %/V at ss_hot.
+   *Cause:* the virtual ground at 0.37 V put the tail cascode in triode.
+   *Fix:* a wider tail, a shorter cascode, a lower cascode bias and a wider ring NMOS give
+   10.4 %/V.
+
+Slow restorer edge
+   *Symptom:* 172 ps edges at tt and 230 ps at ss_hot.
+   *Cause:* the first restorer stage's NMOS was too weak against its PMOS.
+   *Fix:* NMOS 0.84/0.15 with PMOS 3/0.15 give 77 to 131 ps over the corners.
+
+Runt gate pulse
+   *Symptom:* the switch gate peaked at 1.3 V for 87 ps.
+   *Cause:* a 1 um NAND drove the gate driver and the 16 um switch.
+   *Fix:* a 3 um NAND and a 4/8 driver.
+
+Model checks outside signoff
+   *Symptom:* scratch decks stopped on fatal model checks of the kit's devices.
+   *Cause:* the kit's models need ngspice's HSPICE-compatible mode and no model check.
+   *Fix:* every deck we run ourselves gets a ``.spiceinit`` with ``ngbehavior=hsa`` and
+   ``ng_nomodcheck``, as signoff's own decks have.
+
+Tuning DAC
+----------
+
+Slow start-up
+   *Symptom:* 2.6 us to come within 1 % after a supply ramp.
+   *Cause:* about 24 pF of gate capacitance on the weights' bias node.
+   *Fix:* a three-device boost pulls the node down at power-up and lets go near its final
+   value, giving 1.8 to 2.0 us at the three corners.
+
+Major-carry error at ss and ff
+   *Symptom:* +0.16 LSB at ss_hot and -0.28 LSB at ff_cold at 127/128 without mismatch.
+   *Cause:* the kit's corner threshold shift scales with a device's total width, so every
+   weight gets about the same absolute current error and seven of them switch together.
+   *Fix:* none yet. Splitting the top two bits into equal devices is the candidate.
+
+Pulse generator
+---------------
+
+Detector clock delay
+   *Symptom:* the first closed loop never locked. The code ran up and down by a few LSB while
+   the ring's phase walked through the whole period.
+   *Cause:* with pd_clk 85 ps after pulse, the detector read late at every error the ring
+   could hold, so the loop drove the ring past the point where the one-sided switch stops
+   acting.
+   *Fix:* a sweep of the code with injection on (ring, pulse generator, DAC and detector)
+   showed q2 rising 81 ps plus the pre-injection error after pd_clk. The MIM on the delay
+   chain was lengthened from 1 to 5 um, which moves pd_clk 56 ps later and puts the zero at
+   about 25 ps of pre-injection error.

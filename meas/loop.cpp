@@ -1,0 +1,146 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
+                                 double threshold) {
+  if (time.size() != value.size() || time.size() < 2)
+    throw std::runtime_error("waveform too short or of unequal length");
+  std::vector<double> edges;
+  for (size_t i = 1; i < time.size(); ++i) {
+    if (value[i - 1] < threshold && value[i] >= threshold) {
+      double share = (threshold - value[i - 1]) / (value[i] - value[i - 1]);
+      edges.push_back(time[i - 1] + share * (time[i] - time[i - 1]));
+    }
+  }
+  return edges;
+}
+
+double wrap(double value, double period) {
+  return value - period * std::floor(value / period + 0.5);
+}
+
+namespace {
+
+double mean_power_mw(const LoopWaves& waves, double start, double stop) {
+  double energy = 0;
+  for (size_t i = 1; i < waves.time.size(); ++i) {
+    double t0 = std::max(waves.time[i - 1], start), t1 = std::min(waves.time[i], stop);
+    if (t1 <= t0) continue;
+    double p0 = 0, p1 = 0;
+    for (const auto& supply : waves.supplies) {
+      p0 -= supply.volts * supply.current[i - 1];
+      p1 -= supply.volts * supply.current[i];
+    }
+    energy += 0.5 * (p0 + p1) * (waves.time[i] - waves.time[i - 1]) * (t1 - t0) /
+              (waves.time[i] - waves.time[i - 1]);
+  }
+  return energy / (stop - start) * 1e3;
+}
+
+size_t first_at_or_after(const std::vector<double>& edges, double time) {
+  return std::lower_bound(edges.begin(), edges.end(), time) - edges.begin();
+}
+
+}  // namespace
+
+LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
+  const double half = settings.vdd / 2;
+  for (const auto* wave : {&waves.reference, &waves.output, &waves.lock, &waves.injection})
+    if (wave->size() != waves.time.size()) throw std::runtime_error("waveforms of unequal length");
+  for (const auto& supply : waves.supplies)
+    if (supply.current.size() != waves.time.size()) throw std::runtime_error("supply current of unequal length");
+
+  auto reference = rising_edges(waves.time, waves.reference, half);
+  auto output = rising_edges(waves.time, waves.output, half);
+  auto injection_on = rising_edges(waves.time, waves.injection, half);
+  if (injection_on.empty()) throw std::runtime_error("injection never enabled");
+
+  // CYCLES
+  size_t first = first_at_or_after(reference, injection_on.front());
+  if (reference.size() < first + settings.window + 2)
+    throw std::runtime_error("run too short for the window");
+  size_t last = reference.size() - 1;  // cycles end at reference[last]
+  size_t window_start = last - settings.window;
+  double period = (reference[last] - reference[window_start]) / settings.window;
+  double slot = period / settings.n;
+
+  LoopFigures figures;
+
+  // COUNTS
+  figures.count_ok = 1;
+  for (size_t k = window_start; k < last; ++k) {
+    size_t count = first_at_or_after(output, reference[k + 1]) - first_at_or_after(output, reference[k]);
+    if (count != static_cast<size_t>(settings.n)) figures.count_ok = 0;
+  }
+
+  // STATIC OFFSET
+  // Circular mean over one output period, so an offset near a slot boundary does not split,
+  // then the median deviation from it, so a few disturbed cycles do not move the grid.
+  std::vector<double> delays;
+  double sum_sin = 0, sum_cos = 0;
+  for (size_t k = window_start; k < last; ++k) {
+    size_t j = first_at_or_after(output, reference[k]);
+    if (j == output.size()) throw std::runtime_error("no output edge after a reference edge");
+    delays.push_back(output[j] - reference[k]);
+    double angle = 2 * M_PI * delays.back() / slot;
+    sum_sin += std::sin(angle);
+    sum_cos += std::cos(angle);
+  }
+  double center = std::atan2(sum_sin, sum_cos) / (2 * M_PI) * slot;
+  std::vector<double> deviations;
+  for (double delay : delays) deviations.push_back(wrap(delay - center, slot));
+  std::nth_element(deviations.begin(), deviations.begin() + deviations.size() / 2, deviations.end());
+  double offset = center + deviations[deviations.size() / 2];
+  if (offset < 0) offset += slot;
+  figures.ref_to_out_ps = offset * 1e12;
+
+  // JITTER OVER THE WINDOW
+  double low = 1e9, high = -1e9;
+  for (size_t k = window_start; k < last; ++k) {
+    double cycle_slot = (reference[k + 1] - reference[k]) / settings.n;
+    for (size_t j = first_at_or_after(output, reference[k]); j < output.size() && output[j] < reference[k + 1]; ++j) {
+      double error = wrap(output[j] - reference[k] - offset, cycle_slot);
+      low = std::min(low, error);
+      high = std::max(high, error);
+    }
+  }
+  figures.dj_pp_ps = (high - low) * 1e12;
+
+  // ERROR AT THE INJECTION INSTANTS
+  std::vector<double> errors;
+  for (size_t k = first; k < last; ++k) {
+    double target = reference[k] + offset;
+    size_t j = first_at_or_after(output, target);
+    double nearest = 1e9;
+    for (size_t candidate : {j - 1, j})
+      if (candidate < output.size() && std::fabs(output[candidate] - target) < std::fabs(nearest))
+        nearest = output[candidate] - target;
+    errors.push_back(wrap(nearest, slot));
+  }
+  figures.initial_error_ps = errors.front() * 1e12;
+  double worst = 0;
+  for (size_t k = window_start; k < last; ++k)
+    if (std::fabs(errors[k - first]) > std::fabs(worst)) worst = errors[k - first];
+  figures.worst_error_ps = worst * 1e12;
+  size_t settled = errors.size();
+  while (settled > 0 && std::fabs(errors[settled - 1]) * 1e12 <= settings.limit_ps) --settled;
+  figures.settle_cycles = static_cast<int>(settled);
+
+  // LOCK FLAG
+  auto lock_rises = rising_edges(waves.time, waves.lock, half);
+  bool lock_dropped = false;
+  if (!lock_rises.empty())
+    for (size_t i = 0; i < waves.time.size(); ++i)
+      if (waves.time[i] > lock_rises.front() && waves.lock[i] < half) lock_dropped = true;
+  figures.lock_held = !lock_rises.empty() && !lock_dropped && waves.lock.back() >= half;
+  if (!lock_rises.empty())
+    figures.lock_cycle = static_cast<int>(first_at_or_after(reference, lock_rises.front())) - 1 - static_cast<int>(first);
+
+  figures.power_mw = mean_power_mw(waves, reference[window_start], reference[last]);
+  figures.locked = figures.lock_held && figures.count_ok &&
+                   std::fabs(figures.worst_error_ps) <= settings.limit_ps;
+  return figures;
+}

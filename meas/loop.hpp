@@ -1,0 +1,44 @@
+// Figures of the closed-loop run: counts, phase error at the injection instants, jitter, power.
+#pragma once
+
+#include <string>
+#include <vector>
+
+struct Supply {
+  double volts;
+  std::vector<double> current;  // ngspice's source current, positive into the + terminal
+};
+
+struct LoopWaves {
+  std::vector<double> time;
+  std::vector<double> reference;  // ideal reference source
+  std::vector<double> output;     // spine
+  std::vector<double> lock;       // lock flag after its bridge
+  std::vector<double> injection;  // inj_en after its bridge
+  std::vector<Supply> supplies;
+};
+
+struct LoopSettings {
+  int n = 10;
+  int window = 64;          // reference cycles judged at the end
+  double limit_ps = 30;     // phase error allowed at the injection instants
+  double vdd = 1.8;
+};
+
+struct LoopFigures {
+  int locked = 0;
+  int count_ok = 0;
+  int lock_held = 0;
+  int lock_cycle = -1;       // reference cycle, counted from the first injection, where the flag rose
+  int settle_cycles = -1;    // from the first injection until the error stays within the limit
+  double initial_error_ps = 0;
+  double worst_error_ps = 0; // over the window
+  double dj_pp_ps = 0;       // time-interval error of every output edge in the window, peak to peak
+  double ref_to_out_ps = 0;
+  double power_mw = 0;
+};
+
+std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
+                                 double threshold);
+double wrap(double value, double period);
+LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings);

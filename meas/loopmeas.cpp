@@ -1,0 +1,68 @@
+// Prints the closed-loop figures of one ngspice run as "name = value" lines.
+#include <cstdio>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+
+#include "loop.hpp"
+#include "raw.hpp"
+
+namespace {
+
+const char* usage =
+    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64]\n";
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    std::cerr << usage;
+    return 2;
+  }
+  try {
+    RawFile raw = read_raw(argv[1]);
+    LoopSettings settings;
+    LoopWaves waves;
+    waves.time = raw.at("time");
+    bool have_ref = false, have_out = false, have_lock = false, have_inj = false, have_n = false, have_vdd = false;
+
+    for (int i = 2; i < argc; ++i) {
+      std::string argument = argv[i];
+      auto equals = argument.find('=');
+      if (equals == std::string::npos) throw std::runtime_error("bad argument " + argument);
+      std::string key = argument.substr(0, equals), value = argument.substr(equals + 1);
+      if (key == "n") settings.n = std::stoi(value), have_n = true;
+      else if (key == "vdd") settings.vdd = std::stod(value), have_vdd = true;
+      else if (key == "window") settings.window = std::stoi(value);
+      else if (key == "ref") waves.reference = raw.at(value), have_ref = true;
+      else if (key == "out") waves.output = raw.at(value), have_out = true;
+      else if (key == "lock") waves.lock = raw.at(value), have_lock = true;
+      else if (key == "inj") waves.injection = raw.at(value), have_inj = true;
+      else if (key == "supply") {
+        auto colon = value.find(':');
+        if (colon == std::string::npos) throw std::runtime_error("supply needs VOLTS:VEC");
+        waves.supplies.push_back({std::stod(value.substr(0, colon)), raw.at(value.substr(colon + 1))});
+      } else {
+        throw std::runtime_error("unknown key " + key);
+      }
+    }
+    if (!(have_ref && have_out && have_lock && have_inj && have_n && have_vdd) || waves.supplies.empty())
+      throw std::runtime_error("missing argument");
+
+    LoopFigures figures = loop_figures(waves, settings);
+    std::printf("locked = %d\n", figures.locked);
+    std::printf("count_ok = %d\n", figures.count_ok);
+    std::printf("lock_held = %d\n", figures.lock_held);
+    std::printf("lock_cycle = %d\n", figures.lock_cycle);
+    std::printf("settle_cycles = %d\n", figures.settle_cycles);
+    std::printf("initial_error_ps = %.2f\n", figures.initial_error_ps);
+    std::printf("worst_error_ps = %.2f\n", figures.worst_error_ps);
+    std::printf("dj_pp_ps = %.2f\n", figures.dj_pp_ps);
+    std::printf("ref_to_out_ps = %.2f\n", figures.ref_to_out_ps);
+    std::printf("power_mw = %.4f\n", figures.power_mw);
+  } catch (const std::exception& error) {
+    std::cerr << "loopmeas: " << error.what() << "\n";
+    return 1;
+  }
+  return 0;
+}

@@ -1,0 +1,196 @@
+// Short tests of the loop measurement on signals with known answers.
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+#include "raw.hpp"
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool condition, const std::string& name) {
+  if (condition) {
+    ++passed;
+  } else {
+    ++failed;
+    std::printf("FAIL %s\n", name.c_str());
+  }
+}
+
+bool near(double value, double expected, double tolerance) { return std::fabs(value - expected) <= tolerance; }
+
+// SYNTHETIC CLOCKS
+// Trapezoids of 20 ps edges on a 1 ps grid, so linear crossings are exact.
+constexpr double step = 1e-12, edge = 20e-12, vdd = 1.8;
+constexpr double ref_period = 10e-9;
+constexpr int n = 10, cycles = 14;
+
+std::vector<double> grid() {
+  std::vector<double> time;
+  for (long i = 0; i * step <= cycles * ref_period + 2e-9; ++i) time.push_back(i * step);
+  return time;
+}
+
+std::vector<double> clock(const std::vector<double>& time, const std::vector<double>& rises, double width) {
+  std::vector<double> value(time.size(), 0.0);
+  size_t next = 0;
+  for (size_t i = 0; i < time.size(); ++i) {
+    while (next + 1 < rises.size() && time[i] > rises[next + 1] - edge) ++next;
+    if (rises.empty()) continue;
+    double t = time[i] - rises[next];
+    double level = std::min(std::max(t / edge + 0.5, 0.0), 1.0);
+    double fall = std::min(std::max((t - width) / edge + 0.5, 0.0), 1.0);
+    value[i] = vdd * (level - fall);
+  }
+  return value;
+}
+
+std::vector<double> reference_rises() {
+  std::vector<double> rises;
+  for (int k = 0; k < cycles; ++k) rises.push_back(1e-9 + k * ref_period);
+  return rises;
+}
+
+// Output edges: a static offset, an error per reference cycle and a pattern inside each cycle.
+std::vector<double> output_rises(std::function<double(int)> cycle_error, std::function<double(int)> pattern) {
+  std::vector<double> rises;
+  for (int k = 0; k < cycles; ++k)
+    for (int i = 0; i < n; ++i)
+      rises.push_back(1e-9 + k * ref_period + 300e-12 + i * ref_period / n + cycle_error(k) + pattern(i));
+  return rises;
+}
+
+LoopWaves waves(const std::vector<double>& out_rises, double lock_rise = 3e-9, double lock_fall = 1.0) {
+  LoopWaves w;
+  w.time = grid();
+  w.reference = clock(w.time, reference_rises(), ref_period / 2);
+  w.output = clock(w.time, out_rises, ref_period / n / 2);
+  w.injection = clock(w.time, {0.5e-9}, 1.0);
+  w.lock = clock(w.time, {lock_rise}, lock_fall - lock_rise);
+  w.supplies.push_back({1.8, std::vector<double>(w.time.size(), -1e-3)});
+  return w;
+}
+
+LoopSettings settings() {
+  LoopSettings s;
+  s.n = n;
+  s.window = 8;
+  s.vdd = vdd;
+  return s;
+}
+
+void write_raw(const std::string& path, const std::vector<std::string>& names,
+               const std::vector<std::vector<double>>& columns, long points_claimed, bool cut) {
+  std::ofstream file(path, std::ios::binary);
+  file << "Title: test\nDate: now\nPlotname: Transient Analysis\nFlags: real\n";
+  file << "No. Variables: " << names.size() << "\nNo. Points: " << points_claimed << "\nVariables:\n";
+  for (size_t i = 0; i < names.size(); ++i) file << "\t" << i << "\t" << names[i] << "\tvoltage\n";
+  file << "Binary:\n";
+  size_t points = columns[0].size() - (cut ? 1 : 0);
+  for (size_t p = 0; p < points; ++p)
+    for (const auto& column : columns) file.write(reinterpret_cast<const char*>(&column[p]), sizeof(double));
+}
+
+bool throws(std::function<void()> action) {
+  try {
+    action();
+  } catch (const std::exception&) {
+    return true;
+  }
+  return false;
+}
+
+}  // namespace
+
+int main() {
+  auto none = [](int) { return 0.0; };
+
+  // KNOWN JITTER PATTERN
+  {
+    auto f = loop_figures(waves(output_rises(none, [](int i) { return i % 2 ? -6e-12 : 6e-12; })), settings());
+    check(near(f.dj_pp_ps, 12, 0.2), "dj of a 12 ps pattern");
+    check(f.count_ok == 1 && f.lock_held == 1 && f.locked == 1, "clean run is locked");
+    check(near(f.ref_to_out_ps, 306, 1), "static offset of the first edge, 306 ps");
+    auto g = loop_figures(waves(output_rises(none, [](int i) { return i % 2 ? -12e-12 : 12e-12; })), settings());
+    check(near(g.dj_pp_ps, 24, 0.2), "dj doubles with the pattern");
+  }
+
+  // INITIAL ERROR, BOTH SIGNS
+  {
+    auto late = loop_figures(waves(output_rises([](int k) { return 100e-12 * std::pow(0.1, k); }, [](int) { return 0.0; })), settings());
+    check(near(late.initial_error_ps, 100, 1), "late start reads +100 ps");
+    check(late.settle_cycles == 1, "settles after one cycle");
+    auto early = loop_figures(waves(output_rises([](int k) { return -100e-12 * std::pow(0.1, k); }, [](int) { return 0.0; })), settings());
+    check(near(early.initial_error_ps, -100, 1), "early start reads -100 ps");
+  }
+
+  // WORST ERROR IN BOTH ORDERS
+  {
+    auto first = loop_figures(waves(output_rises([](int k) { return k == 8 ? 40e-12 : (k == 10 ? -20e-12 : 0.0); }, [](int) { return 0.0; })), settings());
+    auto second = loop_figures(waves(output_rises([](int k) { return k == 8 ? -20e-12 : (k == 10 ? 40e-12 : 0.0); }, [](int) { return 0.0; })), settings());
+    check(near(first.worst_error_ps, 40, 2) && near(second.worst_error_ps, 40, 2), "worst error found in either order");
+    check(first.locked == 0 && second.locked == 0, "40 ps error is not locked");
+    auto third = loop_figures(waves(output_rises([](int k) { return k == 8 ? -40e-12 : (k == 10 ? 20e-12 : 0.0); }, [](int) { return 0.0; })), settings());
+    check(near(third.worst_error_ps, -40, 2), "worst early error keeps its sign");
+  }
+
+  // WRONG COUNT
+  {
+    auto rises = output_rises(none, [](int) { return 0.0; });
+    rises.erase(rises.begin() + 11 * n + 3);
+    auto f = loop_figures(waves(rises), settings());
+    check(f.count_ok == 0 && f.locked == 0, "missing edge fails the count");
+  }
+
+  // LOCK FLAG
+  {
+    auto f = loop_figures(waves(output_rises(none, [](int) { return 0.0; }), 3e-9, 100e-9), settings());
+    check(f.lock_held == 0 && f.locked == 0, "dropped flag is not held");
+    auto g = loop_figures(waves(output_rises(none, [](int) { return 0.0; }), 35e-9), settings());
+    check(g.lock_cycle == 3, "flag rising in the fourth cycle");
+  }
+
+  // POWER
+  {
+    auto w = waves(output_rises(none, [](int) { return 0.0; }));
+    check(near(loop_figures(w, settings()).power_mw, 1.8, 1e-6), "1 mA at 1.8 V is 1.8 mW");
+    w.supplies.push_back({1.8, std::vector<double>(w.time.size(), -0.5e-3)});
+    check(near(loop_figures(w, settings()).power_mw, 2.7, 1e-6), "two supplies add");
+  }
+
+  // SHORT OR INCOMPLETE INPUT
+  {
+    auto w = waves(output_rises(none, [](int) { return 0.0; }));
+    auto s = settings();
+    s.window = 40;
+    check(throws([&] { loop_figures(w, s); }), "run shorter than the window fails");
+    auto no_injection = w;
+    no_injection.injection.assign(w.time.size(), 0.0);
+    check(throws([&] { loop_figures(no_injection, settings()); }), "no injection fails");
+    auto unequal = w;
+    unequal.output.pop_back();
+    check(throws([&] { loop_figures(unequal, settings()); }), "unequal lengths fail");
+  }
+
+  // RAW FILES
+  {
+    std::vector<double> time{0, 1e-9, 2e-9}, value{0.1, 0.2, 0.3};
+    write_raw("test_good.raw", {"time", "v(a)"}, {time, value}, 3, false);
+    auto raw = read_raw("test_good.raw");
+    check(raw.at("v(a)").size() == 3 && raw.at("V(A)")[2] == 0.3, "raw file read back");
+    check(throws([&] { raw.at("v(b)"); }), "absent vector fails");
+    write_raw("test_cut.raw", {"time", "v(a)"}, {time, value}, 3, true);
+    check(throws([] { read_raw("test_cut.raw"); }), "cut raw file fails");
+    std::ofstream("test_text.raw") << "Title: x\nFlags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\nValues:\n0 0\n";
+    check(throws([] { read_raw("test_text.raw"); }), "ASCII raw file fails");
+    check(throws([] { read_raw("test_absent.raw"); }), "absent file fails");
+  }
+
+  std::printf("%d passed, %d failed\n", passed, failed);
+  return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,147 @@
+.subckt ring_osc pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss
+
+* TAIL BIAS
+xdiode itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, itune near 0.78 V at 25 uA
+xcasref pref itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, bias branch current
+xcasp1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, mirror only
+xcasp2 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xcasp1
+xcasd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak diode, tmid ~0.2 V at tt
+xtail tmid itune vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 12x unit
+xcasc vgnd vcas tmid vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ short, low vov so it stays saturated with vgnd near 0.4 V at ss_hot
+* vgnd integrates the ring's charge, so part of each pulse's correction
+* leaks back through it as vgnd recovers. The large decap slows that recovery
+* to several ns, so more of the correction is left at the next reference edge.
+xdecap vgnd vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ ~3.5 pF
+xitunecap itune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF, absorbs the replica tail's kick
+xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xitunecap
+citune itune vss 5f
+cpref pref vss 2f
+cvcas vcas vss 2f
+ctmid tmid vss 5f
+cvgnd vgnd vss 20f
+
+* RING
+* Inverter k drives ph(k+1). Minimum length because a 2x-length ring with
+* the same current cannot reach the top band; its flicker is high-passed by
+* the injection.
+xn0 ph1 ph0 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets vgnd; narrower starves the cascode at ss_hot
+xp0 ph1 ph0 vddr vddr sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ph0 high ~48% of the cycle at tt
+xn1 ph2 ph1 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xn0
+xp1 ph2 ph1 vddr vddr sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xp0
+xn2 ph0 ph2 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xn0
+xp2 ph0 ph2 vddr vddr sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xp0
+xfix0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ sets the top band, trimmed after extraction
+xfix1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ as xfix0
+xfix2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ as xfix0
+cph0 ph0 vss 5f
+cph1 ph1 vss 5f
+cph2 ph2 vss 5f
+
+* BAND BANK
+xband00 ph0 bank00 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ 1C, ~7.6 fF
+xband01 ph0 bank01 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ 2C
+xband02 ph0 bank02 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ 4C
+xsw00 bank00 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ron*C well under a stage delay
+xsw01 bank01 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x xsw00
+xsw02 bank02 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4x xsw00
+xband10 ph1 bank10 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ as xband00
+xband11 ph1 bank11 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ as xband01
+xband12 ph1 bank12 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ as xband02
+xsw10 bank10 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsw00
+xsw11 bank11 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw01
+xsw12 bank12 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw02
+xband20 ph2 bank20 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ as xband00
+xband21 ph2 bank21 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ as xband01
+xband22 ph2 bank22 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ as xband02
+xsw20 bank20 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsw00
+xsw21 bank21 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw01
+xsw22 bank22 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw02
+cbank00 bank00 vss 1f
+cbank01 bank01 vss 1f
+cbank02 bank02 vss 1f
+cbank10 bank10 vss 1f
+cbank11 bank11 vss 1f
+cbank12 bank12 vss 1f
+cbank20 bank20 vss 1f
+cbank21 bank21 vss 1f
+cbank22 bank22 vss 1f
+
+* INJECTION SWITCH
+* The source returns to vgnd, so a node that has already fallen is left alone.
+* ph1 and ph2 carry an idle copy so the three nodes load alike.
+xinj ph0 gate vgnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ overpowers xp2; wider only adds gate kick
+xidle1 ph1 vss vgnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xinj, held off
+xidle2 ph2 vss vgnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xinj, held off
+
+* REPLICA STAGE
+* A half-scale copy of one ring stage with its own half-scale tail. It must
+* not share vgnd: a fall once a reference cycle on the ring's tail would take
+* a node's worth of the ring's charge and pull the ring late by ~230 ps. Its
+* tail idles in triode while pulse is low, so its fall starts from near vss.
+xreptail reptmid itune vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of xtail
+xrepcasc repgnd vcas reptmid vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of xcasc
+xrepn rep pulse repgnd vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xn0
+xrepp rep pulse vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xp0
+xrepfix rep vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ half of xfix0
+xrepband0 rep repbank0 sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23 $ half of xband00
+xrepband1 rep repbank1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=1.23 $ half of xband01
+xrepband2 rep repbank2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=1.23 $ half of xband02
+xrepsw0 repbank0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, as xsw00
+xrepsw1 repbank1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xsw01
+xrepsw2 repbank2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xsw02
+xrepdn repdummy rep repgnd vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the gate load of the next ring stage
+xrepdp repdummy rep vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xrepdn
+crep rep vss 3f
+crepgnd repgnd vss 5f
+creptmid reptmid vss 3f
+crepdummy repdummy vss 2f
+crepbank0 repbank0 vss 1f
+crepbank1 repbank1 vss 1f
+crepbank2 repbank2 vss 1f
+
+* PULSE FORMING
+xpra repup rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xra0
+xprp repup rep vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrp0
+xdly1n dly1 repup vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three of these set ~95 ps width at tt
+xdly1p dly1 repup vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x n, mobility
+xdly2n dly2 dly1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdly1n
+xdly2p dly2 dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdly1p
+xdly3n dly3 dly2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdly1n
+xdly3p dly3 dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdly1p
+xnanda gate_b repup nandmid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack, fast fall starts the pulse
+xnandb nandmid dly3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack
+xnandc gate_b repup vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the stack
+xnandd gate_b dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the stack
+xgaten gate gate_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch gate ~25 fF
+xgatep gate gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x n, mobility
+crepup repup vss 2f
+cdly1 dly1 vss 1f
+cdly2 dly2 vss 1f
+cdly3 dly3 vss 1f
+cnandmid nandmid vss 1f
+cgate_b gate_b vss 2f
+cgate gate vss 3f
+
+* LEVEL RESTORERS
+* The ring's low level is vgnd, not vss. The first inverter's NMOS sits
+* just below threshold at vgnd, and its PMOS is sized to win there.
+xra0 qa0 ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only subthreshold current at vgnd
+xrp0 qa0 ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.5x n, lifts the trip point toward mid-swing
+xrb0 q0 qa0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the next block
+xrq0 q0 qa0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n, mobility
+xra1 qa1 ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xra0
+xrp1 qa1 ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrp0
+xrb1 q1 qa1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
+xrq1 q1 qa1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
+xra2 qa2 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xra0
+xrp2 qa2 ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrp0
+xrb2 q2 qa2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
+xrq2 q2 qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
+cqa0 qa0 vss 2f
+cqa1 qa1 vss 2f
+cqa2 qa2 vss 2f
+cq0 q0 vss 10f
+cq1 q1 vss 10f
+cq2 q2 vss 10f
+
+.ends
