@@ -79,9 +79,10 @@ while step < 12
   let sample = t_rise + 0.2n
   meas tran late_max max v(late) from=$&settle to=$&sample
   meas tran late_min min v(late) from=$&settle to=$&sample
-  let decided = held gt half
-  let late_high = late_min gt high
-  let late_low = late_max lt low
+  meas tran late_at find v(late) at=$&t_rise
+  let decided = late_at gt half
+  let late_high = (late_min gt high) and (held gt half)
+  let late_low = (late_max lt low) and (held lt half)
   let clean = (late_high and decided) or (late_low and not decided)
   if clean = 0
     let resolve_ok = 0

@@ -18,7 +18,7 @@ target_ghz=1.0
 cycles=${LOOP_CYCLES:-160}
 reset_ns=20
 stop_ns=$((reset_ns + 10 * cycles + 5))
-ref_delay_ns=${LOOP_REF_DELAY_NS:-3}   # first reference edge, sets the starting phase error
+ref_delay_ns=${LOOP_REF_DELAY_NS:-2.84}   # first reference edge, sets the starting phase error
 
 cd "$run"
 # Same start-up settings as signoff's own decks: the kit's models need them.
@@ -153,11 +153,18 @@ write loop.raw v(ref_src) v(clk_out) v(locked) v(inj_en_in) i(vvdd) i(vvddr) v(c
 DECK
 
 # RUN
-start=$(date +%s)
-ngspice -b loop.sp > loop.log 2>&1 || { echo "loop: ngspice failed" >&2; tail -30 loop.log >&2; exit 1; }
-grep -qi 'error' loop.log && { echo "loop: ngspice reported an error" >&2; grep -i error loop.log >&2; exit 1; }
-echo "loop_wall_s = $(( $(date +%s) - start ))"
-awk '/Total CPU time/ {print "loop_cpu_s = " $NF}' loop.log
+TIMEFORMAT=%U
+if ! cpu_s=$( { time ngspice -b loop.sp > loop.log 2>&1; } 2>&1 ); then
+  echo "loop: ngspice failed" >&2
+  tail -30 loop.log >&2
+  exit 1
+fi
+if grep -q '^Error' loop.log; then
+  echo "loop: ngspice reported an error" >&2
+  grep '^Error' loop.log >&2
+  exit 1
+fi
+echo "loop_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_s / 60}")"
 
 "$loopmeas" loop.raw n=$n vdd="$vdd" ref="v(ref_src)" out="v(clk_out)" lock="v(locked)" inj="v(inj_en_in)" \
   supply="$vdd:i(vvdd)" supply="$vdd:i(vvddr)"

@@ -11,11 +11,11 @@ vinj inj_src 0 {vdd}
 rinj inj_src inj_en 1k
 
 * CODE
-* Band 4 holds 1.0 GHz near mid-code at tt; the code is swept across the top of
+* Band 6 holds 1.0 GHz near code 20 at tt; the code is swept across the top of
 * the lock range, where the one-sided switch stops acting.
-.param code=128
+.param code=20
 vb0 b0_src 0 {vdd}
-vb1 b1_src 0 {vdd}
+vb1 b1_src 0 0
 vb2 b2_src 0 0
 rb0 b0_src b0 1k
 rb1 b1_src b1 1k
@@ -57,18 +57,20 @@ let code_zero = -1
 let code_edge = -1
 
 * SWEEP
-* A locked ring holds exactly 1.000 ns over the last 40 output cycles; late is
-* read after the last retiming edge.
-foreach c 126 128 130 132 134 136 138
+* A locked ring holds exactly 1.000 ns a cycle over whole reference cycles, so
+* the period is taken over 50 output cycles from the first edge after 150 ns.
+* late is read after the last retiming edge.
+foreach c 16 18 20 22 24 26 28
   alterparam code = $c
   reset
-  tran 5p 100n 0 5p
-  meas tran t_first when v(q0)=$&half rise=1 td=55n
-  meas tran t_last when v(q0)=$&half rise=41 td=55n
-  meas tran late_v find v(late) at=99n
-  let period_ps = (t_last - t_first) / 40 * 1e12
+  tran 5p 210n 0 5p
+  meas tran t_first when v(q0)=$&half rise=1 td=150n
+  meas tran t_last when v(q0)=$&half rise=51 td=150n
+  meas tran late_v find v(late) at=209n
+  let period_ps = (t_last - t_first) / 50 * 1e12
+  let deviation = period_ps - 1000
   let is_late = late_v > half
-  let is_locked = abs(period_ps - 1000) < 0.5
+  let is_locked = (deviation < 0.2) * (deviation > -0.2)
   echo "code $c period_ps $&period_ps late $&is_late"
   if code_zero < 0
     if is_late = 0

@@ -67,7 +67,28 @@ Detector clock delay
    *Cause:* with pd_clk 85 ps after pulse, the detector read late at every error the ring
    could hold, so the loop drove the ring past the point where the one-sided switch stops
    acting.
-   *Fix:* a sweep of the code with injection on (ring, pulse generator, DAC and detector)
-   showed q2 rising 81 ps plus the pre-injection error after pd_clk. The MIM on the delay
-   chain was lengthened from 1 to 5 um, which moves pd_clk 56 ps later and puts the zero at
-   about 25 ps of pre-injection error.
+   *Fix:* a code sweep with injection on (ring, pulse generator, DAC and detector, scratch
+   decks at tt) showed q2 rising about 80 ps plus the pre-injection error after pd_clk. The MIM
+   on the delay chain was lengthened from 1 to 11 um, which moves pd_clk about 140 ps later.
+   The loop then settles where a pulse still acts and locks at tt.
+
+Deterministic jitter
+   *Symptom:* 72 ps pp at tt after lock, against 30 ps.
+   *Cause:* near the zero one pulse removes only part of the error, so the ring holds a
+   pre-injection error of several tens of ps. The first output period after each pulse is
+   about 55 ps short, and the ring drifts back over the other nine.
+   *Fix:* none yet. The injection strength near the zero has to rise (a stronger or
+   two-sided switch) before the tracking toggle matters.
+
+Tuning DAC span
+   *Symptom:* the DAC spanned 1.38x in frequency, so one LSB was 0.13 % of f and the locked
+   phase error stepped by about 30 ps between adjacent codes.
+   *Cause:* the weight bias branch was sized for a 1.5x current span.
+   *Fix:* the weight bias mirror was cut from 4x to 3x the core current. The span is now 1.32x
+   in current and 1.24 to 1.26x in frequency at the three corners.
+
+Ring frequency before settling
+   *Symptom:* a free-running ring read about 3 % fast in a 40 ns run.
+   *Cause:* the virtual ground's decap and the bias caps take about 35 ns to settle once the
+   ring runs.
+   *Fix:* the ring bench and the loop's preset search take periods after 45 ns.
