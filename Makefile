@@ -3,7 +3,7 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 BIN := build/bin
 MEAS := meas/raw.cpp meas/loop.cpp
 
-.PHONY: all test test-meas signoff lock clean
+.PHONY: all test test-meas signoff lock zero clean
 
 all: $(BIN)/loopmeas $(BIN)/test_meas cosim
 
@@ -33,3 +33,7 @@ lock: all
 
 clean:
 	rm -rf build
+
+# DESIGN BENCHES OUTSIDE SIGN-OFF
+zero:
+	signoff sim signoff/merilo.toml zero --corner tt

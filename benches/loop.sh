@@ -18,7 +18,7 @@ target_ghz=1.0
 cycles=${LOOP_CYCLES:-160}
 reset_ns=20
 stop_ns=$((reset_ns + 10 * cycles + 5))
-ref_delay_ns=${LOOP_REF_DELAY_NS:-2.84}   # first reference edge, sets the starting phase error
+ref_delay_ns=${LOOP_REF_DELAY_NS:-2.97}   # first reference edge, sets the starting phase error
 
 cd "$run"
 # Same start-up settings as signoff's own decks: the kit's models need them.
@@ -70,14 +70,20 @@ ring_ghz() {  # band code -> free-running frequency in GHz
 
 below() { awk "BEGIN{exit !($1 <= $2)}"; }
 
+# Of the bands that hold the target, keep the one with the target nearest its
+# mid-code, as the band search does; the bottom band end would pin the integrator.
 band=-1
+best=1e9
 for candidate in 7 6 5 4 3 2 1 0; do
   slow=$(ring_ghz "$candidate" 0)
   fast=$(ring_ghz "$candidate" 255)
   echo "loop: band $candidate spans $slow to $fast GHz"
   if below "$slow" "$target_ghz" && ! below "$fast" "$target_ghz"; then
-    band=$candidate
-    break
+    distance=$(awk "BEGIN{d = log($target_ghz) - (log($slow) + log($fast)) / 2; print (d < 0 ? -d : d)}")
+    if below "$distance" "$best"; then
+      band=$candidate
+      best=$distance
+    fi
   fi
 done
 [ "$band" -ge 0 ] || { echo "loop: no band reaches $target_ghz GHz" >&2; exit 1; }

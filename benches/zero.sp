@@ -69,8 +69,8 @@ foreach c 16 18 20 22 24 26 28
   meas tran late_v find v(late) at=209n
   let period_ps = (t_last - t_first) / 50 * 1e12
   let deviation = period_ps - 1000
-  let is_late = late_v > half
-  let is_locked = (deviation < 0.2) * (deviation > -0.2)
+  let is_late = late_v gt half
+  let is_locked = (deviation lt 0.2) * (deviation gt -0.2)
   echo "code $c period_ps $&period_ps late $&is_late"
   if code_zero < 0
     if is_late = 0

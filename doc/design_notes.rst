@@ -92,3 +92,15 @@ Ring frequency before settling
    *Cause:* the virtual ground's decap and the bias caps take about 35 ns to settle once the
    ring runs.
    *Fix:* the ring bench and the loop's preset search take periods after 45 ns.
+
+Closed-loop bench
+-----------------
+
+Preset at the bottom of a band
+   *Symptom:* at ff_cold the loop held the right count and a 24 ps jitter, but the lock flag
+   never rose.
+   *Cause:* the preset search took the first band, from the fastest, whose range held 1.0 GHz.
+   At ff_cold the fastest band reaches 0.999 GHz at code 0, so the preset was code 0 and the
+   integrator sat saturated at its bottom rail.
+   *Fix:* of the bands that hold the target, the search keeps the one with the target nearest
+   its mid-code, as the logic's band search will.

@@ -30,7 +30,8 @@ Ordinary operation
      - fatal
      - The detector samples the restored q2. The reference edge reaches the switch through a
        replica ring stage, so pd_clk leads the injection by about one stage delay.
-     - ``zero`` bench (not yet built); ``loop`` at tt shows the loop's own zero.
+     - ``zero`` bench at tt: the detector flips between codes 20 and 22 of band 6, where the
+       pulse still holds the ring. ``loop`` at tt locks there.
    * - O3
      - An NMOS pull-down corrects only a late ring, so a zero at the dead-zone edge lets the ring
        run early uncorrected.
@@ -41,7 +42,8 @@ Ordinary operation
      - A switch returning to vss drags a fallen node below the virtual ground and kicks the phase.
      - serious
      - The switch's source returns to the virtual ground.
-     - ``ring`` bench in part; the pulse-at-edge run of the ``zero`` bench is not yet built.
+     - A scratch run at tt moved the ring by 2.7 ps with the pulse just after the natural fall.
+       No bench prints this yet.
    * - O5
      - A DAC span set in current gives too little span in frequency, so bands gap.
      - serious
@@ -155,7 +157,8 @@ Second reading
      - A short pulse through a starved replica stage comes out as a runt.
      - serious
      - The full-width reference edge passes the replica, and the pulse is formed after it.
-     - ``pulse`` bench at the fastest and slowest band ends.
+     - ``pulse`` bench, worst of the fastest and slowest band: 99.5, 120.9 and 76.8 ps at tt,
+       ss_hot and ff_cold.
    * - R4
      - A band override that just misses N searches forever and never raises fail.
      - serious

@@ -20,25 +20,34 @@ frequency through an 8-bit current DAC until the detector sees the ring's edge a
 ## Results
 
 Every figure is from a schematic simulation with estimated wire loads; no layout is drawn yet.
-Runs are `signoff sim signoff/merilo.toml BENCH --corner CORNER` on this tree.
+All come from `signoff run signoff/merilo.toml` (the run that CI makes), except the detector
+offset, which is the stretch row's 3 sigma from the same run.
 
-| Figure | Limit | tt | ss_hot | ff_cold | Run |
+| Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.622 | 0.671 | 0.610 | ring |
 | Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.347 | 1.481 | 1.252 | ring |
 | Least band overlap (%) | ≥ 5 | 14.0 | 11.6 | 14.1 | ring |
-| DAC span in frequency, band 3 | 1.25 aim | 1.256 | 1.238 | 1.248 | ring |
-| Injection pulse width at the switch gate (ps) | ≤ 200 | 99.5 | 120.9 | 76.8 | pulse |
+| DAC span in frequency, bank code 011 | 1.25 aim | 1.256 | 1.238 | 1.248 | ring |
+| Ring supply sensitivity (%/V) | 15 aim | 3.1 | 5.8 | 5.9 | ring |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 101.7 | 120.9 | 76.8 | pulse |
 | Divider counts N = 8 and 12 at both band ends | exact | yes | yes | yes | divider |
-| Closed loop locked, N = 10 | 1 | 1 | not centred | not centred | loop |
-| Deterministic jitter (ps pp) | ≤ 30 | 72.2 (missed) | not centred | not centred | loop |
-| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 3.60 | | | loop |
-| Detector offset, 30 mismatch samples (ps, 3 sigma) | stretch | 2.5 | | | detector |
-| Loop run time, 160 reference cycles, one core (min) | 25 budget | 16 | | | loop |
+| Closed loop locked, N = 10 | 1 | 1 | 1 | 1 | loop |
+| Lock flag set, reference cycle after injection | | 67 | 67 | 67 | loop |
+| Phase error at the injection instants, last 64 cycles (ps) | ±30 | 13.0 | -19.6 | -10.6 | loop |
+| Deterministic jitter (ps pp) | ≤ 30 | 64.9 (missed) | 65.5 (missed) | 77.1 (missed) | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 3.66 | 3.53 | 3.83 | loop |
+| Loop CPU time, 160 reference cycles, one core (min) | 25 budget | 17.3 | 16.6 | 18.5 | loop |
+| Detector offset, 30 mismatch samples (ps, 3 sigma) | stretch | 2.56 | | | detector |
 
-Rows that are not yet met or built stand in `signoff/pending` with their reasons. Random jitter,
-supply-induced jitter, cold start and the model's agreement come from the C++ loop model, which
-is not built yet.
+The closed loop starts from preset codes in tracking with the ring about 100 ps late and runs
+160 reference cycles at N = 10. It is locked when the lock flag is set and held to the end, every
+one of the last 64 reference cycles holds exactly 10 output cycles, and the output's phase error
+at the injection instants stays within 30 ps of its settled value. The preset codes come from a
+search of the free-running ring at that corner, which stands in for the band and DAC search until
+the logic has it. Rows that are not yet met or built stand in `signoff/pending` with their
+reasons. Random jitter, supply-induced jitter, cold start and the model's agreement come from
+the C++ loop model, which is not built yet.
 
 ## Use
 
