@@ -18,7 +18,7 @@ target_ghz=1.0
 cycles=${LOOP_CYCLES:-160}
 reset_ns=20
 stop_ns=$((reset_ns + 10 * cycles + 5))
-ref_delay_ns=${LOOP_REF_DELAY_NS:-2.97}   # first reference edge, sets the starting phase error
+ref_delay_ns=${LOOP_REF_DELAY_NS:-3.02}   # first reference edge, sets the starting phase error
 
 cd "$run"
 # Same start-up settings as signoff's own decks: the kit's models need them.
@@ -91,7 +91,8 @@ done
 low=0 high=255
 while [ $((high - low)) -gt 1 ]; do
   middle=$(((low + high) / 2))
-  if below "$(ring_ghz "$band" "$middle")" "$target_ghz"; then low=$middle; else high=$middle; fi
+  frequency=$(ring_ghz "$band" "$middle")
+  if below "$frequency" "$target_ghz"; then low=$middle; else high=$middle; fi
 done
 code=$low
 echo "preset_band = $band"
@@ -152,7 +153,6 @@ set num_threads=1
 set filetype=binary
 option method=trap
 tran 5p ${stop_ns}n 0 5p
-rusage totcputime
 write loop.raw v(ref_src) v(clk_out) v(locked) v(inj_en_in) i(vvdd) i(vvddr) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

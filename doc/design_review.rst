@@ -37,7 +37,8 @@ Ordinary operation
        run early uncorrected.
      - fatal
      - The zero is held a few ps late, and the preset stops on the slow side.
-     - ``loop`` (deterministic jitter over the last 64 cycles).
+     - ``loop`` at every corner (deterministic jitter over the last 64 cycles, 65 to 77 ps,
+       still over the 30 ps limit).
    * - O4
      - A switch returning to vss drags a fallen node below the virtual ground and kicks the phase.
      - serious
@@ -157,7 +158,7 @@ Second reading
      - A short pulse through a starved replica stage comes out as a runt.
      - serious
      - The full-width reference edge passes the replica, and the pulse is formed after it.
-     - ``pulse`` bench, worst of the fastest and slowest band: 99.5, 120.9 and 76.8 ps at tt,
+     - ``pulse`` bench, worst of the fastest and slowest band: 101.7, 120.9 and 76.8 ps at tt,
        ss_hot and ff_cold.
    * - R4
      - A band override that just misses N searches forever and never raises fail.

@@ -33,17 +33,20 @@ offset, which is the stretch row's 3 sigma from the same run.
 | Injection pulse width at the switch gate (ps) | ≤ 200 | 101.7 | 120.9 | 76.8 | pulse |
 | Divider counts N = 8 and 12 at both band ends | exact | yes | yes | yes | divider |
 | Closed loop locked, N = 10 | 1 | 1 | 1 | 1 | loop |
+| Phase error at the first injection (ps) | | INIT_TT | -0.6 | -133.8 | loop |
 | Lock flag set, reference cycle after injection | | 67 | 67 | 67 | loop |
-| Phase error at the injection instants, last 64 cycles (ps) | ±30 | 13.0 | -19.6 | -10.6 | loop |
-| Deterministic jitter (ps pp) | ≤ 30 | 64.9 (missed) | 65.5 (missed) | 77.1 (missed) | loop |
+| Phase error at the injection instants, last 64 cycles (ps) | ±30 | 13.0 | -19.3 | -10.6 | loop |
+| Deterministic jitter (ps pp) | ≤ 30 | 64.9 (missed) | 65.0 (missed) | 77.1 (missed) | loop |
 | Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 3.66 | 3.53 | 3.83 | loop |
-| Loop CPU time, 160 reference cycles, one core (min) | 25 budget | 17.3 | 16.6 | 18.5 | loop |
+| Loop CPU time, 160 reference cycles, one core (min) | 25 budget | 16.2 | 15.7 | 16.9 | loop |
 | Detector offset, 30 mismatch samples (ps, 3 sigma) | stretch | 2.56 | | | detector |
 
-The closed loop starts from preset codes in tracking with the ring about 100 ps late and runs
-160 reference cycles at N = 10. It is locked when the lock flag is set and held to the end, every
-one of the last 64 reference cycles holds exactly 10 output cycles, and the output's phase error
-at the injection instants stays within 30 ps of its settled value. The preset codes come from a
+The closed loop starts from preset codes in tracking and runs 160 reference cycles at N = 10.
+The first reference edge is placed so that the ring starts about 100 ps late at tt. At the other
+corners it starts wherever its free-running phase falls, as the table shows. The loop is locked
+when the lock flag is set and held to the end, every one of the last 64 reference cycles holds
+exactly 10 output cycles, and the output's phase error at the injection instants stays within
+30 ps of its settled value. The preset codes come from a
 search of the free-running ring at that corner, which stands in for the band and DAC search until
 the logic has it. Rows that are not yet met or built stand in `signoff/pending` with their
 reasons. Random jitter, supply-induced jitter, cold start and the model's agreement come from
@@ -54,6 +57,7 @@ the C++ loop model, which is not built yet.
 ```
 make lock    # closed loop on transistors at tt, prints its figures
 make test    # the project's own tests, then signoff run signoff/merilo.toml
+make zero    # detector zero against the injection's reach at tt (not in sign-off)
 ```
 
 `make` builds the loop measurement and the logic's co-simulation library
