@@ -33,12 +33,12 @@ offset, which is the stretch row's 3 sigma from the same run.
 | Injection pulse width at the switch gate (ps) | ≤ 200 | 101.7 | 120.9 | 76.8 | pulse |
 | Divider counts N = 8 and 12 at both band ends | exact | yes | yes | yes | divider |
 | Closed loop locked, N = 10 | 1 | 1 | 1 | 1 | loop |
-| Phase error at the first injection (ps) | | INIT_TT | -0.6 | -133.8 | loop |
+| Phase error at the first injection (ps) | | 99.3 | -2.0 | -137.1 | loop |
 | Lock flag set, reference cycle after injection | | 67 | 67 | 67 | loop |
 | Phase error at the injection instants, last 64 cycles (ps) | ±30 | 13.0 | -19.3 | -10.6 | loop |
 | Deterministic jitter (ps pp) | ≤ 30 | 64.9 (missed) | 65.0 (missed) | 77.1 (missed) | loop |
 | Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 3.66 | 3.53 | 3.83 | loop |
-| Loop CPU time, 160 reference cycles, one core (min) | 25 budget | 16.2 | 15.7 | 16.9 | loop |
+| Loop CPU time, 160 reference cycles, one core (min) | 25 budget | 16.3 | 15.3 | 17.8 | loop |
 | Detector offset, 30 mismatch samples (ps, 3 sigma) | stretch | 2.56 | | | detector |
 
 The closed loop starts from preset codes in tracking and runs 160 reference cycles at N = 10.
