@@ -11,8 +11,9 @@ vinj inj_src 0 {vdd}
 rinj inj_src inj_en 1k
 
 * CODE
-* Band 6 holds 1.0 GHz near code 20 at tt; the code is swept across the top of
-* the lock range, where the one-sided switch stops acting.
+* Band 6 holds 1.0 GHz near code 20 at tt; the code is swept across the
+* detector's zero. The ring also held 1.000 ns at codes above the zero at tt,
+* so code_edge is only the first swept code that does not hold it.
 .param code=20
 vb0 b0_src 0 {vdd}
 vb1 b1_src 0 0
