@@ -2,6 +2,7 @@ phase_detector offset bench
 
 .param tau=0
 .param start=2n
+.param retime=1.5n
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -10,13 +11,15 @@ vss vss 0 0
 * CLOCK
 * clk and retclk start high with d low, so the operating point holds a late decision and
 * the first retclk fall stores late = 1 before the measured cycle at start.
-vclk clk_src 0 pwl(0 0 0.6n 0 0.65n {vdd} {start} {vdd} {start+50p} 0 {start+5n} 0 {start+5n+50p} {vdd} {start+10n} {vdd} {start+10n+50p} 0)
+* The retiming edges follow 1.5 ns apart instead of half a reference cycle, which
+* keeps the loop's 30 mismatch runs short; the retiming flop needs far less.
+vclk clk_src 0 pwl(0 0 0.6n 0 0.65n {vdd} {start} {vdd} {start+50p} 0 {start+2*retime} 0 {start+2*retime+50p} {vdd})
 rclk clk_src clk_in 100
 xclkn clk clk_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~60 ps edges at the pin
 xclkp clk clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x n, mobility
 cclk clk vss 5f $ pd_clk route
 
-vret ret_src 0 pwl(0 0 0.4n 0 0.45n {vdd} {start} {vdd} {start+50p} 0 {start+5n} 0 {start+5n+50p} {vdd} {start+10n} {vdd} {start+10n+50p} 0)
+vret ret_src 0 pwl(0 0 0.4n 0 0.45n {vdd} {start} {vdd} {start+50p} 0 {start+retime} 0 {start+retime+50p} {vdd} {start+2*retime} {vdd} {start+2*retime+50p} 0)
 rret ret_src ret_in 100
 xretn retclk ret_in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the refclk driver
 xretp retclk ret_in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the refclk driver
@@ -58,7 +61,7 @@ while step < 12
   end
   alterparam tau = $&tau_now
   reset
-  tran 2p 12.4n
+  tran 5p 5.4n
 
   meas tran supply find v(vdd) at=0.2n
   let half = 0.5*supply

@@ -5,20 +5,23 @@ set -euo pipefail
 root=$PWD
 run=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
 cosim=$root/build/cosim/merilo_cosim.so
 loopmeas=$root/build/bin/loopmeas
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-for file in "$cosim" "$loopmeas" "$cells" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"; do
+for file in "$cosim" "$loopmeas" "$cells" "$header" "$netlist"; do
   [ -f "$file" ] || { echo "loop: missing $file" >&2; exit 1; }
 done
 
 n=10
 target_ghz=1.0
-cycles=${LOOP_CYCLES:-160}
-reset_ns=20
-stop_ns=$((reset_ns + 10 * cycles + 5))
-ref_delay_ns=${LOOP_REF_DELAY_NS:-3.02}   # first reference edge, sets the starting phase error
+step_ps=50
+reset_ns=5
+ref_delay_ns=3.02   # first reference edge, sets the starting phase error
+detector_seeds=30
 
 cd "$run"
 # Same start-up settings as signoff's own decks: the kit's models need them.
@@ -26,102 +29,134 @@ printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set ngbe
 awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' "$cells" > stdcells.spice
 grep -q '^\.ends' stdcells.spice || { echo "loop: buf_2 not found in the kit" >&2; exit 1; }
 
-# PRESET CODES
-# Stands in for the band and DAC search, which the logic does not do yet: the
-# free-running ring is searched at this corner for the slow-side code nearest
-# N times the reference. Periods are taken after 45 ns, once the virtual
-# ground has settled.
-levels() {  # value bits -> one "level" a bit, LSB first
-  local value=$1 bits=$2 k
-  for ((k = 0; k < bits; k++)); do
-    echo $(( (value >> k) & 1 ))
-  done
+TIMEFORMAT=%U
+cpu_total=0
+count_cpu() { cpu_total=$(awk "BEGIN{print $cpu_total + $1}"); }
+
+# BLOCK DECKS
+# A bench deck runs here as signoff runs it: its title line, the corner's header
+# and the cells, then the rest of the deck.
+run_deck() {  # name deck [header]
+  local name=$1 deck=$2 head=${3:-$header} cpu
+  { head -n 1 "$root/$deck"; echo ".include $head"; echo ".include $netlist"; tail -n +2 "$root/$deck"; } > "$name.sp"
+  if ! cpu=$( { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>&1 ); then
+    echo "loop: $deck failed at $corner (run $name)" >&2
+    tail -20 "$name.log" >&2
+    exit 1
+  fi
+  if grep -q '^Error' "$name.log"; then
+    echo "loop: $deck reported an error at $corner (run $name)" >&2
+    grep '^Error' "$name.log" >&2
+    exit 1
+  fi
+  count_cpu "$cpu"
 }
 
-ring_ghz() {  # band code -> free-running frequency in GHz
-  local band=$1 code=$2 k level
-  {
-    echo "merilo preset point"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo "vdd vdd 0 $vdd"
-    echo "vddr vddr 0 $vdd"
-    echo "vpulse pulse 0 0"
-    echo "xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd 0 ring_osc"
-    echo "xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd 0 tune_dac"
-    echo "cq0 q0 0 5f"
-    k=0; for level in $(levels $((7 - band)) 3); do echo "vb$k b$k 0 $(awk "BEGIN{print $level * $vdd}")"; k=$((k + 1)); done
-    k=0; for level in $(levels "$code" 8); do echo "vd$k d$k 0 $(awk "BEGIN{print $level * $vdd}")"; k=$((k + 1)); done
-    echo ".control"
-    echo "set num_threads=1"
-    echo "option method=trap"
-    echo "tran 5p 80n 0 5p"
-    echo "meas tran t1 when v(q0)=$(awk "BEGIN{print $vdd / 2}") rise=1 td=45n"
-    echo "meas tran t2 when v(q0)=$(awk "BEGIN{print $vdd / 2}") rise=21 td=45n"
-    echo "let f_ghz = 20 / (t2 - t1) / 1e9"
-    echo "echo \"f_ghz = \$&f_ghz\""
-    echo ".endc"
-    echo ".end"
-  } > preset.sp
-  ngspice -b preset.sp > preset.log 2>&1 || { echo "loop: preset run failed" >&2; cat preset.log >&2; exit 1; }
-  awk '/^f_ghz = / {print $3; found = 1} END {exit !found}' preset.log \
-    || { echo "loop: preset run gave no frequency" >&2; exit 1; }
+figure() {  # run name -> the last value printed as "name = value"
+  awk -v name="$2" '$1 == name && $2 == "=" {value = $3; found = 1} END {if (!found) exit 1; print value}' "$1.log" \
+    || { echo "loop: run $1 printed no $2 at $corner" >&2; exit 1; }
 }
 
-below() { awk "BEGIN{exit !($1 <= $2)}"; }
-
-# Of the bands that hold the target, keep the one with the target nearest its
-# mid-code, as the band search does; the bottom band end would pin the integrator.
+# RING TABLE AND PRESETS
+# The ring bench's table stands in for the band and DAC search, which the cold
+# start runs in the model: of the bands that hold the target, the one with the
+# target nearest its mid-code frequency, then the code from a quadratic fit of
+# ln f through codes 0, 128 and 255.
+run_deck ring benches/ring.sp
 band=-1
 best=1e9
 for candidate in 7 6 5 4 3 2 1 0; do
-  slow=$(ring_ghz "$candidate" 0)
-  fast=$(ring_ghz "$candidate" 255)
-  echo "loop: band $candidate spans $slow to $fast GHz"
-  if below "$slow" "$target_ghz" && ! below "$fast" "$target_ghz"; then
-    distance=$(awk "BEGIN{d = log($target_ghz) - (log($slow) + log($fast)) / 2; print (d < 0 ? -d : d)}")
-    if below "$distance" "$best"; then
-      band=$candidate
-      best=$distance
-    fi
+  low=$(figure ring "f_low_ghz_band$candidate")
+  middle=$(figure ring "f_mid_ghz_band$candidate")
+  high=$(figure ring "f_high_ghz_band$candidate")
+  for pair in "0 $low" "128 $middle" "255 $high"; do
+    set -- $pair
+    awk "BEGIN{exit !($2 > 0)}" || { echo "loop: ring does not oscillate at band $candidate, code $1, corner $corner" >&2; exit 1; }
+  done
+  distance=$(awk "BEGIN{
+    if ($low > $target_ghz || $high < $target_ghz) { print -1; exit }
+    d = log($target_ghz / $middle); print (d < 0 ? -d : d) }")
+  if awk "BEGIN{exit !($distance >= 0 && $distance < $best)}"; then
+    band=$candidate
+    best=$distance
+    code=$(awk "BEGIN{
+      y0 = log($low); y1 = log($middle); y2 = log($high); y = log($target_ghz)
+      lo = 0; hi = 255
+      for (i = 0; i < 30; i++) {
+        c = (lo + hi) / 2
+        f = y0 * (c - 128) * (c - 255) / (128 * 255) - y1 * c * (c - 255) / (128 * 127) + y2 * c * (c - 128) / (255 * 127)
+        if (f < y) lo = c; else hi = c
+      }
+      printf \"%d\", (lo + hi) / 2 + 0.5 }")
   fi
 done
-[ "$band" -ge 0 ] || { echo "loop: no band reaches $target_ghz GHz" >&2; exit 1; }
-
-low=0 high=255
-while [ $((high - low)) -gt 1 ]; do
-  middle=$(((low + high) / 2))
-  frequency=$(ring_ghz "$band" "$middle")
-  if below "$frequency" "$target_ghz"; then low=$middle; else high=$middle; fi
-done
-code=$low
+[ "$band" -ge 0 ] || { echo "loop: no band reaches $target_ghz GHz at $corner" >&2; exit 1; }
 echo "preset_band = $band"
 echo "preset_code = $code"
 
-# LOOP DECK
+# DETECTOR MISMATCH
+# The nominal offset at this corner, then fixed seeds with the kit's mismatch on.
+grep -q '^\.param MC_MM_SWITCH=0' "$header" && grep -q '^\.option seed=' "$header" \
+  || { echo "loop: the corner header has no mismatch switch or seed" >&2; exit 1; }
+run_deck detector_nominal benches/detector.sp
+nominal=$(figure detector_nominal offset_ps)
+worst_deviation=0
+for ((seed = 1; seed <= detector_seeds; seed++)); do
+  sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e "s/^\.option seed=[0-9]*/.option seed=$seed/" \
+    "$header" > "header_seed$seed.spice"
+  run_deck "detector_seed$seed" benches/detector.sp "header_seed$seed.spice"
+  offset=$(figure "detector_seed$seed" offset_ps)
+  [ "$(figure "detector_seed$seed" bracket_ok)" = 1 ] || { echo "loop: detector seed $seed outside its bracket at $corner" >&2; exit 1; }
+  worst_deviation=$(awk "BEGIN{d = $offset - $nominal; d = d < 0 ? -d : d; print (d > $worst_deviation ? d : $worst_deviation)}")
+done
+echo "detector_nominal_ps = $nominal"
+echo "detector_worst_deviation_ps = $worst_deviation"
+
+# INJECTION STRENGTH
+run_deck inject benches/inject.sp
+beta=$(awk "BEGIN{late = $(figure inject beta_late); early = $(figure inject beta_early); print (late > early ? late : early)}")
+echo "beta = $beta"
+
+# TRANSISTOR CYCLES
+# The whole IP on transistors with the co-simulated logic, warm-started at the
+# preset codes with the ring's free-running phase as the starting error.
 bit() { [ $(( ($1 >> $2) & 1 )) -eq 1 ] && echo d_hi || echo d_lo; }
-register_bits() {  # n, warm, band preset, DAC preset, override enable, override, MSB first
+register_bits() {  # code -> n, warm, band preset, DAC preset, override enable, override, MSB first
   local k
   for k in 2 1 0; do bit $((n - 8)) $k; done
   echo d_hi
   for k in 2 1 0; do bit "$band" $k; done
-  for k in 7 6 5 4 3 2 1 0; do bit "$code" $k; done
+  for k in 7 6 5 4 3 2 1 0; do bit "$1" $k; done
   echo d_lo d_lo d_lo d_lo
 }
 
-cat > loop.sp <<DECK
+reference_pwl() {  # cycles step_cycle -> edges of 100 ps through 100 ohm, late by step_ps from step_cycle on
+  awk -v delay="$ref_delay_ns" -v cycles="$1" -v step_cycle="$2" -v step="$step_ps" -v vdd="$vdd" 'BEGIN {
+    printf "0 0"
+    for (k = 0; k < cycles; k++) {
+      t = delay + 10 * k + (step_cycle > 0 && k >= step_cycle ? step / 1000 : 0)
+      printf " %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", t, t + 0.1, vdd, t + 5, vdd, t + 5.1
+    }
+  }'
+}
+
+transistor_run() {  # name code cycles step_cycle
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 cpu
+  local stop_ns
+  stop_ns=$(awk "BEGIN{print $ref_delay_ns + 10 * $cycles}")
+  cat > "$name.sp" <<DECK
 merilo closed loop
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+.include $header
+.include $netlist
 .include $run/stdcells.spice
 .include $root/spice/merilo.spice
 
 * SUPPLIES AND REFERENCE
 vvdd vdd 0 $vdd
 vvddr vddr 0 $vdd
-vref ref_src 0 pulse(0 $vdd ${ref_delay_ns}n 100p 100p 4.9n 10n)
+vref ref_src 0 pwl($(reference_pwl "$cycles" "$step_cycle"))
 rref ref_src ref_in 100
-vrst rst_n 0 pwl(0 0 ${reset_ns}n 0 $((reset_ns)).05n $vdd)
+vrst rst_n 0 pwl(0 0 ${reset_ns}n 0 $(awk "BEGIN{print $reset_ns + 0.05}")n $vdd)
 vhi hi 0 $vdd
 vlo lo 0 0
 
@@ -134,43 +169,81 @@ cspine clk_out 0 0.5p
 * LOGIC
 aadc [rst_n refclk divclk late hi lo] [d_rst_n d_refclk d_divclk d_late d_hi d_lo] adc
 .model adc adc_bridge in_low=$(awk "BEGIN{print $vdd / 2}") in_high=$(awk "BEGIN{print $vdd / 2}") rise_delay=2p fall_delay=2p
-alogic [d_rst_n d_refclk d_divclk d_late $(register_bits | tr '\n' ' ')]
+alogic [d_rst_n d_refclk d_divclk d_late $(register_bits "$code" | tr '\n' ' ')]
 + [d_inj_en d_b2 d_b1 d_b0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 +  d_n2 d_n1 d_n0 d_locked d_lol d_lor d_fail d_band2 d_band1 d_band0
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] logic
 .model logic d_cosim simulation="$cosim" delay=5p
 adac [d_inj_en d_b2 d_b1 d_b0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
-+     d_n2 d_n1 d_n0 d_locked d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++     d_n2 d_n1 d_n0 d_locked]
 +    [inj_en_in b2_in b1_in b0_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in
-+     n2_in n1_in n0_in locked code7 code6 code5 code4 code3 code2 code1 code0] dac
++     n2_in n1_in n0_in locked] dac
 .model dac dac_bridge out_low=0 out_high=$vdd out_undef=$(awk "BEGIN{print $vdd / 2}") input_load=1e-15 t_rise=50p t_fall=50p
-
-.save v(ref_src) v(clk_out) v(locked) v(inj_en_in) i(vvdd) i(vvddr)
-.save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 set num_threads=1
 set filetype=binary
 option method=trap
+save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr)
 tran 5p ${stop_ns}n 0 5p
-write loop.raw v(ref_src) v(clk_out) v(locked) v(inj_en_in) i(vvdd) i(vvddr) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+write $name.raw
 .endc
 .end
 DECK
+  if ! cpu=$( { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>&1 ); then
+    echo "loop: transistor run $name failed at $corner" >&2
+    tail -30 "$name.log" >&2
+    exit 1
+  fi
+  if grep -q '^Error' "$name.log"; then
+    echo "loop: transistor run $name reported an error at $corner" >&2
+    grep '^Error' "$name.log" >&2
+    exit 1
+  fi
+  count_cpu "$cpu"
+  echo "${name}_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu / 60}")"
+}
 
-# RUN
-TIMEFORMAT=%U
-if ! cpu_s=$( { time ngspice -b loop.sp > loop.log 2>&1; } 2>&1 ); then
-  echo "loop: ngspice failed" >&2
-  tail -30 loop.log >&2
-  exit 1
-fi
-if grep -q '^Error' loop.log; then
-  echo "loop: ngspice reported an error" >&2
-  grep '^Error' loop.log >&2
-  exit 1
-fi
-echo "loop_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_s / 60}")"
+measure() {  # name window step_cycle [offset_ps]
+  "$loopmeas" "$1.raw" n=$n vdd="$vdd" ref="v(ref_src)" out="v(clk_out)" lock="v(locked)" inj="v(inj_en_in)" \
+    late="v(late)" supply="$vdd:i(vvdd)" supply="$vdd:i(vvddr)" window="$2" step_cycle="$3" ${4:+offset_ps=$4} \
+    > "$1_meas.log" || { echo "loop: measurement of run $1 failed at $corner" >&2; cat "$1_meas.log" >&2; exit 1; }
+  sed "s/^/$1_/" "$1_meas.log"
+}
 
-"$loopmeas" loop.raw n=$n vdd="$vdd" ref="v(ref_src)" out="v(clk_out)" lock="v(locked)" inj="v(inj_en_in)" \
-  supply="$vdd:i(vvdd)" supply="$vdd:i(vvddr)"
+# Run A starts from the preset code with the free-running phase error, then
+# takes the reference step. Runs B follow on neighbouring codes until the
+# detector's decisions change side, so the two codes that tracking toggles
+# between are both measured.
+transistor_run run_a "$code" 11 7
+measure run_a 3 7
+offset=$(figure run_a_meas ref_to_out_ps)
+side=$(awk "BEGIN{print ($(figure run_a_meas late_share) >= 0.5 ? 1 : -1)}")
+low=$(figure run_a_meas tie_low_ps)
+high=$(figure run_a_meas tie_high_ps)
+neighbour=$code
+found=0
+for attempt in 1 2 3; do
+  neighbour=$((neighbour + side))
+  transistor_run "run_b$attempt" "$neighbour" 8 0
+  measure "run_b$attempt" 3 0 "$offset"
+  low=$(awk "BEGIN{x = $(figure run_b${attempt}_meas tie_low_ps); print (x < $low ? x : $low)}")
+  high=$(awk "BEGIN{x = $(figure run_b${attempt}_meas tie_high_ps); print (x > $high ? x : $high)}")
+  if awk "BEGIN{exit !(($(figure run_b${attempt}_meas late_share) >= 0.5 ? 1 : -1) != $side)}"; then
+    found=1
+    break
+  fi
+done
+echo "toggle_codes = $code $neighbour"
+[ "$found" = 1 ] || { echo "loop: the detector did not change side within three codes of $code at $corner" >&2; exit 1; }
+
+# DETERMINISTIC JITTER WITH THE DETECTOR'S MISMATCH
+# An offset of the detector's zero moves the tracking zero, so the ring is left
+# detuned by beta times that offset each reference cycle.
+dj_loop=$(awk "BEGIN{printf \"%.2f\", $high - $low}")
+dj_detector=$(awk "BEGIN{printf \"%.2f\", $beta * $worst_deviation}")
+echo "dj_toggle_pp_ps = $dj_loop"
+echo "dj_detector_pp_ps = $dj_detector"
+echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_loop + $dj_detector}")"
+echo "power_mw = $(figure run_a_meas power_mw)"
+echo "bench_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_total / 60}")"

@@ -63,6 +63,13 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   if (reference.size() < first + settings.window + 2)
     throw std::runtime_error("run too short for the window");
   size_t last = reference.size() - 1;  // cycles end at reference[last]
+  if (settings.step_cycle > 0) {
+    if (static_cast<size_t>(settings.step_cycle) >= reference.size())
+      throw std::runtime_error("step after the run's end");
+    // The cycle that ends on the stepped edge is stretched by the step, so the window ends one edge before.
+    last = settings.step_cycle - 1;
+  }
+  if (last < first + settings.window) throw std::runtime_error("window starts before the injection");
   size_t window_start = last - settings.window;
   double period = (reference[last] - reference[window_start]) / settings.window;
   double slot = period / settings.n;
@@ -95,6 +102,7 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   std::nth_element(deviations.begin(), deviations.begin() + deviations.size() / 2, deviations.end());
   double offset = center + deviations[deviations.size() / 2];
   if (offset < 0) offset += slot;
+  if (settings.fixed_offset) offset = settings.offset_ps * 1e-12;
   figures.ref_to_out_ps = offset * 1e12;
 
   // JITTER OVER THE WINDOW
@@ -108,10 +116,24 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
     }
   }
   figures.dj_pp_ps = (high - low) * 1e12;
+  figures.tie_low_ps = low * 1e12;
+  figures.tie_high_ps = high * 1e12;
+
+  // DETECTOR DECISIONS
+  // late is retimed half a reference cycle after its decision, so it is read at the next rising edge.
+  if (!waves.late.empty()) {
+    if (waves.late.size() != waves.time.size()) throw std::runtime_error("late of unequal length");
+    int high_count = 0;
+    for (size_t k = window_start + 1; k <= last; ++k) {
+      size_t i = std::lower_bound(waves.time.begin(), waves.time.end(), reference[k]) - waves.time.begin();
+      if (waves.late[std::min(i, waves.time.size() - 1)] >= half) ++high_count;
+    }
+    figures.late_share = static_cast<double>(high_count) / settings.window;
+  }
 
   // ERROR AT THE INJECTION INSTANTS
   std::vector<double> errors;
-  for (size_t k = first; k < last; ++k) {
+  for (size_t k = first; k + 1 < reference.size(); ++k) {
     double target = reference[k] + offset;
     size_t j = first_at_or_after(output, target);
     double nearest = 1e9;
@@ -125,7 +147,7 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   for (size_t k = window_start; k < last; ++k)
     if (std::fabs(errors[k - first]) > std::fabs(worst)) worst = errors[k - first];
   figures.worst_error_ps = worst * 1e12;
-  size_t settled = errors.size();
+  size_t settled = last - first;
   while (settled > 0 && std::fabs(errors[settled - 1]) * 1e12 <= settings.limit_ps) --settled;
   figures.settle_cycles = static_cast<int>(settled);
 
@@ -138,6 +160,10 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   figures.lock_held = !lock_rises.empty() && !lock_dropped && waves.lock.back() >= half;
   if (!lock_rises.empty())
     figures.lock_cycle = static_cast<int>(first_at_or_after(reference, lock_rises.front())) - 1 - static_cast<int>(first);
+
+  // STEP RESPONSE
+  if (settings.step_cycle > 0)
+    for (size_t k = settings.step_cycle; k + 1 < reference.size(); ++k) figures.step_error_ps.push_back(errors[k - first] * 1e12);
 
   figures.power_mw = mean_power_mw(waves, reference[window_start], reference[last]);
   figures.locked = figures.lock_held && figures.count_ok &&

@@ -15,12 +15,16 @@ struct LoopWaves {
   std::vector<double> output;     // spine
   std::vector<double> lock;       // lock flag after its bridge
   std::vector<double> injection;  // inj_en after its bridge
+  std::vector<double> late;       // detector output, optional
   std::vector<Supply> supplies;
 };
 
 struct LoopSettings {
   int n = 10;
-  int window = 64;          // reference cycles judged at the end
+  int window = 64;          // reference cycles judged, ending at the step or at the run's end
+  int step_cycle = 0;       // reference edge from which the reference steps, 0 for none
+  bool fixed_offset = false;  // judge against offset_ps instead of the window's own offset
+  double offset_ps = 0;
   double limit_ps = 30;     // phase error allowed at the injection instants
   double vdd = 1.8;
 };
@@ -34,6 +38,10 @@ struct LoopFigures {
   double initial_error_ps = 0;
   double worst_error_ps = 0; // over the window
   double dj_pp_ps = 0;       // time-interval error of every output edge in the window, peak to peak
+  double tie_low_ps = 0;
+  double tie_high_ps = 0;
+  double late_share = -1;    // share of the window's reference edges that find late high
+  std::vector<double> step_error_ps;  // error at each injection instant from the step on
   double ref_to_out_ps = 0;
   double power_mw = 0;
 };

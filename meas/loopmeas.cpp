@@ -10,7 +10,7 @@
 namespace {
 
 const char* usage =
-    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64]\n";
+    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64] [step_cycle=K] [late=VEC] [offset_ps=X]\n";
 
 }  // namespace
 
@@ -34,6 +34,9 @@ int main(int argc, char** argv) {
       if (key == "n") settings.n = std::stoi(value), have_n = true;
       else if (key == "vdd") settings.vdd = std::stod(value), have_vdd = true;
       else if (key == "window") settings.window = std::stoi(value);
+      else if (key == "step_cycle") settings.step_cycle = std::stoi(value);
+      else if (key == "late") waves.late = raw.at(value);
+      else if (key == "offset_ps") settings.fixed_offset = true, settings.offset_ps = std::stod(value);
       else if (key == "ref") waves.reference = raw.at(value), have_ref = true;
       else if (key == "out") waves.output = raw.at(value), have_out = true;
       else if (key == "lock") waves.lock = raw.at(value), have_lock = true;
@@ -57,9 +60,14 @@ int main(int argc, char** argv) {
     std::printf("settle_cycles = %d\n", figures.settle_cycles);
     std::printf("initial_error_ps = %.2f\n", figures.initial_error_ps);
     std::printf("worst_error_ps = %.2f\n", figures.worst_error_ps);
-    std::printf("dj_pp_ps = %.2f\n", figures.dj_pp_ps);
+    std::printf("dj_loop_pp_ps = %.2f\n", figures.dj_pp_ps);
+    std::printf("tie_low_ps = %.2f\n", figures.tie_low_ps);
+    std::printf("tie_high_ps = %.2f\n", figures.tie_high_ps);
+    if (figures.late_share >= 0) std::printf("late_share = %.3f\n", figures.late_share);
     std::printf("ref_to_out_ps = %.2f\n", figures.ref_to_out_ps);
     std::printf("power_mw = %.4f\n", figures.power_mw);
+    for (size_t k = 0; k < figures.step_error_ps.size(); ++k)
+      std::printf("step_error_ps_%zu = %.2f\n", k, figures.step_error_ps[k]);
   } catch (const std::exception& error) {
     std::cerr << "loopmeas: " << error.what() << "\n";
     return 1;

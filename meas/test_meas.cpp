@@ -50,9 +50,9 @@ std::vector<double> clock(const std::vector<double>& time, const std::vector<dou
   return value;
 }
 
-std::vector<double> reference_rises() {
+std::vector<double> reference_rises(int step_cycle = 0, double step_size = 0) {
   std::vector<double> rises;
-  for (int k = 0; k < cycles; ++k) rises.push_back(1e-9 + k * ref_period);
+  for (int k = 0; k < cycles; ++k) rises.push_back(1e-9 + k * ref_period + (step_cycle > 0 && k >= step_cycle ? step_size : 0));
   return rises;
 }
 
@@ -65,10 +65,11 @@ std::vector<double> output_rises(std::function<double(int)> cycle_error, std::fu
   return rises;
 }
 
-LoopWaves waves(const std::vector<double>& out_rises, double lock_rise = 3e-9, double lock_fall = 1.0) {
+LoopWaves waves(const std::vector<double>& out_rises, double lock_rise = 3e-9, double lock_fall = 1.0,
+                const std::vector<double>& ref_rises = reference_rises()) {
   LoopWaves w;
   w.time = grid();
-  w.reference = clock(w.time, reference_rises(), ref_period / 2);
+  w.reference = clock(w.time, ref_rises, ref_period / 2);
   w.output = clock(w.time, out_rises, ref_period / n / 2);
   w.injection = clock(w.time, {0.5e-9}, 1.0);
   w.lock = clock(w.time, {lock_rise}, lock_fall - lock_rise);
@@ -137,6 +138,50 @@ int main() {
     check(first.locked == 0 && second.locked == 0, "40 ps error is not locked");
     auto third = loop_figures(waves(output_rises([](int k) { return k == 8 ? -40e-12 : (k == 10 ? 20e-12 : 0.0); }, [](int) { return 0.0; })), settings());
     check(near(third.worst_error_ps, -40, 2), "worst early error keeps its sign");
+  }
+
+  // REFERENCE STEP
+  // The reference steps 50 ps late at edge 10 and the output halves its lag each cycle.
+  {
+    auto follow = [](int k) { return k < 10 ? 0.0 : 50e-12 * (1 - std::pow(0.5, k - 10)); };
+    auto w = waves(output_rises(follow, [](int) { return 0.0; }), 3e-9, 1.0, reference_rises(10, 50e-12));
+    auto s = settings();
+    s.step_cycle = 10;
+    auto f = loop_figures(w, s);
+    check(f.step_error_ps.size() == 3, "three cycles after the step");
+    check(f.step_error_ps.size() == 3 && near(f.step_error_ps[0], -50, 1) && near(f.step_error_ps[1], -25, 1),
+          "step reads -50 then -25 ps");
+    check(f.locked == 1 && near(f.dj_pp_ps, 0, 0.2), "window ends at the step");
+    auto e = settings();
+    e.step_cycle = 10;
+    auto early = loop_figures(waves(output_rises([](int k) { return k < 10 ? 0.0 : -50e-12 * std::pow(0.5, k - 10); },
+                                                 [](int) { return 0.0; })), e);
+    check(early.step_error_ps.size() == 3 && near(early.step_error_ps[1], -25, 1), "early output after a fixed reference");
+    e.step_cycle = 40;
+    check(throws([&] { loop_figures(w, e); }), "step after the run's end fails");
+  }
+
+  // FIXED OFFSET AND DETECTOR DECISIONS
+  {
+    auto w = waves(output_rises([](int) { return 10e-12; }, [](int) { return 0.0; }));
+    auto s = settings();
+    s.fixed_offset = true;
+    s.offset_ps = 300;
+    auto f = loop_figures(w, s);
+    check(near(f.tie_low_ps, 10, 0.2) && near(f.tie_high_ps, 10, 0.2), "10 ps late against a fixed 300 ps offset");
+    s.offset_ps = 320;
+    auto g = loop_figures(w, s);
+    check(near(g.tie_low_ps, -10, 0.2), "10 ps early against a fixed 320 ps offset");
+    check(f.late_share < 0, "no late vector, no share");
+    std::vector<double> late_rises;
+    for (int k = 0; k < cycles; k += 2) late_rises.push_back(1e-9 + k * ref_period - 2e-9);
+    w.late = clock(w.time, late_rises, 4e-9);
+    auto h = loop_figures(w, settings());
+    check(near(h.late_share, 0.5, 1e-9), "late high at every other edge");
+    w.late.assign(w.time.size(), 1.8);
+    check(near(loop_figures(w, settings()).late_share, 1, 1e-9), "late always high");
+    w.late.pop_back();
+    check(throws([&] { loop_figures(w, settings()); }), "late of unequal length fails");
   }
 
   // WRONG COUNT
