@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix. Figures are from
-schematic runs at tt unless a corner is named.
+Failures met while building the IP, each with its cause and fix. Figures are from schematic
+runs at tt unless a corner is named. The first cut's notes come first, then those of the second
+cut, which brought two-sided injection, range over every crossing and the complete logic.
 
 Ring oscillator
 ---------------
@@ -104,3 +105,108 @@ Preset at the bottom of a band
    integrator sat saturated at its bottom rail.
    *Fix:* of the bands that hold the target, the search keeps the one with the target nearest
    its mid-code, as the logic's band search will.
+
+Second cut: range over every crossing
+-------------------------------------
+
+DAC reference dead at cold
+   *Symptom:* at ss and tt at -40 C the DAC gave 0.1 to 0.3 uA, and the ring did not start at
+   ss, 1.71 V and -40 C.
+   *Cause:* the start-up device tied vp to vn and held a half-started state in which the
+   start-up pull-down could not act.
+   *Fix:* the start-up device feeds vn from vdd, and the pull-down is 4/0.5. The DAC now
+   starts from its operating point and from a 1 us supply ramp at every point from -40 to
+   125 C and 1.71 to 1.89 V.
+
+Reference drift over temperature
+   *Symptom:* the first mix of the weak-inversion PTAT core with a VGS/R branch drifted +17 %
+   in frequency from -40 to 125 C at tt.
+   *Cause:* at a fixed tail current this ring speeds up by about 5 % over that range, so the
+   expected -10 % did not need cancelling.
+   *Fix:* a slightly CTAT mix (2.125 : 2). Band 3 at code 128 drifts +0.01 to +2.3 % at every
+   process.
+
+Band overlap at ss_hot
+   *Symptom:* 2.9 % overlap at ss_hot with the first enlarged bank.
+   *Cause:* the DAC's span in frequency falls to 1.24 at ss_hot while the first band step
+   grows with the MIM high.
+   *Fix:* weight bias at 3.5 units (span 1.31 to 1.36) and a larger fixed capacitor. The least
+   overlap is now 10.2 % at ss_hot and 8.9 % at ff with the passives high. The LSB is 0.12 %
+   of f, not the 0.1 % of the plan, so the toggle line of the jitter budget grows by about
+   15 %.
+
+Supply sensitivity at ss and -40 C
+   *Symptom:* 28.8 %/V.
+   *Cause:* the tail cascode was in triode with the virtual ground at 0.30 V, the DAC failed
+   to start in the +50 mV run, and the bench started the virtual ground 0.2 V off.
+   *Fix:* a 192 um tail and cascode with a cascoded diode, the start-up fix above, and a
+   5 ns settle from a 0.5 V start. Every measured point is now within 1.7 %/V.
+
+Bench supply parameter in scratch decks
+   *Symptom:* passive-crossing decks at 1.89 V ran at 1.71 V.
+   *Cause:* signoff's decks set ``.param vdd`` after ``.endc``, so an edited copy kept it.
+   *Fix:* the copies were remade with the supply parameter replaced, and run again.
+
+Second cut: tuning DAC segments
+-------------------------------
+
+Corner offset at the carries
+   *Symptom:* with single 0.42 and 0.84 um low bits, ff_cold sat 0.18 LSB off at the carries
+   and 3 of 30 mismatch samples exceeded 0.5 LSB.
+   *Cause:* the kit scales a device's corner threshold shift with its total width, so a
+   0.42 um device shifts 1.44 times as much as a segment.
+   *Fix:* bits 0 and 1 are four and two stacked 1.68 um devices. The offset at ff_cold fell
+   from 0.181 to 0.005 LSB.
+
+Finger width out of the model bin
+   *Symptom:* widening the stacks to 1.72 um made tt worse.
+   *Cause:* 0.43 um fingers leave the 0.42 um model bin.
+   *Fix:* every finger stays at 0.42 um.
+
+Slow settling after a carry
+   *Symptom:* the tail current stays outside half an LSB for 5.5 to 9.5 ns after 127 to 128.
+   *Cause:* the switch gates' charge, about 0.3 to 0.4 fC each against 0.025 to 0.05 fC per
+   LSB and ns, spreads out through the 0.5 pF on itune.
+   *Fix:* none yet. Narrower or wider dump cascodes, matched decoder delays and a capacitor on
+   the cascode bias did not help. The loop model takes the measured settling time.
+
+Second cut: loop model and logic bench
+--------------------------------------
+
+Divider slip lost in the model
+   *Symptom:* a one-edge slip did nothing when the count stood at N - 1.
+   *Cause:* the counter ran past N and still fired on the same edge.
+   *Fix:* the count is taken modulo N.
+
+Edge counts of 9 and 11 in the model
+   *Symptom:* a locked run read 9 and 11 output edges in alternate reference cycles.
+   *Cause:* a locked edge sits on the reference edge and fell into either cycle.
+   *Fix:* each cycle owns its edges from half a slot before its reference edge.
+
+Acquisition after the count search
+   *Symptom:* with the measured tt blocks the model never locked after the band and DAC
+   search, except at N = 11.
+   *Cause:* a 64-cycle count resolves 1.6 %, and the search left the ring about 1 % off,
+   while one pulse moves the ring by at most 37 ps early and 47 ps late, about 0.4 % of a
+   reference cycle. The ring slips and the detector's decisions average out.
+   *Fix:* see the acquisition note below.
+
+Second cut: closed-loop bench
+-----------------------------
+
+Closed loop too slow on a 2 GHz host
+   *Symptom:* the 160-cycle closed loop took 15 to 18 CPU minutes a corner on one host and
+   did not finish in 40 minutes on a 2 GHz Xeon.
+   *Cause:* about 15 CPU seconds a reference cycle on that host (12 000 time points and 40 000
+   iterations for 60 ns, three quarters of it in device evaluation), so the 64 cycles that the
+   lock flag needs alone take 16 minutes, before presets, mismatch runs and the step.
+   *Fix:* the two runs that the specification allows in its place. The settling run is the
+   loop model, fitted to the block benches at that corner, and about twenty reference cycles
+   on transistors start from the preset code, show the count and the correction, take the
+   50 ps reference step, and measure the two codes that tracking toggles between.
+
+Detector mismatch runs
+   *Symptom:* 30 samples of the detector deck took 22 CPU minutes.
+   *Cause:* twelve 12.4 ns transients at a 2 ps step for each sample.
+   *Fix:* the retiming edges 1.5 ns apart, a 5 ps step (0.02 ps change in the offset), and
+   the ten halving steps stop once the latch has decided. One sample now takes about 5 s.
