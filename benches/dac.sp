@@ -31,12 +31,16 @@ vmeas itune ring_in 0
 citune itune vss 10f $ wire between the DAC and the ring
 
 * RING INPUT
-* Copy of the tail bias input of ring_osc: its diode, the gates it drives and
-* its own node cap. The mirror drains sit at vdd, which keeps them saturated.
-xdiode ring_in ring_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in ring_osc
-xcasref vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in ring_osc
-xtail vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as in ring_osc
+* Copy of the tail bias input of ring_osc: its diode, the gates it drives, its
+* MIM and node cap. The mirror drains sit at vdd, which keeps them saturated,
+* and vtail reads the current that sets the ring's frequency.
+xdiode ring_in ring_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in ring_osc
+xcasref vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in ring_osc
+xtail tail ring_in vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as in ring_osc
+xreptail vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as in ring_osc
+xitunecap ring_in vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
 cring ring_in vss 5f
+vtail vdd tail 0
 
 .control
 set num_threads=1
@@ -51,6 +55,8 @@ let i_op = i(vmeas)*1e6
 set i0 = $&i_op
 let v_op = v(itune)
 set v0 = $&v_op
+let tail_op = i(vtail)*1e6
+set tail0 = $&tail_op
 
 alter vd0 dc = $high
 alter vd1 dc = $high
@@ -69,6 +75,8 @@ let i_op = i(vmeas)*1e6
 set i255 = $&i_op
 let v_op = v(itune)
 set v255 = $&v_op
+let tail_op = i(vtail)*1e6
+set tail255 = $&tail_op
 
 alter vd0 dc = 0
 alter vd1 dc = 0
@@ -80,6 +88,8 @@ alter vd6 dc = 0
 op
 let i_op = i(vmeas)*1e6
 set i128 = $&i_op
+let tail_op = i(vtail)*1e6
+set tail128 = $&tail_op
 
 * FIGURES
 let i_min_ua = $i0
@@ -90,8 +100,8 @@ let lsb_ua = (i_max_ua - i_min_ua)/255
 let dnl_major_lsb = ( $i128 - $i127 )/lsb_ua - 1
 let itune_min_v = $v0
 let itune_max_v = $v255
-set target = $&i_mid_ua
-set lsb = $&lsb_ua
+let tail_lsb_ua = ( $tail255 - $tail0 )/255
+set tail_lsb = $&tail_lsb_ua
 echo "i_min_ua = $&i_min_ua"
 echo "i_mid_ua = $&i_mid_ua"
 echo "i_max_ua = $&i_max_ua"
@@ -101,13 +111,27 @@ echo "itune_min_v = $&itune_min_v"
 echo "itune_max_v = $&itune_max_v"
 
 * MAJOR CARRY STEP
-* Settled means within half an LSB of the static code 128 from then on.
+* Settling is read on the ring's tail current, in its own LSB. Settled means
+* within half an LSB either side of the static code 128 from then on, a band
+* 1 LSB wide, so a clean step of one code starts outside it.
+alter vd0 dc = $high
+alter vd1 dc = $high
+alter vd2 dc = $high
+alter vd3 dc = $high
+alter vd4 dc = $high
+alter vd5 dc = $high
+alter vd6 dc = $high
+alter vd7 dc = 0
 tran 5p 50n
-let t_edge = vecmin(time + (v(d7) lt $half))
-let error = abs(i(vmeas)*1e6 - $target)
-let outside = error gt $lsb/2
+let t_edge = vecmin(time + 1*(v(d7) lt $half))
+let error = abs(i(vtail)*1e6 - $tail128)/$tail_lsb
+let outside = error gt 0.5
 let settle_ns = (vecmax(outside*time) - t_edge)*1e9
+let last = length(time) - 1
 
-echo "settle_ns = $&settle_ns"
+* A step that has not settled by the end leaves no figure.
+if outside[last] = 0
+  echo "settle_ns = $&settle_ns"
+end
 .endc
 .end

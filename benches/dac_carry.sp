@@ -1,0 +1,80 @@
+tune_dac step error at the major carries
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* CODE BITS
+vd0 d0_src 0 dc 0
+vd1 d1_src 0 dc 0
+vd2 d2_src 0 dc 0
+vd3 d3_src 0 dc 0
+vd4 d4_src 0 dc 0
+vd5 d5_src 0 dc 0
+vd6 d6_src 0 dc 0
+vd7 d7_src 0 dc 0
+rd0 d0_src d0 1k
+rd1 d1_src d1 1k
+rd2 d2_src d2 1k
+rd3 d3_src d3 1k
+rd4 d4_src d4 1k
+rd5 d5_src d5 1k
+rd6 d6_src d6 1k
+rd7 d7_src d7 1k
+
+xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd vss tune_dac
+vmeas itune ring_in 0
+
+* RING INPUT
+xdiode ring_in ring_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in ring_osc
+
+.control
+set num_threads=1
+
+* CODES
+* Code 0 and 255 set the LSB, and each pair 16k-1, 16k is one major carry.
+* The currents are kept in the const plot, which is current before the first
+* analysis, because every op makes a new plot.
+let amps = vector(256)*0
+op
+let supply = v(vdd)
+set rail = $&supply
+let const.amps[0] = i(vmeas)
+
+foreach code 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127 128 143 144 159 160 175 176 191 192 207 208 223 224 239 240 255
+  let divisor = 1
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = $rail*(floor($code/divisor) - 2*floor($code/(2*divisor)))
+    set drive = $&level
+    alter vd$bit dc = $drive
+    let divisor = 2*divisor
+  end
+  op
+  let const.amps[$code] = i(vmeas)
+end
+setplot const
+
+* STEP ERRORS
+let lsb = (amps[255] - amps[0])/255
+let carry_lsb = -1
+let carry_code = -1
+if lsb > 0
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let upper = 16*$k
+    let error = abs((amps[upper] - amps[upper - 1])/lsb - 1)
+    if error > carry_lsb
+      let carry_lsb = error
+      let carry_code = upper
+    end
+  end
+end
+
+* A reversed or dead DAC leaves no figure, so the row fails.
+let lsb_na = lsb*1e9
+echo "lsb_na = $&lsb_na"
+if carry_lsb >= 0
+  echo "carry_lsb = $&carry_lsb"
+  echo "carry_code = $&carry_code"
+end
+.endc
+.end
