@@ -2,8 +2,7 @@ ring_osc band and code bench
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-* The ring supply ramps so that every run starts the ring from rest.
-vddr vddr 0 pwl(0 0 1n {vdd})
+vddr vddr 0 {vdd}
 vdac vdd_dac 0 {vdd}
 vss vss 0 0
 
@@ -47,101 +46,122 @@ cq0 q0 vss 6f $ output_buffer input
 cq1 q1 vss 10f $ divider clock gates
 cq2 q2 vss 4f $ detector input pair
 
-* The virtual ground and the bias caps take about 35 ns to settle once the ring
-* runs, so periods are taken after 45 ns.
-.tran 5p 60n 0 10p
+* TEMPERATURE PROBE
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1meg
+
+* START
+* The operating point is taken with ph0 held low and the virtual ground held
+* near its running level, so the ring starts at full swing with its tail and
+* DAC already biased. Periods are good to 0.1% after 2 ns.
+.ic v(xring.ph0)=0 v(xring.vgnd)=0.55
+
+.tran 5p 16n 0 10p
 
 .control
 set num_threads=1
 
-* SUPPLY LEVEL
+* SUPPLY AND TEMPERATURE
 op
 let supply_op = v(vdd)
 let half_op = supply_op/2
+let temperature_op = v(temperature)
 set supply = $&supply_op
 set half = $&half_op
+set corner_temp = $&temperature_op
 destroy all
 
-* BANDS AT BOTH CODE ENDS
-* A band's overlap with the next faster one is taken as soon as its top is known.
-* A run that gives no period sets failed, and the range rows then fail.
+* BANDS AT BOTH CODE ENDS AND MID-CODE
+* Band B has b = 7 - B, so band 7 has every capacitor off. A band's overlap
+* with the next faster one is taken once its top is known. A run that gives
+* no period is named, and the range figures are then not printed.
 set overlap = 1e3
 set failed = 0
-foreach b2 0 1
-  foreach b1 0 1
-    foreach b0 0 1
-      let band_index = 4*$b2 + 2*$b1 + $b0
-      set band = $&band_index
-      alter vb0 dc = $b0*$supply
-      alter vb1 dc = $b1*$supply
-      alter vb2 dc = $b2*$supply
-      foreach code 0 255
-        let level = ($code/255)*$supply
-        alter vd0 dc = $&level
-        alter vd1 dc = $&level
-        alter vd2 dc = $&level
-        alter vd3 dc = $&level
-        alter vd4 dc = $&level
-        alter vd5 dc = $&level
-        alter vd6 dc = $&level
-        alter vd7 dc = $&level
-        run
-        let start = 0
-        let stop = 0
-        meas tran start when v(q1)=$half rise=1 td=45n
-        meas tran stop when v(q1)=$half rise=9 td=45n
-        let freq = -1
-        if stop > start
-          let freq = 8/(stop - start)/1e9
+set f_min = 1e3
+set f_max = 0
+set previous_low = 0
+foreach band 7 6 5 4 3 2 1 0
+  let bits = 7 - $band
+  let bit2 = floor(bits/4)
+  let bit1 = floor(bits/2) - 2*bit2
+  let bit0 = bits - 2*floor(bits/2)
+  alter vb0 dc = $&bit0*$supply
+  alter vb1 dc = $&bit1*$supply
+  alter vb2 dc = $&bit2*$supply
+  foreach code 0 128 255
+    let code_bits = $code
+    let index = 0
+    while index < 8
+      let level = (floor(code_bits/2^index) - 2*floor(code_bits/2^(index + 1)))*$supply
+      set source = "vd$&index"
+      alter $source dc = $&level
+      let index = index + 1
+    end
+    run
+    let start = 0
+    let stop = 0
+    meas tran start when v(q1)=$half rise=1 td=2n
+    meas tran stop when v(q1)=$half rise=5 td=2n
+    if stop > start
+      let freq = 4/(stop - start)/1e9
+      meas tran ring_current avg i(vddr) from=2n to=16n
+      let tail_ua = -ring_current*1e6
+    else
+      let freq = -1
+      set failed = 1
+      echo "ring: no oscillation at band $band (b = $&bit2$&bit1$&bit0), code $code, $supply V, $corner_temp C"
+    end
+    if $code = 0
+      echo "f_low_ghz_band$band = $&freq"
+      set low = $&freq
+    end
+    if $code = 128
+      echo "f_mid_ghz_band$band = $&freq"
+    end
+    if $code = 255
+      echo "f_high_ghz_band$band = $&freq"
+      if freq > $f_max
+        set f_max = $&freq
+      end
+      if $low < $f_min
+        set f_min = $low
+      end
+      if $band < 7
+        let pair_overlap = ($&freq - $previous_low)/$previous_low*100
+        if pair_overlap < $overlap
+          set overlap = $&pair_overlap
         end
-        if freq < 0
-          set failed = 1
-        end
-        meas tran ring_current avg i(vddr) from=45n to=60n
-        let tail_ua = -ring_current*1e6
-        if $code = 0
-          set low = $&freq
-          echo "f_low_ghz_band$band = $&freq"
-        else
-          echo "f_high_ghz_band$band = $&freq"
-          if $band = 0
-            set f_max = $&freq
-          else
-            let pair_overlap = ($&freq - $previous_low)/$previous_low*100
-            if pair_overlap < $overlap
-              set overlap = $&pair_overlap
-            end
-          end
-          if $band = 3
-            let span = $&freq/$low
-            set dac_span = $&span
-          end
-          set previous_low = $low
-        end
-        if $band = 3
-          echo "tail_ua_code$code = $&tail_ua"
-        end
-        destroy all
+      end
+      set previous_low = $low
+    end
+    if $band = 3
+      if freq > 0
+        echo "tail_ua_code$code = $&tail_ua"
+      end
+      if $code = 0
+        set band3_low = $&freq
+      end
+      if $code = 255
+        let span = $&freq/$band3_low
+        set dac_span = $&span
       end
     end
+    destroy all
   end
 end
 
 * RANGE AND OVERLAP
-if $failed = 1
-  set low = 99
-  set f_max = 0
-  set overlap = -100
+if $failed = 0
+  echo "f_min_ghz = $f_min"
+  echo "f_max_ghz = $f_max"
+  echo "overlap_pct = $overlap"
+  echo "dac_span = $dac_span"
 end
-echo "f_min_ghz = $low"
-echo "f_max_ghz = $f_max"
-echo "overlap_pct = $overlap"
-echo "dac_span = $dac_span"
 
-* MID CODE AT BAND 011 AND RING SUPPLY STEPS
-alter vb0 dc = $supply
-alter vb1 dc = $supply
-alter vb2 dc = 0
+* BAND 3 AT MID-CODE, RING SUPPLY STEPS
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = $supply
 alter vd0 dc = 0
 alter vd1 dc = 0
 alter vd2 dc = 0
@@ -152,35 +172,40 @@ alter vd6 dc = 0
 alter vd7 dc = $supply
 foreach step 0 -0.05 0.05
   let ring_supply = $supply + $step
-  alter @vddr[pwl] = [ 0 0 1n $&ring_supply ]
+  alter vddr dc = $&ring_supply
   run
   let start = 0
   let stop = 0
-  meas tran start when v(q1)=$half rise=1 td=45n
-  meas tran stop when v(q1)=$half rise=9 td=45n
-  let freq = 0
+  meas tran start when v(q1)=$half rise=1 td=2n
+  meas tran stop when v(q1)=$half rise=5 td=2n
+  let freq = -1
   if stop > start
-    let freq = 8/(stop - start)/1e9
+    let freq = 4/(stop - start)/1e9
+  else
+    set failed = 1
+    echo "ring: no oscillation at band 3, code 128, ring supply $&ring_supply V, $corner_temp C"
   end
   if $step = 0
-    meas tran ring_current avg i(vddr) from=45n to=60n
-    meas tran bias_current avg i(vdd) from=45n to=60n
-    meas tran vgnd_avg avg v(xring.vgnd) from=45n to=60n
-    meas tran swing_low min v(xring.ph0) from=45n to=60n
-    meas tran swing_high max v(xring.ph0) from=45n to=60n
-    let f_mid_ghz = freq
-    let stage_delay_ps = 1e3/(6*freq)
-    let tail_ua_code128 = -ring_current*1e6
-    let ring_power_mw = -(ring_current*ring_supply + bias_current*$supply)*1e3
-    let swing_v = swing_high - swing_low
-    echo "f_mid_ghz = $&f_mid_ghz"
-    echo "stage_delay_ps = $&stage_delay_ps"
-    echo "tail_ua_code128 = $&tail_ua_code128"
-    echo "ring_power_mw = $&ring_power_mw"
-    let virtual_ground_v = vgnd_avg
-    echo "virtual_ground_v = $&virtual_ground_v"
-    echo "swing_low_v = $&swing_low"
-    echo "swing_v = $&swing_v"
+    if freq > 0
+      meas tran ring_current avg i(vddr) from=2n to=16n
+      meas tran bias_current avg i(vdd) from=2n to=16n
+      meas tran vgnd_avg avg v(xring.vgnd) from=2n to=16n
+      meas tran swing_low min v(xring.ph0) from=2n to=16n
+      meas tran swing_high max v(xring.ph0) from=2n to=16n
+      let f_mid_ghz = freq
+      let stage_delay_ps = 1e3/(6*freq)
+      let tail_ua_code128 = -ring_current*1e6
+      let ring_power_mw = -(ring_current*ring_supply + bias_current*$supply)*1e3
+      let swing_v = swing_high - swing_low
+      echo "f_mid_ghz = $&f_mid_ghz"
+      echo "stage_delay_ps = $&stage_delay_ps"
+      echo "tail_ua_code128 = $&tail_ua_code128"
+      echo "ring_power_mw = $&ring_power_mw"
+      let virtual_ground_v = vgnd_avg
+      echo "virtual_ground_v = $&virtual_ground_v"
+      echo "swing_low_v = $&swing_low"
+      echo "swing_v = $&swing_v"
+    end
   end
   if $step < 0
     set f_down = $&freq
@@ -190,8 +215,50 @@ foreach step 0 -0.05 0.05
   end
   destroy all
 end
-let supply_pct_per_v = ln($f_up/$f_down)/0.1*100
-echo "supply_pct_per_v = $&supply_pct_per_v"
+if $f_down > 0
+  if $f_up > 0
+    let supply_pct_per_v = ln($f_up/$f_down)/0.1*100
+    echo "supply_pct_per_v = $&supply_pct_per_v"
+  end
+end
+alter vddr dc = $supply
+
+* DRIFT OVER TEMPERATURE
+* The same band and code at both ends of the temperature range, at this
+* corner's process, supply and passives. The probe confirms the devices moved.
+foreach temperature -40 125
+  option temp = $temperature
+  run
+  let start = 0
+  let stop = 0
+  meas tran start when v(q1)=$half rise=1 td=2n
+  meas tran stop when v(q1)=$half rise=5 td=2n
+  meas tran device_temp avg v(temperature) from=0 to=1n
+  let freq = -1
+  if stop > start
+    let freq = 4/(stop - start)/1e9
+  else
+    echo "ring: no oscillation at band 3, code 128, $supply V, $temperature C"
+  end
+  if abs(device_temp - $temperature) > 0.5
+    let freq = -1
+    echo "ring: the run meant for $temperature C ran at $&device_temp C"
+  end
+  if $temperature < 0
+    set f_cold = $&freq
+  else
+    set f_hot = $&freq
+  end
+  destroy all
+end
+if $f_cold > 0
+  if $f_hot > 0
+    let drift_pct = ($f_hot/$f_cold - 1)*100
+    echo "f_cold_ghz = $f_cold"
+    echo "f_hot_ghz = $f_hot"
+    echo "drift_pct = $&drift_pct"
+  end
+end
 .endc
 
 .end

@@ -1,61 +1,64 @@
 .subckt ring_osc pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss
 
 * TAIL BIAS
-xdiode itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, itune near 0.78 V at 25 uA
-xcasref pref itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, bias branch current
+* xdcasc copies the tail cascode onto the diode, so the 12x mirror holds with
+* the tail at only 0.15 V. At ss, 1.71 V and -40 C vgnd falls to about 0.35 V.
+xdcasc itune vcas dmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1/12 of xcasc
+xdiode dmid itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, itune near 0.7 V at 30 uA
+xcasref pref itune vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, bias branch current
 xcasp1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, mirror only
 xcasp2 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xcasp1
-xcasd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak diode, tmid ~0.2 V at tt
-xtail tmid itune vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 12x unit
-xcasc vgnd vcas tmid vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ short, low vov so it stays saturated with vgnd near 0.4 V at ss_hot
-* vgnd integrates the ring's charge, so part of each pulse's correction
-* leaks back through it as vgnd recovers. The large decap slows that recovery
-* to several ns, so more of the correction is left at the next reference edge.
-xdecap vgnd vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ ~3.5 pF
+xcasd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same length as xcasc at ~20x its density, tmid ~0.17 V
+xtail tmid itune vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 12x unit, near weak inversion for a low vdsat
+xcasc vgnd vcas tmid vss sky130_fd_pr__nfet_01v8 w=192 l=0.25 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ short, saturated down to vgnd ~0.3 V
+* The decap only smooths the ring's own ripple on vgnd. At 1 pF vgnd follows a
+* code or band step within a few ns.
+xdecap vgnd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ ~1 pF
 xitunecap itune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF, absorbs the replica tail's kick
 xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xitunecap
 citune itune vss 5f
+cdmid dmid vss 2f
 cpref pref vss 2f
 cvcas vcas vss 2f
-ctmid tmid vss 5f
+ctmid tmid vss 10f
 cvgnd vgnd vss 20f
 
 * RING
 * Inverter k drives ph(k+1). Minimum length because a 2x-length ring with
 * the same current cannot reach the top band; its flicker is high-passed by
 * the injection.
-xn0 ph1 ph0 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets vgnd; narrower starves the cascode at ss_hot
-xp0 ph1 ph0 vddr vddr sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ph0 high ~48% of the cycle at tt
-xn1 ph2 ph1 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xn0
-xp1 ph2 ph1 vddr vddr sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xp0
-xn2 ph0 ph2 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xn0
-xp2 ph0 ph2 vddr vddr sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xp0
-xfix0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ sets the top band, trimmed after extraction
-xfix1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ as xfix0
-xfix2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ as xfix0
+xn0 ph1 ph0 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ sets vgnd; narrower starves the tail at ss, -40 C
+xp0 ph1 ph0 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ph0 high ~48% of the cycle at tt
+xn1 ph2 ph1 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xn0
+xp1 ph2 ph1 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xp0
+xn2 ph0 ph2 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xn0
+xp2 ph0 ph2 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xp0
+xfix0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ sets the top band, trimmed after extraction
+xfix1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as xfix0
+xfix2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as xfix0
 cph0 ph0 vss 5f
 cph1 ph1 vss 5f
 cph2 ph2 vss 5f
 
 * BAND BANK
-xband00 ph0 bank00 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ 1C, ~7.6 fF
-xband01 ph0 bank01 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ 2C
-xband02 ph0 bank02 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ 4C
-xsw00 bank00 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ron*C well under a stage delay
-xsw01 bank01 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x xsw00
-xsw02 bank02 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4x xsw00
-xband10 ph1 bank10 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ as xband00
-xband11 ph1 bank11 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ as xband01
-xband12 ph1 bank12 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ as xband02
-xsw10 bank10 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsw00
-xsw11 bank11 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw01
-xsw12 bank12 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw02
-xband20 ph2 bank20 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ as xband00
-xband21 ph2 bank21 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ as xband01
-xband22 ph2 bank22 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ as xband02
-xsw20 bank20 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsw00
-xsw21 bank21 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw01
-xsw22 bank22 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw02
+xband00 ph0 bank00 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ 1C, ~15 fF
+xband01 ph0 bank01 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ 2C
+xband02 ph0 bank02 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1.8 $ 4C
+xsw00 bank00 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron*C well under a stage delay
+xsw01 bank01 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x xsw00
+xsw02 bank02 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xsw00
+xband10 ph1 bank10 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ as xband00
+xband11 ph1 bank11 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ as xband01
+xband12 ph1 bank12 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1.8 $ as xband02
+xsw10 bank10 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw00
+xsw11 bank11 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw01
+xsw12 bank12 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw02
+xband20 ph2 bank20 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ as xband00
+xband21 ph2 bank21 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ as xband01
+xband22 ph2 bank22 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1.8 $ as xband02
+xsw20 bank20 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw00
+xsw21 bank21 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw01
+xsw22 bank22 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw02
 cbank00 bank00 vss 1f
 cbank01 bank01 vss 1f
 cbank02 bank02 vss 1f

@@ -9,20 +9,27 @@ xmp2 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 
 
 * START-UP
 xms1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakest pull-up, 0.5 uA
-xms2 su vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outruns xms1 once vn is up
-xms3 vp su vn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up path only, min W
+xms2 su vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the core current, still wins at -40 C
+xms3 vdd su vn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts vn from vdd, so it never shorts the mirror
+
+* CTAT BRANCH
+* va carries the core current less VGS/R in xra, so a mirror of xna taken
+* from a larger copy of the core current leaves a VGS/R share in the sum.
+xmp3 va vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1x core
+xna va va vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ near weak inversion, steep VGS over temperature
+xra va vss vss sky130_fd_pr__res_high_po_0p35 l=300 $ about 0.28 Mohm, takes ~60% of the copy
+
+* BIAS SUM
+xmp4 vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=2 nf=4 ad=1.2325 as=1.8488 pd=9.66 ps=14.49 $ 2.125x core, sets the lean over temperature
+xnc vbn va vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2x xna
+xnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=0.87 as=0.87 pd=13.74 ps=13.74 $ 1.25x xmn1, sets the unit current
 
 * BIAS BRANCHES
-* A resistor across each PMOS diode takes about a third of its branch. That
-* share shrinks when hot or when res_high_po is high, so the mirrored currents
-* lean further PTAT than the core and oppose the ring's corner shift.
-xma vpf vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 2x core
+xma vpf vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 2 units
 xdf vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ quarter of xmf
-xrf vdd vpf vss sky130_fd_pr__res_high_po_0p35 l=430 $ about 0.4 Mohm, PTAT lean of the fixed part
-xmb vpw vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=12 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 3x core, sets a 1.25x span in frequency
+xmb vpw vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ 3.5 units, sets a 1.3x span in frequency
 xdw vpw vpw vdd vdd sky130_fd_pr__pfet_01v8 w=107.52 l=20 nf=256 ad=15.5904 as=15.7122 pd=181.76 ps=183.18 $ 256 weight units, gm for settling
-xrw vdd vpw vss sky130_fd_pr__res_high_po_0p35 l=200 $ PTAT lean of the weights
-xmc vcas vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 uA, half of core
+xmc vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ half unit
 xdc vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, leaves 0.4 V on the sources
 
 * WEIGHT BIAS BOOST
@@ -30,11 +37,11 @@ xdc vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.12
 * start-up budget.
 * xbst pulls vpw down until the replica outruns the kick sink, then lets go.
 xwr kick vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ 16 weight units
-xmk kick vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 uA, under xwr at every corner
+xmk kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 uA, under xwr at every corner
 xbst vss kick vpw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, still strong near the final vpw
 
 * FIXED CURRENT
-xmf sum vpf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ 20 uA, low vdsat
+xmf sum vpf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ ~29 uA at tt, low vdsat
 
 * BINARY WEIGHTS
 * Every finger is 0.42 x 20 um, so each weight sits in the same model bin. The
