@@ -81,19 +81,19 @@ xidle2 ph2 vss vgnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 
 * not share vgnd: a fall once a reference cycle on the ring's tail would take
 * a node's worth of the ring's charge and pull the ring late by ~230 ps. Its
 * tail idles in triode while pulse is low, so its fall starts from near vss.
-xreptail reptmid itune vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of xtail
-xrepcasc repgnd vcas reptmid vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of xcasc
-xrepn rep pulse repgnd vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xn0
-xrepp rep pulse vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xp0
-xrepfix rep vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ half of xfix0
-xrepband0 rep repbank0 sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23 $ half of xband00
-xrepband1 rep repbank1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=1.23 $ half of xband01
-xrepband2 rep repbank2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=1.23 $ half of xband02
-xrepsw0 repbank0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, as xsw00
-xrepsw1 repbank1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xsw01
-xrepsw2 repbank2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xsw02
-xrepdn repdummy rep repgnd vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the gate load of the next ring stage
-xrepdp repdummy rep vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xrepdn
+xreptail reptmid itune vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of xtail
+xrepcasc repgnd vcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of xcasc
+xrepn rep pulse repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half of xn0
+xrepp rep pulse vddr vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of xp0
+xrepfix rep vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ half of xfix0
+xrepband0 rep repbank0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=1.23 $ half of xband00
+xrepband1 rep repbank1 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=1.23 $ half of xband01
+xrepband2 rep repbank2 sky130_fd_pr__cap_mim_m3_1 w=10.87 l=1.23 $ half of xband02
+xrepsw0 repbank0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xsw00
+xrepsw1 repbank1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xsw01
+xrepsw2 repbank2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xsw02
+xrepdn repdummy rep repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half the gate load of the next ring stage
+xrepdp repdummy rep vddr vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xrepdn
 crep rep vss 3f
 crepgnd repgnd vss 5f
 creptmid reptmid vss 3f
