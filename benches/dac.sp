@@ -31,15 +31,27 @@ vmeas itune ring_in 0
 citune itune vss 10f $ wire between the DAC and the ring
 
 * RING INPUT
-* Copy of the tail bias input of ring_osc: its diode, the gates it drives, its
-* MIM and node cap. The mirror drains sit at vdd, which keeps them saturated,
-* and vtail reads the current that sets the ring's frequency.
-xdiode ring_in ring_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in ring_osc
-xcasref vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in ring_osc
-xtail tail ring_in vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as in ring_osc
-xreptail vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as in ring_osc
+* Copy of the tail bias of ring_osc: its cascoded diode, the bias branch, the
+* gates that itune drives and its caps. The tail drains sit at vdd, which keeps
+* them saturated, and vtail reads the current that sets the ring's frequency.
+xdcasc ring_in vcas dmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as in ring_osc
+xdiode dmid ring_in vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as in ring_osc
+xcasref pref ring_in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as in ring_osc
+xcasp1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in ring_osc
+xcasp2 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in ring_osc
+xcasd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ring_osc
+xtail tmid ring_in vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as in ring_osc
+xcasc tail vcas tmid vss sky130_fd_pr__nfet_01v8 w=192 l=0.25 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as in ring_osc
+xreptail reptmid ring_in vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as in ring_osc
+xrepcasc vdd vcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as in ring_osc
 xitunecap ring_in vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
+xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
 cring ring_in vss 5f
+cdmid dmid vss 2f
+cpref pref vss 2f
+cvcas vcas vss 2f
+ctmid tmid vss 10f
+creptmid reptmid vss 5f
 vtail vdd tail 0
 
 .control
