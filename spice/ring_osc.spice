@@ -41,21 +41,21 @@ cph1 ph1 vss 5f
 cph2 ph2 vss 5f
 
 * BAND BANK
-xband00 ph0 bank00 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ 1C, ~15 fF
-xband01 ph0 bank01 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ 2C
-xband02 ph0 bank02 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1.8 $ 4C
+xband00 ph0 bank00 sky130_fd_pr__cap_mim_m3_1 w=4.22 l=1.8 $ 1C, ~17 fF
+xband01 ph0 bank01 sky130_fd_pr__cap_mim_m3_1 w=8.59 l=1.8 $ 2C
+xband02 ph0 bank02 sky130_fd_pr__cap_mim_m3_1 w=17.33 l=1.8 $ 4C
 xsw00 bank00 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron*C well under a stage delay
 xsw01 bank01 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x xsw00
 xsw02 bank02 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xsw00
-xband10 ph1 bank10 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ as xband00
-xband11 ph1 bank11 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ as xband01
-xband12 ph1 bank12 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1.8 $ as xband02
+xband10 ph1 bank10 sky130_fd_pr__cap_mim_m3_1 w=4.22 l=1.8 $ as xband00
+xband11 ph1 bank11 sky130_fd_pr__cap_mim_m3_1 w=8.59 l=1.8 $ as xband01
+xband12 ph1 bank12 sky130_fd_pr__cap_mim_m3_1 w=17.33 l=1.8 $ as xband02
 xsw10 bank10 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw00
 xsw11 bank11 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw01
 xsw12 bank12 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw02
-xband20 ph2 bank20 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=1.8 $ as xband00
-xband21 ph2 bank21 sky130_fd_pr__cap_mim_m3_1 w=7.65 l=1.8 $ as xband01
-xband22 ph2 bank22 sky130_fd_pr__cap_mim_m3_1 w=15.45 l=1.8 $ as xband02
+xband20 ph2 bank20 sky130_fd_pr__cap_mim_m3_1 w=4.22 l=1.8 $ as xband00
+xband21 ph2 bank21 sky130_fd_pr__cap_mim_m3_1 w=8.59 l=1.8 $ as xband01
+xband22 ph2 bank22 sky130_fd_pr__cap_mim_m3_1 w=17.33 l=1.8 $ as xband02
 xsw20 bank20 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw00
 xsw21 bank21 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw01
 xsw22 bank22 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw02
