@@ -86,9 +86,9 @@ xrepcasc repgnd vcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as
 xrepn rep pulse repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half of xn0
 xrepp rep pulse vddr vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of xp0
 xrepfix rep vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ half of xfix0
-xrepband0 rep repbank0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=1.23 $ half of xband00
-xrepband1 rep repbank1 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=1.23 $ half of xband01
-xrepband2 rep repbank2 sky130_fd_pr__cap_mim_m3_1 w=10.87 l=1.23 $ half of xband02
+xrepband0 rep repbank0 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=1.23 $ half of xband00
+xrepband1 rep repbank1 sky130_fd_pr__cap_mim_m3_1 w=6.02 l=1.23 $ half of xband01
+xrepband2 rep repbank2 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=1.23 $ half of xband02
 xrepsw0 repbank0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xsw00
 xrepsw1 repbank1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xsw01
 xrepsw2 repbank2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xsw02
