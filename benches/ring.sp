@@ -52,11 +52,12 @@ rtemperature temperature 0 1meg
 
 * START
 * The operating point is taken with ph0 held low and the virtual ground held
-* near its running level, so the ring starts at full swing with its tail and
-* DAC already biased. Periods are good to 0.1% after 2 ns.
-.ic v(xring.ph0)=0 v(xring.vgnd)=0.55
+* mid-range, so the ring starts at full swing with its tail and DAC already
+* biased. vgnd then moves by up to 0.2 V, and the periods are good to 0.1%
+* after 5 ns.
+.ic v(xring.ph0)=0 v(xring.vgnd)=0.5
 
-.tran 5p 16n 0 10p
+.tran 5p 19n 0 10p
 
 .control
 set num_threads=1
@@ -100,26 +101,32 @@ foreach band 7 6 5 4 3 2 1 0
     run
     let start = 0
     let stop = 0
-    meas tran start when v(q1)=$half rise=1 td=2n
-    meas tran stop when v(q1)=$half rise=5 td=2n
+    meas tran start when v(q1)=$half rise=1 td=5n
+    meas tran stop when v(q1)=$half rise=5 td=5n
     if stop > start
       let freq = 4/(stop - start)/1e9
-      meas tran ring_current avg i(vddr) from=2n to=16n
+      meas tran ring_current avg i(vddr) from=5n to=19n
       let tail_ua = -ring_current*1e6
     else
       let freq = -1
       set failed = 1
       echo "ring: no oscillation at band $band (b = $&bit2$&bit1$&bit0), code $code, $supply V, $corner_temp C"
     end
+    if freq > 0
+      if $code = 0
+        echo "f_low_ghz_band$band = $&freq"
+      end
+      if $code = 128
+        echo "f_mid_ghz_band$band = $&freq"
+      end
+      if $code = 255
+        echo "f_high_ghz_band$band = $&freq"
+      end
+    end
     if $code = 0
-      echo "f_low_ghz_band$band = $&freq"
       set low = $&freq
     end
-    if $code = 128
-      echo "f_mid_ghz_band$band = $&freq"
-    end
     if $code = 255
-      echo "f_high_ghz_band$band = $&freq"
       if freq > $f_max
         set f_max = $&freq
       end
@@ -176,8 +183,8 @@ foreach step 0 -0.05 0.05
   run
   let start = 0
   let stop = 0
-  meas tran start when v(q1)=$half rise=1 td=2n
-  meas tran stop when v(q1)=$half rise=5 td=2n
+  meas tran start when v(q1)=$half rise=1 td=5n
+  meas tran stop when v(q1)=$half rise=5 td=5n
   let freq = -1
   if stop > start
     let freq = 4/(stop - start)/1e9
@@ -187,11 +194,11 @@ foreach step 0 -0.05 0.05
   end
   if $step = 0
     if freq > 0
-      meas tran ring_current avg i(vddr) from=2n to=16n
-      meas tran bias_current avg i(vdd) from=2n to=16n
-      meas tran vgnd_avg avg v(xring.vgnd) from=2n to=16n
-      meas tran swing_low min v(xring.ph0) from=2n to=16n
-      meas tran swing_high max v(xring.ph0) from=2n to=16n
+      meas tran ring_current avg i(vddr) from=5n to=19n
+      meas tran bias_current avg i(vdd) from=5n to=19n
+      meas tran vgnd_avg avg v(xring.vgnd) from=5n to=19n
+      meas tran swing_low min v(xring.ph0) from=5n to=19n
+      meas tran swing_high max v(xring.ph0) from=5n to=19n
       let f_mid_ghz = freq
       let stage_delay_ps = 1e3/(6*freq)
       let tail_ua_code128 = -ring_current*1e6
@@ -231,8 +238,8 @@ foreach temperature -40 125
   run
   let start = 0
   let stop = 0
-  meas tran start when v(q1)=$half rise=1 td=2n
-  meas tran stop when v(q1)=$half rise=5 td=2n
+  meas tran start when v(q1)=$half rise=1 td=5n
+  meas tran stop when v(q1)=$half rise=5 td=5n
   meas tran device_temp avg v(temperature) from=0 to=1n
   let freq = -1
   if stop > start
