@@ -47,8 +47,7 @@ xmf sum vpf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36
 * Every finger is 0.42 x 20 um, so each weight sits in the same model bin. The
 * kit's ss and ff Vt shift grows as a device narrows, so the two lowest bits are
 * stacks of 1.68 um devices rather than single narrow ones. The low bits then
-* hold within 0.1 LSB of a segment at every corner, against 0.18 LSB at ff_cold
-* for single devices.
+* hold within 0.1 LSB of a segment at every corner.
 xw0a c0 vpw w0a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ 1 unit as four in series
 xw0b w0a vpw w0b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ as xw0a
 xw0c w0b vpw w0c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ as xw0a
@@ -241,8 +240,8 @@ xsou15 u15 off15 sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xsdu15 u15 on15 dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
 
 * CASCODES
-* The dump cascode holds dump about 30 mV under sum. Narrower or wider, the
-* carry's glitch charge grows and the 127/128 step settles later.
+* The dump cascode holds dump within about 10 mV of sum, so a weight's drain
+* hardly moves when it is steered.
 xcm itune vcas sum vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 nf=12 ad=2.088 as=2.436 pd=17.88 ps=20.86 $ wide lvt, low impedance at sum
 xcd vss vcas dump vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76 $ matches dump to sum
 csum sum vss 10f $ wire across the weights
