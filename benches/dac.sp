@@ -31,12 +31,28 @@ vmeas itune ring_in 0
 citune itune vss 10f $ wire between the DAC and the ring
 
 * RING INPUT
-* Copy of the tail bias input of ring_osc: its diode, the gates it drives and
-* its own node cap. The mirror drains sit at vdd, which keeps them saturated.
-xdiode ring_in ring_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in ring_osc
-xcasref vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in ring_osc
-xtail vdd ring_in vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as in ring_osc
+* Copy of the tail bias of ring_osc: its cascoded diode, the bias branch, the
+* gates that itune drives and its caps. The tail drains sit at vdd, which keeps
+* them saturated, and vtail reads the current that sets the ring's frequency.
+xdcasc ring_in vcas dmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as in ring_osc
+xdiode dmid ring_in vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as in ring_osc
+xcasref pref ring_in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as in ring_osc
+xcasp1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in ring_osc
+xcasp2 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in ring_osc
+xcasd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ring_osc
+xtail tmid ring_in vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as in ring_osc
+xcasc tail vcas tmid vss sky130_fd_pr__nfet_01v8 w=192 l=0.25 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as in ring_osc
+xreptail reptmid ring_in vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as in ring_osc
+xrepcasc vdd vcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as in ring_osc
+xitunecap ring_in vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
+xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
 cring ring_in vss 5f
+cdmid dmid vss 2f
+cpref pref vss 2f
+cvcas vcas vss 2f
+ctmid tmid vss 10f
+creptmid reptmid vss 5f
+vtail vdd tail 0
 
 .control
 set num_threads=1
@@ -51,6 +67,8 @@ let i_op = i(vmeas)*1e6
 set i0 = $&i_op
 let v_op = v(itune)
 set v0 = $&v_op
+let tail_op = i(vtail)*1e6
+set tail0 = $&tail_op
 
 alter vd0 dc = $high
 alter vd1 dc = $high
@@ -69,6 +87,8 @@ let i_op = i(vmeas)*1e6
 set i255 = $&i_op
 let v_op = v(itune)
 set v255 = $&v_op
+let tail_op = i(vtail)*1e6
+set tail255 = $&tail_op
 
 alter vd0 dc = 0
 alter vd1 dc = 0
@@ -80,6 +100,8 @@ alter vd6 dc = 0
 op
 let i_op = i(vmeas)*1e6
 set i128 = $&i_op
+let tail_op = i(vtail)*1e6
+set tail128 = $&tail_op
 
 * FIGURES
 let i_min_ua = $i0
@@ -90,8 +112,8 @@ let lsb_ua = (i_max_ua - i_min_ua)/255
 let dnl_major_lsb = ( $i128 - $i127 )/lsb_ua - 1
 let itune_min_v = $v0
 let itune_max_v = $v255
-set target = $&i_mid_ua
-set lsb = $&lsb_ua
+let tail_lsb_ua = ( $tail255 - $tail0 )/255
+set tail_lsb = $&tail_lsb_ua
 echo "i_min_ua = $&i_min_ua"
 echo "i_mid_ua = $&i_mid_ua"
 echo "i_max_ua = $&i_max_ua"
@@ -101,13 +123,27 @@ echo "itune_min_v = $&itune_min_v"
 echo "itune_max_v = $&itune_max_v"
 
 * MAJOR CARRY STEP
-* Settled means within half an LSB of the static code 128 from then on.
+* Settling is read on the ring's tail current, in its own LSB. Settled means
+* within half an LSB either side of the static code 128 from then on, a band
+* 1 LSB wide, so a clean step of one code starts outside it.
+alter vd0 dc = $high
+alter vd1 dc = $high
+alter vd2 dc = $high
+alter vd3 dc = $high
+alter vd4 dc = $high
+alter vd5 dc = $high
+alter vd6 dc = $high
+alter vd7 dc = 0
 tran 5p 50n
-let t_edge = vecmin(time + (v(d7) lt $half))
-let error = abs(i(vmeas)*1e6 - $target)
-let outside = error gt $lsb/2
+let t_edge = vecmin(time + 1*(v(d7) lt $half))
+let error = abs(i(vtail)*1e6 - $tail128)/$tail_lsb
+let outside = error gt 0.5
 let settle_ns = (vecmax(outside*time) - t_edge)*1e9
+let last = length(time) - 1
 
-echo "settle_ns = $&settle_ns"
+* A step that has not settled by the end leaves no figure.
+if outside[last] = 0
+  echo "settle_ns = $&settle_ns"
+end
 .endc
 .end
