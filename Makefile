@@ -18,6 +18,7 @@ $(BIN)/test_meas: meas/test_meas.cpp $(MEAS) meas/raw.hpp meas/loop.hpp
 
 # LOGIC CO-SIMULATION
 include rtl/cosim.mk
+include model/model.mk
 
 # TESTS
 test-meas: $(BIN)/test_meas

@@ -1,0 +1,59 @@
+#pragma once
+
+#include <vector>
+
+#include "params.hpp"
+
+// RING
+// Free-running frequency over band, code, ring supply and temperature.
+struct Ring {
+  double f_ghz[8][3];          // codes 0, 128 and 255, band 7 fastest
+  double supply_per_v = 0;     // d ln f / d vddr
+  double drift_per_c = 0;      // d ln f / d temperature
+  double vdd = 1.8;
+  double temp_c = 27;
+
+  explicit Ring(const Parameters& parameters);
+  double frequency_ghz(int band, double code, double vddr, double temp_c) const;
+};
+
+// INJECTION
+// Phase moved by one pulse against the pre-injection error, over a whole ring period.
+class Transfer {
+ public:
+  explicit Transfer(const Parameters& parameters);
+  double moved_ps(double error_ps, double period_ps) const;
+  double strongest_ps(double period_ps) const;  // largest pull, either sign
+
+ private:
+  std::vector<double> error_;
+  std::vector<double> moved_;
+  double period_ps_ = 0;
+};
+
+// DETECTOR
+class Detector {
+ public:
+  Detector(const Parameters& parameters, double mismatch_ps);
+  double zero_ps(int n, double code) const;
+  bool late(double error_ps, int n, double code) const { return error_ps > zero_ps(n, code); }
+
+ private:
+  double n8_fast_, n8_slow_, n12_fast_, n12_slow_;
+  double mismatch_ps_;
+};
+
+// DAC
+// The code moves the ring as a first-order lag. A one-LSB step is taken to settle
+// to half an LSB in settle_ns, which is the slowest reading of the dac bench.
+class Dac {
+ public:
+  explicit Dac(const Parameters& parameters);
+  void start(double code, double time_ps);
+  void load(double code, double time_ps);
+  double code(double time_ps) const;
+
+ private:
+  double tau_ps_;
+  double target_ = 128, from_ = 128, since_ps_ = 0;
+};

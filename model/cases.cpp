@@ -1,0 +1,49 @@
+#include "cases.hpp"
+
+#include <stdexcept>
+#include <string>
+
+std::unique_ptr<Loop> power_up(const Blocks& blocks, const Registers& registers, double start_phase) {
+  auto loop = std::make_unique<Loop>(blocks, registers, start_phase);
+  loop->set_reset(true);
+  loop->run_until(release_ps);
+  loop->set_reset(false);
+  return loop;
+}
+
+// The last cycle is still open and is left out.
+std::vector<CycleTie> ties(const std::vector<Cycle>& cycles, size_t first) {
+  std::vector<CycleTie> result;
+  for (size_t k = first; k + 1 < cycles.size(); ++k)
+    result.push_back({cycles[k].time_ps, cycles[k].tie_low_ps, cycles[k].tie_high_ps, cycles[k].edges});
+  return result;
+}
+
+ColdStart cold_start(const Blocks& blocks, int n, double start_phase, double stop_us) {
+  Registers registers;
+  registers.n = n;
+  auto loop = power_up(blocks, registers, start_phase);
+  loop->run_until(stop_us * 1e6);
+
+  Status end = loop->status();
+  if (!end.locked || end.fail)
+    throw std::runtime_error("cold start at N = " + std::to_string(n) + " not locked at " + std::to_string(stop_us) + " us");
+  double lock_ps = lock_time_ps(ties(loop->cycles()), n, 30, 64);
+  return {(lock_ps - release_ps) * 1e-6, end};
+}
+
+std::unique_ptr<Loop> locked_loop(const Blocks& blocks, int n, double start_phase, int settled_cycles,
+                                  double temp_c) {
+  Registers registers;
+  registers.n = n;
+  auto loop = std::make_unique<Loop>(blocks, registers, start_phase);
+  loop->temperature = [temp_c](double) { return temp_c; };
+  loop->set_reset(true);
+  loop->run_until(release_ps);
+  loop->set_reset(false);
+  for (int k = 0; k < 10000 && !loop->status().locked; ++k) loop->run_cycles(1);
+  if (!loop->status().locked) throw std::runtime_error("no lock within 100 us at N = " + std::to_string(n));
+  loop->run_cycles(settled_cycles);
+  if (!loop->status().locked || loop->status().fail) throw std::runtime_error("lock lost while settling");
+  return loop;
+}

@@ -1,0 +1,25 @@
+#pragma once
+
+#include <memory>
+#include <vector>
+
+#include "loop.hpp"
+#include "measure.hpp"
+
+constexpr double release_ps = 50e3;  // reset released 50 ns after power-up
+
+// Loop held in reset until release_ps, then released.
+std::unique_ptr<Loop> power_up(const Blocks& blocks, const Registers& registers, double start_phase);
+
+std::vector<CycleTie> ties(const std::vector<Cycle>& cycles, size_t first = 0);
+
+// Cold start run to stop_us, lock time counted from the reset release.
+struct ColdStart {
+  double lock_time_us;
+  Status end;
+};
+ColdStart cold_start(const Blocks& blocks, int n, double start_phase, double stop_us);
+
+// Cold start at a fixed temperature, then settled_cycles more after the lock flag.
+std::unique_ptr<Loop> locked_loop(const Blocks& blocks, int n, double start_phase, int settled_cycles,
+                                  double temp_c);

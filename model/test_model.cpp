@@ -1,0 +1,216 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "analog.hpp"
+#include "measure.hpp"
+#include "params.hpp"
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool condition, const std::string& name) {
+  if (condition) {
+    ++passed;
+  } else {
+    ++failed;
+    std::printf("FAIL %s\n", name.c_str());
+  }
+}
+
+bool near(double value, double expected, double tolerance) { return std::fabs(value - expected) <= tolerance; }
+
+bool throws(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::exception&) {
+    return true;
+  }
+  return false;
+}
+
+std::string write(const std::string& name, const std::string& text) {
+  std::string path = "/tmp/test_model_" + name + ".params";
+  std::ofstream(path) << text;
+  return path;
+}
+
+// EDGE TIMES
+void edge_times() {
+  // 1 GHz from phase 0.25: the next whole cycle is 750 ps on.
+  check(near(crossing_time(0, 0.25, 1000, 1.25, 1.0), 750, 1e-9), "edge time at a quarter cycle");
+  check(near(crossing_time(100, 2.0, 600, 3.0, 2.4), 300, 1e-9), "edge time from a later start");
+  check(throws([] { crossing_time(0, 0.2, 100, 0.1, 0.15); }), "edge time of a falling phase");
+  check(throws([] { crossing_time(0, 0.2, 100, 0.9, 1.0); }), "edge time outside the step");
+}
+
+// TIME-INTERVAL ERROR
+void interval_error() {
+  // Four slots of 250 ps after each 1 ns reference edge, the output 7 ps late, one edge 20 ps early.
+  std::vector<double> reference = {0, 1000, 2000};
+  std::vector<double> output;
+  for (int k = 0; k < 2; ++k)
+    for (int i = 0; i < 4; ++i) output.push_back(k * 1000 + i * 250 + 7);
+  output[5] -= 27;
+  auto errors = interval_errors(reference, output, 4);
+  check(errors.size() == 8, "one error for each edge between reference edges");
+  check(errors.size() == 8 && near(errors[0], 7, 1e-9), "late edge reads positive");
+  check(errors.size() == 8 && near(errors[5], -20, 1e-9), "early edge reads negative");
+  check(errors.size() == 8 && near(errors[7], 7, 1e-9), "last slot of a cycle");
+
+  // Slots follow the reference: at n = 2 the same edges sit at 500 ps spacing.
+  auto halves = interval_errors({0, 1000}, {7, 507}, 2);
+  check(halves.size() == 2 && near(halves[1], 7, 1e-9), "slot width from the divide ratio");
+  check(interval_errors({0, 1000}, {-5, 1200}, 4).empty(), "edges outside the reference skipped");
+  check(near(wrap(760, 250), 10, 1e-9) && near(wrap(-130, 250), 120, 1e-9), "wrap into half a slot");
+}
+
+// LOCK TIME
+void lock_time() {
+  // Errors shrink by half each cycle from 200 ps, with 10 edges a cycle at 10 ns.
+  std::vector<CycleTie> cycles;
+  double error = 200;
+  for (int k = 0; k < 200; ++k, error /= 2)
+    cycles.push_back({1e4 * k, error - 2, error + 2, 10});
+  // Within 30 ps of the settled 0 once error + 2 <= 30: error 25 at k = 3.
+  check(near(lock_time_ps(cycles, 10, 30, 64), 3e4, 1e-9), "lock time of a halving error");
+  check(near(lock_time_ps(cycles, 10, 15, 64), 4e4, 1e-9), "lock time with a tighter limit");
+
+  // A missing edge after the error has settled delays the lock time to the cycle after it.
+  cycles[20].edges = 9;
+  check(near(lock_time_ps(cycles, 10, 30, 64), 21e4, 1e-9), "a slipped cycle counts as unlocked");
+  cycles[20].edges = 10;
+
+  // The settled value is the window's midrange, not zero.
+  for (auto& cycle : cycles) cycle.low_ps += 40, cycle.high_ps += 40;
+  check(near(lock_time_ps(cycles, 10, 30, 64), 3e4, 1e-9), "lock time against a settled offset");
+
+  cycles.back().edges = 11;
+  check(throws([&] { lock_time_ps(cycles, 10, 30, 64); }), "wrong count at the end fails");
+  check(throws([&] { lock_time_ps(std::vector<CycleTie>(cycles.begin(), cycles.begin() + 10), 10, 30, 64); }),
+        "run shorter than the window fails");
+  check(throws([] { settle_index({0, 0, 50}, 0, 30); }), "never settled fails");
+  check(settle_index({50, 0, 0}, 0, 30) == 1, "settled from the second sample");
+  check(recover_index({0, 9, 0, 0}, 0, -1, 1) == 2, "recovered after the last excursion");
+  check(throws([] { recover_index({0, 0, 9}, 0, -1, 1); }), "never recovered fails");
+}
+
+// WORST OF
+void worst_of() {
+  check(largest({3, 7.5, -9}) == 1, "largest, rising then falling");
+  check(largest({-9, 7.5, 3}) == 1, "largest, falling order");
+  check(largest({2, 1}) == 0 && largest({1, 2}) == 1, "largest of two in both orders");
+  check(throws([] { largest({}); }), "worst of nothing fails");
+  check(near(peak_to_peak({1, -4, 6, 2}, 0, 4), 10, 1e-12), "peak to peak");
+  check(near(peak_to_peak({1, -4, 6, 2}, 2, 4), 4, 1e-12), "peak to peak of a range");
+  check(near(midrange({-4, 6, 1}, 0, 3), 1, 1e-12), "midrange");
+}
+
+// PARAMETER READING
+void parameter_reading() {
+  Parameters good;
+  good.read(write("good", "# generated\nring.f_low_ghz_band3 = 0.91\n\n  dac.settle_ns=3.16  \nzero.offset_ps = -2e0\n"));
+  check(near(good.get("ring.f_low_ghz_band3"), 0.91, 1e-12), "value read");
+  check(near(good.get("dac.settle_ns"), 3.16, 1e-12), "value without spaces");
+  check(near(good.get("zero.offset_ps"), -2, 1e-12), "signed exponent value");
+  check(throws([&] { good.get("ring.f_low_ghz_band4"); }), "missing name fails");
+
+  auto fails = [](const std::string& name, const std::string& text) {
+    return throws([&] {
+      Parameters p;
+      p.read(write(name, text));
+    });
+  };
+  check(throws([] {
+          Parameters p;
+          p.read("/tmp/test_model_absent/none.params");
+        }),
+        "missing file fails");
+  check(fails("novalue", "ring.drift_pct =\n"), "empty value fails");
+  check(fails("text", "ring.drift_pct = fast\n"), "text value fails");
+  check(fails("trailing", "ring.drift_pct = 1.2 GHz\n"), "value with a unit fails");
+  check(fails("noequals", "ring.drift_pct 1.2\n"), "line without = fails");
+  check(fails("nobench", "drift_pct = 1.2\n"), "name without bench fails");
+  check(fails("twice", "ring.drift_pct = 1\nring.drift_pct = 2\n"), "name given twice fails");
+  check(fails("nan", "ring.drift_pct = nan\n"), "nan fails");
+}
+
+// BLOCK MODELS
+Parameters blocks() {
+  Parameters p;
+  const char* points[3] = {"low", "mid", "high"};
+  for (int band = 0; band < 8; ++band)
+    for (int i = 0; i < 3; ++i)
+      p.set("ring.f_" + std::string(points[i]) + "_ghz_band" + std::to_string(band), (0.6 + 0.1 * band) * (1 + 0.1 * i));
+  p.set("ring.supply_pct_per_v", 5);
+  p.set("ring.drift_pct", -10);
+  p.set("corner.vdd", 1.8);
+  p.set("corner.temp_c", 27);
+  // A sine of slope 0.5 at the zero over a 1 ns period.
+  p.set("inject.points", 20);
+  p.set("inject.f_ghz", 1.0);
+  for (int k = 0; k < 20; ++k) {
+    double error = -500 + 50 * k;
+    p.set("inject.error_ps_" + std::to_string(k), error);
+    p.set("inject.moved_ps_" + std::to_string(k), 0.5 * 1000 / (2 * M_PI) * std::sin(2 * M_PI * error / 1000));
+  }
+  p.set("dac.settle_ns", 2);
+  for (const char* name : {"n8_fast", "n8_slow", "n12_fast", "n12_slow"}) p.set(std::string("zero.offset_ps_") + name, 0);
+  p.set("zero.offset_ps_n12_slow", 8);
+  return p;
+}
+
+void block_models() {
+  Parameters p = blocks();
+  Ring ring(p);
+  check(near(ring.frequency_ghz(2, 0, 1.8, 27), 0.8, 1e-12), "ring at code 0");
+  check(near(ring.frequency_ghz(2, 128, 1.8, 27), 0.88, 1e-12), "ring at mid code");
+  check(near(ring.frequency_ghz(2, 255, 1.8, 27), 0.96, 1e-12), "ring at code 255");
+  double between = ring.frequency_ghz(2, 64, 1.8, 27);
+  check(between > 0.8 && between < 0.88, "ring between codes");
+  check(near(ring.frequency_ghz(2, 128, 1.9, 27) / 0.88, std::exp(0.005), 1e-9), "ring supply sensitivity sign");
+  check(near(ring.frequency_ghz(2, 128, 1.8, 192) / 0.88, 0.9, 1e-9), "ring drift over 165 C");
+
+  Transfer transfer(p);
+  check(near(transfer.moved_ps(20, 1000), 0.5 * 1000 / (2 * M_PI) * std::sin(2 * M_PI * 0.02), 0.5),
+        "late ring pulled earlier");
+  check(transfer.moved_ps(-20, 1000) < 0, "early ring pushed later");
+  check(near(transfer.moved_ps(20 + 1000, 1000), transfer.moved_ps(20, 1000), 1e-9), "transfer periodic");
+  check(near(transfer.moved_ps(490, 1000), transfer.moved_ps(-510, 1000), 1e-9), "transfer wraps at its ends");
+  check(near(transfer.moved_ps(40, 2000), 2 * transfer.moved_ps(20, 1000), 1e-9), "transfer scales with the period");
+
+  Detector detector(p, 3);
+  check(near(detector.zero_ps(8, 0), 3, 1e-12), "detector zero with mismatch");
+  check(near(detector.zero_ps(12, 255), 11, 1e-12), "detector zero at N = 12, code 255");
+  check(detector.late(12, 12, 255) && !detector.late(10, 12, 255), "late only past the zero");
+
+  Dac dac(p);
+  dac.start(100, 0);
+  dac.load(101, 1000);
+  check(near(dac.code(1000 + 2000), 100.5, 1e-9), "dac half settled at settle_ns");
+  check(near(dac.code(1000 + 40000), 101, 1e-6), "dac settles");
+
+  Parameters missing = blocks();
+  Parameters short_table;
+  check(throws([&] { Ring r(short_table); }), "ring without its figures fails");
+  missing.set("inject.points", 25);
+  check(throws([&] { Transfer t(missing); }), "transfer with a missing point fails");
+}
+
+}  // namespace
+
+int main() {
+  edge_times();
+  interval_error();
+  lock_time();
+  worst_of();
+  parameter_reading();
+  block_models();
+  std::printf("%d passed, %d failed\n", passed, failed);
+  return failed ? 1 : 0;
+}
