@@ -18,6 +18,8 @@ $(BIN)/test_meas: meas/test_meas.cpp $(MEAS) meas/raw.hpp meas/loop.hpp
 
 # LOGIC CO-SIMULATION
 include rtl/cosim.mk
+include tests/reset/reset.mk
+include tests/logic/logic.mk
 
 # TESTS
 test-meas: $(BIN)/test_meas

@@ -28,7 +28,158 @@ module merilo_ctrl (
     output logic [7:0] code
 );
 
-    // START CODES
+    // RESETS
+    logic ref_rst_n;
+    logic run_request_n;
+    logic run_rst_n;
+    logic div_rst_n;
+
+    merilo_reset_sync ref_reset (
+        .clk        (refclk),
+        .rst_n      (rst_n),
+        .sync_rst_n (ref_rst_n)
+    );
+
+    // A lost reference clears the sequence at once, while refclk is still dead,
+    // and its release waits for two edges of the returning reference.
+    assign run_request_n = rst_n && !lor;
+
+    merilo_reset_sync run_reset (
+        .clk        (refclk),
+        .rst_n      (run_request_n),
+        .sync_rst_n (run_rst_n)
+    );
+
+    merilo_reset_sync div_reset (
+        .clk        (divclk),
+        .rst_n      (rst_n),
+        .sync_rst_n (div_rst_n)
+    );
+
+    // REGISTER SYNCHRONISER
+    logic [2:0] n_sync;
+    logic       warm_sync;
+    logic [2:0] band_preset_sync;
+    logic [7:0] dac_preset_sync;
+    logic       override_en_sync;
+    logic [2:0] override_sync;
+
+    merilo_sync #(.WIDTH(19)) registers (
+        .clk   (refclk),
+        .rst_n (ref_rst_n),
+        .d     ({n, warm, band_preset, dac_preset, band_override_en, band_override}),
+        .q     ({n_sync, warm_sync, band_preset_sync, dac_preset_sync, override_en_sync, override_sync})
+    );
+
+    // COUNTS
+    logic       clear;
+    logic       done;
+    logic [7:0] count;
+
+    merilo_count counter (
+        .divclk    (divclk),
+        .div_rst_n (div_rst_n),
+        .refclk    (refclk),
+        .rst_n     (run_rst_n),
+        .clear     (clear),
+        .done      (done),
+        .count     (count)
+    );
+
+    merilo_lor reference (
+        .refclk    (refclk),
+        .rst_n     (ref_rst_n),
+        .divclk    (divclk),
+        .div_rst_n (div_rst_n),
+        .lor       (lor)
+    );
+
+    // SEQUENCE
+    logic       active;
+    logic       decide;
+    logic       load;
+    logic       rearm;
+    logic [7:0] load_code;
+    logic       inject;
+    logic [2:0] band_held;
+    logic       loaded;
+    logic       two_wrong;
+    logic       one_sided;
+    logic       saturated;
+    logic       saturated_high;
+    logic [7:0] track_code;
+
+    merilo_seq sequencer (
+        .refclk           (refclk),
+        .rst_n            (ref_rst_n),
+        .run_rst_n        (run_rst_n),
+        .n                (n_sync),
+        .warm             (warm_sync),
+        .band_preset      (band_preset_sync),
+        .dac_preset       (dac_preset_sync),
+        .band_override_en (override_en_sync),
+        .band_override    (override_sync),
+        .done             (done),
+        .count            (count),
+        .locked           (locked),
+        .two_wrong        (two_wrong),
+        .one_sided        (one_sided),
+        .saturated        (saturated),
+        .saturated_high   (saturated_high),
+        .clear            (clear),
+        .active           (active),
+        .decide           (decide),
+        .load             (load),
+        .rearm            (rearm),
+        .load_code        (load_code),
+        .inject           (inject),
+        .band             (band_held),
+        .loaded           (loaded),
+        .lol              (lol),
+        .fail             (fail)
+    );
+
+    // TRACKING
+    merilo_track track (
+        .refclk         (refclk),
+        .rst_n          (ref_rst_n),
+        .load           (load),
+        .rearm          (rearm),
+        .enable         (decide),
+        .late           (late),
+        .load_code      (load_code),
+        .code           (track_code),
+        .saturated      (saturated),
+        .saturated_high (saturated_high)
+    );
+
+    // LOCK
+    merilo_lock lock (
+        .refclk    (refclk),
+        .rst_n     (run_rst_n),
+        .active    (active),
+        .done      (done),
+        .count     (count),
+        .decide    (decide),
+        .late      (late),
+        .saturated (saturated),
+        .locked    (locked),
+        .two_wrong (two_wrong),
+        .one_sided (one_sided)
+    );
+
+    // INJECTION
+    // Enabled and disabled on the falling reference edge, so the first pulse
+    // comes from a rising reference edge and never from the enable itself.
+    always_ff @(negedge refclk or negedge run_rst_n) begin
+        if (!run_rst_n) inj_en <= 1'b0;
+        else            inj_en <= inject;
+    end
+
+    // OUTPUTS
+    // Until the first load the codes come straight from the register inputs,
+    // because a flop's reset value cannot follow them. The mux switches on the
+    // edge that loads the same values, to keep glitches off the ring's controls.
     logic [2:0] start_band;
     logic [7:0] start_code;
 
@@ -37,72 +188,10 @@ module merilo_ctrl (
                       :                    3'd4;
     assign start_code = warm ? dac_preset : 8'd128;
 
-    // SEQUENCE
-    logic tracking;
-
-    always_ff @(posedge refclk or negedge rst_n) begin
-        if (!rst_n) begin
-            inj_en   <= 1'b0;
-            tracking <= 1'b0;
-        end else begin
-            inj_en   <= 1'b1;
-            tracking <= inj_en;
-        end
-    end
-
-    // BAND
-    logic [2:0] band_held;
-
-    always_ff @(posedge refclk or negedge rst_n) begin
-        if (!rst_n)                           band_held <= '0;
-        else if (!inj_en || band_override_en) band_held <= start_band;
-    end
-
-    // TRACKING
-    logic [7:0] track_code;
-    logic       saturated;
-
-    merilo_track track (
-        .refclk     (refclk),
-        .rst_n      (rst_n),
-        .load       (!inj_en),
-        .enable     (tracking),
-        .late       (late),
-        .start_code (start_code),
-        .code       (track_code),
-        .saturated  (saturated)
-    );
-
-    // LOCK
-    logic single;
-
-    merilo_edges edges (
-        .refclk (refclk),
-        .divclk (divclk),
-        .rst_n  (rst_n),
-        .single (single)
-    );
-
-    merilo_lock lock (
-        .refclk (refclk),
-        .rst_n  (rst_n),
-        .good   (tracking && single && !saturated),
-        .locked (locked)
-    );
-
-    // OUTPUTS
-    // Until the first edge the codes come straight from the presets, because a
-    // flop's reset value cannot follow a register input. The mux switches one
-    // edge after the load, when both inputs already agree, to keep glitches off
-    // the ring's controls.
-    assign band  = tracking ? band_held  : start_band;
-    assign dac   = tracking ? track_code : start_code;
+    assign band  = loaded ? band_held  : start_band;
+    assign dac   = loaded ? track_code : start_code;
     assign b     = ~band;
     assign code  = dac;
     assign n_out = n;
-
-    assign lol  = 1'b0;
-    assign lor  = 1'b0;
-    assign fail = 1'b0;
 
 endmodule

@@ -2,12 +2,14 @@
 module merilo_track (
     input  logic       refclk,
     input  logic       rst_n,
-    input  logic       load,          // take start_code with a zero fraction
-    input  logic       enable,        // one decision this cycle
+    input  logic       load,            // take load_code with a zero fraction
+    input  logic       rearm,           // back to the coarse gain
+    input  logic       enable,          // one decision this cycle
     input  logic       late,
-    input  logic [7:0] start_code,
+    input  logic [7:0] load_code,
     output logic [7:0] code,
-    output logic       saturated
+    output logic       saturated,       // the last decision was clipped at a rail
+    output logic       saturated_high
 );
 
     // GAIN SCHEDULE
@@ -23,6 +25,7 @@ module merilo_track (
     logic [11:0]              integ;
     logic [11:0]              integ_next;
     logic [11:0]              step;
+    logic                     clip;
     logic                     fine;
     logic                     last_late;
     logic                     flip;
@@ -41,6 +44,11 @@ module merilo_track (
             last_late <= 1'b0;
             changes   <= '0;
             decisions <= '0;
+        end else if (load || rearm) begin
+            fine      <= 1'b0;
+            last_late <= 1'b0;
+            changes   <= '0;
+            decisions <= '0;
         end else if (enable && !fine) begin
             fine      <= coarse_done;
             last_late <= late;
@@ -53,17 +61,32 @@ module merilo_track (
     assign step = fine ? FINE : COARSE;
 
     always_comb begin
-        if (late) integ_next = integ > FULL - step ? FULL : integ + step;
-        else      integ_next = integ < step ? '0 : integ - step;
+        if (late) begin
+            clip       = integ > FULL - step;
+            integ_next = clip ? FULL : integ + step;
+        end else begin
+            clip       = integ < step;
+            integ_next = clip ? '0 : integ - step;
+        end
     end
 
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n)      integ <= '0;
-        else if (load)   integ <= {start_code, 4'b0};
+        else if (load)   integ <= {load_code, 4'b0};
         else if (enable) integ <= integ_next;
     end
 
-    assign code      = integ[11:4];
-    assign saturated = integ == '0 || integ == FULL;
+    // SATURATION
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            saturated      <= 1'b0;
+            saturated_high <= 1'b0;
+        end else begin
+            saturated      <= enable && !load && !rearm && clip;
+            saturated_high <= late;
+        end
+    end
+
+    assign code = integ[11:4];
 
 endmodule
