@@ -158,7 +158,7 @@ int main(int argc, char** argv) {
   try {
     Parameters parameters;
     for (int i = 1; i < argc; ++i) parameters.read(argv[i]);
-    Blocks blocks(parameters, parameters.get("detector.offset_ps"));
+    Blocks blocks(parameters, parameters.get("detector.mismatch_ps"));
 
     for (auto run : {cold_starts, supply_sine, reference_step, supply_steps, temperature_ramp}) {
       try {

@@ -242,17 +242,25 @@ Result divclk_near_sample(const Blocks& blocks) {
   auto loop = locked(blocks, 10, before);
   if (!loop->status().locked) return {false, "no lock before the sweep"};
 
+  // The divider is slipped by one ring edge first, so divclk comes from the edge
+  // before the reference edge and its delay stays positive over the sweep.
+  loop->slip_divider(1);
   loop->run_cycles(2);
   double offset = wrap(loop->last_divclk_ps() - loop->last_reference_ps(), 1e4);
   double base = loop->divider_delay_ps - offset;
   std::vector<Sample> samples;
+  double earliest = 1e9, latest = -1e9;
   for (int k = 0; k <= 1000; ++k) {
     loop->divider_delay_ps = base - 100 + 0.2 * k;
     auto step = watch(*loop, loop->now_ps() + 1e4);
     samples.insert(samples.end(), step.begin(), step.end());
+    double seen = wrap(loop->last_divclk_ps() - loop->last_reference_ps(), 1e4);
+    earliest = std::min(earliest, seen), latest = std::max(latest, seen);
   }
-  auto hold = watch(*loop, loop->now_ps() + 5 * us);
+  loop->divider_delay_ps = base;
+  auto hold = watch(*loop, loop->now_ps() + 20 * us);
   samples.insert(samples.end(), hold.begin(), hold.end());
+  std::printf("divclk_offset_low_ps = %.1f\ndivclk_offset_high_ps = %.1f\n", earliest, latest);
   return verdict({{std::all_of(samples.begin(), samples.end(), [](const Sample& s) { return s.status.locked; }),
                    "lock dropped"},
                   {!ever(samples, &Status::lol), "lol raised"},
@@ -303,7 +311,7 @@ int main(int argc, char** argv) {
   try {
     Parameters parameters;
     for (int i = 1; i < argc; ++i) parameters.read(argv[i]);
-    Blocks blocks(parameters, parameters.get("detector.offset_ps"));
+    Blocks blocks(parameters, parameters.get("detector.mismatch_ps"));
 
     std::vector<std::pair<std::string, std::function<Result()>>> cases;
     for (int n = 8; n <= 12; ++n)
@@ -325,6 +333,7 @@ int main(int argc, char** argv) {
       Result result = run();
       double cpu = static_cast<double>(std::clock()) / CLOCKS_PER_SEC - start;
       std::fprintf(stderr, "%-22s %s  %.1f s  %s\n", name.c_str(), result.passed ? "pass" : "FAIL", cpu, result.note.c_str());
+      std::printf("passed_%s = %d\n", name.c_str(), result.passed ? 1 : 0);
       if (!result.passed) ++failures, failed.push_back(name);
     }
     std::printf("cases = %zu\n", cases.size());

@@ -11,7 +11,7 @@
 namespace {
 
 constexpr double step_ps = 250;      // ring integration step between events
-constexpr double aperture_ps = 10;   // refclk sampling uncertainty seen by divclk
+constexpr double aperture_ps = 20;   // refclk sampling uncertainty seen by divclk
 constexpr double reset_code = 128;
 
 }  // namespace
@@ -134,6 +134,11 @@ void Loop::ring_edge(double time_ps) {
   } else if (divider_count_ == n / 2) {
     schedule(time_ps + divider_delay_ps, Kind::DivFall);
   }
+}
+
+void Loop::slip_divider(int edges) {
+  int n = 8 + logic_->top.n_out;
+  divider_count_ = ((divider_count_ + edges) % n + n) % n;
 }
 
 // EVENTS

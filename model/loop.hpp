@@ -53,6 +53,7 @@ class Loop {
   double reference_period_ps = 1e4;
   double divider_delay_ps = 150;
   void shift_reference(double ps);
+  void slip_divider(int edges);
   void stop_reference();
   void start_reference();
   void set_registers(const Registers& registers);
