@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Self-checking bench of the control logic, closed around the loop model at the typical parameters.
 set -euo pipefail
 
 bench=build/bin/merilo_logic

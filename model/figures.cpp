@@ -84,33 +84,35 @@ void reference_step(const Blocks& blocks) {
 }
 
 // SUPPLY STEPS
-// Recovered once every later output edge lies within 5 ps of the range the edges
-// held over the 64 cycles before the step.
+// The peak is the output edges' largest excursion from the middle of their range over
+// the 64 cycles before the step. The bang-bang loop holds the mean pre-injection error
+// at the detector's zero whatever its toggle, so the loop has recovered once the
+// 8-cycle mean of that error is back within 5 ps of its mean before the step. The new
+// toggle can leave that mean a few ps away for good, so a tighter bound never settles.
 void supply_steps(const Blocks& blocks) {
+  const size_t window = 8;
   for (int sign : {1, -1}) {
     auto loop = locked_loop(blocks, 10, 0, 300, blocks.ring.temp_c);
     size_t first = loop->cycles().size();
-    auto before = ties(loop->cycles(), first - 65);
-    std::vector<double> held;
-    for (const auto& cycle : before) held.push_back(cycle.low_ps), held.push_back(cycle.high_ps);
-    double low = held[0], high = held[0];
-    for (double e : held) low = std::min(low, e), high = std::max(high, e);
-    double center = (low + high) / 2;
+    std::vector<double> held, errors;
+    for (const auto& cycle : ties(loop->cycles(), first - 65)) held.push_back(cycle.low_ps), held.push_back(cycle.high_ps);
+    double center = midrange(held, 0, held.size());
+    double before = 0;
+    for (size_t k = first - 64; k < first; ++k) before += loop->cycles()[k].error_ps / 64;
 
     double step_ps = loop->now_ps(), vdd = blocks.ring.vdd;
     loop->vddr = [=](double t) { return t >= step_ps ? vdd + sign * 20e-3 : vdd; };
     loop->run_cycles(600);
 
-    auto after = ties(loop->cycles(), first);
-    std::vector<double> deviation, outside;
-    for (const auto& cycle : after) {
+    std::vector<double> deviation;
+    for (const auto& cycle : ties(loop->cycles(), first))
       deviation.push_back(std::max(std::fabs(cycle.low_ps - center), std::fabs(cycle.high_ps - center)));
-      bool inside = cycle.low_ps >= low - 5 && cycle.high_ps <= high + 5;
-      outside.push_back(inside ? 0 : 1);
-    }
+    for (size_t k = first - (window - 1); k < loop->cycles().size(); ++k) errors.push_back(loop->cycles()[k].error_ps - before);
+    auto means = running_mean(errors, window);
+
     std::string name = sign > 0 ? "supply_step_up" : "supply_step_down";
     print(name + "_peak_ps", deviation[largest(deviation)]);
-    print(name + "_recover_cycles", static_cast<double>(recover_index(outside, 0, 0, 0)));
+    print(name + "_recover_cycles", static_cast<double>(recover_index(means, 0, -5, 5)));
     if (!loop->status().locked) throw std::runtime_error(name + " lost lock");
   }
 }

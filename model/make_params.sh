@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Writes the model's parameter file for one corner from the block benches' last
-# signoff sim runs in this tree, to stdout.
 set -euo pipefail
 
 corner=${1:?usage: model/make_params.sh CORNER}

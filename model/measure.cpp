@@ -49,6 +49,18 @@ size_t recover_index(const std::vector<double>& values, size_t start, double low
   return index;
 }
 
+std::vector<double> running_mean(const std::vector<double>& values, size_t window) {
+  if (window == 0 || values.size() < window) throw std::runtime_error("fewer samples than the window");
+  std::vector<double> means;
+  double sum = 0;
+  for (size_t k = 0; k < values.size(); ++k) {
+    sum += values[k];
+    if (k >= window) sum -= values[k - window];
+    if (k + 1 >= window) means.push_back(sum / window);
+  }
+  return means;
+}
+
 size_t largest(const std::vector<double>& values) {
   if (values.empty()) throw std::runtime_error("no values to pick from");
   return std::max_element(values.begin(), values.end()) - values.begin();

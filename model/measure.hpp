@@ -23,6 +23,9 @@ size_t settle_index(const std::vector<double>& values, double settled, double li
 // Index of the first sample at or after start from which every later one lies in [low, high].
 size_t recover_index(const std::vector<double>& values, size_t start, double low, double high);
 
+// Mean of each sample and the window - 1 before it; the first window - 1 are left out.
+std::vector<double> running_mean(const std::vector<double>& values, size_t window);
+
 // WORST OF
 size_t largest(const std::vector<double>& values);
 double peak_to_peak(const std::vector<double>& values, size_t first, size_t last);

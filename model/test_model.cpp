@@ -98,6 +98,10 @@ void lock_time() {
   check(settle_index({50, 0, 0}, 0, 30) == 1, "settled from the second sample");
   check(recover_index({0, 9, 0, 0}, 0, -1, 1) == 2, "recovered after the last excursion");
   check(throws([] { recover_index({0, 0, 9}, 0, -1, 1); }), "never recovered fails");
+  auto means = running_mean({4, 8, 0, 2, 10}, 2);
+  check(means.size() == 4 && near(means[0], 6, 1e-12) && near(means[3], 6, 1e-12) && near(means[2], 1, 1e-12),
+        "running mean over two");
+  check(throws([] { running_mean({1, 2}, 3); }), "running mean longer than the samples fails");
 }
 
 // WORST OF
