@@ -148,7 +148,13 @@ Result override_near_miss(const Blocks& blocks) {
   auto samples = watch(*loop, release_ps + 100 * us);
   double failed_at = first_time(samples, &Status::fail);
   std::printf("near_miss_band = %d\nnear_miss_reference_mhz = %.4f\n", band, reference_mhz);
+
+  // A fresh search turns injection off, so a fall of inj_en before fail shows the re-search.
+  int searches = 0;
+  for (size_t k = 1; k < samples.size() && samples[k].time_ps < failed_at; ++k)
+    searches += samples[k - 1].status.inj_en && !samples[k].status.inj_en;
   return verdict({{failed_at > 0, "fail never raised"},
+                  {searches > 0, "fail raised without a re-search"},
                   {failed_at < 0 || codes_held(samples, failed_at), "codes moved after fail"}});
 }
 
@@ -177,15 +183,22 @@ Result reference_loss(const Blocks& blocks) {
 }
 
 // FREQUENCY STEP
-// A 3% reference step is beyond what injection holds, so lock must drop and come back.
+// A 3% reference step is beyond what injection holds, so the output slips cycles.
+// The lock flag gets four windows to fall and must not stay up through slips after that.
 Result frequency_step(const Blocks& blocks) {
   std::vector<Sample> before;
   auto loop = locked(blocks, 10, before);
   if (!loop->status().locked) return {false, "no lock before the step"};
+  size_t first = loop->cycles().size();
   loop->reference_period_ps = 1e4 / 1.03;
   auto after = watch(*loop, loop->now_ps() + 40 * us);
-  double dropped = first_time(after, &Status::locked, false);
-  return verdict({{dropped > 0, "lock never dropped"},
+
+  int slips = 0;
+  const auto& cycles = loop->cycles();
+  for (size_t k = first + 256; k + 1 < cycles.size(); ++k) slips += cycles[k].status.locked && cycles[k].edges != 10;
+  std::printf("step_slips_while_locked = %d\n", slips);
+  return verdict({{first_time(after, &Status::locked, false) > 0, "lock never dropped"},
+                  {slips == 0, "lock flag up through cycle slips"},
                   {loop->status().locked, "no lock after the step"},
                   {!ever(after, &Status::fail), "fail raised"},
                   {counts_right(*loop, 10), "wrong output count after the step"}});

@@ -38,6 +38,6 @@ $(BIN)/test_model: model/test_model.cpp $(MODEL_BLOCKS) $(MODEL_HEADERS)
 	$(MODEL_CXX) $(MODEL_FLAGS) -o $@ model/test_model.cpp $(MODEL_BLOCKS)
 
 # TESTS
-test-model: $(BIN)/test_model
-	./$(BIN)/test_model
+test-model: $(BIN)/test_model $(BIN)/merilo_model $(BIN)/merilo_logic
+	./$(BIN)/test_model $(BIN)/merilo_model $(BIN)/merilo_logic
 test: test-model

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -206,15 +207,32 @@ void block_models() {
   check(throws([&] { Transfer t(missing); }), "transfer with a missing point fails");
 }
 
+// PROGRAMS ON BAD INPUT
+// Each program must exit non-zero on a missing file, a garbled line or a missing name.
+void programs(const std::vector<std::string>& paths) {
+  std::string garbled = write("garbled", "ring.f_low_ghz_band0 = 0.6\nring.f_mid_ghz_band0 fast\n");
+  std::string partial = write("partial", "ring.f_low_ghz_band0 = 0.6\n");
+  for (const auto& program : paths) {
+    auto exit_code = [&](const std::string& arguments) {
+      return std::system((program + " " + arguments + " > /dev/null 2>&1").c_str());
+    };
+    check(exit_code("/tmp/test_model_absent/none.params") != 0, program + " fails on a missing file");
+    check(exit_code(garbled) != 0, program + " fails on a garbled file");
+    check(exit_code(partial) != 0, program + " fails on a missing name");
+    check(exit_code("") != 0, program + " fails without a file");
+  }
+}
+
 }  // namespace
 
-int main() {
+int main(int argc, char** argv) {
   edge_times();
   interval_error();
   lock_time();
   worst_of();
   parameter_reading();
   block_models();
+  programs(std::vector<std::string>(argv + 1, argv + argc));
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;
 }
