@@ -59,7 +59,20 @@ Transfer::Transfer(const Parameters& parameters) {
     error_.push_back(point.first);
     moved_.push_back(point.second);
   }
+
+  // RESTORING ZERO
+  // The pull turns from later to earlier as the error rises through it.
+  int zeros = 0;
+  for (size_t k = 0; k + 1 < error_.size(); ++k)
+    if (moved_[k] < 0 && moved_[k + 1] >= 0) {
+      zero_ps_ = error_[k] - moved_[k] * (error_[k + 1] - error_[k]) / (moved_[k + 1] - moved_[k]);
+      ++zeros;
+    }
+  if (moved_.back() < 0 && moved_.front() >= 0) ++zeros;
+  if (zeros != 1) throw std::runtime_error("inject transfer has " + std::to_string(zeros) + " restoring zeros");
 }
+
+double Transfer::zero_ps(double period_ps) const { return zero_ps_ * period_ps / period_ps_; }
 
 // The table is stretched with the ring period, so its slope at the zero holds.
 double Transfer::moved_ps(double error_ps, double period_ps) const {
@@ -95,7 +108,7 @@ Detector::Detector(const Parameters& parameters, double mismatch_ps)
       n12_slow_(parameters.get("zero.offset_ps_n12_slow")),
       mismatch_ps_(mismatch_ps) {}
 
-double Detector::zero_ps(int n, double code) const {
+double Detector::offset_ps(int n, double code) const {
   double along_n = std::clamp((n - 8) / 4.0, 0.0, 1.0);
   double along_code = std::clamp(code / 255, 0.0, 1.0);
   double fast = n8_fast_ + (n12_fast_ - n8_fast_) * along_n;

@@ -24,19 +24,25 @@ class Transfer {
   explicit Transfer(const Parameters& parameters);
   double moved_ps(double error_ps, double period_ps) const;
   double strongest_ps(double period_ps) const;  // largest pull, either sign
+  double zero_ps(double period_ps) const;       // the restoring zero
 
  private:
   std::vector<double> error_;
   std::vector<double> moved_;
   double period_ps_ = 0;
+  double zero_ps_ = 0;
 };
 
 // DETECTOR
+// Its offsets are measured from the injection's zero, so the decision is taken
+// against the transfer's restoring zero plus those offsets.
 class Detector {
  public:
   Detector(const Parameters& parameters, double mismatch_ps);
-  double zero_ps(int n, double code) const;
-  bool late(double error_ps, int n, double code) const { return error_ps > zero_ps(n, code); }
+  double offset_ps(int n, double code) const;
+  bool late(double error_ps, double injection_zero_ps, int n, double code) const {
+    return error_ps > injection_zero_ps + offset_ps(n, code);
+  }
 
  private:
   double n8_fast_, n8_slow_, n12_fast_, n12_slow_;

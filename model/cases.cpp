@@ -32,6 +32,14 @@ ColdStart cold_start(const Blocks& blocks, int n, double start_phase, double sto
   return {(lock_ps - release_ps) * 1e-6, end};
 }
 
+bool settled(const Loop& loop, int n) {
+  const auto& cycles = loop.cycles();
+  if (!loop.status().locked || cycles.size() < 66) return false;
+  for (size_t k = cycles.size() - 65; k + 1 < cycles.size(); ++k)
+    if (cycles[k].edges != n) return false;
+  return true;
+}
+
 std::unique_ptr<Loop> locked_loop(const Blocks& blocks, int n, double start_phase, int settled_cycles,
                                   double temp_c) {
   Registers registers;
@@ -44,6 +52,7 @@ std::unique_ptr<Loop> locked_loop(const Blocks& blocks, int n, double start_phas
   for (int k = 0; k < 10000 && !loop->status().locked; ++k) loop->run_cycles(1);
   if (!loop->status().locked) throw std::runtime_error("no lock within 100 us at N = " + std::to_string(n));
   loop->run_cycles(settled_cycles);
-  if (!loop->status().locked || loop->status().fail) throw std::runtime_error("lock lost while settling");
+  if (!settled(*loop, n) || loop->status().fail)
+    throw std::runtime_error("no settled lock at N = " + std::to_string(n) + ", the output slips cycles");
   return loop;
 }

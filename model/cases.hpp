@@ -20,6 +20,10 @@ struct ColdStart {
 };
 ColdStart cold_start(const Blocks& blocks, int n, double start_phase, double stop_us);
 
+// Lock flag up and n output edges in each of the last 64 cycles.
+bool settled(const Loop& loop, int n);
+
 // Cold start at a fixed temperature, then settled_cycles more after the lock flag.
+// Fails unless the loop has settled by then.
 std::unique_ptr<Loop> locked_loop(const Blocks& blocks, int n, double start_phase, int settled_cycles,
                                   double temp_c);

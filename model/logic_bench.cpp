@@ -88,7 +88,7 @@ Result cold_start_case(const Blocks& blocks, int n) {
                   {lock_ps >= 0 && lock_ps <= 20 * us, "phase not within 30 ps by 20 us"}});
 }
 
-// Locked at 100 MHz first, or the case fails at once.
+// Cold start at 100 MHz; the caller checks that it settled.
 std::unique_ptr<Loop> locked(const Blocks& blocks, int n, std::vector<Sample>& samples) {
   Registers registers;
   registers.n = n;
@@ -162,7 +162,7 @@ Result override_near_miss(const Blocks& blocks) {
 Result reference_loss(const Blocks& blocks) {
   std::vector<Sample> before;
   auto loop = locked(blocks, 10, before);
-  if (!loop->status().locked) return {false, "no lock before the loss"};
+  if (!settled(*loop, 10)) return {false, "no settled lock before the loss"};
   Status held = loop->status();
 
   loop->stop_reference();
@@ -188,7 +188,7 @@ Result reference_loss(const Blocks& blocks) {
 Result frequency_step(const Blocks& blocks) {
   std::vector<Sample> before;
   auto loop = locked(blocks, 10, before);
-  if (!loop->status().locked) return {false, "no lock before the step"};
+  if (!settled(*loop, 10)) return {false, "no settled lock before the step"};
   size_t first = loop->cycles().size();
   loop->reference_period_ps = 1e4 / 1.03;
   auto after = watch(*loop, loop->now_ps() + 40 * us);
@@ -221,13 +221,13 @@ Result temperature_ramp(const Blocks& blocks) {
       loop->run_until(release_ps);
       loop->set_reset(false);
       loop->run_until(release_ps + 30 * us);
-      if (!loop->status().locked) continue;
+      if (!settled(*loop, n)) continue;
       // The ramp heats from -40 C and cools from 125 C.
       bool code_rises = (start < 0) == heating_slows;
       double headroom = code_rises ? 255 - loop->status().code : loop->status().code;
       if (headroom < best_headroom) best_headroom = headroom, best_n = n, best_start = start;
     }
-  if (best_headroom > 255) return {false, "no lock at either end of the range"};
+  if (best_headroom > 255) return {false, "no settled lock at either end of the range"};
   std::printf("ramp_n = %d\nramp_start_c = %.0f\nramp_headroom_codes = %.0f\n", best_n, best_start, best_headroom);
 
   Registers registers;
@@ -253,7 +253,7 @@ Result temperature_ramp(const Blocks& blocks) {
 Result divclk_near_sample(const Blocks& blocks) {
   std::vector<Sample> before;
   auto loop = locked(blocks, 10, before);
-  if (!loop->status().locked) return {false, "no lock before the sweep"};
+  if (!settled(*loop, 10)) return {false, "no settled lock before the sweep"};
 
   // The divider is slipped by one ring edge first, so divclk comes from the edge
   // before the reference edge and its delay stays positive over the sweep.
@@ -303,7 +303,7 @@ Result reset_during_search(const Blocks& blocks) {
 Result new_n_while_locked(const Blocks& blocks) {
   std::vector<Sample> before;
   auto loop = locked(blocks, 10, before);
-  if (!loop->status().locked) return {false, "no lock at N = 10"};
+  if (!settled(*loop, 10)) return {false, "no settled lock at N = 10"};
   Registers registers;
   registers.n = 11;
   loop->set_registers(registers);

@@ -195,7 +195,7 @@ void Loop::reference_rise() {
   }
 
   // DETECTOR
-  late_decided_ = blocks_.detector.late(error_ps, n, dac_.code(time_ps_));
+  late_decided_ = blocks_.detector.late(error_ps, blocks_.transfer.zero_ps(period_ps), n, dac_.code(time_ps_));
 
   // LOGIC
   top.refclk = 1;

@@ -189,10 +189,27 @@ void block_models() {
   check(near(transfer.moved_ps(490, 1000), transfer.moved_ps(-510, 1000), 1e-9), "transfer wraps at its ends");
   check(near(transfer.moved_ps(40, 2000), 2 * transfer.moved_ps(20, 1000), 1e-9), "transfer scales with the period");
 
+  check(near(transfer.zero_ps(1000), 0, 1e-9), "restoring zero of the sine");
+  check(near(transfer.zero_ps(2000), 0, 1e-9), "restoring zero scaled");
+
   Detector detector(p, 3);
-  check(near(detector.zero_ps(8, 0), 3, 1e-12), "detector zero with mismatch");
-  check(near(detector.zero_ps(12, 255), 11, 1e-12), "detector zero at N = 12, code 255");
-  check(detector.late(12, 12, 255) && !detector.late(10, 12, 255), "late only past the zero");
+  check(near(detector.offset_ps(8, 0), 3, 1e-12), "detector offset with mismatch");
+  check(near(detector.offset_ps(12, 255), 11, 1e-12), "detector offset at N = 12, code 255");
+  check(detector.late(12, 0, 12, 255) && !detector.late(10, 0, 12, 255), "late only past the zero");
+  check(detector.late(7, -5, 12, 255) && !detector.late(5, -5, 12, 255), "zero follows the injection's zero");
+
+  // The sine shifted 30 ps late has its zero there; a sine with a second rising zero fails.
+  Parameters shifted = blocks();
+  for (int k = 0; k < 20; ++k) {
+    double error = -500 + 50 * k;
+    shifted.set("inject.moved_ps_" + std::to_string(k), std::sin(2 * M_PI * (error - 30) / 1000));
+  }
+  check(near(Transfer(shifted).zero_ps(1000), 30, 2), "restoring zero found off centre");
+  for (int k = 0; k < 20; ++k) {
+    double error = -500 + 50 * k;
+    shifted.set("inject.moved_ps_" + std::to_string(k), std::sin(4 * M_PI * error / 1000));
+  }
+  check(throws([&] { Transfer t(shifted); }), "two restoring zeros fail");
 
   Dac dac(p);
   dac.start(100, 0);
