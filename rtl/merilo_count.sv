@@ -1,12 +1,14 @@
-// Divided-clock cycles counted over windows of 64 reference cycles.
+// Divided-clock cycles and detector beats counted over windows of 64 reference cycles.
 module merilo_count (
     input  logic       divclk,
     input  logic       div_rst_n,
     input  logic       refclk,
     input  logic       rst_n,
     input  logic       clear,        // hold the window open at its start
+    input  logic       late,
     output logic       done,         // one cycle after each full window
-    output logic [7:0] count
+    output logic [7:0] count,
+    output logic [6:0] beats         // changes of the late bit in the window
 );
 
     // DIVCLK DOMAIN
@@ -45,24 +47,43 @@ module merilo_count (
         for (int i = 0; i < 8; i++) sample[i] = ^(gray_sync >> i);
     end
 
+    // BEATS
+    // With injection off the detector samples the free-running ring once a
+    // reference cycle, so its bit changes twice for every ring cycle the ring
+    // gains or loses on N times the reference. That reads the detuning 2N times
+    // finer than the divided count, but without its sign.
+    logic       late_last;
+    logic [6:0] changes;
+
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) late_last <= 1'b0;
+        else        late_last <= late;
+    end
+
     // WINDOWS
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle <= '0;
-            base  <= '0;
-            done  <= 1'b0;
-            count <= '0;
+            cycle   <= '0;
+            base    <= '0;
+            done    <= 1'b0;
+            count   <= '0;
+            changes <= '0;
+            beats   <= '0;
         end else begin
             done <= 1'b0;
             if (clear) begin
-                cycle <= '0;
-                base  <= sample;
+                cycle   <= '0;
+                base    <= sample;
+                changes <= '0;
             end else begin
                 cycle <= cycle + 6'd1;
+                if (late != late_last && changes != '1) changes <= changes + 7'd1;
                 if (cycle == '1) begin
-                    done  <= 1'b1;
-                    count <= sample - base;
-                    base  <= sample;
+                    done    <= 1'b1;
+                    count   <= sample - base;
+                    base    <= sample;
+                    beats   <= changes + 7'(late != late_last && changes != '1);
+                    changes <= '0;
                 end
             end
         end

@@ -75,6 +75,7 @@ module merilo_ctrl (
     logic       clear;
     logic       done;
     logic [7:0] count;
+    logic [6:0] beats;
 
     merilo_count counter (
         .divclk    (divclk),
@@ -82,8 +83,10 @@ module merilo_ctrl (
         .refclk    (refclk),
         .rst_n     (run_rst_n),
         .clear     (clear),
+        .late      (late),
         .done      (done),
-        .count     (count)
+        .count     (count),
+        .beats     (beats)
     );
 
     merilo_lor reference (
@@ -98,7 +101,6 @@ module merilo_ctrl (
     logic       active;
     logic       decide;
     logic       load;
-    logic       rearm;
     logic [7:0] load_code;
     logic       inject;
     logic [2:0] band_held;
@@ -121,6 +123,7 @@ module merilo_ctrl (
         .band_override    (override_sync),
         .done             (done),
         .count            (count),
+        .beats            (beats),
         .locked           (locked),
         .two_wrong        (two_wrong),
         .one_sided        (one_sided),
@@ -130,7 +133,6 @@ module merilo_ctrl (
         .active           (active),
         .decide           (decide),
         .load             (load),
-        .rearm            (rearm),
         .load_code        (load_code),
         .inject           (inject),
         .band             (band_held),
@@ -144,7 +146,6 @@ module merilo_ctrl (
         .refclk         (refclk),
         .rst_n          (ref_rst_n),
         .load           (load),
-        .rearm          (rearm),
         .enable         (decide),
         .late           (late),
         .load_code      (load_code),

@@ -16,14 +16,29 @@ module merilo_lock (
     localparam logic [7:0] TARGET    = 8'd64;
     localparam logic [7:0] TOLERANCE = 8'd1;
 
-    logic       right;
-    logic       clean;
-    logic       wrong_last;
-    logic       last_late;
-    logic [7:0] run;
+    logic              right;
+    logic              clean;
+    logic              wrong_last;
+    logic              last_late;
+    logic [7:0]        run;
+    logic              summing;         // the lock flag has risen in this tracking
+    logic signed [2:0] drift;           // count errors summed since then
+    logic signed [2:0] drift_next;
+    logic              judged_right;
 
     // A locked divclk edge can sit on the window's boundary, so 63 and 65 count as right.
     assign right = count >= TARGET - TOLERANCE && count <= TARGET + TOLERANCE;
+
+    // Once the flag has risen, the errors of all later windows are summed. Boundary
+    // reads of a locked edge cancel and keep the sum within one count, while a ring
+    // that slips fewer than N cycles a window walks it away for good.
+    always_comb begin
+        drift_next = drift;
+        if (count > TARGET && drift != 3'sd3)       drift_next = drift + 3'sd1;
+        else if (count < TARGET && drift != -3'sd3) drift_next = drift - 3'sd1;
+        if (!right) drift_next = count > TARGET ? 3'sd3 : -3'sd3;
+        judged_right = right && (!summing || (drift_next >= -3'sd1 && drift_next <= 3'sd1));
+    end
 
     // WINDOWS
     always_ff @(posedge refclk or negedge rst_n) begin
@@ -32,17 +47,23 @@ module merilo_lock (
             clean      <= 1'b1;
             wrong_last <= 1'b0;
             two_wrong  <= 1'b0;
+            summing    <= 1'b0;
+            drift      <= '0;
         end else if (!active) begin
             locked     <= 1'b0;
             clean      <= 1'b1;
             wrong_last <= 1'b0;
             two_wrong  <= 1'b0;
+            summing    <= 1'b0;
+            drift      <= '0;
         end else begin
-            two_wrong <= done && !right && wrong_last;
+            two_wrong <= done && !judged_right && wrong_last;
             if (done) begin
-                if (right && clean && !saturated) locked <= 1'b1;
-                wrong_last <= !right;
+                wrong_last <= !judged_right;
                 clean      <= 1'b1;
+                locked     <= judged_right && (locked || (clean && !saturated));
+                if (summing) drift <= drift_next;
+                if (judged_right && clean && !saturated) summing <= 1'b1;
             end else if (saturated) begin
                 clean <= 1'b0;
             end

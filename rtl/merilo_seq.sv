@@ -15,6 +15,7 @@ module merilo_seq (
     // COUNTS AND TRACKING
     input  logic       done,
     input  logic [7:0] count,
+    input  logic [6:0] beats,
     input  logic       locked,
     input  logic       two_wrong,
     input  logic       one_sided,
@@ -26,7 +27,6 @@ module merilo_seq (
     output logic       active,
     output logic       decide,
     output logic       load,
-    output logic       rearm,
     output logic [7:0] load_code,
     output logic       inject,
     output logic [2:0] band,
@@ -44,11 +44,17 @@ module merilo_seq (
     localparam logic [2:0] TRACK_DECIDE  = 3'd2;
     localparam logic [2:0] MID_BAND      = 3'd4;
     localparam logic [7:0] MID_CODE      = 8'd128;
+    localparam logic [2:0] DAC_LAST_BIT  = 3'd3;
+    localparam logic [7:0] DAC_STEP      = 8'd8;
+    localparam logic [7:0] DAC_TOP       = 8'd248;
+    localparam logic [7:0] FINE_SPAN     = 8'd12;
+    localparam logic [5:0] FINE_MOST     = 6'd24;
 
     typedef enum logic [2:0] {
         START,
         SETTLE,
         MEASURE,
+        DIVIDE,
         ARM,
         TRACK,
         FAILED
@@ -73,8 +79,16 @@ module merilo_seq (
     logic [7:0] trial, trial_next;
     logic [7:0] best, best_next;
     logic [7:0] count_low, low_next;          // count at best
-    logic [7:0] count_high, high_next;        // count at best + 1
+    logic [7:0] count_high, high_next;        // count one step above best
     logic       low_valid, low_valid_next;
+    logic       fine_phase, fine_phase_next;  // beat counts around the coarse code
+    logic [1:0] point, point_next;
+    logic [7:0] centre, centre_next;
+    logic [6:0] beats_low, beats_low_next;
+    logic [6:0] beats_mid, beats_mid_next;
+    logic [6:0] beats_high, beats_high_next;
+    logic [12:0] remainder, remainder_next;
+    logic [5:0] quotient, quotient_next;
     logic [7:0] sar_best;
     logic [7:0] sar_low;
     logic [7:0] sar_high;
@@ -87,6 +101,7 @@ module merilo_seq (
     logic       lol_next;
     logic       trimmed, trimmed_next;        // codes came out of tracking
     logic       repeated, repeated_next;      // the last tracking ended saturated
+    logic       settled, settled_next;        // locked since injection came on
     logic       stepped, stepped_next;        // band stepped since the last band search
     logic [2:0] applied_n, applied_n_next;
     logic       applied_en, applied_en_next;
@@ -112,6 +127,18 @@ module merilo_seq (
     logic       go_arm;
     logic       go_fail;
     logic       go_lost;
+    logic       go_fine;
+    logic [2:0] last_bit;
+    logic [7:0] neighbour;
+    logic       below;
+    logic [6:0] beats_far;
+    logic [7:0] slope;
+    logic [12:0] numerator;
+    logic [12:0] divisor;
+    logic [7:0] fine_centre;
+    logic [5:0] fine_step;
+    logic [8:0] fine_sum;
+    logic [7:0] fine_code;
 
     assign changed = n != applied_n || band_override_en != applied_en
                   || (band_override_en && band_override != applied_band);
@@ -126,11 +153,15 @@ module merilo_seq (
 
     // SEARCH STEP
     // Every count at or above the target clears the trial bit, so after the last
-    // bit the previous dropped trial is exactly best + 1 and both neighbours
-    // have been counted. Only best = 0 needs a count of its own.
-    assign slow     = count < TARGET;
-    assign take_low = bottom || slow;
-    assign top      = band_phase ? 8'd7 : 8'd255;
+    // bit the previous dropped trial is exactly best plus the last step and both
+    // neighbours have been counted. Only best = 0 needs a count of its own. The
+    // DAC search stops at steps of 8 codes, below which one count is too coarse
+    // to decide, and leaves the rest to the fine step.
+    assign slow      = count < TARGET;
+    assign take_low  = bottom || slow;
+    assign top       = band_phase ? 8'd7 : DAC_TOP;
+    assign last_bit  = band_phase ? 3'd0 : DAC_LAST_BIT;
+    assign neighbour = band_phase ? 8'd1 : DAC_STEP;
 
     always_comb begin
         sar_best     = slow && !bottom ? trial : best;
@@ -139,12 +170,32 @@ module merilo_seq (
         sar_valid    = low_valid || take_low;
         upper_nearer = distance(sar_high) < distance(sar_low);
         pick         = sar_best == top ? sar_best
-                     : upper_nearer    ? sar_best + 8'd1
+                     : upper_nearer    ? sar_best + neighbour
                      :                   sar_best;
         pick_count   = pick == sar_best ? sar_low : sar_high;
-        rail_high    = pick == 8'd255;
+        rail_high    = pick == DAC_TOP;
         rail_low     = pick == 8'd0;
     end
+
+    // FINE STEP
+    // The beat count is V-shaped in code around the target, so the side with fewer
+    // beats tells the sign. The outer point on the other side lies on the same arm
+    // as the centre, and their difference gives the slope that scales the centre's
+    // beats into codes. The quotient is rounded and held to twice the span.
+    always_comb begin
+        fine_centre = pick < FINE_SPAN          ? FINE_SPAN
+                    : pick > 8'd255 - FINE_SPAN ? 8'd255 - FINE_SPAN
+                    :                             pick;
+        below       = beats_low < beats_high;
+        beats_far   = below ? beats_high : beats_low;
+        slope       = {1'b0, beats_far} - {1'b0, beats_mid};
+        numerator   = 13'(2 * FINE_SPAN) * 13'(beats_mid) + 13'(slope);
+        divisor     = {4'd0, slope, 1'b0};
+        fine_step   = quotient > FINE_MOST ? FINE_MOST : quotient;
+    end
+
+    assign fine_sum  = below ? {1'b0, centre} - {3'd0, fine_step} : {1'b0, centre} + {3'd0, fine_step};
+    assign fine_code = fine_sum > 9'd255 ? (below ? 8'd0 : 8'd255) : fine_sum[7:0];
 
     // NEXT STATE
     always_comb begin
@@ -170,12 +221,20 @@ module merilo_seq (
         applied_n_next    = applied_n;
         applied_en_next   = applied_en;
         applied_band_next = applied_band;
+        fine_phase_next   = fine_phase;
+        point_next        = point;
+        centre_next       = centre;
+        beats_low_next    = beats_low;
+        beats_mid_next    = beats_mid;
+        beats_high_next   = beats_high;
+        remainder_next    = remainder;
+        quotient_next     = quotient;
+        settled_next      = settled;
 
         clear     = 1'b1;
         active    = 1'b0;
         decide    = 1'b0;
         load      = 1'b0;
-        rearm     = 1'b0;
         load_code = start_code;
 
         go_full = 1'b0;
@@ -185,6 +244,7 @@ module merilo_seq (
         go_arm  = 1'b0;
         go_fail = 1'b0;
         go_lost = 1'b0;
+        go_fine = 1'b0;
 
         case (state)
             START: begin
@@ -222,12 +282,33 @@ module merilo_seq (
 
             MEASURE: begin
                 clear = 1'b0;
-                if (done) begin
+                if (done && fine_phase) begin
+                    state_next = SETTLE;
+                    timer_next = 3'd0;
+                    point_next = point + 2'd1;
+                    load       = 1'b1;
+                    case (point)
+                        2'd0: begin
+                            beats_low_next = beats;
+                            load_code      = centre;
+                        end
+                        2'd1: begin
+                            beats_mid_next = beats;
+                            load_code      = centre + FINE_SPAN;
+                        end
+                        default: begin
+                            beats_high_next = beats;
+                            load            = 1'b0;
+                            state_next      = DIVIDE;
+                            bit_next        = 3'd6;
+                        end
+                    endcase
+                end else if (done) begin
                     best_next      = sar_best;
                     low_next       = sar_low;
                     high_next      = sar_high;
                     low_valid_next = sar_valid;
-                    if (bit_index != 3'd0) begin
+                    if (bit_index != last_bit) begin
                         bit_next   = bit_index - 3'd1;
                         trial_next = sar_best | (8'd1 << (bit_index - 3'd1));
                         state_next = SETTLE;
@@ -258,20 +339,40 @@ module merilo_seq (
                         go_step = 1'b1;
                     end else if ((rail_high || rail_low) && !right(pick_count)) begin
                         load      = 1'b1;
-                        load_code = pick;
+                        load_code = rail_high ? 8'd255 : 8'd0;
                         go_fail   = 1'b1;
                     end else begin
-                        load       = 1'b1;
-                        load_code  = pick;
-                        fresh_next = 1'b1;
-                        go_arm     = 1'b1;
+                        go_fine = 1'b1;
                     end
+                end
+            end
+
+            // Restoring division of the centre's beats by the slope, one quotient bit a
+            // cycle from bit 5 down. A slope that is not positive leaves the centre.
+            DIVIDE: begin
+                if (bit_index == 3'd6) begin
+                    remainder_next = numerator;
+                    quotient_next  = '0;
+                    bit_next       = 3'd5;
+                    if (beats_low == beats_high || beats_far <= beats_mid) bit_next = 3'd7;
+                end else if (bit_index != 3'd7) begin
+                    if (remainder >= divisor << bit_index) begin
+                        remainder_next = remainder - (divisor << bit_index);
+                        quotient_next  = quotient | 6'(1 << bit_index);
+                    end
+                    bit_next = bit_index == 3'd0 ? 3'd7 : bit_index - 3'd1;
+                end else begin
+                    fine_phase_next = 1'b0;
+                    load            = 1'b1;
+                    load_code       = fine_code;
+                    fresh_next      = 1'b1;
+                    go_arm          = 1'b1;
                 end
             end
 
             ARM: begin
                 inject_next  = 1'b1;
-                rearm        = 1'b1;
+                settled_next = 1'b0;
                 trimmed_next = 1'b1;
                 state_next   = TRACK;
                 timer_next   = 3'd0;
@@ -282,8 +383,8 @@ module merilo_seq (
                 active = 1'b1;
                 decide = timer >= TRACK_DECIDE;
                 if (locked) begin
-                    lol_next      = 1'b0;
-                    repeated_next = 1'b0;
+                    lol_next     = 1'b0;
+                    settled_next = 1'b1;
                 end
 
                 // A second saturation after a fresh search gets one band step
@@ -302,15 +403,17 @@ module merilo_seq (
                         go_fail = 1'b1;
                     end
                 end else if (two_wrong) begin
-                    if (fresh && !locked) begin
+                    if (fresh && !settled) begin
                         go_fail = 1'b1;
                     end else begin
-                        go_lost = 1'b1;
-                        go_full = 1'b1;
+                        repeated_next = 1'b0;
+                        go_lost       = 1'b1;
+                        go_full       = 1'b1;
                     end
                 end else if (one_sided) begin
-                    go_lost = 1'b1;
-                    go_full = 1'b1;
+                    repeated_next = 1'b0;
+                    go_lost       = 1'b1;
+                    go_full       = 1'b1;
                 end
             end
 
@@ -320,7 +423,17 @@ module merilo_seq (
         endcase
 
         // ACTIONS
-        if (go_lost && locked) lol_next = 1'b1;
+        if (go_lost && (locked || settled)) lol_next = 1'b1;
+
+        if (go_fine) begin
+            fine_phase_next = 1'b1;
+            point_next      = 2'd0;
+            centre_next     = fine_centre;
+            load            = 1'b1;
+            load_code       = fine_centre - FINE_SPAN;
+            state_next      = SETTLE;
+            timer_next      = 3'd0;
+        end
 
         if (go_step) begin
             band_next    = step_up ? band + 3'd1 : band - 3'd1;
@@ -358,6 +471,7 @@ module merilo_seq (
         end
 
         if (go_full || go_dac) begin
+            fine_phase_next = 1'b0;
             inject_next  = 1'b0;
             trimmed_next = 1'b0;
             state_next   = SETTLE;
@@ -397,6 +511,15 @@ module merilo_seq (
             count_low  <= '0;
             count_high <= '0;
             low_valid  <= 1'b0;
+            fine_phase <= 1'b0;
+            point      <= '0;
+            centre     <= '0;
+            beats_low  <= '0;
+            beats_mid  <= '0;
+            beats_high <= '0;
+            remainder  <= '0;
+            quotient   <= '0;
+            settled    <= 1'b0;
         end else begin
             state      <= state_next;
             timer      <= timer_next;
@@ -410,6 +533,15 @@ module merilo_seq (
             count_low  <= low_next;
             count_high <= high_next;
             low_valid  <= low_valid_next;
+            fine_phase <= fine_phase_next;
+            point      <= point_next;
+            centre     <= centre_next;
+            beats_low  <= beats_low_next;
+            beats_mid  <= beats_mid_next;
+            beats_high <= beats_high_next;
+            remainder  <= remainder_next;
+            quotient   <= quotient_next;
+            settled    <= settled_next;
         end
     end
 

@@ -2,8 +2,7 @@
 module merilo_track (
     input  logic       refclk,
     input  logic       rst_n,
-    input  logic       load,            // take load_code with a zero fraction
-    input  logic       rearm,           // back to the coarse gain
+    input  logic       load,            // take load_code with a fraction of one half
     input  logic       enable,          // one decision this cycle
     input  logic       late,
     input  logic [7:0] load_code,
@@ -12,67 +11,30 @@ module merilo_track (
     output logic       saturated_high
 );
 
-    // GAIN SCHEDULE
-    localparam int COARSE_CHANGES   = 4;
-    localparam int COARSE_DECISIONS = 32;
-    localparam int CHANGE_BITS      = $clog2(COARSE_CHANGES);
-    localparam int DECISION_BITS    = $clog2(COARSE_DECISIONS);
+    localparam logic [11:0] FULL = '1;   // 255 + 15/16
+    localparam logic [11:0] STEP = 12'd1;
 
-    localparam logic [11:0] FULL   = '1;    // 255 + 15/16
-    localparam logic [11:0] COARSE = 12'd16;
-    localparam logic [11:0] FINE   = 12'd1;
-
-    logic [11:0]              integ;
-    logic [11:0]              integ_next;
-    logic [11:0]              step;
-    logic                     clip;
-    logic                     fine;
-    logic                     last_late;
-    logic                     flip;
-    logic                     coarse_done;
-    logic [CHANGE_BITS-1:0]   changes;
-    logic [DECISION_BITS-1:0] decisions;
-
-    assign flip = decisions != '0 && late != last_late;
-
-    assign coarse_done = decisions == DECISION_BITS'(COARSE_DECISIONS - 1)
-                      || (flip && changes == CHANGE_BITS'(COARSE_CHANGES - 1));
-
-    always_ff @(posedge refclk or negedge rst_n) begin
-        if (!rst_n) begin
-            fine      <= 1'b0;
-            last_late <= 1'b0;
-            changes   <= '0;
-            decisions <= '0;
-        end else if (load || rearm) begin
-            fine      <= 1'b0;
-            last_late <= 1'b0;
-            changes   <= '0;
-            decisions <= '0;
-        end else if (enable && !fine) begin
-            fine      <= coarse_done;
-            last_late <= late;
-            decisions <= decisions + 1'b1;
-            if (flip) changes <= changes + 1'b1;
-        end
-    end
+    logic [11:0] integ;
+    logic [11:0] integ_next;
+    logic        clip;
 
     // INTEGRATOR
-    assign step = fine ? FINE : COARSE;
-
+    // Every code comes from a count or an earlier lock, so the loop starts at the
+    // fine gain. Whole-LSB steps while the first pulses pull the phase in read the
+    // side the phase started on as a frequency error, and drove the ring out of reach.
     always_comb begin
         if (late) begin
-            clip       = integ > FULL - step;
-            integ_next = clip ? FULL : integ + step;
+            clip       = integ > FULL - STEP;
+            integ_next = clip ? FULL : integ + STEP;
         end else begin
-            clip       = integ < step;
-            integ_next = clip ? '0 : integ - step;
+            clip       = integ < STEP;
+            integ_next = clip ? '0 : integ - STEP;
         end
     end
 
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n)      integ <= '0;
-        else if (load)   integ <= {load_code, 4'b0};
+        else if (load)   integ <= {load_code, 4'b1000};
         else if (enable) integ <= integ_next;
     end
 
@@ -82,7 +44,7 @@ module merilo_track (
             saturated      <= 1'b0;
             saturated_high <= 1'b0;
         end else begin
-            saturated      <= enable && !load && !rearm && clip;
+            saturated      <= enable && !load && clip;
             saturated_high <= late;
         end
     end
