@@ -204,6 +204,34 @@ Result frequency_step(const Blocks& blocks) {
                   {counts_right(*loop, 10), "wrong output count after the step"}});
 }
 
+// SLOW SLIP
+// A 1.2% reference step is beyond what injection holds but slips fewer than N ring
+// cycles a window, so every window alone reads right. The lock flag must fall within
+// four windows of the first slip and the loop must lock again.
+Result slow_slip(const Blocks& blocks) {
+  std::vector<Sample> before;
+  auto loop = locked(blocks, 10, before);
+  if (!settled(*loop, 10)) return {false, "no settled lock before the step"};
+  size_t first = loop->cycles().size();
+  loop->reference_period_ps = 1e4 / 1.012;
+  auto after = watch(*loop, loop->now_ps() + 40 * us);
+
+  const auto& cycles = loop->cycles();
+  size_t first_slip = 0;
+  int late_slips = 0;
+  for (size_t k = first; k + 1 < cycles.size(); ++k) {
+    if (cycles[k].edges == 10) continue;
+    if (!first_slip) first_slip = k;
+    late_slips += cycles[k].status.locked && k >= first_slip + 256;
+  }
+  std::printf("slow_slip_first_cycle = %zu\nslow_slip_late_slips = %d\n", first_slip ? first_slip - first : 0, late_slips);
+  return verdict({{first_slip > 0, "the step never slipped the output"},
+                  {late_slips == 0, "lock flag up through slips four windows on"},
+                  {loop->status().locked, "no lock after the step"},
+                  {!ever(after, &Status::fail), "fail raised"},
+                  {counts_right(*loop, 10), "wrong output count after the step"}});
+}
+
 // TEMPERATURE RAMP
 // The worst accepted code is the one the search leaves nearest the rail that the
 // drift drives it toward, over N and both ends of the range.
@@ -333,6 +361,7 @@ int main(int argc, char** argv) {
     cases.push_back({"override_near_miss", [&] { return override_near_miss(blocks); }});
     cases.push_back({"reference_loss", [&] { return reference_loss(blocks); }});
     cases.push_back({"frequency_step", [&] { return frequency_step(blocks); }});
+    cases.push_back({"slow_slip", [&] { return slow_slip(blocks); }});
     cases.push_back({"temperature_ramp", [&] { return temperature_ramp(blocks); }});
     cases.push_back({"divclk_near_sample", [&] { return divclk_near_sample(blocks); }});
     cases.push_back({"reset_during_search", [&] { return reset_during_search(blocks); }});

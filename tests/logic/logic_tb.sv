@@ -192,6 +192,15 @@ module logic_tb;
         end
     endtask
 
+    // Code nearest N times the reference, in a band.
+    function automatic int nearest_code(input int band_code, input int multiple);
+        int best = 0;
+        for (int c = 1; c <= 255; c++)
+            if ((ring_ghz(band_code, c) - 0.1 * multiple) ** 2 < (ring_ghz(band_code, best) - 0.1 * multiple) ** 2)
+                best = c;
+        return best;
+    endfunction
+
     // Nearest code on the slow side of N times the reference, in a band.
     function automatic int slow_code(input int band_code, input int multiple);
         for (int c = 255; c >= 0; c--)
@@ -237,7 +246,17 @@ module logic_tb;
         inj_cycle = cycles;
         check("warm start without search", band == 3'd4 && int'(dac) == first_code,
               $sformatf("band %0d code %0d at injection, preset code %0d", band, dac, first_code));
-        wait_locked(200, taken);
+        low_code = 255;
+        high_code = 0;
+        repeat (16) begin
+            @(posedge refclk);
+            if (dac < low_code) low_code = dac;
+            if (dac > high_code) high_code = dac;
+        end
+        check("warm start at the fine gain", high_code - low_code <= 1,
+              $sformatf("codes %0d..%0d in the first 16 cycles", low_code, high_code));
+        wait_locked(200 - 16, taken);
+        if (taken >= 0) taken = taken + 16;
         check("warm start lock time", taken >= 64 && taken <= 70,
               $sformatf("lock %0d reference cycles after injection", taken));
         low_code = 255;
@@ -256,9 +275,18 @@ module logic_tb;
 
     task automatic cold_start(input int multiple);
         int taken;
+        int ideal;
+        int start_cycle;
         defaults();
         start(multiple);
+        start_cycle = cycles;
+        while (!inj_en && cycles < 100000) @(negedge refclk);
+        #1;
+        ideal = nearest_code(band, multiple);
+        check($sformatf("fine step N = %0d", multiple), int'(dac) - ideal <= 2 && ideal - int'(dac) <= 2,
+              $sformatf("code %0d at injection, nearest %0d in band %0d", dac, ideal, band));
         wait_locked(2000, taken);
+        if (taken >= 0) taken = cycles - start_cycle;
         wait_cycles(200);
         check($sformatf("cold start N = %0d", multiple),
               taken > 0 && locked && !fail && band_while_locked == 0,
