@@ -1,18 +1,24 @@
 #!/usr/bin/env bash
-# Closed loop on transistors with the co-simulated logic, N = 10 at 1.0 GHz.
+# Block benches and the loop model at one corner (blocks), then the transistor
+# cycles with the co-simulated logic, N = 10 at 1.0 GHz, against the model (loop).
 set -euo pipefail
+
+mode=${1:-}
+[ "$mode" = blocks ] || [ "$mode" = loop ] || { echo "usage: benches/loop.sh blocks|loop" >&2; exit 2; }
 
 root=$PWD
 run=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:?}
+temperature=${SIGNOFF_TEMP:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 cosim=$root/build/cosim/merilo_cosim.so
 loopmeas=$root/build/bin/loopmeas
+model=$root/build/bin/merilo_model
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-for file in "$cosim" "$loopmeas" "$cells" "$header" "$netlist"; do
+for file in "$cosim" "$loopmeas" "$model" "$cells" "$header" "$netlist"; do
   [ -f "$file" ] || { echo "loop: missing $file" >&2; exit 1; }
 done
 
@@ -57,22 +63,88 @@ figure() {  # run name -> the last value printed as "name = value"
     || { echo "loop: run $1 printed no $2 at $corner" >&2; exit 1; }
 }
 
-# RING TABLE AND PRESETS
-# The ring bench's table stands in for the band and DAC search, which the cold
-# start runs in the model: of the bands that hold the target, the one with the
-# target nearest its mid-code frequency, then the code from a quadratic fit of
-# ln f through codes 0, 128 and 255.
+part_cpu() {  # name of the part just finished
+  echo "$1_cpu_min = $(awk "BEGIN{printf \"%.2f\", ($cpu_total - $part_start) / 60}")"
+  part_start=$cpu_total
+}
+part_start=0
+
+# RING, INJECTION, DETECTOR ZERO AND DAC
 run_deck ring benches/ring.sp
+for band in 7 6 5 4 3 2 1 0; do
+  for point in "low 0" "mid 128" "high 255"; do
+    set -- $point
+    awk -v name="f_$1_ghz_band$band" '$1 == name && $2 == "=" && $3 > 0 {found = 1} END {exit !found}' ring.log \
+      || { echo "loop: the ring does not oscillate at band $band, code $2, corner $corner" >&2; exit 1; }
+  done
+done
+part_cpu ring
+run_deck inject benches/inject.sp
+part_cpu inject
+run_deck zero benches/zero.sp
+part_cpu zero
+run_deck dac benches/dac.sp
+part_cpu dac
+
+# DETECTOR MISMATCH
+# The nominal offset at this corner, then fixed seeds with the kit's mismatch on.
+grep -q '^\.param MC_MM_SWITCH=0' "$header" && grep -q '^\.option seed=' "$header" \
+  || { echo "loop: the corner header has no mismatch switch or seed" >&2; exit 1; }
+run_deck detector_nominal benches/detector.sp
+nominal=$(figure detector_nominal offset_ps)
+worst=0
+for ((seed = 1; seed <= detector_seeds; seed++)); do
+  sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e "s/^\.option seed=[0-9]*/.option seed=$seed/" \
+    "$header" > "header_seed$seed.spice"
+  run_deck "detector_seed$seed" benches/detector.sp "header_seed$seed.spice"
+  [ "$(figure "detector_seed$seed" bracket_ok)" = 1 ] || { echo "loop: detector seed $seed outside its bracket at $corner" >&2; exit 1; }
+  worst=$(awk "BEGIN{d = $(figure "detector_seed$seed" offset_ps) - $nominal; print ((d < 0 ? -d : d) > (w < 0 ? -w : w) ? d : w)}" w="$worst")
+done
+worst_deviation=$(awk "BEGIN{print ($worst < 0 ? -$worst : $worst)}")
+echo "detector_nominal_ps = $nominal"
+echo "detector_worst_deviation_ps = $worst_deviation"
+part_cpu detector
+
+# MODEL PARAMETERS
+# Every name the model reads, taken from the runs above at this corner.
+{
+  echo "corner.vdd = $vdd"
+  echo "corner.temp_c = $temperature"
+  for bench in ring inject zero dac; do
+    awk -v bench="$bench" '$2 == "=" && NF == 3 && $1 ~ /^[a-z][a-z0-9_]*$/ && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ {
+      value[$1] = $3; if (!($1 in seen)) { seen[$1] = 1; names[++count] = $1 } }
+      END { for (k = 1; k <= count; ++k) print bench "." names[k] " = " value[names[k]] }' "$bench.log"
+  done
+  echo "detector.mismatch_ps = $worst"
+} > model.params
+
+# MODEL
+if ! "$model" model.params > model.log 2> model_error.log; then
+  echo "loop: the loop model failed at $corner" >&2
+  cat model_error.log >&2
+  exit 1
+fi
+for name in lock_time_us supply_jitter_pp_ps dj_pp_ps; do
+  echo "model_$name = $(figure model "$name")"
+done
+if [ "$mode" = blocks ]; then
+  echo "lock_time_us = $(figure model lock_time_us)"
+  echo "supply_jitter_pp_ps = $(figure model supply_jitter_pp_ps)"
+  echo "bench_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_total / 60}")"
+  exit 0
+fi
+
+# PRESETS
+# The ring table stands in for the band and DAC search, which the cold start
+# runs in the model: of the bands that hold the target, the one with the target
+# nearest its mid-code frequency, then the code from a quadratic fit of ln f
+# through codes 0, 128 and 255.
 band=-1
 best=1e9
 for candidate in 7 6 5 4 3 2 1 0; do
   low=$(figure ring "f_low_ghz_band$candidate")
   middle=$(figure ring "f_mid_ghz_band$candidate")
   high=$(figure ring "f_high_ghz_band$candidate")
-  for pair in "0 $low" "128 $middle" "255 $high"; do
-    set -- $pair
-    awk "BEGIN{exit !($2 > 0)}" || { echo "loop: ring does not oscillate at band $candidate, code $1, corner $corner" >&2; exit 1; }
-  done
   distance=$(awk "BEGIN{
     if ($low > $target_ghz || $high < $target_ghz) { print -1; exit }
     d = log($target_ghz / $middle); print (d < 0 ? -d : d) }")
@@ -94,28 +166,7 @@ done
 echo "preset_band = $band"
 echo "preset_code = $code"
 
-# DETECTOR MISMATCH
-# The nominal offset at this corner, then fixed seeds with the kit's mismatch on.
-grep -q '^\.param MC_MM_SWITCH=0' "$header" && grep -q '^\.option seed=' "$header" \
-  || { echo "loop: the corner header has no mismatch switch or seed" >&2; exit 1; }
-run_deck detector_nominal benches/detector.sp
-nominal=$(figure detector_nominal offset_ps)
-worst_deviation=0
-for ((seed = 1; seed <= detector_seeds; seed++)); do
-  sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e "s/^\.option seed=[0-9]*/.option seed=$seed/" \
-    "$header" > "header_seed$seed.spice"
-  run_deck "detector_seed$seed" benches/detector.sp "header_seed$seed.spice"
-  offset=$(figure "detector_seed$seed" offset_ps)
-  [ "$(figure "detector_seed$seed" bracket_ok)" = 1 ] || { echo "loop: detector seed $seed outside its bracket at $corner" >&2; exit 1; }
-  worst_deviation=$(awk "BEGIN{d = $offset - $nominal; d = d < 0 ? -d : d; print (d > $worst_deviation ? d : $worst_deviation)}")
-done
-echo "detector_nominal_ps = $nominal"
-echo "detector_worst_deviation_ps = $worst_deviation"
-
-# INJECTION STRENGTH
-run_deck inject benches/inject.sp
 beta=$(awk "BEGIN{late = $(figure inject beta_late); early = $(figure inject beta_early); print (late > early ? late : early)}")
-echo "beta = $beta"
 
 # TRANSISTOR CYCLES
 # The whole IP on transistors with the co-simulated logic, warm-started at the
@@ -214,36 +265,75 @@ measure() {  # name window step_cycle [offset_ps]
 # Run A starts from the preset code with the free-running phase error, then
 # takes the reference step. Runs B follow on neighbouring codes until the
 # detector's decisions change side, so the two codes that tracking toggles
-# between are both measured.
+# between are both measured, and only those two count.
 transistor_run run_a "$code" 11 7
 measure run_a 3 7
 offset=$(figure run_a_meas ref_to_out_ps)
 side=$(awk "BEGIN{print ($(figure run_a_meas late_share) >= 0.5 ? 1 : -1)}")
-low=$(figure run_a_meas tie_low_ps)
-high=$(figure run_a_meas tie_high_ps)
+previous=run_a_meas
+previous_code=$code
 neighbour=$code
 found=0
 for attempt in 1 2 3; do
   neighbour=$((neighbour + side))
   transistor_run "run_b$attempt" "$neighbour" 8 0
   measure "run_b$attempt" 3 0 "$offset"
-  low=$(awk "BEGIN{x = $(figure run_b${attempt}_meas tie_low_ps); print (x < $low ? x : $low)}")
-  high=$(awk "BEGIN{x = $(figure run_b${attempt}_meas tie_high_ps); print (x > $high ? x : $high)}")
-  if awk "BEGIN{exit !(($(figure run_b${attempt}_meas late_share) >= 0.5 ? 1 : -1) != $side)}"; then
+  if awk "BEGIN{exit !(($(figure "run_b${attempt}_meas" late_share) >= 0.5 ? 1 : -1) != $side)}"; then
     found=1
     break
   fi
+  previous=run_b${attempt}_meas
+  previous_code=$neighbour
 done
-echo "toggle_codes = $code $neighbour"
 [ "$found" = 1 ] || { echo "loop: the detector did not change side within three codes of $code at $corner" >&2; exit 1; }
+echo "toggle_codes = $previous_code $neighbour"
+tie_low=$(awk "BEGIN{a = $(figure "$previous" tie_low_ps); b = $(figure "run_b${attempt}_meas" tie_low_ps); print (a < b ? a : b)}")
+tie_high=$(awk "BEGIN{a = $(figure "$previous" tie_high_ps); b = $(figure "run_b${attempt}_meas" tie_high_ps); print (a > b ? a : b)}")
+
+part_cpu transistors
+
+# SETTLING RUN
+# The model, fitted to this corner's block runs, takes the loop from the same
+# preset codes and starting error to lock, then through the same reference step.
+initial=$(figure run_a_meas initial_error_ps)
+if ! "$model" --warm "$band" "$code" "$initial" model.params > settle.log 2> settle_error.log; then
+  echo "loop: the model's settling run failed at $corner" >&2
+  cat settle_error.log >&2
+  exit 1
+fi
+sed 's/^/settle_run_/' settle.log | grep -v '_step_response_'
+
+# LOCK
+# Locked when the settling run locks and holds, and the transistor cycles count
+# exactly N in every judged cycle and pull both the starting error and the step
+# back toward the zero.
+locked=$(awk -v settle="$(figure settle settle_locked)" -v initial="$initial" \
+  -v settled="$(figure run_a_meas worst_error_ps)" -v step0="$(figure run_a_meas step_error_ps_0)" \
+  -v step2="$(figure run_a_meas step_error_ps_2)" -v count_a="$(figure run_a_meas count_ok)" \
+  -v count_b="$(figure "run_b${attempt}_meas" count_ok)" 'BEGIN {
+    abs_i = initial < 0 ? -initial : initial; abs_s = settled < 0 ? -settled : settled
+    pulled = abs_s < 30 && (abs_i < 30 || abs_s < abs_i / 2)
+    stepped = step0 < -30 && step2 > step0 / 2
+    print (settle == 1 && count_a == 1 && count_b == 1 && pulled && stepped) ? 1 : 0 }')
+echo "locked = $locked"
+
+# MODEL AGAINST TRANSISTORS
+# The largest difference between the two step responses over the transistor
+# cycles after the step, in percent of the step. Both are taken against the
+# error before the step.
+step_error=$(for ((k = 0; k < 3; k++)); do
+  echo "$(figure run_a_meas "step_error_ps_$k") $(figure settle "step_response_ps_$k")"
+done | awk -v step="$step_ps" '{d = $1 - $2; d = d < 0 ? -d : d; if (d > worst) worst = d} END {printf "%.1f", worst / step * 100}')
+echo "step_error_pct = $step_error"
 
 # DETERMINISTIC JITTER WITH THE DETECTOR'S MISMATCH
 # An offset of the detector's zero moves the tracking zero, so the ring is left
 # detuned by beta times that offset each reference cycle.
-dj_loop=$(awk "BEGIN{printf \"%.2f\", $high - $low}")
+dj_toggle=$(awk "BEGIN{printf \"%.2f\", $tie_high - $tie_low}")
 dj_detector=$(awk "BEGIN{printf \"%.2f\", $beta * $worst_deviation}")
-echo "dj_toggle_pp_ps = $dj_loop"
+echo "beta = $beta"
+echo "dj_toggle_pp_ps = $dj_toggle"
 echo "dj_detector_pp_ps = $dj_detector"
-echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_loop + $dj_detector}")"
+echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_toggle + $dj_detector}")"
 echo "power_mw = $(figure run_a_meas power_mw)"
 echo "bench_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_total / 60}")"
