@@ -3,11 +3,13 @@
 #include <cstdio>
 #include <ctime>
 #include <iostream>
+#include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "cases.hpp"
+#include "options.hpp"
 
 namespace {
 
@@ -85,20 +87,20 @@ void reference_step(const Blocks& blocks) {
 
 // SUPPLY STEPS
 // The peak is the output edges' largest excursion from the middle of their range over
-// the 64 cycles before the step. The bang-bang loop holds the mean pre-injection error
-// at the detector's zero whatever its toggle, so the loop has recovered once the
-// 8-cycle mean of that error is back within 5 ps of its mean before the step. The new
-// toggle can leave that mean a few ps away for good, so a tighter bound never settles.
+// the 64 cycles before the step. A step can settle into a new code toggle with its own
+// period and a mean error a few ps away, so recovery is taken on the running mean of
+// the error over a whole number of the final toggle's periods, at least 32 cycles. It
+// counts the cycles from the step until that mean stays within 5 ps of its own final
+// value, and fails unless it then holds for the last 256 cycles.
 void supply_steps(const Blocks& blocks) {
-  const size_t window = 8;
+  const size_t shortest = 32, hold = 256;
   for (int sign : {1, -1}) {
     auto loop = locked_loop(blocks, 10, 0, 300, blocks.ring.temp_c);
     size_t first = loop->cycles().size();
     std::vector<double> held, errors;
+    std::vector<int> codes;
     for (const auto& cycle : ties(loop->cycles(), first - 65)) held.push_back(cycle.low_ps), held.push_back(cycle.high_ps);
     double center = midrange(held, 0, held.size());
-    double before = 0;
-    for (size_t k = first - 64; k < first; ++k) before += loop->cycles()[k].error_ps / 64;
 
     double step_ps = loop->now_ps(), vdd = blocks.ring.vdd;
     loop->vddr = [=](double t) { return t >= step_ps ? vdd + sign * 20e-3 : vdd; };
@@ -107,12 +109,13 @@ void supply_steps(const Blocks& blocks) {
     std::vector<double> deviation;
     for (const auto& cycle : ties(loop->cycles(), first))
       deviation.push_back(std::max(std::fabs(cycle.low_ps - center), std::fabs(cycle.high_ps - center)));
-    for (size_t k = first - (window - 1); k < loop->cycles().size(); ++k) errors.push_back(loop->cycles()[k].error_ps - before);
-    auto means = running_mean(errors, window);
+    for (const auto& cycle : loop->cycles()) errors.push_back(cycle.error_ps), codes.push_back(cycle.status.code);
+    size_t period = toggle_period(codes, 128);
+    size_t window = period * ((shortest + period - 1) / period);
 
     std::string name = sign > 0 ? "supply_step_up" : "supply_step_down";
     print(name + "_peak_ps", deviation[largest(deviation)]);
-    print(name + "_recover_cycles", static_cast<double>(recover_index(means, 0, -5, 5)));
+    print(name + "_recover_cycles", static_cast<double>(recover_cycles(errors, first, window, 5, hold)));
     if (!loop->status().locked) throw std::runtime_error(name + " lost lock");
   }
 }
@@ -149,17 +152,124 @@ void temperature_ramp(const Blocks& blocks) {
   print("temp_ramp_code_high", code_high);
 }
 
+// WARM SETTLING
+// The ring's phase at the first pulse moves one for one with its start phase, so a
+// first run from phase 0 finds where it lands and the second starts shifted by the
+// difference. The error is checked after all, because a divclk edge that moved the
+// logic before the pulse would break that.
+std::unique_ptr<Loop> warm_loop(const Blocks& blocks, const Registers& registers, double start_phase, size_t& first) {
+  auto loop = power_up(blocks, registers, start_phase);
+  const auto& cycles = loop->cycles();
+  for (first = 0; first < 1000; ++first) {
+    while (cycles.size() <= first) loop->run_cycles(1);
+    if (cycles[first].injected) return loop;
+  }
+  throw std::runtime_error("injection never turned on");
+}
+
+int warm_settling(const Blocks& blocks, const WarmStart& start) {
+  const int n = 10, span = 64;
+  Registers registers;
+  registers.n = n;
+  registers.warm = true;
+  registers.band_preset = start.band;
+  registers.dac_preset = start.code;
+
+  // FIRST ERROR
+  double period_ps = 1e3 / blocks.ring.frequency_ghz(start.band, start.code, blocks.ring.vdd, blocks.ring.temp_c);
+  if (std::fabs(start.error_ps) >= period_ps / 2) throw std::runtime_error("ERROR_PS beyond half a ring period");
+  size_t first = 0;
+  auto probe = warm_loop(blocks, registers, 0, first);
+  double landed_ps = probe->cycles()[first].error_ps;
+  auto loop = warm_loop(blocks, registers, wrap((landed_ps - start.error_ps) / period_ps, 1.0), first);
+  const auto& cycles = loop->cycles();
+  if (std::fabs(cycles[first].error_ps - start.error_ps) > 1)
+    throw std::runtime_error("first error " + std::to_string(cycles[first].error_ps) + " ps, not ERROR_PS");
+
+  // LOCK FLAG
+  for (int k = 0; k < 10000 && !loop->status().locked; ++k) loop->run_cycles(1);
+  if (!loop->status().locked) {
+    print("settle_locked", 0);
+    throw std::runtime_error("lock flag never rose");
+  }
+  size_t locked = first;
+  while (!cycles[locked].status.locked) ++locked;
+  loop->run_cycles(span);
+
+  // BEFORE THE STEP
+  // The cycle under way at the step is closed by the shifted edge, so edge counts and
+  // intervals come from the 64 cycles before it. Errors and codes are taken at the
+  // 64 reference edges up to the step.
+  size_t step = cycles.size();
+  bool stayed = true;
+  for (size_t k = locked; k < step; ++k) stayed &= cycles[k].status.locked && !cycles[k].status.fail;
+
+  auto closed = ties(cycles, step - span - 1);
+  std::vector<double> intervals;
+  bool counted = closed.size() == span;
+  for (const auto& cycle : closed) {
+    counted &= cycle.edges == n;
+    intervals.push_back(cycle.low_ps);
+    intervals.push_back(cycle.high_ps);
+  }
+
+  double mean = 0;
+  int code_low = 255, code_high = 0;
+  for (size_t k = step - span; k < step; ++k) {
+    mean += cycles[k].error_ps / span;
+    code_low = std::min(code_low, cycles[k].status.code);
+    code_high = std::max(code_high, cycles[k].status.code);
+  }
+  bool steady = true;
+  for (size_t k = step - span; k < step; ++k) steady &= std::fabs(cycles[k].error_ps - mean) <= 30;
+
+  // REFERENCE STEP
+  loop->shift_reference(50);
+  loop->run_cycles(20);
+  std::vector<double> response;
+  for (size_t k = step; k < cycles.size() && response.size() < 16; ++k) {
+    if (!cycles[k].injected) throw std::runtime_error("injection off after the step");
+    response.push_back(cycles[k].error_ps - mean);
+  }
+  if (response.size() < 16) throw std::runtime_error("fewer than 16 injections after the step");
+
+  print("settle_locked", stayed && counted && steady);
+  print("settle_lock_cycle", static_cast<double>(locked - first));
+  print("settle_dj_pp_ps", peak_to_peak(intervals, 0, intervals.size()));
+  print("settle_codes_low", code_low);
+  print("settle_codes_high", code_high);
+  for (size_t k = 0; k < response.size(); ++k) print("step_response_ps_" + std::to_string(k), response[k]);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc < 2) {
-    std::cerr << "usage: merilo_model PARAMETERS [PARAMETERS ...]\n";
+  std::vector<std::string> arguments(argv + 1, argv + argc);
+  bool warm = !arguments.empty() && arguments[0] == "--warm";
+  size_t first_file = warm ? 4 : 0;
+  if (arguments.size() <= first_file) {
+    std::cerr << "usage: merilo_model [--warm BAND CODE ERROR_PS] PARAMETERS [PARAMETERS ...]\n";
     return 2;
   }
+
+  if (warm) {
+    try {
+      WarmStart start = warm_start(arguments[1], arguments[2], arguments[3]);
+      Parameters parameters;
+      for (size_t i = first_file; i < arguments.size(); ++i) parameters.read(arguments[i]);
+      Blocks blocks(parameters, parameters.get("detector.mismatch_ps"));
+      return warm_settling(blocks, start);
+    } catch (const std::exception& error) {
+      std::cerr << "merilo_model: " << error.what() << "\n";
+      return 1;
+    }
+  }
+
   int errors = 0;
   try {
     Parameters parameters;
-    for (int i = 1; i < argc; ++i) parameters.read(argv[i]);
+    for (const auto& path : arguments) parameters.read(path);
     Blocks blocks(parameters, parameters.get("detector.mismatch_ps"));
 
     for (auto run : {cold_starts, supply_sine, reference_step, supply_steps, temperature_ramp}) {

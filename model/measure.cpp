@@ -41,12 +41,26 @@ size_t settle_index(const std::vector<double>& values, double settled, double li
   return index;
 }
 
-size_t recover_index(const std::vector<double>& values, size_t start, double low, double high) {
-  if (start >= values.size()) throw std::runtime_error("start past the samples");
-  size_t index = values.size();
-  while (index > start && values[index - 1] >= low && values[index - 1] <= high) --index;
-  if (index == values.size()) throw std::runtime_error("never recovered");
-  return index;
+size_t toggle_period(const std::vector<int>& codes, size_t span) {
+  if (span < 2 || span > codes.size()) throw std::runtime_error("toggle span outside the samples");
+  for (size_t period = 1; period <= span / 2; ++period) {
+    size_t k = codes.size() - span + period;
+    while (k < codes.size() && codes[k] == codes[k - period]) ++k;
+    if (k == codes.size()) return period;
+  }
+  throw std::runtime_error("no settled toggle");
+}
+
+size_t recover_cycles(const std::vector<double>& values, size_t step, size_t window, double limit, size_t hold) {
+  if (window == 0 || step + 1 < window || step >= values.size()) throw std::runtime_error("no full window at the step");
+  auto means = running_mean(values, window);
+  size_t first = step + 1 - window;
+  double settled = means.back();
+
+  size_t index = means.size();
+  while (index > first && std::fabs(means[index - 1] - settled) <= limit) --index;
+  if (means.size() - index < hold) throw std::runtime_error("never recovered");
+  return index - first;
 }
 
 std::vector<double> running_mean(const std::vector<double>& values, size_t window) {

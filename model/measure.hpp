@@ -20,8 +20,12 @@ double midrange(const std::vector<double>& values, size_t first, size_t last);
 // Index of the first sample from which every later one lies within limit of settled.
 size_t settle_index(const std::vector<double>& values, double settled, double limit);
 
-// Index of the first sample at or after start from which every later one lies in [low, high].
-size_t recover_index(const std::vector<double>& values, size_t start, double low, double high);
+// Smallest period p, at most span / 2, with codes[k] == codes[k - p] over the last span samples.
+size_t toggle_period(const std::vector<int>& codes, size_t span);
+
+// Samples from step until the running mean over window samples stays within limit of
+// its own final value. That stretch must last at least hold samples up to the end.
+size_t recover_cycles(const std::vector<double>& values, size_t step, size_t window, double limit, size_t hold);
 
 // Mean of each sample and the window - 1 before it; the first window - 1 are left out.
 std::vector<double> running_mean(const std::vector<double>& values, size_t window);

@@ -9,6 +9,7 @@
 
 #include "analog.hpp"
 #include "measure.hpp"
+#include "options.hpp"
 #include "params.hpp"
 
 namespace {
@@ -97,12 +98,54 @@ void lock_time() {
         "run shorter than the window fails");
   check(throws([] { settle_index({0, 0, 50}, 0, 30); }), "never settled fails");
   check(settle_index({50, 0, 0}, 0, 30) == 1, "settled from the second sample");
-  check(recover_index({0, 9, 0, 0}, 0, -1, 1) == 2, "recovered after the last excursion");
-  check(throws([] { recover_index({0, 0, 9}, 0, -1, 1); }), "never recovered fails");
   auto means = running_mean({4, 8, 0, 2, 10}, 2);
   check(means.size() == 4 && near(means[0], 6, 1e-12) && near(means[3], 6, 1e-12) && near(means[2], 1, 1e-12),
         "running mean over two");
   check(throws([] { running_mean({1, 2}, 3); }), "running mean longer than the samples fails");
+}
+
+// RECOVERY
+// A toggle of period 4 around 0 steps to one around shift at sample 100. The mean over
+// two periods then climbs 2.5 ps a sample and is within 5 ps of 20 from the sixth.
+std::vector<double> stepped_toggle(double shift) {
+  std::vector<double> values;
+  for (int k = 0; k < 400; ++k) values.push_back((k % 4 < 2 ? 8 : -8) + (k >= 100 ? shift : 0));
+  return values;
+}
+
+void recovery() {
+  check(recover_cycles(stepped_toggle(20), 100, 8, 5, 100) == 5, "recovery after a step up");
+  check(recover_cycles(stepped_toggle(-20), 100, 8, 5, 100) == 5, "recovery after a step down");
+  check(recover_cycles(stepped_toggle(4), 100, 8, 5, 100) == 0, "a shift inside the limit recovers at once");
+
+  // An excursion of 60 ps at sample 150 holds the mean 7.5 ps off for a whole window.
+  auto late = stepped_toggle(20);
+  late[150] += 60;
+  check(recover_cycles(late, 100, 8, 5, 100) == 58, "recovery after the last excursion");
+  late[150] -= 120;
+  check(recover_cycles(late, 100, 8, 5, 100) == 58, "recovery after an excursion of the other sign");
+
+  // The mean is taken against its own final value, not against the level before the step.
+  auto settled = stepped_toggle(-20);
+  for (auto& value : settled) value += 30;
+  check(recover_cycles(settled, 100, 8, 5, 100) == 5, "recovery against a settled offset");
+
+  // A drift never holds within the limit of where it ends.
+  auto drift = stepped_toggle(0);
+  for (size_t k = 100; k < drift.size(); ++k) drift[k] += 0.1 * (k - 100);
+  check(throws([&] { recover_cycles(drift, 100, 8, 5, 100); }), "a drifting mean never recovers");
+  check(throws([] { recover_cycles(stepped_toggle(20), 350, 8, 5, 100); }), "too few samples after the step fail");
+  check(throws([] { recover_cycles(stepped_toggle(20), 5, 8, 5, 100); }), "no full window before the step fails");
+  check(throws([] { recover_cycles(stepped_toggle(20), 400, 8, 5, 100); }), "step past the samples fails");
+
+  std::vector<int> codes;
+  for (int k = 0; k < 200; ++k) codes.push_back(k < 30 ? 140 + k % 7 : (k % 10 < 5 ? 147 : 148));
+  check(toggle_period(codes, 128) == 10, "toggle period of 147 and 148");
+  for (int k = 0; k < 200; ++k) codes[k] = k < 100 ? (k % 10 < 5 ? 147 : 148) : (k % 12 < 7 ? 148 : 147);
+  check(toggle_period(codes, 64) == 12, "toggle period after a change");
+  check(throws([&] { toggle_period(codes, 128); }), "span across a change has no period");
+  check(toggle_period(std::vector<int>(100, 148), 64) == 1, "a held code has period 1");
+  check(throws([] { toggle_period({147, 148, 147}, 64); }), "span longer than the codes fails");
 }
 
 // WORST OF
@@ -114,6 +157,21 @@ void worst_of() {
   check(near(peak_to_peak({1, -4, 6, 2}, 0, 4), 10, 1e-12), "peak to peak");
   check(near(peak_to_peak({1, -4, 6, 2}, 2, 4), 4, 1e-12), "peak to peak of a range");
   check(near(midrange({-4, 6, 1}, 0, 3), 1, 1e-12), "midrange");
+}
+
+// WARM START ARGUMENTS
+void warm_arguments() {
+  WarmStart start = warm_start("5", "148", "-70");
+  check(start.band == 5 && start.code == 148 && near(start.error_ps, -70, 1e-12), "warm start read");
+  check(near(warm_start("0", "0", "2e2").error_ps, 200, 1e-12) && warm_start("7", "255", "0").code == 255,
+        "warm start at the ends");
+  const std::vector<std::vector<std::string>> bad = {
+      {"", "148", "70"},  {"8", "148", "70"},  {"-1", "148", "70"}, {"5.0", "148", "70"}, {"five", "148", "70"},
+      {"5", "", "70"},    {"5", "256", "70"},  {"5", "14x", "70"},  {"5", " 148", "70"},  {"5", "148", ""},
+      {"5", "148", "x"},  {"5", "148", "70ps"}, {"5", "148", "nan"}, {"5", "148", "inf"}, {"5", "148", " 70"}};
+  for (const auto& arguments : bad)
+    check(throws([&] { warm_start(arguments[0], arguments[1], arguments[2]); }),
+          "warm start \"" + arguments[0] + "\" \"" + arguments[1] + "\" \"" + arguments[2] + "\" fails");
 }
 
 // PARAMETER READING
@@ -240,6 +298,30 @@ void programs(const std::vector<std::string>& paths) {
   }
 }
 
+// WARM SETTLING RUN
+// A run on the typical parameters prints its 21 figures, and a garbled argument fails.
+void warm_program(const std::string& program, const std::string& typical) {
+  auto exit_code = [&](const std::string& arguments) {
+    return std::system((program + " " + arguments + " > /dev/null 2>&1").c_str());
+  };
+  check(exit_code("--warm 4 148 " + typical) != 0, "--warm without ERROR_PS fails");
+  check(exit_code("--warm 4 148 70") != 0, "--warm without a parameter file fails");
+  check(exit_code("--warm x 148 70 " + typical) != 0, "--warm with a garbled BAND fails");
+  check(exit_code("--warm 4 1480 70 " + typical) != 0, "--warm with CODE out of range fails");
+  check(exit_code("--warm 4 148 7O " + typical) != 0, "--warm with a garbled ERROR_PS fails");
+
+  std::string output = "/tmp/test_model_warm.txt";
+  bool ran = std::system((program + " --warm 4 148 70 " + typical + " > " + output + " 2>/dev/null").c_str()) == 0;
+  std::ifstream file(output);
+  std::vector<std::string> names;
+  std::string line;
+  while (std::getline(file, line)) names.push_back(line.substr(0, line.find(" = ")));
+  std::vector<std::string> expected = {"settle_locked", "settle_lock_cycle", "settle_dj_pp_ps", "settle_codes_low",
+                                       "settle_codes_high"};
+  for (int k = 0; k < 16; ++k) expected.push_back("step_response_ps_" + std::to_string(k));
+  check(ran && names == expected, "--warm prints its figures and nothing else");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -249,7 +331,21 @@ int main(int argc, char** argv) {
   worst_of();
   parameter_reading();
   block_models();
-  programs(std::vector<std::string>(argv + 1, argv + argc));
+  recovery();
+  warm_arguments();
+
+  // PROGRAMS
+  // Arguments are the programs, then the typical parameter file.
+  std::vector<std::string> programs_run, typical;
+  for (int i = 1; i < argc; ++i) {
+    std::string argument = argv[i];
+    bool parameters = argument.size() > 7 && argument.compare(argument.size() - 7, 7, ".params") == 0;
+    (parameters ? typical : programs_run).push_back(argument);
+  }
+  programs(programs_run);
+  for (const auto& program : programs_run)
+    if (program.size() >= 12 && program.compare(program.size() - 12, 12, "merilo_model") == 0)
+      for (const auto& path : typical) warm_program(program, path);
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;
 }
