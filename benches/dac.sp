@@ -6,27 +6,49 @@ tune_dac levels, major carry and settling
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* CODE BITS
-* Each bit comes from a buf_2 in the loop, and 1 kohm stands in for its output.
+* CODE BITS AND SEGMENT LINES
+* Each line comes from a buf_2 in the loop, and 1 kohm stands in for its output.
 * The dc values set the static codes, and the transient steps 127 to 128.
 vd0 d0_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
 vd1 d1_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
 vd2 d2_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
 vd3 d3_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
-vd4 d4_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
-vd5 d5_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
-vd6 d6_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0)
-vd7 d7_src 0 dc 0 pwl(0 0 {tstep} 0 {tstep+tedge} {vdd})
+vs1 s1_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd})
+vs2 s2_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd})
+vs3 s3_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd})
+vs4 s4_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd})
+vs5 s5_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd})
+vs6 s6_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd})
+vs7 s7_src 0 dc 0 pwl(0 {vdd} {tstep} {vdd})
+vs8 s8_src 0 dc 0 pwl(0 0 {tstep} 0 {tstep+tedge} {vdd})
+vs9 s9_src 0 dc 0
+vs10 s10_src 0 dc 0
+vs11 s11_src 0 dc 0
+vs12 s12_src 0 dc 0
+vs13 s13_src 0 dc 0
+vs14 s14_src 0 dc 0
+vs15 s15_src 0 dc 0
 rd0 d0_src d0 1k
 rd1 d1_src d1 1k
 rd2 d2_src d2 1k
 rd3 d3_src d3 1k
-rd4 d4_src d4 1k
-rd5 d5_src d5 1k
-rd6 d6_src d6 1k
-rd7 d7_src d7 1k
+rs1 s1_src s1 1k
+rs2 s2_src s2 1k
+rs3 s3_src s3 1k
+rs4 s4_src s4 1k
+rs5 s5_src s5 1k
+rs6 s6_src s6 1k
+rs7 s7_src s7 1k
+rs8 s8_src s8 1k
+rs9 s9_src s9 1k
+rs10 s10_src s10 1k
+rs11 s11_src s11 1k
+rs12 s12_src s12 1k
+rs13 s13_src s13 1k
+rs14 s14_src s14 1k
+rs15 s15_src s15 1k
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
 vmeas itune ring_in 0
 citune itune vss 10f $ wire between the DAC and the ring
 
@@ -74,14 +96,25 @@ alter vd0 dc = $high
 alter vd1 dc = $high
 alter vd2 dc = $high
 alter vd3 dc = $high
-alter vd4 dc = $high
-alter vd5 dc = $high
-alter vd6 dc = $high
+alter vs1 dc = $high
+alter vs2 dc = $high
+alter vs3 dc = $high
+alter vs4 dc = $high
+alter vs5 dc = $high
+alter vs6 dc = $high
+alter vs7 dc = $high
 op
 let i_op = i(vmeas)*1e6
 set i127 = $&i_op
 
-alter vd7 dc = $high
+alter vs8 dc = $high
+alter vs9 dc = $high
+alter vs10 dc = $high
+alter vs11 dc = $high
+alter vs12 dc = $high
+alter vs13 dc = $high
+alter vs14 dc = $high
+alter vs15 dc = $high
 op
 let i_op = i(vmeas)*1e6
 set i255 = $&i_op
@@ -94,9 +127,13 @@ alter vd0 dc = 0
 alter vd1 dc = 0
 alter vd2 dc = 0
 alter vd3 dc = 0
-alter vd4 dc = 0
-alter vd5 dc = 0
-alter vd6 dc = 0
+alter vs9 dc = 0
+alter vs10 dc = 0
+alter vs11 dc = 0
+alter vs12 dc = 0
+alter vs13 dc = 0
+alter vs14 dc = 0
+alter vs15 dc = 0
 op
 let i_op = i(vmeas)*1e6
 set i128 = $&i_op
@@ -130,12 +167,23 @@ alter vd0 dc = $high
 alter vd1 dc = $high
 alter vd2 dc = $high
 alter vd3 dc = $high
-alter vd4 dc = $high
-alter vd5 dc = $high
-alter vd6 dc = $high
-alter vd7 dc = 0
+alter vs1 dc = $high
+alter vs2 dc = $high
+alter vs3 dc = $high
+alter vs4 dc = $high
+alter vs5 dc = $high
+alter vs6 dc = $high
+alter vs7 dc = $high
+alter vs8 dc = 0
+alter vs9 dc = 0
+alter vs10 dc = 0
+alter vs11 dc = 0
+alter vs12 dc = 0
+alter vs13 dc = 0
+alter vs14 dc = 0
+alter vs15 dc = 0
 tran 5p 50n
-let t_edge = vecmin(time + 1*(v(d7) lt $half))
+let t_edge = vecmin(time + 1*(v(s8) lt $half))
 let error = abs(i(vtail)*1e6 - $tail128)/$tail_lsb
 let outside = error gt 0.5
 let settle_ns = (vecmax(outside*time) - t_edge)*1e9

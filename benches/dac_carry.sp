@@ -4,25 +4,47 @@ tune_dac step error at the major carries
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* CODE BITS
+* CODE BITS AND SEGMENT LINES
 vd0 d0_src 0 dc 0
 vd1 d1_src 0 dc 0
 vd2 d2_src 0 dc 0
 vd3 d3_src 0 dc 0
-vd4 d4_src 0 dc 0
-vd5 d5_src 0 dc 0
-vd6 d6_src 0 dc 0
-vd7 d7_src 0 dc 0
+vs1 s1_src 0 dc 0
+vs2 s2_src 0 dc 0
+vs3 s3_src 0 dc 0
+vs4 s4_src 0 dc 0
+vs5 s5_src 0 dc 0
+vs6 s6_src 0 dc 0
+vs7 s7_src 0 dc 0
+vs8 s8_src 0 dc 0
+vs9 s9_src 0 dc 0
+vs10 s10_src 0 dc 0
+vs11 s11_src 0 dc 0
+vs12 s12_src 0 dc 0
+vs13 s13_src 0 dc 0
+vs14 s14_src 0 dc 0
+vs15 s15_src 0 dc 0
 rd0 d0_src d0 1k
 rd1 d1_src d1 1k
 rd2 d2_src d2 1k
 rd3 d3_src d3 1k
-rd4 d4_src d4 1k
-rd5 d5_src d5 1k
-rd6 d6_src d6 1k
-rd7 d7_src d7 1k
+rs1 s1_src s1 1k
+rs2 s2_src s2 1k
+rs3 s3_src s3 1k
+rs4 s4_src s4 1k
+rs5 s5_src s5 1k
+rs6 s6_src s6 1k
+rs7 s7_src s7 1k
+rs8 s8_src s8 1k
+rs9 s9_src s9 1k
+rs10 s10_src s10 1k
+rs11 s11_src s11 1k
+rs12 s12_src s12 1k
+rs13 s13_src s13 1k
+rs14 s14_src s14 1k
+rs15 s15_src s15 1k
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
 vmeas itune ring_in 0
 
 * RING INPUT
@@ -49,11 +71,16 @@ let const.amps[0] = i(vmeas)
 
 foreach code 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127 128 143 144 159 160 175 176 191 192 207 208 223 224 239 240 255
   let divisor = 1
-  foreach bit 0 1 2 3 4 5 6 7
+  foreach bit 0 1 2 3
     let level = $rail*(floor($code/divisor) - 2*floor($code/(2*divisor)))
     set drive = $&level
     alter vd$bit dc = $drive
     let divisor = 2*divisor
+  end
+  foreach segment 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let level = $rail*(floor($code/16) ge $segment)
+    set drive = $&level
+    alter vs$segment dc = $drive
   end
   op
   let const.amps[$code] = i(vmeas)

@@ -21,18 +21,40 @@ vd0 d0_src 0 0
 vd1 d1_src 0 0
 vd2 d2_src 0 0
 vd3 d3_src 0 0
-vd4 d4_src 0 0
-vd5 d5_src 0 0
-vd6 d6_src 0 0
-vd7 d7_src 0 0
+vs1 s1_src 0 0
+vs2 s2_src 0 0
+vs3 s3_src 0 0
+vs4 s4_src 0 0
+vs5 s5_src 0 0
+vs6 s6_src 0 0
+vs7 s7_src 0 0
+vs8 s8_src 0 0
+vs9 s9_src 0 0
+vs10 s10_src 0 0
+vs11 s11_src 0 0
+vs12 s12_src 0 0
+vs13 s13_src 0 0
+vs14 s14_src 0 0
+vs15 s15_src 0 0
 rd0 d0_src d0 1k
 rd1 d1_src d1 1k
 rd2 d2_src d2 1k
 rd3 d3_src d3 1k
-rd4 d4_src d4 1k
-rd5 d5_src d5 1k
-rd6 d6_src d6 1k
-rd7 d7_src d7 1k
+rs1 s1_src s1 1k
+rs2 s2_src s2 1k
+rs3 s3_src s3 1k
+rs4 s4_src s4 1k
+rs5 s5_src s5 1k
+rs6 s6_src s6 1k
+rs7 s7_src s7 1k
+rs8 s8_src s8 1k
+rs9 s9_src s9 1k
+rs10 s10_src s10 1k
+rs11 s11_src s11 1k
+rs12 s12_src s12 1k
+rs13 s13_src s13 1k
+rs14 s14_src s14 1k
+rs15 s15_src s15 1k
 
 * MODULUS BITS
 vn0 n0_src 0 0
@@ -46,7 +68,7 @@ rn2 n2_src n2 1k
 vpulse pulse_src 0 0
 rpulse pulse_src pulse 100
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
 xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
 xdiv q1 n0 n1 n2 div vdd_div vss divider
 citune itune vss 10f $ wire between the DAC and the ring
@@ -82,10 +104,21 @@ foreach slow 0 1
   alter vd1 dc = $&code_level
   alter vd2 dc = $&code_level
   alter vd3 dc = $&code_level
-  alter vd4 dc = $&code_level
-  alter vd5 dc = $&code_level
-  alter vd6 dc = $&code_level
-  alter vd7 dc = $&code_level
+  alter vs1 dc = $&code_level
+  alter vs2 dc = $&code_level
+  alter vs3 dc = $&code_level
+  alter vs4 dc = $&code_level
+  alter vs5 dc = $&code_level
+  alter vs6 dc = $&code_level
+  alter vs7 dc = $&code_level
+  alter vs8 dc = $&code_level
+  alter vs9 dc = $&code_level
+  alter vs10 dc = $&code_level
+  alter vs11 dc = $&code_level
+  alter vs12 dc = $&code_level
+  alter vs13 dc = $&code_level
+  alter vs14 dc = $&code_level
+  alter vs15 dc = $&code_level
   foreach n 0 4
     let modulus = 8 + $n
     let n2_level = ($n/4)*$supply

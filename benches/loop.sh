@@ -213,7 +213,9 @@ vlo lo 0 0
 
 * IP AND SPINE
 xdut ref_in clk_out refclk divclk late
-+ inj_en_in b0_in b1_in b2_in d0_in d1_in d2_in d3_in d4_in d5_in d6_in d7_in n0_in n1_in n2_in
++ inj_en_in b0_in b1_in b2_in d0_in d1_in d2_in d3_in
++ s1_in s2_in s3_in s4_in s5_in s6_in s7_in s8_in s9_in s10_in s11_in s12_in s13_in s14_in s15_in
++ n0_in n1_in n2_in
 + vdd vddr 0 merilo
 cspine clk_out 0 0.5p
 
@@ -221,13 +223,16 @@ cspine clk_out 0 0.5p
 aadc [rst_n refclk divclk late hi lo] [d_rst_n d_refclk d_divclk d_late d_hi d_lo] adc
 .model adc adc_bridge in_low=$(awk "BEGIN{print $vdd / 2}") in_high=$(awk "BEGIN{print $vdd / 2}") rise_delay=2p fall_delay=2p
 alogic [d_rst_n d_refclk d_divclk d_late $(register_bits "$code" | tr '\n' ' ')]
-+ [d_inj_en d_b2 d_b1 d_b0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
++ [d_seg15 d_seg14 d_seg13 d_seg12 d_seg11 d_seg10 d_seg9 d_seg8 d_seg7 d_seg6 d_seg5 d_seg4 d_seg3 d_seg2 d_seg1
++  d_inj_en d_b2 d_b1 d_b0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 +  d_n2 d_n1 d_n0 d_locked d_lol d_lor d_fail d_band2 d_band1 d_band0
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] logic
 .model logic d_cosim simulation="$cosim" delay=5p
-adac [d_inj_en d_b2 d_b1 d_b0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
+adac [d_seg15 d_seg14 d_seg13 d_seg12 d_seg11 d_seg10 d_seg9 d_seg8 d_seg7 d_seg6 d_seg5 d_seg4 d_seg3 d_seg2 d_seg1
++     d_inj_en d_b2 d_b1 d_b0 d_dac3 d_dac2 d_dac1 d_dac0
 +     d_n2 d_n1 d_n0 d_locked]
-+    [inj_en_in b2_in b1_in b0_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in
++    [s15_in s14_in s13_in s12_in s11_in s10_in s9_in s8_in s7_in s6_in s5_in s4_in s3_in s2_in s1_in
++     inj_en_in b2_in b1_in b0_in d3_in d2_in d1_in d0_in
 +     n2_in n1_in n0_in locked] dac
 .model dac dac_bridge out_low=0 out_high=$vdd out_undef=$(awk "BEGIN{print $vdd / 2}") input_load=1e-15 t_rise=50p t_fall=50p
 

@@ -25,13 +25,24 @@ rd0 code_src d0 1k
 rd1 code_src d1 1k
 rd2 code_src d2 1k
 rd3 code_src d3 1k
-rd4 code_src d4 1k
-rd5 code_src d5 1k
-rd6 code_src d6 1k
-rd7 code_src d7 1k
+rs1 code_src s1 1k
+rs2 code_src s2 1k
+rs3 code_src s3 1k
+rs4 code_src s4 1k
+rs5 code_src s5 1k
+rs6 code_src s6 1k
+rs7 code_src s7 1k
+rs8 code_src s8 1k
+rs9 code_src s9 1k
+rs10 code_src s10 1k
+rs11 code_src s11 1k
+rs12 code_src s12 1k
+rs13 code_src s13 1k
+rs14 code_src s14 1k
+rs15 code_src s15 1k
 
 xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
-xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd_dac vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
 xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
 
 * WIRES AND NEXT-STAGE LOADS

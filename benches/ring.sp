@@ -20,24 +20,46 @@ vd0 d0_src 0 0
 vd1 d1_src 0 0
 vd2 d2_src 0 0
 vd3 d3_src 0 0
-vd4 d4_src 0 0
-vd5 d5_src 0 0
-vd6 d6_src 0 0
-vd7 d7_src 0 0
+vs1 s1_src 0 0
+vs2 s2_src 0 0
+vs3 s3_src 0 0
+vs4 s4_src 0 0
+vs5 s5_src 0 0
+vs6 s6_src 0 0
+vs7 s7_src 0 0
+vs8 s8_src 0 0
+vs9 s9_src 0 0
+vs10 s10_src 0 0
+vs11 s11_src 0 0
+vs12 s12_src 0 0
+vs13 s13_src 0 0
+vs14 s14_src 0 0
+vs15 s15_src 0 0
 rd0 d0_src d0 1k
 rd1 d1_src d1 1k
 rd2 d2_src d2 1k
 rd3 d3_src d3 1k
-rd4 d4_src d4 1k
-rd5 d5_src d5 1k
-rd6 d6_src d6 1k
-rd7 d7_src d7 1k
+rs1 s1_src s1 1k
+rs2 s2_src s2 1k
+rs3 s3_src s3 1k
+rs4 s4_src s4 1k
+rs5 s5_src s5 1k
+rs6 s6_src s6 1k
+rs7 s7_src s7 1k
+rs8 s8_src s8 1k
+rs9 s9_src s9 1k
+rs10 s10_src s10 1k
+rs11 s11_src s11 1k
+rs12 s12_src s12 1k
+rs13 s13_src s13 1k
+rs14 s14_src s14 1k
+rs15 s15_src s15 1k
 
 * INJECTION OFF
 vpulse pulse_src 0 0
 rpulse pulse_src pulse 100
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd_dac vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
 xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
 citune itune vss 10f $ wire between the DAC and the ring
 
@@ -92,11 +114,18 @@ foreach band 7 6 5 4 3 2 1 0
   foreach code 0 128 255
     let code_bits = $code
     let index = 0
-    while index < 8
+    while index < 4
       let level = (floor(code_bits/2^index) - 2*floor(code_bits/2^(index + 1)))*$supply
       set source = "vd$&index"
       alter $source dc = $&level
       let index = index + 1
+    end
+    let segment = 1
+    while segment < 16
+      let level = (floor(code_bits/16) ge segment)*$supply
+      set source = "vs$&segment"
+      alter $source dc = $&level
+      let segment = segment + 1
     end
     run
     let start = 0
@@ -173,10 +202,21 @@ alter vd0 dc = 0
 alter vd1 dc = 0
 alter vd2 dc = 0
 alter vd3 dc = 0
-alter vd4 dc = 0
-alter vd5 dc = 0
-alter vd6 dc = 0
-alter vd7 dc = $supply
+alter vs1 dc = $supply
+alter vs2 dc = $supply
+alter vs3 dc = $supply
+alter vs4 dc = $supply
+alter vs5 dc = $supply
+alter vs6 dc = $supply
+alter vs7 dc = $supply
+alter vs8 dc = $supply
+alter vs9 dc = 0
+alter vs10 dc = 0
+alter vs11 dc = 0
+alter vs12 dc = 0
+alter vs13 dc = 0
+alter vs14 dc = 0
+alter vs15 dc = 0
 foreach step 0 -0.05 0.05
   let ring_supply = $supply + $step
   alter vddr dc = $&ring_supply

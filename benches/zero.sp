@@ -25,23 +25,45 @@ vd0 d0_src 0 {vdd*(code%2)}
 vd1 d1_src 0 {vdd*(floor(code/2)%2)}
 vd2 d2_src 0 {vdd*(floor(code/4)%2)}
 vd3 d3_src 0 {vdd*(floor(code/8)%2)}
-vd4 d4_src 0 {vdd*(floor(code/16)%2)}
-vd5 d5_src 0 {vdd*(floor(code/32)%2)}
-vd6 d6_src 0 {vdd*(floor(code/64)%2)}
-vd7 d7_src 0 {vdd*(floor(code/128)%2)}
+vs1 s1_src 0 {vdd*(floor(code/16) >= 1)}
+vs2 s2_src 0 {vdd*(floor(code/16) >= 2)}
+vs3 s3_src 0 {vdd*(floor(code/16) >= 3)}
+vs4 s4_src 0 {vdd*(floor(code/16) >= 4)}
+vs5 s5_src 0 {vdd*(floor(code/16) >= 5)}
+vs6 s6_src 0 {vdd*(floor(code/16) >= 6)}
+vs7 s7_src 0 {vdd*(floor(code/16) >= 7)}
+vs8 s8_src 0 {vdd*(floor(code/16) >= 8)}
+vs9 s9_src 0 {vdd*(floor(code/16) >= 9)}
+vs10 s10_src 0 {vdd*(floor(code/16) >= 10)}
+vs11 s11_src 0 {vdd*(floor(code/16) >= 11)}
+vs12 s12_src 0 {vdd*(floor(code/16) >= 12)}
+vs13 s13_src 0 {vdd*(floor(code/16) >= 13)}
+vs14 s14_src 0 {vdd*(floor(code/16) >= 14)}
+vs15 s15_src 0 {vdd*(floor(code/16) >= 15)}
 rd0 d0_src d0 1k
 rd1 d1_src d1 1k
 rd2 d2_src d2 1k
 rd3 d3_src d3 1k
-rd4 d4_src d4 1k
-rd5 d5_src d5 1k
-rd6 d6_src d6 1k
-rd7 d7_src d7 1k
+rs1 s1_src s1 1k
+rs2 s2_src s2 1k
+rs3 s3_src s3 1k
+rs4 s4_src s4 1k
+rs5 s5_src s5 1k
+rs6 s6_src s6 1k
+rs7 s7_src s7 1k
+rs8 s8_src s8 1k
+rs9 s9_src s9 1k
+rs10 s10_src s10 1k
+rs11 s11_src s11 1k
+rs12 s12_src s12 1k
+rs13 s13_src s13 1k
+rs14 s14_src s14 1k
+rs15 s15_src s15 1k
 
 * BLOCKS
 xpulse ref_in inj_en pulse pd_clk refclk vdd 0 pulse_gen
 xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd 0 ring_osc
-xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd 0 tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd 0 tune_dac
 xpd pd_clk q2 refclk late vdd 0 phase_detector
 
 * NEXT-STAGE LOADS

@@ -17,6 +17,7 @@ module merilo_ctrl (
     output logic       inj_en,
     output logic [2:0] b,                   // band capacitor enables, band 7 fastest
     output logic [7:0] dac,
+    output logic [14:0] dac_segments,       // thermometer of dac[7:4]
     output logic [2:0] n_out,
 
     // STATUS
@@ -110,6 +111,7 @@ module merilo_ctrl (
     logic       saturated;
     logic       saturated_high;
     logic [7:0] track_code;
+    logic [14:0] track_segments;
 
     merilo_seq sequencer (
         .refclk           (refclk),
@@ -150,6 +152,7 @@ module merilo_ctrl (
         .late           (late),
         .load_code      (load_code),
         .code           (track_code),
+        .segments       (track_segments),
         .saturated      (saturated),
         .saturated_high (saturated_high)
     );
@@ -183,14 +186,21 @@ module merilo_ctrl (
     // edge that loads the same values, to keep glitches off the ring's controls.
     logic [2:0] start_band;
     logic [7:0] start_code;
+    logic [14:0] start_segments;
 
     assign start_band = band_override_en ? band_override
                       : warm             ? band_preset
                       :                    3'd4;
     assign start_code = warm ? dac_preset : 8'd128;
 
+    merilo_thermo start_decode (
+        .nibble   (start_code[7:4]),
+        .segments (start_segments)
+    );
+
     assign band  = loaded ? band_held  : start_band;
     assign dac   = loaded ? track_code : start_code;
+    assign dac_segments = loaded ? track_segments : start_segments;
     assign b     = ~band;
     assign code  = dac;
     assign n_out = n;

@@ -7,6 +7,7 @@ module merilo_track (
     input  logic       late,
     input  logic [7:0] load_code,
     output logic [7:0] code,
+    output logic [14:0] segments,       // thermometer copy of code[7:4]
     output logic       saturated,       // the last decision was clipped at a rail
     output logic       saturated_high
 );
@@ -47,6 +48,24 @@ module merilo_track (
             saturated      <= enable && !load && clip;
             saturated_high <= late;
         end
+    end
+
+    // SEGMENTS
+    // Decoded ahead of the flop and loaded on the same edge as the integrator,
+    // so the segment lines switch with the binary bits and never glitch.
+    logic [3:0]  nibble_next;
+    logic [14:0] segments_next;
+
+    assign nibble_next = load ? load_code[7:4] : integ_next[11:8];
+
+    merilo_thermo decode (
+        .nibble   (nibble_next),
+        .segments (segments_next)
+    );
+
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n)               segments <= '0;
+        else if (load || enable)  segments <= segments_next;
     end
 
     assign code = integ[11:4];

@@ -21,6 +21,7 @@ module logic_tb;
     logic       inj_en;
     logic [2:0] b;
     logic [7:0] dac;
+    logic [14:0] dac_segments;
     logic [2:0] n_out;
     logic       locked;
     logic       lol;
@@ -151,6 +152,17 @@ module logic_tb;
             windows++;
             if (dut.count != 8'd64) off_by_one++;
         end
+    end
+
+    // SEGMENT LINES
+    int segment_errors = 0;
+
+    always @(negedge refclk) begin
+        for (int k = 1; k <= 15; k++)
+            if (dac_segments[k-1] !== (dac[7:4] >= k)) begin
+                segment_errors++;
+                break;
+            end
     end
 
     // CHECKS
@@ -472,6 +484,8 @@ module logic_tb;
         injection_pull();
         drift();
         new_n();
+        check("segment lines follow the code", segment_errors == 0,
+              $sformatf("%0d half cycles off", segment_errors));
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
     end

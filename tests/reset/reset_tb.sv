@@ -17,6 +17,7 @@ module reset_tb;
     logic       inj_en;
     logic [2:0] b;
     logic [7:0] dac;
+    logic [14:0] dac_segments;
     logic [2:0] n_out;
     logic       locked;
     logic       lol;
@@ -34,15 +35,15 @@ module reset_tb;
     always @(negedge refclk) late <= 1'($random(seed));
 
     // UNKNOWN OUTPUT BITS
-    logic [29:0] outputs;
-    logic [29:0] seen = '0;
+    logic [44:0] outputs;
+    logic [44:0] seen = '0;
     logic        checking = 1'b0;
 
-    assign outputs = {inj_en, b, dac, n_out, locked, lol, lor, fail, band, code};
+    assign outputs = {dac_segments, inj_en, b, dac, n_out, locked, lol, lor, fail, band, code};
 
     always #100 begin
         if (checking) begin
-            for (int i = 0; i < 30; i++)
+            for (int i = 0; i < 45; i++)
                 if (outputs[i] === 1'bx || outputs[i] === 1'bz) seen[i] = 1'b1;
         end
     end
