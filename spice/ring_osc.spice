@@ -67,11 +67,23 @@ cbank21 bank21 vss 1f
 cbank22 bank22 vss 1f
 
 * INJECTION SWITCH
-* The source returns to vgnd, so a node that has already fallen is left alone.
-* ph1 and ph2 carry an idle copy so the three nodes load alike.
-xinj ph0 gate vgnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ overpowers xp2; wider only adds gate kick
-xidle1 ph1 vss vgnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xinj, held off
-xidle2 ph2 vss vgnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xinj, held off
+* Across xn2/xp2, acting where ph2 falls and ph0 rises near 0.7 V: a late ring
+* has ph2 still high and ph0 still low, so the switch pulls both toward the
+* crossing, and an early ring is pulled back the same way.
+* xinjser conducts only while ph1 is high, which it is around that crossing
+* and not around the other one near 1.45 V, so the ring has one lock point.
+* Its gate is ph1 itself because the restored q1 lags ph1 by 100 to 200 ps.
+* The idle copies close the loop ph0-ph1-ph2, so every node carries two
+* switch diffusions and one series gate.
+xinj ph2 gate injmid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ with xinjser, beta under 1 with a ~100 ps pulse
+xinjser injmid ph1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xinj
+xidle0 ph0 vss idlemid0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xinj, held off
+xidleser0 idlemid0 ph2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xinjser
+xidle1 ph1 vss idlemid1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xinj, held off
+xidleser1 idlemid1 ph0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xinjser
+cinjmid injmid vss 1f
+cidlemid0 idlemid0 vss 1f
+cidlemid1 idlemid1 vss 1f
 
 * REPLICA STAGE
 * A half-scale copy of one ring stage with its own half-scale tail. It must

@@ -1,0 +1,410 @@
+merilo injection phase transfer of one pulse
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vdac vdd_dac 0 {vdd}
+vss vss 0 0
+
+* REFERENCE
+* One rising edge at ref_ps; the free run puts it past the end.
+.param ref_ps=1e6
+vref ref_src 0 pulse(0 {vdd} {ref_ps*1e-12} 100p 100p 4.9n 10n)
+rref ref_src ref_in 100
+venable enable_src 0 {vdd}
+renable enable_src inj_en 1k
+
+* BAND BITS AND DAC CODE
+* Each bit comes from a buf_2 in the loop; 1 kohm stands in for its output.
+.param band_bits=0 code=128
+vb0 b0_src 0 {vdd*(band_bits%2)}
+vb1 b1_src 0 {vdd*(floor(band_bits/2)%2)}
+vb2 b2_src 0 {vdd*(floor(band_bits/4)%2)}
+rb0 b0_src b0 1k
+rb1 b1_src b1 1k
+rb2 b2_src b2 1k
+vd0 d0_src 0 {vdd*(code%2)}
+vd1 d1_src 0 {vdd*(floor(code/2)%2)}
+vd2 d2_src 0 {vdd*(floor(code/4)%2)}
+vd3 d3_src 0 {vdd*(floor(code/8)%2)}
+vd4 d4_src 0 {vdd*(floor(code/16)%2)}
+vd5 d5_src 0 {vdd*(floor(code/32)%2)}
+vd6 d6_src 0 {vdd*(floor(code/64)%2)}
+vd7 d7_src 0 {vdd*(floor(code/128)%2)}
+rd0 d0_src d0 1k
+rd1 d1_src d1 1k
+rd2 d2_src d2 1k
+rd3 d3_src d3 1k
+rd4 d4_src d4 1k
+rd5 d5_src d5 1k
+rd6 d6_src d6 1k
+rd7 d7_src d7 1k
+
+xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
+xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd_dac vss tune_dac
+xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
+
+* WIRES AND NEXT-STAGE LOADS
+cpulse pulse vss 5f $ wire to the ring
+citune itune vss 10f $ wire between the DAC and the ring
+cpd_clk pd_clk vss 15f $ StrongARM clock input
+crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
+cq0 q0 vss 6f $ output_buffer input
+cq1 q1 vss 10f $ divider clock gates
+cq2 q2 vss 4f $ detector input pair
+
+.control
+set num_threads=1
+option method=trap
+let half = @vdd[dc]/2
+save v(q0)
+let target_ghz = 1.0
+
+* BAND AT MID CODE
+* Band bits add capacitance, so the frequency falls as band_bits rises. A
+* bisection brackets the target between two neighbouring bands, and the band
+* with the target nearer its mid-code frequency is kept.
+let ghz_at_bits = vector(8)*0 - 1
+let bits_low = 0
+let bits_high = 7
+let search_runs = 0
+let ends_done = 0
+alterparam code = 128
+while ends_done lt 2
+  if bits_high - bits_low gt 1
+    let bits_now = floor((bits_low + bits_high)/2)
+  else
+    if ends_done eq 0
+      let bits_now = bits_low
+    else
+      let bits_now = bits_high
+    end
+    let ends_done = ends_done + 1
+  end
+  if ghz_at_bits[$&bits_now] lt 0
+    alterparam band_bits = $&bits_now
+    reset
+    tran 5p 30n 0 10p
+    let search_runs = search_runs + 1
+    meas tran swing_high max v(q0) from=20n to=30n
+    meas tran swing_low min v(q0) from=20n to=30n
+    if swing_high - swing_low lt half
+      echo "inject: ring does not oscillate at band bits $&bits_now and code 128"
+      quit 1
+    end
+    meas tran rise_first when v(q0)=$&half rise=1 td=20n
+    meas tran rise_last when v(q0)=$&half rise=9 td=20n
+    set run_plot = $curplot
+    setplot const
+    let ghz_at_bits[$&bits_now] = 8/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    destroy all
+  end
+  if bits_high - bits_low gt 1
+    if ghz_at_bits[$&bits_now] gt target_ghz
+      let bits_low = bits_now
+    else
+      let bits_high = bits_now
+    end
+  end
+end
+let distance_low = abs(ln(ghz_at_bits[$&bits_low]/target_ghz))
+let distance_high = abs(ln(ghz_at_bits[$&bits_high]/target_ghz))
+let bits_now = bits_high
+if distance_low lt distance_high
+  let bits_now = bits_low
+end
+alterparam band_bits = $&bits_now
+let band = 7 - bits_now
+
+* CODE BY SECANT
+* The first step assumes about 0.1% a code, later steps the last two runs.
+let code_last = 128
+let ghz_last = ghz_at_bits[$&bits_now]
+let code_best = 128
+let ghz_best = ghz_last
+let code_now = 128 + (target_ghz - ghz_last)/(0.001*ghz_last)
+let secant_runs = 0
+while (secant_runs lt 3) and (abs(ghz_best/target_ghz - 1) gt 0.002)
+  let code_now = floor(code_now + 0.5)
+  if code_now lt 0
+    let code_now = 0
+  end
+  if code_now gt 255
+    let code_now = 255
+  end
+  if code_now eq code_last
+    let secant_runs = 3
+  else
+    alterparam code = $&code_now
+    reset
+    tran 5p 30n 0 10p
+    let search_runs = search_runs + 1
+    meas tran swing_high max v(q0) from=20n to=30n
+    meas tran swing_low min v(q0) from=20n to=30n
+    if swing_high - swing_low lt half
+      echo "inject: ring does not oscillate at band $&band and code $&code_now"
+      quit 1
+    end
+    meas tran rise_first when v(q0)=$&half rise=1 td=20n
+    meas tran rise_last when v(q0)=$&half rise=9 td=20n
+    set run_plot = $curplot
+    setplot const
+    let ghz_now = 8/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    destroy all
+    if abs(ghz_now - target_ghz) lt abs(ghz_best - target_ghz)
+      let code_best = code_now
+      let ghz_best = ghz_now
+    end
+    let slope = (ghz_now - ghz_last)/(code_now - code_last)
+    let code_last = code_now
+    let ghz_last = ghz_now
+    let code_now = code_now + (target_ghz - ghz_now)/slope
+    let secant_runs = secant_runs + 1
+  end
+end
+alterparam code = $&code_best
+
+* FREE RUN
+* Every run is identical up to its reference edge, so the free run's q0
+* edges are the reference against which each pulse's move is read.
+let base_ps = 30000
+let free_rises = 36
+alterparam ref_ps = 1e6
+reset
+tran 5p 58n 0 10p
+meas tran swing_high max v(q0) from=20n to=58n
+meas tran swing_low min v(q0) from=20n to=58n
+if swing_high - swing_low lt half
+  echo "inject: ring does not oscillate at band $&band and code $&code_best"
+  quit 1
+end
+set run_plot = $curplot
+setplot const
+let free = vector(free_rises)
+let idx = 0
+while idx lt free_rises
+  let rise_count = idx + 1
+  setplot $run_plot
+  meas tran rise_time when v(q0)=$&half rise=$&rise_count td=20n
+  setplot const
+  let free[$&idx] = {$run_plot}.rise_time*1e12
+  let idx = idx + 1
+end
+destroy all
+let period_ps = (free[free_rises - 1] - free[0])/(free_rises - 1)
+let f_ghz = 1e3/period_ps
+
+* PULSES
+* Sixteen edges spread over one period, then six at 10, 20 and 30 ps either
+* side of the zero that the first sixteen show. The move is read 8 ns after
+* the edge, just before the next reference edge would come.
+let coarse = 16
+let points = coarse + 6
+let ref_at = vector(points)*0
+let phase = vector(points)*0
+let moved = vector(points)*0
+let k = 0
+while k lt coarse
+  let ref_at[$&k] = base_ps + k*period_ps/coarse
+  let k = k + 1
+end
+
+let k = 0
+while k lt points
+  if k eq coarse
+    let ranked = phase
+    let rank_order = vector(coarse)
+    let zero_phase = -1
+    let sorted_count = coarse
+    let pick = 0
+    let i = 0
+    while i lt sorted_count
+      let pick = 0
+      let m = 0
+      while m lt sorted_count
+        if ranked[$&m] lt ranked[$&pick]
+          let pick = m
+        end
+        let m = m + 1
+      end
+      let rank_order[$&i] = pick
+      let ranked[$&pick] = 1e9
+      let i = i + 1
+    end
+    let best_slope = 0
+    let i = 0
+    while i lt sorted_count
+      let index_this = rank_order[$&i]
+      let following = i + 1 - sorted_count*floor((i + 1)/sorted_count)
+      let index_next = rank_order[$&following]
+      let phase_this = phase[$&index_this]
+      let phase_next = phase[$&index_next]
+      if phase_next lt phase_this
+        let phase_next = phase_next + period_ps
+      end
+      if (moved[$&index_this] lt 0) and (moved[$&index_next] ge 0)
+        let slope = (moved[$&index_next] - moved[$&index_this])/(phase_next - phase_this)
+        if slope gt best_slope
+          let best_slope = slope
+          let zero_phase = phase_this - moved[$&index_this]/slope
+        end
+      end
+      let i = i + 1
+    end
+    if zero_phase lt 0
+      echo "inject: no restoring zero over the period"
+      quit 1
+    end
+    let i = 0
+    while i lt 6
+      let wanted = zero_phase + 10*(i - 3 + (i gt 2))
+      let edge = free[0] - wanted - base_ps
+      let slot = coarse + i
+      let ref_at[$&slot] = base_ps + edge - period_ps*floor(edge/period_ps)
+      let i = i + 1
+    end
+  end
+
+  let edge_ps = floor(ref_at[$&k]*10 + 0.5)/10
+  alterparam ref_ps = $&edge_ps
+  reset
+  let stop_at = (edge_ps + 9200)*1e-12
+  let read_at = (edge_ps + 8000)*1e-12
+  tran 5p $&stop_at 0 10p
+  meas tran rise_after when v(q0)=$&half rise=1 td=$&read_at
+  set run_plot = $curplot
+  setplot const
+  let rise_ps = {$run_plot}.rise_after*1e12
+  destroy all
+  let idx = floor((rise_ps - free[0])/period_ps + 0.5)
+  let moved[$&k] = free[$&idx] - rise_ps
+  let lead = free[0] - edge_ps
+  let phase[$&k] = lead - period_ps*floor(lead/period_ps)
+  let k = k + 1
+end
+
+* ZERO OVER EVERY POINT
+let ranked = phase
+let rank_order = vector(points)
+let sorted_count = points
+let i = 0
+while i lt sorted_count
+  let pick = 0
+  let m = 0
+  while m lt sorted_count
+    if ranked[$&m] lt ranked[$&pick]
+      let pick = m
+    end
+    let m = m + 1
+  end
+  let rank_order[$&i] = pick
+  let ranked[$&pick] = 1e9
+  let i = i + 1
+end
+let best_slope = 0
+let zero_phase = -1
+let i = 0
+while i lt sorted_count
+  let index_this = rank_order[$&i]
+  let following = i + 1 - sorted_count*floor((i + 1)/sorted_count)
+  let index_next = rank_order[$&following]
+  let phase_this = phase[$&index_this]
+  let phase_next = phase[$&index_next]
+  if phase_next lt phase_this
+    let phase_next = phase_next + period_ps
+  end
+  if (moved[$&index_this] lt 0) and (moved[$&index_next] ge 0)
+    let slope = (moved[$&index_next] - moved[$&index_this])/(phase_next - phase_this)
+    if slope gt best_slope
+      let best_slope = slope
+      let zero_phase = phase_this - moved[$&index_this]/slope
+    end
+  end
+  let i = i + 1
+end
+
+* STABLE ZEROS
+* A move under 2 ps counts as no move, so the gated part of the period, where
+* the switch never closes, adds no zero of its own.
+let sign_last = 0
+let i = 0
+while (i lt sorted_count) and (sign_last eq 0)
+  let index_this = rank_order[$&i]
+  if abs(moved[$&index_this]) gt 2
+    let sign_last = moved[$&index_this]/abs(moved[$&index_this])
+  end
+  let i = i + 1
+end
+let stable_zeros = 0
+let i = 0
+while i lt sorted_count
+  let index_this = rank_order[$&i]
+  if abs(moved[$&index_this]) gt 2
+    let sign_now = moved[$&index_this]/abs(moved[$&index_this])
+    if (sign_last lt 0) and (sign_now gt 0)
+      let stable_zeros = stable_zeros + 1
+    end
+    let sign_last = sign_now
+  end
+  let i = i + 1
+end
+
+* ERRORS AND SLOPES
+let error = vector(points)
+let late_sum = 0
+let late_norm = 0
+let early_sum = 0
+let early_norm = 0
+let i = 0
+while i lt points
+  let offset = phase[$&i] - zero_phase + period_ps/2
+  let error[$&i] = offset - period_ps*floor(offset/period_ps) - period_ps/2
+  if (error[$&i] gt 0) and (error[$&i] le 30.5)
+    let late_sum = late_sum + moved[$&i]*error[$&i]
+    let late_norm = late_norm + error[$&i]^2
+  end
+  if (error[$&i] lt 0) and (error[$&i] ge -30.5)
+    let early_sum = early_sum + moved[$&i]*error[$&i]
+    let early_norm = early_norm + error[$&i]^2
+  end
+  let i = i + 1
+end
+
+* REPORT
+echo "search_runs = $&search_runs"
+echo "f_ghz = $&f_ghz"
+echo "band = $&band"
+echo "code = $&code_best"
+echo "zero_lead_ps = $&zero_phase"
+let ranked = error
+let i = 0
+while i lt points
+  let pick = 0
+  let m = 0
+  while m lt points
+    if ranked[$&m] lt ranked[$&pick]
+      let pick = m
+    end
+    let m = m + 1
+  end
+  let ranked[$&pick] = 1e9
+  let error_now = error[$&pick]
+  let moved_now = moved[$&pick]
+  echo "error_ps_$&i = $&error_now"
+  echo "moved_ps_$&i = $&moved_now"
+  let i = i + 1
+end
+echo "points = $&points"
+echo "stable_zeros = $&stable_zeros"
+if (late_norm gt 0) and (early_norm gt 0) and (zero_phase ge 0)
+  let beta_late = late_sum/late_norm
+  let beta_early = early_sum/early_norm
+  echo "beta_late = $&beta_late"
+  echo "beta_early = $&beta_early"
+else
+  echo "inject: too few points within 30 ps of the zero"
+  quit 1
+end
+.endc
+
+.end
