@@ -84,16 +84,16 @@ while ends_done lt 2
   if ghz_at_bits[$&bits_now] lt 0
     alterparam band_bits = $&bits_now
     reset
-    tran 5p 30n 0 10p
+    tran 5p 22n 0 10p
     let search_runs = search_runs + 1
-    meas tran swing_high max v(q0) from=20n to=30n
-    meas tran swing_low min v(q0) from=20n to=30n
+    meas tran swing_high max v(q0) from=12n to=22n
+    meas tran swing_low min v(q0) from=12n to=22n
     if swing_high - swing_low lt half
       echo "inject: ring does not oscillate at band bits $&bits_now and code 128"
       quit 1
     end
-    meas tran rise_first when v(q0)=$&half rise=1 td=20n
-    meas tran rise_last when v(q0)=$&half rise=9 td=20n
+    meas tran rise_first when v(q0)=$&half rise=1 td=12n
+    meas tran rise_last when v(q0)=$&half rise=9 td=12n
     set run_plot = $curplot
     setplot const
     let ghz_at_bits[$&bits_now] = 8/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
@@ -137,16 +137,16 @@ while (secant_runs lt 3) and (abs(ghz_best/target_ghz - 1) gt 0.002)
   else
     alterparam code = $&code_now
     reset
-    tran 5p 30n 0 10p
+    tran 5p 22n 0 10p
     let search_runs = search_runs + 1
-    meas tran swing_high max v(q0) from=20n to=30n
-    meas tran swing_low min v(q0) from=20n to=30n
+    meas tran swing_high max v(q0) from=12n to=22n
+    meas tran swing_low min v(q0) from=12n to=22n
     if swing_high - swing_low lt half
       echo "inject: ring does not oscillate at band $&band and code $&code_now"
       quit 1
     end
-    meas tran rise_first when v(q0)=$&half rise=1 td=20n
-    meas tran rise_last when v(q0)=$&half rise=9 td=20n
+    meas tran rise_first when v(q0)=$&half rise=1 td=12n
+    meas tran rise_last when v(q0)=$&half rise=9 td=12n
     set run_plot = $curplot
     setplot const
     let ghz_now = 8/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
@@ -167,13 +167,13 @@ alterparam code = $&code_best
 * FREE RUN
 * Every run is identical up to its reference edge, so the free run's q0
 * edges are the reference against which each pulse's move is read.
-let base_ps = 30000
-let free_rises = 36
+let base_ps = 18000
+let free_rises = 18
 alterparam ref_ps = 1e6
 reset
-tran 5p 58n 0 10p
-meas tran swing_high max v(q0) from=20n to=58n
-meas tran swing_low min v(q0) from=20n to=58n
+tran 5p 32n 0 10p
+meas tran swing_high max v(q0) from=12n to=32n
+meas tran swing_low min v(q0) from=12n to=32n
 if swing_high - swing_low lt half
   echo "inject: ring does not oscillate at band $&band and code $&code_best"
   quit 1
@@ -185,7 +185,7 @@ let idx = 0
 while idx lt free_rises
   let rise_count = idx + 1
   setplot $run_plot
-  meas tran rise_time when v(q0)=$&half rise=$&rise_count td=20n
+  meas tran rise_time when v(q0)=$&half rise=$&rise_count td=12n
   setplot const
   let free[$&idx] = {$run_plot}.rise_time*1e12
   let idx = idx + 1

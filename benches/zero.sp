@@ -1,23 +1,25 @@
-merilo detector zero against the injection's reach
+merilo detector zero against the injection zero
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
+vdac vdd_dac 0 {vdd}
+vss vss 0 0
 
 * REFERENCE
-vref ref_src 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
+* One rising edge at ref_ps.
+.param ref_ps=1e6
+vref ref_src 0 pulse(0 {vdd} {ref_ps*1e-12} 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
-vinj inj_src 0 {vdd}
-rinj inj_src inj_en 1k
+venable enable_src 0 {vdd}
+renable enable_src inj_en 1k
 
-* CODE
-* Band 6 holds 1.0 GHz near code 20 at tt; the code is swept across the
-* detector's zero. The ring also held 1.000 ns at codes above the zero at tt,
-* so code_edge is only the first swept code that does not hold it.
-.param code=20
-vb0 b0_src 0 {vdd}
-vb1 b1_src 0 0
-vb2 b2_src 0 0
+* BAND BITS AND DAC CODE
+* Each bit comes from a buf_2 in the loop; 1 kohm stands in for its output.
+.param band_bits=0 code=128
+vb0 b0_src 0 {vdd*(band_bits%2)}
+vb1 b1_src 0 {vdd*(floor(band_bits/2)%2)}
+vb2 b2_src 0 {vdd*(floor(band_bits/4)%2)}
 rb0 b0_src b0 1k
 rb1 b1_src b1 1k
 rb2 b2_src b2 1k
@@ -38,57 +40,339 @@ rd5 d5_src d5 1k
 rd6 d6_src d6 1k
 rd7 d7_src d7 1k
 
-* BLOCKS
-xpulse ref_in inj_en pulse pd_clk refclk vdd 0 pulse_gen
-xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd 0 ring_osc
-xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd 0 tune_dac
-xpd pd_clk q2 refclk late vdd 0 phase_detector
+xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
+xdac d0 d1 d2 d3 d4 d5 d6 d7 itune vdd_dac vss tune_dac
+xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
+xpd pd_clk q2 refclk late vdd vss phase_detector
 
-* NEXT-STAGE LOADS
-cq0 q0 0 6f $ output_buffer input
-cq1 q1 0 10f $ divider clock gates
-crefclk refclk 0 20f $ logic clock pins and bridge
-clate late 0 10f $ logic input
+* WIRES AND NEXT-STAGE LOADS
+cpulse pulse vss 5f $ wire to the ring
+citune itune vss 10f $ wire between the DAC and the ring
+crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
+cq0 q0 vss 6f $ output_buffer input
+cq1 q1 vss 10f $ divider clock gates
+clate late vss 10f $ logic input
 
 .control
 set num_threads=1
 option method=trap
-let half = @vdd[dc] / 2
-let code_zero = -1
-let code_edge = -1
+let supply = @vdd[dc]
+let half = supply/2
+save v(q0) v(q2) v(xring.ph0) v(xring.ph2) v(xring.gate) v(pd_clk) v(xpd.late_b) v(xpd.early_b) v(xpd.vref)
 
-* SWEEP
-* A locked ring holds exactly 1.000 ns a cycle over whole reference cycles, so
-* the period is taken over 50 output cycles from the first edge after 150 ns.
-* late is read after the last retiming edge.
-foreach c 16 18 20 22 24 26 28
-  alterparam code = $c
-  reset
-  tran 5p 210n 0 5p
-  meas tran t_first when v(q0)=$&half rise=1 td=150n
-  meas tran t_last when v(q0)=$&half rise=51 td=150n
-  meas tran late_v find v(late) at=209n
-  let period_ps = (t_last - t_first) / 50 * 1e12
-  let deviation = period_ps - 1000
-  let is_late = late_v gt half
-  let is_locked = (deviation lt 0.2) * (deviation gt -0.2)
-  echo "code $c period_ps $&period_ps late $&is_late"
-  if code_zero < 0
-    if is_late = 0
-      let code_zero = $c
+* BAND ENDS
+* Band bits add capacitance, so the frequency falls as band_bits rises.
+let ghz_code0 = vector(8)
+let ghz_code255 = vector(8)
+let bits_now = 0
+while bits_now lt 8
+  alterparam band_bits = $&bits_now
+  foreach code_end 0 255
+    alterparam code = $code_end
+    reset
+    tran 5p 19n 0 10p
+    meas tran swing_high max v(q0) from=12n to=19n
+    meas tran swing_low min v(q0) from=12n to=19n
+    if swing_high - swing_low lt half
+      echo "zero: ring does not oscillate at band bits $&bits_now and code $code_end"
+      quit 1
     end
-  end
-  if code_edge < 0
-    if is_locked = 0
-      let code_edge = $c
+    meas tran rise_first when v(q0)=$&half rise=1 td=12n
+    meas tran rise_last when v(q0)=$&half rise=5 td=12n
+    set run_plot = $curplot
+    setplot const
+    if $code_end eq 0
+      let ghz_code0[$&bits_now] = 4/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    else
+      let ghz_code255[$&bits_now] = 4/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
     end
+    destroy all
   end
-  destroy all
+  let bits_now = bits_now + 1
 end
 
-let margin_codes = code_edge - code_zero
-echo "code_zero = $&code_zero"
-echo "code_edge = $&code_edge"
-echo "margin_codes = $&margin_codes"
+* CASES
+* N = 8 and 12 on the fastest and the slowest band that hold N times 100 MHz
+let offset_worst = 0
+let injection_bias = 0
+let detector_bias = 0
+let case_count = 0
+foreach n_ratio 8 12
+  foreach slow_end 0 1
+    set band_end = fast
+    if $slow_end eq 1
+      set band_end = slow
+    end
+    let target_ghz = $n_ratio/10
+    let bits_pick = -1
+    let bits_now = 0
+    while bits_now lt 8
+      if (ghz_code0[$&bits_now] le target_ghz) and (ghz_code255[$&bits_now] ge target_ghz)
+        if (bits_pick lt 0) or ($slow_end eq 1)
+          let bits_pick = bits_now
+        end
+      end
+      let bits_now = bits_now + 1
+    end
+    if bits_pick lt 0
+      echo "zero: no band holds $&target_ghz GHz"
+      quit 1
+    end
+    alterparam band_bits = $&bits_pick
+    let band = 7 - bits_pick
+
+* code by secant from the band's two ends
+    let code_low = 0
+    let ghz_low = ghz_code0[$&bits_pick]
+    let code_high = 255
+    let ghz_high = ghz_code255[$&bits_pick]
+    let code_best = 0
+    let ghz_best = ghz_low
+    if abs(ghz_high - target_ghz) lt abs(ghz_low - target_ghz)
+      let code_best = 255
+      let ghz_best = ghz_high
+    end
+    let secant_runs = 0
+    while (secant_runs lt 4) and (abs(ghz_best/target_ghz - 1) gt 0.002) and (code_high - code_low gt 1)
+      let code_now = floor(code_low + (target_ghz - ghz_low)*(code_high - code_low)/(ghz_high - ghz_low) + 0.5)
+      if code_now le code_low
+        let code_now = code_low + 1
+      end
+      if code_now ge code_high
+        let code_now = code_high - 1
+      end
+      alterparam code = $&code_now
+      reset
+      tran 5p 22n 0 10p
+      meas tran rise_first when v(q0)=$&half rise=1 td=12n
+      meas tran rise_last when v(q0)=$&half rise=7 td=12n
+      set run_plot = $curplot
+      setplot const
+      let ghz_now = 6/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+      destroy all
+      if abs(ghz_now - target_ghz) lt abs(ghz_best - target_ghz)
+        let code_best = code_now
+        let ghz_best = ghz_now
+      end
+      if ghz_now lt target_ghz
+        let code_low = code_now
+        let ghz_low = ghz_now
+      else
+        let code_high = code_now
+        let ghz_high = ghz_now
+      end
+      let secant_runs = secant_runs + 1
+    end
+    alterparam code = $&code_best
+
+* free run, with one edge at the end to time the pulse and pd_clk
+    let base_ps = 18000
+    let late_edge_ps = 32000
+    alterparam ref_ps = $&late_edge_ps
+    reset
+    tran 5p 33.4n 0 10p
+    meas tran swing_high max v(q0) from=12n to=32n
+    meas tran swing_low min v(q0) from=12n to=32n
+    if swing_high - swing_low lt half
+      echo "zero: ring does not oscillate at band $&band and code $&code_best"
+      quit 1
+    end
+    set run_plot = $curplot
+    setplot const
+    let free_rises = floor(19*target_ghz)
+    let free = vector(free_rises)
+    let idx = 0
+    while idx lt free_rises
+      let rise_count = idx + 1
+      setplot $run_plot
+      meas tran rise_time when v(q0)=$&half rise=$&rise_count td=12n
+      setplot const
+      let free[$&idx] = {$run_plot}.rise_time*1e12
+      let idx = idx + 1
+    end
+    setplot $run_plot
+    meas tran gate_up when v(xring.gate)=$&half rise=1 td=32n
+    meas tran gate_down when v(xring.gate)=$&half fall=1 td=32n
+    meas tran clock_up when v(pd_clk)=$&half rise=1 td=32n
+    meas tran cross_time when v(xring.ph0)=v(xring.ph2) rise=1 td=28n
+    meas tran q0_after when v(q0)=$&half rise=1 td=cross_time
+    meas tran vref_level avg v(xpd.vref) from=28n to=32n
+    meas tran q2_fall when v(q2)=vref_level fall=1 td=cross_time-1n
+    meas tran q0_after_q2 when v(q0)=$&half rise=1 td=q2_fall
+    setplot const
+    let gate_mid_ps = ({$run_plot}.gate_up + {$run_plot}.gate_down)*0.5e12 - late_edge_ps
+    let clock_ps = {$run_plot}.clock_up*1e12 - late_edge_ps
+    let guess_injection = gate_mid_ps + ({$run_plot}.q0_after - {$run_plot}.cross_time)*1e12
+    let guess_detector = clock_ps + ({$run_plot}.q0_after_q2 - {$run_plot}.q2_fall)*1e12
+    destroy all
+    let period_ps = (free[free_rises - 1] - free[0])/(free_rises - 1)
+
+* injection zero by secant on the move
+* Every run also gives the sense amplifier's split, late_b minus early_b as
+* their sum falls through 1.5 vdd, which is positive for a late ring.
+    let split_level = 1.5*supply
+    let tried_phase = vector(16)*0
+    let tried_moved = vector(16)*0
+    let tried_split = vector(16)*0
+    let runs = 0
+    let next_phase = guess_injection + injection_bias
+    let injection_done = 0
+    while (injection_done eq 0) and (runs lt 6)
+      let edge = free[0] - next_phase - base_ps
+      let edge_ps = base_ps + edge - period_ps*floor(edge/period_ps)
+      let edge_ps = floor(edge_ps*10 + 0.5)/10
+      alterparam ref_ps = $&edge_ps
+      reset
+      let stop_at = (edge_ps + 9200)*1e-12
+      let clock_at = (edge_ps - 100)*1e-12
+      tran 5p $&stop_at 0 10p
+      let split_sum = v(xpd.late_b) + v(xpd.early_b)
+      let split_difference = v(xpd.late_b) - v(xpd.early_b)
+      meas tran split_time when split_sum=$&split_level fall=1 td=$&clock_at
+      meas tran split_value find split_difference at=split_time
+      let read_at = (edge_ps + 8000)*1e-12
+      meas tran rise_after when v(q0)=$&half rise=1 td=$&read_at
+      set run_plot = $curplot
+      setplot const
+      let split_now = {$run_plot}.split_value
+      let rise_ps = {$run_plot}.rise_after*1e12
+      destroy all
+      let lead = free[0] - edge_ps - guess_injection + period_ps/2
+      let tried_phase[$&runs] = guess_injection + lead - period_ps*floor(lead/period_ps) - period_ps/2
+      let tried_split[$&runs] = split_now
+      let idx = floor((rise_ps - free[0])/period_ps + 0.5)
+      let tried_moved[$&runs] = free[$&idx] - rise_ps
+      let runs = runs + 1
+      let last = runs - 1
+      if runs eq 1
+        let next_phase = tried_phase[0] - 15*tried_moved[0]/abs(tried_moved[0])
+      else
+        let previous = runs - 2
+        let phase_last = tried_phase[$&last]
+        let moved_last = tried_moved[$&last]
+        let step_phase = -moved_last*(phase_last - tried_phase[$&previous])/(moved_last - tried_moved[$&previous])
+        if abs(step_phase) gt 60
+          let step_phase = 60*step_phase/abs(step_phase)
+        end
+        let next_phase = phase_last + step_phase
+        if abs(step_phase) lt 0.3
+          let injection_done = 1
+        end
+      end
+    end
+    if injection_done eq 0
+      echo "zero: the move did not converge to a zero at N = $n_ratio, $band_end band"
+      quit 1
+    end
+    let zero_injection = next_phase
+
+* detector zero by bisection
+* The split saturates a few ps from the zero, so it is interpolated only
+* once both ends of the bracket are within 0.1 V of balance.
+    let phase_below = -1e9
+    let phase_above = 1e9
+    let value_below = 0
+    let value_above = 0
+    let stride = 8
+    let next_phase = guess_detector + detector_bias
+    let detector_runs = 0
+    let i = 0
+    while i lt runs
+      if (tried_split[$&i] lt 0) and (tried_phase[$&i] gt phase_below)
+        let phase_below = tried_phase[$&i]
+        let value_below = tried_split[$&i]
+      end
+      if (tried_split[$&i] ge 0) and (tried_phase[$&i] lt phase_above)
+        let phase_above = tried_phase[$&i]
+        let value_above = tried_split[$&i]
+      end
+      let i = i + 1
+    end
+    let balanced = 0
+    while (phase_above - phase_below gt 1) and (runs lt 16) and (balanced eq 0)
+      if (phase_below gt -1e8) and (phase_above lt 1e8)
+        let next_phase = (phase_below + phase_above)/2
+        if (abs(value_below) lt 0.1) and (abs(value_above) lt 0.1)
+          let next_phase = phase_below - value_below*(phase_above - phase_below)/(value_above - value_below)
+          if (next_phase - phase_below lt 0.25) or (phase_above - next_phase lt 0.25)
+            let next_phase = (phase_below + phase_above)/2
+          end
+        end
+      else
+        if phase_above lt 1e8
+          let next_phase = phase_above - stride
+          let stride = 2*stride
+        end
+        if phase_below gt -1e8
+          let next_phase = phase_below + stride
+          let stride = 2*stride
+        end
+      end
+      let edge = free[0] - next_phase - base_ps
+      let edge_ps = base_ps + edge - period_ps*floor(edge/period_ps)
+      let edge_ps = floor(edge_ps*10 + 0.5)/10
+      alterparam ref_ps = $&edge_ps
+      reset
+      let stop_at = (edge_ps + 1500)*1e-12
+      let clock_at = (edge_ps - 100)*1e-12
+      tran 5p $&stop_at 0 10p
+      let split_sum = v(xpd.late_b) + v(xpd.early_b)
+      let split_difference = v(xpd.late_b) - v(xpd.early_b)
+      meas tran split_time when split_sum=$&split_level fall=1 td=$&clock_at
+      meas tran split_value find split_difference at=split_time
+      set run_plot = $curplot
+      setplot const
+      let split_now = {$run_plot}.split_value
+      destroy all
+      let lead = free[0] - edge_ps - guess_injection + period_ps/2
+      let tried_phase[$&runs] = guess_injection + lead - period_ps*floor(lead/period_ps) - period_ps/2
+      let tried_split[$&runs] = split_now
+      let runs = runs + 1
+      let last = runs - 1
+      if abs(tried_split[$&last]) lt 0.005
+        let balanced = 1
+        let zero_balanced = tried_phase[$&last]
+      end
+      if (tried_split[$&last] lt 0) and (tried_phase[$&last] gt phase_below)
+        let phase_below = tried_phase[$&last]
+        let value_below = tried_split[$&last]
+      end
+      if (tried_split[$&last] ge 0) and (tried_phase[$&last] lt phase_above)
+        let phase_above = tried_phase[$&last]
+        let value_above = tried_split[$&last]
+      end
+    end
+    if (phase_above - phase_below gt 1) and (balanced eq 0)
+      echo "zero: the detector zero is not bracketed within 1 ps at N = $n_ratio, $band_end band"
+      quit 1
+    end
+    let zero_detector = (phase_below + phase_above)/2
+    if (abs(value_below) lt 0.1) and (abs(value_above) lt 0.1)
+      let zero_detector = phase_below - value_below*(phase_above - phase_below)/(value_above - value_below)
+    end
+    if balanced eq 1
+      let zero_detector = zero_balanced
+    end
+    let injection_bias = zero_injection - guess_injection
+    let detector_bias = zero_detector - guess_detector
+
+    let offset_now = zero_detector - zero_injection
+    echo "band_n{$n_ratio}_$band_end = $&band"
+    echo "code_n{$n_ratio}_$band_end = $&code_best"
+    echo "f_ghz_n{$n_ratio}_$band_end = $&ghz_best"
+    echo "zero_runs_n{$n_ratio}_$band_end = $&runs"
+    echo "gate_mid_ps_n{$n_ratio}_$band_end = $&gate_mid_ps"
+    echo "clock_ps_n{$n_ratio}_$band_end = $&clock_ps"
+    echo "injection_lead_ps_n{$n_ratio}_$band_end = $&zero_injection"
+    echo "detector_lead_ps_n{$n_ratio}_$band_end = $&zero_detector"
+    echo "offset_ps_n{$n_ratio}_$band_end = $&offset_now"
+    if abs(offset_now) gt offset_worst
+      let offset_worst = abs(offset_now)
+    end
+    let case_count = case_count + 1
+  end
+end
+echo "offset_ps = $&offset_worst"
 .endc
+
 .end

@@ -78,12 +78,12 @@ cbank22 bank22 vss 1f
 * Its gate is ph1 itself because the restored q1 lags ph1 by 100 to 200 ps.
 * The idle copies close the loop ph0-ph1-ph2, so every node carries two
 * switch diffusions and one series gate.
-xinj ph2 gate injmid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ with xinjser, beta under 1 with a ~100 ps pulse
-xinjser injmid ph1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xinj
-xidle0 ph0 vss idlemid0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xinj, held off
-xidleser0 idlemid0 ph2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xinjser
-xidle1 ph1 vss idlemid1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xinj, held off
-xidleser1 idlemid1 ph0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xinjser
+xinj ph2 gate injmid vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with xinjser, beta under 1 with a ~100 ps pulse
+xinjser injmid ph1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xinj
+xidle0 ph0 vss idlemid0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinj, held off
+xidleser0 idlemid0 ph2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinjser
+xidle1 ph1 vss idlemid1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinj, held off
+xidleser1 idlemid1 ph0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinjser
 cinjmid injmid vss 1f
 cidlemid0 idlemid0 vss 1f
 cidlemid1 idlemid1 vss 1f
