@@ -61,6 +61,7 @@ save v(q0)
 let target_ghz = 1.0
 
 * BAND AT MID CODE
+* Four periods from 12 ns hold down to about 0.4 GHz.
 * Band bits add capacitance, so the frequency falls as band_bits rises. A
 * bisection brackets the target between two neighbouring bands, and the band
 * with the target nearer its mid-code frequency is kept.
@@ -84,19 +85,19 @@ while ends_done lt 2
   if ghz_at_bits[$&bits_now] lt 0
     alterparam band_bits = $&bits_now
     reset
-    tran 5p 22n 0 10p
+    tran 5p 24n 0 10p
     let search_runs = search_runs + 1
-    meas tran swing_high max v(q0) from=12n to=22n
-    meas tran swing_low min v(q0) from=12n to=22n
+    meas tran swing_high max v(q0) from=12n to=24n
+    meas tran swing_low min v(q0) from=12n to=24n
     if swing_high - swing_low lt half
       echo "inject: ring does not oscillate at band bits $&bits_now and code 128"
       quit 1
     end
     meas tran rise_first when v(q0)=$&half rise=1 td=12n
-    meas tran rise_last when v(q0)=$&half rise=9 td=12n
+    meas tran rise_last when v(q0)=$&half rise=5 td=12n
     set run_plot = $curplot
     setplot const
-    let ghz_at_bits[$&bits_now] = 8/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    let ghz_at_bits[$&bits_now] = 4/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
     destroy all
   end
   if bits_high - bits_low gt 1
@@ -137,19 +138,19 @@ while (secant_runs lt 3) and (abs(ghz_best/target_ghz - 1) gt 0.002)
   else
     alterparam code = $&code_now
     reset
-    tran 5p 22n 0 10p
+    tran 5p 24n 0 10p
     let search_runs = search_runs + 1
-    meas tran swing_high max v(q0) from=12n to=22n
-    meas tran swing_low min v(q0) from=12n to=22n
+    meas tran swing_high max v(q0) from=12n to=24n
+    meas tran swing_low min v(q0) from=12n to=24n
     if swing_high - swing_low lt half
       echo "inject: ring does not oscillate at band $&band and code $&code_now"
       quit 1
     end
     meas tran rise_first when v(q0)=$&half rise=1 td=12n
-    meas tran rise_last when v(q0)=$&half rise=9 td=12n
+    meas tran rise_last when v(q0)=$&half rise=5 td=12n
     set run_plot = $curplot
     setplot const
-    let ghz_now = 8/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    let ghz_now = 4/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
     destroy all
     if abs(ghz_now - target_ghz) lt abs(ghz_best - target_ghz)
       let code_best = code_now

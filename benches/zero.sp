@@ -61,6 +61,7 @@ let half = supply/2
 save v(q0) v(q2) v(xring.ph0) v(xring.ph2) v(xring.gate) v(pd_clk) v(xpd.late_b) v(xpd.early_b) v(xpd.vref)
 
 * BAND ENDS
+* Three periods from 12 ns hold down to about 0.4 GHz.
 * Band bits add capacitance, so the frequency falls as band_bits rises.
 let ghz_code0 = vector(8)
 let ghz_code255 = vector(8)
@@ -70,21 +71,21 @@ while bits_now lt 8
   foreach code_end 0 255
     alterparam code = $code_end
     reset
-    tran 5p 19n 0 10p
-    meas tran swing_high max v(q0) from=12n to=19n
-    meas tran swing_low min v(q0) from=12n to=19n
+    tran 5p 23n 0 10p
+    meas tran swing_high max v(q0) from=12n to=23n
+    meas tran swing_low min v(q0) from=12n to=23n
     if swing_high - swing_low lt half
       echo "zero: ring does not oscillate at band bits $&bits_now and code $code_end"
       quit 1
     end
     meas tran rise_first when v(q0)=$&half rise=1 td=12n
-    meas tran rise_last when v(q0)=$&half rise=5 td=12n
+    meas tran rise_last when v(q0)=$&half rise=4 td=12n
     set run_plot = $curplot
     setplot const
     if $code_end eq 0
-      let ghz_code0[$&bits_now] = 4/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+      let ghz_code0[$&bits_now] = 3/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
     else
-      let ghz_code255[$&bits_now] = 4/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+      let ghz_code255[$&bits_now] = 3/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
     end
     destroy all
   end
@@ -143,7 +144,7 @@ foreach n_ratio 8 12
       end
       alterparam code = $&code_now
       reset
-      tran 5p 22n 0 10p
+      tran 5p 23n 0 10p
       meas tran rise_first when v(q0)=$&half rise=1 td=12n
       meas tran rise_last when v(q0)=$&half rise=7 td=12n
       set run_plot = $curplot
