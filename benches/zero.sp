@@ -93,7 +93,7 @@ while bits_now lt 8
 end
 
 * CASES
-* N = 8 and 12 on the fastest and the slowest band that hold N times 100 MHz
+* N = 8 and 12, each on the fastest and the slowest band that holds it
 let offset_worst = 0
 let injection_bias = 0
 let detector_bias = 0
@@ -122,7 +122,7 @@ foreach n_ratio 8 12
     alterparam band_bits = $&bits_pick
     let band = 7 - bits_pick
 
-* code by secant from the band's two ends
+* CODE BY SECANT FROM THE BAND ENDS
     let code_low = 0
     let ghz_low = ghz_code0[$&bits_pick]
     let code_high = 255
@@ -166,7 +166,8 @@ foreach n_ratio 8 12
     end
     alterparam code = $&code_best
 
-* free run, with one edge at the end to time the pulse and pd_clk
+* FREE RUN
+* One edge at its end times the pulse and pd_clk for the first guesses.
     let base_ps = 18000
     let late_edge_ps = 32000
     alterparam ref_ps = $&late_edge_ps
@@ -208,7 +209,7 @@ foreach n_ratio 8 12
     destroy all
     let period_ps = (free[free_rises - 1] - free[0])/(free_rises - 1)
 
-* injection zero by secant on the move
+* INJECTION ZERO
 * Every run also gives the sense amplifier's split, late_b minus early_b as
 * their sum falls through 1.5 vdd, which is positive for a late ring.
     let split_level = 1.5*supply
@@ -267,7 +268,7 @@ foreach n_ratio 8 12
     end
     let zero_injection = next_phase
 
-* detector zero by bisection
+* DETECTOR ZERO
 * The split saturates a few ps from the zero, so it is interpolated only
 * once both ends of the bracket are within 0.1 V of balance.
     let phase_below = -1e9

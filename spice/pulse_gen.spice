@@ -38,7 +38,7 @@ cdetect_n detect_n vss 2f
 * DELAY CHAIN
 * The injection's zero sits near the middle of the pulse, so pd_clk passes a
 * copy of the ring's pulse-width chain and follows the pulse width over
-* corners. xdcap trims the rest; at tt each um of its l adds about 14 ps.
+* corners. xdcap trims the rest, about 11 ps for each um of its l at tt.
 * The first inverter copies the pulse driver, so the two gates see the same
 * load.
 xdl1 delay_mid detect_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as xpd1
