@@ -3,7 +3,7 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 BIN := build/bin
 MEAS := meas/raw.cpp meas/loop.cpp
 
-.PHONY: all test test-meas signoff lock zero clean
+.PHONY: all test test-meas signoff lock blocks zero clean
 
 all: $(BIN)/loopmeas $(BIN)/test_meas cosim
 
@@ -29,10 +29,13 @@ test-meas: $(BIN)/test_meas
 signoff: all
 	signoff run signoff/merilo.toml
 
-test: all test-meas signoff
+test: all test-meas test-model test-logic signoff
 
 lock: all
 	signoff sim signoff/merilo.toml loop --corner tt
+
+blocks: all
+	signoff sim signoff/merilo.toml blocks --corner tt
 
 clean:
 	rm -rf build

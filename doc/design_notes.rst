@@ -147,6 +147,54 @@ Bench supply parameter in scratch decks
    *Cause:* signoff's decks set ``.param vdd`` after ``.endc``, so an edited copy kept it.
    *Fix:* the copies were remade with the supply parameter replaced, and run again.
 
+
+Passive crossings
+   The ring bench was run once outside CI at the crossings of passives against devices, with a
+   scratch copy of signoff's ring deck whose corner header was replaced (ss with res and cap low,
+   ff with res and cap high). Every band oscillates at every code.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - f_min (GHz)
+        - f_max (GHz)
+        - Overlap (%)
+        - Drift (%)
+        - Supply (%/V)
+        - vgnd (V)
+      * - ss, passives low, 1.71 V, -40 C
+        - 0.669
+        - 1.883
+        - 16.1
+        - +0.95
+        - 0.51
+        - 0.32
+      * - ss, passives low, 1.89 V, -40 C
+        - 0.680
+        - 1.931
+        - 15.9
+        - +0.32
+        - 0.26
+        - 0.49
+      * - ff, passives high, 1.89 V, 27 C
+        - 0.438
+        - 1.500
+        - 9.8
+        - +1.44
+        - 1.66
+        - 0.81
+      * - ff, passives high, 1.71 V, 125 C
+        - 0.445
+        - 1.462
+        - 8.9
+        - +1.88
+        - 1.38
+        - 0.74
+
+   The frequency at band 3 and code 128 spreads 1.69x over the points run, against a coverage
+   of 3.09x at tt, so the margin for extraction is about 22 %.
+
 Second cut: tuning DAC segments
 -------------------------------
 
@@ -170,6 +218,83 @@ Slow settling after a carry
    *Fix:* none yet. Narrower or wider dump cascodes, matched decoder delays and a capacitor on
    the cascode bias did not help. The loop model takes the measured settling time.
 
+Segment decoder in every transient
+   *Symptom:* the ring bench took about three times as long once the DAC held its 4-to-15
+   thermometer decoder.
+   *Cause:* ngspice evaluates all 110 idle decoder transistors at every time point of every
+   bench that holds the DAC.
+   *Fix:* the decode moved into the logic, which drives fifteen segment lines through kit
+   buffers. Each segment keeps one inverter for its steering pair.
+
+Second cut: two-sided injection
+-------------------------------
+
+Switch weak on the late side
+   *Symptom:* with the pulse former gated by the restored q1, β late was 0.58 and the move
+   stopped growing past +18 ps of error.
+   *Cause:* q1 lags ph1 by about 110 ps on its rise and 210 ps on its fall, so its high window
+   cut the pulse off for a late ring.
+   *Fix:* a series NMOS gated by ph1 itself, high from about -225 to +250 ps around the crossing.
+
+β after the ring rework
+   *Symptom:* 0.64 late and 0.54 early at tt with a 3 um switch.
+   *Cause:* the ring's nodes became about twice as heavy with the range rework.
+   *Fix:* the switch and its series device widened to 5 um.
+
+Pulse kick
+   *Symptom:* a pulse moves the ring 4.5 ps (ff_cold), 13 ps (tt) and 23 ps (ss_hot) earlier
+   even with the series device blocking the switch.
+   *Cause:* most likely the replica stage firing on the tail bias it shares with the ring. Not
+   checked in isolation.
+   *Fix:* none yet. The kick moves the injection zero by about the kick over β.
+
+β over temperature
+   *Symptom:* β is 1.47 at ss, 1.71 V and -40 C and 0.47 at ff, 1.71 V and 125 C.
+   *Cause:* the switch's drive follows device strength and temperature, while the ring's
+   current is trimmed to frequency.
+   *Fix:* none yet. Candidates are a switch current limited from the tail bias and a pulse
+   width taken from the replica.
+
+Detector zero over corners
+   *Symptom:* the detector zero sat -92 ps from the injection zero at tt, flat over N and band,
+   but -56 to -65 ps at ss_hot and -112 ps at ff_cold.
+   *Cause:* the detector clock's delay follows logic delay, while the injection instant follows
+   the locked ring, which runs at N times the reference at every corner.
+   *Fix:* pd_clk through a copy of the pulse-width chain centres tt (-13 to -17 ps) but leaves
+   +35 to +49 ps at ss_hot and -36 to -48 ps at ff_cold.
+
+Search windows of the zero bench
+   *Symptom:* the zero run was voided once the ring's range grew.
+   *Cause:* the slowest bands fell below 0.57 GHz, outside the measuring window, and ngspice
+   kept a failed measure's old value.
+   *Fix:* windows that hold down to about 0.4 GHz.
+
+Second cut: control logic
+-------------------------
+
+Search blind to a target just past the rail
+   *Symptom:* a target just past a band's top can read a right count below code 255, so the
+   search never ends at the rail and the loop saturates and re-searches forever.
+   *Cause:* one count is 1.6 %, about 16 codes.
+   *Fix:* the first repeated saturation steps the band toward the rail before a fail is raised.
+
+Tracking pushed a right code out of reach
+   *Symptom:* after the fine step the code was right, yet it ran down 11 codes and the loop
+   locked falsely 1 % off.
+   *Cause:* the coarse 1 LSB decisions during pull-in from the transfer's weak far region read
+   the starting side as a frequency error.
+   *Fix:* tracking runs at the fine gain only.
+
+Lock flag up through slips
+   *Symptom:* the flag stayed up while the output slipped.
+   *Cause:* each window was judged alone at 64 ± 1.
+   *Fix:* after lock the count errors of later windows are summed.
+
+Near-miss override never failed
+   *Symptom:* fail never rose for an override just short of N.
+   *Cause:* each lock cleared the repeated-saturation state.
+   *Fix:* a lock no longer clears it.
+
 Second cut: loop model and logic bench
 --------------------------------------
 
@@ -189,7 +314,17 @@ Acquisition after the count search
    *Cause:* a 64-cycle count resolves 1.6 %, and the search left the ring about 1 % off,
    while one pulse moves the ring by at most 37 ps early and 47 ps late, about 0.4 % of a
    reference cycle. The ring slips and the detector's decisions average out.
-   *Fix:* see the acquisition note below.
+   *Fix:* the DAC search stops at 8-code steps, and a fine step with injection off counts the
+   detector's beats against the free-running ring at the picked code and 12 codes either side.
+   One 64-cycle window then resolves 0.06 to 0.1 %, and the code lands within one LSB. Cold
+   start locks at N = 8 to 12 from 8 starting phases in at most 8.84 us at tt (model).
+
+Supply-step recovery never settled
+   *Symptom:* the model stopped with "never recovered" on the 20 mV supply step.
+   *Cause:* recovery was an 8-cycle mean within 5 ps of the mean before the step, and the step
+   moves the mean of the 10-cycle toggle by 4.6 ps for good.
+   *Fix:* the running mean over a whole number of toggle periods, at least 32 cycles, within
+   5 ps of its own final value.
 
 Second cut: closed-loop bench
 -----------------------------

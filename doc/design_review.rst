@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
-requirements and the plan. A second reading of the plan added five cases (R1 to R5). Each row
-gives the failing case, its severity, what the design does about it and the run that covers it.
-A bench named as not yet built is listed in the pending list of the sign-off configuration.
+requirements and the plan. A second reading of the plan added five cases (R1 to R5). After the
+first cut locked on transistors, a second round on the plan revised for two-sided injection added
+S1 to S5 and X1. Each row gives the failing case, its severity, what the design does about it and
+the run that covers it. A bench named as not yet built is listed in the pending list of the
+sign-off configuration.
 
 Ordinary operation
 ------------------
@@ -29,22 +31,22 @@ Ordinary operation
        late if it sampled ph2 at the injection.
      - fatal
      - The detector samples the restored q2. The reference edge reaches the switch through a
-       replica ring stage, so pd_clk leads the injection by about one stage delay.
-     - ``zero`` bench at tt: the detector flips between codes 20 and 22 of band 6, where the
-       pulse still holds the ring. ``loop`` at tt locks there.
+       replica ring stage, and pd_clk goes through a copy of the pulse-width chain.
+     - ``zero`` bench (see S3).
    * - O3
      - An NMOS pull-down corrects only a late ring, so a zero at the dead-zone edge lets the ring
        run early uncorrected.
      - fatal
-     - The zero is held a few ps late, and the preset stops on the slow side.
-     - ``loop`` at every corner (deterministic jitter over the last 64 cycles, 65 to 77 ps,
-       still over the 30 ps limit).
+     - Superseded by two-sided injection (S1, S2): the switch spans ph2 to ph0 and corrects both
+       signs, so no late bias is designed in.
+     - ``inject`` bench (``beta_late``, ``beta_early``) and ``loop`` (``dj_pp_ps``).
    * - O4
      - A switch returning to vss drags a fallen node below the virtual ground and kicks the phase.
      - serious
-     - The switch's source returns to the virtual ground.
-     - A scratch run at tt moved the ring by 2.7 ps with the pulse just after the natural fall.
-       No bench prints this yet.
+     - The switch now spans two ring nodes, so it never reaches vss or the virtual ground. A
+       pulse still moves the ring 4.5 to 23 ps with the switch blocked, probably through the
+       replica stage's tail (pending as a find).
+     - ``inject`` bench transfer at offsets where the series device blocks.
    * - O5
      - A DAC span set in current gives too little span in frequency, so bands gap.
      - serious
@@ -66,30 +68,35 @@ Limits, errors and mode changes
    * - L1
      - A ±1 LSB dither ignores 1/β and alone exceeds the jitter budget.
      - fatal
-     - A 12-bit integrator with 4 fractional bits and a fine gain of 1/16 LSB gives a two-code
-       toggle.
-     - ``loop`` (``dj_pp_ps``).
+     - A 12-bit integrator with 4 fractional bits and a fixed gain of 1/16 LSB gives a two-code
+       toggle. The coarse gain of the plan was dropped, because its one-sided decisions during
+       pull-in moved a right code by about 11 LSB and locked the loop 1 % off.
+     - ``loop`` (``dj_pp_ps`` over both toggle codes on transistors) and ``blocks``
+       (``model_dj_pp_ps``).
    * - L2
      - A 3-bit bank with a V/R reference cannot cover every corner.
      - fatal
-     - The DAC's reference leans PTAT: it rises about 1.27x at ss_hot and falls to 0.83x at
-       ff_cold at a fixed code.
-     - ``dac`` and ``ring`` benches at the three corners.
+     - The PTAT lean of the first cut only worked at the paired sign-off corners (X1). The
+       reference is now nearly flat over temperature and the process and passive spread is met
+       by coverage: DAC span 1.31 to 1.36 and band ratio 2.33, 3.09x in all at tt.
+     - ``ring`` bench at the three corners and at both crossings (see X1).
    * - L3
      - Binary band search can keep a band whose DAC cannot reach N.
      - serious
-     - Neighbouring band counted, band stepped once after a rail.
-     - Logic bench (not yet built); the search is not built yet.
+     - Neighbouring band counted, band stepped once after a rail or after a repeated saturation.
+     - Logic testbench (DAC rail steps the band) and logic bench cold starts at N = 8 to 12.
    * - L4
      - Temperature drift while locked ends in a held failure.
      - serious
-     - Saturation while locked is loss of lock and restarts the search.
-     - Model temperature ramp and logic bench (not yet built).
+     - Saturation while locked is loss of lock and restarts the search. The reference keeps band 3
+       at code 128 within +0.01 to +2.3 % from -40 to 125 C at every process.
+     - Logic bench ``temperature_ramp`` (-40 to 125 C and back at the worst accepted code) and
+       ``ring`` bench ``drift_pct``.
    * - L5
      - An override that cannot reach N never raises fail.
      - serious
-     - Fail on a rail with a wrong count, or a wrong count for two windows.
-     - Logic bench (not yet built).
+     - Fail on a rail with a wrong count, or a wrong count for two windows after a fresh search.
+     - Logic bench ``override_unreachable``.
 
 Budgets
 -------
@@ -116,14 +123,15 @@ Budgets
    * - B3
      - The jitter budget does not close with a near-1 LSB DNL at the major carry.
      - serious
-     - Binary weights as single long devices. Fixed-seed mismatch at the 127/128 carry gives a
-       sigma of 0.26 LSB at tt and a worst of 0.93 LSB at ff_cold in 30 samples, so the
-       0.5 LSB aim is missed.
-     - DAC mismatch bench (not yet in CI).
+     - The top four bits are fifteen equal 16-unit segments, the low two bits stacks of 0.42 um
+       fingers. The worst carry of 30 fixed-seed samples is 0.285 LSB at tt.
+     - ``dac_carry`` bench, 30 samples (row ``dac_carry``).
    * - B4
      - A unit-cell DAC makes the closed loop too slow to simulate.
      - serious
-     - Binary weights as single kit devices; 59 devices in the DAC.
+     - Single kit devices and segments, with the segment decode in the logic so no idle decoder
+       is simulated. The 64 cycles of the lock flag still cost 16 CPU minutes a corner on a 2 GHz
+       host, so the loop is judged by the two runs the specification allows in its place.
      - ``loop`` CPU time, recorded in the README.
    * - B5
      - Body effect on the lvt NMOS raises the ring's supply sensitivity.
@@ -147,13 +155,14 @@ Second reading
      - A supply step that makes the ring early is never pulled back by a one-sided switch, so
        the error grows until the integrator catches it, up to half a period.
      - serious
-     - Open. A switch across one inverter (ph2 to ph0) would correct both signs.
-     - Supply steps of each sign in the model (not yet built).
+     - The switch across the inverter from ph2 to ph0 corrects both signs.
+     - Model ``supply_step_up`` and ``supply_step_down`` (±20 mV on vddr) in ``blocks``.
    * - R2
      - Temperature drift allowed at a fixed code exceeds the DAC headroom left after a search.
      - serious
-     - Open. The drift at the worst accepted code must stay within the headroom.
-     - ``ring`` bench drift at that code (not yet built).
+     - The drift at a fixed code is at most 2.3 % from -40 to 125 C, against a DAC span of 1.31
+       or more, and the fine step leaves the code within one LSB of the target.
+     - ``ring`` bench ``drift_pct`` and the logic bench ``temperature_ramp``.
    * - R3
      - A short pulse through a starved replica stage comes out as a runt.
      - serious
@@ -163,11 +172,67 @@ Second reading
    * - R4
      - A band override that just misses N searches forever and never raises fail.
      - serious
-     - Not built yet: fail must also rise when the integrator saturates again after a fresh
-       search with no band step left.
-     - Logic bench near-miss case (not yet built).
+     - Fail rises when the integrator saturates again after a fresh search with no band step
+       left. A lock no longer clears that state.
+     - Logic bench ``override_near_miss``.
    * - R5
      - DAC mismatch at the major carry toggles the code across a 2 LSB step.
      - serious
-     - Open, see B3.
-     - DAC mismatch steps at every corner, added to the jitter figure (not yet built).
+     - See B3.
+     - ``dac_carry`` bench, 30 samples.
+
+Second round: two-sided injection and the range over every crossing
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A switch at the high crossing (about 1.45 V) is off for ±40 to ±55 ps around its own
+       zero, so β falls to about 0.3.
+     - fatal
+     - The switch acts at the low crossing (ph2 falling, ph0 rising), lvt 5/0.15 in series with a
+       5/0.15 device gated by ph1.
+     - ``inject`` bench at every corner (rows ``injection_late`` and ``injection_early``).
+   * - S2
+     - A switch across an inverter also holds the ring at the other crossing, where the detector
+       reads the wrong sign.
+     - fatal
+     - The series device is gated by ph1 itself, high from about -225 to +250 ps around the low
+       crossing. The restored q1 lags ph1 by 110 to 210 ps and cut off the late side.
+     - ``inject`` bench sweep over a whole period (row ``injection_single_zero``).
+   * - S3
+     - The replica's delay no longer matches the two-sided zero, so the detector zero moves with
+       N and corner.
+     - serious
+     - pd_clk goes through a copy of the pulse-width chain. This centres the zero at tt only;
+       at ss_hot and ff_cold it sits 35 to 49 ps off, because the detector clock follows logic
+       delay while the injection instant follows the locked ring.
+     - ``zero`` bench at N = 8 and 12, both band ends (row ``detector_zero``, pending).
+   * - S4
+     - A band hop while locked carries a one-count error and drops lock.
+     - serious
+     - No band change while locked. A rail while locked is loss of lock and re-searches.
+     - Logic testbench (band watched in every case) and logic bench ``temperature_ramp``.
+   * - S5
+     - A locked divclk edge on a window boundary reads 63 and 65 by turns.
+     - serious
+     - A window counts right at 64 ± 1 divclk cycles. Once locked, the count errors of later
+       windows are summed, so a slow slip still drops the flag.
+     - Logic bench ``divclk_near_sample`` and ``slow_slip``.
+   * - X1
+     - The range failed away from the sign-off corners, and the ring did not start at ss,
+       1.71 V and -40 C.
+     - fatal
+     - A nearly flat reference (PTAT core mixed with a VGS/R branch, start-up mended), DAC span
+       1.31 to 1.36, band ratio 2.33, a 192 um tail with a cascoded diode. The passive crossings
+       run once outside CI cover 0.67 to 1.88 GHz (ss, passives low) and 0.45 to 1.46 GHz (ff,
+       passives high, 1.71 V, 125 C).
+     - ``ring`` bench rows at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C; passive crossings in the
+       design notes.

@@ -40,4 +40,3 @@ $(BIN)/test_model: model/test_model.cpp $(MODEL_BLOCKS) $(MODEL_HEADERS)
 # TESTS
 test-model: $(BIN)/test_model $(BIN)/merilo_model $(BIN)/merilo_logic
 	./$(BIN)/test_model $(BIN)/merilo_model $(BIN)/merilo_logic tests/cases/merilo_tt.params
-test: test-model
