@@ -226,6 +226,13 @@ Segment decoder in every transient
    *Fix:* the decode moved into the logic, which drives fifteen segment lines through kit
    buffers. Each segment keeps one inverter for its steering pair.
 
+Segment lines wrapped in the co-simulation
+   *Symptom:* in the transistor loop the segment lines s3 to s15 carried the status bits.
+   *Cause:* the vlnggen shim reads each output bit with a shift of a 32-bit integer, so bits
+   from 32 up wrap onto lower bits.
+   *Fix:* the co-simulation wrapper has two output ports, the 15 segment lines declared first,
+   each under 32 bits. The instance still sees one 45-bit output vector.
+
 Second cut: two-sided injection
 -------------------------------
 
