@@ -98,9 +98,10 @@ for ((seed = 1; seed <= detector_seeds; seed++)); do
     "$header" > "header_seed$seed.spice"
   run_deck "detector_seed$seed" benches/detector.sp "header_seed$seed.spice"
   [ "$(figure "detector_seed$seed" bracket_ok)" = 1 ] || { echo "loop: detector seed $seed outside its bracket at $corner" >&2; exit 1; }
-  worst=$(awk "BEGIN{d = $(figure "detector_seed$seed" offset_ps) - $nominal; print ((d < 0 ? -d : d) > (w < 0 ? -w : w) ? d : w)}" w="$worst")
+  worst=$(awk -v offset="$(figure "detector_seed$seed" offset_ps)" -v nominal="$nominal" -v w="$worst" \
+    'BEGIN{d = offset - nominal; print ((d < 0 ? -d : d) > (w < 0 ? -w : w) ? d : w)}')
 done
-worst_deviation=$(awk "BEGIN{print ($worst < 0 ? -$worst : $worst)}")
+worst_deviation=$(awk -v w="$worst" 'BEGIN{print (w < 0 ? -w : w)}')
 echo "detector_nominal_ps = $nominal"
 echo "detector_worst_deviation_ps = $worst_deviation"
 part_cpu detector
