@@ -27,6 +27,7 @@ target_ghz=1.0
 step_ps=50
 reset_ns=5
 ref_delay_ns=3.02   # first reference edge, sets the starting phase error
+fast_edges=6        # reference edges at 2 ns through the logic's start-up
 detector_seeds=30
 
 cd "$run"
@@ -182,20 +183,35 @@ register_bits() {  # code -> n, warm, band preset, DAC preset, override enable, 
   echo d_lo d_lo d_lo d_lo
 }
 
-reference_pwl() {  # cycles step_cycle -> edges of 100 ps through 100 ohm, late by step_ps from step_cycle on
-  awk -v delay="$ref_delay_ns" -v cycles="$1" -v step_cycle="$2" -v step="$step_ps" -v vdd="$vdd" 'BEGIN {
-    printf "0 0"
-    for (k = 0; k < cycles; k++) {
-      t = delay + 10 * k + (step_cycle > 0 && k >= step_cycle ? step / 1000 : 0)
-      printf " %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", t, t + 0.1, vdd, t + 5, vdd, t + 5.1
-    }
+# Reference edges of 100 ps through 100 ohm, late by step_ps from step_cycle on.
+# The logic spends its first seven reference edges after reset in start-up, so
+# six of them come every 2 ns to keep idle cycles out of the transient; every
+# edge from the seventh on is 10 ns apart.
+reference_edge() {  # k -> time of rising edge k in ns
+  awk -v k="$1" -v delay="$ref_delay_ns" -v fast="$fast_edges" 'BEGIN {
+    if (k == 0) t = delay
+    else if (k <= fast) t = delay + 2 + 2 * k
+    else t = delay + 2 + 2 * fast + 10 * (k - fast)
+    printf "%.4f", t
   }'
+}
+
+reference_pwl() {  # cycles step_cycle
+  local k t high
+  printf "0 0"
+  for ((k = 0; k < $1; k++)); do
+    t=$(reference_edge "$k")
+    [ "$2" -gt 0 ] && [ "$k" -ge "$2" ] && t=$(awk "BEGIN{printf \"%.4f\", $t + $step_ps / 1000}")
+    high=$([ "$k" -le "$fast_edges" ] && echo 1 || echo 5)
+    printf " %sn 0 %sn %s %sn %s %sn 0" "$t" "$(awk "BEGIN{print $t + 0.1}")" "$vdd" \
+      "$(awk "BEGIN{print $t + $high}")" "$vdd" "$(awk "BEGIN{print $t + $high + 0.1}")"
+  done
 }
 
 transistor_run() {  # name code cycles step_cycle
   local name=$1 code=$2 cycles=$3 step_cycle=$4 cpu
   local stop_ns
-  stop_ns=$(awk "BEGIN{print $ref_delay_ns + 10 * $cycles}")
+  stop_ns=$(reference_edge "$cycles")
   cat > "$name.sp" <<DECK
 merilo closed loop
 .include $header
@@ -268,12 +284,13 @@ measure() {  # name window step_cycle [offset_ps]
   sed "s/^/$1_/" "$1_meas.log"
 }
 
-# Run A starts from the preset code with the free-running phase error, then
-# takes the reference step. Runs B follow on neighbouring codes until the
+# Run A starts from the preset code with the free-running phase error, its
+# first pulse at edge 8, is judged over edges 10 to 13 and takes the reference
+# step at edge 14. Runs B follow on neighbouring codes until the
 # detector's decisions change side, so the two codes that tracking toggles
 # between are both measured, and only those two count.
-transistor_run run_a "$code" 11 7
-measure run_a 3 7
+transistor_run run_a "$code" 18 14
+measure run_a 3 14
 offset=$(figure run_a_meas ref_to_out_ps)
 side=$(awk "BEGIN{print ($(figure run_a_meas late_share) >= 0.5 ? 1 : -1)}")
 previous=run_a_meas
@@ -282,7 +299,7 @@ neighbour=$code
 found=0
 for attempt in 1 2 3; do
   neighbour=$((neighbour + side))
-  transistor_run "run_b$attempt" "$neighbour" 8 0
+  transistor_run "run_b$attempt" "$neighbour" 14 0
   measure "run_b$attempt" 3 0 "$offset"
   if awk "BEGIN{exit !(($(figure "run_b${attempt}_meas" late_share) >= 0.5 ? 1 : -1) != $side)}"; then
     found=1
