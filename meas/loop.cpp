@@ -162,8 +162,23 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
     figures.lock_cycle = static_cast<int>(first_at_or_after(reference, lock_rises.front())) - 1 - static_cast<int>(first);
 
   // STEP RESPONSE
-  if (settings.step_cycle > 0)
-    for (size_t k = settings.step_cycle; k + 1 < reference.size(); ++k) figures.step_error_ps.push_back(errors[k - first] * 1e12);
+  // Pre-injection error: the last output edge before reference edge k against its slot on the
+  // grid, taken from the mean over the window so the response starts near minus the step.
+  if (settings.step_cycle > 0) {
+    auto before_pulse = [&](size_t k) {
+      double target = reference[k] + offset - slot;
+      size_t j = first_at_or_after(output, target);
+      double nearest = 1e9;
+      for (size_t candidate : {j - 1, j})
+        if (candidate < output.size() && std::fabs(output[candidate] - target) < std::fabs(nearest))
+          nearest = output[candidate] - target;
+      return wrap(nearest, slot);
+    };
+    double mean = 0;
+    for (size_t k = window_start; k < last; ++k) mean += before_pulse(k) / settings.window;
+    for (size_t k = settings.step_cycle; k + 1 < reference.size(); ++k)
+      figures.step_error_ps.push_back((before_pulse(k) - mean) * 1e12);
+  }
 
   figures.power_mw = mean_power_mw(waves, reference[window_start], reference[last]);
   figures.locked = figures.lock_held && figures.count_ok &&

@@ -141,22 +141,30 @@ int main() {
   }
 
   // REFERENCE STEP
-  // The reference steps 50 ps late at edge 10 and the output halves its lag each cycle.
+  // The reference steps 50 ps late at edge 10. The pulse at edge 10 halves the lag, and so does
+  // every later one, so the edges before pulses 10, 11 and 12 read -50, -25 and -12.5 ps.
   {
-    auto follow = [](int k) { return k < 10 ? 0.0 : 50e-12 * (1 - std::pow(0.5, k - 10)); };
+    auto follow = [](int k) { return k < 10 ? 0.0 : 50e-12 * (1 - std::pow(0.5, k - 9)); };
     auto w = waves(output_rises(follow, [](int) { return 0.0; }), 3e-9, 1.0, reference_rises(10, 50e-12));
     auto s = settings();
     s.step_cycle = 10;
     auto f = loop_figures(w, s);
     check(f.step_error_ps.size() == 3, "three cycles after the step");
-    check(f.step_error_ps.size() == 3 && near(f.step_error_ps[0], -50, 1) && near(f.step_error_ps[1], -25, 1),
-          "step reads -50 then -25 ps");
+    check(f.step_error_ps.size() == 3 && near(f.step_error_ps[0], -50, 1) && near(f.step_error_ps[1], -25, 1) &&
+              near(f.step_error_ps[2], -12.5, 1),
+          "step reads -50, -25 and -12.5 ps");
     check(f.locked == 1 && near(f.dj_pp_ps, 0, 0.2), "window ends at the step");
     auto e = settings();
     e.step_cycle = 10;
-    auto early = loop_figures(waves(output_rises([](int k) { return k < 10 ? 0.0 : -50e-12 * std::pow(0.5, k - 10); },
+    auto early = loop_figures(waves(output_rises([](int k) { return k < 10 ? 0.0 : -50e-12 * std::pow(0.5, k - 9); },
                                                  [](int) { return 0.0; })), e);
-    check(early.step_error_ps.size() == 3 && near(early.step_error_ps[1], -25, 1), "early output after a fixed reference");
+    check(early.step_error_ps.size() == 3 && near(early.step_error_ps[0], 0, 1) && near(early.step_error_ps[1], -25, 1),
+          "early output after a fixed reference");
+    auto offset = settings();
+    offset.step_cycle = 10;
+    auto shifted = loop_figures(waves(output_rises([](int k) { return k < 10 ? 8e-12 : 8e-12 - 50e-12 * std::pow(0.5, k - 9); },
+                                                   [](int) { return 0.0; })), offset);
+    check(shifted.step_error_ps.size() == 3 && near(shifted.step_error_ps[1], -25, 1), "error taken from the window's mean");
     e.step_cycle = 40;
     check(throws([&] { loop_figures(w, e); }), "step after the run's end fails");
   }
