@@ -62,6 +62,12 @@ rs13 s13_src s13 1k
 rs14 s14_src s14 1k
 rs15 s15_src s15 1k
 
+* START
+* Every run starts with vgnd at the level it settles to at this band and code,
+* so the ring runs at its final frequency within three periods instead of 15 ns.
+.param vgnd_start=0.6
+.ic v(xring.ph0)=0.3 v(xring.vgnd)={vgnd_start}
+
 xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
 xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
@@ -79,19 +85,22 @@ cq2 q2 vss 4f $ detector input pair
 set num_threads=1
 option method=trap
 let half = @vdd[dc]/2
-save v(q0)
+save v(q0) v(xring.vgnd)
 let target_ghz = 1.0
 
 * BAND AT MID CODE
-* Four periods from 12 ns hold down to about 0.4 GHz.
+* The search runs take a 20 ps step, which moves the frequency by about 0.2%;
+* the free run and the pulses take 10 ps.
 * Band bits add capacitance, so the frequency falls as band_bits rises. A
 * bisection brackets the target between two neighbouring bands, and the band
 * with the target nearer its mid-code frequency is kept.
 let ghz_at_bits = vector(8)*0 - 1
+let vgnd_at_bits = vector(8)*0 + 0.6
 let bits_low = 0
 let bits_high = 7
 let search_runs = 0
 let ends_done = 0
+let vgnd_now = 0.6
 alterparam code = 128
 while ends_done lt 2
   if bits_high - bits_low gt 1
@@ -106,20 +115,30 @@ while ends_done lt 2
   end
   if ghz_at_bits[$&bits_now] lt 0
     alterparam band_bits = $&bits_now
+    alterparam vgnd_start = $&vgnd_now
     reset
-    tran 5p 24n 0 10p
+    tran 5p 11n 0 20p
     let search_runs = search_runs + 1
-    meas tran swing_high max v(q0) from=12n to=24n
-    meas tran swing_low min v(q0) from=12n to=24n
+    meas tran swing_high max v(q0) from=4n to=11n
+    meas tran swing_low min v(q0) from=4n to=11n
     if swing_high - swing_low lt half
       echo "inject: ring does not oscillate at band bits $&bits_now and code 128"
       quit 1
     end
-    meas tran rise_first when v(q0)=$&half rise=1 td=12n
-    meas tran rise_last when v(q0)=$&half rise=5 td=12n
+    meas tran rise_first when v(q0)=$&half rise=1 td=4n
+    meas tran rise_last when v(q0)=$&half rise=4 td=4n
+    meas tran vgnd_level avg v(xring.vgnd) from=4n to=11n
     set run_plot = $curplot
     setplot const
-    let ghz_at_bits[$&bits_now] = 4/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    let ghz_now = -1
+    let ghz_now = 3/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    if ghz_now le 0
+      echo "inject: no frequency at band bits $&bits_now and code 128"
+      quit 1
+    end
+    let ghz_at_bits[$&bits_now] = ghz_now
+    let vgnd_at_bits[$&bits_now] = {$run_plot}.vgnd_level
+    let vgnd_now = vgnd_at_bits[$&bits_now]
     destroy all
   end
   if bits_high - bits_low gt 1
@@ -138,6 +157,7 @@ if distance_low lt distance_high
 end
 alterparam band_bits = $&bits_now
 let band = 7 - bits_now
+let vgnd_best = vgnd_at_bits[$&bits_now]
 
 * CODE BY SECANT
 * The first step assumes about 0.1% a code, later steps the last two runs.
@@ -159,24 +179,33 @@ while (secant_runs lt 3) and (abs(ghz_best/target_ghz - 1) gt 0.002)
     let secant_runs = 3
   else
     alterparam code = $&code_now
+    alterparam vgnd_start = $&vgnd_best
     reset
-    tran 5p 24n 0 10p
+    tran 5p 11n 0 20p
     let search_runs = search_runs + 1
-    meas tran swing_high max v(q0) from=12n to=24n
-    meas tran swing_low min v(q0) from=12n to=24n
+    meas tran swing_high max v(q0) from=4n to=11n
+    meas tran swing_low min v(q0) from=4n to=11n
     if swing_high - swing_low lt half
       echo "inject: ring does not oscillate at band $&band and code $&code_now"
       quit 1
     end
-    meas tran rise_first when v(q0)=$&half rise=1 td=12n
-    meas tran rise_last when v(q0)=$&half rise=5 td=12n
+    meas tran rise_first when v(q0)=$&half rise=1 td=4n
+    meas tran rise_last when v(q0)=$&half rise=6 td=4n
+    meas tran vgnd_level avg v(xring.vgnd) from=4n to=11n
     set run_plot = $curplot
     setplot const
-    let ghz_now = 4/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    let ghz_now = -1
+    let ghz_now = 5/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+    if ghz_now le 0
+      echo "inject: no frequency at band $&band and code $&code_now"
+      quit 1
+    end
+    let vgnd_now = {$run_plot}.vgnd_level
     destroy all
     if abs(ghz_now - target_ghz) lt abs(ghz_best - target_ghz)
       let code_best = code_now
       let ghz_best = ghz_now
+      let vgnd_best = vgnd_now
     end
     let slope = (ghz_now - ghz_last)/(code_now - code_last)
     let code_last = code_now
@@ -186,31 +215,36 @@ while (secant_runs lt 3) and (abs(ghz_best/target_ghz - 1) gt 0.002)
   end
 end
 alterparam code = $&code_best
+alterparam vgnd_start = $&vgnd_best
 
 * FREE RUN
 * Every run is identical up to its reference edge, so the free run's q0
 * edges are the reference against which each pulse's move is read.
-let base_ps = 18000
-let free_rises = 18
+let base_ps = 3500
+let free_rises = floor(8.2*ghz_best)
 alterparam ref_ps = 1e6
 reset
-tran 5p 32n 0 10p
-meas tran swing_high max v(q0) from=12n to=32n
-meas tran swing_low min v(q0) from=12n to=32n
+tran 5p 11n 0 10p
+meas tran swing_high max v(q0) from=2.5n to=11n
+meas tran swing_low min v(q0) from=2.5n to=11n
 if swing_high - swing_low lt half
   echo "inject: ring does not oscillate at band $&band and code $&code_best"
   quit 1
 end
 set run_plot = $curplot
 setplot const
-let free = vector(free_rises)
+let free = vector(free_rises)*0 - 1
 let idx = 0
 while idx lt free_rises
   let rise_count = idx + 1
   setplot $run_plot
-  meas tran rise_time when v(q0)=$&half rise=$&rise_count td=12n
+  meas tran rise_time when v(q0)=$&half rise=$&rise_count td=2.5n
   setplot const
   let free[$&idx] = {$run_plot}.rise_time*1e12
+  if free[$&idx] le 0
+    echo "inject: free run ends early"
+    quit 1
+  end
   let idx = idx + 1
 end
 destroy all
@@ -219,8 +253,9 @@ let f_ghz = 1e3/period_ps
 
 * PULSES
 * Sixteen edges spread over one period, then six at 10, 20 and 30 ps either
-* side of the zero that the first sixteen show. The move is read 8 ns after
-* the edge, just before the next reference edge would come.
+* side of the zero that the first sixteen show. The move is read 3 ns after
+* the edge, when the pulse's disturbance has died away.
+let read_delay_ps = 3000
 let coarse = 16
 let points = coarse + 6
 let ref_at = vector(points)*0
@@ -291,15 +326,24 @@ while k lt points
   let edge_ps = floor(ref_at[$&k]*10 + 0.5)/10
   alterparam ref_ps = $&edge_ps
   reset
-  let stop_at = (edge_ps + 9200)*1e-12
-  let read_at = (edge_ps + 8000)*1e-12
+  let stop_at = (edge_ps + read_delay_ps + 1300)*1e-12
+  let read_at = (edge_ps + read_delay_ps)*1e-12
   tran 5p $&stop_at 0 10p
   meas tran rise_after when v(q0)=$&half rise=1 td=$&read_at
   set run_plot = $curplot
   setplot const
+  let rise_ps = -1
   let rise_ps = {$run_plot}.rise_after*1e12
   destroy all
+  if rise_ps le 0
+    echo "inject: no ring edge after the pulse at $&edge_ps ps"
+    quit 1
+  end
   let idx = floor((rise_ps - free[0])/period_ps + 0.5)
+  if idx ge free_rises
+    echo "inject: the ring edge after the pulse lies past the free run"
+    quit 1
+  end
   let moved[$&k] = free[$&idx] - rise_ps
   let lead = free[0] - edge_ps
   let phase[$&k] = lead - period_ps*floor(lead/period_ps)

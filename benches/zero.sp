@@ -62,6 +62,12 @@ rs13 s13_src s13 1k
 rs14 s14_src s14 1k
 rs15 s15_src s15 1k
 
+* START
+* Every run starts with vgnd at the level it settles to at this band and code,
+* so the ring runs at its final frequency within three periods instead of 15 ns.
+.param vgnd_start=0.6
+.ic v(xring.ph0)=0.3 v(xring.vgnd)={vgnd_start}
+
 xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
 xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
@@ -80,38 +86,119 @@ set num_threads=1
 option method=trap
 let supply = @vdd[dc]
 let half = supply/2
-save v(q0) v(q2) v(xring.ph0) v(xring.ph2) v(xring.gate) v(pd_clk) v(xpd.late_b) v(xpd.early_b) v(xpd.vref)
+save v(q0) v(q2) v(xring.ph0) v(xring.ph2) v(xring.gate) v(xring.vgnd) v(pd_clk) v(xpd.late_b) v(xpd.early_b) v(xpd.vref)
 
-* BAND ENDS
-* Three periods from 12 ns hold down to about 0.4 GHz.
-* Band bits add capacitance, so the frequency falls as band_bits rises.
-let ghz_code0 = vector(8)
-let ghz_code255 = vector(8)
-let bits_now = 0
-while bits_now lt 8
-  alterparam band_bits = $&bits_now
+* BANDS THAT HOLD EACH TARGET
+* Band bits add capacitance, so the frequency falls as band_bits rises. The
+* fastest band holding a target is the lowest bits whose code 0 is at or below
+* it, the slowest the highest bits whose code 255 is at or above it; both are
+* found by halving, and a band end is run only once. The search runs take a
+* 20 ps step, which moves the frequency by about 0.2%, a code or two; the
+* figures come from 10 ps runs.
+let ghz_code0 = vector(8)*0 - 1
+let ghz_code255 = vector(8)*0 - 1
+let vgnd_code0 = 0.6
+let vgnd_code255 = 0.6
+let fast_bits = vector(2)
+let slow_bits = vector(2)
+let band_runs = 0
+let target_index = 0
+foreach n_ratio 8 12
+  let target_ghz = $n_ratio/10
   foreach code_end 0 255
-    alterparam code = $code_end
-    reset
-    tran 5p 23n 0 10p
-    meas tran swing_high max v(q0) from=12n to=23n
-    meas tran swing_low min v(q0) from=12n to=23n
-    if swing_high - swing_low lt half
-      echo "zero: ring does not oscillate at band bits $&bits_now and code $code_end"
-      quit 1
+    let bits_low = 0
+    let bits_high = 7
+    let bits_now = 7
+    if $code_end eq 255
+      let bits_now = 0
     end
-    meas tran rise_first when v(q0)=$&half rise=1 td=12n
-    meas tran rise_last when v(q0)=$&half rise=4 td=12n
-    set run_plot = $curplot
-    setplot const
+    let first_probe = 1
+    while (first_probe eq 1) or (bits_high gt bits_low)
+      if first_probe eq 0
+        if $code_end eq 0
+          let bits_now = floor((bits_low + bits_high)/2)
+        else
+          let bits_now = floor((bits_low + bits_high + 1)/2)
+        end
+      end
+      let ghz_known = ghz_code0[$&bits_now]
+      if $code_end eq 255
+        let ghz_known = ghz_code255[$&bits_now]
+      end
+      if ghz_known lt 0
+        alterparam band_bits = $&bits_now
+        alterparam code = $code_end
+        if $code_end eq 0
+          alterparam vgnd_start = $&vgnd_code0
+        else
+          alterparam vgnd_start = $&vgnd_code255
+        end
+        reset
+        tran 5p 13n 0 20p
+        let band_runs = band_runs + 1
+        meas tran swing_high max v(q0) from=5n to=13n
+        meas tran swing_low min v(q0) from=5n to=13n
+        if swing_high - swing_low lt half
+          echo "zero: ring does not oscillate at band bits $&bits_now and code $code_end"
+          quit 1
+        end
+        meas tran rise_first when v(q0)=$&half rise=1 td=5n
+        meas tran rise_last when v(q0)=$&half rise=3 td=5n
+        meas tran vgnd_level avg v(xring.vgnd) from=5n to=13n
+        set run_plot = $curplot
+        setplot const
+        let ghz_known = -1
+        let ghz_known = 2/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+        if ghz_known le 0
+          echo "zero: no frequency at band bits $&bits_now and code $code_end"
+          quit 1
+        end
+        if $code_end eq 0
+          let ghz_code0[$&bits_now] = ghz_known
+          let vgnd_code0 = {$run_plot}.vgnd_level
+        else
+          let ghz_code255[$&bits_now] = ghz_known
+          let vgnd_code255 = {$run_plot}.vgnd_level
+        end
+        destroy all
+      end
+      if first_probe eq 1
+        if ($code_end eq 0) and (ghz_known gt target_ghz)
+          echo "zero: no band reaches down to $&target_ghz GHz"
+          quit 1
+        end
+        if ($code_end eq 255) and (ghz_known lt target_ghz)
+          echo "zero: no band reaches up to $&target_ghz GHz"
+          quit 1
+        end
+        let first_probe = 0
+      else
+        if $code_end eq 0
+          if ghz_known le target_ghz
+            let bits_high = bits_now
+          else
+            let bits_low = bits_now + 1
+          end
+        else
+          if ghz_known ge target_ghz
+            let bits_low = bits_now
+          else
+            let bits_high = bits_now - 1
+          end
+        end
+      end
+    end
     if $code_end eq 0
-      let ghz_code0[$&bits_now] = 3/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+      let fast_bits[$&target_index] = bits_high
     else
-      let ghz_code255[$&bits_now] = 3/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+      let slow_bits[$&target_index] = bits_low
     end
-    destroy all
   end
-  let bits_now = bits_now + 1
+  if fast_bits[$&target_index] gt slow_bits[$&target_index]
+    echo "zero: no band holds $&target_ghz GHz"
+    quit 1
+  end
+  let target_index = target_index + 1
 end
 
 * CASES
@@ -119,44 +206,39 @@ end
 let offset_worst = 0
 let injection_bias = 0
 let detector_bias = 0
-let case_count = 0
+let total_runs = band_runs
+let target_index = 0
 foreach n_ratio 8 12
   foreach slow_end 0 1
     set band_end = fast
+    let bits_pick = fast_bits[$&target_index]
     if $slow_end eq 1
       set band_end = slow
+      let bits_pick = slow_bits[$&target_index]
     end
     let target_ghz = $n_ratio/10
-    let bits_pick = -1
-    let bits_now = 0
-    while bits_now lt 8
-      if (ghz_code0[$&bits_now] le target_ghz) and (ghz_code255[$&bits_now] ge target_ghz)
-        if (bits_pick lt 0) or ($slow_end eq 1)
-          let bits_pick = bits_now
-        end
-      end
-      let bits_now = bits_now + 1
-    end
-    if bits_pick lt 0
-      echo "zero: no band holds $&target_ghz GHz"
-      quit 1
-    end
     alterparam band_bits = $&bits_pick
     let band = 7 - bits_pick
 
 * CODE BY SECANT FROM THE BAND ENDS
+* A band end not yet run is taken as 1.3 times away, about the DAC's span.
     let code_low = 0
     let ghz_low = ghz_code0[$&bits_pick]
+    let vgnd_low = vgnd_code0
     let code_high = 255
     let ghz_high = ghz_code255[$&bits_pick]
-    let code_best = 0
-    let ghz_best = ghz_low
-    if abs(ghz_high - target_ghz) lt abs(ghz_low - target_ghz)
-      let code_best = 255
-      let ghz_best = ghz_high
+    let vgnd_high = vgnd_code255
+    if ghz_low lt 0
+      let ghz_low = ghz_high/1.3
     end
+    if ghz_high lt 0
+      let ghz_high = ghz_low*1.3
+    end
+    let code_best = -1
+    let ghz_best = 0
+    let vgnd_best = vgnd_low
     let secant_runs = 0
-    while (secant_runs lt 4) and (abs(ghz_best/target_ghz - 1) gt 0.002) and (code_high - code_low gt 1)
+    while (secant_runs lt 5) and (abs(ghz_best/target_ghz - 1) gt 0.002) and (code_high - code_low gt 1)
       let code_now = floor(code_low + (target_ghz - ghz_low)*(code_high - code_low)/(ghz_high - ghz_low) + 0.5)
       if code_now le code_low
         let code_now = code_low + 1
@@ -165,73 +247,108 @@ foreach n_ratio 8 12
         let code_now = code_high - 1
       end
       alterparam code = $&code_now
+      let vgnd_now = vgnd_low + (vgnd_high - vgnd_low)*(code_now - code_low)/(code_high - code_low)
+      alterparam vgnd_start = $&vgnd_now
       reset
-      tran 5p 23n 0 10p
-      meas tran rise_first when v(q0)=$&half rise=1 td=12n
-      meas tran rise_last when v(q0)=$&half rise=7 td=12n
+      tran 5p 12n 0 20p
+      meas tran rise_first when v(q0)=$&half rise=1 td=4n
+      meas tran rise_last when v(q0)=$&half rise=6 td=4n
+      meas tran vgnd_level avg v(xring.vgnd) from=4n to=12n
       set run_plot = $curplot
       setplot const
-      let ghz_now = 6/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+      let ghz_now = -1
+      let ghz_now = 5/({$run_plot}.rise_last - {$run_plot}.rise_first)/1e9
+      if ghz_now le 0
+        echo "zero: no frequency at band $&band and code $&code_now"
+        quit 1
+      end
+      let vgnd_now = {$run_plot}.vgnd_level
       destroy all
-      if abs(ghz_now - target_ghz) lt abs(ghz_best - target_ghz)
+      let total_runs = total_runs + 1
+      if (code_best lt 0) or (abs(ghz_now - target_ghz) lt abs(ghz_best - target_ghz))
         let code_best = code_now
         let ghz_best = ghz_now
+        let vgnd_best = vgnd_now
       end
       if ghz_now lt target_ghz
         let code_low = code_now
         let ghz_low = ghz_now
+        let vgnd_low = vgnd_now
       else
         let code_high = code_now
         let ghz_high = ghz_now
+        let vgnd_high = vgnd_now
       end
       let secant_runs = secant_runs + 1
     end
+    if code_best lt 0
+      echo "zero: no code run at band $&band"
+      quit 1
+    end
     alterparam code = $&code_best
+    alterparam vgnd_start = $&vgnd_best
 
 * FREE RUN
 * One edge at its end times the pulse and pd_clk for the first guesses.
-    let base_ps = 18000
-    let late_edge_ps = 32000
+* Every later run of this case has the same start, so its q0 edges before the
+* reference edge are these.
+    let base_ps = 3500
+    let late_edge_ps = 10000
+    let read_delay_ps = 3000
     alterparam ref_ps = $&late_edge_ps
     reset
-    tran 5p 33.4n 0 10p
-    meas tran swing_high max v(q0) from=12n to=32n
-    meas tran swing_low min v(q0) from=12n to=32n
+    tran 5p 11.4n 0 10p
+    let total_runs = total_runs + 1
+    meas tran swing_high max v(q0) from=2.5n to=10n
+    meas tran swing_low min v(q0) from=2.5n to=10n
     if swing_high - swing_low lt half
       echo "zero: ring does not oscillate at band $&band and code $&code_best"
       quit 1
     end
     set run_plot = $curplot
     setplot const
-    let free_rises = floor(19*target_ghz)
-    let free = vector(free_rises)
+    let free_rises = floor(7.2*target_ghz)
+    let free = vector(free_rises)*0 - 1
     let idx = 0
     while idx lt free_rises
       let rise_count = idx + 1
       setplot $run_plot
-      meas tran rise_time when v(q0)=$&half rise=$&rise_count td=12n
+      meas tran rise_time when v(q0)=$&half rise=$&rise_count td=2.5n
       setplot const
       let free[$&idx] = {$run_plot}.rise_time*1e12
+      if free[$&idx] le 0
+        echo "zero: free run ends early at band $&band"
+        quit 1
+      end
       let idx = idx + 1
     end
     setplot $run_plot
-    meas tran gate_up when v(xring.gate)=$&half rise=1 td=32n
-    meas tran gate_down when v(xring.gate)=$&half fall=1 td=32n
-    meas tran clock_up when v(pd_clk)=$&half rise=1 td=32n
-    meas tran cross_time when v(xring.ph0)=v(xring.ph2) rise=1 td=28n
+    meas tran gate_up when v(xring.gate)=$&half rise=1 td=10n
+    meas tran gate_down when v(xring.gate)=$&half fall=1 td=10n
+    meas tran clock_up when v(pd_clk)=$&half rise=1 td=10n
+    meas tran cross_time when v(xring.ph0)=v(xring.ph2) rise=1 td=7n
     meas tran q0_after when v(q0)=$&half rise=1 td=cross_time
-    meas tran vref_level avg v(xpd.vref) from=28n to=32n
+    meas tran vref_level avg v(xpd.vref) from=7n to=10n
     meas tran q2_fall when v(q2)=vref_level fall=1 td=cross_time-1n
     meas tran q0_after_q2 when v(q0)=$&half rise=1 td=q2_fall
     setplot const
+    let gate_mid_ps = -1e9
+    let clock_ps = -1e9
+    let guess_injection = -1e9
+    let guess_detector = -1e9
     let gate_mid_ps = ({$run_plot}.gate_up + {$run_plot}.gate_down)*0.5e12 - late_edge_ps
     let clock_ps = {$run_plot}.clock_up*1e12 - late_edge_ps
     let guess_injection = gate_mid_ps + ({$run_plot}.q0_after - {$run_plot}.cross_time)*1e12
     let guess_detector = clock_ps + ({$run_plot}.q0_after_q2 - {$run_plot}.q2_fall)*1e12
     destroy all
+    if (guess_injection lt -1e8) or (guess_detector lt -1e8)
+      echo "zero: no pulse or pd_clk edge timed at band $&band"
+      quit 1
+    end
     let period_ps = (free[free_rises - 1] - free[0])/(free_rises - 1)
 
 * INJECTION ZERO
+* The move is read 3 ns after the edge, once the pulse's disturbance is over.
 * Every run also gives the sense amplifier's split, late_b minus early_b as
 * their sum falls through 1.5 vdd, which is positive for a late ring.
     let split_level = 1.5*supply
@@ -247,24 +364,34 @@ foreach n_ratio 8 12
       let edge_ps = floor(edge_ps*10 + 0.5)/10
       alterparam ref_ps = $&edge_ps
       reset
-      let stop_at = (edge_ps + 9200)*1e-12
+      let stop_at = (edge_ps + read_delay_ps + 1300)*1e-12
       let clock_at = (edge_ps - 100)*1e-12
       tran 5p $&stop_at 0 10p
       let split_sum = v(xpd.late_b) + v(xpd.early_b)
       let split_difference = v(xpd.late_b) - v(xpd.early_b)
       meas tran split_time when split_sum=$&split_level fall=1 td=$&clock_at
       meas tran split_value find split_difference at=split_time
-      let read_at = (edge_ps + 8000)*1e-12
+      let read_at = (edge_ps + read_delay_ps)*1e-12
       meas tran rise_after when v(q0)=$&half rise=1 td=$&read_at
       set run_plot = $curplot
       setplot const
+      let split_now = -1e9
+      let rise_ps = -1e9
       let split_now = {$run_plot}.split_value
       let rise_ps = {$run_plot}.rise_after*1e12
       destroy all
+      if (split_now lt -1e8) or (rise_ps lt -1e8)
+        echo "zero: no split or no ring edge after the pulse at N = $n_ratio, $band_end band"
+        quit 1
+      end
       let lead = free[0] - edge_ps - guess_injection + period_ps/2
       let tried_phase[$&runs] = guess_injection + lead - period_ps*floor(lead/period_ps) - period_ps/2
       let tried_split[$&runs] = split_now
       let idx = floor((rise_ps - free[0])/period_ps + 0.5)
+      if idx ge free_rises
+        echo "zero: the ring edge after the pulse lies past the free run"
+        quit 1
+      end
       let tried_moved[$&runs] = free[$&idx] - rise_ps
       let runs = runs + 1
       let last = runs - 1
@@ -299,7 +426,6 @@ foreach n_ratio 8 12
     let value_above = 0
     let stride = 8
     let next_phase = guess_detector + detector_bias
-    let detector_runs = 0
     let i = 0
     while i lt runs
       if (tried_split[$&i] lt 0) and (tried_phase[$&i] gt phase_below)
@@ -346,8 +472,13 @@ foreach n_ratio 8 12
       meas tran split_value find split_difference at=split_time
       set run_plot = $curplot
       setplot const
+      let split_now = -1e9
       let split_now = {$run_plot}.split_value
       destroy all
+      if split_now lt -1e8
+        echo "zero: no split at N = $n_ratio, $band_end band"
+        quit 1
+      end
       let lead = free[0] - edge_ps - guess_injection + period_ps/2
       let tried_phase[$&runs] = guess_injection + lead - period_ps*floor(lead/period_ps) - period_ps/2
       let tried_split[$&runs] = split_now
@@ -379,6 +510,7 @@ foreach n_ratio 8 12
     end
     let injection_bias = zero_injection - guess_injection
     let detector_bias = zero_detector - guess_detector
+    let total_runs = total_runs + runs
 
     let offset_now = zero_detector - zero_injection
     echo "band_n{$n_ratio}_$band_end = $&band"
@@ -393,9 +525,10 @@ foreach n_ratio 8 12
     if abs(offset_now) gt offset_worst
       let offset_worst = abs(offset_now)
     end
-    let case_count = case_count + 1
   end
+  let target_index = target_index + 1
 end
+echo "runs = $&total_runs"
 echo "offset_ps = $&offset_worst"
 .endc
 

@@ -93,8 +93,16 @@ cidlemid1 idlemid1 vss 1f
 * not share vgnd: a fall once a reference cycle on the ring's tail would take
 * a node's worth of the ring's charge and pull the ring late by ~230 ps. Its
 * tail idles in triode while pulse is low, so its fall starts from near vss.
-xreptail reptmid itune vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of xtail
-xrepcasc repgnd vcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of xcasc
+* Its tail and cascode take itune and vcas through RC filters. When the
+* replica fires, repgnd and reptmid jump by 0.15 to 0.2 V; tied directly, the
+* gate capacitance lifted itune by 11 mV and vcas by 33 mV, which ran the ring
+* 50 ps early within a ns and left 5 to 20 ps a reference cycle later.
+xrepitunefilter itune repitune vss sky130_fd_pr__res_high_po_0p35 l=200 $ ~200 kohm, no DC current, 100 ns with its cap
+xrepvcasfilter vcas repvcas vss sky130_fd_pr__res_high_po_0p35 l=200 $ as xrepitunefilter
+xrepitunecap repitune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF, takes the kick instead of itune
+xrepvcascap repvcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xrepitunecap
+xreptail reptmid repitune vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of xtail
+xrepcasc repgnd repvcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of xcasc
 xrepn rep pulse repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half of xn0
 xrepp rep pulse vddr vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of xp0
 xrepfix rep vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ half of xfix0
