@@ -165,6 +165,16 @@ for candidate in 7 6 5 4 3 2 1 0; do
   fi
 done
 [ "$band" -ge 0 ] || { echo "loop: no band reaches $target_ghz GHz at $corner" >&2; exit 1; }
+echo "table_code = $code"
+
+# The model, fitted to this corner, settles from the table's code and names the
+# two codes that tracking toggles between; the transistor runs start there.
+if ! "$model" --warm "$band" "$code" 0 model.params > toggle.log 2> toggle_error.log; then
+  echo "loop: the model's toggle run failed at $corner" >&2
+  cat toggle_error.log >&2
+  exit 1
+fi
+code=$(figure toggle settle_codes_low)
 echo "preset_band = $band"
 echo "preset_code = $code"
 
@@ -285,33 +295,54 @@ measure() {  # name window step_cycle [offset_ps]
 }
 
 # Run A starts from the preset code with the free-running phase error, its
-# first pulse at edge 8, is judged over edges 10 to 13 and takes the reference
-# step at edge 14. Runs B follow on neighbouring codes until the
-# detector's decisions change side, so the two codes that tracking toggles
-# between are both measured, and only those two count.
-transistor_run run_a "$code" 18 14
-measure run_a 3 14
+# first pulse at edge 8, is judged over edges 9 to 12 and takes the reference
+# step at edge 13. Runs B then look for two neighbouring codes on which the
+# detector decides on opposite sides, which are the codes that tracking toggles
+# between, and only those two count.
+transistor_run run_a "$code" 17 13
+measure run_a 3 13
 offset=$(figure run_a_meas ref_to_out_ps)
-side=$(awk "BEGIN{print ($(figure run_a_meas late_share) >= 0.5 ? 1 : -1)}")
-previous=run_a_meas
-previous_code=$code
-neighbour=$code
-found=0
-for attempt in 1 2 3; do
-  neighbour=$((neighbour + side))
-  transistor_run "run_b$attempt" "$neighbour" 14 0
+side_of() { awk -v share="$(figure "$1" late_share)" 'BEGIN{print (share >= 0.5 ? 1 : -1)}'; }
+side=$(side_of run_a_meas)
+
+# The first run B jumps by the detuning that run A shows: its output walks by
+# the ring's detuning each reference cycle, and the detector's zero sits beta
+# times its offset from zero detuning. One code moves the ring by the band's
+# span in ps over 255.
+lsb_ps=$(awk -v low="$(figure ring "f_low_ghz_band$band")" -v high="$(figure ring "f_high_ghz_band$band")" \
+  'BEGIN{print 1e4 * log(high / low) / 255}')
+zero_ps=$(awk '$1 ~ /^zero\.offset_ps_n(8|12)_(fast|slow)$/ {sum += $3; count++} END {if (count != 4) exit 1; print sum / 4}' model.params) \
+  || { echo "loop: the zero run gave no signed offsets at $corner" >&2; exit 1; }
+jump=$(awk -v side="$side" -v low="$(figure run_a_meas tie_low_ps)" -v high="$(figure run_a_meas tie_high_ps)" \
+  -v beta="$beta" -v zero="$zero_ps" -v lsb="$lsb_ps" 'BEGIN {
+    codes = (side * (high - low) * 10 / 9 - beta * zero) / lsb
+    codes = codes < 0 ? -int(-codes + 0.5) : int(codes + 0.5)
+    if (codes * side < 1) codes = side
+    print codes }')
+declare -A side_at=([$code]=$side) run_at=([$code]=run_a_meas)
+next=$((code + jump))
+pair=""
+for attempt in 1 2 3 4; do
+  transistor_run "run_b$attempt" "$next" 13 0
   measure "run_b$attempt" 3 0 "$offset"
-  if awk "BEGIN{exit !(($(figure "run_b${attempt}_meas" late_share) >= 0.5 ? 1 : -1) != $side)}"; then
-    found=1
-    break
-  fi
-  previous=run_b${attempt}_meas
-  previous_code=$neighbour
+  side_at[$next]=$(side_of "run_b${attempt}_meas")
+  run_at[$next]=run_b${attempt}_meas
+  for neighbour in $((next - 1)) $((next + 1)); do
+    if [ -n "${side_at[$neighbour]:-}" ] && [ "${side_at[$neighbour]}" != "${side_at[$next]}" ]; then
+      pair="$neighbour $next"
+    fi
+  done
+  [ -n "$pair" ] && break
+  # Walk on along the detector's side, or back by one once the side has flipped.
+  if [ "${side_at[$next]}" = "$side" ]; then next=$((next + side)); else next=$((next - side)); fi
 done
-[ "$found" = 1 ] || { echo "loop: the detector did not change side within three codes of $code at $corner" >&2; exit 1; }
-echo "toggle_codes = $previous_code $neighbour"
-tie_low=$(awk "BEGIN{a = $(figure "$previous" tie_low_ps); b = $(figure "run_b${attempt}_meas" tie_low_ps); print (a < b ? a : b)}")
-tie_high=$(awk "BEGIN{a = $(figure "$previous" tie_high_ps); b = $(figure "run_b${attempt}_meas" tie_high_ps); print (a > b ? a : b)}")
+[ -n "$pair" ] || { echo "loop: no two neighbouring codes with opposite decisions near $code at $corner" >&2; exit 1; }
+set -- $pair
+echo "toggle_codes = $pair"
+previous=${run_at[$1]}
+current=${run_at[$2]}
+tie_low=$(awk -v a="$(figure "$previous" tie_low_ps)" -v b="$(figure "$current" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
+tie_high=$(awk -v a="$(figure "$previous" tie_high_ps)" -v b="$(figure "$current" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
 
 part_cpu transistors
 
@@ -333,11 +364,11 @@ sed 's/^/settle_run_/' settle.log | grep -v '_step_response_'
 locked=$(awk -v settle="$(figure settle settle_locked)" -v initial="$initial" \
   -v settled="$(figure run_a_meas worst_error_ps)" -v step0="$(figure run_a_meas step_error_ps_0)" \
   -v step2="$(figure run_a_meas step_error_ps_2)" -v count_a="$(figure run_a_meas count_ok)" \
-  -v count_b="$(figure "run_b${attempt}_meas" count_ok)" 'BEGIN {
+  -v count_b="$(figure "$current" count_ok)" -v count_p="$(figure "$previous" count_ok)" 'BEGIN {
     abs_i = initial < 0 ? -initial : initial; abs_s = settled < 0 ? -settled : settled
     pulled = abs_s < 30 && (abs_i < 30 || abs_s < abs_i / 2)
     stepped = step0 < -30 && step2 > step0 / 2
-    print (settle == 1 && count_a == 1 && count_b == 1 && pulled && stepped) ? 1 : 0 }')
+    print (settle == 1 && count_a == 1 && count_b == 1 && count_p == 1 && pulled && stepped) ? 1 : 0 }')
 echo "locked = $locked"
 
 # MODEL AGAINST TRANSISTORS
