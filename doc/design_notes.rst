@@ -249,11 +249,12 @@ Switch weak on the late side
    *Fix:* the switch and its series device widened to 5 um.
 
 Pulse kick
-   *Symptom:* a pulse moves the ring 4.5 ps (ff_cold), 13 ps (tt) and 23 ps (ss_hot) earlier
-   even with the series device blocking the switch.
-   *Cause:* most likely the replica stage firing on the tail bias it shares with the ring. Not
-   checked in isolation.
-   *Fix:* none yet. The kick moves the injection zero by about the kick over β.
+   *Symptom:* a pulse moved the ring up to 50 ps early within 1 ns, leaving 4.5 ps (ff_cold),
+   13 ps (tt) and 23 ps (ss_hot) after 8 ns, even with the series device blocking the switch.
+   *Cause:* when the replica fires, its ground and tail nodes jump 0.15 to 0.2 V, and the gate
+   capacitance of its 96 um devices lifted itune by 11 mV and vcas by 33 mV.
+   *Fix:* the replica's tail and cascode gates take itune and vcas through about 200 kohm of
+   res_high_po and 0.5 pF each. A blocked pulse now moves the ring at most 2.6 ps.
 
 β over temperature
    *Symptom:* β is 1.47 at ss, 1.71 V and -40 C and 0.47 at ff, 1.71 V and 125 C.
@@ -265,16 +266,30 @@ Pulse kick
 Detector zero over corners
    *Symptom:* the detector zero sat -92 ps from the injection zero at tt, flat over N and band,
    but -56 to -65 ps at ss_hot and -112 ps at ff_cold.
-   *Cause:* the detector clock's delay follows logic delay, while the injection instant follows
-   the locked ring, which runs at N times the reference at every corner.
-   *Fix:* pd_clk through a copy of the pulse-width chain centres tt (-13 to -17 ps) but leaves
-   +35 to +49 ps at ss_hot and -36 to -48 ps at ff_cold.
+   *Cause:* the detector clock's delay is all logic and moves with the corner, while about
+   74 ps of the injection path is the replica stage, whose delay follows the locked ring.
+   *Fix:* pd_clk goes through a copy of the pulse-width chain and a MIM-loaded inverter, trimmed
+   to balance ss_hot against ff_cold. The zero now sits -17.5 to -2.4 ps (tt), +27.9 to
+   +40.9 ps (ss_hot) and -37.5 to -22.2 ps (ff_cold) from the injection zero, against 10 ps.
+   No logic trim can do better, because a ps of the MIM-loaded delay at tt is 1.30 ps at
+   ss_hot and 0.78 ps at ff_cold, and a plain inverter chain spreads more (1.47 and 0.70). The
+   next step is to take pd_clk from the pulse former after the replica inside ring_osc.
 
 Search windows of the zero bench
    *Symptom:* the zero run was voided once the ring's range grew.
    *Cause:* the slowest bands fell below 0.57 GHz, outside the measuring window, and ngspice
    kept a failed measure's old value.
-   *Fix:* windows that hold down to about 0.4 GHz.
+   *Fix:* windows that hold down to about 0.4 GHz, and every measure is checked before use.
+
+Inject and zero benches too slow for the loop
+   *Symptom:* 2.3 to 2.8 CPU minutes for inject and 6 to 8 for zero a corner, both also run
+   inside the loop bench.
+   *Cause:* every run let the virtual ground settle for about 15 ns, and the zero bench ran
+   every band end twice.
+   *Fix:* each run starts with the virtual ground held at the level the previous run settled
+   to, the move is read 3 ns after the edge once the kick was gone, band ends are found by
+   halving, and searches use a 20 ps step (figure runs keep 10 ps, because 20 ps moved β by
+   2.5 to 5 %). Inject now takes 68 to 81 s and zero 158 to 225 s a corner.
 
 Second cut: control logic
 -------------------------
