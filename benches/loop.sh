@@ -38,25 +38,29 @@ grep -q '^\.ends' stdcells.spice || { echo "loop: buf_2 not found in the kit" >&
 
 TIMEFORMAT=%U
 cpu_total=0
-count_cpu() { cpu_total=$(awk "BEGIN{print $cpu_total + $1}"); }
+cpu=0
+
+simulate() {  # name what -> runs name.sp into name.log, CPU seconds in cpu
+  if ! cpu=$( { time ngspice -b "$1.sp" > "$1.log" 2>&1; } 2>&1 ); then
+    echo "loop: $2 failed at $corner (run $1)" >&2
+    tail -20 "$1.log" >&2
+    exit 1
+  fi
+  if grep -q '^Error' "$1.log"; then
+    echo "loop: $2 reported an error at $corner (run $1)" >&2
+    grep '^Error' "$1.log" >&2
+    exit 1
+  fi
+  cpu_total=$(awk "BEGIN{print $cpu_total + $cpu}")
+}
 
 # BLOCK DECKS
 # A bench deck runs here as signoff runs it: its title line, the corner's header
 # and the cells, then the rest of the deck.
 run_deck() {  # name deck [header]
-  local name=$1 deck=$2 head=${3:-$header} cpu
+  local name=$1 deck=$2 head=${3:-$header}
   { head -n 1 "$root/$deck"; echo ".include $head"; echo ".include $netlist"; tail -n +2 "$root/$deck"; } > "$name.sp"
-  if ! cpu=$( { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>&1 ); then
-    echo "loop: $deck failed at $corner (run $name)" >&2
-    tail -20 "$name.log" >&2
-    exit 1
-  fi
-  if grep -q '^Error' "$name.log"; then
-    echo "loop: $deck reported an error at $corner (run $name)" >&2
-    grep '^Error' "$name.log" >&2
-    exit 1
-  fi
-  count_cpu "$cpu"
+  simulate "$name" "$deck"
 }
 
 figure() {  # run name -> the last value printed as "name = value"
@@ -219,7 +223,7 @@ reference_pwl() {  # cycles step_cycle
 }
 
 transistor_run() {  # name code cycles step_cycle
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 cpu
+  local name=$1 code=$2 cycles=$3 step_cycle=$4
   local stop_ns
   stop_ns=$(reference_edge "$cycles")
   cat > "$name.sp" <<DECK
@@ -273,17 +277,7 @@ write $name.raw
 .endc
 .end
 DECK
-  if ! cpu=$( { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>&1 ); then
-    echo "loop: transistor run $name failed at $corner" >&2
-    tail -30 "$name.log" >&2
-    exit 1
-  fi
-  if grep -q '^Error' "$name.log"; then
-    echo "loop: transistor run $name reported an error at $corner" >&2
-    grep '^Error' "$name.log" >&2
-    exit 1
-  fi
-  count_cpu "$cpu"
+  simulate "$name" "the transistor run"
   echo "${name}_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu / 60}")"
 }
 
