@@ -371,7 +371,9 @@ echo "locked = $locked"
 # error before the step.
 step_error=$(for ((k = 0; k < 3; k++)); do
   echo "$(figure run_a_meas "step_error_ps_$k") $(figure settle "step_response_ps_$k")"
-done | awk -v step="$step_ps" '{d = $1 - $2; d = d < 0 ? -d : d; if (d > worst) worst = d} END {printf "%.1f", worst / step * 100}')
+done | awk -v step="$step_ps" 'NF == 2 {d = $1 - $2; d = d < 0 ? -d : d; if (d > worst) worst = d; count++}
+  END {if (count != 3) exit 1; printf "%.1f", worst / step * 100}') \
+  || { echo "loop: a step response is missing at $corner" >&2; exit 1; }
 echo "step_error_pct = $step_error"
 
 # DETERMINISTIC JITTER WITH THE DETECTOR'S MISMATCH
