@@ -61,14 +61,22 @@ Transfer::Transfer(const Parameters& parameters) {
   }
 
   // RESTORING ZERO
-  // The pull turns from later to earlier as the error rises through it.
+  // The pull turns from later to earlier as the error rises through it. A move under 2 ps
+  // counts as none, as in the inject bench, so the part of the period where the switch never
+  // closes adds no zero of its own.
+  const double dead_ps = 2;
+  std::vector<size_t> moving;
+  for (size_t k = 0; k < moved_.size(); ++k)
+    if (std::fabs(moved_[k]) > dead_ps) moving.push_back(k);
   int zeros = 0;
-  for (size_t k = 0; k + 1 < error_.size(); ++k)
-    if (moved_[k] < 0 && moved_[k + 1] >= 0) {
-      zero_ps_ = error_[k] - moved_[k] * (error_[k + 1] - error_[k]) / (moved_[k + 1] - moved_[k]);
-      ++zeros;
-    }
-  if (moved_.back() < 0 && moved_.front() >= 0) ++zeros;
+  for (size_t i = 0; i < moving.size(); ++i) {
+    size_t a = moving[i], b = moving[(i + 1) % moving.size()];
+    if (!(moved_[a] < 0 && moved_[b] > 0)) continue;
+    double to = b > a ? error_[b] : error_[b] + period_ps_;
+    zero_ps_ = error_[a] - moved_[a] * (to - error_[a]) / (moved_[b] - moved_[a]);
+    if (zero_ps_ > error_.back()) zero_ps_ -= period_ps_;
+    ++zeros;
+  }
   if (zeros != 1) throw std::runtime_error("inject transfer has " + std::to_string(zeros) + " restoring zeros");
 }
 

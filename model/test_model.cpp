@@ -260,12 +260,22 @@ void block_models() {
   Parameters shifted = blocks();
   for (int k = 0; k < 20; ++k) {
     double error = -500 + 50 * k;
-    shifted.set("inject.moved_ps_" + std::to_string(k), std::sin(2 * M_PI * (error - 30) / 1000));
+    shifted.set("inject.moved_ps_" + std::to_string(k), 40 * std::sin(2 * M_PI * (error - 30) / 1000));
   }
   check(near(Transfer(shifted).zero_ps(1000), 30, 2), "restoring zero found off centre");
+
+  // A wiggle under 2 ps where the switch never closes adds no zero, in either order.
+  Parameters wiggle = shifted;
+  wiggle.set("inject.moved_ps_17", -0.6);
+  wiggle.set("inject.moved_ps_18", 1.5);
+  check(near(Transfer(wiggle).zero_ps(1000), 30, 2), "small wiggle is no second zero");
+  wiggle.set("inject.moved_ps_17", 1.5);
+  wiggle.set("inject.moved_ps_18", -0.6);
+  check(near(Transfer(wiggle).zero_ps(1000), 30, 2), "small wiggle in the other order");
+
   for (int k = 0; k < 20; ++k) {
     double error = -500 + 50 * k;
-    shifted.set("inject.moved_ps_" + std::to_string(k), std::sin(4 * M_PI * error / 1000));
+    shifted.set("inject.moved_ps_" + std::to_string(k), 40 * std::sin(4 * M_PI * error / 1000));
   }
   check(throws([&] { Transfer t(shifted); }), "two restoring zeros fail");
 
