@@ -463,6 +463,7 @@ while i lt points
 end
 echo "points = $&points"
 echo "stable_zeros = $&stable_zeros"
+echo "zero_phase_ps = $&zero_phase"
 if (late_norm gt 0) and (early_norm gt 0) and (zero_phase ge 0)
   let beta_late = late_sum/late_norm
   let beta_early = early_sum/early_norm

@@ -28,6 +28,7 @@ step_ps=50
 reset_ns=5
 ref_delay_ns=3.02   # first reference edge, sets the starting phase error
 fast_edges=6        # reference edges at 2 ns through the logic's start-up
+start_error_ps=30   # run A's first pulse finds the ring this late
 detector_seeds=30
 
 cd "$run"
@@ -201,20 +202,20 @@ register_bits() {  # code -> n, warm, band preset, DAC preset, override enable, 
 # The logic spends its first seven reference edges after reset in start-up, so
 # six of them come every 2 ns to keep idle cycles out of the transient; every
 # edge from the seventh on is 10 ns apart.
-reference_edge() {  # k -> time of rising edge k in ns
-  awk -v k="$1" -v delay="$ref_delay_ns" -v fast="$fast_edges" 'BEGIN {
+reference_edge() {  # k [shift_ns] -> time of rising edge k in ns, edges after the fast ones shifted
+  awk -v k="$1" -v shift="${2:-0}" -v delay="$ref_delay_ns" -v fast="$fast_edges" 'BEGIN {
     if (k == 0) t = delay
     else if (k <= fast) t = delay + 2 + 2 * k
-    else t = delay + 2 + 2 * fast + 10 * (k - fast)
+    else t = delay + 2 + 2 * fast + 10 * (k - fast) + shift
     printf "%.4f", t
   }'
 }
 
-reference_pwl() {  # cycles step_cycle
+reference_pwl() {  # cycles step_cycle shift_ns
   local k t high
   printf "0 0"
   for ((k = 0; k < $1; k++)); do
-    t=$(reference_edge "$k")
+    t=$(reference_edge "$k" "$3")
     [ "$2" -gt 0 ] && [ "$k" -ge "$2" ] && t=$(awk "BEGIN{printf \"%.4f\", $t + $step_ps / 1000}")
     high=$([ "$k" -le "$fast_edges" ] && echo 1 || echo 5)
     printf " %sn 0 %sn %s %sn %s %sn 0" "$t" "$(awk "BEGIN{print $t + 0.1}")" "$vdd" \
@@ -222,10 +223,8 @@ reference_pwl() {  # cycles step_cycle
   done
 }
 
-transistor_run() {  # name code cycles step_cycle
-  local name=$1 code=$2 cycles=$3 step_cycle=$4
-  local stop_ns
-  stop_ns=$(reference_edge "$cycles")
+loop_deck() {  # name code cycles step_cycle shift_ns, then the control lines on stdin
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 shift=$5
   cat > "$name.sp" <<DECK
 merilo closed loop
 .include $header
@@ -236,7 +235,7 @@ merilo closed loop
 * SUPPLIES AND REFERENCE
 vvdd vdd 0 $vdd
 vvddr vddr 0 $vdd
-vref ref_src 0 pwl($(reference_pwl "$cycles" "$step_cycle"))
+vref ref_src 0 pwl($(reference_pwl "$cycles" "$step_cycle" "$shift"))
 rref ref_src ref_in 100
 vrst rst_n 0 pwl(0 0 ${reset_ns}n 0 $(awk "BEGIN{print $reset_ns + 0.05}")n $vdd)
 vhi hi 0 $vdd
@@ -271,14 +270,46 @@ adac [d_seg15 d_seg14 d_seg13 d_seg12 d_seg11 d_seg10 d_seg9 d_seg8 d_seg7 d_seg
 set num_threads=1
 set filetype=binary
 option method=trap
-save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr)
-tran 5p ${stop_ns}n 0 5p
-write $name.raw
+$(cat)
 .endc
 .end
 DECK
+}
+
+# Every run starts in lock with a chosen phase error. The ring free-runs from
+# its operating point until the first pulse at edge fast_edges + 2, so a short
+# run up to there gives its q0 edges, and the normal reference edges are shifted
+# to put the first pulse at the injection's zero plus the error.
+transistor_run() {  # name code cycles step_cycle error_ps
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5
+  local first_ns stop_ns shift cpu_start=$cpu_total
+  first_ns=$(reference_edge $((fast_edges + 2)))
+  stop_ns=$(awk "BEGIN{print $first_ns - 1}")
+  loop_deck "${name}_phase" "$code" "$cycles" 0 0 <<CONTROL
+save v(xdut.q0)
+tran 5p ${stop_ns}n 0 5p
+meas tran q0_rise when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=1 td=$(awk "BEGIN{print $stop_ns - 4}")n
+meas tran q0_next when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=2 td=$(awk "BEGIN{print $stop_ns - 4}")n
+let period_ps = (q0_next - q0_rise)*1e12
+let rise_ns = q0_rise*1e9
+echo "period_ps = \$&period_ps"
+echo "rise_ns = \$&rise_ns"
+CONTROL
+  simulate "${name}_phase" "the phase run"
+  shift=$(awk -v rise="$(figure "${name}_phase" rise_ns)" -v period="$(figure "${name}_phase" period_ps)" \
+    -v first="$first_ns" -v zero="$zero_phase_ps" -v error="$error" 'BEGIN {
+      if (period < 500 || period > 2000) exit 1
+      d = (rise - first) * 1e3 - zero - error
+      d = d - period * int(d / period); if (d < 0) d += period
+      printf "%.4f", d / 1e3 }') || { echo "loop: the phase run of $name gave no ring period at $corner" >&2; exit 1; }
+  stop_ns=$(reference_edge "$cycles" "$shift")
+  loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" <<CONTROL
+save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr)
+tran 5p ${stop_ns}n 0 5p
+write $name.raw
+CONTROL
   simulate "$name" "the transistor run"
-  echo "${name}_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu / 60}")"
+  echo "${name}_cpu_min = $(awk "BEGIN{printf \"%.1f\", ($cpu_total - $cpu_start) / 60}")"
 }
 
 measure() {  # name window step_cycle [offset_ps]
@@ -293,7 +324,8 @@ measure() {  # name window step_cycle [offset_ps]
 # step at edge 13. Runs B then look for two neighbouring codes on which the
 # detector decides on opposite sides, which are the codes that tracking toggles
 # between, and only those two count.
-transistor_run run_a "$code" 17 13
+zero_phase_ps=$(figure inject zero_phase_ps)
+transistor_run run_a "$code" 17 13 "$start_error_ps"
 measure run_a 3 13
 offset=$(figure run_a_meas ref_to_out_ps)
 side_of() { awk -v share="$(figure "$1" late_share)" 'BEGIN{print (share >= 0.5 ? 1 : -1)}'; }
@@ -317,7 +349,7 @@ declare -A side_at=([$code]=$side) run_at=([$code]=run_a_meas)
 next=$((code + jump))
 pair=""
 for attempt in 1 2 3 4; do
-  transistor_run "run_b$attempt" "$next" 13 0
+  transistor_run "run_b$attempt" "$next" 13 0 0
   measure "run_b$attempt" 3 0 "$offset"
   side_at[$next]=$(side_of "run_b${attempt}_meas")
   run_at[$next]=run_b${attempt}_meas
