@@ -367,3 +367,21 @@ Detector mismatch runs
    *Cause:* twelve 12.4 ns transients at a 2 ps step for each sample.
    *Fix:* the retiming edges 1.5 ns apart, a 5 ps step (0.02 ps change in the offset), and
    the ten halving steps stop once the latch has decided. One sample now takes about 5 s.
+
+Transistor runs that never captured
+   *Symptom:* at ss_hot and ff_cold the first transistor runs drifted 33 ps or more every
+   reference cycle from the first pulse on, the step made it worse, and the count failed.
+   *Cause:* the runs started from the ring's free-running phase, which mostly lands where the
+   series device keeps the switch open, so the ring drifts at its detuning until it reaches
+   the switch's window. The free-running ring itself was within 0.3 % of the ring table.
+   *Fix:* every run starts in lock. A short run up to the first pulse gives the ring's q0
+   edges, and the reference is shifted so that the first pulse finds the ring at the inject
+   bench's zero phase plus the chosen error. At tt run A then starts 21 ps late against the
+   30 ps asked, holds within 3.5 ps and takes the step as -55, -13 and -6 ps.
+
+Second restoring zero in the model
+   *Symptom:* the model refused the tt transfer with two restoring zeros, while the inject
+   bench counted one.
+   *Cause:* a move of -0.6 ps then +1.5 ps far from the crossing, where the switch never
+   closes, read as a second zero.
+   *Fix:* the model ignores moves under 2 ps, as the inject bench does.

@@ -42,18 +42,23 @@ two runs in its place, and `benches/loop.sh` makes them at every corner:
   the transistor run's starting error, reaches the lock flag, holds it for 64 cycles and takes a
   50 ps reference step.
 - The transistor runs hold every block as transistors and the logic co-simulated through
-  d_cosim. Run A starts from the preset code with the ring's free-running phase error, is judged
-  over three cycles, and takes the 50 ps reference step. Runs B start on neighbouring codes
-  until the detector's decisions change side, so both codes of the tracking toggle are measured.
+  d_cosim, warm-started at the band from the ring table and the low code of the model's toggle.
+  Each starts in lock: a short run up to the first pulse gives the free-running ring's q0 edges,
+  and the reference is shifted so that the first pulse finds the ring at the inject bench's
+  zero phase plus a chosen error. Run A starts 30 ps late, is judged over three cycles, and
+  takes the 50 ps reference step. Runs B start at the zero on other codes, the first one jumped
+  by the detuning that run A shows, until two neighbouring codes give detector decisions on
+  opposite sides, so both codes of the tracking toggle are measured. The logic spends seven
+  reference edges in start-up, so six of them come every 2 ns.
 
 `loop.locked` is 1 when the settling run locks and holds, every judged transistor cycle counts
-exactly N output cycles, the starting error is pulled within 30 ps, and the step is at least
-halved within two cycles. `loop.dj_pp_ps` is the time-interval error of every output edge over
+exactly N output cycles, the starting error is pulled within 30 ps (and at least halved), and
+the pre-injection error after the step is at least halved within two cycles. `loop.dj_pp_ps` is the time-interval error of every output edge over
 the judged cycles of the two toggle codes, peak to peak, plus β times the worst deviation of 30
 fixed-seed detector mismatch samples from the nominal offset (β the larger of the inject bench's
 two). `loop.step_error_pct` is the largest difference between the transistor and model step
-responses over the three cycles after the step, in percent of the 50 ps step, each taken
-against the error before the step. `loop.power_mw` is taken over run A's judged cycles.
+responses over the three cycles after the step, in percent of the 50 ps step. Both are the
+pre-injection error at each reference edge, taken against its mean before the step. `loop.power_mw` is taken over run A's judged cycles.
 
 The model uses the schematic ring's supply sensitivity until the ring is extracted.
 
