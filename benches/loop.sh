@@ -348,7 +348,7 @@ jump=$(awk -v side="$side" -v low="$(figure run_a_meas tie_low_ps)" -v high="$(f
 declare -A side_at=([$code]=$side) run_at=([$code]=run_a_meas)
 next=$((code + jump))
 pair=""
-for attempt in 1 2 3 4; do
+for attempt in 1 2 3; do
   transistor_run "run_b$attempt" "$next" 13 0 0
   measure "run_b$attempt" 3 0 "$offset"
   side_at[$next]=$(side_of "run_b${attempt}_meas")
@@ -362,13 +362,20 @@ for attempt in 1 2 3 4; do
   # Walk on along the detector's side, or back by one once the side has flipped.
   if [ "${side_at[$next]}" = "$side" ]; then next=$((next + side)); else next=$((next - side)); fi
 done
-[ -n "$pair" ] || { echo "loop: no two neighbouring codes with opposite decisions near $code at $corner" >&2; exit 1; }
-set -- $pair
-echo "toggle_codes = $pair"
-previous=${run_at[$1]}
-current=${run_at[$2]}
-tie_low=$(awk -v a="$(figure "$previous" tie_low_ps)" -v b="$(figure "$current" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
-tie_high=$(awk -v a="$(figure "$previous" tie_high_ps)" -v b="$(figure "$current" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
+# Without two such codes the toggle is not measured, so no jitter figure is printed
+# and its row fails, while lock and the step are still judged on run A.
+counts_ok=1
+if [ -n "$pair" ]; then
+  set -- $pair
+  echo "toggle_codes = $pair"
+  previous=${run_at[$1]}
+  current=${run_at[$2]}
+  counts_ok=$(awk -v a="$(figure "$previous" count_ok)" -v b="$(figure "$current" count_ok)" 'BEGIN{print (a == 1 && b == 1) ? 1 : 0}')
+  tie_low=$(awk -v a="$(figure "$previous" tie_low_ps)" -v b="$(figure "$current" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
+  tie_high=$(awk -v a="$(figure "$previous" tie_high_ps)" -v b="$(figure "$current" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
+else
+  echo "loop: no two neighbouring codes with opposite decisions near $code at $corner, so the toggle is not measured" >&2
+fi
 
 part_cpu transistors
 
@@ -390,11 +397,11 @@ sed 's/^/settle_run_/' settle.log | grep -v '_step_response_'
 locked=$(awk -v settle="$(figure settle settle_locked)" -v initial="$initial" \
   -v settled="$(figure run_a_meas worst_error_ps)" -v step0="$(figure run_a_meas step_error_ps_0)" \
   -v step2="$(figure run_a_meas step_error_ps_2)" -v count_a="$(figure run_a_meas count_ok)" \
-  -v count_b="$(figure "$current" count_ok)" -v count_p="$(figure "$previous" count_ok)" 'BEGIN {
+  -v counts_ok="$counts_ok" 'BEGIN {
     abs_i = initial < 0 ? -initial : initial; abs_s = settled < 0 ? -settled : settled
     pulled = abs_s < 30 && (abs_i < 30 || abs_s < abs_i / 2)
     stepped = step0 < -30 && step2 > step0 / 2
-    print (settle == 1 && count_a == 1 && count_b == 1 && count_p == 1 && pulled && stepped) ? 1 : 0 }')
+    print (settle == 1 && count_a == 1 && counts_ok == 1 && pulled && stepped) ? 1 : 0 }')
 echo "locked = $locked"
 
 # MODEL AGAINST TRANSISTORS
@@ -411,11 +418,13 @@ echo "step_error_pct = $step_error"
 # DETERMINISTIC JITTER WITH THE DETECTOR'S MISMATCH
 # An offset of the detector's zero moves the tracking zero, so the ring is left
 # detuned by beta times that offset each reference cycle.
-dj_toggle=$(awk "BEGIN{printf \"%.2f\", $tie_high - $tie_low}")
 dj_detector=$(awk "BEGIN{printf \"%.2f\", $beta * $worst_deviation}")
 echo "beta = $beta"
-echo "dj_toggle_pp_ps = $dj_toggle"
 echo "dj_detector_pp_ps = $dj_detector"
-echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_toggle + $dj_detector}")"
+if [ -n "$pair" ]; then
+  dj_toggle=$(awk "BEGIN{printf \"%.2f\", $tie_high - $tie_low}")
+  echo "dj_toggle_pp_ps = $dj_toggle"
+  echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_toggle + $dj_detector}")"
+fi
 echo "power_mw = $(figure run_a_meas power_mw)"
 echo "bench_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_total / 60}")"
