@@ -128,7 +128,7 @@ foreach slow 0 1
       tran 5p 80n 0 10p
     else
       set run = bottom_n$&modulus
-      tran 5p 160n 0 10p
+      tran 5p 220n 0 10p
     end
 
     * EDGE TIMES

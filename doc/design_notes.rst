@@ -385,3 +385,18 @@ Second restoring zero in the model
    *Cause:* a move of -0.6 ps then +1.5 ps far from the crossing, where the switch never
    closes, read as a second zero.
    *Fix:* the model ignores moves under 2 ps, as the inject bench does.
+
+Divider bench window at the slowest band
+   *Symptom:* the divider bench failed at ss_hot with every count right.
+   *Cause:* the wider range puts the slowest band at 0.41 GHz at ss_hot, so 160 ns held only
+   three divided periods at N = 12 against the four the bench asks for.
+   *Fix:* the slowest-band runs last 220 ns.
+
+Detector decisions in the closed loop
+   *Symptom:* in the transistor runs at tt and ff_cold the detector read late in every judged
+   cycle on every code tried, even with the ring running 45 ps (tt) and up to 300 ps (ff_cold)
+   early within the cycle, while the zero bench puts its zero within 18 and 38 ps of the
+   injection's zero.
+   *Cause:* not found yet.
+   *Fix:* none yet. The loop bench leaves the deterministic jitter figure out when no two
+   neighbouring codes give opposite decisions.

@@ -211,9 +211,10 @@ Second round: two-sided injection and the range over every crossing
      - The replica's delay no longer matches the two-sided zero, so the detector zero moves with
        N and corner.
      - serious
-     - pd_clk goes through a copy of the pulse-width chain. This centres the zero at tt only;
-       at ss_hot and ff_cold it sits 35 to 49 ps off, because the detector clock follows logic
-       delay while the injection instant follows the locked ring.
+     - pd_clk goes through a copy of the pulse-width chain and a trimmed MIM-loaded inverter,
+       and the replica's tail gates are filtered so a pulse no longer kicks the ring. The zero
+       still sits up to 17.5 ps (tt), 40.9 ps (ss_hot) and 37.5 ps (ff_cold) off, because the
+       detector clock follows logic delay while the replica follows the locked ring.
      - ``zero`` bench at N = 8 and 12, both band ends (row ``detector_zero``, pending).
    * - S4
      - A band hop while locked carries a one-count error and drops lock.

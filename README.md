@@ -28,7 +28,54 @@ equal segments whose enables are decoded in the logic and buffered like the othe
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic, with estimated wire loads, unless marked model; no layout is
+drawn yet. All come from one run of `.ci/run` on a clean clone (`signoff run
+signoff/merilo.toml`, benches `ring`, `inject`, `zero`, `pulse`, `divider`, `dac_carry`,
+`blocks` and `loop`), except the divider at ss_hot, which is from `signoff sim` after its slow
+runs were lengthened, and the loop's lock, step and jitter lines, which were recomputed by the
+same script from that run's simulations once a missing toggle stopped failing the whole bench.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.513 | 0.409 | 0.693 | ring |
+| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.520 | 1.265 | 1.925 | ring |
+| Least band overlap (%) | ≥ 5 | 13.9 | 11.0 | 15.5 | ring |
+| DAC span in frequency, band 3 | 1.3 aim | 1.336 | 1.323 | 1.334 | ring |
+| Drift at band 3, code 128, -40 to 125 °C (%) | | 1.64 | 2.45 | -0.23 | ring |
+| Ring supply sensitivity (%/V) | 15 aim | 0.41 | 1.05 | -0.59 | ring |
+| Injection β, late / early | 0.5 to 1.2 | 0.95 / 0.87 | 0.72 / 0.71 | 1.04 / 0.88 | inject |
+| Restoring zeros over one ring period | 1 | 1 | 1 | 1 | inject |
+| Detector zero from the injection zero, worst (ps) | ≤ 10 | 17.5 (missed) | 40.9 (missed) | 37.5 (missed) | zero |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 99.1 | 120.1 | 78.9 | pulse |
+| DAC carry error, worst of 30 mismatch samples (LSB) | ≤ 0.5 | 0.285 | | | dac_carry |
+| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.73 | 9.10 | 9.66 | blocks |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 0.41 | 1.79 | 0.79 | blocks |
+| Deterministic jitter of the toggle (ps pp, model) | | 10.9 | 33.6 | 30.3 | blocks |
+| Detector mismatch, worst of 30 seeds from nominal (ps) | | 1.78 | 1.94 | 1.20 | blocks |
+| Closed loop locked (settling run and transistor cycles) | 1 | 1 | 0 (missed) | 1 | loop |
+| Transistor run A, start error to judged error (ps) | | 21 to 3.5 | slips | 28 to 4.1 |  loop |
+| Transistor step response, pre-injection error (ps) | | -55, -13, -6 | slips | -56, -37, -24 | loop |
+| Model against transistors on the 50 ps step (%) | ≤ 20 | 18.1 | 539 (missed) | 20.7 (missed) | loop |
+| Deterministic jitter on transistors (ps pp) | ≤ 30 | not measured | 997 (slips) | not measured | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.04 | | | loop |
+| Blocks bench, CPU time on one core of a 2 GHz Xeon (min) | | 10.0 | 10.0 | 12.9 | blocks |
+| Loop bench, CPU time on the same host (min) | 12 aim | about 33 | 25.3 | about 35 | loop |
+
+The crossings of the supply and temperature ranges are rows too: at ss, 1.71 V and -40 °C the
+bands cover 0.391 to 1.270 GHz with 12.7 % least overlap, and at ff, 1.71 V and 125 °C they
+cover 0.696 to 1.838 GHz with 14.4 %. The passive crossings, run once outside CI, are in the
+design notes. The divider counts exactly 8 and 12 at both band ends at every corner. The logic
+bench passes all 14 cases (two of them cases where calibration cannot succeed and the fail flag
+is checked), the reset test finds no unknown output bit, and both planted faults are caught.
+The logic bench reads `tests/cases/merilo_tt.params`, made by `model/make_params.sh` from tt runs
+of an earlier ring and injection, as its first line says.
+
+The deterministic jitter on transistors needs the two codes on which the detector decides on
+opposite sides. At tt and ff_cold the detector read late in every judged cycle on every code
+tried, even with the ring running well early within the cycle, so the closed loop's detector
+disagrees with the zero bench and is being traced. The loop bench stays above the 12 CPU
+minutes a corner that it aims at, because its block runs alone take 10 to 13 minutes on this
+host. Random jitter is not estimated yet. Every row not met stands in `signoff/pending`.
 
 ## How the closed loop is judged
 
