@@ -59,7 +59,7 @@ same script from that run's simulations once a missing toggle stopped failing th
 | Deterministic jitter on transistors (ps pp) | ≤ 30 | not measured | 997 (slips) | not measured | loop |
 | Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.04 | | | loop |
 | Blocks bench, CPU time on one core of a 2 GHz Xeon (min) | | 10.0 | 10.0 | 12.9 | blocks |
-| Loop bench, CPU time on the same host (min) | 12 aim | about 33 | 25.3 | about 35 | loop |
+| Loop bench, CPU time on the same host (min) | 12 aim | 30 to 35 | 25.3 | 30 to 35 | loop |
 
 The crossings of the supply and temperature ranges are rows too: at ss, 1.71 V and -40 °C the
 bands cover 0.391 to 1.270 GHz with 12.7 % least overlap, and at ff, 1.71 V and 125 °C they
@@ -75,7 +75,8 @@ opposite sides. At tt and ff_cold the detector read late in every judged cycle o
 tried, even with the ring running well early within the cycle, so the closed loop's detector
 disagrees with the zero bench and is being traced. The loop bench stays above the 12 CPU
 minutes a corner that it aims at, because its block runs alone take 10 to 13 minutes on this
-host. Random jitter is not estimated yet. Every row not met stands in `signoff/pending`.
+host. The whole `.ci/run` took 44 minutes of wall time on this 8-core host. Random jitter is not
+estimated yet. Every row not met stands in `signoff/pending`.
 
 ## How the closed loop is judged
 
