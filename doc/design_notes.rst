@@ -358,9 +358,10 @@ Closed loop too slow on a 2 GHz host
    iterations for 60 ns, three quarters of it in device evaluation), so the 64 cycles that the
    lock flag needs alone take 16 minutes, before presets, mismatch runs and the step.
    *Fix:* the two runs that the specification allows in its place. The settling run is the
-   loop model, fitted to the block benches at that corner, and about twenty reference cycles
-   on transistors start from the preset code, show the count and the correction, take the
-   50 ps reference step, and measure the two codes that tracking toggles between.
+   loop model, fitted to the block benches at that corner. Short transistor runs start in lock
+   at the preset code, show the count and the correction, take the 50 ps reference step, and
+   look for the two codes that tracking toggles between. Six 2 ns reference edges carry the
+   logic through its start-up. The bench still takes 25 to 35 CPU minutes a corner here.
 
 Detector mismatch runs
    *Symptom:* 30 samples of the detector deck took 22 CPU minutes.
