@@ -44,6 +44,16 @@ size_t first_at_or_after(const std::vector<double>& edges, double time) {
   return std::lower_bound(edges.begin(), edges.end(), time) - edges.begin();
 }
 
+// Time from target to the output edge nearest it, wrapped into one slot.
+double nearest_error(const std::vector<double>& output, double target, double slot) {
+  size_t j = first_at_or_after(output, target);
+  double nearest = 1e9;
+  for (size_t candidate : {j - 1, j})
+    if (candidate < output.size() && std::fabs(output[candidate] - target) < std::fabs(nearest))
+      nearest = output[candidate] - target;
+  return wrap(nearest, slot);
+}
+
 }  // namespace
 
 LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
@@ -134,13 +144,7 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   // ERROR AT THE INJECTION INSTANTS
   std::vector<double> errors;
   for (size_t k = first; k + 1 < reference.size(); ++k) {
-    double target = reference[k] + offset;
-    size_t j = first_at_or_after(output, target);
-    double nearest = 1e9;
-    for (size_t candidate : {j - 1, j})
-      if (candidate < output.size() && std::fabs(output[candidate] - target) < std::fabs(nearest))
-        nearest = output[candidate] - target;
-    errors.push_back(wrap(nearest, slot));
+    errors.push_back(nearest_error(output, reference[k] + offset, slot));
   }
   figures.initial_error_ps = errors.front() * 1e12;
   double worst = 0;
@@ -165,15 +169,7 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   // Pre-injection error: the last output edge before reference edge k against its slot on the
   // grid, taken from the mean over the window so the response starts near minus the step.
   if (settings.step_cycle > 0) {
-    auto before_pulse = [&](size_t k) {
-      double target = reference[k] + offset - slot;
-      size_t j = first_at_or_after(output, target);
-      double nearest = 1e9;
-      for (size_t candidate : {j - 1, j})
-        if (candidate < output.size() && std::fabs(output[candidate] - target) < std::fabs(nearest))
-          nearest = output[candidate] - target;
-      return wrap(nearest, slot);
-    };
+    auto before_pulse = [&](size_t k) { return nearest_error(output, reference[k] + offset - slot, slot); };
     double mean = 0;
     for (size_t k = window_start; k < last; ++k) mean += before_pulse(k) / settings.window;
     for (size_t k = settings.step_cycle; k + 1 < reference.size(); ++k)
