@@ -170,6 +170,14 @@ for candidate in 7 6 5 4 3 2 1 0; do
   fi
 done
 [ "$band" -ge 0 ] || { echo "loop: no band reaches $target_ghz GHz at $corner" >&2; exit 1; }
+
+table_ghz() {  # code -> the table's frequency at the preset band, from the same fit
+  awk -v c="$1" -v low="$(figure ring "f_low_ghz_band$band")" -v middle="$(figure ring "f_mid_ghz_band$band")" \
+    -v high="$(figure ring "f_high_ghz_band$band")" 'BEGIN {
+    y0 = log(low); y1 = log(middle); y2 = log(high)
+    f = y0 * (c - 128) * (c - 255) / (128 * 255) - y1 * c * (c - 255) / (128 * 127) + y2 * c * (c - 128) / (255 * 127)
+    printf "%.6f", exp(f) }'
+}
 echo "table_code = $code"
 
 # The model, fitted to this corner, settles from the table's code and names the
@@ -280,12 +288,11 @@ DECK
 # its operating point until the first pulse at edge fast_edges + 2, so a short
 # run up to there gives its q0 edges, and the normal reference edges are shifted
 # to put the first pulse at the injection's zero plus the error.
-transistor_run() {  # name code cycles step_cycle error_ps
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5
-  local first_ns stop_ns shift cpu_start=$cpu_total
+phase_run() {  # name code -> name.log with the ring's free-running period_ps and rise_ns
+  local name=$1 code=$2 first_ns stop_ns
   first_ns=$(reference_edge $((fast_edges + 2)))
   stop_ns=$(awk "BEGIN{print $first_ns - 1}")
-  loop_deck "${name}_phase" "$code" "$cycles" 0 0 <<CONTROL
+  loop_deck "$name" "$code" $((fast_edges + 2)) 0 0 <<CONTROL
 save v(xdut.q0)
 tran 5p ${stop_ns}n 0 5p
 meas tran q0_rise when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=1 td=$(awk "BEGIN{print $stop_ns - 4}")n
@@ -295,13 +302,21 @@ let rise_ns = q0_rise*1e9
 echo "period_ps = \$&period_ps"
 echo "rise_ns = \$&rise_ns"
 CONTROL
-  simulate "${name}_phase" "the phase run"
+  simulate "$name" "the phase run"
+  awk -v period="$(figure "$name" period_ps)" 'BEGIN{exit !(period > 500 && period < 2000)}' \
+    || { echo "loop: the phase run $name gave no ring period at band $band, code $code, $corner" >&2; exit 1; }
+}
+
+transistor_run() {  # name code cycles step_cycle error_ps -> uses name_phase.log if it exists
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5
+  local first_ns stop_ns shift cpu_start=$cpu_total
+  first_ns=$(reference_edge $((fast_edges + 2)))
+  [ -f "${name}_phase.log" ] || phase_run "${name}_phase" "$code"
   shift=$(awk -v rise="$(figure "${name}_phase" rise_ns)" -v period="$(figure "${name}_phase" period_ps)" \
     -v first="$first_ns" -v zero="$zero_phase_ps" -v error="$error" 'BEGIN {
-      if (period < 500 || period > 2000) exit 1
       d = (rise - first) * 1e3 - zero - error
       d = d - period * int(d / period); if (d < 0) d += period
-      printf "%.4f", d / 1e3 }') || { echo "loop: the phase run of $name gave no ring period at $corner" >&2; exit 1; }
+      printf "%.4f", d / 1e3 }')
   stop_ns=$(reference_edge "$cycles" "$shift")
   loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" <<CONTROL
 save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr)
@@ -325,6 +340,23 @@ measure() {  # name window step_cycle [offset_ps]
 # detector decides on opposite sides, which are the codes that tracking toggles
 # between, and only those two count.
 zero_phase_ps=$(figure inject zero_phase_ps)
+
+# The ring inside the whole IP runs up to 0.4 % off the ring bench's table at
+# the same code, which is more than one pulse pulls back, so the preset moves
+# by the offset that a free run at the preset code shows.
+lsb_ps=$(awk -v low="$(figure ring "f_low_ghz_band$band")" -v high="$(figure ring "f_high_ghz_band$band")" \
+  'BEGIN{print 1e4 * log(high / low) / 255}')
+rm -f run_a_phase.log
+phase_run run_a_phase "$code"
+moved=$(awk -v period="$(figure run_a_phase period_ps)" -v table="$(table_ghz "$code")" -v lsb="$lsb_ps" 'BEGIN {
+  codes = 1e4 * log(period * table / 1e3) / lsb
+  printf "%d", codes < 0 ? codes - 0.5 : codes + 0.5 }')
+echo "preset_offset_codes = $moved"
+if [ "$moved" -ne 0 ]; then
+  code=$((code + moved))
+  phase_run run_a_phase "$code"
+fi
+echo "run_a_code = $code"
 transistor_run run_a "$code" 17 13 "$start_error_ps"
 measure run_a 3 13
 offset=$(figure run_a_meas ref_to_out_ps)
@@ -335,8 +367,6 @@ side=$(side_of run_a_meas)
 # the ring's detuning each reference cycle, and the detector's zero sits beta
 # times its offset from zero detuning. One code moves the ring by the band's
 # span in ps over 255.
-lsb_ps=$(awk -v low="$(figure ring "f_low_ghz_band$band")" -v high="$(figure ring "f_high_ghz_band$band")" \
-  'BEGIN{print 1e4 * log(high / low) / 255}')
 zero_ps=$(awk '$1 ~ /^zero\.offset_ps_n(8|12)_(fast|slow)$/ {sum += $3; count++} END {if (count != 4) exit 1; print sum / 4}' model.params) \
   || { echo "loop: the zero run gave no signed offsets at $corner" >&2; exit 1; }
 jump=$(awk -v side="$side" -v low="$(figure run_a_meas tie_low_ps)" -v high="$(figure run_a_meas tie_high_ps)" \

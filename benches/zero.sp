@@ -329,8 +329,8 @@ foreach n_ratio 8 12
     meas tran cross_time when v(xring.ph0)=v(xring.ph2) rise=1 td=7n
     meas tran q0_after when v(q0)=$&half rise=1 td=cross_time
     meas tran vref_level avg v(xpd.vref) from=7n to=10n
-    meas tran q2_fall when v(q2)=vref_level fall=1 td=cross_time-1n
-    meas tran q0_after_q2 when v(q0)=$&half rise=1 td=q2_fall
+    meas tran q2_rise when v(q2)=vref_level rise=1 td=cross_time-1n
+    meas tran q0_after_q2 when v(q0)=$&half rise=1 td=q2_rise
     setplot const
     let gate_mid_ps = -1e9
     let clock_ps = -1e9
@@ -339,7 +339,7 @@ foreach n_ratio 8 12
     let gate_mid_ps = ({$run_plot}.gate_up + {$run_plot}.gate_down)*0.5e12 - late_edge_ps
     let clock_ps = {$run_plot}.clock_up*1e12 - late_edge_ps
     let guess_injection = gate_mid_ps + ({$run_plot}.q0_after - {$run_plot}.cross_time)*1e12
-    let guess_detector = clock_ps + ({$run_plot}.q0_after_q2 - {$run_plot}.q2_fall)*1e12
+    let guess_detector = clock_ps + ({$run_plot}.q0_after_q2 - {$run_plot}.q2_rise)*1e12
     destroy all
     if (guess_injection lt -1e8) or (guess_detector lt -1e8)
       echo "zero: no pulse or pd_clk edge timed at band $&band"
@@ -349,7 +349,7 @@ foreach n_ratio 8 12
 
 * INJECTION ZERO
 * The move is read 3 ns after the edge, once the pulse's disturbance is over.
-* Every run also gives the sense amplifier's split, late_b minus early_b as
+* Every run also gives the sense amplifier's split, early_b minus late_b as
 * their sum falls through 1.5 vdd, which is positive for a late ring.
     let split_level = 1.5*supply
     let tried_phase = vector(16)*0
@@ -368,7 +368,7 @@ foreach n_ratio 8 12
       let clock_at = (edge_ps - 100)*1e-12
       tran 5p $&stop_at 0 10p
       let split_sum = v(xpd.late_b) + v(xpd.early_b)
-      let split_difference = v(xpd.late_b) - v(xpd.early_b)
+      let split_difference = v(xpd.early_b) - v(xpd.late_b)
       meas tran split_time when split_sum=$&split_level fall=1 td=$&clock_at
       meas tran split_value find split_difference at=split_time
       let read_at = (edge_ps + read_delay_ps)*1e-12
@@ -467,7 +467,7 @@ foreach n_ratio 8 12
       let clock_at = (edge_ps - 100)*1e-12
       tran 5p $&stop_at 0 10p
       let split_sum = v(xpd.late_b) + v(xpd.early_b)
-      let split_difference = v(xpd.late_b) - v(xpd.early_b)
+      let split_difference = v(xpd.early_b) - v(xpd.late_b)
       meas tran split_time when split_sum=$&split_level fall=1 td=$&clock_at
       meas tran split_value find split_difference at=split_time
       set run_plot = $curplot

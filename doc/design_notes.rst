@@ -398,6 +398,30 @@ Detector decisions in the closed loop
    cycle on every code tried, even with the ring running 45 ps (tt) and up to 300 ps (ff_cold)
    early within the cycle, while the zero bench puts its zero within 18 and 38 ps of the
    injection's zero.
-   *Cause:* not found yet.
-   *Fix:* none yet. The loop bench leaves the deterministic jitter figure out when no two
-   neighbouring codes give opposite decisions.
+   *Cause:* the detector's polarity. Its sense amplifier was built for a rising q2, as in the
+   first cut, where the pulse pulled ph0 to the virtual ground. The two-sided switch acts where
+   ph2 falls, so q2 fell at the zero and the latch read a late ring as early. A trace of the
+   tt deck showed late = 1 with q2 already below the threshold at pd_clk. The zero bench
+   judges the split's zero, whatever its sign, and the detector bench drove a rising d, so
+   neither saw it, and run A still locked because tracking moves a code only every 16
+   decisions.
+   *Fix:* q2 passes a third restorer inverter and rises at the zero. A falling d on the same
+   sense amplifier, with the latch outputs swapped, was tried first. It resolved in up to
+   0.8 ns at ss_hot and its mismatch offset rose from 0.6 to 3.2 ps (one sigma), so it was
+   dropped.
+
+Detector clock after the replica
+   *Symptom:* with q2 rising, the detector zero sat -105 to -91 ps (tt), -86 to -77 ps
+   (ss_hot) and -114 to -96 ps (ff_cold) from the injection zero.
+   *Cause:* at each corner the detector clock must trail the centre of the switch's gate
+   pulse by about 135 ps (123 to 139 ps at the fastest band and N = 8), a delay set by the
+   ring's waveform and the restorers, while the pd_clk chain delay is all gates.
+   *Tried:* pd_clk taken from the replica's output through a copy of the pulse gate and a
+   MIM-loaded inverter, with injection gated after the replica. The gate chain between the
+   pulse and pd_clk then had to be 160 ps long, and the offset ran +13 to +44 ps at tt, and
+   +99 to +110 ps (ss_hot) and -10 to -3 ps (ff_cold) at N = 8, where those runs were stopped. Lowering the trip point of q2's first
+   restorer moved the offset by about 30 ps and widened its spread over band.
+   *Fix:* none within 10 ps. The pd_clk chain was kept and its MIM lengthened from 15.7 to
+   24 um, which balances ss_hot against ff_cold: -21.8 to -4.1 ps (tt), +46.0 to +59.3 ps
+   (ss_hot) and -53.2 to -35.5 ps (ff_cold). A detector that compares ph2 with ph0 at the
+   pulse, or a clock delay built from the ring's own bias, are the candidates left.

@@ -38,12 +38,12 @@ cdetect_n detect_n vss 2f
 * DELAY CHAIN
 * The injection's zero sits near the middle of the pulse, so pd_clk passes a
 * copy of the ring's pulse-width chain and follows the pulse width over
-* corners. xdcap trims the rest, about 11 ps for each um of its l at tt.
+* corners. xdcap trims the rest, about 10 ps for each um of its l at tt.
 * The first inverter copies the pulse driver, so the two gates see the same
 * load.
 xdl1 delay_mid detect_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as xpd1
 xdl2 delay_mid detect_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xpd2
-xdcap delay_mid vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=15.7 $ trims the detector zero onto the injection zero
+xdcap delay_mid vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=24 $ balances the detector zero between ss_hot and ff_cold
 xwidth1n width1 delay_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdly1n
 xwidth1p width1 delay_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xdly1p
 xwidth2n width2 width1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdly2n

@@ -158,11 +158,16 @@ xrb1 q1 qa1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xrq1 q1 qa1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
 xra2 qa2 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xra0
 xrp2 qa2 ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrp0
-xrb2 q2 qa2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
-xrq2 q2 qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
+xrb2 qb2 qa2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
+xrq2 qb2 qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
+* q2 is inverted, so it rises where ph2 falls. On a falling input the detector
+* resolves in up to 0.8 ns and its mismatch offset triples.
+xrc2 q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
+xrd2 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
 cqa0 qa0 vss 2f
 cqa1 qa1 vss 2f
 cqa2 qa2 vss 2f
+cqb2 qb2 vss 2f
 cq0 q0 vss 10f
 cq1 q1 vss 10f
 cq2 q2 vss 10f
