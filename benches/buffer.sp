@@ -5,18 +5,14 @@ vdd vdd 0 {vdd}
 vbuf vdd_buffer 0 {vdd}
 vss vss 0 0
 
-* REFERENCE AND ENABLE
-* inj_en rises while the reference is low, so the first enabled edge is a reference edge.
+* REFERENCE
 vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
-venable enable_src 0 pwl(0 0 17n 0 17.1n {vdd})
-renable enable_src inj_en 1k
 
-xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
+xpulse ref_in pulse refclk vdd vss pulse_gen
 
 * PULSE_GEN LOADS
 cpulse pulse vss 11f $ replica stage input 6 fF, wire 5 fF
-cpd_clk pd_clk vss 15f $ StrongARM clock input
 crefclk refclk vss 25f $ adc bridge 10 fF, flip-flop clocks 10 fF, retclk 5 fF
 
 * RESTORER STAND-IN
@@ -41,18 +37,11 @@ let high = 0.9*supply_v
 
 * PULSE_GEN
 meas tran ref_to_pulse_s trig v(ref_in) val=$&half rise=1 td=30n targ v(pulse) val=$&half rise=1 td=30n
-meas tran pd_delay_s trig v(pulse) val=$&half rise=1 td=30n targ v(pd_clk) val=$&half rise=1 td=30n
 meas tran refclk_rise_s trig v(refclk) val=$&low rise=1 td=30n targ v(refclk) val=$&high rise=1 td=30n
-meas tran pulse_off_v max v(pulse) from=0 to=17n
-meas tran pulse_on_v max v(pulse) from=21n to=26n
-let gate_ok = (pulse_off_v lt low) and (pulse_on_v gt high)
 let ref_to_pulse_ps = ref_to_pulse_s*1e12
-let pd_delay_ps = pd_delay_s*1e12
 let refclk_rise_ps = refclk_rise_s*1e12
 echo "ref_to_pulse_ps = $&ref_to_pulse_ps"
-echo "pd_delay_ps = $&pd_delay_ps"
 echo "refclk_rise_ps = $&refclk_rise_ps"
-echo "gate_ok = $&gate_ok"
 
 * OUTPUT_BUFFER
 meas tran spine_rise_s trig v(spine) val=$&low rise=1 td=30n targ v(spine) val=$&high rise=1 td=30n

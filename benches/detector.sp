@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CLOCK
-* clk and retclk start high with d low, so the operating point holds a late decision and
+* clk and retclk start high with ph2 above ph0, so the operating point holds a late decision and
 * the first retclk fall stores late = 1 before the measured cycle at start.
 * The retiming edges follow 1.5 ns apart instead of half a reference cycle, which
 * keeps the loop's 30 mismatch runs short; the retiming flop needs far less.
@@ -25,15 +25,14 @@ xretn retclk ret_in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.7
 xretp retclk ret_in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the refclk driver
 cretclk retclk vss 20f $ logic clock pins and bridge
 
-* RING EDGE
-* A 1 GHz square wave, so d keeps toggling while the sense amplifier holds its decision.
-vd d_src 0 pulse({vdd} 0 {start+tau} 50p 50p 450p 1n)
-rd d_src d_in 100
-xdn d d_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ q2 restorer stand-in
-xdp d d_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ q2 restorer stand-in
-cd d vss 3f $ q2 route
+* RING NODES
+* ph2 falls through ph0 at start+tau, both swinging 0.5 to 1.8 V in 150 ps as
+* the ring's nodes do, and both keep toggling at 1 GHz while the sense
+* amplifier holds its decision.
+vinp inp 0 pulse({vdd} 0.5 {start+tau-75p} 150p 150p 350p 1n)
+vinn inn 0 pulse(0.5 {vdd} {start+tau-75p} 150p 150p 350p 1n)
 
-xdut clk d retclk late vdd vss phase_detector
+xdut clk inp inn retclk late vdd vss phase_detector
 clate late vss 10f $ d_cosim adc bridge
 
 .control
@@ -43,8 +42,8 @@ set num_threads=1
 * The first two steps check the bracket and run through the retiming flop. The
 * other ten halve it and stop once the latch has decided, which keeps the 30
 * mismatch runs of the loop bench short.
-let lo = -50e-12
-let hi = 50e-12
+let lo = 0
+let hi = 200e-12
 let skew_lo = 0
 let skew_hi = 0
 let bracket_ok = 1
@@ -66,7 +65,7 @@ while step < 12
   if step < 2
     tran 5p 5.4n
   else
-    tran 5p 2.7n
+    tran 5p 4n
   end
 
   meas tran supply find v(vdd) at=0.2n
@@ -74,7 +73,7 @@ while step < 12
   let low = 0.1*supply
   let high = 0.9*supply
   meas tran t_clk when v(clk)=$&half rise=1 from=1.5n
-  meas tran t_d when v(d)=$&half rise=1 from=1.5n
+  meas tran t_d when v(inn)=v(inp) rise=1 from=1.5n
   let skew = t_d - t_clk
 
   * DECISION

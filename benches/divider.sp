@@ -69,13 +69,15 @@ vpulse pulse_src 0 0
 rpulse pulse_src pulse 100
 
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
-xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
+xring pulse vss b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
 xdiv q1 n0 n1 n2 div vdd_div vss divider
 citune itune vss 10f $ wire between the DAC and the ring
 
 * NEXT-STAGE LOADS
 cq0 q0 vss 6f $ output_buffer input
-cq2 q2 vss 4f $ detector input pair
+cdet0 ph0 vss 3f $ detector input
+cdet2 ph2 vss 3f $ detector input
+cpd_clk pd_clk vss 15f $ StrongARM clock input
 cdiv div vss 10f $ d_cosim bridge input and a flop clock pin
 
 .control

@@ -66,11 +66,11 @@ rs15 s15_src s15 1k
 * Every run starts with vgnd at the level it settles to at this band and code,
 * so the ring runs at its final frequency within three periods instead of 15 ns.
 .param vgnd_start=0.6
-.ic v(xring.ph0)=0.3 v(xring.vgnd)={vgnd_start}
+.ic v(ph0)=0.3 v(xring.vgnd)={vgnd_start}
 
-xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
+xpulse ref_in pulse refclk vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
-xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
+xring pulse inj_en b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
 
 * WIRES AND NEXT-STAGE LOADS
 cpulse pulse vss 5f $ wire to the ring
@@ -79,7 +79,8 @@ cpd_clk pd_clk vss 15f $ StrongARM clock input
 crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
 cq0 q0 vss 6f $ output_buffer input
 cq1 q1 vss 10f $ divider clock gates
-cq2 q2 vss 4f $ detector input pair
+cdet0 ph0 vss 3f $ detector input
+cdet2 ph2 vss 3f $ detector input
 
 .control
 set num_threads=1

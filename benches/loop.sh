@@ -363,20 +363,11 @@ offset=$(figure run_a_meas ref_to_out_ps)
 side_of() { awk -v share="$(figure "$1" late_share)" 'BEGIN{print (share >= 0.5 ? 1 : -1)}'; }
 side=$(side_of run_a_meas)
 
-# The first run B jumps by the detuning that run A shows: its output walks by
-# the ring's detuning each reference cycle, and the detector's zero sits beta
-# times its offset from zero detuning. One code moves the ring by the band's
-# span in ps over 255.
-zero_ps=$(awk '$1 ~ /^zero\.offset_ps_n(8|12)_(fast|slow)$/ {sum += $3; count++} END {if (count != 4) exit 1; print sum / 4}' model.params) \
-  || { echo "loop: the zero run gave no signed offsets at $corner" >&2; exit 1; }
-jump=$(awk -v side="$side" -v low="$(figure run_a_meas tie_low_ps)" -v high="$(figure run_a_meas tie_high_ps)" \
-  -v beta="$beta" -v zero="$zero_ps" -v lsb="$lsb_ps" 'BEGIN {
-    codes = (side * (high - low) * 10 / 9 - beta * zero) / lsb
-    codes = codes < 0 ? -int(-codes + 0.5) : int(codes + 0.5)
-    if (codes * side < 1) codes = side
-    print codes }')
+# Run A's code carries the model's toggle and the free run's offset, so the
+# toggle lies within a few codes of it. Each run B steps one code along the
+# detector's side until the side flips.
 declare -A side_at=([$code]=$side) run_at=([$code]=run_a_meas)
-next=$((code + jump))
+next=$((code + side))
 pair=""
 for attempt in 1 2 3; do
   transistor_run "run_b$attempt" "$next" 13 0 0

@@ -9,7 +9,8 @@ vss vss 0 0
 * REFERENCE AND ENABLE
 vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
-venable enable_src 0 {vdd}
+* inj_en rises after the first reference edge, which must fire no pulse.
+venable enable_src 0 pwl(0 0 6n 0 6.1n {vdd})
 renable enable_src inj_en 1k
 
 * BAND BITS AND DAC CODE
@@ -41,9 +42,9 @@ rs13 code_src s13 1k
 rs14 code_src s14 1k
 rs15 code_src s15 1k
 
-xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
+xpulse ref_in pulse refclk vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
-xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
+xring pulse inj_en b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
 
 * WIRES AND NEXT-STAGE LOADS
 cpulse pulse vss 5f $ wire to the ring
@@ -52,7 +53,8 @@ cpd_clk pd_clk vss 15f $ StrongARM clock input
 crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
 cq0 q0 vss 6f $ output_buffer input
 cq1 q1 vss 10f $ divider clock gates
-cq2 q2 vss 4f $ detector input pair
+cdet0 ph0 vss 3f $ detector input
+cdet2 ph2 vss 3f $ detector input
 
 .tran 5p 30n 0 10p
 
@@ -94,6 +96,7 @@ foreach slow 0 1
   meas tran gate_down when v(xring.gate)=$half fall=1 td=$gate_time
   meas tran clock_up when v(pd_clk)=$half rise=3
   meas tran gate_peak max v(xring.gate) from=20n to=30n
+  meas tran gate_off max v(xring.gate) from=0 to=6n
   let width = 1e4
   if (gate_down > gate_up) and (gate_up > pulse_up) and (pulse_up > 0)
     let width = (gate_down - gate_up)*1e12
@@ -110,6 +113,10 @@ foreach slow 0 1
     echo "pulse_to_gate_ps_slowest_band = $&pulse_to_gate"
     echo "clock_to_gate_ps_slowest_band = $&clock_to_gate"
     echo "gate_peak_v_slowest_band = $&gate_peak"
+  end
+  if gate_off > 0.1*$supply
+    echo "pulse: the switch gate rose to $&gate_off V with injection disabled"
+    quit 1
   end
   if width > $width_worst
     set width_worst = $&width

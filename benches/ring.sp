@@ -60,13 +60,15 @@ vpulse pulse_src 0 0
 rpulse pulse_src pulse 100
 
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
-xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
+xring pulse vss b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
 citune itune vss 10f $ wire between the DAC and the ring
 
 * NEXT-STAGE LOADS
 cq0 q0 vss 6f $ output_buffer input
 cq1 q1 vss 10f $ divider clock gates
-cq2 q2 vss 4f $ detector input pair
+cdet0 ph0 vss 3f $ detector input
+cdet2 ph2 vss 3f $ detector input
+cpd_clk pd_clk vss 15f $ StrongARM clock input
 
 * TEMPERATURE PROBE
 btemperature temperature 0 v=temper
@@ -77,7 +79,7 @@ rtemperature temperature 0 1meg
 * mid-range, so the ring starts at full swing with its tail and DAC already
 * biased. vgnd then moves by up to 0.2 V, and the periods are good to 0.1%
 * after 5 ns.
-.ic v(xring.ph0)=0 v(xring.vgnd)=0.5
+.ic v(ph0)=0 v(xring.vgnd)=0.5
 
 .tran 5p 19n 0 10p
 
@@ -237,8 +239,8 @@ foreach step 0 -0.05 0.05
       meas tran ring_current avg i(vddr) from=5n to=19n
       meas tran bias_current avg i(vdd) from=5n to=19n
       meas tran vgnd_avg avg v(xring.vgnd) from=5n to=19n
-      meas tran swing_low min v(xring.ph0) from=5n to=19n
-      meas tran swing_high max v(xring.ph0) from=5n to=19n
+      meas tran swing_low min v(ph0) from=5n to=19n
+      meas tran swing_high max v(ph0) from=5n to=19n
       let f_mid_ghz = freq
       let stage_delay_ps = 1e3/(6*freq)
       let tail_ua_code128 = -ring_current*1e6

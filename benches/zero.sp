@@ -66,12 +66,12 @@ rs15 s15_src s15 1k
 * Every run starts with vgnd at the level it settles to at this band and code,
 * so the ring runs at its final frequency within three periods instead of 15 ns.
 .param vgnd_start=0.6
-.ic v(xring.ph0)=0.3 v(xring.vgnd)={vgnd_start}
+.ic v(ph0)=0.3 v(xring.vgnd)={vgnd_start}
 
-xpulse ref_in inj_en pulse pd_clk refclk vdd vss pulse_gen
+xpulse ref_in pulse refclk vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
-xring pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss ring_osc
-xpd pd_clk q2 refclk late vdd vss phase_detector
+xring pulse inj_en b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
+xpd pd_clk ph2 ph0 refclk late vdd vss phase_detector
 
 * WIRES AND NEXT-STAGE LOADS
 cpulse pulse vss 5f $ wire to the ring
@@ -86,7 +86,7 @@ set num_threads=1
 option method=trap
 let supply = @vdd[dc]
 let half = supply/2
-save v(q0) v(q2) v(xring.ph0) v(xring.ph2) v(xring.gate) v(xring.vgnd) v(pd_clk) v(xpd.late_b) v(xpd.early_b) v(xpd.vref)
+save v(q0) v(ph0) v(ph2) v(xring.gate) v(xring.vgnd) v(pd_clk) v(xpd.late_b) v(xpd.early_b)
 
 * BANDS THAT HOLD EACH TARGET
 * Band bits add capacitance, so the frequency falls as band_bits rises. The
@@ -326,11 +326,8 @@ foreach n_ratio 8 12
     meas tran gate_up when v(xring.gate)=$&half rise=1 td=10n
     meas tran gate_down when v(xring.gate)=$&half fall=1 td=10n
     meas tran clock_up when v(pd_clk)=$&half rise=1 td=10n
-    meas tran cross_time when v(xring.ph0)=v(xring.ph2) rise=1 td=7n
+    meas tran cross_time when v(ph0)=v(ph2) rise=1 td=7n
     meas tran q0_after when v(q0)=$&half rise=1 td=cross_time
-    meas tran vref_level avg v(xpd.vref) from=7n to=10n
-    meas tran q2_rise when v(q2)=vref_level rise=1 td=cross_time-1n
-    meas tran q0_after_q2 when v(q0)=$&half rise=1 td=q2_rise
     setplot const
     let gate_mid_ps = -1e9
     let clock_ps = -1e9
@@ -339,7 +336,7 @@ foreach n_ratio 8 12
     let gate_mid_ps = ({$run_plot}.gate_up + {$run_plot}.gate_down)*0.5e12 - late_edge_ps
     let clock_ps = {$run_plot}.clock_up*1e12 - late_edge_ps
     let guess_injection = gate_mid_ps + ({$run_plot}.q0_after - {$run_plot}.cross_time)*1e12
-    let guess_detector = clock_ps + ({$run_plot}.q0_after_q2 - {$run_plot}.q2_rise)*1e12
+    let guess_detector = clock_ps + ({$run_plot}.q0_after - {$run_plot}.cross_time)*1e12
     destroy all
     if (guess_injection lt -1e8) or (guess_detector lt -1e8)
       echo "zero: no pulse or pd_clk edge timed at band $&band"

@@ -1,22 +1,16 @@
-.subckt phase_detector clk d retclk late vdd vss
-
-* THRESHOLD
-* The threshold sits near 3/4 vdd, not vdd/2. A rail-to-rail d that rises during the
-* integration overpowers a mid-rail reference, which puts the zero tens of ps late and
-* makes it swing with corner. A higher threshold pulls the zero back toward the clk edge.
-xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=30 $ with xrbot sets vref at 0.76 vdd
-xrbot vref vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ 14 uA, long for low power
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ ~0.8 pF, kickback ~14 mV pp
-cvref vref vss 2f
+.subckt phase_detector clk inp inn retclk late vdd vss
 
 * SENSE AMPLIFIER
+* inp is ph2 and inn is ph0, the two nodes that the injection switch joins. A
+* late ring still has ph2 above ph0 at clk, and they cross at the injection's
+* zero, so the detector needs no threshold of its own.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short aperture, clk pin load
-xind drain_d d tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset against load on d, ~3.5 fF
-xinr drain_ref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xind's W/L at 4x area, vref is not loaded
-xnd early_b late_b drain_d vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ next offset source, sized for matching
-xnr late_b early_b drain_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xnd
-xpd early_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, holds the high side
-xpr late_b early_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xpd
+xinp drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~3 fF on a ring node
+xinn drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xinp
+xlp late_b early_b drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ next offset source, sized for matching
+xln early_b late_b drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xlp
+xpl late_b early_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, holds the high side
+xpn early_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xpl
 cearly_b early_b vss 1f
 clate_b late_b vss 1f
 
@@ -26,8 +20,8 @@ clate_b late_b vss 1f
 * ring's waveform before the edge.
 xpre1 early_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
 xpre2 late_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpre3 drain_d clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpre4 drain_ref clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpre3 drain_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpre4 drain_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xpre5 tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * OUTPUT BUFFERS

@@ -1,4 +1,4 @@
-.subckt ring_osc pulse b0 b1 b2 itune q0 q1 q2 vddr vdd vss
+.subckt ring_osc pulse inj_en b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss
 
 * TAIL BIAS
 * xdcasc copies the tail cascode onto the diode, so the 12x mirror holds with
@@ -27,11 +27,11 @@ cvgnd vgnd vss 20f
 * Inverter k drives ph(k+1). Minimum length because a 2x-length ring with
 * the same current cannot reach the top band; its flicker is high-passed by
 * the injection.
-xn0 ph1 ph0 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ sets vgnd; narrower starves the tail at ss, -40 C
+xn0 ph1 ph0 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ sets vgnd; narrower starves the tail at ss, -40 C
 xp0 ph1 ph0 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ph0 high ~48% of the cycle at tt
-xn1 ph2 ph1 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xn0
+xn1 ph2 ph1 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ as xn0
 xp1 ph2 ph1 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xp0
-xn2 ph0 ph2 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xn0
+xn2 ph0 ph2 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ as xn0
 xp2 ph0 ph2 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xp0
 xfix0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ sets the top band, trimmed after extraction
 xfix1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as xfix0
@@ -131,10 +131,12 @@ xdly2n dly2 dly1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xdly2p dly2 dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdly1p
 xdly3n dly3 dly2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdly1n
 xdly3p dly3 dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdly1p
-xnanda gate_b repup nandmid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack, fast fall starts the pulse
-xnandb nandmid dly3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack
+xnanda gate_b repup nandmid vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 3-stack, 1.25x the old 2-stack, keeps the width
+xnandb nandmid dly3 nandlow vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 3-stack
+xnande nandlow inj_en vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ static enable, wide so the stack still falls fast
 xnandc gate_b repup vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the stack
 xnandd gate_b dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the stack
+xnandf gate_b inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate off while disabled
 xgaten gate gate_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch gate ~25 fF
 xgatep gate gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x n, mobility
 crepup repup vss 2f
@@ -142,12 +144,32 @@ cdly1 dly1 vss 1f
 cdly2 dly2 vss 1f
 cdly3 dly3 vss 1f
 cnandmid nandmid vss 1f
+cnandlow nandlow vss 1f
 cgate_b gate_b vss 2f
 cgate gate vss 3f
 
+* DETECTOR CLOCK
+* pd_clk is a copy of the switch gate, formed from the replica's output by a
+* copy of the pulse gate held enabled. The injection's zero falls where ph2
+* and ph0 cross near the gate's rising edge, not at the pulse's centre.
+xpca clock_b repup clockmid vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of xnanda
+xpcb clockmid vdd clocklow vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of xnandb, held on
+xpce clocklow vdd vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ copy of xnande, held on
+xpcc clock_b repup vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnandc
+xpcd clock_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnandd, held off
+xpcf clock_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xnandf, held off
+xpcgn pd_clk clock_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xgaten
+xpcgp pd_clk clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xgatep
+xpdtrim pd_clk vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 6 ps at tt, centres the detector zero over corners
+cclock_b clock_b vss 2f
+cclockmid clockmid vss 1f
+cclocklow clocklow vss 1f
+
 * LEVEL RESTORERS
 * The ring's low level is vgnd, not vss. The first inverter's NMOS sits
-* just below threshold at vgnd, and its PMOS is sized to win there.
+* just below threshold at vgnd, and its PMOS is sized to win there. q2 drives
+* nothing: it stays so that ph2 is loaded as ph0 and ph1 are, and ph1 carries a
+* copy of the detector's input device, which ph0 and ph2 drive.
 xra0 qa0 ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only subthreshold current at vgnd
 xrp0 qa0 ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.5x n, lifts the trip point toward mid-swing
 xrb0 q0 qa0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the next block
@@ -158,18 +180,14 @@ xrb1 q1 qa1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xrq1 q1 qa1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
 xra2 qa2 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xra0
 xrp2 qa2 ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrp0
-xrb2 qb2 qa2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
-xrq2 qb2 qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
-* q2 is inverted, so it rises where ph2 falls. On a falling input the detector
-* resolves in up to 0.8 ns and its mismatch offset triples.
-xrc2 q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
-xrd2 q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
+xrb2 q2 qa2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
+xrq2 q2 qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
 cqa0 qa0 vss 2f
 cqa1 qa1 vss 2f
 cqa2 qa2 vss 2f
-cqb2 qb2 vss 2f
 cq0 q0 vss 10f
 cq1 q1 vss 10f
 cq2 q2 vss 10f
+xdetload vss ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the detector's xinp
 
 .ends
