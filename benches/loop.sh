@@ -30,6 +30,7 @@ ref_delay_ns=3.02   # first reference edge, sets the starting phase error
 fast_edges=6        # reference edges at 2 ns through the logic's start-up
 start_error_ps=30   # run A's first pulse finds the ring this late
 detector_seeds=30
+max_step=6p         # transistor runs
 
 cd "$run"
 # Same start-up settings as signoff's own decks: the kit's models need them.
@@ -209,7 +210,8 @@ register_bits() {  # code -> n, warm, band preset, DAC preset, override enable, 
 # Reference edges of 100 ps through 100 ohm, late by step_ps from step_cycle on.
 # The logic spends its first seven reference edges after reset in start-up, so
 # six of them come every 2 ns to keep idle cycles out of the transient; every
-# edge from the seventh on is 10 ns apart.
+# edge from the seventh on is 10 ns apart. At 1 ns apart the first pulse finds
+# the ring's period still settling, which moves ref_to_out_ps by 3 ps at ss_hot.
 reference_edge() {  # k [shift_ns] -> time of rising edge k in ns, edges after the fast ones shifted
   awk -v k="$1" -v shift="${2:-0}" -v delay="$ref_delay_ns" -v fast="$fast_edges" 'BEGIN {
     if (k == 0) t = delay
@@ -278,6 +280,7 @@ adac [d_seg15 d_seg14 d_seg13 d_seg12 d_seg11 d_seg10 d_seg9 d_seg8 d_seg7 d_seg
 set num_threads=1
 set filetype=binary
 option method=trap
+option klu
 $(cat)
 .endc
 .end
@@ -288,15 +291,21 @@ DECK
 # its operating point until the first pulse at edge fast_edges + 2, so a short
 # run up to there gives its q0 edges, and the normal reference edges are shifted
 # to put the first pulse at the injection's zero plus the error.
+# The phase run must use the same maximum step as the run it aims, because the
+# ring's free-running phase at 33 ns moves by up to 10 ps between steps of 5 and
+# 7 ps. Against 5 ps, a 6 ps step moves no figure by 1 ps, while 7 ps moves the
+# step response at ss_hot by 2 ps.
 phase_run() {  # name code -> name.log with the ring's free-running period_ps and rise_ns
-  local name=$1 code=$2 first_ns stop_ns
+  local name=$1 code=$2 first_ns from_ns stop_ns
   first_ns=$(reference_edge $((fast_edges + 2)))
-  stop_ns=$(awk "BEGIN{print $first_ns - 1}")
+  from_ns=$(awk "BEGIN{print $first_ns - 5}")
+  # Two q0 rises fit before the end for a ring down to 0.77 GHz.
+  stop_ns=$(awk "BEGIN{print $from_ns + 2.6}")
   loop_deck "$name" "$code" $((fast_edges + 2)) 0 0 <<CONTROL
 save v(xdut.q0)
-tran 5p ${stop_ns}n 0 5p
-meas tran q0_rise when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=1 td=$(awk "BEGIN{print $stop_ns - 4}")n
-meas tran q0_next when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=2 td=$(awk "BEGIN{print $stop_ns - 4}")n
+tran $max_step ${stop_ns}n 0 $max_step
+meas tran q0_rise when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=1 td=${from_ns}n
+meas tran q0_next when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=2 td=${from_ns}n
 let period_ps = (q0_next - q0_rise)*1e12
 let rise_ns = q0_rise*1e9
 echo "period_ps = \$&period_ps"
@@ -317,10 +326,12 @@ transistor_run() {  # name code cycles step_cycle error_ps -> uses name_phase.lo
       d = (rise - first) * 1e3 - zero - error
       d = d - period * int(d / period); if (d < 0) d += period
       printf "%.4f", d / 1e3 }')
-  stop_ns=$(reference_edge "$cycles" "$shift")
+  # The last reference edge only closes the last judged cycle, and the lock flag
+  # moves only on rising edges, so the run ends 1 ns after that edge.
+  stop_ns=$(awk "BEGIN{print $(reference_edge $((cycles - 1)) "$shift") + 1}")
   loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" <<CONTROL
 save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr)
-tran 5p ${stop_ns}n 0 5p
+tran $max_step ${stop_ns}n 0 $max_step
 write $name.raw
 CONTROL
   simulate "$name" "the transistor run"
@@ -363,13 +374,15 @@ offset=$(figure run_a_meas ref_to_out_ps)
 side_of() { awk -v share="$(figure "$1" late_share)" 'BEGIN{print (share >= 0.5 ? 1 : -1)}'; }
 side=$(side_of run_a_meas)
 
-# Run A's code carries the model's toggle and the free run's offset, so the
-# toggle lies within a few codes of it. Each run B steps one code along the
-# detector's side until the side flips.
+# Run A's code carries the model's toggle and the free run's offset, but the
+# detector's zero in the loop can sit several codes away. Runs B step along the
+# detector's side by 1, 2 and 4 codes until the side flips, then halve the gap
+# until two neighbouring codes disagree.
 declare -A side_at=([$code]=$side) run_at=([$code]=run_a_meas)
 next=$((code + side))
+stride=1
 pair=""
-for attempt in 1 2 3; do
+for attempt in 1 2 3 4 5; do
   transistor_run "run_b$attempt" "$next" 13 0 0
   measure "run_b$attempt" 3 0 "$offset"
   side_at[$next]=$(side_of "run_b${attempt}_meas")
@@ -380,8 +393,24 @@ for attempt in 1 2 3; do
     fi
   done
   [ -n "$pair" ] && break
-  # Walk on along the detector's side, or back by one once the side has flipped.
-  if [ "${side_at[$next]}" = "$side" ]; then next=$((next + side)); else next=$((next - side)); fi
+  # The nearest code already run on the other side, if any, brackets the flip.
+  same=$next
+  other=""
+  for tried in "${!side_at[@]}"; do
+    [ "${side_at[$tried]}" != "$side" ] || continue
+    if [ -z "$other" ] || [ $(( (tried - code) * side )) -lt $(( (other - code) * side )) ]; then other=$tried; fi
+  done
+  for tried in "${!side_at[@]}"; do
+    [ "${side_at[$tried]}" = "$side" ] || continue
+    if [ $(( (tried - code) * side )) -gt $(( (same - code) * side )) ]; then same=$tried; fi
+  done
+  if [ -n "$other" ]; then
+    next=$(( (same + other) / 2 ))
+    [ "$next" -ne "$same" ] || next=$((same + side))
+  else
+    stride=$((stride * 2))
+    next=$((same + side * stride))
+  fi
 done
 # Without two such codes the toggle is not measured, so no jitter figure is printed
 # and its row fails, while lock and the step are still judged on run A.

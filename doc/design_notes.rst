@@ -215,8 +215,12 @@ Slow settling after a carry
    *Symptom:* the tail current stays outside half an LSB for 5.5 to 9.5 ns after 127 to 128.
    *Cause:* the switch gates' charge, about 0.3 to 0.4 fC each against 0.025 to 0.05 fC per
    LSB and ns, spreads out through the 0.5 pF on itune.
-   *Fix:* none yet. Narrower or wider dump cascodes, matched decoder delays and a capacitor on
-   the cascode bias did not help. The loop model takes the measured settling time.
+   *Fix:* none in the DAC. Narrower or wider dump cascodes, matched decoder delays and a
+   capacitor on the cascode bias did not help. The loop model takes the measured settling
+   time. The bench then loaded itune with the replica's tail gates directly, while the ring
+   feeds them through the replica's RC filters. With the filters copied into the bench the
+   step settles in 5.9 ns (tt), 7.8 ns (ss_hot) and 4.7 ns (ff_cold), within the 10 ns
+   reference cycle.
 
 Segment decoder in every transient
    *Symptom:* the ring bench took about three times as long once the DAC held its 4-to-15
@@ -261,7 +265,8 @@ Pulse kick
    *Cause:* the switch's drive follows device strength and temperature, while the ring's
    current is trimmed to frequency.
    *Fix:* none yet. Candidates are a switch current limited from the tail bias and a pulse
-   width taken from the replica.
+   width taken from the replica. With the three-input pulse gate of the third cut, β is 1.48
+   and 1.37 at ss, 1.71 V and -40 C, and 0.58 and 0.56 at ff, 1.71 V and 125 C.
 
 Detector zero over corners
    *Symptom:* the detector zero sat -92 ps from the injection zero at tt, flat over N and band,
@@ -405,23 +410,29 @@ Detector decisions in the closed loop
    judges the split's zero, whatever its sign, and the detector bench drove a rising d, so
    neither saw it, and run A still locked because tracking moves a code only every 16
    decisions.
-   *Fix:* q2 passes a third restorer inverter and rises at the zero. A falling d on the same
-   sense amplifier, with the latch outputs swapped, was tried first. It resolved in up to
-   0.8 ns at ss_hot and its mismatch offset rose from 0.6 to 3.2 ps (one sigma), so it was
-   dropped.
+   *Fix:* the detector now compares ph2 with ph0 (next note). Two single-ended fixes were run
+   first. A falling q2 on the same sense amplifier, with the latch outputs swapped, resolved in
+   up to 0.8 ns at ss_hot and its mismatch offset rose from 0.6 to 3.2 ps (one sigma). A third
+   restorer inverter, so that q2 rose at the zero, moved the detector zero by about 90 ps, and
+   the pd_clk MIM that brought it back spread it over corners (next note).
 
-Detector clock after the replica
-   *Symptom:* with q2 rising, the detector zero sat -105 to -91 ps (tt), -86 to -77 ps
-   (ss_hot) and -114 to -96 ps (ff_cold) from the injection zero.
-   *Cause:* at each corner the detector clock must trail the centre of the switch's gate
-   pulse by about 135 ps (123 to 139 ps at the fastest band and N = 8), a delay set by the
-   ring's waveform and the restorers, while the pd_clk chain delay is all gates.
-   *Tried:* pd_clk taken from the replica's output through a copy of the pulse gate and a
-   MIM-loaded inverter, with injection gated after the replica. The gate chain between the
-   pulse and pd_clk then had to be 160 ps long, and the offset ran +13 to +44 ps at tt, and
-   +99 to +110 ps (ss_hot) and -10 to -3 ps (ff_cold) at N = 8, where those runs were stopped. Lowering the trip point of q2's first
-   restorer moved the offset by about 30 ps and widened its spread over band.
-   *Fix:* none within 10 ps. The pd_clk chain was kept and its MIM lengthened from 15.7 to
-   24 um, which balances ss_hot against ff_cold: -21.8 to -4.1 ps (tt), +46.0 to +59.3 ps
-   (ss_hot) and -53.2 to -35.5 ps (ff_cold). A detector that compares ph2 with ph0 at the
-   pulse, or a clock delay built from the ring's own bias, are the candidates left.
+Detector zero over corners, third cut
+   *Symptom:* with q2 rising and the pd_clk MIM at 24 um, the detector zero sat -21.8 to
+   -4.1 ps (tt), +46.0 to +59.3 ps (ss_hot) and -53.2 to -35.5 ps (ff_cold) from the injection
+   zero.
+   *Cause:* the detector clock had to trail the centre of the switch's gate pulse by about
+   135 ps at every corner (123 to 139 ps at the fastest band and N = 8), a delay set by the
+   ring's waveform and the restorers, while the pd_clk chain is all gates. Taking pd_clk from
+   the replica's output through a 160 ps gate chain gave +13 to +44 ps at tt, and +99 to
+   +110 ps (ss_hot) and -10 to -3 ps (ff_cold) at N = 8, where those runs were stopped.
+   *Fix:* the sense amplifier compares ph2 with ph0, the two nodes that the switch joins, so
+   its zero is where they cross and it needs no threshold or restorer. Its clock is a copy of
+   the switch gate, formed from the replica's output by a copy of the pulse gate, and the
+   pulse gate takes inj_en after the replica, which now fires on every reference edge. The
+   zero bench showed the injection zero where the nodes cross near the gate's rising edge,
+   not at the pulse's centre (+100 to +113 ps with pd_clk 50 ps after the centre). The
+   detector zero now sits -17.7 to +16.5 ps (tt), -9.1 to +26.2 ps (ss_hot) and -25.9 to
+   -16.1 ps (ff_cold) from the injection zero. Most of what is left is over N: the zero at
+   N = 8 sits 20 to 35 ps later than at N = 12, a term that scales with the stage delay and
+   that no gate delay removes. The three-input pulse gate narrowed the pulse from 99 to
+   85 ps at tt, so its stack was widened 1.25 times, which gives 109 ps.

@@ -24,14 +24,16 @@ Ordinary operation
      - The ring's low level is its virtual ground (about 0.5 to 0.9 V), so a TSPC divider or a
        sense amplifier fed from a ring node never switches off cleanly.
      - fatal
-     - Three equally loaded level restorers inside ring_osc give rail-to-rail q0, q1 and q2.
+     - Three equally loaded level restorers inside ring_osc give rail-to-rail q0 and q1, and
+       the detector compares two ring nodes with each other instead of a threshold.
      - ``divider`` bench, clocked by the ring's q1 at the fastest and slowest band ends.
    * - O2
      - The detector would read the pulse instead of the ring if it sampled ph0, or sit one stage
        late if it sampled ph2 at the injection.
      - fatal
-     - The detector samples the restored q2. The reference edge reaches the switch through a
-       replica ring stage, and pd_clk goes through a copy of the pulse-width chain.
+     - The detector compares ph2 with ph0 at a copy of the switch gate, so it reads the sign of
+       the crossing that the switch acts on. Both its clock and the pulse come after a replica
+       ring stage.
      - ``zero`` bench (see S3).
    * - O3
      - An NMOS pull-down corrects only a late ring, so a zero at the dead-zone edge lets the ring
@@ -211,10 +213,10 @@ Second round: two-sided injection and the range over every crossing
      - The replica's delay no longer matches the two-sided zero, so the detector zero moves with
        N and corner.
      - serious
-     - pd_clk goes through a copy of the pulse-width chain and a trimmed MIM-loaded inverter,
-       and the replica's tail gates are filtered so a pulse no longer kicks the ring. The zero
-       still sits up to 17.5 ps (tt), 40.9 ps (ss_hot) and 37.5 ps (ff_cold) off, because the
-       detector clock follows logic delay while the replica follows the locked ring.
+     - pd_clk is a copy of the switch gate formed after the replica, and the detector compares
+       ph2 with ph0, so the replica's delay and the restorers drop out of the offset. The
+       replica's tail gates are filtered so a pulse no longer kicks the ring. The zero still
+       sits up to 17.7 ps (tt), 26.2 ps (ss_hot) and 25.9 ps (ff_cold) off, mostly over N.
      - ``zero`` bench at N = 8 and 12, both band ends (row ``detector_zero``, pending).
    * - S4
      - A band hop while locked carries a one-count error and drops lock.

@@ -9,13 +9,13 @@ once per reference cycle. A digital frequency-tracking loop trims the ring's fre
 frequency through an 8-bit current DAC until the detector sees the ring's edge at its zero.
 
 ```
- ref_in ─► pulse_gen ─pd_clk──────────► phase_detector ─late─┐
-  100 MHz     │ pulse (gated edge)           ▲ q2            │
-              │ refclk    ┌──────────── ring_osc ───q0─► output_buffer ─► clk_out (0.5 pF)
-              │           │ replica stage, pulse former, two-sided switch, band bank, restorers
-              │           │   ▲ itune  ▲ b[2:0]      └─q1─► divider ─divclk─┐
-              ▼           │   │        │                                    │
-         merilo_ctrl ◄────┼───┼────────┼────────────────────────────────────┘
+ ref_in ─► pulse_gen ─pulse─► ring_osc ────────────────────────q0─► output_buffer ─► clk_out (0.5 pF)
+  100 MHz     │ refclk        replica stage ─► pulse gate (inj_en) ─► two-sided switch
+              │                             └─► copy of the gate ─pd_clk─┐
+              │               band bank, restorers         ph2, ph0 ─► phase_detector ─late─┐
+              │                 ▲ itune  ▲ b[2:0]    └─q1─► divider ─divclk─┐               │
+              ▼                 │        │                                  │               │
+         merilo_ctrl ◄──────────┼────────┼──────────────────────────────────┴───────────────┘
    (SystemVerilog, co-simulated through d_cosim)
       dac[3:0] and fifteen segment lines ─► tune_dac ─► itune
 ```
