@@ -394,7 +394,7 @@ for attempt in 1 2 3 4 5; do
   done
   [ -n "$pair" ] && break
   # The nearest code already run on the other side, if any, brackets the flip.
-  same=$next
+  same=$code
   other=""
   for tried in "${!side_at[@]}"; do
     [ "${side_at[$tried]}" != "$side" ] || continue

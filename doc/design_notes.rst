@@ -436,3 +436,16 @@ Detector zero over corners, third cut
    N = 8 sits 20 to 35 ps later than at N = 12, a term that scales with the stage delay and
    that no gate delay removes. The three-input pulse gate narrowed the pulse from 99 to
    85 ps at tt, so its stack was widened 1.25 times, which gives 109 ps.
+
+Toggle codes away from the model's
+   *Symptom:* with the third-cut detector, the transistor runs at tt read early on codes 139
+   down to 136, although the free runs at those codes show the ring from 0.2 ps fast to
+   1.2 ps slow a period, and the model put the toggle at 141.
+   *Cause:* the inject and zero benches read a pulse's move 3 ns after the edge. A sweep of
+   one pulse over a whole period at band 5, code 139 and tt (scratch deck, not a bench) gave
+   a move of -8 to -15 ps wherever the pulse missed the crossing, and 19 to 27 ps more delay
+   when the move was read at 8 ns, after the falling reference edge. Both kicks repeat every
+   cycle in the loop and act as detuning, which the model does not carry, so tracking
+   settles several codes from the model's toggle.
+   *Fix:* none in the circuit yet. The loop bench's runs B step by 1, 2 and 4 codes and then
+   halve the gap, which finds a toggle up to seven codes from run A in five runs.
