@@ -448,4 +448,8 @@ Toggle codes away from the model's
    cycle in the loop and act as detuning, which the model does not carry, so tracking
    settles several codes from the model's toggle.
    *Fix:* none in the circuit yet. The loop bench's runs B step by 1, 2 and 4 codes and then
-   halve the gap, which finds a toggle up to seven codes from run A in five runs.
+   halve the gap, which finds a toggle up to seven codes from run A in five runs. In the
+   clean-clone CI run the toggles were codes 134 and 133 (tt), 188 and 187 (ss_hot) and 102
+   and 103 (ff_cold), four to six codes below the model's, and the deterministic jitter on
+   transistors was 50.2, 50.4 and 28.8 ps. Reading both benches over a whole reference cycle,
+   so that the detector zero is trimmed against the loop's real balance, is the next step.

@@ -29,53 +29,59 @@ equal segments whose enables are decoded in the logic and buffered like the othe
 ## Results
 
 Figures come from the schematic, with estimated wire loads, unless marked model; no layout is
-drawn yet. All come from one run of `.ci/run` on a clean clone (`signoff run
+drawn yet. All come from one run of `.ci/run` on a clean clone of this revision (`signoff run
 signoff/merilo.toml`, benches `ring`, `inject`, `zero`, `pulse`, `divider`, `dac_carry`,
-`blocks` and `loop`), except the divider at ss_hot, which is from `signoff sim` after its slow
-runs were lengthened, and the loop's lock, step and jitter lines, which were recomputed by the
-same script from that run's simulations once a missing toggle stopped failing the whole bench.
+`blocks` and `loop`).
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.513 | 0.409 | 0.693 | ring |
-| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.520 | 1.265 | 1.925 | ring |
-| Least band overlap (%) | ≥ 5 | 13.9 | 11.0 | 15.5 | ring |
-| DAC span in frequency, band 3 | 1.3 aim | 1.336 | 1.323 | 1.334 | ring |
-| Drift at band 3, code 128, -40 to 125 °C (%) | | 1.64 | 2.45 | -0.23 | ring |
-| Ring supply sensitivity (%/V) | 15 aim | 0.41 | 1.05 | -0.59 | ring |
-| Injection β, late / early | 0.5 to 1.2 | 0.95 / 0.87 | 0.72 / 0.71 | 1.04 / 0.88 | inject |
+| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.505 | 0.402 | 0.677 | ring |
+| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.492 | 1.243 | 1.876 | ring |
+| Least band overlap (%) | ≥ 5 | 13.5 | 10.6 | 15.2 | ring |
+| DAC span in frequency, band 3 | 1.3 aim | 1.332 | 1.319 | 1.330 | ring |
+| Drift at band 3, code 128, -40 to 125 °C (%) | | 1.84 | 2.49 | 0.21 | ring |
+| Ring supply sensitivity (%/V) | 15 aim | 0.36 | 0.93 | -0.56 | ring |
+| Injection β, late / early | 0.5 to 1.2 | 0.98 / 0.92 | 0.77 / 0.76 | 1.15 / 1.03 | inject |
 | Restoring zeros over one ring period | 1 | 1 | 1 | 1 | inject |
-| Detector zero from the injection zero, worst (ps) | ≤ 10 | 17.5 (missed) | 40.9 (missed) | 37.5 (missed) | zero |
-| Injection pulse width at the switch gate (ps) | ≤ 200 | 99.1 | 120.1 | 78.9 | pulse |
+| Detector zero from the injection zero, worst (ps) | ≤ 10 | 17.7 (missed) | 26.2 (missed) | 25.9 (missed) | zero |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 108.9 | 133.4 | 91.3 | pulse |
 | DAC carry error, worst of 30 mismatch samples (LSB) | ≤ 0.5 | 0.285 | | | dac_carry |
-| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.73 | 9.10 | 9.66 | blocks |
-| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 0.41 | 1.79 | 0.79 | blocks |
-| Deterministic jitter of the toggle (ps pp, model) | | 10.9 | 33.6 | 30.3 | blocks |
-| Detector mismatch, worst of 30 seeds from nominal (ps) | | 1.78 | 1.94 | 1.20 | blocks |
-| Closed loop locked (settling run and transistor cycles) | 1 | 1 | 0 (missed) | 1 | loop |
-| Transistor run A, start error to judged error (ps) | | 21 to 3.5 | slips | 28 to 4.1 |  loop |
-| Transistor step response, pre-injection error (ps) | | -55, -13, -6 | slips | -56, -37, -24 | loop |
-| Model against transistors on the 50 ps step (%) | ≤ 20 | 18.1 | 539 (missed) | 20.7 (missed) | loop |
-| Deterministic jitter on transistors (ps pp) | ≤ 30 | not measured | 997 (slips) | not measured | loop |
-| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.04 | | | loop |
-| Blocks bench, CPU time on one core of a 2 GHz Xeon (min) | | 10.0 | 10.0 | 12.9 | blocks |
-| Loop bench, CPU time on the same host (min) | 12 aim | 30 to 35 | 25.3 | 30 to 35 | loop |
+| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.78 | 8.86 | 9.48 | blocks |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 0.36 | 8.69 | 0.31 | blocks |
+| Deterministic jitter of the toggle (ps pp, model) | | 9.7 | 10.7 | 19.7 | blocks |
+| Detector mismatch, worst of 30 seeds from nominal (ps) | | 2.06 | 4.86 | 1.98 | blocks |
+| Closed loop locked (settling run and transistor cycles) | 1 | 1 | 1 | 1 | loop |
+| Transistor run A, start error to judged error (ps) | | 6.8 to 0.2 | 40.9 to 11.7 | 9.2 to -0.4 | loop |
+| Transistor step response, pre-injection error (ps) | | -50, -12, -1 | -59, -22, -13 | -49, -19, -4 | loop |
+| Model step response (ps, model) | | -53, -14, -3 | -53, -17, -6 | -54, -19, 3 | loop |
+| Model against transistors on the 50 ps step (%) | ≤ 20 | 5.0 | 14.3 | 14.1 | loop |
+| Toggle codes on transistors | | 134, 133 | 188, 187 | 102, 103 | loop |
+| Deterministic jitter on transistors (ps pp) | ≤ 30 | 50.2 (missed) | 50.4 (missed) | 28.8 | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 3.98 | | | loop |
+| Blocks bench, CPU time on one core of a 2 GHz Xeon (min) | | 13.2 | 12.7 | 13.2 | blocks |
+| Loop bench, CPU time on the same host (min) | 12 aim | 35.7 | 34.6 | 39.9 | loop |
 
 The crossings of the supply and temperature ranges are rows too: at ss, 1.71 V and -40 °C the
-bands cover 0.391 to 1.270 GHz with 12.7 % least overlap, and at ff, 1.71 V and 125 °C they
-cover 0.696 to 1.838 GHz with 14.4 %. The passive crossings, run once outside CI, are in the
-design notes. The divider counts exactly 8 and 12 at both band ends at every corner. The logic
-bench passes all 14 cases (two of them cases where calibration cannot succeed and the fail flag
-is checked), the reset test finds no unknown output bit, and both planted faults are caught.
-The logic bench reads `tests/cases/merilo_tt.params`, made by `model/make_params.sh` from tt runs
-of an earlier ring and injection, as its first line says.
+bands cover 0.385 to 1.249 GHz with 12.3 % least overlap, and at ff, 1.71 V and 125 °C they
+cover 0.684 to 1.799 GHz with 14.0 %. Run once outside CI at those two points, β is 1.48 and
+1.37 (ss, -40 °C, above the 1.2 limit) and 0.58 and 0.56 (ff, 125 °C), and the detector zero
+sits +3.3 to +40.5 ps and -49.9 to -40.3 ps from the injection zero. The divider counts exactly
+8 and 12 at both band ends at every corner. The logic bench passes all 14 cases (two of them
+cases where calibration cannot succeed and the fail flag is checked), the reset test finds no
+unknown output bit, and both planted faults are caught. The logic bench reads
+`tests/cases/merilo_tt.params`, made by `model/make_params.sh` from tt runs of an earlier ring
+and injection, as its first line says.
 
-The deterministic jitter on transistors needs the two codes on which the detector decides on
-opposite sides. At tt and ff_cold the detector read late in every judged cycle on every code
-tried, even with the ring running well early within the cycle, so the closed loop's detector
-disagrees with the zero bench and is being traced. The loop bench stays above the 12 CPU
-minutes a corner that it aims at, because its block runs alone take 10 to 13 minutes on this
-host. The whole `.ci/run` took 44 minutes of wall time on this 8-core host. Random jitter is not
+The transistor loop settles four to six codes slower than the model's toggle. The inject and
+zero benches read a pulse's move 3 ns after the edge, and a scratch sweep at tt showed 19 to
+27 ps more delay once the falling reference edge has passed, which repeats every cycle in the
+loop and acts as detuning. At tt and ss_hot the toggle then sits where the ring's own period
+is 0.2 to 2.3 ps slow, and the output walks by about 50 ps a cycle. At ff_cold it sits within
+0.8 ps of 1000 ps and the jitter is 28.8 ps. The jitter figure on transistors adds β times the
+worst detector mismatch deviation (2.0 to 3.7 ps) to the time-interval error of the two toggle
+codes. The loop bench stays above the 12 CPU minutes a corner that it aims at, because its
+block runs alone take 13 minutes and the toggle search up to six transistor runs on this host.
+The whole `.ci/run` took 43.5 minutes of wall time on this 8-core host. Random jitter is not
 estimated yet. Every row not met stands in `signoff/pending`.
 
 ## How the closed loop is judged
@@ -91,13 +97,17 @@ two runs in its place, and `benches/loop.sh` makes them at every corner:
   50 ps reference step.
 - The transistor runs hold every block as transistors and the logic co-simulated through
   d_cosim, warm-started at the band from the ring table and the low code of the model's toggle.
-  Each starts in lock: a short run up to the first pulse gives the free-running ring's q0 edges,
-  and the reference is shifted so that the first pulse finds the ring at the inject bench's
-  zero phase plus a chosen error. Run A starts 30 ps late, is judged over three cycles, and
-  takes the 50 ps reference step. Runs B start at the zero on other codes, the first one jumped
-  by the detuning that run A shows, until two neighbouring codes give detector decisions on
-  opposite sides, so both codes of the tracking toggle are measured. The logic spends seven
-  reference edges in start-up, so six of them come every 2 ns.
+  A free run at that code measures how far the ring inside the whole IP runs from the table
+  (0.2 to 0.4 %), and the code moves by that offset. Each run starts in lock: a short run up
+  to the first pulse gives the free-running ring's q0 edges, and the reference is shifted so
+  that the first pulse finds the ring at the inject bench's zero phase plus a chosen error.
+  Run A starts 30 ps late, is judged over three cycles, and takes the 50 ps reference step.
+  Runs B start at the zero on other codes, stepping along the detector's side by 1, 2 and 4
+  codes and then halving the gap, until two neighbouring codes give detector decisions on
+  opposite sides, so both codes of the tracking toggle are measured (at most five runs B).
+  The logic spends seven reference edges in start-up, so six of them come every 2 ns. The
+  transistor runs take a 6 ps maximum step with the KLU solver, which moves no figure of run A
+  by 1 ps against a 5 ps step at any corner.
 
 `loop.locked` is 1 when the settling run locks and holds, every judged transistor cycle counts
 exactly N output cycles, the starting error is pulled within 30 ps (and at least halved), and
