@@ -430,11 +430,12 @@ Detector zero over corners, third cut
    the switch gate, formed from the replica's output by a copy of the pulse gate, and the
    pulse gate takes inj_en after the replica, which now fires on every reference edge. The
    zero bench showed the injection zero where the nodes cross near the gate's rising edge,
-   not at the pulse's centre (+100 to +113 ps with pd_clk 50 ps after the centre). The
+   not at the pulse's centre: with pd_clk 50 ps after the centre the offset was +100 to
+   +113 ps at N = 8. The
    detector zero now sits -17.7 to +16.5 ps (tt), -9.1 to +26.2 ps (ss_hot) and -25.9 to
-   -16.1 ps (ff_cold) from the injection zero. Most of what is left is over N: the zero at
-   N = 8 sits 20 to 35 ps later than at N = 12, a term that scales with the stage delay and
-   that no gate delay removes. The three-input pulse gate narrowed the pulse from 99 to
+   -16.1 ps (ff_cold) from the injection zero. Most of what is left is over N: at tt and
+   ss_hot the zero at N = 8 sits 19 to 35 ps later than at N = 12, a term that scales with
+   the stage delay and that no gate delay removes. The three-input pulse gate narrowed the pulse from 99 to
    85 ps at tt, so its stack was widened 1.25 times, which gives 109 ps.
 
 Toggle codes away from the model's
