@@ -438,6 +438,17 @@ Detector zero over corners, third cut
    the stage delay and that no gate delay removes. The three-input pulse gate narrowed the pulse from 99 to
    85 ps at tt, so its stack was widened 1.25 times, which gives 109 ps.
 
+Ring NMOS narrowed by an edit slip
+   *Symptom:* reading the change back showed the ring's NMOS at 7.5 um instead of 9 um.
+   *Cause:* a search-and-replace that widened the pulse gate's enable device from 6 to
+   7.5 um matched the ring NMOS lines too, which carried the same sizes as the 9 um trial.
+   Every figure of the third cut, the crossings and the clean-clone runs was measured with
+   7.5 um: the ring still starts at ss, 1.71 V and -40 C (0.385 to 1.249 GHz), and the range
+   holds at every corner.
+   *Fix:* the 7.5 um ring was kept, because it is the one measured, and its comments were made
+   true. The replica stage's NMOS stayed at 4.5 um, so it is now 0.6 of a ring NMOS instead
+   of half; rescaling it moves the detector zero and needs the zero and loop benches again.
+
 Toggle codes away from the model's
    *Symptom:* with the third-cut detector, the transistor runs at tt read early on codes 139
    down to 136, although the free runs at those codes show the ring from 0.2 ps fast to

@@ -27,7 +27,7 @@ cvgnd vgnd vss 20f
 * Inverter k drives ph(k+1). Minimum length because a 2x-length ring with
 * the same current cannot reach the top band; its flicker is high-passed by
 * the injection.
-xn0 ph1 ph0 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ sets vgnd; narrower starves the tail at ss, -40 C
+xn0 ph1 ph0 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ sets vgnd; still starts at ss, 1.71 V and -40 C
 xp0 ph1 ph0 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ph0 high ~48% of the cycle at tt
 xn1 ph2 ph1 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ as xn0
 xp1 ph2 ph1 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xp0
@@ -103,7 +103,7 @@ xrepitunecap repitune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF, takes 
 xrepvcascap repvcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xrepitunecap
 xreptail reptmid repitune vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of xtail
 xrepcasc repgnd repvcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of xcasc
-xrepn rep pulse repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half of xn0
+xrepn rep pulse repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 0.6 of xn0, see design notes
 xrepp rep pulse vddr vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of xp0
 xrepfix rep vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ half of xfix0
 xrepband0 rep repbank0 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=1.23 $ half of xband00
@@ -112,7 +112,7 @@ xrepband2 rep repbank2 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=1.23 $ half of xband0
 xrepsw0 repbank0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xsw00
 xrepsw1 repbank1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xsw01
 xrepsw2 repbank2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xsw02
-xrepdn repdummy rep repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half the gate load of the next ring stage
+xrepdn repdummy rep repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ gate load of the next ring stage, as xrepn
 xrepdp repdummy rep vddr vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xrepdn
 crep rep vss 3f
 crepgnd repgnd vss 5f
