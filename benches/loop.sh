@@ -127,17 +127,28 @@ part_cpu detector
 } > model.params
 
 # MODEL
+# A model run that finds no settled lock leaves its figures out, says why on stderr
+# and still exits 0. Such a figure is named here and not printed, so its row fails
+# as missing.
 if ! "$model" model.params > model.log 2> model_error.log; then
   echo "loop: the loop model failed at $corner" >&2
   cat model_error.log >&2
   exit 1
 fi
-for name in lock_time_us supply_jitter_pp_ps dj_pp_ps; do
-  echo "model_$name = $(figure model "$name")"
+for name in lock_time_us cold_start_missed supply_jitter_pp_ps dj_pp_ps; do
+  if ! value=$(awk -v name="$name" '$1 == name && $2 == "=" {value = $3; found = 1} END {if (!found) exit 1; print value}' model.log); then
+    echo "loop: the model printed no $name at $corner" >&2
+    continue
+  fi
+  echo "model_$name = $value"
+  if [ "$mode" = blocks ] && { [ "$name" = lock_time_us ] || [ "$name" = supply_jitter_pp_ps ]; }; then
+    echo "$name = $value"
+  fi
 done
+if [ -s model_error.log ]; then
+  sed 's/^/loop: /' model_error.log >&2
+fi
 if [ "$mode" = blocks ]; then
-  echo "lock_time_us = $(figure model lock_time_us)"
-  echo "supply_jitter_pp_ps = $(figure model supply_jitter_pp_ps)"
   echo "bench_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_total / 60}")"
   exit 0
 fi

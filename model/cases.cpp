@@ -1,6 +1,6 @@
 #include "cases.hpp"
 
-#include <stdexcept>
+#include <optional>
 #include <string>
 
 std::unique_ptr<Loop> power_up(const Blocks& blocks, const Registers& registers, double start_phase) {
@@ -25,11 +25,12 @@ ColdStart cold_start(const Blocks& blocks, int n, double start_phase, double sto
   auto loop = power_up(blocks, registers, start_phase);
   loop->run_until(stop_us * 1e6);
 
+  // A run out of lock at its end counts as its whole length.
   Status end = loop->status();
-  if (!end.locked || end.fail)
-    throw std::runtime_error("cold start at N = " + std::to_string(n) + " not locked at " + std::to_string(stop_us) + " us");
-  double lock_ps = lock_time_ps(ties(loop->cycles()), n, 30, 64);
-  return {(lock_ps - release_ps) * 1e-6, end};
+  std::optional<double> lock_ps;
+  if (end.locked && !end.fail) lock_ps = lock_time_ps(ties(loop->cycles()), n, 30, 64);
+  if (!lock_ps) return {stop_us, true, end};
+  return {(*lock_ps - release_ps) * 1e-6, false, end};
 }
 
 bool settled(const Loop& loop, int n) {
@@ -50,9 +51,9 @@ std::unique_ptr<Loop> locked_loop(const Blocks& blocks, int n, double start_phas
   loop->run_until(release_ps);
   loop->set_reset(false);
   for (int k = 0; k < 10000 && !loop->status().locked; ++k) loop->run_cycles(1);
-  if (!loop->status().locked) throw std::runtime_error("no lock within 100 us at N = " + std::to_string(n));
+  if (!loop->status().locked) throw MissedLock("no lock within 100 us at N = " + std::to_string(n));
   loop->run_cycles(settled_cycles);
   if (!settled(*loop, n) || loop->status().fail)
-    throw std::runtime_error("no settled lock at N = " + std::to_string(n) + ", the output slips cycles");
+    throw MissedLock("no settled lock at N = " + std::to_string(n) + ", the output slips cycles");
   return loop;
 }

@@ -6,6 +6,7 @@
 #include <memory>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "cases.hpp"
@@ -29,23 +30,33 @@ double tie_pp_ps(const Loop& loop, size_t first) {
 }
 
 // COLD START
+// A start that misses lock counts as the whole 40 us run and is named on stderr.
 void cold_starts(const Blocks& blocks) {
+  const double stop_us = 40;
   std::vector<double> times;
   std::vector<std::string> where;
+  int missed = 0;
   for (int n = 8; n <= 12; ++n) {
     std::vector<double> at_n;
+    int missed_at_n = 0;
     for (int p = 0; p < 8; ++p) {
       double start = cpu_s();
-      ColdStart run = cold_start(blocks, n, p / 8.0, 40);
+      ColdStart run = cold_start(blocks, n, p / 8.0, stop_us);
       if (n == 10 && p == 0) print("cold_start_cpu_ms", (cpu_s() - start) * 1e3);
+      missed_at_n += run.missed;
       at_n.push_back(run.lock_time_us);
       times.push_back(run.lock_time_us);
       where.push_back("n" + std::to_string(n) + "_phase" + std::to_string(p));
     }
+    if (missed_at_n > 0)
+      std::cerr << "merilo_model: cold start at N = " << n << " not locked at " << stop_us << " us from " << missed_at_n
+                << " of 8 start phases\n";
+    missed += missed_at_n;
     print("lock_time_us_n" + std::to_string(n), at_n[largest(at_n)]);
   }
   size_t worst = largest(times);
   print("lock_time_us", times[worst]);
+  print("cold_start_missed", missed);
   std::printf("lock_time_worst = %s\n", where[worst].c_str());
 }
 
@@ -272,11 +283,17 @@ int main(int argc, char** argv) {
     for (const auto& path : arguments) parameters.read(path);
     Blocks blocks(parameters, parameters.get("detector.mismatch_ps"));
 
-    for (auto run : {cold_starts, supply_sine, reference_step, supply_steps, temperature_ramp}) {
+    // A run that finds no settled lock leaves its figures out and ends nothing.
+    const std::vector<std::pair<std::string, void (*)(const Blocks&)>> runs = {
+        {"cold start", cold_starts},     {"supply sine", supply_sine},          {"reference step", reference_step},
+        {"supply steps", supply_steps}, {"temperature ramp", temperature_ramp}};
+    for (const auto& [name, run] : runs) {
       try {
         run(blocks);
+      } catch (const MissedLock& error) {
+        std::cerr << "merilo_model: " << name << " left out: " << error.what() << "\n";
       } catch (const std::exception& error) {
-        std::cerr << "merilo_model: " << error.what() << "\n";
+        std::cerr << "merilo_model: " << name << ": " << error.what() << "\n";
         ++errors;
       }
     }

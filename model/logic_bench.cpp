@@ -76,16 +76,12 @@ Result cold_start_case(const Blocks& blocks, int n) {
   auto loop = power_up(blocks, registers, 0.3);
   auto samples = watch(*loop, release_ps + 30 * us);
   double locked_at = first_time(samples, &Status::locked);
-  double lock_ps = -1;
-  try {
-    lock_ps = lock_time_ps(ties(loop->cycles()), n, 30, 64) - release_ps;
-  } catch (const std::exception&) {
-  }
+  auto lock_ps = lock_time_ps(ties(loop->cycles()), n, 30, 64);
   return verdict({{locked_at > 0 && locked_at - release_ps <= 20 * us, "lock flag not up within 20 us"},
                   {loop->status().locked, "not locked at the end"},
                   {!ever(samples, &Status::fail), "fail raised"},
                   {counts_right(*loop, n), "wrong output count"},
-                  {lock_ps >= 0 && lock_ps <= 20 * us, "phase not within 30 ps by 20 us"}});
+                  {lock_ps && *lock_ps - release_ps <= 20 * us, "phase not within 30 ps by 20 us"}});
 }
 
 // Cold start at 100 MHz; the caller checks that it settled.

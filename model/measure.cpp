@@ -86,11 +86,11 @@ double peak_to_peak(const std::vector<double>& values, size_t first, size_t last
   return *range.second - *range.first;
 }
 
-double lock_time_ps(const std::vector<CycleTie>& cycles, int n, double limit_ps, size_t window) {
+std::optional<double> lock_time_ps(const std::vector<CycleTie>& cycles, int n, double limit_ps, size_t window) {
   if (cycles.size() <= window) throw std::runtime_error("run too short for the settling window");
   std::vector<double> errors;
   for (size_t k = cycles.size() - window; k < cycles.size(); ++k) {
-    if (cycles[k].edges != n) throw std::runtime_error("wrong edge count in the settling window");
+    if (cycles[k].edges != n) return std::nullopt;
     errors.push_back(cycles[k].low_ps);
     errors.push_back(cycles[k].high_ps);
   }
@@ -101,5 +101,6 @@ double lock_time_ps(const std::vector<CycleTie>& cycles, int n, double limit_ps,
     double worst = std::max(std::fabs(cycle.low_ps - settled), std::fabs(cycle.high_ps - settled));
     deviation.push_back(cycle.edges == n ? worst : 1e9);
   }
+  if (deviation.back() > limit_ps) return std::nullopt;
   return cycles[settle_index(deviation, 0, limit_ps)].time_ps;
 }

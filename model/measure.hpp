@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <optional>
 #include <vector>
 
 // EDGE TIMES
@@ -43,5 +44,6 @@ struct CycleTie {
 
 // Time of the first cycle from which every output edge stays within limit of the
 // settled error and every cycle holds n edges. The settled error is the midrange
-// of the last window cycles.
-double lock_time_ps(const std::vector<CycleTie>& cycles, int n, double limit_ps, size_t window);
+// of the last window cycles. None if the run ends out of lock, with a cycle of the
+// window short of n edges or the last cycle beyond limit.
+std::optional<double> lock_time_ps(const std::vector<CycleTie>& cycles, int n, double limit_ps, size_t window);

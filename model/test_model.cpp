@@ -3,6 +3,9 @@
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <iterator>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -80,20 +83,26 @@ void lock_time() {
   for (int k = 0; k < 200; ++k, error /= 2)
     cycles.push_back({1e4 * k, error - 2, error + 2, 10});
   // Within 30 ps of the settled 0 once error + 2 <= 30: error 25 at k = 3.
-  check(near(lock_time_ps(cycles, 10, 30, 64), 3e4, 1e-9), "lock time of a halving error");
-  check(near(lock_time_ps(cycles, 10, 15, 64), 4e4, 1e-9), "lock time with a tighter limit");
+  auto at = [&](double limit_ps) { return lock_time_ps(cycles, 10, limit_ps, 64).value_or(-1); };
+  check(near(at(30), 3e4, 1e-9), "lock time of a halving error");
+  check(near(at(15), 4e4, 1e-9), "lock time with a tighter limit");
 
   // A missing edge after the error has settled delays the lock time to the cycle after it.
   cycles[20].edges = 9;
-  check(near(lock_time_ps(cycles, 10, 30, 64), 21e4, 1e-9), "a slipped cycle counts as unlocked");
+  check(near(at(30), 21e4, 1e-9), "a slipped cycle counts as unlocked");
   cycles[20].edges = 10;
 
   // The settled value is the window's midrange, not zero.
   for (auto& cycle : cycles) cycle.low_ps += 40, cycle.high_ps += 40;
-  check(near(lock_time_ps(cycles, 10, 30, 64), 3e4, 1e-9), "lock time against a settled offset");
+  check(near(at(30), 3e4, 1e-9), "lock time against a settled offset");
 
+  // A run that ends slipping a cycle, or with its last edges beyond the limit, has no lock time.
   cycles.back().edges = 11;
-  check(throws([&] { lock_time_ps(cycles, 10, 30, 64); }), "wrong count at the end fails");
+  check(!lock_time_ps(cycles, 10, 30, 64), "wrong count at the end is no lock");
+  cycles.back().edges = 10;
+  cycles.back().high_ps += 70;
+  check(!lock_time_ps(cycles, 10, 30, 64), "last cycle beyond the limit is no lock");
+  cycles.back().high_ps -= 70;
   check(throws([&] { lock_time_ps(std::vector<CycleTie>(cycles.begin(), cycles.begin() + 10), 10, 30, 64); }),
         "run shorter than the window fails");
   check(throws([] { settle_index({0, 0, 50}, 0, 30); }), "never settled fails");
@@ -332,6 +341,71 @@ void warm_program(const std::string& program, const std::string& typical) {
   check(ran && names == expected, "--warm prints its figures and nothing else");
 }
 
+// MISSED LOCK
+// With the ring table 1.45 times the typical one, no band reaches down to 0.8 GHz: the
+// eight cold starts at N = 8 miss lock and read the 40 us run, while the others lock
+// and read their own time. At 0.3 times no N locks, the runs that need a settled lock
+// leave their figures out, and the program still exits 0.
+struct ModelRun {
+  bool exited_clean;
+  std::map<std::string, std::string> figures;
+  std::string errors;
+};
+
+ModelRun run_model(const std::string& program, const std::string& typical, double ring_scale) {
+  std::ifstream in(typical);
+  std::ostringstream text;
+  std::string line;
+  while (std::getline(in, line)) {
+    size_t equals = line.find(" = ");
+    if (line.compare(0, 7, "ring.f_") == 0 && equals != std::string::npos)
+      line = line.substr(0, equals) + " = " + std::to_string(std::stod(line.substr(equals + 3)) * ring_scale);
+    text << line << "\n";
+  }
+  std::string parameters = write("scaled_ring", text.str());
+
+  std::string output = "/tmp/test_model_cold.txt", errors = "/tmp/test_model_cold_errors.txt";
+  ModelRun run;
+  run.exited_clean = std::system((program + " " + parameters + " > " + output + " 2> " + errors).c_str()) == 0;
+  std::ifstream printed(output);
+  while (std::getline(printed, line)) {
+    size_t equals = line.find(" = ");
+    if (equals != std::string::npos) run.figures[line.substr(0, equals)] = line.substr(equals + 3);
+  }
+  std::ifstream reasons(errors);
+  run.errors.assign(std::istreambuf_iterator<char>(reasons), std::istreambuf_iterator<char>());
+  return run;
+}
+
+double figure(const ModelRun& run, const std::string& name) {
+  auto found = run.figures.find(name);
+  return found == run.figures.end() ? -1 : std::stod(found->second);
+}
+
+void missed_lock(const std::string& program, const std::string& typical) {
+  ModelRun fast = run_model(program, typical, 1.45);
+  check(fast.exited_clean, "a missed cold start ends the program cleanly");
+  check(figure(fast, "lock_time_us") == 40 && figure(fast, "lock_time_us_n8") == 40,
+        "a missed cold start reads the run length");
+  check(figure(fast, "cold_start_missed") == 8 && fast.figures["lock_time_worst"] == "n8_phase0",
+        "missed cold starts counted and the worst named");
+  bool others = true;
+  for (int n = 9; n <= 12; ++n) {
+    double time = figure(fast, "lock_time_us_n" + std::to_string(n));
+    others &= time > 1 && time < 20;
+  }
+  check(others, "a locked cold start reads its own time");
+  check(fast.errors.find("N = 8 not locked") != std::string::npos, "missed cold starts named on stderr");
+  check(figure(fast, "supply_jitter_pp_ps") >= 0, "runs at N = 10 still give their figures");
+
+  ModelRun slow = run_model(program, typical, 0.3);
+  check(slow.exited_clean, "no lock at all still ends the program cleanly");
+  check(figure(slow, "cold_start_missed") == 40 && figure(slow, "lock_time_us") == 40, "every cold start missed");
+  check(!slow.figures.count("supply_jitter_pp_ps") && !slow.figures.count("step_response_ps_0"),
+        "runs without a settled lock leave their figures out");
+  check(slow.errors.find("supply sine left out") != std::string::npos, "a figure left out is named on stderr");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -355,7 +429,10 @@ int main(int argc, char** argv) {
   programs(programs_run);
   for (const auto& program : programs_run)
     if (program.size() >= 12 && program.compare(program.size() - 12, 12, "merilo_model") == 0)
-      for (const auto& path : typical) warm_program(program, path);
+      for (const auto& path : typical) {
+        warm_program(program, path);
+        missed_lock(program, path);
+      }
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;
 }
