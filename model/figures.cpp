@@ -116,6 +116,8 @@ void supply_steps(const Blocks& blocks) {
     double step_ps = loop->now_ps(), vdd = blocks.ring.vdd;
     loop->vddr = [=](double t) { return t >= step_ps ? vdd + sign * 20e-3 : vdd; };
     loop->run_cycles(600);
+    std::string name = sign > 0 ? "supply_step_up" : "supply_step_down";
+    if (!settled(*loop, 10) || loop->status().fail) throw MissedLock(name + " leaves no settled lock");
 
     std::vector<double> deviation;
     for (const auto& cycle : ties(loop->cycles(), first))
@@ -124,10 +126,8 @@ void supply_steps(const Blocks& blocks) {
     size_t period = toggle_period(codes, 128);
     size_t window = period * ((shortest + period - 1) / period);
 
-    std::string name = sign > 0 ? "supply_step_up" : "supply_step_down";
     print(name + "_peak_ps", deviation[largest(deviation)]);
     print(name + "_recover_cycles", static_cast<double>(recover_cycles(errors, first, window, 5, hold)));
-    if (!loop->status().locked) throw std::runtime_error(name + " lost lock");
   }
 }
 
