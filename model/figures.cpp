@@ -102,7 +102,8 @@ void reference_step(const Blocks& blocks) {
 // period and a mean error a few ps away, so recovery is taken on the running mean of
 // the error over a whole number of the final toggle's periods, at least 32 cycles. It
 // counts the cycles from the step until that mean stays within 5 ps of its own final
-// value, and fails unless it then holds for the last 256 cycles.
+// value, and fails unless it then holds for the last 256 cycles. A loop that is not
+// settled in lock 600 cycles after the step has missed lock.
 void supply_steps(const Blocks& blocks) {
   const size_t shortest = 32, hold = 256;
   for (int sign : {1, -1}) {
