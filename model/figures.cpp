@@ -284,7 +284,7 @@ int main(int argc, char** argv) {
     for (const auto& path : arguments) parameters.read(path);
     Blocks blocks(parameters, parameters.get("detector.mismatch_ps"));
 
-    // A run that finds no settled lock leaves its figures out and ends nothing.
+    // A run that finds no settled lock leaves its figures out, and the others still run.
     const std::vector<std::pair<std::string, void (*)(const Blocks&)>> runs = {
         {"cold start", cold_starts},     {"supply sine", supply_sine},          {"reference step", reference_step},
         {"supply steps", supply_steps}, {"temperature ramp", temperature_ramp}};

@@ -68,9 +68,15 @@ cover 0.684 to 1.799 GHz with 14.0 %. Run once outside CI at those two points, �
 sits +3.3 to +40.5 ps and -49.9 to -40.3 ps from the injection zero. The divider counts exactly
 8 and 12 at both band ends at every corner. The logic bench passes all 14 cases (two of them
 cases where calibration cannot succeed and the fail flag is checked), the reset test finds no
-unknown output bit, and both planted faults are caught. The logic bench reads
-`tests/cases/merilo_tt.params`, made by `model/make_params.sh` from tt runs of an earlier ring
-and injection, as its first line says.
+unknown output bit, and the planted faults in the logic and the pulse chain are caught. The
+logic bench reads `tests/cases/merilo_tt.params`, made by `model/make_params.sh` from tt runs of
+an earlier ring and injection, as its first line says.
+
+A model cold start still out of lock at the end of its 40 µs run counts as 40 µs and is counted
+in `cold_start_missed`, and a model run that finds no settled lock leaves its figures out, so
+their rows fail as missing. The planted fault in the detector clock (the pd_clk driver 0.8 µm
+wide instead of 8 µm) puts the detector zero 75 to 185 ps late of the injection zero, and 37 to
+40 of the 40 cold starts then miss lock at each corner.
 
 The transistor loop settles four to six codes slower than the model's toggle. The inject and
 zero benches read a pulse's move 3 ns after the edge, and a scratch sweep at tt showed 19 to
