@@ -158,6 +158,8 @@ fi
 # runs in the model: of the bands that hold the target, the one with the target
 # nearest its mid-code frequency, then the code from a quadratic fit of ln f
 # through codes 0, 128 and 255.
+ln_fit='function ln_f(c) {
+  return y0 * (c - 128) * (c - 255) / (128 * 255) - y1 * c * (c - 255) / (128 * 127) + y2 * c * (c - 128) / (255 * 127) }'
 band=-1
 best=1e9
 for candidate in 7 6 5 4 3 2 1 0; do
@@ -170,25 +172,23 @@ for candidate in 7 6 5 4 3 2 1 0; do
   if awk "BEGIN{exit !($distance >= 0 && $distance < $best)}"; then
     band=$candidate
     best=$distance
-    code=$(awk "BEGIN{
-      y0 = log($low); y1 = log($middle); y2 = log($high); y = log($target_ghz)
-      lo = 0; hi = 255
-      for (i = 0; i < 30; i++) {
-        c = (lo + hi) / 2
-        f = y0 * (c - 128) * (c - 255) / (128 * 255) - y1 * c * (c - 255) / (128 * 127) + y2 * c * (c - 128) / (255 * 127)
-        if (f < y) lo = c; else hi = c
-      }
-      printf \"%d\", (lo + hi) / 2 + 0.5 }")
+    code=$(awk -v low="$low" -v middle="$middle" -v high="$high" -v target="$target_ghz" "$ln_fit"'
+      BEGIN {
+        y0 = log(low); y1 = log(middle); y2 = log(high); y = log(target)
+        lo = 0; hi = 255
+        for (i = 0; i < 30; i++) {
+          c = (lo + hi) / 2
+          if (ln_f(c) < y) lo = c; else hi = c
+        }
+        printf "%d", (lo + hi) / 2 + 0.5 }')
   fi
 done
 [ "$band" -ge 0 ] || { echo "loop: no band reaches $target_ghz GHz at $corner" >&2; exit 1; }
 
 table_ghz() {  # code -> the table's frequency at the preset band, from the same fit
   awk -v c="$1" -v low="$(figure ring "f_low_ghz_band$band")" -v middle="$(figure ring "f_mid_ghz_band$band")" \
-    -v high="$(figure ring "f_high_ghz_band$band")" 'BEGIN {
-    y0 = log(low); y1 = log(middle); y2 = log(high)
-    f = y0 * (c - 128) * (c - 255) / (128 * 255) - y1 * c * (c - 255) / (128 * 127) + y2 * c * (c - 128) / (255 * 127)
-    printf "%.6f", exp(f) }'
+    -v high="$(figure ring "f_high_ghz_band$band")" "$ln_fit"'
+    BEGIN { y0 = log(low); y1 = log(middle); y2 = log(high); printf "%.6f", exp(ln_f(c)) }'
 }
 echo "table_code = $code"
 

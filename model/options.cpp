@@ -1,7 +1,8 @@
 #include "options.hpp"
 
+#include "params.hpp"
+
 #include <cctype>
-#include <cmath>
 #include <stdexcept>
 
 namespace {
@@ -17,16 +18,9 @@ int whole(const std::string& text, int low, int high, const std::string& name) {
 }
 
 double real(const std::string& text, const std::string& name) {
-  size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || !std::isfinite(value) || std::isspace(static_cast<unsigned char>(text[0])))
-    throw std::runtime_error(name + " \"" + text + "\" is not a number");
-  return value;
+  auto value = number(text);
+  if (!value) throw std::runtime_error(name + " \"" + text + "\" is not a number");
+  return *value;
 }
 
 }  // namespace

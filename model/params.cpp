@@ -24,15 +24,28 @@ bool valid_name(const std::string& name) {
 
 }  // namespace
 
+std::optional<double> number(const std::string& text) {
+  if (text.empty() || std::isspace(static_cast<unsigned char>(text[0]))) return std::nullopt;
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    return std::nullopt;
+  }
+  if (used != text.size() || !std::isfinite(value)) return std::nullopt;
+  return value;
+}
+
 void Parameters::read(const std::string& path) {
   std::ifstream file(path);
   if (!file) throw std::runtime_error("cannot open parameter file " + path);
 
   std::string line;
-  int number = 0;
+  int line_number = 0;
   while (std::getline(file, line)) {
-    ++number;
-    std::string where = path + ":" + std::to_string(number) + ": ";
+    ++line_number;
+    std::string where = path + ":" + std::to_string(line_number) + ": ";
     line = trim(line);
     if (line.empty() || line[0] == '#') continue;
 
@@ -42,17 +55,10 @@ void Parameters::read(const std::string& path) {
     std::string text = trim(line.substr(equals + 1));
     if (!valid_name(name)) throw std::runtime_error(where + "bad name \"" + name + "\"");
 
-    size_t used = 0;
-    double value = 0;
-    try {
-      value = std::stod(text, &used);
-    } catch (const std::exception&) {
-      used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-      throw std::runtime_error(where + "bad value \"" + text + "\" for " + name);
+    auto value = number(text);
+    if (!value) throw std::runtime_error(where + "bad value \"" + text + "\" for " + name);
     if (values_.count(name)) throw std::runtime_error(where + name + " given twice");
-    values_[name] = value;
+    values_[name] = *value;
   }
   if (file.bad()) throw std::runtime_error("error reading " + path);
 }

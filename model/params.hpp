@@ -1,7 +1,11 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
+
+// The whole of text as one finite number, with no space around it.
+std::optional<double> number(const std::string& text);
 
 // Block bench figures as "bench.name = value", one a line.
 class Parameters {
