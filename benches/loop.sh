@@ -200,6 +200,7 @@ if ! "$model" --warm "$band" "$code" 0 model.params > toggle.log 2> toggle_error
   exit 1
 fi
 code=$(figure toggle settle_codes_low)
+model_code=$code
 echo "preset_band = $band"
 echo "preset_code = $code"
 
@@ -441,10 +442,12 @@ fi
 part_cpu transistors
 
 # SETTLING RUN
-# The model, fitted to this corner's block runs, takes the loop from the same
-# preset codes and starting error to lock, then through the same reference step.
+# The model, fitted to this corner's block runs, takes the loop from the preset
+# codes and run A's starting error to lock, then through the same reference
+# step. Its ring is the ring bench's table, so it starts at the preset code
+# without the free run's offset.
 initial=$(figure run_a_meas initial_error_ps)
-if ! "$model" --warm "$band" "$code" "$initial" model.params > settle.log 2> settle_error.log; then
+if ! "$model" --warm "$band" "$model_code" "$initial" model.params > settle.log 2> settle_error.log; then
   echo "loop: the model's settling run failed at $corner" >&2
   cat settle_error.log >&2
   exit 1

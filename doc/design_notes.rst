@@ -452,16 +452,78 @@ Ring NMOS narrowed by an edit slip
 Toggle codes away from the model's
    *Symptom:* with the third-cut detector, the transistor runs at tt read early on codes 139
    down to 136, although the free runs at those codes show the ring from 0.2 ps fast to
-   1.2 ps slow a period, and the model put the toggle at 141.
-   *Cause:* the inject and zero benches read a pulse's move 3 ns after the edge. A sweep of
-   one pulse over a whole period at band 5, code 139 and tt (scratch deck, not a bench) gave
-   a move of -8 to -15 ps wherever the pulse missed the crossing, and 19 to 27 ps more delay
-   when the move was read at 8 ns, after the falling reference edge. Both kicks repeat every
-   cycle in the loop and act as detuning, which the model does not carry, so tracking
-   settles several codes from the model's toggle.
-   *Fix:* none in the circuit yet. The loop bench's runs B step by 1, 2 and 4 codes and then
-   halve the gap, which finds a toggle up to seven codes from run A in five runs. In the
-   clean-clone CI run the toggles were codes 134 and 133 (tt), 188 and 187 (ss_hot) and 102
-   and 103 (ff_cold), four to six codes below the model's, and the deterministic jitter on
-   transistors was 50.2, 50.4 and 28.8 ps. Reading both benches over a whole reference cycle,
-   so that the detector zero is trimmed against the loop's real balance, is the next step.
+   1.2 ps slow a period, and the model put the toggle at 141. In the clean-clone CI run the
+   toggles were codes 134 and 133 (tt), 188 and 187 (ss_hot) and 102 and 103 (ff_cold), four
+   to six codes below the model's, and the deterministic jitter on transistors was 50.2, 50.4
+   and 28.8 ps.
+   *Cause:* the ring slowed while the detector evaluated (next note). A first guess, that the
+   falling reference edge delays the ring, did not hold: reading the inject bench's move at
+   8 ns instead of 3 ns, after that edge, moved its zero by under 2 ps at every corner.
+   *Fix:* see the next note.
+
+Ring slowed while the detector evaluates
+   *Symptom:* the ring's period in the transistor runs alternated within every reference
+   cycle, 1002 to 1004 ps while the reference was high and 996 to 998 ps while it was low
+   (tt, code 138). This left 12 to 15 ps pp of time-interval error even at the best code.
+   *Cause:* pd_clk followed the replica's output and stayed high for the whole high half of
+   the reference. The StrongARM's input pair then conducts, and its channel charge loads ph0
+   and ph2, which slowed the ring by 0.35 % in that half. The inject bench carries fixed caps
+   in place of the detector's inputs, so it did not see this at all.
+   *Fix:* pd_clk now falls two stages after the switch gate, because the copy of the pulse gate
+   takes a delayed dly3 in place of its held-on input, so the detector evaluates for about
+   150 ps a cycle. In scratch runs of the loop decks the ring's period is flat to 0.5 ps after
+   the pulse's own two periods, and the least time-interval error over the codes fell to 7 ps
+   (tt), 9 ps (ss_hot) and 8 to 18 ps (ff_cold).
+
+Detector decisions tied to the switch
+   *Symptom:* with the short pd_clk, the loop's detector still changed its decision 1.5 to 2
+   codes below the code where the ring's mean period is exactly 1000 ps at tt and ss_hot.
+   This is 15 to 22 ps of detuning a cycle, and it is close to zero at ff_cold.
+   *Cause:* pd_clk and the switch gate rise together, and the sense amplifier resolves in 40 to
+   90 ps, after the switch has pulled ph2 and ph0 together. The decision then follows what is
+   left across the switch, not the ring's phase at pd_clk. These were tried in scratch loop
+   runs and zero benches, none kept:
+
+   - Removing the 4.5 fF trim on pd_clk and adding 4.5 fF on the pulse gate's output moved
+     the switch by 5 to 6 ps each. The decision moved with the switch.
+   - Two inverters ahead of the switch path put pd_clk about 80 ps ahead. The detector then
+     read the ring before the crossing, so it read late on every code at every corner, and the
+     zero bench gave -73 to -116 ps.
+   - An input pair of 2.4 against 2 um moved the zero bench's zero 9 to 13 ps early at tt, but
+     the loop read early down to code 132, a code further from the balance. The opposite
+     ratio left the loop where it was.
+
+   *Fix:* the input pair stays matched and pd_clk and the switch stay copies.
+
+Third cut: loop model and planted faults
+----------------------------------------
+
+Missed lock ended the model
+   *Symptom:* a planted circuit fault that broke the cold start ended ``merilo_model`` with
+   exit 1, and the blocks bench with an error, so the fault's run gave no figure at all.
+   *Cause:* the model treated a cold start that never settled, and a supply step or a loop
+   run with no settled lock, as errors of the run.
+   *Fix:* a cold start still out of lock at the end of its 40 us run reads 40 us and is
+   counted in ``cold_start_missed``. A run that finds no settled lock leaves its figures out,
+   the blocks bench names each missing figure, and the row fails as missing.
+
+Planted detector-clock fault against the new pd_clk
+   *Symptom:* the planted pd_clk fault (its driving PMOS at 0.8 um) ended the zero bench
+   with an error once pd_clk fell two stages after the switch gate.
+   *Cause:* not traced further: the split moved outside the interval the bench searches,
+   and a fault that stops a block bench is no catch.
+   *Fix:* the planted fault is now the held-on NMOS of pd_clk's NAND copy at 0.75 um instead
+   of 7.5 um. A blocks run at tt read the detector zero 58 to 87 ps from the injection zero,
+   and 16 of the 40 model cold starts missed lock.
+
+Model's settling run slipped at tt
+   *Symptom:* with the short pd_clk, the loop bench at tt gave ``locked = 0`` and a model
+   step error of 851 %: the model's settling run slipped cycles (995.8 ps of jitter) while
+   transistor run A held and took the step.
+   *Cause:* the settling run started at run A's code, which carries the free run's offset of
+   -7 codes, since the ring in the whole IP runs faster than the ring bench's table. The
+   model's ring is that table, so it started about 75 ps a cycle from its own balance, more
+   than one pulse pulls back.
+   *Fix:* the settling run starts at the preset code, without the offset. Rerun on the same
+   block runs at tt, the model locked and gave -51.4, -13.3 and -7.6 ps against the
+   transistors' -50.2, -6.7 and -0.3 ps.
