@@ -364,7 +364,7 @@ measure() {  # name window step_cycle [offset_ps]
 # between, and only those two count.
 zero_phase_ps=$(figure inject zero_phase_ps)
 
-# The ring inside the whole IP runs up to 0.4 % off the ring bench's table at
+# The ring inside the whole IP runs 0.5 to 1 % off the ring bench's table at
 # the same code, which is more than one pulse pulls back, so the preset moves
 # by the offset that a free run at the preset code shows.
 lsb_ps=$(awk -v low="$(figure ring "f_low_ghz_band$band")" -v high="$(figure ring "f_high_ghz_band$band")" \

@@ -476,13 +476,15 @@ Ring slowed while the detector evaluates
    (tt), 9 ps (ss_hot) and 8 to 18 ps (ff_cold).
 
 Detector decisions tied to the switch
-   *Symptom:* with the short pd_clk, the loop's detector still changed its decision 1.5 to 2
-   codes below the code where the ring's mean period is exactly 1000 ps at tt and ss_hot.
-   This is 15 to 22 ps of detuning a cycle, and it is close to zero at ff_cold.
-   *Cause:* pd_clk and the switch gate rise together, and the sense amplifier resolves in 40 to
-   90 ps, after the switch has pulled ph2 and ph0 together. The decision then follows what is
-   left across the switch, not the ring's phase at pd_clk. These were tried in scratch loop
-   runs and zero benches, none kept:
+   *Symptom:* with the short pd_clk, scratch loop decks at fixed codes put the detector's
+   change of decision 1.5 to 2 codes below the code where the ring's mean period is exactly
+   1000 ps (134.4 at tt, 187.6 at ss_hot, 101.4 at ff_cold, scratch free runs). The loop
+   bench then found the toggle at codes 129 and 128 (tt), 181 and 182 (ss_hot) and 97 and 98
+   (ff_cold), 4 to 6 codes below, and 71.1, 81.3 and 41.6 ps of deterministic jitter.
+   *Cause:* pd_clk and the switch gate rose together (pd_clk 2.3 ps after the gate at tt),
+   and the sense amplifier resolves in 40 to 90 ps, after the switch has pulled ph2 and ph0
+   together. The decision then follows what is left across the switch, not the ring's phase
+   at pd_clk. These were tried in scratch loop runs and zero benches, none kept:
 
    - Removing the 4.5 fF trim on pd_clk and adding 4.5 fF on the pulse gate's output moved
      the switch by 5 to 6 ps each. The decision moved with the switch.
@@ -493,7 +495,43 @@ Detector decisions tied to the switch
      the loop read early down to code 132, a code further from the balance. The opposite
      ratio left the loop where it was.
 
-   *Fix:* the input pair stays matched and pd_clk and the switch stay copies.
+   *Fix:* pd_clk's copy of the pulse gate takes its own copy of the replica's restorer, which
+   drives nothing else, so pd_clk rises ahead of the switch gate. Loop bench runs (schematic,
+   one run a corner, ``signoff sim ... loop``) over the size of that copy:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Restorer copy (n / p, um)
+        - pd_clk ahead of the gate, tt / ss_hot / ff_cold (ps)
+        - Toggle codes, tt / ss_hot / ff_cold
+        - Deterministic jitter, tt / ss_hot / ff_cold (ps)
+      * - none (shares repup)
+        - -2.3 / - / -
+        - 129-128 / 181-182 / 97-98
+        - 71.1 / 81.3 / 41.6
+      * - 0.84 / 3, kept
+        - 28.3 / 34.7 / 22.8
+        - 132-131 / 184-185 / 103-102
+        - 31.2 / 36.5 / 23.9
+      * - 1.26 / 4.5
+        - 43.9 / - / -
+        - 136-135 / 189-190 / 105-104
+        - 25.4 / 30.2 / 44.0
+      * - 1.68 / 6
+        - 53.4 / 64.1 / 45.5
+        - 137-136 / 190-189 / 105-104
+        - 34.4 / 30.6 / 44.0
+
+   A stronger pd_clk inverter (8 / 16 um) on the 0.84 / 3 copy gave 14.5 ps at tt, less lead,
+   since it loads the copy's output; its loop runs were stopped. The lead that centres ss_hot
+   overshoots ff_cold, where the sense amplifier resolves faster, so no single size meets the
+   30 ps at every corner; 0.84 / 3 has the least worst case. The zero bench, which reads one
+   pulse on a free-running ring, puts this detector zero -12 to -44 ps from the injection
+   zero at the three corners, against -15 to +32 ps for the copy without lead, so the zero
+   bench does not predict the loop's balance. Lead figures come from a 8 ns scratch deck at
+   band 5, code 134 (band 6, code 187 at ss_hot; band 3, code 101 at ff_cold), pd_clk and the
+   gate at half supply.
 
 Third cut: loop model and planted faults
 ----------------------------------------

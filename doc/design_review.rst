@@ -215,8 +215,12 @@ Second round: two-sided injection and the range over every crossing
      - serious
      - pd_clk is a copy of the switch gate formed after the replica, and the detector compares
        ph2 with ph0, so the replica's delay and the restorers drop out of the offset. The
-       replica's tail gates are filtered so a pulse no longer kicks the ring. The zero still
-       sits up to 17.7 ps (tt), 26.2 ps (ss_hot) and 25.9 ps (ff_cold) off, mostly over N.
+       replica's tail gates are filtered so a pulse no longer kicks the ring. In the loop the
+       detector still decided about six codes below the ring's balance, because it resolves
+       while the switch pulls ph2 and ph0 together; pd_clk now rises 23 to 35 ps ahead of the
+       switch gate, which brings the toggle to about three codes (tt, ss_hot) and one code
+       (ff_cold) from the balance. The zero bench, which reads one pulse on a free-running
+       ring, then puts the detector zero 12 to 44 ps before the injection zero.
      - ``zero`` bench at N = 8 and 12, both band ends (row ``detector_zero``, pending).
    * - S4
      - A band hop while locked carries a one-count error and drops lock.

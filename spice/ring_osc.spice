@@ -152,19 +152,25 @@ cgate gate vss 3f
 * pd_clk rises as a copy of the switch gate, formed from the replica's output
 * by a copy of the pulse gate held enabled. The injection's zero falls where
 * ph2 and ph0 cross near the gate's rising edge, not at the pulse's centre.
+* The copy takes its own copy of the replica's restorer, which drives nothing
+* else, so pd_clk rises about 28 ps (tt) ahead of the switch gate and the
+* detector resolves before the switch has pulled ph2 and ph0 together.
 * pd_clk falls two stages after the switch gate. While the detector evaluates,
 * its input pair adds channel charge to ph0 and ph2, and a pd_clk held high
 * for the whole reference half-cycle slowed the ring by 0.35% in that half.
+xpra2 repup_pd rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpra, sets pd_clk's lead
+xprp2 repup_pd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xprp, sets pd_clk's lead
+crepup_pd repup_pd vss 2f
 xpdly4n pdly4 dly3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on dly3
 xpdly4p pdly4 dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n, mobility
 xpdly5n pdly5 pdly4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives xpcb
 xpdly5p pdly5 pdly4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n, mobility
 cpdly4 pdly4 vss 1f
 cpdly5 pdly5 vss 1f
-xpca clock_b repup clockmid vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of xnanda
+xpca clock_b repup_pd clockmid vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of xnanda
 xpcb clockmid pdly5 clocklow vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of xnandb, ends pd_clk
 xpce clocklow vdd vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ copy of xnande, held on
-xpcc clock_b repup vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnandc
+xpcc clock_b repup_pd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnandc
 xpcd clock_b pdly5 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xnandd
 xpcf clock_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xnandf, held off
 xpcgn pd_clk clock_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xgaten

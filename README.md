@@ -104,7 +104,7 @@ two runs in its place, and `benches/loop.sh` makes them at every corner:
 - The transistor runs hold every block as transistors and the logic co-simulated through
   d_cosim, warm-started at the band from the ring table and the low code of the model's toggle.
   A free run at that code measures how far the ring inside the whole IP runs from the table
-  (0.2 to 0.4 %), and the code moves by that offset. Each run starts in lock: a short run up
+  (0.5 to 1 % faster at the three corners), and the code moves by that offset. Each run starts in lock: a short run up
   to the first pulse gives the free-running ring's q0 edges, and the reference is shifted so
   that the first pulse finds the ring at the inject bench's zero phase plus a chosen error.
   Run A starts 30 ps late, is judged over three cycles, and takes the 50 ps reference step.
