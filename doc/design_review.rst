@@ -220,7 +220,7 @@ Second round: two-sided injection and the range over every crossing
        while the switch pulls ph2 and ph0 together; pd_clk now rises 23 to 35 ps ahead of the
        switch gate, which brings the toggle to about three codes (tt, ss_hot) and one code
        (ff_cold) from the balance. The zero bench, which reads one pulse on a free-running
-       ring, then puts the detector zero 12 to 44 ps before the injection zero.
+       ring, then puts the detector zero -12 to -44 ps from the injection zero.
      - ``zero`` bench at N = 8 and 12, both band ends (row ``detector_zero``, pending).
    * - S4
      - A band hop while locked carries a one-count error and drops lock.

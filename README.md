@@ -74,21 +74,22 @@ an earlier ring and injection, as its first line says.
 
 A model cold start still out of lock at the end of its 40 µs run counts as 40 µs and is counted
 in `cold_start_missed`, and a model run that finds no settled lock leaves its figures out, so
-their rows fail as missing. The planted fault in the detector clock (the pd_clk driver 0.8 µm
-wide instead of 8 µm) puts the detector zero 75 to 185 ps late of the injection zero, and 37 to
-40 of the 40 cold starts then miss lock at each corner.
+their rows fail as missing. The planted fault in the detector clock (the held-on NMOS of
+pd_clk's gate copy at the kit's minimum 0.42 µm instead of 7.5 µm) puts the detector zero 69 to
+97 ps from the injection zero at tt, and all 40 model cold starts there then miss lock.
 
-The transistor loop settles four to six codes slower than the model's toggle. The inject and
-zero benches read a pulse's move 3 ns after the edge, and a scratch sweep at tt showed 19 to
-27 ps more delay once the falling reference edge has passed, which repeats every cycle in the
-loop and acts as detuning. At tt and ss_hot the toggle then sits where the ring's own period
-is 0.2 to 2.3 ps slow, and the output walks by about 50 ps a cycle. At ff_cold it sits within
-0.8 ps of 1000 ps and the jitter is 28.8 ps. The jitter figure on transistors adds β times the
-worst detector mismatch deviation (2.0 to 3.7 ps) to the time-interval error of the two toggle
-codes. The loop bench stays above the 12 CPU minutes a corner that it aims at, because its
-block runs alone take 13 minutes and the toggle search up to six transistor runs on this host.
-The whole `.ci/run` took 43.5 minutes of wall time on this 8-core host. Random jitter is not
-estimated yet. Every row not met stands in `signoff/pending`.
+The detector resolves in 40 to 90 ps, while the switch is pulling ph2 and ph0 together, so with
+pd_clk rising with the switch gate the loop toggled four to six codes below the ring's balance.
+pd_clk's gate copy now takes its own copy of the replica's restorer and rises 23 to 35 ps ahead
+of the switch gate, which leaves the toggle about three codes below the balance at tt and ss_hot and one code above it at ff_cold. A larger lead centres tt and ss_hot but
+overshoots ff_cold, where the detector resolves faster (design notes, Detector decisions tied to
+the switch). The zero bench reads one pulse on a free-running ring and no longer predicts where
+the loop sits, and the model, which sits at the zero bench's detector zero, follows the
+transistors' step less closely at ss_hot and ff_cold. The jitter figure on transistors adds β
+times the worst detector mismatch deviation to the time-interval error of the two toggle codes.
+The loop bench stays above the 12 CPU minutes a corner that it aims at, because its block runs
+alone take 16 minutes and the toggle search up to six transistor runs on this host.
+Random jitter is not estimated yet. Every row not met stands in `signoff/pending`.
 
 ## How the closed loop is judged
 
