@@ -550,9 +550,33 @@ Planted detector-clock fault against the new pd_clk
    with an error once pd_clk fell two stages after the switch gate.
    *Cause:* not traced further: the split moved outside the interval the bench searches,
    and a fault that stops a block bench is no catch.
-   *Fix:* the planted fault is now the held-on NMOS of pd_clk's NAND copy at 0.75 um instead
-   of 7.5 um. A blocks run at tt read the detector zero 58 to 87 ps from the injection zero,
-   and 16 of the 40 model cold starts missed lock.
+   *Fix:* the planted fault is now the held-on NMOS of pd_clk's gate copy, narrowed from
+   7.5 um. Blocks runs (``signoff sim ... blocks``) on the copy with pd_clk's own restorer:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Width (um)
+        - Corner
+        - Detector zero from the injection zero (ps)
+        - Model cold starts out of lock
+      * - 0.75
+        - tt
+        - +17 to +43
+        - 0 of 40, no catch
+      * - 0.42
+        - tt / ss_hot / ff_cold
+        - +69 to +97 / zero bench stopped / +37 to +43
+        - 40 / none, a crash / 40
+      * - 0.5, kept
+        - ss_hot
+        - +83 to +116
+        - 40 of 40
+
+   At 0.42 um the zero bench found no split of the sense amplifier at ss_hot and stopped,
+   and a crash is no catch. The input pair at 8 against 2 um was tried as well: it moved the
+   zero bench's zero by under 5 ps at ff_cold and about 40 ps at ss_hot (first band run), and
+   its runs were stopped there.
 
 Model's settling run slipped at tt
    *Symptom:* with the short pd_clk, the loop bench at tt gave ``locked = 0`` and a model

@@ -75,8 +75,8 @@ an earlier ring and injection, as its first line says.
 A model cold start still out of lock at the end of its 40 µs run counts as 40 µs and is counted
 in `cold_start_missed`, and a model run that finds no settled lock leaves its figures out, so
 their rows fail as missing. The planted fault in the detector clock (the held-on NMOS of
-pd_clk's gate copy at the kit's minimum 0.42 µm instead of 7.5 µm) puts the detector zero 69 to
-97 ps from the injection zero at tt, and all 40 model cold starts there then miss lock.
+pd_clk's gate copy at 0.5 µm instead of 7.5 µm) puts the detector zero 83 to 116 ps from the
+injection zero at ss_hot, and all 40 model cold starts there then miss lock.
 
 The detector resolves in 40 to 90 ps, while the switch is pulling ph2 and ph0 together, so with
 pd_clk rising with the switch gate the loop toggled four to six codes below the ring's balance.
