@@ -569,9 +569,9 @@ Planted detector-clock fault against the new pd_clk
         - +69 to +97 / zero bench stopped / +37 to +43
         - 40 / none, a crash / 40
       * - 0.5, kept
-        - ss_hot
-        - +83 to +116
-        - 40 of 40
+        - tt / ss_hot / ff_cold
+        - +53 to +81 / +83 to +116 / +26 to +30
+        - 40 / 40 / 0 of 40
 
    At 0.42 um the zero bench found no split of the sense amplifier at ss_hot and stopped,
    and a crash is no catch. The input pair at 8 against 2 um was tried as well: it moved the

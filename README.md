@@ -41,31 +41,31 @@ signoff/merilo.toml`, benches `ring`, `inject`, `zero`, `pulse`, `divider`, `dac
 | DAC span in frequency, band 3 | 1.3 aim | 1.332 | 1.319 | 1.330 | ring |
 | Drift at band 3, code 128, -40 to 125 °C (%) | | 1.84 | 2.49 | 0.21 | ring |
 | Ring supply sensitivity (%/V) | 15 aim | 0.36 | 0.93 | -0.56 | ring |
-| Injection β, late / early | 0.5 to 1.2 | 0.98 / 0.92 | 0.77 / 0.76 | 1.15 / 1.03 | inject |
+| Injection β, late / early | 0.5 to 1.2 | 1.00 / 0.93 | 0.78 / 0.77 | 1.19 / 1.09 | inject |
 | Restoring zeros over one ring period | 1 | 1 | 1 | 1 | inject |
-| Detector zero from the injection zero, worst (ps) | ≤ 10 | 17.7 (missed) | 26.2 (missed) | 25.9 (missed) | zero |
-| Injection pulse width at the switch gate (ps) | ≤ 200 | 108.9 | 133.4 | 91.3 | pulse |
+| Detector zero from the injection zero, worst (ps) | ≤ 10 | 38.5 (missed) | 37.9 (missed) | 44.3 (missed) | zero |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 114.0 | 139.9 | 92.8 | pulse |
 | DAC carry error, worst of 30 mismatch samples (LSB) | ≤ 0.5 | 0.285 | | | dac_carry |
-| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.78 | 8.86 | 9.48 | blocks |
-| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 0.36 | 8.69 | 0.31 | blocks |
-| Deterministic jitter of the toggle (ps pp, model) | | 9.7 | 10.7 | 19.7 | blocks |
+| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.93 | 9.29 | 9.73 | blocks |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 0.30 | 0.82 | 0.66 | blocks |
+| Deterministic jitter of the toggle (ps pp, model) | | 31.6 | 27.9 | 46.6 | blocks |
 | Detector mismatch, worst of 30 seeds from nominal (ps) | | 2.06 | 4.86 | 1.98 | blocks |
 | Closed loop locked (settling run and transistor cycles) | 1 | 1 | 1 | 1 | loop |
-| Transistor run A, start error to judged error (ps) | | 6.8 to 0.2 | 40.9 to 11.7 | 9.2 to -0.4 | loop |
-| Transistor step response, pre-injection error (ps) | | -50, -12, -1 | -59, -22, -13 | -49, -19, -4 | loop |
-| Model step response (ps, model) | | -53, -14, -3 | -53, -17, -6 | -54, -19, 3 | loop |
-| Model against transistors on the 50 ps step (%) | ≤ 20 | 5.0 | 14.3 | 14.1 | loop |
-| Toggle codes on transistors | | 134, 133 | 188, 187 | 102, 103 | loop |
-| Deterministic jitter on transistors (ps pp) | ≤ 30 | 50.2 (missed) | 50.4 (missed) | 28.8 | loop |
-| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 3.98 | | | loop |
-| Blocks bench, CPU time on one core of a 2 GHz Xeon (min) | | 13.2 | 12.7 | 13.2 | blocks |
-| Loop bench, CPU time on the same host (min) | 12 aim | 35.7 | 34.6 | 39.9 | loop |
+| Transistor run A, start error to judged error (ps) | | 13.5 to 0.5 | 82.9 to 16.5 | 13.1 to -1.7 | loop |
+| Transistor step response, pre-injection error (ps) | | -51, -17, -4 | -62, -33, -20 | -48, -18, -3 | loop |
+| Model step response (ps, model) | | -51, -22, -14 | -46, -21, -12 | -47, -26, -16 | loop |
+| Model against transistors on the 50 ps step (%) | ≤ 20 | 19.6 | 30.3 (missed) | 24.9 (missed) | loop |
+| Toggle codes on transistors | | 132, 131 | 184, 185 | 103, 102 | loop |
+| Deterministic jitter on transistors (ps pp) | ≤ 30 | 31.2 (missed) | 36.5 (missed) | 23.9 | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 3.99 | | | loop |
+| Blocks bench, CPU time on one core of a 2 GHz Xeon (min) | | 16.2 | 16.2 | 19.7 | blocks |
+| Loop bench, CPU time on the same host (min) | 12 aim | 45.9 | 44.4 | 42.4 | loop |
 
 The crossings of the supply and temperature ranges are rows too: at ss, 1.71 V and -40 °C the
 bands cover 0.385 to 1.249 GHz with 12.3 % least overlap, and at ff, 1.71 V and 125 °C they
-cover 0.684 to 1.799 GHz with 14.0 %. Run once outside CI at those two points, β is 1.48 and
-1.37 (ss, -40 °C, above the 1.2 limit) and 0.58 and 0.56 (ff, 125 °C), and the detector zero
-sits +3.3 to +40.5 ps and -49.9 to -40.3 ps from the injection zero. The divider counts exactly
+cover 0.684 to 1.799 GHz with 14.0 %. Run once outside CI at those two points, β is 1.47 and
+1.42 (ss, -40 °C, above the 1.2 limit) and 0.61 and 0.58 (ff, 125 °C), and the detector zero
+sits -43.7 to -14.0 ps and -52.2 to -48.4 ps from the injection zero. The divider counts exactly
 8 and 12 at both band ends at every corner. The logic bench passes all 14 cases (two of them
 cases where calibration cannot succeed and the fail flag is checked), the reset test finds no
 unknown output bit, and the planted faults in the logic and the pulse chain are caught. The
@@ -75,8 +75,9 @@ an earlier ring and injection, as its first line says.
 A model cold start still out of lock at the end of its 40 µs run counts as 40 µs and is counted
 in `cold_start_missed`, and a model run that finds no settled lock leaves its figures out, so
 their rows fail as missing. The planted fault in the detector clock (the held-on NMOS of
-pd_clk's gate copy at 0.5 µm instead of 7.5 µm) puts the detector zero 83 to 116 ps from the
-injection zero at ss_hot, and all 40 model cold starts there then miss lock.
+pd_clk's gate copy at 0.5 µm instead of 7.5 µm) puts the detector zero 83 to 116 ps (ss_hot)
+and 53 to 81 ps (tt) from the injection zero, and all 40 model cold starts at those corners then
+miss lock; at ff_cold the zero moves to 26 to 30 ps and the cold starts hold.
 
 The detector resolves in 40 to 90 ps, while the switch is pulling ph2 and ph0 together, so with
 pd_clk rising with the switch gate the loop toggled four to six codes below the ring's balance.
@@ -89,7 +90,8 @@ transistors' step less closely at ss_hot and ff_cold. The jitter figure on trans
 times the worst detector mismatch deviation to the time-interval error of the two toggle codes.
 The loop bench stays above the 12 CPU minutes a corner that it aims at, because its block runs
 alone take 16 minutes and the toggle search up to six transistor runs on this host.
-Random jitter is not estimated yet. Every row not met stands in `signoff/pending`.
+The whole `.ci/run` took 80.6 minutes of wall time on this 8-core host, 30 of them in the
+sign-off's fault runs. Random jitter is not estimated yet. Every row not met stands in `signoff/pending`.
 
 ## How the closed loop is judged
 
