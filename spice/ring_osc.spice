@@ -149,8 +149,8 @@ cgate_b gate_b vss 2f
 cgate gate vss 3f
 
 * DETECTOR CLOCK
-* pd_clk rises as a copy of the switch gate, formed from the replica's output
-* by a copy of the pulse gate held enabled. The injection's zero falls where
+* pd_clk is formed like the switch gate, from the replica's output by a copy
+* of the pulse gate held enabled. The injection's zero falls where
 * ph2 and ph0 cross near the gate's rising edge, not at the pulse's centre.
 * The copy takes its own copy of the replica's restorer, which drives nothing
 * else, so pd_clk rises about 28 ps (tt) ahead of the switch gate and the
