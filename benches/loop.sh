@@ -29,20 +29,26 @@ reset_ns=5
 ref_delay_ns=3.02   # first reference edge, sets the starting phase error
 fast_edges=6        # reference edges at 2 ns through the logic's start-up
 start_error_ps=30   # run A's first pulse finds the ring this late
+aim_tolerance_ps=5
+aim_attempts=3
+settled_ps=2        # run A's pre-injection error before the step
+supply_step_v=0.02
 detector_seeds=30
 max_step=6p         # transistor runs
+workers=4           # ngspice runs at once, one thread and one deck each
 
 cd "$run"
 # Same start-up settings as signoff's own decks: the kit's models need them.
 printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set ngbehavior=hsa' > .spiceinit
 awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' "$cells" > stdcells.spice
 grep -q '^\.ends' stdcells.spice || { echo "loop: buf_2 not found in the kit" >&2; exit 1; }
+rm -f ./*.cpu ./*.done
 
 TIMEFORMAT=%U
-cpu_total=0
-cpu=0
+bench_start=$(date +%s)
 
-simulate() {  # name what -> runs name.sp into name.log, CPU seconds in cpu
+simulate() {  # name what -> runs name.sp into name.log, CPU seconds in name.cpu
+  local cpu
   if ! cpu=$( { time ngspice -b "$1.sp" > "$1.log" 2>&1; } 2>&1 ); then
     echo "loop: $2 failed at $corner (run $1)" >&2
     tail -20 "$1.log" >&2
@@ -53,7 +59,50 @@ simulate() {  # name what -> runs name.sp into name.log, CPU seconds in cpu
     grep '^Error' "$1.log" >&2
     exit 1
   fi
-  cpu_total=$(awk "BEGIN{print $cpu_total + $cpu}")
+  echo "$cpu" > "$1.cpu"
+}
+
+# PARALLEL WORKERS
+# Each job runs in a subshell and leaves name.done with its exit status; join
+# fails the bench if any job of the batch failed or left no status.
+batch=()
+spawn() {  # name command... -> runs the command in the background
+  local name=$1
+  shift
+  while [ "$(jobs -rp | wc -l)" -ge "$workers" ]; do wait -n || true; done
+  rm -f "$name.done"
+  ( set +e; ( set -e; "$@" ); echo $? > "$name.done" ) &
+  batch+=("$name")
+}
+
+join() {
+  local name failed=0
+  wait
+  for name in "${batch[@]}"; do
+    if [ "$(cat "$name.done" 2>/dev/null)" != 0 ]; then
+      echo "loop: job $name failed at $corner" >&2
+      failed=1
+    fi
+  done
+  batch=()
+  [ "$failed" = 0 ] || exit 1
+}
+
+cpu_min() {  # CPU minutes of every ngspice run so far
+  cat ./*.cpu 2>/dev/null | awk '{sum += $1} END {printf "%.2f", sum / 60}'
+}
+
+part_start=$bench_start
+part_time() {  # name of the part just finished
+  local now
+  now=$(date +%s)
+  echo "$1_wall_min = $(awk "BEGIN{printf \"%.2f\", ($now - $part_start) / 60}")"
+  part_start=$now
+}
+
+bench_time() {
+  echo "bench_cpu_min = $(cpu_min)"
+  echo "bench_wall_min = $(awk "BEGIN{printf \"%.2f\", ($(date +%s) - $bench_start) / 60}")"
 }
 
 # BLOCK DECKS
@@ -70,14 +119,28 @@ figure() {  # run name -> the last value printed as "name = value"
     || { echo "loop: run $1 printed no $2 at $corner" >&2; exit 1; }
 }
 
-part_cpu() {  # name of the part just finished
-  echo "$1_cpu_min = $(awk "BEGIN{printf \"%.2f\", ($cpu_total - $part_start) / 60}")"
-  part_start=$cpu_total
-}
-part_start=0
-
 # RING, INJECTION, DETECTOR ZERO AND DAC
-run_deck ring benches/ring.sp
+# The detector's mismatch seeds serve only the loop's jitter figure, so the
+# blocks bench leaves them out and its model takes the nominal detector.
+spawn ring run_deck ring benches/ring.sp
+spawn zero run_deck zero benches/zero.sp
+spawn inject run_deck inject benches/inject.sp
+spawn dac run_deck dac benches/dac.sp
+
+# DETECTOR MISMATCH
+# The nominal offset at this corner, then fixed seeds with the kit's mismatch on.
+if [ "$mode" = loop ]; then
+  grep -q '^\.param MC_MM_SWITCH=0' "$header" && grep -q '^\.option seed=' "$header" \
+    || { echo "loop: the corner header has no mismatch switch or seed" >&2; exit 1; }
+  spawn detector_nominal run_deck detector_nominal benches/detector.sp
+  for ((seed = 1; seed <= detector_seeds; seed++)); do
+    sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e "s/^\.option seed=[0-9]*/.option seed=$seed/" \
+      "$header" > "header_seed$seed.spice"
+    spawn "detector_seed$seed" run_deck "detector_seed$seed" benches/detector.sp "header_seed$seed.spice"
+  done
+fi
+join
+
 for band in 7 6 5 4 3 2 1 0; do
   for point in "low 0" "mid 128" "high 255"; do
     set -- $point
@@ -85,33 +148,29 @@ for band in 7 6 5 4 3 2 1 0; do
       || { echo "loop: the ring does not oscillate at band $band, code $2, corner $corner" >&2; exit 1; }
   done
 done
-part_cpu ring
-run_deck inject benches/inject.sp
-part_cpu inject
-run_deck zero benches/zero.sp
-part_cpu zero
-run_deck dac benches/dac.sp
-part_cpu dac
 
-# DETECTOR MISMATCH
-# The nominal offset at this corner, then fixed seeds with the kit's mismatch on.
-grep -q '^\.param MC_MM_SWITCH=0' "$header" && grep -q '^\.option seed=' "$header" \
-  || { echo "loop: the corner header has no mismatch switch or seed" >&2; exit 1; }
-run_deck detector_nominal benches/detector.sp
-nominal=$(figure detector_nominal offset_ps)
 worst=0
-for ((seed = 1; seed <= detector_seeds; seed++)); do
-  sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e "s/^\.option seed=[0-9]*/.option seed=$seed/" \
-    "$header" > "header_seed$seed.spice"
-  run_deck "detector_seed$seed" benches/detector.sp "header_seed$seed.spice"
-  [ "$(figure "detector_seed$seed" bracket_ok)" = 1 ] || { echo "loop: detector seed $seed outside its bracket at $corner" >&2; exit 1; }
-  worst=$(awk -v offset="$(figure "detector_seed$seed" offset_ps)" -v nominal="$nominal" -v w="$worst" \
-    'BEGIN{d = offset - nominal; print ((d < 0 ? -d : d) > (w < 0 ? -w : w) ? d : w)}')
-done
+if [ "$mode" = loop ]; then
+  nominal=$(figure detector_nominal offset_ps)
+  for ((seed = 1; seed <= detector_seeds; seed++)); do
+    [ "$(figure "detector_seed$seed" bracket_ok)" = 1 ] || { echo "loop: detector seed $seed outside its bracket at $corner" >&2; exit 1; }
+    worst=$(awk -v offset="$(figure "detector_seed$seed" offset_ps)" -v nominal="$nominal" -v w="$worst" \
+      'BEGIN{d = offset - nominal; print ((d < 0 ? -d : d) > (w < 0 ? -w : w) ? d : w)}')
+  done
+  echo "detector_nominal_ps = $nominal"
+  echo "detector_worst_deviation_ps = $(awk -v w="$worst" 'BEGIN{print (w < 0 ? -w : w)}')"
+fi
 worst_deviation=$(awk -v w="$worst" 'BEGIN{print (w < 0 ? -w : w)}')
-echo "detector_nominal_ps = $nominal"
-echo "detector_worst_deviation_ps = $worst_deviation"
-part_cpu detector
+
+# The rows on injection and the detector zero read these, so the standalone
+# inject and zero decks need not run a second time.
+for name in beta_late beta_early stable_zeros zero_phase_ps; do
+  echo "inject_$name = $(figure inject "$name")"
+done
+for name in offset_ps polarity_ok; do
+  echo "zero_$name = $(figure zero "$name")"
+done
+part_time blocks
 
 # MODEL PARAMETERS
 # Every name the model reads, taken from the runs above at this corner.
@@ -135,7 +194,7 @@ if ! "$model" model.params > model.log 2> model_error.log; then
   cat model_error.log >&2
   exit 1
 fi
-for name in lock_time_us cold_start_missed supply_jitter_pp_ps dj_pp_ps; do
+for name in lock_time_us cold_start_missed supply_jitter_pp_ps dj_pp_ps supply_step_move_ps; do
   if ! value=$(awk -v name="$name" '$1 == name && $2 == "=" {value = $3; found = 1} END {if (!found) exit 1; print value}' model.log); then
     echo "loop: the model printed no $name at $corner" >&2
     continue
@@ -148,11 +207,11 @@ done
 if [ -s model_error.log ]; then
   sed 's/^/loop: /' model_error.log >&2
 fi
+part_time model
 if [ "$mode" = blocks ]; then
-  echo "bench_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_total / 60}")"
+  bench_time
   exit 0
 fi
-
 # PRESETS
 # The ring table stands in for the band and DAC search, which the cold start
 # runs in the model: of the bands that hold the target, the one with the target
@@ -245,8 +304,11 @@ reference_pwl() {  # cycles step_cycle shift_ns
   done
 }
 
-loop_deck() {  # name code cycles step_cycle shift_ns, then the control lines on stdin
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 shift=$5
+loop_deck() {  # name code cycles step_cycle shift_ns [supply_step_ns], then the control lines on stdin
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 shift=$5 ring_supply="$vdd"
+  if [ -n "${6:-}" ]; then
+    ring_supply="pwl(0 $vdd ${6}n $vdd $(awk "BEGIN{print $6 + 0.1}")n $(awk "BEGIN{print $vdd + $supply_step_v}"))"
+  fi
   cat > "$name.sp" <<DECK
 merilo closed loop
 .include $header
@@ -256,7 +318,7 @@ merilo closed loop
 
 * SUPPLIES AND REFERENCE
 vvdd vdd 0 $vdd
-vvddr vddr 0 $vdd
+vvddr vddr 0 $ring_supply
 vref ref_src 0 pwl($(reference_pwl "$cycles" "$step_cycle" "$shift"))
 rref ref_src ref_in 100
 vrst rst_n 0 pwl(0 0 ${reset_ns}n 0 $(awk "BEGIN{print $reset_ns + 0.05}")n $vdd)
@@ -328,9 +390,10 @@ CONTROL
     || { echo "loop: the phase run $name gave no ring period at band $band, code $code, $corner" >&2; exit 1; }
 }
 
-transistor_run() {  # name code cycles step_cycle error_ps -> uses name_phase.log if it exists
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5
-  local first_ns stop_ns shift cpu_start=$cpu_total
+# The last reference edge only closes the last judged cycle, and the lock flag
+# moves only on rising edges, so a run ends 1 ns after that edge.
+transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] -> uses name_phase.log if it exists
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5 supply_edge=${6:-} first_ns stop_ns shift supply_ns=""
   first_ns=$(reference_edge $((fast_edges + 2)))
   [ -f "${name}_phase.log" ] || phase_run "${name}_phase" "$code"
   shift=$(awk -v rise="$(figure "${name}_phase" rise_ns)" -v period="$(figure "${name}_phase" period_ps)" \
@@ -338,115 +401,171 @@ transistor_run() {  # name code cycles step_cycle error_ps -> uses name_phase.lo
       d = (rise - first) * 1e3 - zero - error
       d = d - period * int(d / period); if (d < 0) d += period
       printf "%.4f", d / 1e3 }')
-  # The last reference edge only closes the last judged cycle, and the lock flag
-  # moves only on rising edges, so the run ends 1 ns after that edge.
   stop_ns=$(awk "BEGIN{print $(reference_edge $((cycles - 1)) "$shift") + 1}")
-  loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" <<CONTROL
+  [ -z "$supply_edge" ] || supply_ns=$(awk "BEGIN{print $(reference_edge "$supply_edge" "$shift") + 1}")
+  loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" "$supply_ns" <<CONTROL
 save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr)
 tran $max_step ${stop_ns}n 0 $max_step
 write $name.raw
 CONTROL
   simulate "$name" "the transistor run"
-  echo "${name}_cpu_min = $(awk "BEGIN{printf \"%.1f\", ($cpu_total - $cpu_start) / 60}")"
 }
 
-measure() {  # name window step_cycle [offset_ps]
+measure() {  # name window step_cycle [offset_ps] [supply_step_cycle]
   "$loopmeas" "$1.raw" n=$n vdd="$vdd" ref="v(ref_src)" out="v(clk_out)" lock="v(locked)" inj="v(inj_en_in)" \
     late="v(late)" supply="$vdd:i(vvdd)" supply="$vdd:i(vvddr)" window="$2" step_cycle="$3" ${4:+offset_ps=$4} \
-    > "$1_meas.log" || { echo "loop: measurement of run $1 failed at $corner" >&2; cat "$1_meas.log" >&2; exit 1; }
+    ${5:+supply_step_cycle=$5} > "$1_meas.log" \
+    || { echo "loop: measurement of run $1 failed at $corner" >&2; cat "$1_meas.log" >&2; exit 1; }
+}
+
+report() {  # name -> its figures with the run's name in front
   sed "s/^/$1_/" "$1_meas.log"
 }
 
-# Run A starts from the preset code with the free-running phase error, its
-# first pulse at edge 8, is judged over edges 9 to 12 and takes the reference
-# step at edge 13. Runs B then look for two neighbouring codes on which the
-# detector decides on opposite sides, which are the codes that tracking toggles
-# between, and only those two count.
+side_of() { awk -v share="$(figure "$1_meas" late_share)" 'BEGIN{print (share >= 0.5 ? 1 : -1)}'; }
+
+# RUN A
+# Run A starts from the preset code with a 30 ps late error, its first pulse at
+# edge 8. The error has fallen within 2 ps of its settled value by edge 10, so
+# edges 10 to 12 are judged and the reference steps at edge 14. Its first
+# error is read against where the run settles, which the aim cannot know, so
+# a run that misses the aim by more than 5 ps is aimed again from its measured
+# first error.
 zero_phase_ps=$(figure inject zero_phase_ps)
+run_a_cycles=18
+run_a_step=14
+run_b_cycles=13
+supply_cycles=17
+supply_edge=10
 
 # The ring inside the whole IP runs 0.5 to 1 % off the ring bench's table at
 # the same code, which is more than one pulse pulls back, so the preset moves
 # by the offset that a free run at the preset code shows.
 lsb_ps=$(awk -v low="$(figure ring "f_low_ghz_band$band")" -v high="$(figure ring "f_high_ghz_band$band")" \
   'BEGIN{print 1e4 * log(high / low) / 255}')
-rm -f run_a_phase.log
-phase_run run_a_phase "$code"
-moved=$(awk -v period="$(figure run_a_phase period_ps)" -v table="$(table_ghz "$code")" -v lsb="$lsb_ps" 'BEGIN {
+phase_run preset_phase "$code"
+moved=$(awk -v period="$(figure preset_phase period_ps)" -v table="$(table_ghz "$code")" -v lsb="$lsb_ps" 'BEGIN {
   codes = 1e4 * log(period * table / 1e3) / lsb
   printf "%d", codes < 0 ? codes - 0.5 : codes + 0.5 }')
 echo "preset_offset_codes = $moved"
-if [ "$moved" -ne 0 ]; then
-  code=$((code + moved))
-  phase_run run_a_phase "$code"
-fi
+code=$((code + moved))
 echo "run_a_code = $code"
-transistor_run run_a "$code" 17 13 "$start_error_ps"
-measure run_a 3 13
-offset=$(figure run_a_meas ref_to_out_ps)
-side_of() { awk -v share="$(figure "$1" late_share)" 'BEGIN{print (share >= 0.5 ? 1 : -1)}'; }
-side=$(side_of run_a_meas)
+phase_run run_a1_phase "$code"
+for name in run_a2 run_a3 run_supply; do cp run_a1_phase.log "${name}_phase.log"; done
+part_time presets
 
-# Run A's code carries the model's toggle and the free run's offset, but the
-# detector's zero in the loop can sit several codes away. Runs B step along the
-# detector's side by 1, 2 and 4 codes until the side flips, then halve the gap
-# until two neighbouring codes disagree.
-declare -A side_at=([$code]=$side) run_at=([$code]=run_a_meas)
-next=$((code + side))
-stride=1
+# RUNS B
+# Runs B start at the zero on neighbouring codes. Tracking toggles between two
+# neighbouring codes where the lower reads late and the upper early, so the
+# search stops at the first such pair. Without one it walks three codes a batch
+# from the end of the tried codes where the decisions point.
+declare -A side_at=()
 pair=""
-for attempt in 1 2 3 4 5; do
-  transistor_run "run_b$attempt" "$next" 13 0 0
-  measure "run_b$attempt" 3 0 "$offset"
-  side_at[$next]=$(side_of "run_b${attempt}_meas")
-  run_at[$next]=run_b${attempt}_meas
-  for neighbour in $((next - 1)) $((next + 1)); do
-    if [ -n "${side_at[$neighbour]:-}" ] && [ "${side_at[$neighbour]}" != "${side_at[$next]}" ]; then
-      pair="$neighbour $next"
-    fi
-  done
-  [ -n "$pair" ] && break
-  # The nearest code already run on the other side, if any, brackets the flip.
-  same=$code
-  other=""
+find_pair() {
+  local tried
+  pair=""
   for tried in "${!side_at[@]}"; do
-    [ "${side_at[$tried]}" != "$side" ] || continue
-    if [ -z "$other" ] || [ $(( (tried - code) * side )) -lt $(( (other - code) * side )) ]; then other=$tried; fi
+    if [ "${side_at[$tried]}" = 1 ] && [ "${side_at[$((tried + 1))]:-0}" = -1 ]; then pair="$tried $((tried + 1))"; fi
   done
-  for tried in "${!side_at[@]}"; do
-    [ "${side_at[$tried]}" = "$side" ] || continue
-    if [ $(( (tried - code) * side )) -gt $(( (same - code) * side )) ]; then same=$tried; fi
-  done
-  if [ -n "$other" ]; then
-    next=$(( (same + other) / 2 ))
-    [ "$next" -ne "$same" ] || next=$((same + side))
-  else
-    stride=$((stride * 2))
-    next=$((same + side * stride))
+}
+
+b_job() {  # code
+  transistor_run "run_b$1" "$1" "$run_b_cycles" 0 0
+  measure "run_b$1" 3 0
+}
+
+a_job() {  # attempt error_ps
+  transistor_run "run_a$1" "$code" "$run_a_cycles" "$run_a_step" "$2"
+  measure "run_a$1" 3 "$run_a_step"
+}
+
+supply_job() {
+  transistor_run run_supply "$code" "$supply_cycles" 0 0 "$supply_edge"
+  measure run_supply 3 0 "" "$supply_edge"
+}
+
+spawn run_a1 a_job 1 "$start_error_ps"
+spawn run_supply supply_job
+spawn "run_b$((code - 1))" b_job $((code - 1))
+spawn "run_b$((code + 1))" b_job $((code + 1))
+join
+side_at[$((code - 1))]=$(side_of "run_b$((code - 1))")
+side_at[$((code + 1))]=$(side_of "run_b$((code + 1))")
+side_at[$code]=$(side_of run_a1)
+find_pair
+
+attempt=1
+aim=$start_error_ps
+aim_missed() {
+  awk -v first="$(figure "run_a${attempt}_meas" initial_error_ps)" -v asked="$start_error_ps" -v tolerance="$aim_tolerance_ps" \
+    'BEGIN{d = first - asked; exit !((d < 0 ? -d : d) > tolerance)}'
+}
+for batch_count in 1 2; do
+  again=0
+  if aim_missed && [ "$attempt" -lt "$aim_attempts" ]; then
+    aim=$(awk -v aim="$aim" -v first="$(figure "run_a${attempt}_meas" initial_error_ps)" -v asked="$start_error_ps" \
+      'BEGIN{printf "%.2f", aim - (first - asked)}')
+    attempt=$((attempt + 1))
+    spawn "run_a$attempt" a_job "$attempt" "$aim"
+    again=1
   fi
+  if [ -z "$pair" ]; then
+    low=$(printf '%s\n' "${!side_at[@]}" | sort -n | head -1)
+    high=$(printf '%s\n' "${!side_at[@]}" | sort -n | tail -1)
+    if [ "${side_at[$high]}" = 1 ]; then
+      codes="$((high + 1)) $((high + 2)) $((high + 3))"
+    elif [ "${side_at[$low]}" = -1 ]; then
+      codes="$((low - 1)) $((low - 2)) $((low - 3))"
+    else
+      codes=""
+    fi
+    for next in $codes; do
+      spawn "run_b$next" b_job "$next"
+    done
+    [ -z "$codes" ] || again=1
+  else
+    codes=""
+  fi
+  [ "$again" = 1 ] || break
+  join
+  for next in $codes; do side_at[$next]=$(side_of "run_b$next"); done
+  find_pair
 done
-# Without two such codes the toggle is not measured, so no jitter figure is printed
-# and its row fails, while lock and the step are still judged on run A.
-counts_ok=1
+run_a=run_a$attempt
+for tried in $(printf '%s\n' "${!side_at[@]}" | sort -n); do
+  echo "decision_code$tried = ${side_at[$tried]}"
+done
+echo "run_a_attempts = $attempt"
+report "$run_a"
+part_time transistors
+
+# TOGGLE PAIR
+# The pair's time-interval error is read against run A's settled offset.
+offset=$(figure "${run_a}_meas" ref_to_out_ps)
+run_at() { if [ "$1" = "$code" ]; then echo "$run_a"; else echo "run_b$1"; fi; }
+counts_ok=0
 if [ -n "$pair" ]; then
   set -- $pair
   echo "toggle_codes = $pair"
-  previous=${run_at[$1]}
-  current=${run_at[$2]}
-  counts_ok=$(awk -v a="$(figure "$previous" count_ok)" -v b="$(figure "$current" count_ok)" 'BEGIN{print (a == 1 && b == 1) ? 1 : 0}')
-  tie_low=$(awk -v a="$(figure "$previous" tie_low_ps)" -v b="$(figure "$current" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
-  tie_high=$(awk -v a="$(figure "$previous" tie_high_ps)" -v b="$(figure "$current" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
+  previous=$(run_at "$1")
+  current=$(run_at "$2")
+  [ "$previous" = "$run_a" ] || measure "$previous" 3 0 "$offset"
+  [ "$current" = "$run_a" ] || measure "$current" 3 0 "$offset"
+  report "$previous"
+  [ "$current" = "$previous" ] || report "$current"
+  counts_ok=$(awk -v a="$(figure "${previous}_meas" count_ok)" -v b="$(figure "${current}_meas" count_ok)" 'BEGIN{print (a == 1 && b == 1) ? 1 : 0}')
+  tie_low=$(awk -v a="$(figure "${previous}_meas" tie_low_ps)" -v b="$(figure "${current}_meas" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
+  tie_high=$(awk -v a="$(figure "${previous}_meas" tie_high_ps)" -v b="$(figure "${current}_meas" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
 else
-  echo "loop: no two neighbouring codes with opposite decisions near $code at $corner, so the toggle is not measured" >&2
+  echo "loop: no code reading late next to one reading early near $code at $corner, so the toggle is not found" >&2
 fi
-
-part_cpu transistors
 
 # SETTLING RUN
 # The model, fitted to this corner's block runs, takes the loop from the preset
 # codes and run A's starting error to lock, then through the same reference
 # step. Its ring is the ring bench's table, so it starts at the preset code
 # without the free run's offset.
-initial=$(figure run_a_meas initial_error_ps)
+initial=$(figure "${run_a}_meas" initial_error_ps)
 if ! "$model" --warm "$band" "$model_code" "$initial" model.params > settle.log 2> settle_error.log; then
   echo "loop: the model's settling run failed at $corner" >&2
   cat settle_error.log >&2
@@ -455,15 +574,19 @@ fi
 sed 's/^/settle_run_/' settle.log | grep -v '_step_response_'
 
 # LOCK
-# Locked when the settling run locks and holds, and the transistor cycles count
-# exactly N in every judged cycle and pull both the starting error and the step
-# back toward the zero.
-locked=$(awk -v settle="$(figure settle settle_locked)" -v initial="$initial" \
-  -v settled="$(figure run_a_meas worst_error_ps)" -v step0="$(figure run_a_meas step_error_ps_0)" \
-  -v step2="$(figure run_a_meas step_error_ps_2)" -v count_a="$(figure run_a_meas count_ok)" \
+# Locked when the settling run locks and holds, the transistor cycles count
+# exactly N in every judged cycle, run A's aimed start error is at least halved
+# and the step pulled back, and the tracking pair reads late on its lower code
+# and early on its upper one.
+aimed=1
+aim_missed && aimed=0
+echo "run_a_aimed = $aimed"
+locked=$(awk -v settle="$(figure settle settle_locked)" -v initial="$initial" -v aimed="$aimed" \
+  -v settled="$(figure "${run_a}_meas" worst_error_ps)" -v step0="$(figure "${run_a}_meas" step_error_ps_0)" \
+  -v step2="$(figure "${run_a}_meas" step_error_ps_2)" -v count_a="$(figure "${run_a}_meas" count_ok)" \
   -v counts_ok="$counts_ok" 'BEGIN {
     abs_i = initial < 0 ? -initial : initial; abs_s = settled < 0 ? -settled : settled
-    pulled = abs_s < 30 && (abs_i < 30 || abs_s < abs_i / 2)
+    pulled = aimed == 1 && abs_s < abs_i / 2
     stepped = step0 < -30 && step2 > step0 / 2
     print (settle == 1 && count_a == 1 && counts_ok == 1 && pulled && stepped) ? 1 : 0 }')
 echo "locked = $locked"
@@ -471,13 +594,26 @@ echo "locked = $locked"
 # MODEL AGAINST TRANSISTORS
 # The largest difference between the two step responses over the transistor
 # cycles after the step, in percent of the step. Both are taken against the
-# error before the step.
-step_error=$(for ((k = 0; k < 3; k++)); do
-  echo "$(figure run_a_meas "step_error_ps_$k") $(figure settle "step_response_ps_$k")"
-done | awk -v step="$step_ps" 'NF == 2 {d = $1 - $2; d = d < 0 ? -d : d; if (d > worst) worst = d; count++}
-  END {if (count != 3) exit 1; printf "%.1f", worst / step * 100}') \
-  || { echo "loop: a step response is missing at $corner" >&2; exit 1; }
-echo "step_error_pct = $step_error"
+# settled error before the step, so the step is compared only once run A's
+# error has settled.
+spread=$(figure "${run_a}_meas" worst_error_ps)
+if awk -v spread="$spread" -v limit="$settled_ps" 'BEGIN{exit !((spread < 0 ? -spread : spread) <= limit)}'; then
+  step_error=$(for ((k = 0; k < 3; k++)); do
+    echo "$(figure "${run_a}_meas" "step_error_ps_$k") $(figure settle "step_response_ps_$k")"
+  done | awk -v step="$step_ps" 'NF == 2 {d = $1 - $2; d = d < 0 ? -d : d; if (d > worst) worst = d; count++}
+    END {if (count != 3) exit 1; printf "%.1f", worst / step * 100}') \
+    || { echo "loop: a step response is missing at $corner" >&2; exit 1; }
+  echo "step_error_pct = $step_error"
+else
+  echo "loop: run A's error before the step spreads $spread ps, more than $settled_ps ps, so the step is not compared at $corner" >&2
+fi
+
+# SUPPLY STEP
+# One run at run A's code, started at the zero, takes +20 mV on vddr once in
+# lock; the model takes the same step.
+report run_supply
+echo "supply_move_ps = $(figure run_supply_meas supply_move_ps)"
+echo "model_supply_move_ps = $(figure model supply_step_move_ps)"
 
 # DETERMINISTIC JITTER WITH THE DETECTOR'S MISMATCH
 # An offset of the detector's zero moves the tracking zero, so the ring is left
@@ -490,5 +626,6 @@ if [ -n "$pair" ]; then
   echo "dj_toggle_pp_ps = $dj_toggle"
   echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_toggle + $dj_detector}")"
 fi
-echo "power_mw = $(figure run_a_meas power_mw)"
-echo "bench_cpu_min = $(awk "BEGIN{printf \"%.1f\", $cpu_total / 60}")"
+echo "power_mw = $(figure "${run_a}_meas" power_mw)"
+part_time finish
+bench_time

@@ -142,10 +142,15 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   }
 
   // ERROR AT THE INJECTION INSTANTS
+  // Pre-injection error: the last output edge before reference edge k against its slot on
+  // the grid, since the edge at the grid point already carries part of that edge's pulse.
+  // A detuned ring settles with its pre-injection error off the grid, so every error is
+  // taken from the window's mean, where the run has settled.
+  auto before_pulse = [&](size_t k) { return nearest_error(output, reference[k] + offset - slot, slot); };
+  double mean = 0;
+  for (size_t k = window_start; k < last; ++k) mean += before_pulse(k) / settings.window;
   std::vector<double> errors;
-  for (size_t k = first; k + 1 < reference.size(); ++k) {
-    errors.push_back(nearest_error(output, reference[k] + offset, slot));
-  }
+  for (size_t k = first; k + 1 < reference.size(); ++k) errors.push_back(before_pulse(k) - mean);
   figures.initial_error_ps = errors.front() * 1e12;
   double worst = 0;
   for (size_t k = window_start; k < last; ++k)
@@ -166,15 +171,8 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
     figures.lock_cycle = static_cast<int>(first_at_or_after(reference, lock_rises.front())) - 1 - static_cast<int>(first);
 
   // STEP RESPONSE
-  // Pre-injection error: the last output edge before reference edge k against its slot on the
-  // grid, taken from the mean over the window so the response starts near minus the step.
-  if (settings.step_cycle > 0) {
-    auto before_pulse = [&](size_t k) { return nearest_error(output, reference[k] + offset - slot, slot); };
-    double mean = 0;
-    for (size_t k = window_start; k < last; ++k) mean += before_pulse(k) / settings.window;
-    for (size_t k = settings.step_cycle; k + 1 < reference.size(); ++k)
-      figures.step_error_ps.push_back((before_pulse(k) - mean) * 1e12);
-  }
+  if (settings.step_cycle > 0)
+    for (size_t k = settings.step_cycle; k + 1 < reference.size(); ++k) figures.step_error_ps.push_back(errors[k - first] * 1e12);
 
   figures.power_mw = mean_power_mw(waves, reference[window_start], reference[last]);
   figures.locked = figures.lock_held && figures.count_ok &&

@@ -35,8 +35,8 @@ struct LoopFigures {
   int lock_held = 0;
   int lock_cycle = -1;       // reference cycle, counted from the first injection, where the flag rose
   int settle_cycles = -1;    // from the first injection until the error stays within the limit
-  double initial_error_ps = 0;
-  double worst_error_ps = 0; // over the window
+  double initial_error_ps = 0; // pre-injection error at the first pulse, from the window's mean
+  double worst_error_ps = 0;   // the same over the window
   double dj_pp_ps = 0;       // time-interval error of every output edge in the window, peak to peak
   double tie_low_ps = 0;
   double tie_high_ps = 0;

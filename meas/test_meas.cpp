@@ -125,7 +125,9 @@ int main() {
   {
     auto late = loop_figures(waves(output_rises([](int k) { return 100e-12 * std::pow(0.1, k); }, [](int) { return 0.0; })), settings());
     check(near(late.initial_error_ps, 100, 1), "late start reads +100 ps");
-    check(late.settle_cycles == 1, "settles after one cycle");
+    // The pulse at edge k sees the last edge of cycle k - 1, so a cycle late by 100, 10, 1 ps
+    // is seen from edge 1 on and falls within 30 ps at edge 2.
+    check(late.settle_cycles == 2, "settles two edges after the first pulse");
     auto early = loop_figures(waves(output_rises([](int k) { return -100e-12 * std::pow(0.1, k); }, [](int) { return 0.0; })), settings());
     check(near(early.initial_error_ps, -100, 1), "early start reads -100 ps");
   }
@@ -134,10 +136,11 @@ int main() {
   {
     auto first = loop_figures(waves(output_rises([](int k) { return k == 8 ? 40e-12 : (k == 10 ? -20e-12 : 0.0); }, [](int) { return 0.0; })), settings());
     auto second = loop_figures(waves(output_rises([](int k) { return k == 8 ? -20e-12 : (k == 10 ? 40e-12 : 0.0); }, [](int) { return 0.0; })), settings());
-    check(near(first.worst_error_ps, 40, 2) && near(second.worst_error_ps, 40, 2), "worst error found in either order");
+    // Edges 9 and 11 see cycles 8 and 10, and the window's mean is 20 / 8 ps.
+    check(near(first.worst_error_ps, 37.5, 0.5) && near(second.worst_error_ps, 37.5, 0.5), "worst error found in either order");
     check(first.locked == 0 && second.locked == 0, "40 ps error is not locked");
     auto third = loop_figures(waves(output_rises([](int k) { return k == 8 ? -40e-12 : (k == 10 ? 20e-12 : 0.0); }, [](int) { return 0.0; })), settings());
-    check(near(third.worst_error_ps, -40, 2), "worst early error keeps its sign");
+    check(near(third.worst_error_ps, -37.5, 0.5), "worst early error keeps its sign");
   }
 
   // REFERENCE STEP
@@ -165,6 +168,14 @@ int main() {
     auto shifted = loop_figures(waves(output_rises([](int k) { return k < 10 ? 8e-12 : 8e-12 - 50e-12 * std::pow(0.5, k - 9); },
                                                    [](int) { return 0.0; })), offset);
     check(shifted.step_error_ps.size() == 3 && near(shifted.step_error_ps[1], -25, 1), "error taken from the window's mean");
+    auto unsettled = settings();
+    unsettled.step_cycle = 10;
+    auto decaying = loop_figures(waves(output_rises([](int k) { return k == 2 ? 16e-12 : (k == 5 ? -8e-12 : 0.0); },
+                                                    [](int) { return 0.0; })), unsettled);
+    auto reversed = loop_figures(waves(output_rises([](int k) { return k == 2 ? -8e-12 : (k == 5 ? 16e-12 : 0.0); },
+                                                    [](int) { return 0.0; })), unsettled);
+    check(near(decaying.worst_error_ps, 15, 0.5) && near(reversed.worst_error_ps, 15, 0.5),
+          "16 and -8 ps in an 8-cycle window are 15 and -9 ps off its mean, in either order");
     e.step_cycle = 40;
     check(throws([&] { loop_figures(w, e); }), "step after the run's end fails");
   }

@@ -179,7 +179,10 @@ std::unique_ptr<Loop> warm_loop(const Blocks& blocks, const Registers& registers
   throw std::runtime_error("injection never turned on");
 }
 
-int warm_settling(const Blocks& blocks, const WarmStart& start) {
+// The model's loop toggles its code, so its error before the step is not one
+// value. The step response is the difference of two runs from the same start,
+// one with the step and one without, as a fixed-code transistor run gives it.
+std::unique_ptr<Loop> warm_locked(const Blocks& blocks, const WarmStart& start, size_t& first, size_t& locked) {
   const int n = 10, span = 64;
   Registers registers;
   registers.n = n;
@@ -190,7 +193,6 @@ int warm_settling(const Blocks& blocks, const WarmStart& start) {
   // FIRST ERROR
   double period_ps = 1e3 / blocks.ring.frequency_ghz(start.band, start.code, blocks.ring.vdd, blocks.ring.temp_c);
   if (std::fabs(start.error_ps) >= period_ps / 2) throw std::runtime_error("ERROR_PS beyond half a ring period");
-  size_t first = 0;
   auto probe = warm_loop(blocks, registers, 0, first);
   double landed_ps = probe->cycles()[first].error_ps;
   auto loop = warm_loop(blocks, registers, wrap((landed_ps - start.error_ps) / period_ps, 1.0), first);
@@ -204,9 +206,17 @@ int warm_settling(const Blocks& blocks, const WarmStart& start) {
     print("settle_locked", 0);
     throw std::runtime_error("lock flag never rose");
   }
-  size_t locked = first;
+  locked = first;
   while (!cycles[locked].status.locked) ++locked;
   loop->run_cycles(span);
+  return loop;
+}
+
+int warm_settling(const Blocks& blocks, const WarmStart& start) {
+  const int n = 10, span = 64;
+  size_t first = 0, locked = 0;
+  auto loop = warm_locked(blocks, start, first, locked);
+  const auto& cycles = loop->cycles();
 
   // BEFORE THE STEP
   // The cycle under way at the step is closed by the shifted edge, so edge counts and
@@ -236,12 +246,18 @@ int warm_settling(const Blocks& blocks, const WarmStart& start) {
   for (size_t k = step - span; k < step; ++k) steady &= std::fabs(cycles[k].error_ps - mean) <= 30;
 
   // REFERENCE STEP
+  size_t quiet_first = 0, quiet_locked = 0;
+  auto quiet = warm_locked(blocks, start, quiet_first, quiet_locked);
+  const auto& quiet_cycles = quiet->cycles();
+  if (quiet_cycles.size() != step || quiet_cycles.back().error_ps != cycles.back().error_ps)
+    throw std::runtime_error("the run without the step does not repeat the run with it");
   loop->shift_reference(50);
   loop->run_cycles(20);
+  quiet->run_cycles(20);
   std::vector<double> response;
-  for (size_t k = step; k < cycles.size() && response.size() < 16; ++k) {
+  for (size_t k = step; k < cycles.size() && k < quiet_cycles.size() && response.size() < 16; ++k) {
     if (!cycles[k].injected) throw std::runtime_error("injection off after the step");
-    response.push_back(cycles[k].error_ps - mean);
+    response.push_back(cycles[k].error_ps - quiet_cycles[k].error_ps);
   }
   if (response.size() < 16) throw std::runtime_error("fewer than 16 injections after the step");
 
