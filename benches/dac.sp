@@ -53,9 +53,10 @@ vmeas itune ring_in 0
 citune itune vss 10f $ wire between the DAC and the ring
 
 * RING INPUT
-* Copy of the tail bias of ring_osc: its cascoded diode, the bias branch, the
-* gates that itune drives, the replica's filters and its caps. The tail drains sit at vdd, which keeps
-* them saturated, and vtail reads the current that sets the ring's frequency.
+* Copy of the tail bias of ring_osc (its cascoded diode, the bias branch, the
+* gates that itune drives and its caps) and of the replica's filtered tail in
+* pulse_gen. The tail drains sit at vdd, which keeps them saturated, and vtail
+* reads the current that sets the ring's frequency.
 xdcasc ring_in vcas dmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as in ring_osc
 xdiode dmid ring_in vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as in ring_osc
 xcasref pref ring_in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as in ring_osc
@@ -64,12 +65,12 @@ xcasp2 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xcasd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ring_osc
 xtail tmid ring_in vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as in ring_osc
 xcasc tail vcas tmid vss sky130_fd_pr__nfet_01v8 w=192 l=0.25 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as in ring_osc
-xrepitunefilter ring_in repitune vss sky130_fd_pr__res_high_po_0p35 l=200 $ as in ring_osc
-xrepvcasfilter vcas repvcas vss sky130_fd_pr__res_high_po_0p35 l=200 $ as in ring_osc
-xrepitunecap repitune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
-xrepvcascap repvcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
-xreptail reptmid repitune vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as in ring_osc
-xrepcasc vdd repvcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as in ring_osc
+xrepitunefilter ring_in repitune vss sky130_fd_pr__res_high_po_0p35 l=200 $ as in pulse_gen
+xrepvcasfilter vcas repvcas vss sky130_fd_pr__res_high_po_0p35 l=200 $ as in pulse_gen
+xrepitunecap repitune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in pulse_gen
+xrepvcascap repvcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in pulse_gen
+xreptail reptmid repitune vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as in pulse_gen
+xrepcasc vdd repvcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as in pulse_gen
 xitunecap ring_in vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
 xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as in ring_osc
 cring ring_in vss 5f

@@ -68,12 +68,11 @@ rs15 s15_src s15 1k
 .param vgnd_start=0.6
 .ic v(ph0)=0.3 v(xring.vgnd)={vgnd_start}
 
-xpulse ref_in pulse refclk vdd vss pulse_gen
+xpulse ref_in inj_en b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
-xring pulse inj_en b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
+xring gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss ring_osc
 
 * WIRES AND NEXT-STAGE LOADS
-cpulse pulse vss 5f $ wire to the ring
 citune itune vss 10f $ wire between the DAC and the ring
 cpd_clk pd_clk vss 15f $ StrongARM clock input
 crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk

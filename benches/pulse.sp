@@ -42,12 +42,11 @@ rs13 code_src s13 1k
 rs14 code_src s14 1k
 rs15 code_src s15 1k
 
-xpulse ref_in pulse refclk vdd vss pulse_gen
+xpulse ref_in inj_en b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
-xring pulse inj_en b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
+xring gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss ring_osc
 
 * WIRES AND NEXT-STAGE LOADS
-cpulse pulse vss 5f $ wire to the ring
 citune itune vss 10f $ wire between the DAC and the ring
 cpd_clk pd_clk vss 15f $ StrongARM clock input
 crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
@@ -89,14 +88,14 @@ foreach slow 0 1
   let gate_down = 0
   let pulse_up = 0
   let clock_up = 0
-  meas tran pulse_up when v(pulse)=$half rise=3
+  meas tran pulse_up when v(xpulse.pulse)=$half rise=3
   set pulse_time = $&pulse_up
-  meas tran gate_up when v(xring.gate)=$half rise=1 td=$pulse_time
+  meas tran gate_up when v(gate)=$half rise=1 td=$pulse_time
   set gate_time = $&gate_up
-  meas tran gate_down when v(xring.gate)=$half fall=1 td=$gate_time
+  meas tran gate_down when v(gate)=$half fall=1 td=$gate_time
   meas tran clock_up when v(pd_clk)=$half rise=3
-  meas tran gate_peak max v(xring.gate) from=20n to=30n
-  meas tran gate_off max v(xring.gate) from=0 to=6n
+  meas tran gate_peak max v(gate) from=20n to=30n
+  meas tran gate_off max v(gate) from=0 to=6n
   let width = 1e4
   if (gate_down > gate_up) and (gate_up > pulse_up) and (pulse_up > 0)
     let width = (gate_down - gate_up)*1e12

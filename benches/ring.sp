@@ -55,12 +55,13 @@ rs13 s13_src s13 1k
 rs14 s14_src s14 1k
 rs15 s15_src s15 1k
 
-* INJECTION OFF
-vpulse pulse_src 0 0
-rpulse pulse_src pulse 100
+* REFERENCE HELD LOW, INJECTION OFF
+vref ref_src 0 0
+rref ref_src ref_in 100
 
+xpulse ref_in vss b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
-xring pulse vss b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
+xring gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss ring_osc
 citune itune vss 10f $ wire between the DAC and the ring
 
 * NEXT-STAGE LOADS

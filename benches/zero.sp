@@ -68,13 +68,12 @@ rs15 s15_src s15 1k
 .param vgnd_start=0.6
 .ic v(ph0)=0.3 v(xring.vgnd)={vgnd_start}
 
-xpulse ref_in pulse refclk vdd vss pulse_gen
+xpulse ref_in inj_en b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
-xring pulse inj_en b0 b1 b2 itune q0 q1 ph0 ph2 pd_clk vddr vdd vss ring_osc
+xring gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss ring_osc
 xpd pd_clk ph2 ph0 refclk late vdd vss phase_detector
 
 * WIRES AND NEXT-STAGE LOADS
-cpulse pulse vss 5f $ wire to the ring
 citune itune vss 10f $ wire between the DAC and the ring
 crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
 cq0 q0 vss 6f $ output_buffer input
@@ -86,7 +85,7 @@ set num_threads=1
 option method=trap
 let supply = @vdd[dc]
 let half = supply/2
-save v(q0) v(ph0) v(ph2) v(xring.gate) v(xring.vgnd) v(pd_clk) v(xpd.late_b) v(xpd.early_b)
+save v(q0) v(ph0) v(ph2) v(gate) v(xring.vgnd) v(pd_clk) v(xpd.late_b) v(xpd.early_b)
 
 * BANDS THAT HOLD EACH TARGET
 * Band bits add capacitance, so the frequency falls as band_bits rises. The
@@ -323,8 +322,8 @@ foreach n_ratio 8 12
       let idx = idx + 1
     end
     setplot $run_plot
-    meas tran gate_up when v(xring.gate)=$&half rise=1 td=10n
-    meas tran gate_down when v(xring.gate)=$&half fall=1 td=10n
+    meas tran gate_up when v(gate)=$&half rise=1 td=10n
+    meas tran gate_down when v(gate)=$&half fall=1 td=10n
     meas tran clock_up when v(pd_clk)=$&half rise=1 td=10n
     meas tran cross_time when v(ph0)=v(ph2) rise=1 td=7n
     meas tran q0_after when v(q0)=$&half rise=1 td=cross_time
