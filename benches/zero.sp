@@ -201,6 +201,10 @@ foreach n_ratio 8 12
   let target_index = target_index + 1
 end
 
+* POLARITY TALLY
+let polarity_ok = 1
+let polarity_cases = 0
+
 * CASES
 * N = 8 and 12, each on the fastest and the slowest band that holds it
 let offset_worst = 0
@@ -414,6 +418,97 @@ foreach n_ratio 8 12
     end
     let zero_injection = next_phase
 
+* POLARITY
+* On the fastest band of each N the ring runs 30 ps late, then 30 ps early,
+* against this case's injection zero. late follows only after refclk falls,
+* 5.2 to 5.3 ns after the edge, so a run ends 6 ns after the edge.
+* The latch keeps the state the operating point gave it (high at tt, low at
+* ss_hot) when set_b or reset_b falls too briefly, so a run gives a figure
+* only if exactly one of them fell and the latch holds that side.
+* These runs go ahead of the detector zero's, because the next case's secant
+* runs keep the last reference edge.
+    if $slow_end eq 0
+      foreach ring_late 1 0
+        set ring_side = early
+        if $ring_late eq 1
+          set ring_side = late
+        end
+        let next_phase = zero_injection - 30 + 60*$ring_late
+        let edge = free[0] - next_phase - base_ps
+        let edge_ps = base_ps + edge - period_ps*floor(edge/period_ps)
+        let edge_ps = floor(edge_ps*10 + 0.5)/10
+        alterparam ref_ps = $&edge_ps
+        reset
+* reset drops every save
+        save v(refclk) v(late) v(xpd.set_b) v(xpd.reset_b) v(xpd.decision)
+        let stop_at = (edge_ps + 6000)*1e-12
+        let read_at = (edge_ps + 5800)*1e-12
+        let clock_at = (edge_ps - 100)*1e-12
+        let fall_after = (edge_ps + 1000)*1e-12
+        tran 5p $&stop_at 0 10p
+        let total_runs = total_runs + 1
+        meas tran refclk_fall when v(refclk)=$&half fall=1 td=$&fall_after
+        meas tran late_max max v(late) from=$&read_at to=$&stop_at
+        meas tran late_min min v(late) from=$&read_at to=$&stop_at
+        meas tran set_min min v(xpd.set_b) from=$&clock_at to=refclk_fall
+        meas tran reset_min min v(xpd.reset_b) from=$&clock_at to=refclk_fall
+        meas tran held find v(xpd.decision) at=refclk_fall
+        set run_plot = $curplot
+        setplot const
+        let fall_ps = -1e9
+        let read_max = -1e9
+        let read_min = -1e9
+        let set_low = -1e9
+        let reset_low = -1e9
+        let latch_held = -1e9
+        let fall_ps = {$run_plot}.refclk_fall*1e12
+        let read_max = {$run_plot}.late_max
+        let read_min = {$run_plot}.late_min
+        let set_low = {$run_plot}.set_min
+        let reset_low = {$run_plot}.reset_min
+        let latch_held = {$run_plot}.held
+        destroy all
+        let decision = -1
+        if (fall_ps lt -1e8) or (read_max lt -1e8) or (read_min lt -1e8) or (set_low lt -1e8) or (reset_low lt -1e8) or (latch_held lt -1e8)
+          echo "zero: refclk's fall, late or the latch not read at N = $n_ratio, ring $ring_side"
+        else
+          if fall_ps gt edge_ps + 5450
+            echo "zero: refclk falls too close to the read at N = $n_ratio, ring $ring_side"
+          else
+            let set_fell = set_low lt half
+            let reset_fell = reset_low lt half
+            let written = 0
+            if set_fell and (reset_fell eq 0) and (latch_held gt 0.8*supply)
+              let written = 1
+            end
+            if reset_fell and (set_fell eq 0) and (latch_held lt 0.2*supply)
+              let written = 1
+            end
+            if written eq 0
+              echo "zero: no decision at N = $n_ratio, ring $ring_side (set_b down to $&set_low V, reset_b down to $&reset_low V, latch at $&latch_held V)"
+            else
+              if read_min gt 0.8*supply
+                let decision = 1
+              end
+              if read_max lt 0.2*supply
+                let decision = 0
+              end
+              if decision lt 0
+                echo "zero: late between levels ($&read_min to $&read_max V) at N = $n_ratio, ring $ring_side"
+              end
+            end
+          end
+        end
+        if decision ge 0
+          if decision ne $ring_late
+            let polarity_ok = 0
+          end
+          let polarity_cases = polarity_cases + 1
+          echo "late_n{$n_ratio}_$ring_side = $&decision"
+        end
+      end
+    end
+
 * DETECTOR ZERO
 * The split saturates a few ps from the zero, so it is interpolated only
 * once both ends of the bracket are within 0.1 V of balance.
@@ -527,6 +622,12 @@ foreach n_ratio 8 12
 end
 echo "runs = $&total_runs"
 echo "offset_ps = $&offset_worst"
+* A wrong reading fails polarity_ok whatever the other runs gave.
+if (polarity_cases eq 4) or (polarity_ok eq 0)
+  echo "polarity_ok = $&polarity_ok"
+else
+  echo "zero: late read in $&polarity_cases of 4 polarity runs, so no polarity_ok"
+end
 .endc
 
 .end
