@@ -426,14 +426,14 @@ side_of() { awk -v share="$(figure "$1_meas" late_share)" 'BEGIN{print (share >=
 
 # RUN A
 # Run A starts from the preset code with a 30 ps late error, its first pulse at
-# edge 8. The error has fallen within 2 ps of its settled value by edge 10, so
-# edges 10 to 12 are judged and the reference steps at edge 14. Its first
-# error is read against where the run settles, which the aim cannot know, so
-# a run that misses the aim by more than 5 ps is aimed again from its measured
-# first error.
+# edge 8. At ss_hot one pulse leaves 0.36 of the error, so only from edge 11 is
+# it within 2 ps of its settled value; edges 11 to 13 are judged and the
+# reference steps at edge 15. The first error is read against where the run
+# settles, which the aim cannot know, so a run that misses the aim by more than
+# 5 ps is aimed again from its measured first error.
 zero_phase_ps=$(figure inject zero_phase_ps)
-run_a_cycles=18
-run_a_step=14
+run_a_cycles=19
+run_a_step=15
 run_b_cycles=13
 supply_cycles=17
 supply_edge=10
