@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. A second reading of the plan added five cases (R1 to R5). After the
 first cut locked on transistors, a second round on the plan revised for two-sided injection added
-S1 to S5 and X1. Each row gives the failing case, its severity, what the design does about it and
-the run that covers it. A bench named as not yet built is listed in the pending list of the
+S1 to S5 and X1, and a third round on the landed second cut added T1 to T6. Each row gives the
+failing case, its severity, what the design does about it and the run that covers it. A bench named as not yet built is listed in the pending list of the
 sign-off configuration.
 
 Ordinary operation
@@ -243,3 +243,68 @@ Second round: two-sided injection and the range over every crossing
        passives high, 1.71 V, 125 C).
      - ``ring`` bench rows at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C; passive crossings in the
        design notes.
+
+Third round: the landed second cut
+----------------------------------
+
+The third round read the landed netlists, benches, model and logic with their printed figures.
+Its confirmations came from a clean-clone CI run and from closed-loop runs outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With ph2 and ph0 swapped at the detector the loop bench still judged the loop locked,
+       because the transistor runs never move the code and ``locked`` did not need the toggle
+       pair. Run A started 13.5 ps from its lock point at tt, so the pull-in clause tested
+       nothing.
+     - serious
+     - ``locked`` needs a code that reads late next to the code above it reading early. Run A's
+       first pre-injection error, taken against where the run settles, is aimed again until it
+       lies within 5 ps of 30 ps (three runs at most), and must be at least halved in the
+       judged window. The zero bench reads the retimed ``late`` with the ring 30 ps late and
+       30 ps early at N = 8 and 12. The swapped copy gave ``locked = 0`` at tt (design notes).
+     - ``loop`` at every corner (rows ``lock_typical``, ``lock_corners``), ``zero``
+       through ``blocks`` (row ``detector_polarity``).
+   * - T2
+     - The detector decides on the residual that the switch leaves, so the tracking balance
+       sits at -δ/(1 - β) and changes sign where β crosses 1.
+     - serious
+     - Open. It waits for the extracted ring, which changes β and the node waveforms.
+     - Deterministic jitter at every corner and at both supply and temperature crossings.
+   * - T3
+     - Run A still carried a decaying transient in its window at ss_hot, while the model's
+       step response was taken against a mean over toggling codes.
+     - serious
+     - The step comes at edge 15, after a window (edges 11 to 13) that must lie within 2 ps of
+       its mean, or no figure is printed. The model's response is the difference of two runs
+       from the same start, with and without the step.
+     - ``loop`` at every corner (row ``model_agreement``).
+   * - T4
+     - CI repeated serial chains of block runs, 73 to 80 minutes on a 2 GHz host.
+     - serious
+     - The loop bench runs its decks on four workers, runs B try neighbouring codes side by
+       side, the detector seeds run only in the loop bench, and the injection and detector
+       rows read the blocks bench, so the standalone inject and zero decks are not run in
+       sign-off.
+     - Wall time of ``.ci/run`` on a clean clone, in the README.
+   * - T5
+     - The ring bench read its supply sensitivity from four periods, about ten times coarser
+       than the figure, and the model left out the direct timing paths through the replica
+       stage and the restorers.
+     - serious for the figure
+     - See the ring bench's supply section and the model's supply path in the design notes.
+     - ``ring`` (``supply_pct_per_v`` and its resolution), and the loop bench's vddr step
+       against the model's.
+   * - T6
+     - A code step moves the ring by up to 20 ps beyond its steady share within its cycle,
+       which fixed-code runs never see.
+     - serious
+     - Open, with T2.
+     - A ``dac_step`` bench and the jitter from a loop that toggles.

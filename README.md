@@ -9,15 +9,16 @@ once per reference cycle. A digital frequency-tracking loop trims the ring's fre
 frequency through an 8-bit current DAC until the detector sees the ring's edge at its zero.
 
 ```
- ref_in ─► pulse_gen ─pulse─► ring_osc ────────────────────────q0─► output_buffer ─► clk_out (0.5 pF)
-  100 MHz     │ refclk        replica stage ─► pulse gate (inj_en) ─► two-sided switch
-              │                             └─► copy of the gate ─pd_clk─┐
-              │               band bank, restorers         ph2, ph0 ─► phase_detector ─late─┐
-              │                 ▲ itune  ▲ b[2:0]    └─q1─► divider ─divclk─┐               │
-              ▼                 │        │                                  │               │
-         merilo_ctrl ◄──────────┼────────┼──────────────────────────────────┴───────────────┘
-   (SystemVerilog, co-simulated through d_cosim)
+            ┌ pulse_gen ──────────────┐          ┌ ring_osc ─────────────────┐
+ ref_in ──► │ squarer, replica stage, ├──gate───►│ ring, band bank, switch,  ├─q0─► output_buffer ─► clk_out
+ 100 MHz    │ pulse gate, pd_clk copy │◄─itune,──┤ restorers, tail and bias  ├─q1─► divider ─divclk─┐
+            └──┬────────┬─────────────┘   vcas   └─────────────┬─────────────┘                      │
+               │ refclk └─pd_clk─► phase_detector ◄─ph2, ph0───┘                                    │
+               │                        └─late───────────────────────────────────────────────────┐  │
+               ▼                                                                                 ▼  ▼
+         merilo_ctrl (SystemVerilog, co-simulated through d_cosim) ◄────────────────────────────────────
       dac[3:0] and fifteen segment lines ─► tune_dac ─► itune
+      inj_en ─► pulse_gen, b[2:0] ─► pulse_gen and ring_osc
 ```
 
 The logic searches the band and the DAC code by counting divclk over 64-cycle windows, then
