@@ -2,7 +2,8 @@ merilo injection phase transfer of one pulse
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
+vddr vddr_dc 0 {vdd}
+vddr_step vddr vddr_dc pwl(0 0 1 0) $ stepped in the ring supply section
 vdac vdd_dac 0 {vdd}
 vss vss 0 0
 
@@ -438,7 +439,85 @@ while i lt points
   let i = i + 1
 end
 
+* RING SUPPLY
+* Timing moves that bypass the ring's frequency, in ps per V of vddr and positive
+* when the edge is later at the higher vddr: q0's rise against the injection crossing
+* (ph0 rising through ph2) for the level restorers, and the switch gate's rise
+* against the reference edge for the replica stage. Each of the two runs holds vddr
+* 50 mV off, with vgnd started as far off its free-run level, which keeps the ring
+* within about 20 ps of the free run's phase. Both reference edges come where the
+* injection's zero puts them in lock, because the gate's delay moves by up to 0.8 ps
+* over the ring's cycle. The gate is read on the second edge, because the first
+* firing still pulls the replica's floating band plates down to their clamped level
+* and is about 12 ps slower at tt. The restorer delay is the mean over the crossings
+* from 2 ns after the first edge up to the second.
+let restorer_ps = vector(2)
+let gate_ps = vector(2)
+let supply_index = 0
+let first_edge_ps = floor((free[0] - zero_phase)*10 + 0.5)/10
+let second_edge_ps = first_edge_ps + 10000
+let supply_stop = (second_edge_ps + 800)*1e-12
+let crossing_from = (first_edge_ps + 2000)*1e-12
+let crossing_to = (second_edge_ps - 300)*1e-12
+alterparam ref_ps = $&first_edge_ps
+foreach supply_step -0.05 0.05
+  let vgnd_supply = vgnd_best + $supply_step
+  alterparam vgnd_start = $&vgnd_supply
+  reset
+  save v(q0) v(ph0) v(ph2) v(ref_in) v(xring.gate)
+  alter @vddr_step[pwl] = [ 0 $supply_step 1 $supply_step ]
+  tran 5p $&supply_stop 0 10p
+  set run_plot = $curplot
+
+  * RESTORER
+  let delay_sum = 0
+  let delay_count = 0
+  let crossing_count = 1
+  while crossing_count lt 20
+    let crossing = -1
+    meas tran crossing when v(ph0)=v(ph2) rise=$&crossing_count td=$&crossing_from
+    let q0_rise = -1
+    if (crossing gt crossing_from) and (crossing lt crossing_to)
+      meas tran q0_rise when v(q0)=$&half rise=1 td=$&crossing
+    end
+    if q0_rise gt crossing
+      let delay_sum = delay_sum + q0_rise - crossing
+      let delay_count = delay_count + 1
+      let crossing_count = crossing_count + 1
+    else
+      let crossing_count = 20
+    end
+  end
+
+  * SWITCH GATE
+  let ref_rise = -1
+  meas tran ref_rise when v(ref_in)=$&half rise=2
+  let gate_rise = -1
+  meas tran gate_rise when v(xring.gate)=$&half rise=1 td=$&ref_rise
+
+  setplot const
+  let restorer_count = {$run_plot}.delay_count
+  let second_ref = {$run_plot}.ref_rise
+  let gate_delay = {$run_plot}.gate_rise - second_ref
+  if restorer_count lt 4
+    echo "inject: fewer than 4 restorer delays at a ring supply $supply_step V off"
+    quit 1
+  end
+  if (second_ref le crossing_to) or (gate_delay le 0)
+    echo "inject: no switch gate edge after the second reference edge at a ring supply $supply_step V off"
+    quit 1
+  end
+  let restorer_ps[$&supply_index] = {$run_plot}.delay_sum/restorer_count*1e12
+  let gate_ps[$&supply_index] = gate_delay*1e12
+  destroy all
+  let supply_index = supply_index + 1
+end
+let restorer_shift_ps_per_v = (restorer_ps[1] - restorer_ps[0])/0.1
+let gate_shift_ps_per_v = (gate_ps[1] - gate_ps[0])/0.1
+
 * REPORT
+echo "restorer_shift_ps_per_v = $&restorer_shift_ps_per_v"
+echo "gate_shift_ps_per_v = $&gate_shift_ps_per_v"
 echo "search_runs = $&search_runs"
 echo "f_ghz = $&f_ghz"
 echo "band = $&band"

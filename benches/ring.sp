@@ -2,7 +2,8 @@ ring_osc band and code bench
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
+vddr vddr_dc 0 {vdd}
+vddr_step vddr vddr_dc pwl(0 0 1 0) $ stepped in the ring supply section
 vdac vdd_dac 0 {vdd}
 vss vss 0 0
 
@@ -179,6 +180,26 @@ foreach band 7 6 5 4 3 2 1 0
       if $code = 0
         set band3_low = $&freq
       end
+      if $code = 128
+        set band3_mid = $&freq
+        if freq > 0
+          meas tran bias_current avg i(vdd) from=5n to=19n
+          meas tran vgnd_avg avg v(xring.vgnd) from=5n to=19n
+          meas tran swing_low min v(ph0) from=5n to=19n
+          meas tran swing_high max v(ph0) from=5n to=19n
+          let f_mid_ghz = freq
+          let stage_delay_ps = 1e3/(6*freq)
+          let ring_power_mw = -(ring_current + bias_current)*$supply*1e3
+          let swing_v = swing_high - swing_low
+          echo "f_mid_ghz = $&f_mid_ghz"
+          echo "stage_delay_ps = $&stage_delay_ps"
+          echo "ring_power_mw = $&ring_power_mw"
+          let virtual_ground_v = vgnd_avg
+          echo "virtual_ground_v = $&virtual_ground_v"
+          echo "swing_low_v = $&swing_low"
+          echo "swing_v = $&swing_v"
+        end
+      end
       if $code = 255
         let span = $&freq/$band3_low
         set dac_span = $&span
@@ -197,6 +218,13 @@ if $failed = 0
 end
 
 * BAND 3 AT MID-CODE, RING SUPPLY STEPS
+* Both runs are identical up to a step of vddr by -50 or +50 mV at 5 ns. The bottom
+* plates of the band capacitors that are off float, and the charge they hold depends
+* on how the ring started, so runs started at each supply moved the figure by up to
+* 0.17 %/V at tt. The step kicks the cascode bias, which takes about 25 ns to
+* recover, so the period is fitted to 20 q1 rises from 30 ns on, at a fixed 10 ps
+* maximum step. The two halves of that window, each fitted alone, give the
+* resolution.
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = $supply
@@ -219,58 +247,74 @@ alter vs12 dc = 0
 alter vs13 dc = 0
 alter vs14 dc = 0
 alter vs15 dc = 0
-foreach step 0 -0.05 0.05
-  let ring_supply = $supply + $step
-  alter vddr dc = $&ring_supply
-  run
-  let start = 0
-  let stop = 0
-  meas tran start when v(q1)=$half rise=1 td=5n
-  meas tran stop when v(q1)=$half rise=5 td=5n
-  let freq = -1
-  if stop > start
-    let freq = 4/(stop - start)/1e9
-  else
-    set failed = 1
-    echo "ring: no oscillation at band 3, code 128, ring supply $&ring_supply V, $corner_temp C"
-  end
-  if $step = 0
-    if freq > 0
-      meas tran ring_current avg i(vddr) from=5n to=19n
-      meas tran bias_current avg i(vdd) from=5n to=19n
-      meas tran vgnd_avg avg v(xring.vgnd) from=5n to=19n
-      meas tran swing_low min v(ph0) from=5n to=19n
-      meas tran swing_high max v(ph0) from=5n to=19n
-      let f_mid_ghz = freq
-      let stage_delay_ps = 1e3/(6*freq)
-      let tail_ua_code128 = -ring_current*1e6
-      let ring_power_mw = -(ring_current*ring_supply + bias_current*$supply)*1e3
-      let swing_v = swing_high - swing_low
-      echo "f_mid_ghz = $&f_mid_ghz"
-      echo "stage_delay_ps = $&stage_delay_ps"
-      echo "tail_ua_code128 = $&tail_ua_code128"
-      echo "ring_power_mw = $&ring_power_mw"
-      let virtual_ground_v = vgnd_avg
-      echo "virtual_ground_v = $&virtual_ground_v"
-      echo "swing_low_v = $&swing_low"
-      echo "swing_v = $&swing_v"
+let window_rises = 20
+let half_rises = window_rises/2
+let step_stop = 30e-9 + (window_rises + 2)/($band3_mid*1e9)
+set supply_failed = 0
+if $band3_mid le 0
+  set supply_failed = 1
+end
+foreach step -0.05 0.05
+  if $supply_failed = 0
+    alter @vddr_step[pwl] = [ 0 0 5n 0 5.1n $step ]
+    tran 5p $&step_stop 0 10p
+    set run_plot = $curplot
+
+    * RISES IN THE WINDOW
+    let rise = vector(window_rises + 1)
+    let index = 0
+    while index le window_rises
+      let count = index + 1
+      let crossing = 0
+      meas tran crossing when v(q1)=$half rise=$&count td=30n
+      if crossing le 30e-9
+        set supply_failed = 1
+      end
+      if index gt 0
+        let previous = index - 1
+        if crossing le rise[$&previous]
+          set supply_failed = 1
+        end
+      end
+      let rise[$&index] = crossing
+      let index = index + 1
     end
+
+    * PERIODS
+    * Least-squares periods over the whole window, its first half and its second half.
+    let period = vector(3)
+    let part = 0
+    while part lt 3
+      let first = (part eq 2)*half_rises
+      let last = window_rises - (part eq 1)*half_rises
+      let times = rise[$&first,$&last]
+      let cycle = vector(last - first + 1)
+      let cycle_mean = mean(cycle)
+      let time_mean = mean(times)
+      let period[part] = mean((cycle - cycle_mean)*(times - time_mean))/mean((cycle - cycle_mean)^2)
+      let part = part + 1
+    end
+    setplot const
+    if $step < 0
+      let period_down = {$run_plot}.period
+    else
+      let period_up = {$run_plot}.period
+    end
+    setplot $run_plot
+    if $supply_failed = 1
+      echo "ring: fewer than 21 q1 rises after 30 ns with vddr stepped by $step V, $corner_temp C"
+    end
+    destroy all
   end
-  if $step < 0
-    set f_down = $&freq
-  end
-  if $step > 0
-    set f_up = $&freq
-  end
-  destroy all
 end
-if $f_down > 0
-  if $f_up > 0
-    let supply_pct_per_v = ln($f_up/$f_down)/0.1*100
-    echo "supply_pct_per_v = $&supply_pct_per_v"
-  end
+alter @vddr_step[pwl] = [ 0 0 1 0 ]
+if $supply_failed = 0
+  let sensitivity = ln(period_down/period_up)/0.1*100
+  let supply_pct_per_v = sensitivity[0]
+  let supply_resolution_pct_per_v = abs(sensitivity[1] - sensitivity[2])
+  echo "supply_pct_per_v = $&supply_pct_per_v"
+  echo "supply_resolution_pct_per_v = $&supply_resolution_pct_per_v"
 end
-alter vddr dc = $supply
 
 * DRIFT OVER TEMPERATURE
 * The same band and code at both ends of the temperature range, at this
