@@ -73,11 +73,18 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   if (reference.size() < first + settings.window + 2)
     throw std::runtime_error("run too short for the window");
   size_t last = reference.size() - 1;  // cycles end at reference[last]
+  if (settings.step_cycle > 0 && settings.supply_step_cycle > 0)
+    throw std::runtime_error("a reference step and a supply step in one run");
   if (settings.step_cycle > 0) {
     if (static_cast<size_t>(settings.step_cycle) >= reference.size())
       throw std::runtime_error("step after the run's end");
     // The cycle that ends on the stepped edge is stretched by the step, so the window ends one edge before.
     last = settings.step_cycle - 1;
+  }
+  if (settings.supply_step_cycle > 0) {
+    if (static_cast<size_t>(settings.supply_step_cycle + supply_settle_edges) + 3 > reference.size())
+      throw std::runtime_error("no settled reference edge after the supply step");
+    last = settings.supply_step_cycle;
   }
   if (last < first + settings.window) throw std::runtime_error("window starts before the injection");
   size_t window_start = last - settings.window;
@@ -174,6 +181,21 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
     for (size_t k = window_start; k < last; ++k) mean += before_pulse(k) / settings.window;
     for (size_t k = settings.step_cycle; k + 1 < reference.size(); ++k)
       figures.step_error_ps.push_back((before_pulse(k) - mean) * 1e12);
+  }
+
+  // SUPPLY STEP
+  // vddr steps just after reference edge K. The settled move is the mean pre-injection
+  // error over the edges from K + 9 to the last closed cycle, less the mean over the
+  // window's edges up to K. Both are read on the same grid, so the offset cancels.
+  if (settings.supply_step_cycle > 0) {
+    auto before_pulse = [&](size_t k) { return nearest_error(output, reference[k] + offset - slot, slot); };
+    size_t step = settings.supply_step_cycle;
+    double before = 0, after = 0;
+    for (size_t k = step + 1 - settings.window; k <= step; ++k) before += before_pulse(k) / settings.window;
+    int count = 0;
+    for (size_t k = step + 1 + supply_settle_edges; k + 1 < reference.size(); ++k) after += before_pulse(k), ++count;
+    figures.supply_move_ps = (after / count - before) * 1e12;
+    figures.supply_move_edges = count;
   }
 
   figures.power_mw = mean_power_mw(waves, reference[window_start], reference[last]);

@@ -23,6 +23,7 @@ struct LoopSettings {
   int n = 10;
   int window = 64;          // reference cycles judged, ending at the step or at the run's end
   int step_cycle = 0;       // reference edge from which the reference steps, 0 for none
+  int supply_step_cycle = 0;  // reference edge just before vddr steps, 0 for none
   bool fixed_offset = false;  // judge against offset_ps instead of the window's own offset
   double offset_ps = 0;
   double limit_ps = 30;     // phase error allowed at the injection instants
@@ -42,6 +43,8 @@ struct LoopFigures {
   double tie_high_ps = 0;
   double late_share = -1;    // share of the window's reference edges that find late high
   std::vector<double> step_error_ps;  // error at each injection instant from the step on
+  double supply_move_ps = 0;  // settled move of the output after the supply step, positive late
+  int supply_move_edges = 0;  // reference edges averaged after the supply step
   double ref_to_out_ps = 0;
   double power_mw = 0;
 };
@@ -49,4 +52,8 @@ struct LoopFigures {
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
                                  double threshold);
 double wrap(double value, double period);
+
+// Reference edges skipped after a supply step before the output counts as settled.
+constexpr int supply_settle_edges = 8;
+
 LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings);

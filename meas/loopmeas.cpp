@@ -10,7 +10,7 @@
 namespace {
 
 const char* usage =
-    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64] [step_cycle=K] [late=VEC] [offset_ps=X]\n";
+    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64] [step_cycle=K | supply_step_cycle=K] [late=VEC] [offset_ps=X]\n";
 
 }  // namespace
 
@@ -35,6 +35,7 @@ int main(int argc, char** argv) {
       else if (key == "vdd") settings.vdd = std::stod(value), have_vdd = true;
       else if (key == "window") settings.window = std::stoi(value);
       else if (key == "step_cycle") settings.step_cycle = std::stoi(value);
+      else if (key == "supply_step_cycle") settings.supply_step_cycle = std::stoi(value);
       else if (key == "late") waves.late = raw.at(value);
       else if (key == "offset_ps") settings.fixed_offset = true, settings.offset_ps = std::stod(value);
       else if (key == "ref") waves.reference = raw.at(value), have_ref = true;
@@ -68,6 +69,10 @@ int main(int argc, char** argv) {
     std::printf("power_mw = %.4f\n", figures.power_mw);
     for (size_t k = 0; k < figures.step_error_ps.size(); ++k)
       std::printf("step_error_ps_%zu = %.2f\n", k, figures.step_error_ps[k]);
+    if (settings.supply_step_cycle > 0) {
+      std::printf("supply_move_ps = %.2f\n", figures.supply_move_ps);
+      std::printf("supply_move_edges = %d\n", figures.supply_move_edges);
+    }
   } catch (const std::exception& error) {
     std::cerr << "loopmeas: " << error.what() << "\n";
     return 1;

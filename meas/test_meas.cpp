@@ -30,9 +30,9 @@ constexpr double step = 1e-12, edge = 20e-12, vdd = 1.8;
 constexpr double ref_period = 10e-9;
 constexpr int n = 10, cycles = 14;
 
-std::vector<double> grid() {
+std::vector<double> grid(int count = cycles) {
   std::vector<double> time;
-  for (long i = 0; i * step <= cycles * ref_period + 2e-9; ++i) time.push_back(i * step);
+  for (long i = 0; i * step <= count * ref_period + 2e-9; ++i) time.push_back(i * step);
   return time;
 }
 
@@ -50,25 +50,26 @@ std::vector<double> clock(const std::vector<double>& time, const std::vector<dou
   return value;
 }
 
-std::vector<double> reference_rises(int step_cycle = 0, double step_size = 0) {
+std::vector<double> reference_rises(int step_cycle = 0, double step_size = 0, int count = cycles) {
   std::vector<double> rises;
-  for (int k = 0; k < cycles; ++k) rises.push_back(1e-9 + k * ref_period + (step_cycle > 0 && k >= step_cycle ? step_size : 0));
+  for (int k = 0; k < count; ++k) rises.push_back(1e-9 + k * ref_period + (step_cycle > 0 && k >= step_cycle ? step_size : 0));
   return rises;
 }
 
 // Output edges: a static offset, an error per reference cycle and a pattern inside each cycle.
-std::vector<double> output_rises(std::function<double(int)> cycle_error, std::function<double(int)> pattern) {
+std::vector<double> output_rises(std::function<double(int)> cycle_error, std::function<double(int)> pattern,
+                                 int count = cycles) {
   std::vector<double> rises;
-  for (int k = 0; k < cycles; ++k)
+  for (int k = 0; k < count; ++k)
     for (int i = 0; i < n; ++i)
       rises.push_back(1e-9 + k * ref_period + 300e-12 + i * ref_period / n + cycle_error(k) + pattern(i));
   return rises;
 }
 
 LoopWaves waves(const std::vector<double>& out_rises, double lock_rise = 3e-9, double lock_fall = 1.0,
-                const std::vector<double>& ref_rises = reference_rises()) {
+                const std::vector<double>& ref_rises = reference_rises(), int count = cycles) {
   LoopWaves w;
-  w.time = grid();
+  w.time = grid(count);
   w.reference = clock(w.time, ref_rises, ref_period / 2);
   w.output = clock(w.time, out_rises, ref_period / n / 2);
   w.injection = clock(w.time, {0.5e-9}, 1.0);
@@ -167,6 +168,47 @@ int main() {
     check(shifted.step_error_ps.size() == 3 && near(shifted.step_error_ps[1], -25, 1), "error taken from the window's mean");
     e.step_cycle = 40;
     check(throws([&] { loop_figures(w, e); }), "step after the run's end fails");
+  }
+
+  // SUPPLY STEP
+  // vddr steps after reference edge 5 of 19. The output runs 30 ps late for the eight
+  // edges after the step and 5 ps late from then on, with a 6 ps pattern in every cycle
+  // and a toggle of 4 ps over two cycles that both windows hold whole. The
+  // pre-injection error at edge k is the last output edge of cycle k - 1.
+  {
+    const int count = 19, step_at = 5;
+    auto move = [](double settled) {
+      return [=](int k) {
+        double toggle = k % 2 ? -2e-12 : 2e-12;
+        if (k < step_at) return toggle;
+        return toggle + (k < step_at + supply_settle_edges ? 30e-12 : settled);
+      };
+    };
+    auto pattern = [](int i) { return i % 2 ? -3e-12 : 3e-12; };
+    auto stepped = [&](double settled) {
+      return waves(output_rises(move(settled), pattern, count), 3e-9, 1.0, reference_rises(0, 0, count), count);
+    };
+    auto s = settings();
+    s.window = 4;
+    s.supply_step_cycle = step_at;
+    auto w = stepped(5e-12);
+    auto late = loop_figures(w, s);
+    check(near(late.supply_move_ps, 5, 0.2) && late.supply_move_edges == 4, "supply step moves the output 5 ps late");
+    check(near(loop_figures(stepped(-5e-12), s).supply_move_ps, -5, 0.2), "supply step moves the output 5 ps early");
+    check(near(late.ref_to_out_ps, 303, 2.5) && late.count_ok == 1, "offset and counts from the window before the supply step");
+
+    auto short_run = s;
+    short_run.supply_step_cycle = count - supply_settle_edges - 2;
+    check(throws([&] { loop_figures(w, short_run); }), "no settled edge after the supply step fails");
+    auto no_window = s;
+    no_window.supply_step_cycle = 3;
+    check(throws([&] { loop_figures(w, no_window); }), "supply step before a whole window fails");
+    auto both = s;
+    both.step_cycle = 10;
+    check(throws([&] { loop_figures(w, both); }), "a reference step and a supply step together fail");
+    auto without = s;
+    without.supply_step_cycle = 0;
+    check(loop_figures(w, without).supply_move_edges == 0, "no supply step, no move");
   }
 
   // FIXED OFFSET AND DETECTOR DECISIONS

@@ -38,6 +38,12 @@ double Ring::frequency_ghz(int band, double code, double vddr, double temp) cons
   return std::exp(ln_f);
 }
 
+// SUPPLY TIMING
+SupplyTiming::SupplyTiming(const Parameters& parameters)
+    : pulse_ps_per_v(parameters.get("inject.gate_shift_ps_per_v")),
+      output_ps_per_v(parameters.get("inject.restorer_shift_ps_per_v")),
+      vdd(parameters.get("corner.vdd")) {}
+
 // INJECTION
 Transfer::Transfer(const Parameters& parameters) {
   int points = static_cast<int>(parameters.get("inject.points"));

@@ -17,6 +17,21 @@ struct Ring {
   double frequency_ghz(int band, double code, double vddr, double temp_c) const;
 };
 
+// SUPPLY TIMING
+// Edge moves with vddr that bypass the ring's frequency, in ps per V and positive late:
+// the switch gate against the reference edge (replica stage), and q0 against the ring's
+// own crossing (level restorers). The detector's clock comes from the same replica, so
+// it moves with the gate.
+struct SupplyTiming {
+  double pulse_ps_per_v = 0;
+  double output_ps_per_v = 0;
+  double vdd = 1.8;
+
+  explicit SupplyTiming(const Parameters& parameters);
+  double pulse_shift_ps(double vddr) const { return pulse_ps_per_v * (vddr - vdd); }
+  double output_shift_ps(double vddr) const { return output_ps_per_v * (vddr - vdd); }
+};
+
 // INJECTION
 // Phase moved by one pulse against the pre-injection error, over a whole ring period.
 class Transfer {

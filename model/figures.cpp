@@ -132,6 +132,28 @@ void supply_steps(const Blocks& blocks) {
   }
 }
 
+// SUPPLY STEP MOVE
+// The output's settled move against the reference after a +20 mV step on vddr, taken
+// as a transistor run takes it: the mean pre-injection error of the output over 64
+// edges from the ninth after the step, less its mean over the 64 edges up to the step.
+// Positive when the output moves late.
+void supply_step_move(const Blocks& blocks) {
+  const size_t span = 64, settle = 8;
+  auto loop = locked_loop(blocks, 10, 0, 300, blocks.ring.temp_c);
+  const auto& cycles = loop->cycles();
+  size_t step = cycles.size();
+  double step_ps = loop->now_ps(), vdd = blocks.ring.vdd;
+  loop->vddr = [=](double t) { return t >= step_ps ? vdd + 20e-3 : vdd; };
+  loop->run_cycles(settle + span);
+  if (cycles.size() < step + settle + span) throw std::runtime_error("supply step move run too short");
+  if (!settled(*loop, 10) || loop->status().fail) throw MissedLock("supply step move leaves no settled lock");
+
+  double before = 0, after = 0;
+  for (size_t k = step - span; k < step; ++k) before += cycles[k].output_error_ps / span;
+  for (size_t k = step + settle; k < step + settle + span; ++k) after += cycles[k].output_error_ps / span;
+  print("supply_step_move_ps", after - before);
+}
+
 // TEMPERATURE RAMP
 // Locked at -40 C, heated to 125 C in 200 us and cooled back in 200 us.
 void temperature_ramp(const Blocks& blocks) {
@@ -287,7 +309,8 @@ int main(int argc, char** argv) {
     // A run that finds no settled lock leaves its figures out, and the others still run.
     const std::vector<std::pair<std::string, void (*)(const Blocks&)>> runs = {
         {"cold start", cold_starts},     {"supply sine", supply_sine},          {"reference step", reference_step},
-        {"supply steps", supply_steps}, {"temperature ramp", temperature_ramp}};
+        {"supply steps", supply_steps}, {"supply step move", supply_step_move},
+        {"temperature ramp", temperature_ramp}};
     for (const auto& [name, run] : runs) {
       try {
         run(blocks);

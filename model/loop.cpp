@@ -121,9 +121,11 @@ bool Loop::advance_ring(double until_ps) {
 }
 
 // DIVIDER
+// Only the output edges take the restorer shift. q1 moves as much, but the logic
+// reads the divider's clock only at the reference rate.
 void Loop::ring_edge(double time_ps) {
   last_edge_ += 1;
-  cycle_edges_.push_back(time_ps);
+  cycle_edges_.push_back(time_ps + blocks_.supply.output_shift_ps(vddr(time_ps)));
 
   int n = 8 + logic_->top.n_out;
   ++divider_count_;
@@ -157,11 +159,14 @@ void Loop::evaluate() {
 
 // Injection acts on the error the ring brought to the edge, and the detector
 // decides on that same error. Its retiming flop passes the decision on at the
-// falling edge, so the logic reads it one reference cycle later.
+// falling edge, so the logic reads it one reference cycle later. A late switch
+// gate finds the ring early by as much, and so does the detector's clock.
 void Loop::reference_rise() {
   auto& top = logic_->top;
   double period_ps = 1e3 / frequency_ghz(time_ps_);
   double error_ps = -wrap(phase_, 1.0) * period_ps;
+  double supply_v = vddr(time_ps_);
+  double pulse_error_ps = error_ps - blocks_.supply.pulse_shift_ps(supply_v);
   int n = 8 + top.n_out;
 
   // CYCLE BEFORE
@@ -190,17 +195,18 @@ void Loop::reference_rise() {
   // INJECTION
   bool injected = top.inj_en;
   if (injected) {
-    phase_ += blocks_.transfer.moved_ps(error_ps, period_ps) / period_ps;
+    phase_ += blocks_.transfer.moved_ps(pulse_error_ps, period_ps) / period_ps;
     while (phase_ >= last_edge_ + 1) ring_edge(time_ps_);
   }
 
   // DETECTOR
-  late_decided_ = blocks_.detector.late(error_ps, blocks_.transfer.zero_ps(period_ps), n, dac_.code(time_ps_));
+  late_decided_ = blocks_.detector.late(pulse_error_ps, blocks_.transfer.zero_ps(period_ps), n, dac_.code(time_ps_));
 
   // LOGIC
   top.refclk = 1;
   evaluate();
-  cycles_.push_back({time_ps_, error_ps, 0, 0, 0, injected, status()});
+  double output_error_ps = error_ps + blocks_.supply.output_shift_ps(supply_v);
+  cycles_.push_back({time_ps_, error_ps, 0, 0, 0, injected, status(), output_error_ps});
   last_reference_ps_ = time_ps_;
 }
 

@@ -30,16 +30,22 @@ struct Cycle {
   int edges = 0;
   bool injected;
   Status status;          // after the logic has taken this edge
+  double output_error_ps = 0;  // the same error read on the output edge, restorer shift included
 };
 
 struct Blocks {
   Ring ring;
+  SupplyTiming supply;
   Transfer transfer;
   Detector detector;
   Parameters parameters;
 
   Blocks(const Parameters& parameters, double mismatch_ps)
-      : ring(parameters), transfer(parameters), detector(parameters, mismatch_ps), parameters(parameters) {}
+      : ring(parameters),
+        supply(parameters),
+        transfer(parameters),
+        detector(parameters, mismatch_ps),
+        parameters(parameters) {}
 };
 
 class Loop {

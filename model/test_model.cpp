@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
@@ -8,6 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "analog.hpp"
@@ -231,6 +233,8 @@ Parameters blocks() {
     p.set("inject.error_ps_" + std::to_string(k), error);
     p.set("inject.moved_ps_" + std::to_string(k), 0.5 * 1000 / (2 * M_PI) * std::sin(2 * M_PI * error / 1000));
   }
+  p.set("inject.gate_shift_ps_per_v", 120);
+  p.set("inject.restorer_shift_ps_per_v", -40);
   p.set("dac.settle_ns", 2);
   for (const char* name : {"n8_fast", "n8_slow", "n12_fast", "n12_slow"}) p.set(std::string("zero.offset_ps_") + name, 0);
   p.set("zero.offset_ps_n12_slow", 8);
@@ -247,6 +251,19 @@ void block_models() {
   check(between > 0.8 && between < 0.88, "ring between codes");
   check(near(ring.frequency_ghz(2, 128, 1.9, 27) / 0.88, std::exp(0.005), 1e-9), "ring supply sensitivity sign");
   check(near(ring.frequency_ghz(2, 128, 1.8, 192) / 0.88, 0.9, 1e-9), "ring drift over 165 C");
+
+  // 20 mV over the corner's supply moves the gate 2.4 ps late and q0 0.8 ps early.
+  SupplyTiming supply(p);
+  check(near(supply.pulse_shift_ps(1.82), 2.4, 1e-9) && near(supply.pulse_shift_ps(1.78), -2.4, 1e-9),
+        "gate shift per volt of vddr");
+  check(near(supply.output_shift_ps(1.82), -0.8, 1e-9), "restorer shift per volt of vddr");
+  check(supply.pulse_shift_ps(1.8) == 0 && supply.output_shift_ps(1.8) == 0, "no shift at the corner's supply");
+  for (const char* name : {"inject.gate_shift_ps_per_v", "inject.restorer_shift_ps_per_v", "corner.vdd"}) {
+    Parameters without;
+    for (const char* other : {"inject.gate_shift_ps_per_v", "inject.restorer_shift_ps_per_v", "corner.vdd"})
+      if (std::string(other) != name) without.set(other, 1);
+    check(throws([&] { SupplyTiming s(without); }), std::string("supply timing without ") + name + " fails");
+  }
 
   Transfer transfer(p);
   check(near(transfer.moved_ps(20, 1000), 0.5 * 1000 / (2 * M_PI) * std::sin(2 * M_PI * 0.02), 0.5),
@@ -342,27 +359,33 @@ void warm_program(const std::string& program, const std::string& typical) {
 }
 
 // MISSED LOCK
-// With the ring table 1.45 times the typical one, no band reaches down to 0.8 GHz: the
+// With the ring table scaled to start at 0.86 GHz, no band reaches down to 0.8 GHz: the
 // eight cold starts at N = 8 miss lock and read the 40 us run, while the others lock
-// and read their own time. At 0.3 times no N locks, the runs that need a settled lock
-// leave their figures out, and the program still exits 0.
+// and read their own time. Scaled to end at 0.7 GHz, no N locks, the runs that need a
+// settled lock leave their figures out, and the program still exits 0.
 struct ModelRun {
   bool exited_clean;
   std::map<std::string, std::string> figures;
   std::string errors;
 };
 
-ModelRun run_model(const std::string& program, const std::string& typical, double ring_scale) {
+// Each name in values must already be in the typical file, or the run does not count.
+ModelRun run_model(const std::string& program, const std::string& typical, double ring_scale,
+                   const std::map<std::string, double>& values = {}) {
   std::ifstream in(typical);
   std::ostringstream text;
   std::string line;
+  size_t replaced = 0;
   while (std::getline(in, line)) {
     size_t equals = line.find(" = ");
+    std::string name = equals == std::string::npos ? "" : line.substr(0, equals);
     if (line.compare(0, 7, "ring.f_") == 0 && equals != std::string::npos)
-      line = line.substr(0, equals) + " = " + std::to_string(std::stod(line.substr(equals + 3)) * ring_scale);
+      line = name + " = " + std::to_string(std::stod(line.substr(equals + 3)) * ring_scale);
+    if (values.count(name)) line = name + " = " + std::to_string(values.at(name)), ++replaced;
     text << line << "\n";
   }
   std::string parameters = write("scaled_ring", text.str());
+  if (replaced != values.size()) return {false, {}, "a value to replace is not in " + typical};
 
   std::string output = "/tmp/test_model_cold.txt", errors = "/tmp/test_model_cold_errors.txt";
   ModelRun run;
@@ -382,8 +405,21 @@ double figure(const ModelRun& run, const std::string& name) {
   return found == run.figures.end() ? -1 : std::stod(found->second);
 }
 
+// Lowest and highest frequency of the typical ring table.
+std::pair<double, double> ring_span(const std::string& typical) {
+  Parameters parameters;
+  parameters.read(typical);
+  double low = 1e9, high = 0;
+  for (int band = 0; band < 8; ++band) {
+    low = std::min(low, parameters.get("ring.f_low_ghz_band" + std::to_string(band)));
+    high = std::max(high, parameters.get("ring.f_high_ghz_band" + std::to_string(band)));
+  }
+  return {low, high};
+}
+
 void missed_lock(const std::string& program, const std::string& typical) {
-  ModelRun fast = run_model(program, typical, 1.45);
+  auto [low, high] = ring_span(typical);
+  ModelRun fast = run_model(program, typical, 0.86 / low);
   check(fast.exited_clean, "a missed cold start ends the program cleanly");
   check(figure(fast, "lock_time_us") == 40 && figure(fast, "lock_time_us_n8") == 40,
         "a missed cold start reads the run length");
@@ -398,12 +434,35 @@ void missed_lock(const std::string& program, const std::string& typical) {
   check(fast.errors.find("N = 8 not locked") != std::string::npos, "missed cold starts named on stderr");
   check(figure(fast, "supply_jitter_pp_ps") >= 0, "runs at N = 10 still give their figures");
 
-  ModelRun slow = run_model(program, typical, 0.3);
+  ModelRun slow = run_model(program, typical, 0.7 / high);
   check(slow.exited_clean, "no lock at all still ends the program cleanly");
   check(figure(slow, "cold_start_missed") == 40 && figure(slow, "lock_time_us") == 40, "every cold start missed");
   check(!slow.figures.count("supply_jitter_pp_ps") && !slow.figures.count("step_response_ps_0"),
         "runs without a settled lock leave their figures out");
   check(slow.errors.find("supply sine left out") != std::string::npos, "a figure left out is named on stderr");
+}
+
+// SUPPLY STEP MOVE
+// With the ring's frequency held off vddr, the 20 mV step moves the output only by the
+// direct terms: a gate 1000 ps/V late makes the loop follow 20 ps late, and q0 at
+// -250 ps/V reads 5 ps early. Against the same run without them the toggle cancels,
+// but for the few decisions that the gate's jump changes.
+void supply_move(const std::string& program, const std::string& typical) {
+  auto run = [&](double gate, double restorer) {
+    return run_model(program, typical, 1,
+                     {{"ring.supply_pct_per_v", 0},
+                      {"inject.gate_shift_ps_per_v", gate},
+                      {"inject.restorer_shift_ps_per_v", restorer}});
+  };
+  auto move = [](const ModelRun& run) {
+    return run.exited_clean && run.figures.count("supply_step_move_ps") ? figure(run, "supply_step_move_ps") : NAN;
+  };
+  ModelRun flat = run(0, 0);
+  double none = move(flat), gate = move(run(1000, 0)), restorer = move(run(0, -250));
+  check(std::fabs(none) < 3, "no supply path, no move beyond the toggle");
+  check(near(gate - none, 20, 1), "a late gate moves the locked output late");
+  check(near(restorer - none, -5, 0.5), "an early restorer moves the output early");
+  check(flat.exited_clean && figure(flat, "supply_jitter_pp_ps") == 0, "no supply path, no supply jitter");
 }
 
 }  // namespace
@@ -432,6 +491,7 @@ int main(int argc, char** argv) {
       for (const auto& path : typical) {
         warm_program(program, path);
         missed_lock(program, path);
+        supply_move(program, path);
       }
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;
