@@ -402,7 +402,7 @@ transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] ->
       d = d - period * int(d / period); if (d < 0) d += period
       printf "%.4f", d / 1e3 }')
   stop_ns=$(awk "BEGIN{print $(reference_edge $((cycles - 1)) "$shift") + 1}")
-  [ -z "$supply_edge" ] || supply_ns=$(awk "BEGIN{print $(reference_edge "$supply_edge" "$shift") + 1}")
+  [ -z "$supply_edge" ] || supply_ns=$(awk "BEGIN{print $(reference_edge "$supply_edge" "$shift") + 2}")
   loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" "$supply_ns" <<CONTROL
 save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr)
 tran $max_step ${stop_ns}n 0 $max_step
@@ -435,8 +435,8 @@ zero_phase_ps=$(figure inject zero_phase_ps)
 run_a_cycles=19
 run_a_step=15
 run_b_cycles=13
-supply_cycles=17
-supply_edge=10
+supply_cycles=28
+supply_edge=14
 
 # The ring inside the whole IP runs 0.5 to 1 % off the ring bench's table at
 # the same code, which is more than one pulse pulls back, so the preset moves
@@ -481,7 +481,7 @@ a_job() {  # attempt error_ps
 
 supply_job() {
   transistor_run run_supply "$code" "$supply_cycles" 0 0 "$supply_edge"
-  measure run_supply 3 0 "" "$supply_edge"
+  measure run_supply 4 0 "" "$supply_edge"
 }
 
 spawn run_a1 a_job 1 "$start_error_ps"
@@ -609,8 +609,10 @@ else
 fi
 
 # SUPPLY STEP
-# One run at run A's code, started at the zero, takes +20 mV on vddr once in
-# lock; the model takes the same step.
+# One run at run A's code, started at the zero like runs B, takes +20 mV on
+# vddr 2 ns after edge 14, once settled. Its move is the mean pre-injection
+# error from the ninth edge after the step on, less the mean over edges 11 to
+# 14, and the model's is read the same way with the same step.
 report run_supply
 echo "supply_move_ps = $(figure run_supply_meas supply_move_ps)"
 echo "model_supply_move_ps = $(figure model supply_step_move_ps)"

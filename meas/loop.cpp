@@ -186,7 +186,6 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   // error over the edges from K + 9 to the last closed cycle, less the mean over the
   // window's edges up to K. Both are read on the same grid, so the offset cancels.
   if (settings.supply_step_cycle > 0) {
-    auto before_pulse = [&](size_t k) { return nearest_error(output, reference[k] + offset - slot, slot); };
     size_t step = settings.supply_step_cycle;
     double before = 0, after = 0;
     for (size_t k = step + 1 - settings.window; k <= step; ++k) before += before_pulse(k) / settings.window;
