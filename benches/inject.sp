@@ -463,7 +463,7 @@ foreach supply_step -0.05 0.05
   let vgnd_supply = vgnd_best + $supply_step
   alterparam vgnd_start = $&vgnd_supply
   reset
-  save v(q0) v(ph0) v(ph2) v(ref_in) v(xring.gate)
+  save v(q0) v(ph0) v(ph2) v(ref_in) v(gate)
   alter @vddr_step[pwl] = [ 0 $supply_step 1 $supply_step ]
   tran 5p $&supply_stop 0 10p
   set run_plot = $curplot
@@ -492,7 +492,7 @@ foreach supply_step -0.05 0.05
   let ref_rise = -1
   meas tran ref_rise when v(ref_in)=$&half rise=2
   let gate_rise = -1
-  meas tran gate_rise when v(xring.gate)=$&half rise=1 td=$&ref_rise
+  meas tran gate_rise when v(gate)=$&half rise=1 td=$&ref_rise
 
   setplot const
   let restorer_count = {$run_plot}.delay_count

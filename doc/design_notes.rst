@@ -589,3 +589,139 @@ Model's settling run slipped at tt
    *Fix:* the settling run starts at the preset code, without the offset. Rerun on the same
    block runs at tt, the model locked and gave -51.4, -13.3 and -7.6 ps against the
    transistors' -50.2, -6.7 and -0.3 ps.
+
+Third cut: the ring cell, the lock judgement and CI time
+--------------------------------------------------------
+
+Ring cell before the layout
+   The replica stage, the pulse former and the detector clock moved from ``ring_osc`` to
+   ``pulse_gen``, so ``ring_osc`` holds only what is drawn: the ring, its tail and bias, the
+   band bank, the injection switch with its idle copies, the decaps, the restorers and the
+   detector's load copy. ``ring_osc`` exports vcas for the replica's tail filter, and the
+   switch gate now crosses the block boundary. The replica and the pulse former stay
+   schematic in ``pulse_gen``, and their devices stay matched to the ring's by size: the
+   replica's tail and cascode are half of the ring's, its NMOS 0.6 and its PMOS half of a ring
+   stage's, its fixed cap, band caps and band switches half of the ring's. A change to the
+   ring's devices must be repeated in ``pulse_gen`` by hand, and once the ring is extracted
+   the replica no longer follows the ring's wiring, so the pulse and zero benches must be
+   rerun on the extracted ring.
+
+   We checked the move at tt with the flattened netlists and four benches. The whole IP
+   flattens to the same devices, sizes, caps and connections, except that the pulse wire's
+   5 fF is now named inside ``pulse_gen``. The inject and zero benches print every figure
+   unchanged. The pulse bench moved by 0.04 ps (width 113.97 to 113.93 ps), and the old
+   circuit run in the new element order gives exactly the new figures, so that is solver
+   arithmetic. The ring bench used to hold the pulse node low through 100 ohm. It now
+   instantiates ``pulse_gen`` with the reference held low, whose driver holds the node, and
+   its figures moved by at most 3e-6 relative (band overlap 13.4988 to 13.4998 %).
+
+First error read after the pulse
+   *Symptom:* asking run A for 16 ps more starting error moved its measured first error by
+   only 5.3 ps at tt, so three runs came no nearer the asked 30 ps than 24.6 ps.
+   *Cause:* the error was read at the output edge on the reference grid, which the first
+   pulse has already partly corrected, and against the grid of the window's median edge. A
+   detuned ring settles with its pre-injection error off that grid (28 ps at tt, code 137).
+   *Fix:* every error of the loop measurement is the pre-injection error (the last output
+   edge before the reference edge), taken from its mean over the judged window, where the
+   run has settled. The first error then follows the aim one for one, and one correction
+   brings it within 5 ps (40.8 then 32.6 ps at tt).
+
+Model step response against a toggling mean
+   *Symptom:* the model against transistors on the 50 ps step read 19.6 % at tt, 30.3 % at
+   ss_hot and 24.9 % at ff_cold.
+   *Cause:* the model's loop toggles its code, and its response was taken against its mean
+   over 64 toggling cycles, while a transistor run holds one code. At ss_hot run A also still
+   carried a decaying transient in its judged window.
+   *Fix:* the model's response is the difference of two runs from the same start, one with
+   the step and one without. Run A is judged over edges 11 to 13, because one pulse leaves
+   0.36 of the error at ss_hot and edge 10 was still 3.9 ps off, and the step comes at
+   edge 15. The step is compared only when the window lies within 2 ps of its mean.
+
+Lock judged without the toggle pair
+   *Symptom:* a copy with ph2 and ph0 swapped at the detector still met ``lock_typical``.
+   *Cause:* tracking moves one code in 8 to 16 decisions, so no transistor run moves the
+   code, and ``locked`` did not need the toggle pair.
+   *Fix:* ``locked`` needs a code reading late next to the code above it reading early. The
+   swapped copy, run once outside CI through ``signoff sim signoff/merilo.toml loop --corner
+   tt`` on the bench as it now stands, read late on every code from 136 to 144 and gave
+   ``locked = 0``.
+
+Serial block runs in the loop bench
+   *Symptom:* the loop bench was one serial chain, 42 to 46 CPU minutes a corner on a 2 GHz
+   host, and the planted detector-clock fault reran the blocks bench at every corner.
+   *Fix:* ``benches/loop.sh`` runs its ngspice decks on four workers, one folder and one
+   thread each. Runs B try neighbouring codes side by side with run A, the detector's
+   mismatch seeds run only in the loop bench, and the injection and detector rows read the
+   blocks bench, so the standalone inject and zero decks do not run in sign-off.
+
+Ring supply sensitivity read before the bias settled
+   *Symptom:* the ring bench read 0.36 %/V at tt, 0.93 at ss_hot and -0.56 at ff_cold, from
+   four periods at ±50 mV, about ten times coarser than the figure.
+   *Cause:* each supply started from its own operating point. The cascode bias took 15 to
+   25 ns to recover from the start, and the bottom plates of the band caps that are off
+   float, so their charge depends on how the ring started. Separate starts moved the figure
+   by up to 0.17 %/V at tt.
+   *Fix:* two runs identical up to a ±50 mV step of vddr at 5 ns, each period a
+   least-squares fit over 20 q1 rises from 30 ns at a fixed 10 ps step. The bench prints
+   the difference of fits to the two halves of the window as the resolution.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before (%/V)
+        - After (%/V)
+        - Resolution (%/V)
+      * - tt
+        - 0.363
+        - 0.845
+        - 0.0034
+      * - ss_hot
+        - 0.927
+        - 0.580
+        - 0.022
+      * - ff_cold
+        - -0.559
+        - 0.634
+        - 0.018
+      * - ss, 1.71 V, -40 C
+        - -0.225
+        - -0.281
+        - 0.0069
+      * - ff, 1.71 V, 125 C
+        - 0.504
+        - 0.865
+        - 0.0013
+
+   The sign changes only at ss and -40 C. The resolution covers the measurement, not the
+   start: the floating plates' equilibrium over microseconds was not simulated.
+
+Supply paths that bypass the ring's frequency
+   *Symptom:* the model put vddr on the ring's frequency only.
+   *Cause:* the replica stage's PMOS is on vddr, so the switch gate moves against the
+   reference edge. The restorers are on vdd while ph0's swing follows vddr, so q0 moves
+   against the injection crossing. Injection pulls neither back.
+   *Fix:* the inject bench measures both from two runs at vddr ± 50 mV: the gate +52, +59
+   and +64 ps/V and the restorer -253, -244 and -272 ps/V at tt, ss_hot and ff_cold (positive
+   when the edge is later at the higher vddr). The model shifts the injection and the
+   detector by the first and the output by the second. At tt a +20 mV step then moves the
+   settled output by -6.1 ps in the model (-2.1 ps without these terms), and the
+   supply-induced jitter is 2.65 ps pp (0.66 ps without). The loop bench's transistor run
+   with the same step is printed beside the model's figure.
+
+Slow first firing of the replica
+   *Symptom:* at tt, pd_clk rose 12 ps later on a run's first reference edge than on later
+   ones.
+   *Cause:* the replica's band plates that are off float, and its first fall drives them
+   below vss until the off switch clamps them.
+   *Fix:* none in the design yet. The inject bench's supply section reads the gate on the
+   second edge. Every pulse run of the inject bench is still a first firing, so its transfer
+   and zero carry this offset.
+
+Phase kick on a fast vddr step
+   *Symptom:* beyond the settled sensitivity, the ring's phase moved about 3 ps per mV of
+   step within 4 ns of a vddr step.
+   *Cause:* vgnd follows vddr through its decap with a time constant of 1 to 2 ns, so the
+   ring's own supply (vddr - vgnd) steps for that time.
+   *Fix:* none yet. The model's supply steps do not carry this kick. The settled move that
+   the loop bench compares skips the eight edges after the step.
