@@ -164,11 +164,13 @@ worst_deviation=$(awk -v w="$worst" 'BEGIN{print (w < 0 ? -w : w)}')
 
 # The rows on injection and the detector zero read these, so the standalone
 # inject and zero decks need not run a second time.
+# A figure that a run did not print is named on stderr and left out, so its row
+# fails as missing while the model still runs.
 for name in beta_late beta_early stable_zeros zero_phase_ps; do
-  echo "inject_$name = $(figure inject "$name")"
+  if value=$(figure inject "$name"); then echo "inject_$name = $value"; fi
 done
 for name in offset_ps polarity_ok; do
-  echo "zero_$name = $(figure zero "$name")"
+  if value=$(figure zero "$name"); then echo "zero_$name = $value"; fi
 done
 part_time blocks
 
@@ -435,8 +437,8 @@ zero_phase_ps=$(figure inject zero_phase_ps)
 run_a_cycles=19
 run_a_step=15
 run_b_cycles=13
-supply_cycles=28
-supply_edge=14
+supply_cycles=26
+supply_edge=12
 
 # The ring inside the whole IP runs 0.5 to 1 % off the ring bench's table at
 # the same code, which is more than one pulse pulls back, so the preset moves
@@ -451,7 +453,7 @@ echo "preset_offset_codes = $moved"
 code=$((code + moved))
 echo "run_a_code = $code"
 phase_run run_a1_phase "$code"
-for name in run_a2 run_a3 run_supply; do cp run_a1_phase.log "${name}_phase.log"; done
+for name in run_a2 run_a3 run_supply run_quiet; do cp run_a1_phase.log "${name}_phase.log"; done
 part_time presets
 
 # RUNS B
@@ -479,13 +481,14 @@ a_job() {  # attempt error_ps
   measure "run_a$1" 3 "$run_a_step"
 }
 
-supply_job() {
-  transistor_run run_supply "$code" "$supply_cycles" 0 0 "$supply_edge"
-  measure run_supply 4 0 "" "$supply_edge"
+supply_job() {  # name [supply_step_edge]
+  transistor_run "$1" "$code" "$supply_cycles" 0 0 "${2:-}"
+  measure "$1" 4 0 "" "$supply_edge"
 }
 
 spawn run_a1 a_job 1 "$start_error_ps"
-spawn run_supply supply_job
+spawn run_supply supply_job run_supply "$supply_edge"
+spawn run_quiet supply_job run_quiet
 spawn "run_b$((code - 1))" b_job $((code - 1))
 spawn "run_b$((code + 1))" b_job $((code + 1))
 join
@@ -609,13 +612,15 @@ else
 fi
 
 # SUPPLY STEP
-# One run at run A's code, started at the zero like runs B, takes +20 mV on
-# vddr 2 ns after edge 14, once settled. Its move is the mean pre-injection
-# error from the ninth edge after the step on, less the mean over edges 11 to
-# 14, and the model's is read the same way with the same step.
-report run_supply
-echo "supply_move_ps = $(figure run_supply_meas supply_move_ps)"
-echo "model_supply_move_ps = $(figure model supply_step_move_ps)"
+# Two runs at run A's code, started at the zero like runs B, one of them with
+# +20 mV on vddr 2 ns after edge 12. Tracking steps the code within them, so
+# the move is the mean pre-injection error over edges 21 to 24 of the stepped
+# run less the same edges of the other, and the model reads its own the same way.
+supply_move=$(awk -v step="$(figure run_supply_meas supply_move_ps)" -v quiet="$(figure run_quiet_meas supply_move_ps)" \
+  'BEGIN{printf "%.2f", step - quiet}')
+echo "supply_move_ps = $supply_move"
+echo "model_supply_move_ps = $(figure model supply_step_early_ps)"
+echo "model_supply_settled_ps = $(figure model supply_step_move_ps)"
 
 # DETERMINISTIC JITTER WITH THE DETECTOR'S MISMATCH
 # An offset of the detector's zero moves the tracking zero, so the ring is left

@@ -132,6 +132,33 @@ void supply_steps(const Blocks& blocks) {
   }
 }
 
+// SUPPLY STEP, FIRST EDGES
+// The loop bench's transistor runs last 26 reference cycles, and tracking steps the
+// code within them, so they read the step as the mean output error over edges 9 to 12
+// after it, less the same edges of a run without the step. The model reads it the
+// same way, from two runs from the same start.
+void supply_step_early(const Blocks& blocks) {
+  const size_t settle = 8, span = 4;
+  auto loop = locked_loop(blocks, 10, 0, 300, blocks.ring.temp_c);
+  auto quiet = locked_loop(blocks, 10, 0, 300, blocks.ring.temp_c);
+  const auto& cycles = loop->cycles();
+  const auto& quiet_cycles = quiet->cycles();
+  size_t step = cycles.size();
+  if (quiet_cycles.size() != step || quiet_cycles.back().error_ps != cycles.back().error_ps)
+    throw std::runtime_error("the run without the supply step does not repeat the run with it");
+  double step_ps = loop->now_ps(), vdd = blocks.ring.vdd;
+  loop->vddr = [=](double t) { return t >= step_ps ? vdd + 20e-3 : vdd; };
+  loop->run_cycles(settle + span + 1);
+  quiet->run_cycles(settle + span + 1);
+  if (cycles.size() < step + settle + span || quiet_cycles.size() < step + settle + span)
+    throw std::runtime_error("supply step run too short");
+
+  double moved = 0;
+  for (size_t k = step + settle; k < step + settle + span; ++k)
+    moved += (cycles[k].output_error_ps - quiet_cycles[k].output_error_ps) / span;
+  print("supply_step_early_ps", moved);
+}
+
 // SUPPLY STEP MOVE
 // The output's settled move against the reference after a +20 mV step on vddr, taken
 // as a transistor run takes it: the mean pre-injection error of the output over 64
@@ -326,6 +353,7 @@ int main(int argc, char** argv) {
     const std::vector<std::pair<std::string, void (*)(const Blocks&)>> runs = {
         {"cold start", cold_starts},     {"supply sine", supply_sine},          {"reference step", reference_step},
         {"supply steps", supply_steps}, {"supply step move", supply_step_move},
+        {"supply step, first edges", supply_step_early},
         {"temperature ramp", temperature_ramp}};
     for (const auto& [name, run] : runs) {
       try {

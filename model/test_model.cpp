@@ -463,6 +463,16 @@ void supply_move(const std::string& program, const std::string& typical) {
   check(near(gate - none, 20, 1), "a late gate moves the locked output late");
   check(near(restorer - none, -5, 0.5), "an early restorer moves the output early");
   check(flat.exited_clean && figure(flat, "supply_jitter_pp_ps") == 0, "no supply path, no supply jitter");
+
+  // Nine edges after the step a late gate has pulled the output most of the way late,
+  // and the restorer's share is there at once.
+  auto early = [](const ModelRun& run) {
+    return run.exited_clean && run.figures.count("supply_step_early_ps") ? figure(run, "supply_step_early_ps") : NAN;
+  };
+  check(early(flat) == 0, "no supply path, no early move");
+  double gate_early = early(run(1000, 0));
+  check(gate_early > 10 && gate_early <= 20.5, "a late gate moves the output late within nine edges, at most its own shift");
+  check(near(early(run(0, -250)), -5, 0.1), "an early restorer moves the output early at once");
 }
 
 }  // namespace

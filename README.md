@@ -101,34 +101,51 @@ the 64 cycles that the lock flag needs alone take 16 minutes a corner. The speci
 two runs in its place, and `benches/loop.sh` makes them at every corner:
 
 - The settling run is the C++ loop model (`model/`), which wraps the Verilated logic and is
-  fitted to block runs made in the same bench at the same corner (ring table, one-pulse phase
-  transfer, detector zero, DAC settling, detector mismatch). It starts from the preset codes and
-  the transistor run's starting error, reaches the lock flag, holds it for 64 cycles and takes a
-  50 ps reference step.
+  fitted to block runs made in the same bench at the same corner (ring table and supply
+  sensitivity, one-pulse phase transfer, the switch gate's and the restorer's moves with vddr,
+  detector zero, DAC settling, detector mismatch). It starts from the preset codes and the
+  transistor run's starting error, reaches the lock flag, holds it for 64 cycles and takes a
+  50 ps reference step. Its step response is its difference from a second run from the same
+  start without the step, so the model's own code toggle drops out.
 - The transistor runs hold every block as transistors and the logic co-simulated through
   d_cosim, warm-started at the band from the ring table and the low code of the model's toggle.
   A free run at that code measures how far the ring inside the whole IP runs from the table
-  (0.5 to 1 % faster at the three corners), and the code moves by that offset. Each run starts in lock: a short run up
-  to the first pulse gives the free-running ring's q0 edges, and the reference is shifted so
-  that the first pulse finds the ring at the inject bench's zero phase plus a chosen error.
-  Run A starts 30 ps late, is judged over three cycles, and takes the 50 ps reference step.
-  Runs B start at the zero on other codes, stepping along the detector's side by 1, 2 and 4
-  codes and then halving the gap, until two neighbouring codes give detector decisions on
-  opposite sides, so both codes of the tracking toggle are measured (at most five runs B).
-  The logic spends seven reference edges in start-up, so six of them come every 2 ns. The
-  transistor runs take a 6 ps maximum step with the KLU solver, which moves no figure of run A
-  by 1 ps against a 5 ps step at any corner.
+  (0.5 to 1 % faster at the three corners), and the code moves by that offset. Each run starts
+  in lock: a short run up to the first pulse gives the free-running ring's q0 edges, and the
+  reference is shifted so that the first pulse finds the ring at the inject bench's zero phase
+  plus a chosen error.
+  - Run A asks for 30 ps late. Its first error is read against where the run settles, and a
+    run more than 5 ps off is aimed again from that error (three runs at most). It is judged
+    over edges 11 to 13 and takes the 50 ps reference step at edge 15.
+  - Runs B start at the zero on other codes: the two neighbours of run A's code side by side
+    with run A, then up to two batches of three codes further along the side where the
+    decisions point, until a code reading late sits next to the code above it reading early.
+    Those two codes are the tracking toggle.
+  - Two more runs at run A's code start at the zero, one of them taking +20 mV on vddr 2 ns
+    after edge 12.
+  - Up to four ngspice runs go at once, one thread and one folder each. The logic spends seven
+    reference edges in start-up, so six of them come every 2 ns. The transistor runs take a
+    6 ps maximum step with the KLU solver, which moves no figure of run A by 1 ps against a
+    5 ps step at any corner.
 
-`loop.locked` is 1 when the settling run locks and holds, every judged transistor cycle counts
-exactly N output cycles, the starting error is pulled within 30 ps (and at least halved), and
-the pre-injection error after the step is at least halved within two cycles. `loop.dj_pp_ps` is the time-interval error of every output edge over
-the judged cycles of the two toggle codes, peak to peak, plus β times the worst deviation of 30
-fixed-seed detector mismatch samples from the nominal offset (β the larger of the inject bench's
-two). `loop.step_error_pct` is the largest difference between the transistor and model step
-responses over the three cycles after the step, in percent of the 50 ps step. Both are the
-pre-injection error at each reference edge, taken against its mean before the step. `loop.power_mw` is taken over run A's judged cycles.
+Every error is the pre-injection error, the last output edge before a reference edge against
+its slot, taken from its mean over the judged window. `loop.locked` is 1 when the settling run
+locks and holds, every judged transistor cycle counts exactly N output cycles, run A's first
+error lies within 5 ps of 30 ps and is at least halved in its window, the error after the step
+is at least halved within two cycles, and the toggle pair is found with the late decision on
+the lower code. `loop.step_error_pct` is the largest difference between the transistor and
+model step responses over the three cycles after the step, in percent of the 50 ps step. It is
+printed only when run A's window lies within 2 ps of its mean. `loop.dj_pp_ps` is the
+time-interval error of every output edge over the judged cycles of the two toggle codes, peak to
+peak, plus β times the worst deviation of 30 fixed-seed detector mismatch samples from the
+nominal offset (β the larger of the inject bench's two). `loop.supply_move_ps` is the settled
+move of the pre-injection error after the vddr step, from the ninth edge after it on, printed
+beside the model's `model_supply_move_ps`. `loop.power_mw` is taken over run A's judged cycles.
 
-The model uses the schematic ring's supply sensitivity until the ring is extracted.
+The blocks bench runs the same ring, inject, zero and DAC decks and the model, without the
+detector's mismatch seeds, so its model takes the nominal detector. The rows on injection and
+the detector zero read the inject and zero figures that it prints. The model's supply path
+comes from the schematic ring until the ring is extracted.
 
 ## Use
 
