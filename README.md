@@ -138,9 +138,9 @@ model step responses over the three cycles after the step, in percent of the 50 
 printed only when run A's window lies within 2 ps of its mean. `loop.dj_pp_ps` is the
 time-interval error of every output edge over the judged cycles of the two toggle codes, peak to
 peak, plus β times the worst deviation of 30 fixed-seed detector mismatch samples from the
-nominal offset (β the larger of the inject bench's two). `loop.supply_move_ps` is the settled
-move of the pre-injection error after the vddr step, from the ninth edge after it on, printed
-beside the model's `model_supply_move_ps`. `loop.power_mw` is taken over run A's judged cycles.
+nominal offset (β the larger of the inject bench's two). `loop.supply_move_ps` is the move of the
+pre-injection error over edges 21 to 24, nine to twelve edges after the vddr step, against the
+run without the step, printed beside the model's `model_supply_move_ps`, read the same way. `loop.power_mw` is taken over run A's judged cycles.
 
 The blocks bench runs the same ring, inject, zero and DAC decks and the model, without the
 detector's mismatch seeds, so its model takes the nominal detector. The rows on injection and
