@@ -514,9 +514,83 @@ end
 let restorer_shift_ps_per_v = (restorer_ps[1] - restorer_ps[0])/0.1
 let gate_shift_ps_per_v = (gate_ps[1] - gate_ps[0])/0.1
 
+* LOCKED SUPPLY STEP
+* Two runs locked on every reference edge from the injection's zero, one with vddr
+* stepped 20 mV up 2 ns after edge step_edge, one without. The move is read on the
+* last injection crossing (and q0 rise) before each of the 9th to 12th edges after
+* the step, as the loop bench reads its own step, and is positive late.
+let step_edge = 6
+let read_first = step_edge + 9
+let read_count = 4
+let read_last = read_first + read_count - 1
+let step_start = (first_edge_ps + (step_edge - 1)*10000 + 2000)*1e-12
+let step_end = step_start + 100e-12
+let locked_stop = (first_edge_ps + (read_last - 1)*10000 + period_ps + 100)*1e-12
+let crossing_mean = vector(2)
+let rise_mean = vector(2)
+let locked_index = 0
+alterparam ref_ps = $&first_edge_ps
+alterparam vgnd_start = $&vgnd_best
+foreach locked_step 0 0.02
+  reset
+  save v(q0) v(ph0) v(ph2)
+  alter @vddr_step[pwl] = [ 0 0 $&step_start 0 $&step_end $locked_step ]
+  tran 5p $&locked_stop 0 10p
+  set run_plot = $curplot
+
+  * Both candidates start 1.5 ring periods ahead of the edge, and the later one
+  * that still comes before the edge is kept. The run goes on a period past the
+  * last edge, so the second candidate is always there.
+  let crossing_sum = 0
+  let rise_sum = 0
+  let read_ok = 0
+  let edge_index = read_first
+  while edge_index le read_last
+    let edge_at = (first_edge_ps + (edge_index - 1)*10000)*1e-12
+    let look_from = edge_at - 1.5*period_ps*1e-12
+    let crossing_a = -1
+    let crossing_b = -1
+    meas tran crossing_a when v(ph0)=v(ph2) rise=1 td=$&look_from
+    meas tran crossing_b when v(ph0)=v(ph2) rise=2 td=$&look_from
+    let crossing_last = crossing_a
+    if (crossing_b gt crossing_a) and (crossing_b lt edge_at)
+      let crossing_last = crossing_b
+    end
+    let rise_a = -1
+    let rise_b = -1
+    meas tran rise_a when v(q0)=$&half rise=1 td=$&look_from
+    meas tran rise_b when v(q0)=$&half rise=2 td=$&look_from
+    let rise_last = rise_a
+    if (rise_b gt rise_a) and (rise_b lt edge_at)
+      let rise_last = rise_b
+    end
+    if (crossing_last gt look_from) and (crossing_last lt edge_at) and (rise_last gt look_from) and (rise_last lt edge_at)
+      let crossing_sum = crossing_sum + crossing_last - edge_at
+      let rise_sum = rise_sum + rise_last - edge_at
+      let read_ok = read_ok + 1
+    end
+    let edge_index = edge_index + 1
+  end
+
+  setplot const
+  let locked_reads = {$run_plot}.read_ok
+  if locked_reads lt read_count
+    echo "inject: a locked edge without a crossing or q0 rise before it, ring supply stepped by $locked_step V"
+    quit 1
+  end
+  let crossing_mean[$&locked_index] = {$run_plot}.crossing_sum/read_count*1e12
+  let rise_mean[$&locked_index] = {$run_plot}.rise_sum/read_count*1e12
+  destroy all
+  let locked_index = locked_index + 1
+end
+let locked_move_ps_per_v = (crossing_mean[1] - crossing_mean[0])/0.02
+let locked_output_move_ps_per_v = (rise_mean[1] - rise_mean[0])/0.02
+
 * REPORT
 echo "restorer_shift_ps_per_v = $&restorer_shift_ps_per_v"
 echo "gate_shift_ps_per_v = $&gate_shift_ps_per_v"
+echo "locked_move_ps_per_v = $&locked_move_ps_per_v"
+echo "locked_output_move_ps_per_v = $&locked_output_move_ps_per_v"
 echo "search_runs = $&search_runs"
 echo "f_ghz = $&f_ghz"
 echo "band = $&band"
