@@ -38,12 +38,6 @@ double Ring::frequency_ghz(int band, double code, double vddr, double temp) cons
   return std::exp(ln_f);
 }
 
-// SUPPLY TIMING
-SupplyTiming::SupplyTiming(const Parameters& parameters)
-    : pulse_ps_per_v(parameters.get("inject.gate_shift_ps_per_v")),
-      output_ps_per_v(parameters.get("inject.restorer_shift_ps_per_v")),
-      vdd(parameters.get("corner.vdd")) {}
-
 // INJECTION
 Transfer::Transfer(const Parameters& parameters) {
   int points = static_cast<int>(parameters.get("inject.points"));
@@ -105,11 +99,57 @@ double Transfer::moved_ps(double error_ps, double period_ps) const {
   return scale * (y0 + (y1 - y0) * (x - x0) / (x1 - x0));
 }
 
+// The pull rises through the zero up to its strongest on either side, and the error is
+// bisected within that stretch.
+double Transfer::error_for_ps(double moved_ps, double period_ps) const {
+  const double step_ps = 1;
+  double zero = zero_ps(period_ps), low = zero, high = zero;
+  while (this->moved_ps(low, period_ps) > moved_ps) {
+    if (this->moved_ps(low - step_ps, period_ps) >= this->moved_ps(low, period_ps) || zero - low > period_ps / 2)
+      throw std::runtime_error("no error on the restoring slope moves the ring by " + std::to_string(moved_ps) + " ps");
+    low -= step_ps;
+  }
+  while (this->moved_ps(high, period_ps) < moved_ps) {
+    if (this->moved_ps(high + step_ps, period_ps) <= this->moved_ps(high, period_ps) || high - zero > period_ps / 2)
+      throw std::runtime_error("no error on the restoring slope moves the ring by " + std::to_string(moved_ps) + " ps");
+    high += step_ps;
+  }
+  for (int k = 0; k < 60; ++k) {
+    double middle = (low + high) / 2;
+    (this->moved_ps(middle, period_ps) < moved_ps ? low : high) = middle;
+  }
+  return (low + high) / 2;
+}
+
 double Transfer::strongest_ps(double period_ps) const {
   double scale = period_ps / period_ps_;
   double most = 0;
   for (double moved : moved_) most = std::max(most, std::fabs(moved));
   return scale * most;
+}
+
+// SUPPLY TIMING
+// The inject bench holds its code and locks the ring on every 10 ns reference edge,
+// and reads the crossing's move after a 20 mV step on vddr. The gate's own move
+// leaves out the injection's neutral point, which moves against the crossing too,
+// so the pulse term is fitted to that locked move instead.
+//
+// Signs: errors are positive late, and a pulse's move is positive when it pulls the
+// ring earlier. Locked at a fixed code, each pulse takes back one reference cycle's
+// detuning, moved(e - s dV) = N P - T, with e the crossing's error and s the pulse
+// term. A higher vddr shortens P, so N P - T falls and e settles earlier by the ring
+// term (about -T k / beta, k = d ln f / dV). The locked move is s plus the ring term,
+// so s is the locked move less the ring term.
+SupplyTiming::SupplyTiming(const Parameters& parameters, const Ring& ring, const Transfer& transfer)
+    : output_ps_per_v(parameters.get("inject.restorer_shift_ps_per_v")), vdd(parameters.get("corner.vdd")) {
+  const double reference_ps = 1e4, step_v = 0.02;
+  double locked_ps_per_v = parameters.get("inject.locked_move_ps_per_v");
+  double period_ps = 1e3 / parameters.get("inject.f_ghz");
+  double edges = std::round(reference_ps / period_ps);
+  double stepped_ps = period_ps * std::exp(-ring.supply_per_v * step_v);
+  double before = transfer.error_for_ps(edges * period_ps - reference_ps, period_ps);
+  double after = transfer.error_for_ps(edges * stepped_ps - reference_ps, stepped_ps);
+  pulse_ps_per_v = locked_ps_per_v - (after - before) / step_v;
 }
 
 // DETECTOR

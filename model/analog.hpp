@@ -17,21 +17,6 @@ struct Ring {
   double frequency_ghz(int band, double code, double vddr, double temp_c) const;
 };
 
-// SUPPLY TIMING
-// Edge moves with vddr that bypass the ring's frequency, in ps per V and positive late:
-// the switch gate against the reference edge (replica stage), and q0 against the ring's
-// own crossing (level restorers). The detector's clock comes from the same replica, so
-// it moves with the gate.
-struct SupplyTiming {
-  double pulse_ps_per_v = 0;
-  double output_ps_per_v = 0;
-  double vdd = 1.8;
-
-  explicit SupplyTiming(const Parameters& parameters);
-  double pulse_shift_ps(double vddr) const { return pulse_ps_per_v * (vddr - vdd); }
-  double output_shift_ps(double vddr) const { return output_ps_per_v * (vddr - vdd); }
-};
-
 // INJECTION
 // Phase moved by one pulse against the pre-injection error, over a whole ring period.
 class Transfer {
@@ -40,12 +25,28 @@ class Transfer {
   double moved_ps(double error_ps, double period_ps) const;
   double strongest_ps(double period_ps) const;  // largest pull, either sign
   double zero_ps(double period_ps) const;       // the restoring zero
+  double error_for_ps(double moved_ps, double period_ps) const;  // on the restoring slope
 
  private:
   std::vector<double> error_;
   std::vector<double> moved_;
   double period_ps_ = 0;
   double zero_ps_ = 0;
+};
+
+// SUPPLY TIMING
+// Edge moves with vddr that bypass the ring's frequency, in ps per V and positive late:
+// the injection's neutral point against the reference edge, and q0 against the ring's
+// own crossing (level restorers). The detector's clock comes from the pulse generator,
+// so it is taken to move with the pulse.
+struct SupplyTiming {
+  double pulse_ps_per_v = 0;
+  double output_ps_per_v = 0;
+  double vdd = 1.8;
+
+  SupplyTiming(const Parameters& parameters, const Ring& ring, const Transfer& transfer);
+  double pulse_shift_ps(double vddr) const { return pulse_ps_per_v * (vddr - vdd); }
+  double output_shift_ps(double vddr) const { return output_ps_per_v * (vddr - vdd); }
 };
 
 // DETECTOR

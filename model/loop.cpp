@@ -159,8 +159,8 @@ void Loop::evaluate() {
 
 // Injection acts on the error the ring brought to the edge, and the detector
 // decides on that same error. Its retiming flop passes the decision on at the
-// falling edge, so the logic reads it one reference cycle later. A late switch
-// gate finds the ring early by as much, and so does the detector's clock.
+// falling edge, so the logic reads it one reference cycle later. A late pulse
+// finds the ring early by as much, and so does the detector's clock.
 void Loop::reference_rise() {
   auto& top = logic_->top;
   double period_ps = 1e3 / frequency_ghz(time_ps_);

@@ -35,15 +35,15 @@ struct Cycle {
 
 struct Blocks {
   Ring ring;
-  SupplyTiming supply;
   Transfer transfer;
+  SupplyTiming supply;
   Detector detector;
   Parameters parameters;
 
   Blocks(const Parameters& parameters, double mismatch_ps)
       : ring(parameters),
-        supply(parameters),
         transfer(parameters),
+        supply(parameters, ring, transfer),
         detector(parameters, mismatch_ps),
         parameters(parameters) {}
 };

@@ -233,7 +233,7 @@ Parameters blocks() {
     p.set("inject.error_ps_" + std::to_string(k), error);
     p.set("inject.moved_ps_" + std::to_string(k), 0.5 * 1000 / (2 * M_PI) * std::sin(2 * M_PI * error / 1000));
   }
-  p.set("inject.gate_shift_ps_per_v", 120);
+  p.set("inject.locked_move_ps_per_v", -300);
   p.set("inject.restorer_shift_ps_per_v", -40);
   p.set("dac.settle_ns", 2);
   for (const char* name : {"n8_fast", "n8_slow", "n12_fast", "n12_slow"}) p.set(std::string("zero.offset_ps_") + name, 0);
@@ -252,19 +252,6 @@ void block_models() {
   check(near(ring.frequency_ghz(2, 128, 1.9, 27) / 0.88, std::exp(0.005), 1e-9), "ring supply sensitivity sign");
   check(near(ring.frequency_ghz(2, 128, 1.8, 192) / 0.88, 0.9, 1e-9), "ring drift over 165 C");
 
-  // 20 mV over the corner's supply moves the gate 2.4 ps late and q0 0.8 ps early.
-  SupplyTiming supply(p);
-  check(near(supply.pulse_shift_ps(1.82), 2.4, 1e-9) && near(supply.pulse_shift_ps(1.78), -2.4, 1e-9),
-        "gate shift per volt of vddr");
-  check(near(supply.output_shift_ps(1.82), -0.8, 1e-9), "restorer shift per volt of vddr");
-  check(supply.pulse_shift_ps(1.8) == 0 && supply.output_shift_ps(1.8) == 0, "no shift at the corner's supply");
-  for (const char* name : {"inject.gate_shift_ps_per_v", "inject.restorer_shift_ps_per_v", "corner.vdd"}) {
-    Parameters without;
-    for (const char* other : {"inject.gate_shift_ps_per_v", "inject.restorer_shift_ps_per_v", "corner.vdd"})
-      if (std::string(other) != name) without.set(other, 1);
-    check(throws([&] { SupplyTiming s(without); }), std::string("supply timing without ") + name + " fails");
-  }
-
   Transfer transfer(p);
   check(near(transfer.moved_ps(20, 1000), 0.5 * 1000 / (2 * M_PI) * std::sin(2 * M_PI * 0.02), 0.5),
         "late ring pulled earlier");
@@ -275,6 +262,47 @@ void block_models() {
 
   check(near(transfer.zero_ps(1000), 0, 1e-9), "restoring zero of the sine");
   check(near(transfer.zero_ps(2000), 0, 1e-9), "restoring zero scaled");
+
+  check(near(transfer.error_for_ps(transfer.moved_ps(20, 1000), 1000), 20, 1e-6), "error for a pull, late side");
+  check(near(transfer.error_for_ps(transfer.moved_ps(-35, 1000), 1000), -35, 1e-6), "error for a pull, early side");
+  check(throws([&] { transfer.error_for_ps(1.1 * transfer.strongest_ps(1000), 1000); }), "pull beyond the strongest fails");
+
+  // SUPPLY TIMING
+  // At 1 GHz the detuning is nil, and 20 mV at 5 %/V shortens the period to 999.0005 ps,
+  // so each pulse must push the ring 9.995 ps late. The sine's table has a slope of
+  // 0.4918 within 50 ps of its zero, so the ring term is -20.32 ps over 20 mV, and the
+  // pulse term is the locked move of -300 ps/V less -1016 ps/V.
+  SupplyTiming supply(p, ring, transfer);
+  double slope = 0.5 * 1000 / (2 * M_PI) * std::sin(2 * M_PI * 0.05) / 50;
+  double ring_term = (10 * 1000 * std::exp(-0.05 * 0.02) - 1e4) / slope / 0.02;
+  check(near(supply.pulse_ps_per_v, -300 - ring_term, 0.5), "pulse term is the locked move less the ring term");
+  check(near(supply.pulse_shift_ps(1.82), 0.02 * supply.pulse_ps_per_v, 1e-9) &&
+            near(supply.pulse_shift_ps(1.78), -0.02 * supply.pulse_ps_per_v, 1e-9),
+        "pulse shift per volt of vddr");
+  check(near(supply.output_shift_ps(1.82), -0.8, 1e-9), "restorer shift per volt of vddr");
+  check(supply.pulse_shift_ps(1.8) == 0 && supply.output_shift_ps(1.8) == 0, "no shift at the corner's supply");
+  for (const char* name : {"inject.locked_move_ps_per_v", "inject.restorer_shift_ps_per_v", "corner.vdd", "inject.f_ghz"}) {
+    Parameters copy;
+    for (const char* other : {"inject.locked_move_ps_per_v", "inject.restorer_shift_ps_per_v", "corner.vdd", "inject.f_ghz"})
+      if (std::string(other) != name) copy.set(other, p.get(other));
+    check(throws([&] { SupplyTiming s(copy, ring, transfer); }), std::string("supply timing without ") + name + " fails");
+  }
+
+  // Locked at a fixed code off 1 GHz, as the inject bench runs, the pulses of the model's
+  // own loop give back the locked move. Each edge takes the pulse at the error less the
+  // pulse shift, and the ring then runs one reference cycle at its stepped period.
+  Parameters detuned = p;
+  detuned.set("inject.f_ghz", 1.002);
+  Transfer detuned_transfer(detuned);
+  SupplyTiming detuned_supply(detuned, ring, detuned_transfer);
+  auto settled = [&](double vddr) {
+    double period = 1e3 / (1.002 * std::exp(0.05 * (vddr - 1.8))), error = 0;
+    for (int k = 0; k < 400; ++k)
+      error += 10 * period - 1e4 - detuned_transfer.moved_ps(error - detuned_supply.pulse_shift_ps(vddr), period);
+    return error;
+  };
+  check(near((settled(1.82) - settled(1.8)) / 0.02, -300, 0.5), "locked loop at a fixed code gives back the locked move");
+  check(!near(detuned_supply.pulse_ps_per_v, supply.pulse_ps_per_v, 20), "ring term follows the detuned slope");
 
   Detector detector(p, 3);
   check(near(detector.offset_ps(8, 0), 3, 1e-12), "detector offset with mismatch");
@@ -443,35 +471,35 @@ void missed_lock(const std::string& program, const std::string& typical) {
 }
 
 // SUPPLY STEP MOVE
-// With the ring's frequency held off vddr, the 20 mV step moves the output only by the
-// direct terms: a gate 1000 ps/V late makes the loop follow 20 ps late, and q0 at
-// -250 ps/V reads 5 ps early. Against the same run without them the toggle cancels,
-// but for the few decisions that the gate's jump changes.
+// With the ring's frequency held off vddr, the pulse term is the locked move itself, and
+// the 20 mV step moves the output only by the direct terms: a pulse 1000 ps/V late makes
+// the loop follow 20 ps late, and q0 at -250 ps/V reads 5 ps early. Against the same run
+// without them the toggle cancels, but for the few decisions that the pulse's jump changes.
 void supply_move(const std::string& program, const std::string& typical) {
-  auto run = [&](double gate, double restorer) {
+  auto run = [&](double pulse, double restorer) {
     return run_model(program, typical, 1,
                      {{"ring.supply_pct_per_v", 0},
-                      {"inject.gate_shift_ps_per_v", gate},
+                      {"inject.locked_move_ps_per_v", pulse},
                       {"inject.restorer_shift_ps_per_v", restorer}});
   };
   auto move = [](const ModelRun& run) {
     return run.exited_clean && run.figures.count("supply_step_move_ps") ? figure(run, "supply_step_move_ps") : NAN;
   };
   ModelRun flat = run(0, 0);
-  double none = move(flat), gate = move(run(1000, 0)), restorer = move(run(0, -250));
+  double none = move(flat), pulse = move(run(1000, 0)), restorer = move(run(0, -250));
   check(std::fabs(none) < 3, "no supply path, no move beyond the toggle");
-  check(near(gate - none, 20, 1), "a late gate moves the locked output late");
+  check(near(pulse - none, 20, 1), "a late pulse moves the locked output late");
   check(near(restorer - none, -5, 0.5), "an early restorer moves the output early");
   check(flat.exited_clean && figure(flat, "supply_jitter_pp_ps") == 0, "no supply path, no supply jitter");
 
-  // Nine edges after the step a late gate has pulled the output most of the way late,
+  // Nine edges after the step a late pulse has pulled the output most of the way late,
   // and the restorer's share is there at once.
   auto early = [](const ModelRun& run) {
     return run.exited_clean && run.figures.count("supply_step_early_ps") ? figure(run, "supply_step_early_ps") : NAN;
   };
   check(early(flat) == 0, "no supply path, no early move");
-  double gate_early = early(run(1000, 0));
-  check(gate_early > 10 && gate_early <= 20.5, "a late gate moves the output late within nine edges, at most its own shift");
+  double pulse_early = early(run(1000, 0));
+  check(pulse_early > 10 && pulse_early <= 20.5, "a late pulse moves the output late within nine edges, at most its own shift");
   check(near(early(run(0, -250)), -5, 0.1), "an early restorer moves the output early at once");
 }
 
