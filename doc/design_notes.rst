@@ -725,3 +725,22 @@ Phase kick on a fast vddr step
    ring's own supply (vddr - vgnd) steps for that time.
    *Fix:* none yet. The model's supply steps do not carry this kick. The settled move that
    the loop bench compares skips the eight edges after the step.
+
+Model's supply step against transistors
+   *Symptom:* the loop bench's two transistor runs at one code, with and without +20 mV on
+   vddr, put the output 10.9 ps (tt), 14.0 ps (ss_hot) and 6.2 ps (ff_cold) earlier nine to
+   twelve edges after the step, against 6.0, 0.2 and 6.2 ps in the model with the gate and
+   restorer terms.
+   *Cause:* the model left out the move of the injection's neutral point against the ring's
+   crossing. Locked at a fixed code, the inject bench's crossing moves -314 ps/V (tt), -570
+   (ss_hot) and -13 (ff_cold), where the gate and the ring's frequency predict about -47, -60
+   and +8 ps/V.
+   *Fix:* the inject bench locks the ring at its own band and code on every 10 ns edge and
+   reads the crossing's move between two runs from one start, with and without the step,
+   over the 9th to 12th edges after it. The model's pulse term is that move less its own
+   ring term, the change of the settled error at the bench's frequency. The gate term is
+   still printed as a cross-check. On the same block runs the model then reads -11.3 ps
+   (tt), -11.4 ps (ss_hot) and -6.6 ps (ff_cold). At ss_hot the model's own settled move is
+   -15.2 ps, so it approaches it more slowly than the transistors do, which was not traced.
+   The supply-induced jitter rises to 5.3, 7.2 and 3.0 ps pp. The inject bench's CPU time
+   grew by about 15 s a corner.
