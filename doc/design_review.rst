@@ -299,9 +299,15 @@ Its confirmations came from a clean-clone CI run and from closed-loop runs outsi
        than the figure, and the model left out the direct timing paths through the replica
        stage and the restorers.
      - serious for the figure
-     - See the ring bench's supply section and the model's supply path in the design notes.
-     - ``ring`` (``supply_pct_per_v`` and its resolution), and the loop bench's vddr step
-       against the model's.
+     - The ring bench reads the sensitivity from two runs stepped from one start, fitted
+       over 20 periods, with a resolution 24 to 650 times finer than the figure. The inject
+       bench reads the restorer's move and the locked crossing's move under a 20 mV step,
+       and the model's pulse term is fitted to the latter. Two transistor runs in the loop
+       bench, with and without +20 mV on vddr, give the move that the model is compared
+       with: -10.9, -14.0 and -6.2 ps against -11.3, -11.4 and -6.6 ps in scratch runs at
+       tt, ss_hot and ff_cold.
+     - ``ring`` (``supply_pct_per_v``, ``supply_resolution_pct_per_v``), ``loop``
+       (``supply_move_ps`` against ``model_supply_move_ps``).
    * - T6
      - A code step moves the ring by up to 20 ps beyond its steady share within its cycle,
        which fixed-code runs never see.
