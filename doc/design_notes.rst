@@ -744,3 +744,56 @@ Model's supply step against transistors
    -15.2 ps, so it approaches it more slowly than the transistors do, which was not traced.
    The supply-induced jitter rises to 5.3, 7.2 and 3.0 ps pp. The inject bench's CPU time
    grew by about 15 s a corner.
+
+Lost detector decisions near the zero
+   *Symptom:* the zero bench's polarity runs found no decision at ss_hot, N = 8, with the
+   ring 30 ps late. Scratch sweeps of the ring's shift lost decisions around the zero at
+   every corner (tt -10 to +5 ps, ss_hot +10 to +40 ps, ff_cold -20 ps at N = 8) and every
+   early ring from -60 to +15 ps at ss, 1.71 V, -40 C. At ff, 1.71 V, 125 C a ring 30 ps
+   early read late at N = 8 and 12.
+   *Cause:* the sense amplifier regenerates only through its input pair. Near the zero ph2
+   falls to the ring's low level during the evaluation and turns xinp off, so late_b stalls
+   at 0.6 to 0.75 V while xpn holds early_b near 1.5 V, or both stall between 0.7 and
+   0.9 V. The minimum sense inverters then pulled set_b or reset_b low late and briefly,
+   often after pd_clk fell, and the SR latch with 0.42 um pull-ups did not flip on 60 ps of
+   set_b low at ss_hot. In the loop a lost decision repeats the last one, which biased
+   tracking.
+   *Fix:* a second latch reads late_b and early_b, regenerates from its own supply, opens
+   its feet when pd_clk falls and stays powered for 0.3 to 0.55 ns after it, so a near
+   balance still resolves. The set and reset drivers switch at 0.83 to 0.95 V, the SR
+   latch devices are 1.68 um, and late_b and early_b carry 3 fF. Scratch sweeps from -60 to
+   +60 ps now write a decision at every 5 ps step and change sign once:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sign change, N = 8 (ps)
+        - Sign change, N = 12 (ps)
+      * - tt
+        - +5 to +10
+        - -15 to -10
+      * - ss_hot
+        - +15 to +20
+        - -10 to -5
+      * - ff_cold
+        - -15 to -10
+        - -20 to -15
+      * - ss, 1.71 V, -40 C
+        - -5 to 0
+        - -25 to -20
+      * - ff, 1.71 V, 125 C
+        - -20 to -15
+        - -25 to -20
+
+   The zero bench gives ``polarity_ok = 1`` at tt, ss_hot, ff_cold and both crossings, and
+   its split offset fell from 38.5, 37.9 and 44.3 ps to 24.2, 20.9 and 33.2 ps, still above
+   the 10 ps row. In loop bench runs at each corner on the new detector, outside CI, the
+   toggle moved to 133 and 134 at tt (balance 134.4), 186 and 187 at ss_hot and 101 and 102
+   at ff_cold, and the deterministic jitter fell from 31.2, 36.5 and 23.9 ps to 14.4, 23.9
+   and 15.6 ps. The detector's clk load makes pd_clk rise 4 to 6 ps later. At ss,
+   1.71 V, -40 C and N = 8 a band about 0.5 ps wide at the zero still resolves too late
+   and is lost. The detector bench's mismatch spread at ss_hot grew from a sigma of 2.5 to
+   3.4 ps (worst deviation 4.9 to 9.4 ps) and splits in two, because near a balance the
+   decision lands 0.4 to 0.5 ns after clk, close to the bench's read, and the SR latch
+   starts from whichever state the DC solution picks. tt and ff_cold moved by under 1 ps.
