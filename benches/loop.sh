@@ -554,8 +554,8 @@ if [ -n "$pair" ]; then
   current=$(run_at "$2")
   [ "$previous" = "$run_a" ] || measure "$previous" 3 0 "$offset"
   [ "$current" = "$run_a" ] || measure "$current" 3 0 "$offset"
-  report "$previous"
-  [ "$current" = "$previous" ] || report "$current"
+  [ "$previous" = "$run_a" ] || report "$previous"
+  [ "$current" = "$run_a" ] || report "$current"
   counts_ok=$(awk -v a="$(figure "${previous}_meas" count_ok)" -v b="$(figure "${current}_meas" count_ok)" 'BEGIN{print (a == 1 && b == 1) ? 1 : 0}')
   tie_low=$(awk -v a="$(figure "${previous}_meas" tie_low_ps)" -v b="$(figure "${current}_meas" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
   tie_high=$(awk -v a="$(figure "${previous}_meas" tie_high_ps)" -v b="$(figure "${current}_meas" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')

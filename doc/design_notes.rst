@@ -797,3 +797,29 @@ Lost detector decisions near the zero
    3.4 ps (worst deviation 4.9 to 9.4 ps) and splits in two, because near a balance the
    decision lands 0.4 to 0.5 ns after clk, close to the bench's read, and the SR latch
    starts from whichever state the DC solution picks. tt and ff_cold moved by under 1 ps.
+
+Planted detector-clock fault against the sense latch
+   *Symptom:* with the sense latch, the planted pd_clk fault at 0.5 um stopped the zero
+   bench at ss_hot (no split at N = 8, fast band), so the blocks bench gave no cold-start
+   figure there and the fault's run counted as no catch, although 40 cold starts missed at
+   tt and 9 at ff_cold.
+   *Cause:* the latch resolves decisions that the old amplifier lost, and the fault's late
+   pd_clk now leaves the split outside the interval that the zero bench searches at ss_hot.
+   *Fix:* the planted width is 0.6 um. Blocks runs (``signoff sim ... blocks``) with the
+   patch at each corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Width (um)
+        - Detector zero from the injection zero, worst (ps), tt / ss_hot / ff_cold
+        - Model cold starts out of lock, tt / ss_hot / ff_cold
+      * - 0.5
+        - 103 / zero bench stopped / 53
+        - 40 / none, a stop / 9
+      * - 0.6, kept
+        - 87 / 122 / 36
+        - 38 / 40 / 0
+      * - 0.8
+        - 62 / 91 / 13
+        - 5 / 0, lock time 39.9 us / 0
