@@ -29,70 +29,91 @@ equal segments whose enables are decoded in the logic and buffered like the othe
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads, unless marked model; no layout is
+Figures come from the schematic, with estimated wire loads, unless marked model. No layout is
 drawn yet. All come from one run of `.ci/run` on a clean clone of this revision (`signoff run
-signoff/merilo.toml`, benches `ring`, `inject`, `zero`, `pulse`, `divider`, `dac_carry`,
-`blocks` and `loop`).
+signoff/merilo.toml`, benches `ring`, `pulse`, `divider`, `dac_carry`, `detector`, `logic`,
+`blocks` and `loop`). The blocks bench runs the inject and zero decks and prints their figures,
+so the standalone `inject` and `zero` benches are not run in sign-off (no row reads them).
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.505 | 0.402 | 0.677 | ring |
 | Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.492 | 1.243 | 1.876 | ring |
 | Least band overlap (%) | ≥ 5 | 13.5 | 10.6 | 15.2 | ring |
-| DAC span in frequency, band 3 | 1.3 aim | 1.332 | 1.319 | 1.330 | ring |
-| Drift at band 3, code 128, -40 to 125 °C (%) | | 1.84 | 2.49 | 0.21 | ring |
-| Ring supply sensitivity (%/V) | 15 aim | 0.36 | 0.93 | -0.56 | ring |
-| Injection β, late / early | 0.5 to 1.2 | 1.00 / 0.93 | 0.78 / 0.77 | 1.19 / 1.09 | inject |
-| Restoring zeros over one ring period | 1 | 1 | 1 | 1 | inject |
-| Detector zero from the injection zero, worst (ps) | ≤ 10 | 38.5 (missed) | 37.9 (missed) | 44.3 (missed) | zero |
-| Injection pulse width at the switch gate (ps) | ≤ 200 | 114.0 | 139.9 | 92.8 | pulse |
+| Ring supply sensitivity, band 3, code 128 (%/V) | 15 aim | 0.845 | 0.580 | 0.634 | ring |
+| Injection β, late / early | 0.5 to 1.2 | 1.00 / 0.93 | 0.78 / 0.77 | 1.19 / 1.09 | blocks (inject) |
+| Restoring zeros over one ring period | 1 | 1 | 1 | 1 | blocks (inject) |
+| Detector zero from the injection zero, worst (ps) | ≤ 10 | 24.2 (missed) | 20.9 (missed) | 33.2 (missed) | blocks (zero) |
+| Detector polarity at ±30 ps, N = 8 and 12 | 1 | 1 | 1 | 1 | blocks (zero) |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 114.0 | 139.9 | 94.9 | pulse |
 | DAC carry error, worst of 30 mismatch samples (LSB) | ≤ 0.5 | 0.285 | | | dac_carry |
-| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.93 | 9.29 | 9.73 | blocks |
-| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 0.30 | 0.82 | 0.66 | blocks |
-| Deterministic jitter of the toggle (ps pp, model) | | 31.6 | 27.9 | 46.6 | blocks |
-| Detector mismatch, worst of 30 seeds from nominal (ps) | | 2.06 | 4.86 | 1.98 | blocks |
+| Detector offset, 3σ of 30 mismatch samples (ps) | stretch, none | 31.6 to 37.9 | | | detector |
+| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.79 | 8.82 | 9.75 | blocks |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 5.23 | 7.82 | 2.83 | blocks |
 | Closed loop locked (settling run and transistor cycles) | 1 | 1 | 1 | 1 | loop |
-| Transistor run A, start error to judged error (ps) | | 13.5 to 0.5 | 82.9 to 16.5 | 13.1 to -1.7 | loop |
-| Transistor step response, pre-injection error (ps) | | -51, -17, -4 | -62, -33, -20 | -48, -18, -3 | loop |
-| Model step response (ps, model) | | -51, -22, -14 | -46, -21, -12 | -47, -26, -16 | loop |
-| Model against transistors on the 50 ps step (%) | ≤ 20 | 19.6 | 30.3 (missed) | 24.9 (missed) | loop |
-| Toggle codes on transistors | | 132, 131 | 184, 185 | 103, 102 | loop |
-| Deterministic jitter on transistors (ps pp) | ≤ 30 | 31.2 (missed) | 36.5 (missed) | 23.9 | loop |
-| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 3.99 | | | loop |
-| Blocks bench, CPU time on one core of a 2 GHz Xeon (min) | | 16.2 | 16.2 | 19.7 | blocks |
-| Loop bench, CPU time on the same host (min) | 12 aim | 45.9 | 44.4 | 42.4 | loop |
+| Run A, first error asked 30 ps, after its aim runs (ps) | 25 to 35 | 31.3 | 31.1 | 31.2 | loop |
+| Transistor step response, pre-injection error (ps) | | -49.8, -8.7, -0.2 | -52.5, -15.8, -6.2 | -50.6, -14.2, -1.7 | loop |
+| Model against transistors on the 50 ps step (%) | ≤ 20 | 4.4 | 6.3 | 10.0 | loop |
+| Toggle codes on transistors (late, early) | | 133, 134 | 186, 187 | 102, 103 | loop |
+| Detector mismatch, worst of 30 seeds from nominal (ps) | | 2.86 | 9.42 | 2.01 | loop |
+| Deterministic jitter on transistors (ps pp) | ≤ 30 | 14.5 | 25.6 | 23.6 | loop |
+| Output move 9 to 12 edges after +20 mV on vddr (ps) | | -9.6 | -11.6 | -6.0 | loop |
+| The same in the model (ps, model) | | -6.4 | -22.9 | -5.1 | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.01 | | | loop |
 
 The crossings of the supply and temperature ranges are rows too: at ss, 1.71 V and -40 °C the
 bands cover 0.385 to 1.249 GHz with 12.3 % least overlap, and at ff, 1.71 V and 125 °C they
 cover 0.684 to 1.799 GHz with 14.0 %. Run once outside CI at those two points, β is 1.47 and
-1.42 (ss, -40 °C, above the 1.2 limit) and 0.61 and 0.58 (ff, 125 °C), and the detector zero
-sits -43.7 to -14.0 ps and -52.2 to -48.4 ps from the injection zero. The divider counts exactly
-8 and 12 at both band ends at every corner. The logic bench passes all 14 cases (two of them
-cases where calibration cannot succeed and the fail flag is checked), the reset test finds no
-unknown output bit, and the planted faults in the logic and the pulse chain are caught. The
-logic bench reads `tests/cases/merilo_tt.params`, made by `model/make_params.sh` from tt runs of
-an earlier ring and injection, as its first line says.
+1.42 (ss, -40 °C, above the 1.2 limit) and 0.61 and 0.58 (ff, 125 °C). With the sense latch the
+zero bench gives a polarity of 1 at both points and a detector zero 29.8 ps and 41.1 ps from
+the injection zero. The ring's supply sensitivity is read with a resolution 24 to 650 times
+finer than the figure, and it changes sign only at ss and -40 °C (-0.28 %/V). The divider
+counts exactly 8 and 12 at both band ends at every corner. The logic bench passes all 14 cases
+(two of them cases where calibration cannot succeed and the fail flag is checked), and the
+reset test finds no unknown output bit. The logic bench reads `tests/cases/merilo_tt.params`,
+made by `model/make_params.sh` from tt runs, as its first line says.
 
-A model cold start still out of lock at the end of its 40 µs run counts as 40 µs and is counted
-in `cold_start_missed`, and a model run that finds no settled lock leaves its figures out, so
-their rows fail as missing. The planted fault in the detector clock (the held-on NMOS of
-pd_clk's gate copy at 0.5 µm instead of 7.5 µm) puts the detector zero 83 to 116 ps (ss_hot)
-and 53 to 81 ps (tt) from the injection zero, and all 40 model cold starts at those corners then
-miss lock; at ff_cold the zero moves to 26 to 30 ps and the cold starts hold.
+The sense amplifier used to lose its decision near the zero at every corner, when a ring node
+fell to the ring's low level during the evaluation and turned an input device off. In the loop
+a lost decision repeats the last one, and that left the tracking toggle about three codes from
+the ring's balance. A second latch with its own supply now writes every decision (design notes,
+Lost detector decisions near the zero). The toggle sits at 133 and 134 at tt against a balance
+of 134.4, and the deterministic jitter fell from 31.2, 36.5 and 23.9 ps to 14.5, 25.6 and
+23.6 ps. That figure still comes from runs at fixed codes, so it leaves out the kick of a code
+step (T6 in the design review), and the detector still decides on what the switch leaves (T2).
+Both wait for the extracted ring. The jitter figure adds β times the worst detector mismatch
+deviation to the time-interval error of the two toggle codes.
 
-The detector resolves in 40 to 90 ps, while the switch is pulling ph2 and ph0 together, so with
-pd_clk rising with the switch gate the loop toggled four to six codes below the ring's balance.
-pd_clk's gate copy now takes its own copy of the replica's restorer and rises 23 to 35 ps ahead
-of the switch gate, which leaves the toggle about three codes below the balance at tt and ss_hot and one code above it at ff_cold. A larger lead centres tt and ss_hot but
-overshoots ff_cold, where the detector resolves faster (design notes, Detector decisions tied to
-the switch). The zero bench reads one pulse on a free-running ring and no longer predicts where
-the loop sits, and the model, which sits at the zero bench's detector zero, follows the
-transistors' step less closely at ss_hot and ff_cold. The jitter figure on transistors adds β
-times the worst detector mismatch deviation to the time-interval error of the two toggle codes.
-The loop bench stays above the 12 CPU minutes a corner that it aims at, because its block runs
-alone take 16 minutes and the toggle search up to six transistor runs on this host.
-The whole `.ci/run` took 80.6 minutes of wall time on this 8-core host, 30 of them in the
-sign-off's fault runs. Random jitter is not estimated yet. Every row not met stands in `signoff/pending`.
+The model's supply path is fitted to the inject bench's locked step (design notes, Model's
+supply step against transistors). On the same block runs the fit brought the model within
+0.5 ps of the transistors at tt and ff_cold, but the model's read nine to twelve edges after
+the step depends on its own tracking decisions, which moved with the new detector zero, so in
+this run the two differ by 3, 11 and 1 ps. The supply row uses the schematic ring until the ring
+is extracted.
+
+The planted faults are caught: the logic's dropped saturation fail, the miswired pulse chain
+(width over 5 ns) and the weak detector clock (the held-on NMOS of pd_clk's gate copy at 0.6 µm,
+which moves the detector zero 87 ps at tt and 122 ps at ss_hot and leaves 38 and 40 of the
+model's 40 cold starts out of lock there). A copy with ph2 and ph0 swapped at the detector,
+run once outside CI through the loop bench at tt, read late on every code from 136 to 144 and
+gave `locked = 0`. Random jitter is not estimated yet. Every row not met stands in
+`signoff/pending`.
+
+### Run time
+
+On this 8-core host (AMD EPYC) a whole `.ci/run` on a clean clone with an empty HOME took
+5.7 minutes of wall time, 230 s in the spec check and 74 s in the fault runs.
+
+| Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
+|---|---|---|---|
+| blocks | 1.25 to 1.38 | 1.37 to 1.63 | 5 |
+| loop | 3.45 to 3.77 | 5.77 to 6.19 | 12 |
+| logic | 0.1, once | 0.01 | none |
+
+The whole run used 33.6 CPU minutes. Each corner's loop bench is one serial chain of at most
+four parallel ngspice runs (block decks, presets, one to three batches of transistor runs, and
+the model), and its longest chain took 3.8 minutes. The bench times are taken by the bench
+itself while the whole run shares the cores, and `minutes` is about three times the longest.
 
 ## How the closed loop is judged
 
