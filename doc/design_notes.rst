@@ -655,7 +655,7 @@ Serial block runs in the loop bench
    blocks bench, so the standalone inject and zero decks do not run in sign-off. On this
    8-core host ``signoff run`` of the revision before took 14.3 minutes of wall time, with
    the loop bench alone 5.8 minutes at tt. A whole ``.ci/run`` on a clean clone now takes
-   5.7 minutes, and the loop bench 3.5 to 3.8 minutes a corner inside it.
+   5.4 minutes, and the loop bench 3.2 to 3.5 minutes a corner inside it.
 
 Ring supply sensitivity read before the bias settled
    *Symptom:* the ring bench read 0.36 %/V at tt, 0.93 at ss_hot and -0.56 at ff_cold, from

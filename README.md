@@ -102,17 +102,17 @@ gave `locked = 0`. Random jitter is not estimated yet. Every row not met stands 
 ### Run time
 
 On this 8-core host (AMD EPYC) a whole `.ci/run` on a clean clone with an empty HOME took
-5.7 minutes of wall time, 230 s in the spec check and 74 s in the fault runs.
+5.4 minutes of wall time, 216 s in the spec check and 72 s in the fault runs.
 
 | Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
 |---|---|---|---|
-| blocks | 1.25 to 1.38 | 1.37 to 1.63 | 5 |
-| loop | 3.45 to 3.77 | 5.77 to 6.19 | 12 |
+| blocks | 1.18 to 1.20 | 1.20 to 1.54 | 5 |
+| loop | 3.22 to 3.52 | 5.39 to 5.68 | 12 |
 | logic | 0.1, once | 0.01 | none |
 
-The whole run used 33.6 CPU minutes. Each corner's loop bench is one serial chain of at most
+The whole run used 31.4 CPU minutes. Each corner's loop bench is one serial chain of at most
 four parallel ngspice runs (block decks, presets, one to three batches of transistor runs, and
-the model), and its longest chain took 3.8 minutes. The bench times are taken by the bench
+the model), and its longest chain took 3.5 minutes. The bench times are taken by the bench
 itself while the whole run shares the cores, and `minutes` is about three times the longest.
 
 ## How the closed loop is judged
