@@ -132,6 +132,13 @@ void supply_steps(const Blocks& blocks) {
   }
 }
 
+// Two runs from the same start must repeat each other up to the step, so their
+// difference after it is the step's own response.
+void check_repeats(const std::vector<Cycle>& cycles, const std::vector<Cycle>& quiet_cycles, const std::string& what) {
+  if (quiet_cycles.size() != cycles.size() || quiet_cycles.back().error_ps != cycles.back().error_ps)
+    throw std::runtime_error("the run without the " + what + " does not repeat the run with it");
+}
+
 // SUPPLY STEP, FIRST EDGES
 // The loop bench's transistor runs last 26 reference cycles, and tracking steps the
 // code within them, so they read the step as the mean output error over edges 9 to 12
@@ -144,8 +151,7 @@ void supply_step_early(const Blocks& blocks) {
   const auto& cycles = loop->cycles();
   const auto& quiet_cycles = quiet->cycles();
   size_t step = cycles.size();
-  if (quiet_cycles.size() != step || quiet_cycles.back().error_ps != cycles.back().error_ps)
-    throw std::runtime_error("the run without the supply step does not repeat the run with it");
+  check_repeats(cycles, quiet_cycles, "supply step");
   double step_ps = loop->now_ps(), vdd = blocks.ring.vdd;
   loop->vddr = [=](double t) { return t >= step_ps ? vdd + 20e-3 : vdd; };
   loop->run_cycles(settle + span + 1);
@@ -298,8 +304,7 @@ int warm_settling(const Blocks& blocks, const WarmStart& start) {
   size_t quiet_first = 0, quiet_locked = 0;
   auto quiet = warm_locked(blocks, start, quiet_first, quiet_locked);
   const auto& quiet_cycles = quiet->cycles();
-  if (quiet_cycles.size() != step || quiet_cycles.back().error_ps != cycles.back().error_ps)
-    throw std::runtime_error("the run without the step does not repeat the run with it");
+  check_repeats(cycles, quiet_cycles, "step");
   loop->shift_reference(50);
   loop->run_cycles(20);
   quiet->run_cycles(20);
