@@ -21,13 +21,15 @@ include rtl/cosim.mk
 include model/model.mk
 include tests/reset/reset.mk
 include tests/logic/logic.mk
+include layout/layout.mk
 
 # TESTS
 test-meas: $(BIN)/test_meas
 	cd build && ./bin/test_meas
 
+# every configuration in signoff/; both run, and either failing fails
 signoff: all
-	signoff run signoff/merilo.toml
+	signoff run signoff/ring_osc.toml; a=$$?; signoff run signoff/merilo.toml; b=$$?; test $$a -eq 0 && test $$b -eq 0
 
 test: all test-meas test-model test-logic signoff
 

@@ -38,11 +38,11 @@ xrepitunefilter itune repitune vss sky130_fd_pr__res_high_po_0p35 l=200 $ ~200 k
 xrepvcasfilter vcas repvcas vss sky130_fd_pr__res_high_po_0p35 l=200 $ as xrepitunefilter
 xrepitunecap repitune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF, takes the kick instead of itune
 xrepvcascap repvcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xrepitunecap
-xreptail reptmid repitune vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of the ring's tail
-xrepcasc repgnd repvcas reptmid vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half of the ring's tail cascode
+xreptail reptmid repitune vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.5 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ half of the ring's tail
+xrepcasc repgnd repvcas reptmid vss sky130_fd_pr__nfet_01v8 w=108 l=0.25 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ half of the ring's tail cascode
 xrepn rep pulse repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 0.6 of a ring NMOS, see design notes
 xrepp rep pulse vddr vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of a ring PMOS
-xrepfix rep vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ half of a ring node's fixed cap
+xrepfix rep vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ with crep, half of a ring node's extracted wiring (about 30 fF)
 xrepband0 rep repbank0 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=1.23 $ half of the ring's 1C band cap
 xrepband1 rep repbank1 sky130_fd_pr__cap_mim_m3_1 w=6.02 l=1.23 $ half of the ring's 2C band cap
 xrepband2 rep repbank2 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=1.23 $ half of the ring's 4C band cap

@@ -1,27 +1,21 @@
 .subckt ring_osc gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss
 
 * TAIL BIAS
-* xdcasc copies the tail cascode onto the diode, so the 12x mirror holds with
+* xdcasc copies the tail cascode onto the diode, so the 13.5x mirror holds with
 * the tail at only 0.15 V. At ss, 1.71 V and -40 C vgnd falls to about 0.35 V.
-xdcasc itune vcas dmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1/12 of xcasc
+xdcasc itune vcas dmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1/13.5 of xcasc
 xdiode dmid itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, itune near 0.7 V at 30 uA
 xcasref pref itune vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, bias branch current
 xcasp1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, mirror only
 xcasp2 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xcasp1
 xcasd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same length as xcasc at ~20x its density, tmid ~0.17 V
-xtail tmid itune vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 12x unit, near weak inversion for a low vdsat
-xcasc vgnd vcas tmid vss sky130_fd_pr__nfet_01v8 w=192 l=0.25 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ short, saturated down to vgnd ~0.3 V
+xtail tmid itune vss vss sky130_fd_pr__nfet_01v8 w=216 l=0.5 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 13.5x unit (18 x 12 um), for the extracted ring's top band; near weak inversion
+xcasc vgnd vcas tmid vss sky130_fd_pr__nfet_01v8 w=216 l=0.25 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ as xtail; short, saturated down to vgnd ~0.3 V
 * The decap only smooths the ring's own ripple on vgnd. At 1 pF vgnd follows a
 * code or band step within a few ns.
 xdecap vgnd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ ~1 pF
 xitunecap itune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF, absorbs the kick of the replica tail in pulse_gen
 xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xitunecap
-citune itune vss 5f
-cdmid dmid vss 2f
-cpref pref vss 2f
-cvcas vcas vss 2f
-ctmid tmid vss 10f
-cvgnd vgnd vss 20f
 
 * RING
 * Inverter k drives ph(k+1). Minimum length because a 2x-length ring with
@@ -33,41 +27,29 @@ xn1 ph2 ph1 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 
 xp1 ph2 ph1 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xp0
 xn2 ph0 ph2 vgnd vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=16.08 ps=16.08 $ as xn0
 xp2 ph0 ph2 vddr vddr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xp0
-xfix0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ sets the top band, trimmed after extraction
-xfix1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as xfix0
-xfix2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as xfix0
-cph0 ph0 vss 5f
-cph1 ph1 vss 5f
-cph2 ph2 vss 5f
 
 * BAND BANK
 xband00 ph0 bank00 sky130_fd_pr__cap_mim_m3_1 w=4.22 l=1.8 $ 1C, ~17 fF
 xband01 ph0 bank01 sky130_fd_pr__cap_mim_m3_1 w=8.59 l=1.8 $ 2C
-xband02 ph0 bank02 sky130_fd_pr__cap_mim_m3_1 w=17.33 l=1.8 $ 4C
+xband02a ph0 bank02 sky130_fd_pr__cap_mim_m3_1 w=8.665 l=1.8 $ 4C in two plates, so the slice stays as narrow as the 2C
+xband02b ph0 bank02 sky130_fd_pr__cap_mim_m3_1 w=8.665 l=1.8 $ second half of 4C
 xsw00 bank00 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron*C well under a stage delay
 xsw01 bank01 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x xsw00
 xsw02 bank02 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xsw00
 xband10 ph1 bank10 sky130_fd_pr__cap_mim_m3_1 w=4.22 l=1.8 $ as xband00
 xband11 ph1 bank11 sky130_fd_pr__cap_mim_m3_1 w=8.59 l=1.8 $ as xband01
-xband12 ph1 bank12 sky130_fd_pr__cap_mim_m3_1 w=17.33 l=1.8 $ as xband02
+xband12a ph1 bank12 sky130_fd_pr__cap_mim_m3_1 w=8.665 l=1.8 $ as xband02a
+xband12b ph1 bank12 sky130_fd_pr__cap_mim_m3_1 w=8.665 l=1.8 $ as xband02b
 xsw10 bank10 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw00
 xsw11 bank11 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw01
 xsw12 bank12 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw02
 xband20 ph2 bank20 sky130_fd_pr__cap_mim_m3_1 w=4.22 l=1.8 $ as xband00
 xband21 ph2 bank21 sky130_fd_pr__cap_mim_m3_1 w=8.59 l=1.8 $ as xband01
-xband22 ph2 bank22 sky130_fd_pr__cap_mim_m3_1 w=17.33 l=1.8 $ as xband02
+xband22a ph2 bank22 sky130_fd_pr__cap_mim_m3_1 w=8.665 l=1.8 $ as xband02a
+xband22b ph2 bank22 sky130_fd_pr__cap_mim_m3_1 w=8.665 l=1.8 $ as xband02b
 xsw20 bank20 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw00
 xsw21 bank21 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw01
 xsw22 bank22 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw02
-cbank00 bank00 vss 1f
-cbank01 bank01 vss 1f
-cbank02 bank02 vss 1f
-cbank10 bank10 vss 1f
-cbank11 bank11 vss 1f
-cbank12 bank12 vss 1f
-cbank20 bank20 vss 1f
-cbank21 bank21 vss 1f
-cbank22 bank22 vss 1f
 
 * INJECTION SWITCH
 * Across xn2/xp2, acting where ph2 falls and ph0 rises near 0.7 V: a late ring
@@ -78,15 +60,12 @@ cbank22 bank22 vss 1f
 * Its gate is ph1 itself because the restored q1 lags ph1 by 100 to 200 ps.
 * The idle copies close the loop ph0-ph1-ph2, so every node carries two
 * switch diffusions and one series gate.
-xinj ph2 gate injmid vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with xinjser, beta under 1 with a ~100 ps pulse
-xinjser injmid ph1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xinj
-xidle0 ph0 vss idlemid0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinj, held off
-xidleser0 idlemid0 ph2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinjser
-xidle1 ph1 vss idlemid1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinj, held off
-xidleser1 idlemid1 ph0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinjser
-cinjmid injmid vss 1f
-cidlemid0 idlemid0 vss 1f
-cidlemid1 idlemid1 vss 1f
+xinj ph2 gate injmid vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ with xinjser, beta near 0.8 at tt on the extracted ring, under 1.2 at ff_cold
+xinjser injmid ph1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ as xinj
+xidle0 ph0 vss idlemid0 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ copy of xinj, held off
+xidleser0 idlemid0 ph2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ copy of xinjser
+xidle1 ph1 vss idlemid1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ copy of xinj, held off
+xidleser1 idlemid1 ph0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ copy of xinjser
 
 * LEVEL RESTORERS
 * The ring's low level is vgnd, not vss. The first inverter's NMOS sits
@@ -105,12 +84,6 @@ xra2 qa2 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xrp2 qa2 ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrp0
 xrb2 q2 qa2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
 xrq2 q2 qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
-cqa0 qa0 vss 2f
-cqa1 qa1 vss 2f
-cqa2 qa2 vss 2f
-cq0 q0 vss 10f
-cq1 q1 vss 10f
-cq2 q2 vss 10f
 xdetload vss ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the detector's xinp
 
 .ends
