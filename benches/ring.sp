@@ -1,4 +1,10 @@
 ring_osc band and code bench
+* FIXTURES
+* The DAC and the pulse driver around the ring. Where they are listed cells
+* (signoff/merilo.toml) signoff hands over its own netlists and drops these
+* copies; signoff/ring_osc.toml lists the ring alone and keeps them.
+.include $ROOT/spice/pulse_gen.spice
+.include $ROOT/spice/tune_dac.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

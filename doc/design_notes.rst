@@ -826,3 +826,146 @@ Planted detector-clock fault against the sense latch
       * - 0.8
         - 62 / 91 / 13
         - 5 / 0, lock time 39.9 us / 0
+
+Fourth cut: the ring's layout
+-----------------------------
+
+``layout/ring_osc.py`` draws ``ring_osc`` with gdstk: three equal slices of 14.6 um, each an
+inverter with its injection pair, restorer and band bank, with the tail and bias to their left
+and the three MIM decaps beside the bias. The ring nodes run on three met3 tracks of equal
+length through the slices. Every check below was run with ``signoff run signoff/ring_osc.toml``
+(Magic and KLayout DRC, netgen LVS, Magic's capacitance extraction) or ``signoff sim`` on the
+configurations named; figures come from the extracted ring unless marked schematic.
+
+DRC rules met while drawing
+   .. list-table::
+      :header-rows: 1
+
+      * - Rule
+        - Where
+        - Fix
+      * - met3.2, 0.3 um
+        - notches between 0.5 um via2 pads on a 0.4 um met3 track
+        - tracks as wide as the pad, 0.5 um
+      * - met2.2, 0.14 um
+        - the same notch on 0.3 um met2 stubs; the vcas stub under the pref wire
+        - met2 stubs 0.37 um; the vcas stub ends flush at its via
+      * - capm.11, 1.34 um
+        - a MIM's plate 1.26 um from the next band row's bottom plate
+        - band rows 3.4 um apart
+      * - LU.2, 15 um
+        - the cascodes 13 to 27 um above the substrate tap
+        - a tap column beside them
+      * - ct.4 (KLayout only)
+        - mcon rows on the taps longer than their li
+        - li spans the mcon row
+
+   LVS matched on the first extraction; the layout fault below is the check that it can miss.
+
+Estimated wire loads out, extracted wiring in
+   The schematic's estimated wire caps (1 to 20 fF a node) left ``ring_osc``, so LVS compares
+   devices only. The first extraction, with a vss shield beside each ring track and slices
+   23.2 um wide (set by the 17.33 um 4C capacitor), gave 34.2, 35.7 and 34.9 fF of wiring on
+   ph0, ph1 and ph2 (14.8 to 15.6 fF of it to vss) against the 5 fF estimate. The shields added
+   4 fF a node and left the same 1.5 fF between ph1 and the others as the unshielded tracks,
+   so they were dropped and the tracks spaced 1.8 um apart. The 4C capacitor became two 2C
+   plates on one switch, which brought the slice to 14.6 um and the tracks to 39 um. The
+   drawn ring now carries 28.7, 30.3 and 29.2 fF of wiring a node; ph1 also carries the
+   detector's load copy and its stub.
+
+Frequency shift on extraction
+   *Symptom:* the first extracted ring ran from 0.428 to 1.138 GHz at tt, against 0.505 to
+   1.492 GHz on the schematic (0.85 and 0.76 of it), so the top band missed 1.2 GHz at ss_hot
+   and at ss, 1.71 V and -40 C by about 17 %.
+   *Cause:* 30 fF of wiring a node where the schematic carried 5 fF, on a current-starved
+   ring whose frequency goes as tail current over node charge.
+   *Fix:* the fixed caps xfix0 to xfix2 (2.75 um square, about 16 fF a node), kept for this
+   trim, were removed (0.471 to 1.380 GHz at tt), and the tail and its cascode went from 192
+   to 216 um, a 13.5x mirror. Ring bench on the extracted ring (``signoff sim
+   signoff/ring_osc.toml ring``, and ``--at`` for the crossings), before the switch resize:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Lowest (GHz)
+        - Highest (GHz)
+        - Least overlap (%)
+      * - tt
+        - 0.519
+        - 1.508
+        - 14.1
+      * - ss_hot
+        - 0.423
+        - 1.314
+        - 10.6
+      * - ff_cold
+        - 0.667
+        - 1.793
+        - 16.9
+      * - ss, 1.71 V, -40 C
+        - 0.401
+        - 1.305
+        - 12.5
+      * - ff, 1.71 V, 125 C
+        - 0.695
+        - 1.778
+        - 14.8
+
+   The bands and the DAC stay where they were: 1.0 GHz falls in band 5 or 6 near mid-code at
+   every corner, and the DAC spans 1.32 to 1.34 of a band.
+
+Injection β on the extracted ring
+   *Symptom:* with the 5 um switch, β was 0.98 and 0.92 at tt, 0.77 and 0.77 at ss_hot and
+   1.154 and 1.018 at ff_cold, 4 % from the 1.2 limit (blocks bench, ``signoff sim
+   signoff/merilo.toml blocks``); on the schematic ring it had been 1.186 there.
+   *Cause:* the switch's pull follows device strength, while the ring current is trimmed to
+   frequency, so β spreads 1.5 times from ss_hot to ff_cold.
+   *Fix:* the switch, its series device and the idle copies went to 4.2 um: β 0.70 to 1.05.
+   The loop bench then gave 30.3 ps of deterministic jitter at ss_hot, since a weaker pull
+   leaves more of each code step's drift, so the switch went back up to 4.6 um: β 0.73 to
+   1.10, and 17.0 to 28.7 ps of jitter (loop bench at the three corners). The jitter figure
+   still comes from runs at fixed codes, and its margin at ss_hot is small.
+
+Replica stage after extraction
+   The replica in ``pulse_gen`` stays schematic and is sized to half a ring stage. Its tail
+   and cascode went to 108 um, half of the new tail, and its fixed cap from 1.9 to 2.2 um
+   square, so that with its 3 fF estimate it stands for half of a ring node's extracted
+   wiring. Run together with the 4.6 um switch, the detector zero moved from 20.9 to 21.1 ps
+   at tt and polarity held; the replica's NMOS stays at 0.6 of a ring NMOS (pending list).
+
+Crossings on the extracted ring
+   Loop bench once outside CI (``signoff sim signoff/merilo.toml loop --corner ss_hot --at
+   temp=-40`` and ``--corner ff_cold --at temp=125 --at vdd=1.71``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - β late / early
+        - Detector zero (ps)
+        - Polarity
+        - Locked
+        - Jitter (ps pp)
+        - Model step error (%)
+      * - ss, 1.71 V, -40 C
+        - 1.35 / 1.32
+        - 29.0
+        - 1
+        - 1
+        - 30.0
+        - 10.6
+      * - ff, 1.71 V, 125 C
+        - 0.57 / 0.55
+        - 40.0
+        - 1
+        - 1
+        - 28.7
+        - not compared (run A's window spread 2.1 ps)
+
+   β at ss and -40 C is still above 1.2 (1.47 on the schematic ring) and stays pending.
+
+Layout fault
+   ``tests/faults/layout_band_via_missing.patch`` leaves out the via stack between the 2C band
+   switch's drain and its capacitor's bottom plate on the ph1 slice. ``signoff run
+   signoff/ring_osc.toml`` catches it in LVS.

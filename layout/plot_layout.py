@@ -42,7 +42,7 @@ def main():
         view.insert_layer(view.end_layers(), p)
     view.max_hier()
     view.zoom_box(db.DBox(bb.left - 2, bb.bottom - 8, bb.right + 2, bb.top + 2))
-    view.save_image(png, 1200, 700)
+    view.save_image(png, 1000, 560)
 
 
 if __name__ == "__main__":

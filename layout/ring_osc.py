@@ -5,10 +5,12 @@ spice/ring_osc.spice. Writes build/layout/ring_osc.gds.
 Plan, x to the right, y up (um):
   x < 0     bias stack (tail, cascode, diode, mirrors); MIM decaps left and above
   x >= 0    three equal slices, WS wide; slice k holds inverter k (ph_k -> ph_k+1),
-            injection pair k across it, restorer k, band bank k and fixed cap k
+            the injection pair across it (the switch on slice 2, idle copies on
+            0 and 1), restorer k and band bank k, each capacitor beside its switch
   rows      substrate tap | NMOS | ring tracks (met3) | PMOS | supply rails | bank
-Ring nodes ph0..ph2 run on three met3 tracks of equal length through all
-slices; each slice drops to them on met2, so every node sees the same stubs.
+Ring nodes ph0..ph2 run on three met3 tracks of equal length, 1.8 um apart,
+through all slices; each slice drops to them on met2 in the same places, so
+every node sees the same stubs.
 """
 import os
 import sys
@@ -206,13 +208,12 @@ Y_PTAP = (0.30, 0.71)           # substrate tap strip
 YN = 2.0                        # NMOS diffusion bottom
 VGND = (0.90, 1.30)             # met2 virtual-ground rail under the NMOS sources
 TRACK = {"ph0": 6.0, "ph1": 7.8, "ph2": 9.6, "gate": 4.5}
-SHIELD = []
 YP = 11.0                       # PMOS diffusion bottom
 NTAP = (15.90, 16.31)
 RAIL = {"vddr": 17.2, "vdd": 18.0}
 ROW = [19.6, 23.0, 26.4]        # band switch diffusion bottoms, rows b0..b2
 W_INJ = 4.6                     # injection switch and its series device
-CAPX = 5.0                      # band and fixed capacitors' left edge
+CAPX = 5.0                      # band capacitors' left edge
 BAND = [(4.22, 1.8, 1, 1, 1), (8.59, 1.8, 2, 2, 1), (8.665, 1.8, 4, 4, 2)]  # w, l, switch w, fingers, caps
 
 def slice_(d, k, X):
@@ -320,10 +321,6 @@ def ring(d):
     x0t, x1t = 1.8, 2 * WS + 10.6
     for net in ("ph0", "ph1", "ph2"):
         d.wire("m3", [(x0t, TRACK[net]), (x1t, TRACK[net])], W3)
-    for y in SHIELD:
-        d.wire("m3", [(0.3, y), (x1t + 0.5, y)], 0.3)
-        for k in range(3):
-            d.via(k * WS + 0.3, y, "m1", "m3")
     d.rect("m2", -2.5, VGND[0], 2 * WS + 8.0, VGND[1])
     for net in ("vddr", "vdd"):
         d.wire("m2", [(-1.0, RAIL[net]), (x1, RAIL[net])], 0.4)
