@@ -109,8 +109,11 @@ bench_time() {
 # A bench deck runs here as signoff runs it: its title line, the corner's header
 # and the cells, then the rest of the deck.
 run_deck() {  # name deck [header]
+  # The netlist holds every cell, so a deck's own fixture copies of them are
+  # dropped, as signoff drops them for its listed cells.
   local name=$1 deck=$2 head=${3:-$header}
-  { head -n 1 "$root/$deck"; echo ".include $head"; echo ".include $netlist"; tail -n +2 "$root/$deck"; } > "$name.sp"
+  { head -n 1 "$root/$deck"; echo ".include $head"; echo ".include $netlist"
+    tail -n +2 "$root/$deck" | grep -v '^\.include \$ROOT/spice/'; } > "$name.sp"
   simulate "$name" "$deck"
 }
 
