@@ -229,9 +229,10 @@ end
 * plates of the band capacitors that are off float, and the charge they hold depends
 * on how the ring started, so runs started at each supply moved the figure by up to
 * 0.17 %/V at tt. The step kicks the cascode bias, which takes about 25 ns to
-* recover, so the period is fitted to 20 q1 rises from 30 ns on, at a fixed 10 ps
-* maximum step. The two halves of that window, each fitted alone, give the
-* resolution.
+* recover on the schematic ring and longer on the extracted one (a window from
+* 30 ns gave a resolution only 3.3 times finer than the figure at ss_hot), so
+* the period is fitted to 20 q1 rises from 60 ns on, at a fixed 10 ps maximum
+* step. The two halves of that window, each fitted alone, give the resolution.
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = $supply
@@ -256,7 +257,7 @@ alter vs14 dc = 0
 alter vs15 dc = 0
 let window_rises = 20
 let half_rises = window_rises/2
-let step_stop = 30e-9 + (window_rises + 2)/($band3_mid*1e9)
+let step_stop = 60e-9 + (window_rises + 2)/($band3_mid*1e9)
 set supply_failed = 0
 if $band3_mid le 0
   set supply_failed = 1
@@ -273,8 +274,8 @@ foreach step -0.05 0.05
     while index le window_rises
       let count = index + 1
       let crossing = 0
-      meas tran crossing when v(q1)=$half rise=$&count td=30n
-      if crossing le 30e-9
+      meas tran crossing when v(q1)=$half rise=$&count td=60n
+      if crossing le 60e-9
         set supply_failed = 1
       end
       if index gt 0
@@ -309,7 +310,7 @@ foreach step -0.05 0.05
     end
     setplot $run_plot
     if $supply_failed = 1
-      echo "ring: fewer than 21 q1 rises after 30 ns with vddr stepped by $step V, $corner_temp C"
+      echo "ring: fewer than 21 q1 rises after 60 ns with vddr stepped by $step V, $corner_temp C"
     end
     destroy all
   end

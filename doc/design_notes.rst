@@ -912,8 +912,18 @@ Frequency shift on extraction
         - 1.778
         - 14.8
 
-   The bands and the DAC stay where they were: 1.0 GHz falls in band 5 or 6 near mid-code at
-   every corner, and the DAC spans 1.32 to 1.34 of a band.
+Ring supply sensitivity on the extracted ring
+   *Symptom:* the ring bench read -0.253 %/V at ss_hot with a resolution of 0.076 %/V, only
+   3.3 times finer than the figure, where ten times is asked.
+   *Cause:* after the +-50 mV vddr step the cascode bias recovers more slowly on the extracted
+   ring, so the two halves of the fitting window, from 30 ns on, still differed.
+   *Fix:* the window starts at 60 ns: -0.220 %/V with a resolution of 0.0023 %/V at ss_hot,
+   and 22 and 134 times finer than the figure at tt and ff_cold (ring bench, ``signoff sim
+   signoff/ring_osc.toml ring``). 40 rises from 60 ns gave -0.224 %/V at ss_hot.
+
+   The bands and the DAC stay where they were: the loop bench's preset for 1.0 GHz is band 5,
+   code 116 at tt, band 6, code 124 at ss_hot and band 3, code 125 at ff_cold, near mid-code
+   at every corner, and the DAC spans 1.32 to 1.34 of a band.
 
 Injection β on the extracted ring
    *Symptom:* with the 5 um switch, β was 0.98 and 0.92 at tt, 0.77 and 0.77 at ss_hot and

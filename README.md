@@ -29,75 +29,84 @@ equal segments whose enables are decoded in the logic and buffered like the othe
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads, unless marked model. No layout is
-drawn yet. All come from one run of `.ci/run` on a clean clone of this revision (`signoff run
-signoff/merilo.toml`, benches `ring`, `pulse`, `divider`, `dac_carry`, `detector`, `logic`,
-`blocks` and `loop`). The blocks bench runs the inject and zero decks and prints their figures,
-so the standalone `inject` and `zero` benches are not run in sign-off (no row reads them).
+The ring oscillator is drawn (`layout/ring_osc.py`, picture in `doc/ring_osc_layout.png`) and
+every bench that holds it simulates its extraction; the other blocks are schematics with
+estimated wire loads. The extracted columns come from one run of `.ci/run` on a clean clone of
+this revision (`signoff run` on `signoff/ring_osc.toml` and `signoff/merilo.toml`). The
+schematic columns are the previous revision's clean-clone run, on the ring before it was drawn
+(5 um injection switch, 192 um tail, fixed caps and estimated wire loads), and are kept for
+comparison. Figures marked model come from the C++ loop model fitted to that run's block
+benches. The blocks bench runs the inject and zero decks and prints their figures, so the
+standalone `inject` and `zero` benches are not run in sign-off (no row reads them).
 
-| Figure | Limit | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.505 | 0.402 | 0.677 | ring |
-| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.492 | 1.243 | 1.876 | ring |
-| Least band overlap (%) | ≥ 5 | 13.5 | 10.6 | 15.2 | ring |
-| Ring supply sensitivity, band 3, code 128 (%/V) | 15 aim | 0.845 | 0.580 | 0.634 | ring |
-| Injection β, late / early | 0.5 to 1.2 | 1.00 / 0.93 | 0.78 / 0.77 | 1.19 / 1.09 | blocks (inject) |
-| Restoring zeros over one ring period | 1 | 1 | 1 | 1 | blocks (inject) |
-| Detector zero from the injection zero, worst (ps) | ≤ 10 | 24.2 (missed) | 20.9 (missed) | 33.2 (missed) | blocks (zero) |
-| Detector polarity at ±30 ps, N = 8 and 12 | 1 | 1 | 1 | 1 | blocks (zero) |
-| Injection pulse width at the switch gate (ps) | ≤ 200 | 114.0 | 139.9 | 94.9 | pulse |
-| DAC carry error, worst of 30 mismatch samples (LSB) | ≤ 0.5 | 0.285 | | | dac_carry |
-| Detector offset, 3σ of 30 mismatch samples (ps) | stretch, none | 31.6 to 37.9 | | | detector |
-| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.79 | 8.82 | 9.75 | blocks |
-| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 5.23 | 7.82 | 2.83 | blocks |
-| Closed loop locked (settling run and transistor cycles) | 1 | 1 | 1 | 1 | loop |
-| Run A, first error asked 30 ps, after its aim runs (ps) | 25 to 35 | 31.3 | 31.1 | 31.2 | loop |
-| Transistor step response, pre-injection error (ps) | | -49.8, -8.7, -0.2 | -52.5, -15.8, -6.2 | -50.6, -14.2, -1.7 | loop |
-| Model against transistors on the 50 ps step (%) | ≤ 20 | 4.4 | 6.3 | 10.0 | loop |
-| Toggle codes on transistors (late, early) | | 133, 134 | 186, 187 | 102, 103 | loop |
-| Detector mismatch, worst of 30 seeds from nominal (ps) | | 2.86 | 9.42 | 2.01 | loop |
-| Deterministic jitter on transistors (ps pp) | ≤ 30 | 14.5 | 25.6 | 23.6 | loop |
-| Output move 9 to 12 edges after +20 mV on vddr (ps) | | -9.6 | -11.6 | -6.0 | loop |
-| The same in the model (ps, model) | | -6.4 | -22.9 | -5.1 | loop |
-| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.01 | | | loop |
+| Figure | Limit | Schematic tt / ss_hot / ff_cold | Extracted ring tt / ss_hot / ff_cold | Bench |
+|---|---|---|---|---|
+| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.505 / 0.402 / 0.677 | 0.523 / 0.426 / 0.672 | ring |
+| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.492 / 1.243 / 1.876 | 1.533 / 1.336 / 1.822 | ring |
+| Least band overlap (%) | ≥ 5 | 13.5 / 10.6 / 15.2 | 13.9 / 10.4 / 16.7 | ring |
+| Ring supply sensitivity, band 3, code 128 (%/V) | 15 aim | 0.845 / 0.580 / 0.634 | SUPPLY_SENS | ring |
+| Injection β, late / early | 0.5 to 1.2 | 1.00, 0.93 / 0.78, 0.77 / 1.19, 1.09 | 0.94, 0.88 / 0.73, 0.73 / 1.10, 0.99 | blocks (inject) |
+| Restoring zeros over one ring period | 1 | 1 / 1 / 1 | 1 / 1 / 1 | blocks (inject) |
+| Detector zero from the injection zero, worst (ps) | ≤ 10 | 24.2 / 20.9 / 33.2 (missed) | 21.1 / 20.8 / 30.6 (missed) | blocks (zero) |
+| Detector polarity at ±30 ps, N = 8 and 12 | 1 | 1 / 1 / 1 | 1 / 1 / 1 | blocks (zero) |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 114.0 / 139.9 / 94.9 | 112.1 / 137.9 / 95.3 | pulse |
+| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.79 / 8.82 / 9.75 | 8.85 / 8.92 / 9.54 | blocks |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 5.23 / 7.82 / 2.83 | SUPPLY_JIT | blocks |
+| Closed loop locked (settling run and transistor cycles) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | loop |
+| Run A, first error asked 30 ps, after its aim runs (ps) | 25 to 35 | 31.3 / 31.1 / 31.2 | 31.1 / 31.0 / 31.6 | loop |
+| Transistor step response, pre-injection error (ps) | | -49.8, -8.7, -0.2 / -52.5, -15.8, -6.2 / -50.6, -14.2, -1.7 | -50.0, -6.9, -0.1 / -51.6, -15.6, -5.4 / -50.2, -16.3, -3.0 | loop |
+| Model against transistors on the 50 ps step (%) | ≤ 20 | 4.4 / 6.3 / 10.0 | 9.7 / 3.1 / 7.9 | loop |
+| Toggle codes on transistors (late, early) | | 133, 134 / 186, 187 / 102, 103 | 107, 108 / 116, 117 / 115, 116 | loop |
+| Deterministic jitter on transistors (ps pp) | ≤ 30 | 14.5 / 25.6 / 23.6 | 19.1 / 28.7 / 17.0 | loop |
+| Output move 9 to 12 edges after +20 mV on vddr (ps) | | -9.6 / -11.6 / -6.0 | SUPPLY_MOVE | loop |
+| The same in the model (ps, model) | | -6.4 / -22.9 / -5.1 | MODEL_MOVE | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.01 | 4.02 | loop |
+| Ring area (µm², bounding box) | stretch, none | | 4842 | ring_osc.toml |
 
-The crossings of the supply and temperature ranges are rows too: at ss, 1.71 V and -40 °C the
-bands cover 0.385 to 1.249 GHz with 12.3 % least overlap, and at ff, 1.71 V and 125 °C they
-cover 0.684 to 1.799 GHz with 14.0 %. Run once outside CI at those two points, β is 1.47 and
-1.42 (ss, -40 °C, above the 1.2 limit) and 0.61 and 0.58 (ff, 125 °C). With the sense latch the
-zero bench gives a polarity of 1 at both points and a detector zero 29.8 ps and 41.1 ps from
-the injection zero. The ring's supply sensitivity is read with a resolution 24 to 650 times
-finer than the figure, and it changes sign only at ss and -40 °C (-0.28 %/V). The divider
-counts exactly 8 and 12 at both band ends at every corner. The logic bench passes all 14 cases
-(two of them cases where calibration cannot succeed and the fail flag is checked), and the
-reset test finds no unknown output bit. The logic bench reads `tests/cases/merilo_tt.params`,
-made by `model/make_params.sh` from tt runs, as its first line says.
+Figures the layout leaves alone, from the same run: the DAC's worst carry error over 30 mismatch
+samples is 0.285 LSB (limit 0.5, `dac_carry`), the detector's offset is 31.6 to 37.9 ps at 3σ
+of 30 samples (stretch, no limit, `detector`), and the worst deviation of the loop bench's 30
+detector seeds from nominal is 2.86, 9.42 and 2.01 ps. The divider counts exactly 8 and 12 at
+both band ends at every corner. The logic bench passes all 14 cases (two of them cases where
+calibration cannot succeed and the fail flag is checked), and the reset test finds no unknown
+output bit. The logic bench reads `tests/cases/merilo_tt.params`, made by
+`model/make_params.sh` from tt runs on the extracted ring, as its first line says.
 
-The sense amplifier used to lose its decision near the zero at every corner, when a ring node
-fell to the ring's low level during the evaluation and turned an input device off. In the loop
-a lost decision repeats the last one, and that left the tracking toggle about three codes from
-the ring's balance. A second latch with its own supply now writes every decision (design notes,
-Lost detector decisions near the zero). The toggle sits at 133 and 134 at tt against a balance
-of 134.4, and the deterministic jitter fell from 31.2, 36.5 and 23.9 ps to 14.5, 25.6 and
-23.6 ps. That figure still comes from runs at fixed codes, so it leaves out the kick of a code
-step (T6 in the design review), and the detector still decides on what the switch leaves (T2).
-Both wait for the extracted ring. The jitter figure adds β times the worst detector mismatch
-deviation to the time-interval error of the two toggle codes.
+### The drawn ring
 
-The model's supply path is fitted to the inject bench's locked step (design notes, Model's
-supply step against transistors). On the same block runs the fit brought the model within
-0.5 ps of the transistors at tt and ff_cold, but the model's read nine to twelve edges after
-the step depends on its own tracking decisions, which moved with the new detector zero, so in
-this run the two differ by 3, 11 and 1 ps. The supply row uses the schematic ring until the ring
-is extracted.
+`signoff run signoff/ring_osc.toml` finds no DRC error in Magic's full rules or the kit's
+KLayout deck, matches the layout to `spice/ring_osc.spice` in netgen, and meets the ring's own
+`band_overlap` row on the extracted ring at every corner; it ends `SIGNOFF PASS`. The three
+slices are 14.6 µm apart, each an inverter with its injection pair (the switch on the ph2 to
+ph0 inverter, idle copies on the other two), its restorer and its band bank with each
+capacitor beside its switch. The ring nodes run on three met3 tracks of equal length and
+carry 28.7, 30.3 and 29.2 fF of extracted wiring (ph1 also holds the detector's load copy),
+where the schematic carried 5 fF. The ring went from 0.85 and 0.76 of its schematic range on
+the first extraction back to the schematic's range by removing the fixed caps and raising the
+tail mirror from 12 to 13.5; the injection switch went from 5 to 4.6 µm to hold β under 1.2 at
+ff_cold (design notes, Fourth cut). The planted layout fault, a missing via stack between a
+band switch and its capacitor, fails LVS.
+
+The crossings of the supply and temperature ranges are rows too: on the extracted ring the
+bands cover 0.404 to 1.327 GHz with 12.2 % least overlap at ss, 1.71 V and -40 °C, and 0.701
+to 1.806 GHz with 14.6 % at ff, 1.71 V and 125 °C. The loop bench, run once outside CI at those
+two points, locked at both; β was 1.35 and 1.32 (ss, -40 °C, above the 1.2 limit, against 1.47
+and 1.42 on the schematic ring) and 0.57 and 0.55 (ff, 125 °C), the detector zero 29.0 and
+40.0 ps from the injection zero, and the polarity 1 at both. The ring's supply sensitivity is
+read with a resolution 22 to 134 times finer than the figure.
+
+The deterministic jitter still comes from runs at fixed codes, so it leaves out the kick of a
+code step (T6 in the design review), and the detector still decides on what the switch leaves
+(T2); its margin at ss_hot is 1.3 ps. The jitter figure adds β times the worst detector
+mismatch deviation to the time-interval error of the two toggle codes. The model's supply
+path, fitted to the inject bench's locked step, is checked against a transistor run with
++20 mV on vddr in lock at every corner (the two rows above); the supply row uses the extracted
+ring's sensitivity.
 
 The planted faults are caught: the logic's dropped saturation fail, the miswired pulse chain
-(width over 5 ns) and the weak detector clock (the held-on NMOS of pd_clk's gate copy at 0.6 µm,
-which moves the detector zero 87 ps at tt and 122 ps at ss_hot and leaves 38 and 40 of the
-model's 40 cold starts out of lock there). A copy with ph2 and ph0 swapped at the detector,
-run once outside CI through the loop bench at tt, read late on every code from 136 to 144 and
-gave `locked = 0`. Random jitter is not estimated yet. Every row not met stands in
-`signoff/pending`.
+(width over 5 ns), the weak detector clock (the held-on NMOS of pd_clk's gate copy at 0.6 µm)
+and the ring's missing band-switch via. Random jitter is not estimated yet. Every row not met
+stands in `signoff/pending`.
 
 ### Run time
 
@@ -131,7 +140,7 @@ two runs in its place, and `benches/loop.sh` makes them at every corner:
 - The transistor runs hold every block as transistors and the logic co-simulated through
   d_cosim, warm-started at the band from the ring table and the low code of the model's toggle.
   A free run at that code measures how far the ring inside the whole IP runs from the table
-  (0.5 to 1 % faster at the three corners), and the code moves by that offset. Each run starts
+  (7 to 8 codes, about 1 %, faster at the three corners), and the code moves by that offset. Each run starts
   in lock: a short run up to the first pulse gives the free-running ring's q0 edges, and the
   reference is shifted so that the first pulse finds the ring at the inject bench's zero phase
   plus a chosen error.
@@ -165,8 +174,9 @@ run without the step, printed beside the model's `model_supply_move_ps`, read th
 
 The blocks bench runs the same ring, inject, zero and DAC decks and the model, without the
 detector's mismatch seeds, so its model takes the nominal detector. The rows on injection and
-the detector zero read the inject and zero figures that it prints. The model's supply path
-comes from the schematic ring until the ring is extracted.
+the detector zero read the inject and zero figures that it prints. The model's ring
+parameters, its supply sensitivity among them, come from the extracted ring's benches at the
+same corner.
 
 ## Use
 
