@@ -979,3 +979,13 @@ Layout fault
    ``tests/faults/layout_band_via_missing.patch`` leaves out the via stack between the 2C band
    switch's drain and its capacitor's bottom plate on the ph1 slice. ``signoff run
    signoff/ring_osc.toml`` catches it in LVS.
+
+Bench time-outs on a two-core host
+   *Symptom:* the previous revision's CI ended with a failed spec check after 1040 s on the
+   CI host, and the part of its output on record does not name the failing row.
+   *Cause:* not found. A clean clone of that revision run here under ``taskset -c 0,1`` ended
+   ``SIGNOFF OPEN`` with every row as on eight cores; its loop bench took 6 to 6.5 minutes a
+   corner against 12 ``minutes``, and its closest row was β at ff_cold, 1.186 against 1.2.
+   *Fix:* none that is certain. β at ff_cold now has 0.10 of margin, and ``minutes`` is about
+   three times each bench's time on two cores (loop 24, blocks 8), so a slower two-core host
+   does not time out.

@@ -292,12 +292,12 @@ def slice_(d, k, X):
     d.wire("m2", [(X + 11.385, 7.0), (X + 12.15, 7.0)], W2)      # qa
     qx = X + 13.185
     # band bank: switch beside its capacitor, bottom plate to the switch drain
-    for j, (w, l, sw, nf, nc) in enumerate(BAND):
+    for j, (w, l, sw, nf, ncap) in enumerate(BAND):
         y0 = ROW[j]
         m = Mos(d, X + 1.6, y0, sw, 0.15, nf, "n")
         d.rect("m1", X + 0.1, m.s[1], m.s[2], m.s[3])
         pt = mim(d, X + CAPX, y0 + 0.5, w, l, "left")
-        for i in range(1, nc):                                  # 4C as two 2C plates side by side in y
+        for i in range(1, ncap):                                # 4C as two plates stacked in y, one bottom plate
             yc = y0 + 0.5 + i * (l + 0.84)
             mim(d, X + CAPX, yc, w, l, "left")
             d.rect("m3", X + CAPX - 1.04, yc - 0.70, X + CAPX + w + 0.14, yc - 0.14)
@@ -309,14 +309,11 @@ def slice_(d, k, X):
     # top plates to the node's track
     d.rect("m4", X + CAPX, TRACK[node] - 0.25, X + CAPX + 0.6, ROW[2] + 4.94)
     d.via(X + CAPX + 0.3, TRACK[node], "m3", "m4")
-    return qx, xa, xb
+    return qx
 
 
 def ring(d):
-    qs = []
-    for k in range(3):
-        qx, *_ = slice_(d, k, k * WS)
-        qs.append(qx)
+    qs = [slice_(d, k, k * WS) for k in range(3)]
     x1 = 3 * WS
     x0t, x1t = 1.8, 2 * WS + 10.6
     for net in ("ph0", "ph1", "ph2"):
@@ -398,7 +395,7 @@ def bias(d):
     d.via(x, y0, "m1", "m2")
     d.rect("m2", -2.5, VGND[0], -1.5, 30.55)
     # decaps: vgnd above the stack, itune and vcas to its left
-    cx, cy = mim(d, -28.0, 30.0, 22, 22, "down")               # xdecap
+    mim(d, -28.0, 30.0, 22, 22, "down")                         # xdecap
     d.rect("m4", -6.0, 30.0, -1.75, 30.6)
     d.via(-2.0, 30.3, "m2", "m4")
     d.rect("m3", -5.86, 28.96, 0.55, 29.5)

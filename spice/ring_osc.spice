@@ -1,4 +1,6 @@
 .subckt ring_osc gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss
+* Devices only: layout/ring_osc.py draws this cell, LVS matches it device for
+* device, and its extraction carries the wiring.
 
 * TAIL BIAS
 * xdcasc copies the tail cascode onto the diode, so the 13.5x mirror holds with
@@ -60,7 +62,7 @@ xsw22 bank22 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * Its gate is ph1 itself because the restored q1 lags ph1 by 100 to 200 ps.
 * The idle copies close the loop ph0-ph1-ph2, so every node carries two
 * switch diffusions and one series gate.
-xinj ph2 gate injmid vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ with xinjser, beta near 0.8 at tt on the extracted ring, under 1.2 at ff_cold
+xinj ph2 gate injmid vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ with xinjser, beta 0.73 (ss_hot) to 1.10 (ff_cold) on the extracted ring
 xinjser injmid ph1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ as xinj
 xidle0 ph0 vss idlemid0 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ copy of xinj, held off
 xidleser0 idlemid0 ph2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ copy of xinjser

@@ -44,22 +44,22 @@ standalone `inject` and `zero` benches are not run in sign-off (no row reads the
 | Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.505 / 0.402 / 0.677 | 0.523 / 0.426 / 0.672 | ring |
 | Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.492 / 1.243 / 1.876 | 1.533 / 1.336 / 1.822 | ring |
 | Least band overlap (%) | ≥ 5 | 13.5 / 10.6 / 15.2 | 13.9 / 10.4 / 16.7 | ring |
-| Ring supply sensitivity, band 3, code 128 (%/V) | 15 aim | 0.845 / 0.580 / 0.634 | SUPPLY_SENS | ring |
+| Ring supply sensitivity, band 3, code 128 (%/V) | 15 aim | 0.845 / 0.580 / 0.634 | 0.114 / -0.220 / 0.159 | ring |
 | Injection β, late / early | 0.5 to 1.2 | 1.00, 0.93 / 0.78, 0.77 / 1.19, 1.09 | 0.94, 0.88 / 0.73, 0.73 / 1.10, 0.99 | blocks (inject) |
 | Restoring zeros over one ring period | 1 | 1 / 1 / 1 | 1 / 1 / 1 | blocks (inject) |
 | Detector zero from the injection zero, worst (ps) | ≤ 10 | 24.2 / 20.9 / 33.2 (missed) | 21.1 / 20.8 / 30.6 (missed) | blocks (zero) |
 | Detector polarity at ±30 ps, N = 8 and 12 | 1 | 1 / 1 / 1 | 1 / 1 / 1 | blocks (zero) |
 | Injection pulse width at the switch gate (ps) | ≤ 200 | 114.0 / 139.9 / 94.9 | 112.1 / 137.9 / 95.3 | pulse |
 | Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.79 / 8.82 / 9.75 | 8.85 / 8.92 / 9.54 | blocks |
-| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 5.23 / 7.82 / 2.83 | SUPPLY_JIT | blocks |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 5.23 / 7.82 / 2.83 | 3.36 / 10.52 / 2.24 | blocks |
 | Closed loop locked (settling run and transistor cycles) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | loop |
 | Run A, first error asked 30 ps, after its aim runs (ps) | 25 to 35 | 31.3 / 31.1 / 31.2 | 31.1 / 31.0 / 31.6 | loop |
 | Transistor step response, pre-injection error (ps) | | -49.8, -8.7, -0.2 / -52.5, -15.8, -6.2 / -50.6, -14.2, -1.7 | -50.0, -6.9, -0.1 / -51.6, -15.6, -5.4 / -50.2, -16.3, -3.0 | loop |
 | Model against transistors on the 50 ps step (%) | ≤ 20 | 4.4 / 6.3 / 10.0 | 9.7 / 3.1 / 7.9 | loop |
 | Toggle codes on transistors (late, early) | | 133, 134 / 186, 187 / 102, 103 | 107, 108 / 116, 117 / 115, 116 | loop |
 | Deterministic jitter on transistors (ps pp) | ≤ 30 | 14.5 / 25.6 / 23.6 | 19.1 / 28.7 / 17.0 | loop |
-| Output move 9 to 12 edges after +20 mV on vddr (ps) | | -9.6 / -11.6 / -6.0 | SUPPLY_MOVE | loop |
-| The same in the model (ps, model) | | -6.4 / -22.9 / -5.1 | MODEL_MOVE | loop |
+| Output move 9 to 12 edges after +20 mV on vddr (ps) | | -9.6 / -11.6 / -6.0 | -7.5 / -9.7 / -5.0 | loop |
+| The same in the model (ps, model) | | -6.4 / -22.9 / -5.1 | -6.9 / -10.6 / -4.8 | loop |
 | Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.01 | 4.02 | loop |
 | Ring area (µm², bounding box) | stretch, none | | 4842 | ring_osc.toml |
 
@@ -111,18 +111,21 @@ stands in `signoff/pending`.
 ### Run time
 
 On this 8-core host (AMD EPYC) a whole `.ci/run` on a clean clone with an empty HOME took
-5.4 minutes of wall time, 216 s in the spec check and 72 s in the fault runs.
+7.5 minutes of wall time and 42 CPU minutes: 41 s in the ring's own spec check, 273 s in the
+merilo spec check and 90 s in its fault runs.
 
 | Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
 |---|---|---|---|
-| blocks | 1.18 to 1.20 | 1.20 to 1.54 | 5 |
-| loop | 3.22 to 3.52 | 5.39 to 5.68 | 12 |
+| blocks | 1.63 to 1.73 (1.75 to 2.63 on two cores) | 1.75 to 2.16 | 8 |
+| loop | 4.03 to 4.43 (6.57 to 7.73 on two cores) | 5.88 to 8.19 | 24 |
 | logic | 0.1, once | 0.01 | none |
 
-The whole run used 31.4 CPU minutes. Each corner's loop bench is one serial chain of at most
-four parallel ngspice runs (block decks, presets, one to three batches of transistor runs, and
-the model), and its longest chain took 3.5 minutes. The bench times are taken by the bench
-itself while the whole run shares the cores, and `minutes` is about three times the longest.
+Each corner's loop bench is one serial chain of at most four parallel ngspice runs (block
+decks, presets, one to three batches of transistor runs, and the model), and its longest chain
+took 4.4 minutes. The bench times are taken by the bench itself while the whole run shares the
+cores. The same revision run under `taskset -c 0,1`, as on a two-core host, took 22.8 minutes
+of wall time (1047 s in the merilo spec check, 210 s in its fault runs) and ended the same way;
+`minutes` is about three times a bench's time there.
 
 ## How the closed loop is judged
 
