@@ -111,21 +111,21 @@ stands in `signoff/pending`.
 ### Run time
 
 On this 8-core host (AMD EPYC) a whole `.ci/run` on a clean clone with an empty HOME took
-7.5 minutes of wall time and 42 CPU minutes: 41 s in the ring's own spec check, 273 s in the
-merilo spec check and 90 s in its fault runs.
+7.6 minutes of wall time and 43 CPU minutes: 38 s in the ring's own spec check, 282 s in the
+merilo spec check and 94 s in its fault runs.
 
 | Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
 |---|---|---|---|
-| blocks | 1.63 to 1.73 (1.75 to 2.63 on two cores) | 1.75 to 2.16 | 8 |
-| loop | 4.03 to 4.43 (6.57 to 7.73 on two cores) | 5.88 to 8.19 | 24 |
+| blocks | 1.72 to 1.78 (1.75 to 2.63 on two cores) | 1.86 to 2.23 | 8 |
+| loop | 4.15 to 4.55 (6.57 to 7.73 on two cores) | 6.00 to 8.45 | 24 |
 | logic | 0.1, once | 0.01 | none |
 
 Each corner's loop bench is one serial chain of at most four parallel ngspice runs (block
 decks, presets, one to three batches of transistor runs, and the model), and its longest chain
-took 4.4 minutes. The bench times are taken by the bench itself while the whole run shares the
-cores. The same revision run under `taskset -c 0,1`, as on a two-core host, took 22.8 minutes
-of wall time (1047 s in the merilo spec check, 210 s in its fault runs) and ended the same way;
-`minutes` is about three times a bench's time there.
+took 4.6 minutes. The bench times are taken by the bench itself while the whole run shares the
+cores. The revision before, with the same figures, run under `taskset -c 0,1` as on a two-core
+host, took 22.8 minutes of wall time (1047 s in the merilo spec check, 210 s in its fault runs)
+and ended the same way; `minutes` is about three times a bench's time there.
 
 ## How the closed loop is judged
 
