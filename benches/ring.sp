@@ -255,9 +255,10 @@ alter vs12 dc = 0
 alter vs13 dc = 0
 alter vs14 dc = 0
 alter vs15 dc = 0
+let window_start = 60e-9
 let window_rises = 20
 let half_rises = window_rises/2
-let step_stop = 60e-9 + (window_rises + 2)/($band3_mid*1e9)
+let step_stop = window_start + (window_rises + 2)/($band3_mid*1e9)
 set supply_failed = 0
 if $band3_mid le 0
   set supply_failed = 1
@@ -274,8 +275,8 @@ foreach step -0.05 0.05
     while index le window_rises
       let count = index + 1
       let crossing = 0
-      meas tran crossing when v(q1)=$half rise=$&count td=60n
-      if crossing le 60e-9
+      meas tran crossing when v(q1)=$half rise=$&count td=$&window_start
+      if crossing le window_start
         set supply_failed = 1
       end
       if index gt 0

@@ -133,13 +133,10 @@ class Mos:
         if lvt:
             d.rect("lvtn", x0 - 0.18, y0 - 0.18, xend + 0.18, y0 + wf + 0.18)
         self.g = (gx, y0 - 0.365)
-        self.x0, self.y0, self.xend, self.top = x0, y0, xend, y0 + wf
+        self.x0, self.xend = x0, xend
 
     def sy(self):
         return (self.s[1] + self.s[3]) / 2
-
-    def dy(self):
-        return (self.dr[1] + self.dr[3]) / 2
 
     def reach(self, which, x):
         """Extend bus s or d along x to cover a via at x; returns (x, bus centre)."""
@@ -179,15 +176,12 @@ def tap(d, x0, y0, x1, y1, kind):
 def mim(d, x0, y0, w, l, side):
     """cap_mim_m3_1, capm w (x) by l (y) from (x0, y0); top plate met4 over
     it, bottom plate met3 reaching 0.9 out on one side. Returns the bottom
-    plate's via point."""
+    plate's via point; side is "left" or "down"."""
     d.rect("capm", x0, y0, x0 + w, y0 + l)
     m3 = [x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14]
     if side == "left":
         m3[0] -= 0.9
         pt = (x0 - 0.74, y0 + l / 2)
-    elif side == "right":
-        m3[2] += 0.9
-        pt = (x0 + w + 0.74, y0 + l / 2)
     else:
         m3[1] -= 0.9
         pt = (x0 + w / 2, y0 - 0.74)
@@ -329,7 +323,7 @@ def ring(d):
 
 # ---------------------------------------------------------------- bias stack
 def bias(d):
-    """Tail and cascode (12x mirror of the diode pair), cascode bias, decaps."""
+    """Tail and cascode (13.5x mirror of the diode pair), cascode bias, decaps."""
     xt = Mos(d, -18.0, YN, 216, 0.5, 18, "n")                 # xtail
     xc = Mos(d, -18.0, 15.5, 216, 0.25, 18, "n")              # xcasc, source on tmid
     xd = Mos(d, -22.0, YN, 16, 0.5, 2, "n")                   # xdiode
