@@ -274,12 +274,13 @@ beta=$(awk "BEGIN{late = $(figure inject beta_late); early = $(figure inject bet
 # The whole IP on transistors with the co-simulated logic, warm-started at the
 # preset codes with the ring's free-running phase as the starting error.
 bit() { [ $(( ($1 >> $2) & 1 )) -eq 1 ] && echo d_hi || echo d_lo; }
-register_bits() {  # code -> n, warm, band preset, DAC preset, override enable, override, MSB first
+register_bits() {  # code [fraction] -> n, warm, band preset, DAC preset and fraction, override enable, override, MSB first
   local k
   for k in 2 1 0; do bit $((n - 8)) $k; done
   echo d_hi
   for k in 2 1 0; do bit "$band" $k; done
   for k in 7 6 5 4 3 2 1 0; do bit "$1" $k; done
+  for k in 3 2 1 0; do bit "${2:-8}" $k; done
   echo d_lo d_lo d_lo d_lo
 }
 
@@ -309,8 +310,8 @@ reference_pwl() {  # cycles step_cycle shift_ns
   done
 }
 
-loop_deck() {  # name code cycles step_cycle shift_ns [supply_step_ns], then the control lines on stdin
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 shift=$5 ring_supply="$vdd"
+loop_deck() {  # name code cycles step_cycle shift_ns [supply_step_ns] [fraction], then the control lines on stdin
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 shift=$5 fraction=${7:-8} ring_supply="$vdd"
   if [ -n "${6:-}" ]; then
     ring_supply="pwl(0 $vdd ${6}n $vdd $(awk "BEGIN{print $6 + 0.1}")n $(awk "BEGIN{print $vdd + $supply_step_v}"))"
   fi
@@ -341,7 +342,7 @@ cspine clk_out 0 0.5p
 * LOGIC
 aadc [rst_n refclk divclk late hi lo] [d_rst_n d_refclk d_divclk d_late d_hi d_lo] adc
 .model adc adc_bridge in_low=$(awk "BEGIN{print $vdd / 2}") in_high=$(awk "BEGIN{print $vdd / 2}") rise_delay=2p fall_delay=2p
-alogic [d_rst_n d_refclk d_divclk d_late $(register_bits "$code" | tr '\n' ' ')]
+alogic [d_rst_n d_refclk d_divclk d_late $(register_bits "$code" "$fraction" | tr '\n' ' ')]
 + [d_seg15 d_seg14 d_seg13 d_seg12 d_seg11 d_seg10 d_seg9 d_seg8 d_seg7 d_seg6 d_seg5 d_seg4 d_seg3 d_seg2 d_seg1
 +  d_inj_en d_b2 d_b1 d_b0 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 +  d_n2 d_n1 d_n0 d_locked d_lol d_lor d_fail d_band2 d_band1 d_band0
@@ -378,14 +379,14 @@ phase_run() {  # name code -> name.log with the ring's free-running period_ps an
   local name=$1 code=$2 first_ns from_ns stop_ns
   first_ns=$(reference_edge $((fast_edges + 2)))
   from_ns=$(awk "BEGIN{print $first_ns - 5}")
-  # Two q0 rises fit before the end for a ring down to 0.77 GHz.
-  stop_ns=$(awk "BEGIN{print $from_ns + 2.6}")
+  # Four q0 rises fit before the first pulse for a ring down to 0.95 GHz.
+  stop_ns=$(awk "BEGIN{print $from_ns + 4.8}")
   loop_deck "$name" "$code" $((fast_edges + 2)) 0 0 <<CONTROL
 save v(xdut.q0)
 tran $max_step ${stop_ns}n 0 $max_step
 meas tran q0_rise when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=1 td=${from_ns}n
-meas tran q0_next when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=2 td=${from_ns}n
-let period_ps = (q0_next - q0_rise)*1e12
+meas tran q0_next when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=4 td=${from_ns}n
+let period_ps = (q0_next - q0_rise)*1e12/3
 let rise_ns = q0_rise*1e9
 echo "period_ps = \$&period_ps"
 echo "rise_ns = \$&rise_ns"
@@ -395,10 +396,18 @@ CONTROL
     || { echo "loop: the phase run $name gave no ring period at band $band, code $code, $corner" >&2; exit 1; }
 }
 
+# The DAC's inputs give the code of every cycle.
+code_saves="v(d0_in) v(d1_in) v(d2_in) v(d3_in)"
+code_bits="code_bit=1:v(d0_in) code_bit=2:v(d1_in) code_bit=4:v(d2_in) code_bit=8:v(d3_in)"
+for ((k = 1; k <= 15; k++)); do
+  code_saves="$code_saves v(s${k}_in)"
+  code_bits="$code_bits code_bit=16:v(s${k}_in)"
+done
+
 # The last reference edge only closes the last judged cycle, and the lock flag
 # moves only on rising edges, so a run ends 1 ns after that edge.
-transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] -> uses name_phase.log if it exists
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5 supply_edge=${6:-} first_ns stop_ns shift supply_ns=""
+transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] [fraction] -> uses name_phase.log if it exists
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5 supply_edge=${6:-} fraction=${7:-8} first_ns stop_ns shift supply_ns=""
   first_ns=$(reference_edge $((fast_edges + 2)))
   [ -f "${name}_phase.log" ] || phase_run "${name}_phase" "$code"
   shift=$(awk -v rise="$(figure "${name}_phase" rise_ns)" -v period="$(figure "${name}_phase" period_ps)" \
@@ -408,8 +417,8 @@ transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] ->
       printf "%.4f", d / 1e3 }')
   stop_ns=$(awk "BEGIN{print $(reference_edge $((cycles - 1)) "$shift") + 1}")
   [ -z "$supply_edge" ] || supply_ns=$(awk "BEGIN{print $(reference_edge "$supply_edge" "$shift") + 2}")
-  loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" "$supply_ns" <<CONTROL
-save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr)
+  loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" "$supply_ns" "$fraction" <<CONTROL
+save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr) $code_saves
 tran $max_step ${stop_ns}n 0 $max_step
 write $name.raw
 CONTROL
@@ -419,7 +428,7 @@ CONTROL
 measure() {  # name window step_cycle [offset_ps] [supply_step_cycle]
   "$loopmeas" "$1.raw" n=$n vdd="$vdd" ref="v(ref_src)" out="v(clk_out)" lock="v(locked)" inj="v(inj_en_in)" \
     late="v(late)" supply="$vdd:i(vvdd)" supply="$vdd:i(vvddr)" window="$2" step_cycle="$3" ${4:+offset_ps=$4} \
-    ${5:+supply_step_cycle=$5} > "$1_meas.log" \
+    ${5:+supply_step_cycle=$5} $code_bits > "$1_meas.log" \
     || { echo "loop: measurement of run $1 failed at $corner" >&2; cat "$1_meas.log" >&2; exit 1; }
 }
 
@@ -484,6 +493,28 @@ a_job() {  # attempt error_ps
   measure "run_a$1" 3 "$run_a_step"
 }
 
+# RUN T
+# Run T starts at the zero on the pair's lower code, with the integrator one
+# decision short of the upper code, so tracking moves the code from its first
+# decision on. Its window holds every cycle after the first pulse.
+toggle_cycles=26
+toggle_window=16
+toggle_started=0
+phase_of() { if [ "$1" = "$code" ]; then echo run_a1_phase; else echo "run_b$1_phase"; fi; }
+
+t_job() {  # code
+  transistor_run run_t "$1" "$toggle_cycles" 0 0 "" 15
+  measure run_t "$toggle_window" 0
+}
+
+start_toggle() {
+  [ -n "$pair" ] && [ "$toggle_started" = 0 ] || return 0
+  local low=${pair%% *}
+  cp "$(phase_of "$low").log" run_t_phase.log
+  spawn run_t t_job "$low"
+  toggle_started=1
+}
+
 supply_job() {  # name [supply_step_edge]
   transistor_run "$1" "$code" "$supply_cycles" 0 0 "${2:-}"
   measure "$1" 4 0 "" "$supply_edge"
@@ -508,6 +539,10 @@ aim_missed() {
 }
 for batch_count in 1 2; do
   again=0
+  if [ -n "$pair" ] && [ "$toggle_started" = 0 ]; then
+    start_toggle
+    again=1
+  fi
   if aim_missed && [ "$attempt" -lt "$aim_attempts" ]; then
     aim=$(awk -v aim="$aim" -v first="$(figure "run_a${attempt}_meas" initial_error_ps)" -v asked="$start_error_ps" \
       'BEGIN{printf "%.2f", aim - (first - asked)}')
@@ -537,6 +572,10 @@ for batch_count in 1 2; do
   for next in $codes; do side_at[$next]=$(side_of "run_b$next"); done
   find_pair
 done
+if [ -n "$pair" ] && [ "$toggle_started" = 0 ]; then
+  start_toggle
+  join
+fi
 run_a=run_a$attempt
 for tried in $(printf '%s\n' "${!side_at[@]}" | sort -n); do
   echo "decision_code$tried = ${side_at[$tried]}"
@@ -562,6 +601,20 @@ if [ -n "$pair" ]; then
   counts_ok=$(awk -v a="$(figure "${previous}_meas" count_ok)" -v b="$(figure "${current}_meas" count_ok)" 'BEGIN{print (a == 1 && b == 1) ? 1 : 0}')
   tie_low=$(awk -v a="$(figure "${previous}_meas" tie_low_ps)" -v b="$(figure "${current}_meas" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
   tie_high=$(awk -v a="$(figure "${previous}_meas" tie_high_ps)" -v b="$(figure "${current}_meas" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
+  echo "dj_fixed_codes_pp_ps = $(awk "BEGIN{printf \"%.2f\", $tie_high - $tie_low}")"
+
+  # The ring's free-running balance lies between the pair's codes, from the
+  # periods that their phase runs measured before any pulse.
+  report run_t
+  counts_ok=$(awk -v a="$counts_ok" -v t="$(figure run_t_meas count_ok)" 'BEGIN{print (a == 1 && t == 1) ? 1 : 0}')
+  balance=$(awk -v low="$1" -v p_low="$(figure "$(phase_of "$1")" period_ps)" -v p_high="$(figure "$(phase_of "$2")" period_ps)" \
+    -v target="$(awk "BEGIN{print 1e4 / $n}")" 'BEGIN {
+      if (p_low <= p_high) exit 1
+      printf "%.2f", low + (p_low - target) / (p_low - p_high) }') \
+    || { echo "loop: the ring's period does not fall from code $1 to $2 at $corner" >&2; exit 1; }
+  echo "free_running_balance_code = $balance"
+  echo "toggle_offset_codes = $(awk -v mean="$(figure run_t_meas code_mean)" -v balance="$balance" \
+    'BEGIN{d = mean - balance; printf "%.2f", d < 0 ? -d : d}')"
 else
   echo "loop: no code reading late next to one reading early near $code at $corner, so the toggle is not found" >&2
 fi
@@ -632,9 +685,14 @@ dj_detector=$(awk "BEGIN{printf \"%.2f\", $beta * $worst_deviation}")
 echo "beta = $beta"
 echo "dj_detector_pp_ps = $dj_detector"
 if [ -n "$pair" ]; then
-  dj_toggle=$(awk "BEGIN{printf \"%.2f\", $tie_high - $tie_low}")
-  echo "dj_toggle_pp_ps = $dj_toggle"
-  echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_toggle + $dj_detector}")"
+  changes=$(figure run_t_meas code_changes)
+  if [ "$changes" -ge 2 ]; then
+    dj_toggle=$(figure run_t_meas dj_loop_pp_ps)
+    echo "dj_toggle_pp_ps = $dj_toggle"
+    echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_toggle + $dj_detector}")"
+  else
+    echo "loop: tracking changed the code $changes times in run T's window at $corner, so its jitter is not judged" >&2
+  fi
 fi
 echo "power_mw = $(figure "${run_a}_meas" power_mw)"
 part_time finish

@@ -195,6 +195,33 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
     figures.supply_move_edges = count;
   }
 
+  // CODE
+  // The code of cycle k is read at edge k + 1, before the logic updates it.
+  if (!waves.code_bits.empty()) {
+    auto code_at = [&](double t) {
+      size_t i = std::min<size_t>(std::lower_bound(waves.time.begin(), waves.time.end(), t) - waves.time.begin(),
+                                  waves.time.size() - 1);
+      int code = 0;
+      for (const auto& bit : waves.code_bits) code += bit.value[i] >= half ? bit.weight : 0;
+      return code;
+    };
+    for (const auto& bit : waves.code_bits)
+      if (bit.value.size() != waves.time.size()) throw std::runtime_error("code bit of unequal length");
+    figures.code_changes = 0;
+    figures.code_changes_before = 0;
+    figures.code_low = figures.code_high = code_at(reference[window_start + 1]);
+    int previous = code_at(reference[first + 1]);
+    for (size_t k = first + 1; k < last; ++k) {
+      int code = code_at(reference[k + 1]);
+      if (code != previous) ++(k >= window_start ? figures.code_changes : figures.code_changes_before);
+      previous = code;
+      if (k < window_start) continue;
+      figures.code_low = std::min(figures.code_low, code);
+      figures.code_high = std::max(figures.code_high, code);
+      figures.code_mean += static_cast<double>(code) / settings.window;
+    }
+  }
+
   figures.power_mw = mean_power_mw(waves, reference[window_start], reference[last]);
   figures.locked = figures.lock_held && figures.count_ok &&
                    std::fabs(figures.worst_error_ps) <= settings.limit_ps;

@@ -9,6 +9,11 @@ struct Supply {
   std::vector<double> current;  // ngspice's source current, positive into the + terminal
 };
 
+struct CodeBit {
+  int weight;
+  std::vector<double> value;
+};
+
 struct LoopWaves {
   std::vector<double> time;
   std::vector<double> reference;  // ideal reference source
@@ -17,6 +22,7 @@ struct LoopWaves {
   std::vector<double> injection;  // inj_en after its bridge
   std::vector<double> late;       // detector output, optional
   std::vector<Supply> supplies;
+  std::vector<CodeBit> code_bits; // DAC inputs, optional
 };
 
 struct LoopSettings {
@@ -47,6 +53,11 @@ struct LoopFigures {
   int supply_move_edges = 0;  // reference edges averaged after the supply step
   double ref_to_out_ps = 0;
   double power_mw = 0;
+  int code_changes = -1;     // code changes between the window's cycles, -1 without code bits
+  int code_changes_before = -1;  // the same from the first injection to the window
+  int code_low = 0;
+  int code_high = 0;
+  double code_mean = 0;      // over the window's cycles
 };
 
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,

@@ -10,7 +10,7 @@
 namespace {
 
 const char* usage =
-    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64] [step_cycle=K | supply_step_cycle=K] [late=VEC] [offset_ps=X]\n";
+    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64] [step_cycle=K | supply_step_cycle=K] [late=VEC] [offset_ps=X] [code_bit=WEIGHT:VEC ...]\n";
 
 }  // namespace
 
@@ -46,6 +46,10 @@ int main(int argc, char** argv) {
         auto colon = value.find(':');
         if (colon == std::string::npos) throw std::runtime_error("supply needs VOLTS:VEC");
         waves.supplies.push_back({std::stod(value.substr(0, colon)), raw.at(value.substr(colon + 1))});
+      } else if (key == "code_bit") {
+        auto colon = value.find(':');
+        if (colon == std::string::npos) throw std::runtime_error("code_bit needs WEIGHT:VEC");
+        waves.code_bits.push_back({std::stoi(value.substr(0, colon)), raw.at(value.substr(colon + 1))});
       } else {
         throw std::runtime_error("unknown key " + key);
       }
@@ -72,6 +76,13 @@ int main(int argc, char** argv) {
     if (settings.supply_step_cycle > 0) {
       std::printf("supply_move_ps = %.2f\n", figures.supply_move_ps);
       std::printf("supply_move_edges = %d\n", figures.supply_move_edges);
+    }
+    if (figures.code_changes >= 0) {
+      std::printf("code_changes = %d\n", figures.code_changes);
+      std::printf("code_changes_before = %d\n", figures.code_changes_before);
+      std::printf("code_low = %d\n", figures.code_low);
+      std::printf("code_high = %d\n", figures.code_high);
+      std::printf("code_mean = %.3f\n", figures.code_mean);
     }
   } catch (const std::exception& error) {
     std::cerr << "loopmeas: " << error.what() << "\n";

@@ -122,6 +122,24 @@ int main() {
     check(near(g.dj_pp_ps, 24, 0.2), "dj doubles with the pattern");
   }
 
+  // CODE CHANGES
+  // One segment held on, and the LSB set in cycles 7 and 9 of the window 5 to 12.
+  {
+    auto w = waves(output_rises(none, none));
+    CodeBit lsb{1, std::vector<double>(w.time.size(), 0.0)};
+    CodeBit segment{16, std::vector<double>(w.time.size(), vdd)};
+    for (size_t i = 0; i < w.time.size(); ++i) {
+      int cycle = static_cast<int>(std::floor((w.time[i] - 1.2e-9) / ref_period));
+      if (cycle == 7 || cycle == 9) lsb.value[i] = vdd;
+    }
+    w.code_bits = {lsb, segment};
+    auto f = loop_figures(w, settings());
+    check(f.code_changes == 4 && f.code_changes_before == 0, "four code changes inside the window");
+    check(f.code_low == 16 && f.code_high == 17 && near(f.code_mean, 16.25, 1e-9), "code range and mean over the window");
+    auto g = loop_figures(waves(output_rises(none, none)), settings());
+    check(g.code_changes == -1, "no code figures without code bits");
+  }
+
   // INITIAL ERROR, BOTH SIGNS
   {
     auto late = loop_figures(waves(output_rises([](int k) { return 100e-12 * std::pow(0.1, k); }, [](int) { return 0.0; })), settings());

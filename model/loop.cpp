@@ -52,6 +52,7 @@ void Loop::set_registers(const Registers& registers) {
   top.warm = registers.warm;
   top.band_preset = registers.band_preset;
   top.dac_preset = registers.dac_preset;
+  top.dac_fraction = registers.dac_fraction;
   top.band_override_en = registers.override_enable;
   top.band_override = registers.override_band;
   evaluate();

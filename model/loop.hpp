@@ -12,6 +12,7 @@ struct Registers {
   bool warm = false;
   int band_preset = 0;
   int dac_preset = 128;
+  int dac_fraction = 8;          // sixteenths of a code below dac_preset
   bool override_enable = false;
   int override_band = 0;
 };

@@ -10,6 +10,7 @@ module merilo_ctrl (
     input  logic       warm,
     input  logic [2:0] band_preset,
     input  logic [7:0] dac_preset,
+    input  logic [3:0] dac_fraction,        // integrator bits below the code, for a warm start
     input  logic       band_override_en,
     input  logic [2:0] band_override,
 
@@ -62,14 +63,16 @@ module merilo_ctrl (
     logic       warm_sync;
     logic [2:0] band_preset_sync;
     logic [7:0] dac_preset_sync;
+    logic [3:0] fraction_sync;
     logic       override_en_sync;
     logic [2:0] override_sync;
 
-    merilo_sync #(.WIDTH(19)) registers (
+    merilo_sync #(.WIDTH(23)) registers (
         .clk   (refclk),
         .rst_n (ref_rst_n),
-        .d     ({n, warm, band_preset, dac_preset, band_override_en, band_override}),
-        .q     ({n_sync, warm_sync, band_preset_sync, dac_preset_sync, override_en_sync, override_sync})
+        .d     ({n, warm, band_preset, dac_preset, dac_fraction, band_override_en, band_override}),
+        .q     ({n_sync, warm_sync, band_preset_sync, dac_preset_sync, fraction_sync, override_en_sync,
+                 override_sync})
     );
 
     // COUNTS
@@ -103,6 +106,7 @@ module merilo_ctrl (
     logic       decide;
     logic       load;
     logic [7:0] load_code;
+    logic [3:0] load_fraction;
     logic       inject;
     logic [2:0] band_held;
     logic       loaded;
@@ -121,6 +125,7 @@ module merilo_ctrl (
         .warm             (warm_sync),
         .band_preset      (band_preset_sync),
         .dac_preset       (dac_preset_sync),
+        .dac_fraction     (fraction_sync),
         .band_override_en (override_en_sync),
         .band_override    (override_sync),
         .done             (done),
@@ -136,6 +141,7 @@ module merilo_ctrl (
         .decide           (decide),
         .load             (load),
         .load_code        (load_code),
+        .load_fraction    (load_fraction),
         .inject           (inject),
         .band             (band_held),
         .loaded           (loaded),
@@ -151,6 +157,7 @@ module merilo_ctrl (
         .enable         (decide),
         .late           (late),
         .load_code      (load_code),
+        .load_fraction  (load_fraction),
         .code           (track_code),
         .segments       (track_segments),
         .saturated      (saturated),

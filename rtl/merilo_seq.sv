@@ -9,6 +9,7 @@ module merilo_seq (
     input  logic       warm,
     input  logic [2:0] band_preset,
     input  logic [7:0] dac_preset,
+    input  logic [3:0] dac_fraction,
     input  logic       band_override_en,
     input  logic [2:0] band_override,
 
@@ -28,6 +29,7 @@ module merilo_seq (
     output logic       decide,
     output logic       load,
     output logic [7:0] load_code,
+    output logic [3:0] load_fraction,      // integrator bits below load_code
     output logic       inject,
     output logic [2:0] band,
     output logic       loaded,
@@ -236,6 +238,7 @@ module merilo_seq (
         decide    = 1'b0;
         load      = 1'b0;
         load_code = start_code;
+        load_fraction = 4'b1000;
 
         go_full = 1'b0;
         go_dac  = 1'b0;
@@ -265,6 +268,7 @@ module merilo_seq (
                         load              = 1'b1;
                         loaded_next       = 1'b1;
                         if (warm) begin
+                            load_fraction = dac_fraction;
                             trimmed_next = 1'b0;
                             stepped_next = 1'b0;
                             fresh_next   = 1'b0;

@@ -2,10 +2,11 @@
 module merilo_track (
     input  logic       refclk,
     input  logic       rst_n,
-    input  logic       load,            // take load_code with a fraction of one half
+    input  logic       load,            // take load_code and load_fraction
     input  logic       enable,          // one decision this cycle
     input  logic       late,
     input  logic [7:0] load_code,
+    input  logic [3:0] load_fraction,
     output logic [7:0] code,
     output logic [14:0] segments,       // thermometer copy of code[7:4]
     output logic       saturated,       // the last decision was clipped at a rail
@@ -35,7 +36,7 @@ module merilo_track (
 
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n)      integ <= '0;
-        else if (load)   integ <= {load_code, 4'b1000};
+        else if (load)   integ <= {load_code, load_fraction};
         else if (enable) integ <= integ_next;
     end
 

@@ -15,6 +15,7 @@ module logic_tb;
     logic       warm = 1'b0;
     logic [2:0] band_preset = 3'd4;
     logic [7:0] dac_preset = 8'd128;
+    logic [3:0] dac_fraction = 4'b1000;
     logic       band_override_en = 1'b0;
     logic [2:0] band_override = 3'd0;
 
@@ -237,6 +238,7 @@ module logic_tb;
         deaf_band = -1;
         jitter_ps = 0.0;
         warm      = 1'b0;
+        dac_fraction = 4'b1000;
         band_override_en = 1'b0;
     endtask
 
@@ -283,6 +285,31 @@ module logic_tb;
               $sformatf("codes %0d..%0d, preset %0d", low_code, high_code, first_code));
         check("injection enabled while refclk low", inj_on_high == 0,
               $sformatf("%0d enables on a high reference", inj_on_high));
+    endtask
+
+    // A warm start from the code just below the balance with the fraction one
+    // step short of the next code moves the code on its first decision, and
+    // from just above with the fraction at zero it moves down.
+    task automatic warm_fraction(input bit upward);
+        int preset;
+        int moved_at;
+        defaults();
+        warm         = 1'b1;
+        band_preset  = 3'd4;
+        preset       = upward ? slow_code(4, 10) : slow_code(4, 10) + 1;
+        dac_preset   = 8'(preset);
+        dac_fraction = upward ? 4'd15 : 4'd0;
+        start(10);
+        while (!inj_en && cycles < 100000) @(negedge refclk);
+        moved_at = -1;
+        for (int k = 0; k < 8 && moved_at < 0; k++) begin
+            @(posedge refclk);
+            #1;
+            if (int'(dac) != preset) moved_at = k;
+        end
+        check($sformatf("warm start carries the fraction %0s", upward ? "up" : "down"),
+              moved_at >= 0 && int'(dac) == preset + (upward ? 1 : -1),
+              $sformatf("code %0d from preset %0d, moved at cycle %0d of injection", dac, preset, moved_at));
     endtask
 
     task automatic cold_start(input int multiple);
@@ -475,6 +502,8 @@ module logic_tb;
 
     initial begin
         warm_start();
+        warm_fraction(1'b1);
+        warm_fraction(1'b0);
         for (int m = 8; m <= 12; m++) cold_start(m);
         window_edge();
         rail_step();

@@ -11,6 +11,7 @@ module reset_tb;
     logic       warm = 1'b0;
     logic [2:0] band_preset = 3'd5;
     logic [7:0] dac_preset = 8'd77;
+    logic [3:0] dac_fraction = 4'd5;
     logic       band_override_en = 1'b0;
     logic [2:0] band_override = 3'd3;
 
