@@ -162,14 +162,15 @@ echo "band = $&band"
 * STEPS
 * Cycle k runs from pulse k to pulse k + 1. Its span is the free-running
 * time from the first q0 rise after the pulse to the last one before the next
-* pulse. A step comes on edge up_cycle and goes back on edge down_cycle. Each
-* step is read against the two settled cycles before it and the two settled
-* cycles from the second after it, whose difference is the step's steady share.
+* pulse. A step comes on edge up_cycle and goes back on edge down_cycle. The
+* settled levels are the two cycles before a step and the two from the second
+* after it, and their difference is the step's steady share.
 let cycles = 12
 let up_cycle = 4
 let down_cycle = 8
 let departure = vector(4)
 let share = vector(4)
+let drift_run = vector(2)
 let pair = 0
 foreach code_low 127 119
   let code_high = $code_low + 1
@@ -275,13 +276,25 @@ foreach code_low 127 119
   end
 
   * DEPARTURES
+  * The old code's cycles before the up step and after the down step give the
+  * ring's slow drift as the lock settles, which is taken out of every level.
+  * Levels are read at their cycle, two cycles apart from a step's start.
+  let old_before = (span[up_cycle - 2] + span[up_cycle - 1])/2
+  let new_level = (span[up_cycle + 2] + span[up_cycle + 3])/2
+  let old_after = (span[down_cycle + 2] + span[down_cycle + 3])/2
+  let drift = (old_after - old_before)/(down_cycle - up_cycle + 4)
+  let drift_run[pair] = drift
   foreach step 0 1
     let at = up_cycle + $step*(down_cycle - up_cycle)
-    let before = (span[at - 2] + span[at - 1])/2
-    let after = (span[at + 2] + span[at + 3])/2
-    let steady = after - before
-    let first_move = span[at] - before - steady
-    let second_move = span[at + 1] - before - steady
+    if $step = 0
+      let settled = new_level
+      let steady = new_level - old_before - 4*drift
+    else
+      let settled = old_after
+      let steady = old_after - new_level - 4*drift
+    end
+    let first_move = span[at] - settled + 2.5*drift
+    let second_move = span[at + 1] - settled + 1.5*drift
     let move = first_move
     if abs(second_move) gt abs(first_move)
       let move = second_move
@@ -301,11 +314,13 @@ let kick_up_minor_ps = departure[2]
 let kick_down_minor_ps = departure[3]
 let kick_ps = vecmax(abs(departure))
 let lsb_share_ps = mean(share)
+let drift_ps = vecmax(abs(drift_run))
 echo "kick_up_major_ps = $&kick_up_major_ps"
 echo "kick_down_major_ps = $&kick_down_major_ps"
 echo "kick_up_minor_ps = $&kick_up_minor_ps"
 echo "kick_down_minor_ps = $&kick_down_minor_ps"
 echo "lsb_share_ps = $&lsb_share_ps"
+echo "drift_ps = $&drift_ps"
 echo "kick_ps = $&kick_ps"
 .endc
 .end
