@@ -118,11 +118,11 @@ xins15 ns15 s15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xips15 ns15 s15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
 
 * STEERING SWITCHES
-* A switch's gate and channel charge reached itune as a kick of several ns of
-* one LSB on every code step. Each pair now has a dummy on sum, driven by the
-* opposite phase, that takes most of that charge back. The switches are long
-* enough that the rest still leads the step a little, which offsets part of
-* the lag of the ring's itune node.
+* A switch's gate and channel charge reaches itune on every code step, and
+* 0.2 fC is worth 4 ns of one LSB. A dummy on sum, driven by the opposite
+* phase, takes most of it back. The switches are long enough that the rest
+* still leads the step a little, which offsets part of the lag of the ring's
+* itune node.
 xso0 c0 e0 sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, leaves a small net charge in the step's direction
 xsd0 c0 d0 dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xso0, so the drain sees the same charge from both sides
 xdm0 sum d0 sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, source and drain on sum, takes back the switch's charge
@@ -186,12 +186,12 @@ xcm itune vcas sum vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 nf=12 ad=2.088 
 xcd vss dump_gate dump vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 nf=12 ad=2.088 as=2.436 pd=17.88 ps=20.86 $ as xcm, so its gate sits within the amplifier's range
 
 * DUMP TRACKING
-* A weight's drain swings between sum and dump when it is steered, and the
-* charge on it reached itune on every step. A cascode biased from vcas left
-* dump 2.5 mV below sum at tt, 5 to 13 mV above it at ss_hot and further off
-* at ff_cold, depending on the code. This amplifier holds dump within about
-* 1 mV of sum from code 0 to 200 at the three corners. It loses hold near code
-* 255, where dump carries almost no current.
+* A weight's drain moves by the difference between dump and sum when it is
+* steered, and the charge on it reaches itune. A plain cascode from vcas would
+* leave dump 2.5 mV below sum at tt and 5 to 13 mV above it at ss_hot,
+* changing with the code. This amplifier holds dump within about 1 mV of sum
+* from code 0 to 200 at the three corners. It loses hold near code 255, where
+* dump carries almost no current.
 xta dump_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ half unit
 xts dump_ref sum dump_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ large, for offset
 xtd dump_gate dump dump_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as xts
