@@ -28,8 +28,8 @@ rb2 b2_src b2 1k
 .param code_low=128 code_high=128 step_up=1 step_down=2 edge=50p
 .func line_bit(code, weight) {vdd*(floor(code/weight)%2)}
 .func line_segment(code, segment) {vdd*(floor(code/16) >= segment)}
-vd0 d0_src 0 pwl(0 {line_bit(code_low, 4)} {step_up} {line_bit(code_low, 4)} {step_up+edge} {line_bit(code_high, 4)} {step_down} {line_bit(code_high, 4)} {step_down+edge} {line_bit(code_low, 4)})
-vd1 d1_src 0 pwl(0 {line_bit(code_low, 4)} {step_up} {line_bit(code_low, 4)} {step_up+edge} {line_bit(code_high, 4)} {step_down} {line_bit(code_high, 4)} {step_down+edge} {line_bit(code_low, 4)})
+vd0 d0_src 0 pwl(0 {line_bit(code_low, 1)} {step_up} {line_bit(code_low, 1)} {step_up+edge} {line_bit(code_high, 1)} {step_down} {line_bit(code_high, 1)} {step_down+edge} {line_bit(code_low, 1)})
+vd1 d1_src 0 pwl(0 {line_bit(code_low, 2)} {step_up} {line_bit(code_low, 2)} {step_up+edge} {line_bit(code_high, 2)} {step_down} {line_bit(code_high, 2)} {step_down+edge} {line_bit(code_low, 2)})
 vd2 d2_src 0 pwl(0 {line_bit(code_low, 4)} {step_up} {line_bit(code_low, 4)} {step_up+edge} {line_bit(code_high, 4)} {step_down} {line_bit(code_high, 4)} {step_down+edge} {line_bit(code_low, 4)})
 vd3 d3_src 0 pwl(0 {line_bit(code_low, 8)} {step_up} {line_bit(code_low, 8)} {step_up+edge} {line_bit(code_high, 8)} {step_down} {line_bit(code_high, 8)} {step_down+edge} {line_bit(code_low, 8)})
 vs1 s1_src 0 pwl(0 {line_segment(code_low, 1)} {step_up} {line_segment(code_low, 1)} {step_up+edge} {line_segment(code_high, 1)} {step_down} {line_segment(code_high, 1)} {step_down+edge} {line_segment(code_low, 1)})

@@ -122,13 +122,14 @@ figure() {  # run name -> the last value printed as "name = value"
     || { echo "loop: run $1 printed no $2 at $corner" >&2; exit 1; }
 }
 
-# RING, INJECTION, DETECTOR ZERO AND DAC
+# RING, INJECTION, DETECTOR ZERO, DAC AND CODE STEP
 # The detector's mismatch seeds serve only the loop's jitter figure, so the
 # blocks bench leaves them out and its model takes the nominal detector.
 spawn ring run_deck ring benches/ring.sp
 spawn zero run_deck zero benches/zero.sp
 spawn inject run_deck inject benches/inject.sp
 spawn dac run_deck dac benches/dac.sp
+spawn dac_step run_deck dac_step benches/dac_step.sp
 
 # DETECTOR MISMATCH
 # The nominal offset at this corner, then fixed seeds with the kit's mismatch on.
@@ -182,7 +183,7 @@ part_time blocks
 {
   echo "corner.vdd = $vdd"
   echo "corner.temp_c = $temperature"
-  for bench in ring inject zero dac; do
+  for bench in ring inject zero dac dac_step; do
     awk -v bench="$bench" '$2 == "=" && NF == 3 && $1 ~ /^[a-z][a-z0-9_]*$/ && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ {
       value[$1] = $3; if (!($1 in seen)) { seen[$1] = 1; names[++count] = $1 } }
       END { for (k = 1; k <= count; ++k) print bench "." names[k] " = " value[names[k]] }' "$bench.log"
@@ -449,8 +450,6 @@ zero_phase_ps=$(figure inject zero_phase_ps)
 run_a_cycles=19
 run_a_step=15
 run_b_cycles=13
-supply_cycles=26
-supply_edge=12
 
 # The ring inside the whole IP runs 0.5 to 1 % off the ring bench's table at
 # the same code, which is more than one pulse pulls back, so the preset moves
@@ -465,7 +464,7 @@ echo "preset_offset_codes = $moved"
 code=$((code + moved))
 echo "run_a_code = $code"
 phase_run run_a1_phase "$code"
-for name in run_a2 run_a3 run_supply run_quiet; do cp run_a1_phase.log "${name}_phase.log"; done
+for name in run_a2 run_a3; do cp run_a1_phase.log "${name}_phase.log"; done
 part_time presets
 
 # RUNS B
@@ -493,41 +492,49 @@ a_job() {  # attempt error_ps
   measure "run_a$1" 3 "$run_a_step"
 }
 
-# RUN T
+# RUN T AND THE SUPPLY STEP
 # Run T starts at the zero on the pair's lower code, with the integrator one
 # decision short of the upper code, so tracking moves the code from its first
-# decision on. Its window holds every cycle after the first pulse.
+# decision on. Its window holds every cycle after the first pulse. A copy of it
+# with +20 mV on vddr 2 ns after edge 12 gives the supply move against run T.
 toggle_cycles=26
 toggle_window=16
+supply_edge=12
 toggle_started=0
 phase_of() { if [ "$1" = "$code" ]; then echo run_a1_phase; else echo "run_b$1_phase"; fi; }
 
 t_job() {  # code
   transistor_run run_t "$1" "$toggle_cycles" 0 0 "" 15
   measure run_t "$toggle_window" 0
+  ln -sf run_t.raw run_quiet.raw
+  measure run_quiet 4 0 "" "$supply_edge"
+}
+
+supply_job() {  # code
+  transistor_run run_supply "$1" "$toggle_cycles" 0 0 "$supply_edge" 15
+  measure run_supply 4 0 "" "$supply_edge"
 }
 
 start_toggle() {
   [ -n "$pair" ] && [ "$toggle_started" = 0 ] || return 0
   local low=${pair%% *}
   cp "$(phase_of "$low").log" run_t_phase.log
+  cp "$(phase_of "$low").log" run_supply_phase.log
   spawn run_t t_job "$low"
+  spawn run_supply supply_job "$low"
   toggle_started=1
 }
 
-supply_job() {  # name [supply_step_edge]
-  transistor_run "$1" "$code" "$supply_cycles" 0 0 "${2:-}"
-  measure "$1" 4 0 "" "$supply_edge"
-}
-
 spawn run_a1 a_job 1 "$start_error_ps"
-spawn run_supply supply_job run_supply "$supply_edge"
-spawn run_quiet supply_job run_quiet
-spawn "run_b$((code - 1))" b_job $((code - 1))
-spawn "run_b$((code + 1))" b_job $((code + 1))
+# The toggle has sat one to two codes below run A's code, so the first batch
+# tries two codes below it and one above, which fills the four workers.
+for next in $((code - 2)) $((code - 1)) $((code + 1)); do
+  spawn "run_b$next" b_job "$next"
+done
 join
-side_at[$((code - 1))]=$(side_of "run_b$((code - 1))")
-side_at[$((code + 1))]=$(side_of "run_b$((code + 1))")
+for next in $((code - 2)) $((code - 1)) $((code + 1)); do
+  side_at[$next]=$(side_of "run_b$next")
+done
 side_at[$code]=$(side_of run_a1)
 find_pair
 
@@ -668,13 +675,14 @@ else
 fi
 
 # SUPPLY STEP
-# Two runs at run A's code, started at the zero like runs B, one of them with
-# +20 mV on vddr 2 ns after edge 12. Tracking steps the code within them, so
-# the move is the mean pre-injection error over edges 21 to 24 of the stepped
-# run less the same edges of the other, and the model reads its own the same way.
-supply_move=$(awk -v step="$(figure run_supply_meas supply_move_ps)" -v quiet="$(figure run_quiet_meas supply_move_ps)" \
-  'BEGIN{printf "%.2f", step - quiet}')
-echo "supply_move_ps = $supply_move"
+# Tracking steps the code within run T and its stepped copy, so the move is the
+# mean pre-injection error over edges 21 to 24 of the stepped run less the same
+# edges of run T, and the model reads its own the same way.
+if [ -n "$pair" ]; then
+  supply_move=$(awk -v step="$(figure run_supply_meas supply_move_ps)" -v quiet="$(figure run_quiet_meas supply_move_ps)" \
+    'BEGIN{printf "%.2f", step - quiet}')
+  echo "supply_move_ps = $supply_move"
+fi
 echo "model_supply_move_ps = $(figure model supply_step_early_ps)"
 echo "model_supply_settled_ps = $(figure model supply_step_move_ps)"
 

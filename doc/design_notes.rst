@@ -989,3 +989,132 @@ Bench time-outs on a two-core host
    *Fix:* none that is certain. β at ff_cold now has 0.10 of margin, and ``minutes`` is about
    three times each bench's time on two cores (loop 24, blocks 8), so a slower two-core host
    does not time out.
+
+Fifth cut: deterministic jitter on the extracted ring
+-----------------------------------------------------
+
+The loop bench's jitter figure came from runs at fixed codes, which never saw a code step. It
+now comes from run T, a closed-loop transistor run in which tracking changes the code. Figures
+below are from ``signoff sim signoff/merilo.toml loop`` (or the bench named) on the extracted
+ring at tt unless a corner is named.
+
+Warm start with the integrator's fraction
+   *Symptom:* a warm start loaded the code with a fraction of one half, so a run needed eight
+   decisions of one sign before the code moved, and no transistor run of 13 to 26 cycles ever
+   stepped the code.
+   *Cause:* the fraction below the code was not a register.
+   *Fix:* ``dac_fraction`` (4 bits) is loaded with the warm preset, so a warm start restores the
+   full trim state. Run T starts at the toggle pair's lower code with the fraction at 15, and its
+   first late decision moves the code. The logic bench covers both directions (warm start
+   carries the fraction up and down, each moving on the first cycle of injection).
+
+Run T
+   Run T starts at the zero on the lower code of the pair that runs B found, and runs 26
+   reference cycles. Its window is every cycle after the first pulse (16 cycles), so every code
+   change is judged. ``loopmeas`` reads the code from the DAC's input lines at each reference edge
+   and counts the changes. ``dj_pp_ps`` is printed only if the code changed at least twice in the
+   window. The ring's free-running balance is interpolated between the two codes' free-running
+   periods, read over three periods before the first pulse, and ``toggle_offset_codes`` is the
+   window's mean code less that balance. A copy of run T with the +20 mV vddr step replaced the
+   two supply runs at run A's code, which saves a 26-cycle run a corner.
+
+   .. list-table:: Closed loop at tt before and after the DAC fix
+      :header-rows: 1
+
+      * - Design
+        - Toggle codes
+        - Code changes in the window
+        - Mean code
+        - Free-running balance
+        - Toggle offset (codes)
+        - Run T time-interval error (ps)
+        - Fixed-code runs B (ps)
+        - dj_pp_ps
+      * - landed DAC and detector
+        - 107, 108
+        - 5
+        - 107.56
+        - 108.80
+        - 1.24
+        - 17.00
+        - 16.44
+        - 19.69
+      * - charge-balanced DAC, landed detector
+        - 108, 109
+        - 4
+        - 108.63
+        - 109.52
+        - 0.89
+        - 15.93
+        - 15.74
+        - 18.62
+
+Code step kick
+   *Symptom:* a one-LSB code step, on the ring injection-locked at 1.0 GHz, moved its phase by
+   13.9 ps (tt), 11.2 ps (ss_hot) and 18.3 ps (ff_cold) beyond the step's steady share of about
+   9 ps within the step's reference cycle (``signoff sim signoff/merilo.toml dac_step``).
+   *Cause:* each steering switch event put 0.2 to 0.29 fC of gate and channel charge into sum,
+   about 4 ns of one LSB, and a carry switches up to five pairs in unequal directions. The dump
+   cascode also left dump 2.5 mV below sum at tt and 5 to 13 mV above it at ss_hot, changing
+   with the code, and a steered weight's drain carried that difference into itune with the same
+   sign for both step directions. A step-perfect behavioural DAC still shows about 2 ps (tt) to
+   3 ps (ss_hot), which is the lag of the ring's itune node.
+   *Fix:* each switch pair has a minimum dummy on sum driven by the opposite phase, and the
+   switches are 0.42/0.6 so the remainder slightly leads the step. The dump cascode's gate comes
+   from a five-transistor amplifier that holds dump within about 1 mV of sum from code 0 to 200.
+   Full-size dummies with minimum switches over-compensated (the charge flipped sign at 1.5
+   times the original), and 0.84/0.15 switches with half dummies left -0.28 fC of one sign. The
+   dac bench's major-carry settling fell from 5.9 to 1.5 ns at tt. The amplifier loses hold near
+   code 255, which no bench covers (listed in the pending file).
+
+   .. list-table:: ``kick_ps`` (up and down at the major carry 127/128, up and down at the minor carry 119/120)
+      :header-rows: 1
+
+      * - Point
+        - Landed DAC
+        - Charge-balanced DAC
+      * - tt
+        - 13.88 (-9.73, +13.88, -6.75, +6.67)
+        - 1.80 (-1.66, +1.63, +1.80, +1.26)
+      * - ss_hot
+        - 11.22 (-11.22, +8.38, -6.98, +2.35)
+        - 2.91 (-2.06, +1.86, +2.91, -2.09)
+      * - ff_cold
+        - 18.31 (-9.80, +18.31, -7.59, +10.96)
+        - 1.92 (-1.73, +1.92, -1.04, +1.31)
+      * - ss, 1.71 V, -40 C
+        - not run
+        - 1.65
+      * - ff, 1.71 V, 125 C
+        - not run
+        - 3.38
+
+   The model now carries the four signed kicks as a phase step at every one-LSB code change,
+   the major figure at a segment boundary. It reads them from the dac_step deck that the loop
+   and blocks benches run.
+
+β over temperature, pulse width and gate level
+   *Symptom:* β is 1.35 and 1.32 at ss, 1.71 V and -40 C, and 0.57 and 0.55 at ff, 1.71 V and
+   125 C (``signoff sim signoff/merilo.toml inject --corner ss_hot --at temp=-40``, and
+   ``--corner ff_cold --at temp=125 --at vdd=1.71``). The new rows ``injection_late_ss_cold``
+   and ``injection_early_ss_cold`` fail.
+   *Cause:* the switch's conductance follows temperature, while the pulse is set by gate delays
+   that are slowest at ss, 1.71 V and -40 C (151 ps against 112 ps at tt). When hot, β hardly
+   follows the width: 19 % more width at ss_hot left β at 0.73.
+   *Attempts,* each on copies of the inject deck with the extracted ring:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Result
+      * - one stage starved by a 2/1 um lvt device driving the pulse gate
+        - runt pulse at ss, 1.71 V, -40 C (gate peaks at 1.04 V, β 0.09); tt 0.84/0.76, ff_cold 0.95/0.84
+      * - starved timer with a kill device on the gate (0.7 and 0.8 um timer)
+        - ss, 1.71 V, -40 C 1.22/1.16 and 1.15/1.07, each with a second stable zero (a -2.4 ps move
+          near +190 ps); ff, 1.71 V, 125 C 0.53/0.49
+      * - gate high level 0.15 V below vdd (ideal source, measurement only)
+        - ss, 1.71 V, -40 C 1.13/1.10 with one zero; ff, 1.71 V, 125 C 0.40/0.37
+
+   *Fix:* none yet. A gate level that drops only when cold, by about 0.15 to 0.2 V at -40 C and
+   none at 125 C, is the candidate. The rows stay pending with the landed design's figures.

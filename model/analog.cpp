@@ -193,3 +193,16 @@ double Dac::code(double time_ps) const {
   double elapsed = std::max(0.0, time_ps - since_ps_);
   return target_ + (from_ - target_) * std::exp(-elapsed / tau_ps_);
 }
+
+// CODE STEP KICK
+Kick::Kick(const Parameters& parameters)
+    : up_major_(parameters.get("dac_step.kick_up_major_ps")),
+      down_major_(parameters.get("dac_step.kick_down_major_ps")),
+      up_minor_(parameters.get("dac_step.kick_up_minor_ps")),
+      down_minor_(parameters.get("dac_step.kick_down_minor_ps")) {}
+
+double Kick::late_ps(int from, int to) const {
+  if (to == from + 1) return to % 16 == 0 ? up_major_ : up_minor_;
+  if (to == from - 1) return from % 16 == 0 ? down_major_ : down_minor_;
+  return 0;
+}

@@ -79,3 +79,16 @@ class Dac {
   double tau_ps_;
   double target_ = 128, from_ = 128, since_ps_ = 0;
 };
+
+// CODE STEP KICK
+// A one-LSB step moves the ring's phase beyond its steady share within the
+// step's reference cycle, positive late. A step into or out of a segment
+// boundary takes the major carry's figure and every other step the minor one's.
+class Kick {
+ public:
+  explicit Kick(const Parameters& parameters);
+  double late_ps(int from, int to) const;
+
+ private:
+  double up_major_, down_major_, up_minor_, down_minor_;
+};

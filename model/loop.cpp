@@ -150,11 +150,17 @@ void Loop::schedule(double time_ps, Kind kind) {
   std::push_heap(queue_.begin(), queue_.end(), std::greater<Event>());
 }
 
+// A tracking step of one LSB kicks the ring's phase as the dac_step bench measured.
 void Loop::evaluate() {
   auto& top = logic_->top;
   top.eval();
   band_ = static_cast<int>(~top.b & 7u);
+  int previous = code_;
   code_ = top.dac;
+  if (code_ != previous) {
+    phase_ -= blocks_.kick.late_ps(previous, code_) * frequency_ghz(time_ps_) * 1e-3;
+    while (phase_ >= last_edge_ + 1) ring_edge(time_ps_);
+  }
   dac_.load(code_, time_ps_);
 }
 

@@ -39,6 +39,7 @@ struct Blocks {
   Transfer transfer;
   SupplyTiming supply;
   Detector detector;
+  Kick kick;
   Parameters parameters;
 
   Blocks(const Parameters& parameters, double mismatch_ps)
@@ -46,6 +47,7 @@ struct Blocks {
         transfer(parameters),
         supply(parameters, ring, transfer),
         detector(parameters, mismatch_ps),
+        kick(parameters),
         parameters(parameters) {}
 };
 

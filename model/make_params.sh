@@ -4,7 +4,7 @@ set -euo pipefail
 corner=${1:?usage: model/make_params.sh CORNER [PROJECT_ROOT]}
 root=${2:-.}
 runs=$root/build/signoff
-benches=(ring inject dac)
+benches=(ring inject dac dac_step)
 
 log_of() { echo "$runs/merilo.sim.$1/spec/$1/$corner/run.log"; }
 
