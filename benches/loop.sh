@@ -492,37 +492,48 @@ a_job() {  # attempt error_ps
   measure "run_a$1" 3 "$run_a_step"
 }
 
-# RUN T AND THE SUPPLY STEP
+# RUN T
 # Run T starts at the zero on the pair's lower code, with the integrator one
 # decision short of the upper code, so tracking moves the code from its first
-# decision on. Its window holds every cycle after the first pulse. A copy of it
-# with +20 mV on vddr 2 ns after edge 12 gives the supply move against run T.
+# decision on. Its window holds every cycle after the first pulse.
 toggle_cycles=26
 toggle_window=16
-supply_edge=12
 toggle_started=0
 phase_of() { if [ "$1" = "$code" ]; then echo run_a1_phase; else echo "run_b$1_phase"; fi; }
 
 t_job() {  # code
   transistor_run run_t "$1" "$toggle_cycles" 0 0 "" 15
   measure run_t "$toggle_window" 0
-  ln -sf run_t.raw run_quiet.raw
-  measure run_quiet 4 0 "" "$supply_edge"
-}
-
-supply_job() {  # code
-  transistor_run run_supply "$1" "$toggle_cycles" 0 0 "$supply_edge" 15
-  measure run_supply 4 0 "" "$supply_edge"
 }
 
 start_toggle() {
   [ -n "$pair" ] && [ "$toggle_started" = 0 ] || return 0
   local low=${pair%% *}
   cp "$(phase_of "$low").log" run_t_phase.log
-  cp "$(phase_of "$low").log" run_supply_phase.log
   spawn run_t t_job "$low"
-  spawn run_supply supply_job "$low"
   toggle_started=1
+}
+
+# SUPPLY RUNS
+# Two runs at run A's code with the integrator at half a code, started at the
+# zero like runs B, one of them with +20 mV on vddr 2 ns after edge 12. They
+# run in the second batch, beside run T.
+supply_cycles=26
+supply_edge=12
+supply_started=0
+
+supply_job() {  # name [supply_step_edge]
+  transistor_run "$1" "$code" "$supply_cycles" 0 0 "${2:-}"
+  measure "$1" 4 0 "" "$supply_edge"
+}
+
+start_supply() {
+  [ "$supply_started" = 0 ] || return 0
+  cp run_a1_phase.log run_supply_phase.log
+  cp run_a1_phase.log run_quiet_phase.log
+  spawn run_supply supply_job run_supply "$supply_edge"
+  spawn run_quiet supply_job run_quiet
+  supply_started=1
 }
 
 spawn run_a1 a_job 1 "$start_error_ps"
@@ -573,6 +584,10 @@ for batch_count in 1 2; do
     [ -z "$codes" ] || again=1
   else
     codes=""
+  fi
+  if [ "$supply_started" = 0 ]; then
+    start_supply
+    again=1
   fi
   [ "$again" = 1 ] || break
   join
@@ -675,14 +690,12 @@ else
 fi
 
 # SUPPLY STEP
-# Tracking steps the code within run T and its stepped copy, so the move is the
+# Tracking may step the code within the two supply runs, so the move is the
 # mean pre-injection error over edges 21 to 24 of the stepped run less the same
-# edges of run T, and the model reads its own the same way.
-if [ -n "$pair" ]; then
-  supply_move=$(awk -v step="$(figure run_supply_meas supply_move_ps)" -v quiet="$(figure run_quiet_meas supply_move_ps)" \
-    'BEGIN{printf "%.2f", step - quiet}')
-  echo "supply_move_ps = $supply_move"
-fi
+# edges of the other, and the model reads its own the same way.
+supply_move=$(awk -v step="$(figure run_supply_meas supply_move_ps)" -v quiet="$(figure run_quiet_meas supply_move_ps)" \
+  'BEGIN{printf "%.2f", step - quiet}')
+echo "supply_move_ps = $supply_move"
 echo "model_supply_move_ps = $(figure model supply_step_early_ps)"
 echo "model_supply_settled_ps = $(figure model supply_step_move_ps)"
 

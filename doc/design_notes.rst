@@ -1015,8 +1015,12 @@ Run T
    and counts the changes. ``dj_pp_ps`` is printed only if the code changed at least twice in the
    window. The ring's free-running balance is interpolated between the two codes' free-running
    periods, read over three periods before the first pulse, and ``toggle_offset_codes`` is the
-   window's mean code less that balance. A copy of run T with the +20 mV vddr step replaced the
-   two supply runs at run A's code, which saves a 26-cycle run a corner.
+   window's mean code less that balance. A copy of run T with the +20 mV vddr step was tried in
+   place of the two supply runs at run A's code, to save a 26-cycle run a corner. At ss_hot it
+   read -4.5 ps against the model's -15.6, because tracking at the toggle answers the step
+   within a cycle while the model's supply run starts at half a code, so the supply runs stay
+   as they were and run in the second batch beside run T. The first batch tries two codes below
+   run A's code and one above, since the toggle sat one to two codes below it in every run.
 
    .. list-table:: Closed loop at tt before and after the DAC fix
       :header-rows: 1

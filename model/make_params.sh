@@ -65,6 +65,7 @@ body=$(
 # REQUIRED NAMES
 need=(ring.supply_pct_per_v ring.drift_pct inject.points inject.f_ghz inject.gate_shift_ps_per_v inject.locked_move_ps_per_v
       inject.restorer_shift_ps_per_v dac.settle_ns
+      dac_step.kick_up_major_ps dac_step.kick_down_major_ps dac_step.kick_up_minor_ps dac_step.kick_down_minor_ps
       zero.offset_ps_n8_fast zero.offset_ps_n8_slow zero.offset_ps_n12_fast zero.offset_ps_n12_slow)
 for band in 0 1 2 3 4 5 6 7; do
   need+=(ring.f_low_ghz_band$band ring.f_mid_ghz_band$band ring.f_high_ghz_band$band)
