@@ -46,12 +46,13 @@ clean:
 zero:
 	signoff sim signoff/merilo.toml zero --corner tt
 
-# The closed loop at the supply and temperature crossings, outside CI: about
-# ten minutes a point on eight cores. Each point's figures land in build/crossings/.
+# The closed loop at the supply and temperature crossings, outside CI. The two
+# points run side by side; each one's figures land in build/crossings/.
 crossings: all
 	@mkdir -p build/crossings
-	signoff sim signoff/merilo.toml loop --corner ss_hot --at temp=-40 > build/crossings/ss_1v71_m40.log 2>&1; \
-	a=$$?; signoff sim signoff/merilo.toml loop --corner ff_cold --at temp=125 --at vdd=1.71 \
-	> build/crossings/ff_1v71_125.log 2>&1; b=$$?; \
-	grep -h -E '^(locked|toggle_codes|toggle_offset_codes|dj_pp_ps|dj_toggle_pp_ps|beta|step_error_pct|zero_offset_ps) ' \
-	build/crossings/*.log; test $$a -eq 0 && test $$b -eq 0
+	signoff sim signoff/merilo.toml loop --corner ss_hot --at temp=-40 --out build/crossings/ss_cold \
+	> build/crossings/ss_1v71_m40.log 2>&1 & a=$$!; \
+	signoff sim signoff/merilo.toml loop --corner ff_cold --at temp=125 --at vdd=1.71 --out build/crossings/ff_hot \
+	> build/crossings/ff_1v71_125.log 2>&1 & b=$$!; \
+	wait $$a; x=$$?; wait $$b; y=$$?; \
+	grep -h -E '^row ' build/crossings/*.log; test $$x -eq 0 && test $$y -eq 0

@@ -6,16 +6,30 @@ root=${2:-.}
 runs=$root/build/signoff
 benches=(ring inject dac dac_step)
 
-log_of() { echo "$runs/merilo.sim.$1/spec/$1/$corner/run.log"; }
-
-for bench in "${benches[@]}"; do
-  [ -f "$(log_of "$bench")" ] || { echo "make_params: no $bench run at $corner, run: signoff sim signoff/merilo.toml $bench --corner $corner" >&2; exit 1; }
-done
-
 # CORNER
 deck=$runs/merilo.sim.ring/spec/ring/$corner/run.sp
+[ -f "$deck" ] || { echo "make_params: no ring run at $corner, run: signoff sim signoff/merilo.toml ring --corner $corner" >&2; exit 1; }
 read -r vdd temp < <(awk 'NR == 1 && /^\* run at / {gsub(/,/, ""); print $5, $7; found = 1} END {exit !found}' "$deck") \
   || { echo "make_params: no corner line in $deck" >&2; exit 1; }
+
+# The inject bench's rows sit at the crossings only, so its run at the corner's
+# own point is made with --at temp=T and lands in a folder named for it.
+log_of() {
+  local folder=$runs/merilo.sim.$1/spec/$1 candidate at
+  if [ ! -f "$folder/$corner/run.log" ]; then
+    for candidate in "$folder/${corner}_temp_"*/run.log; do
+      at=${candidate#"$folder/${corner}_temp_"}
+      at=${at%/run.log}
+      case $at in *_*) continue ;; esac
+      awk -v a="$at" -v t="$temp" 'BEGIN{exit !(a + 0 == t + 0)}' && { echo "$candidate"; return; }
+    done
+  fi
+  echo "$folder/$corner/run.log"
+}
+
+for bench in "${benches[@]}"; do
+  [ -f "$(log_of "$bench")" ] || { echo "make_params: no $bench run at $corner, run: signoff sim signoff/merilo.toml $bench --corner $corner (inject: add --at temp=T)" >&2; exit 1; }
+done
 
 # FIGURES
 # Only exact "name = number" lines count; a figure printed twice keeps its last value.
