@@ -1122,3 +1122,93 @@ Code step kick
 
    *Fix:* none yet. A gate level that drops only when cold, by about 0.15 to 0.2 V at -40 C and
    none at 125 C, is the candidate. The rows stay pending with the landed design's figures.
+
+Detector on the switch's charge (T2 of the design review), not in this revision
+   The detector below was built and measured on the extracted ring, and it is kept on the
+   ``h-det`` branch of this repository. It is not in this revision: its mismatch at ss_hot
+   still gives a detector term of about 12.5 ps (β 0.73 times 17.1 ps), and the loop bench
+   with it at tt, ss_hot and ff_cold, run side by side with the other block runs on this host,
+   did not finish within the 24 minutes then allowed (blocks part alone 14.2 to 14.9 minutes,
+   the 31 detector decks taking 27 s each against 5 s for the landed detector). The landed
+   detector stays, with the zero 21.1 to 30.6 ps off and the toggle 1.28 codes off at ss_hot.
+
+   *Symptom:* the sense amplifier resolves while the switch pulls ph2 and ph0 together, so its
+   decision follows the switch's residual and the balance moves with β. The zero bench puts the
+   detector zero 20.8 to 40.0 ps from the injection zero on the extracted ring, and run T's
+   toggle sits 0.89 codes (tt) and 1.28 codes (ss_hot) below the ring's free-running balance.
+   *Fix:* two 0.42 um copies of the switch path, gated by the same pulse, sample ph2 and ph0 onto
+   2.5 um MIM caps. The caps are shorted while the reference is low, so their common level
+   follows the crossing voltage, and they are compared after pd_clk falls. Each node carries a
+   2 um lvt gate as the ring's load copy on ph1 does, so the three nodes stay equally loaded.
+   *Not by construction:* at tt and 1.0 GHz the switch's own charge crosses zero 10.7 ps before
+   the injection's neutral point (scratch deck with a sense source in series with the switch),
+   because the ring's phase does not move where the switch's charge is zero but where ph2 and
+   ph0 cross, about 10 ps ahead of the pulse's centre. A skewed five-stage chain from the gate
+   ends the copies' window at 0.71 to 0.83 of the pulse, and it follows the pulse width over
+   corners because both are gate delays.
+
+   .. list-table:: Worst detector zero against the injection zero (ps, ``signoff sim signoff/merilo.toml zero``)
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - ss_hot
+        - ff_cold
+        - ss, 1.71 V, -40 C
+        - ff, 1.71 V, 125 C
+      * - 5x5 um caps, no cut
+        - 10.4
+        - not run
+        - not run
+        - not run
+        - not run
+      * - 8/0.15 input pair, minimum-inverter cut
+        - 7.5
+        - 11.4
+        - 2.9
+        - not run
+        - not run
+      * - skewed cut, no caps on the chain
+        - 9.6
+        - 8.3
+        - 11.4
+        - 15.2
+        - 7.5
+      * - skewed cut, 1.5 fF a node
+        - 1.7
+        - 4.0
+        - 3.9
+        - 1.0
+        - 0.7
+      * - the same with the preamplifier below
+        - 4.2
+        - 7.5
+        - 4.1
+        - 4.0
+        - 2.9
+
+   An input pair 0.3 um long passed 3 uA at ff and -40 C and lost three of four polarity
+   decisions, so it stays at 0.15 um.
+
+Detector offset with the charge front end
+   *Symptom:* the detector bench, which now drives the cell with ph2, ph1 and ph0 copied from
+   the extracted ring at tt and shifts all three against the pulse, gave a mismatch sigma of
+   8.71 ps at tt over 30 seeds, and the loop bench at tt gave ``dj_pp_ps`` 31.37, of which
+   17.59 ps was the detector term.
+   *Cause:* the held caps move only 0.6 to 1.4 mV per ps of ring error, because the switch pulls
+   the nodes together during the pulse, and the sense amplifier's own offset is about 7.4 mV.
+   A 24 um input pair reached only 7.24 ps, because its gate capacitance lowered the gain.
+   *Fix:* a two-stage resistor-loaded PMOS preamplifier (gain about 9) sits in front of the
+   sense amplifier. Its output offset is stored on 4x4 um MIM coupling caps while the reference
+   is low, and an RC delays the decision 0.8 to 1.2 ns after the strobe. The sense amplifier's
+   tail reset was dropped, because its kick on the floating sense inputs raised the ss_hot
+   spread. Sigma is 2.68 ps at tt (worst seed 7.8 ps from nominal) and 6.42 ps at ss_hot (worst
+   17.1 ps), where the sense amplifier's offset with floating inputs still dominates; sense
+   biases of 0.45 and 0.9 V, a 4x latch and a higher-gain second stage did not help there.
+
+Planted detector fault with the charge front end
+   With the weak pd_clk foot, pd_clk rises 55 ps late but falls about as before, and the new
+   strobe follows its fall, so in a scratch run the fault no longer reached a decision. On the
+   branch it is replaced by a patch that swaps the preamplifier's second-stage gates, which
+   the zero bench's polarity catches at tt (``polarity_ok = 0``); it was not run through
+   signoff.
