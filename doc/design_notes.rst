@@ -1124,8 +1124,9 @@ Code step kick
    none at 125 C, is the candidate. The rows stay pending with the landed design's figures.
 
 Detector on the switch's charge (T2 of the design review), not in this revision
-   The detector below was built and measured on the extracted ring, and it is kept on the
-   ``h-det`` branch of this repository. It is not in this revision: its mismatch at ss_hot
+   The detector below was built and measured on the extracted ring, and it is kept as
+   ``doc/candidates/detector_charge_front_end.patch``, which applies to this revision. It is not
+   in the product: its mismatch at ss_hot
    still gives a detector term of about 12.5 ps (β 0.73 times 17.1 ps), and the loop bench
    with it at tt, ss_hot and ff_cold, run side by side with the other block runs on this host,
    did not finish within the 24 minutes then allowed (blocks part alone 14.2 to 14.9 minutes,
@@ -1208,7 +1209,7 @@ Detector offset with the charge front end
 
 Planted detector fault with the charge front end
    With the weak pd_clk foot, pd_clk rises 55 ps late but falls about as before, and the new
-   strobe follows its fall, so in a scratch run the fault no longer reached a decision. On the
-   branch it is replaced by a patch that swaps the preamplifier's second-stage gates, which
+   strobe follows its fall, so in a scratch run the fault no longer reached a decision. In the
+   candidate it is replaced by a patch that swaps the preamplifier's second-stage gates, which
    the zero bench's polarity catches at tt (``polarity_ok = 0``); it was not run through
    signoff.

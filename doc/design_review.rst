@@ -276,8 +276,14 @@ Its confirmations came from a clean-clone CI run and from closed-loop runs outsi
      - The detector decides on the residual that the switch leaves, so the tracking balance
        sits at -δ/(1 - β) and changes sign where β crosses 1.
      - serious
-     - Open. It waits for the extracted ring, which changes β and the node waveforms.
-     - Deterministic jitter at every corner and at both supply and temperature crossings.
+     - Open. On the extracted ring run T's toggle sits 0.89 codes (tt) and 1.28 codes
+       (ss_hot) below the free-running balance. A detector on the switch's own charge (two
+       switch copies onto equalised caps, compared after the pulse through an offset-stored
+       preamplifier) put its zero within 7.5 ps of the injection zero at every corner and
+       both crossings, but its mismatch at ss_hot (sigma 6.4 ps) and its run time kept it out
+       of this revision (design notes, Fifth cut).
+     - ``loop`` at every corner (rows ``toggle_offset``, ``deterministic_jitter``), ``make
+       crossings``.
    * - T3
      - Run A still carried a decaying transient in its window at ss_hot, while the model's
        step response was taken against a mean over toggling codes.
@@ -291,8 +297,8 @@ Its confirmations came from a clean-clone CI run and from closed-loop runs outsi
      - serious
      - The loop bench runs its decks on four workers, runs B try neighbouring codes side by
        side, the detector seeds run only in the loop bench, and the injection and detector
-       rows read the blocks bench, so the standalone inject and zero decks are not run in
-       sign-off.
+       rows read the blocks bench, so the standalone zero deck is not run in sign-off and
+       the inject deck only at the supply and temperature crossings.
      - Wall time of ``.ci/run`` on a clean clone, in the README.
    * - T5
      - The ring bench read its supply sensitivity from four periods, about ten times coarser
@@ -312,5 +318,10 @@ Its confirmations came from a clean-clone CI run and from closed-loop runs outsi
      - A code step moves the ring by up to 20 ps beyond its steady share within its cycle,
        which fixed-code runs never see.
      - serious
-     - Open, with T2.
-     - A ``dac_step`` bench and the jitter from a loop that toggles.
+     - Each steering switch has a dummy on sum driven by the opposite phase, and an amplifier
+       holds dump at sum. The kick of a one-LSB step at the 127/128 and 119/120 carries is
+       1.8, 2.9 and 1.9 ps at tt, ss_hot and ff_cold (13.9, 11.2 and 18.3 ps before). The
+       jitter figure comes from run T, a closed-loop run in which tracking changes the code
+       at least twice, and the model carries the measured kicks.
+     - ``dac_step`` at every corner (row ``dac_kick``), ``loop`` (row
+       ``deterministic_jitter``).

@@ -136,7 +136,7 @@ two runs in its place, and `benches/loop.sh` makes them at every corner:
 - The settling run is the C++ loop model (`model/`), which wraps the Verilated logic and is
   fitted to block runs made in the same bench at the same corner (ring table and supply
   sensitivity, one-pulse phase transfer, the switch gate's and the restorer's moves with vddr,
-  detector zero, DAC settling, detector mismatch). It starts from the preset codes and the
+  detector zero, DAC settling and code-step kick, detector mismatch). It starts from the preset codes and the
   transistor run's starting error, reaches the lock flag, holds it for 64 cycles and takes a
   50 ps reference step. Its step response is its difference from a second run from the same
   start without the step, so the model's own code toggle drops out.
@@ -150,12 +150,15 @@ two runs in its place, and `benches/loop.sh` makes them at every corner:
   - Run A asks for 30 ps late. Its first error is read against where the run settles, and a
     run more than 5 ps off is aimed again from that error (three runs at most). It is judged
     over edges 11 to 13 and takes the 50 ps reference step at edge 15.
-  - Runs B start at the zero on other codes: the two neighbours of run A's code side by side
-    with run A, then up to two batches of three codes further along the side where the
-    decisions point, until a code reading late sits next to the code above it reading early.
-    Those two codes are the tracking toggle.
+  - Runs B start at the zero on other codes: two codes below run A's code and one above it
+    side by side with run A, then up to two batches of three codes further along the side
+    where the decisions point, until a code reading late sits next to the code above it
+    reading early. Those two codes are the tracking toggle.
+  - Run T starts at the zero on the toggle's lower code with the integrator's fraction at
+    15/16 (the warm preset carries it), so tracking moves the code from its first decision,
+    and runs 26 reference cycles. Its window is every cycle after the first pulse.
   - Two more runs at run A's code start at the zero, one of them taking +20 mV on vddr 2 ns
-    after edge 12.
+    after edge 12. They run in the second batch, beside run T.
   - Up to four ngspice runs go at once, one thread and one folder each. The logic spends seven
     reference edges in start-up, so six of them come every 2 ns. The transistor runs take a
     6 ps maximum step with the KLU solver, which moves no figure of run A by 1 ps against a
@@ -169,13 +172,17 @@ is at least halved within two cycles, and the toggle pair is found with the late
 the lower code. `loop.step_error_pct` is the largest difference between the transistor and
 model step responses over the three cycles after the step, in percent of the 50 ps step. It is
 printed only when run A's window lies within 2 ps of its mean. `loop.dj_pp_ps` is the
-time-interval error of every output edge over the judged cycles of the two toggle codes, peak to
-peak, plus β times the worst deviation of 30 fixed-seed detector mismatch samples from the
-nominal offset (β the larger of the inject bench's two). `loop.supply_move_ps` is the move of the
+time-interval error of every output edge over run T's window, peak to peak, plus β times the
+worst deviation of 30 fixed-seed detector mismatch samples from the nominal offset (β the larger
+of the inject bench's two). It is printed only when tracking changed the code at least twice in
+that window; the code is read from the DAC's input lines at every reference edge.
+`loop.toggle_offset_codes` is run T's mean code over its window less the ring's free-running
+balance, interpolated between the free-running periods of the two toggle codes read before
+their first pulse. `loop.supply_move_ps` is the move of the
 pre-injection error over edges 21 to 24, nine to twelve edges after the vddr step, against the
 run without the step, printed beside the model's `model_supply_move_ps`, read the same way. `loop.power_mw` is taken over run A's judged cycles.
 
-The blocks bench runs the same ring, inject, zero and DAC decks and the model, without the
+The blocks bench runs the same ring, inject, zero, DAC and code-step decks and the model, without the
 detector's mismatch seeds, so its model takes the nominal detector. The rows on injection and
 the detector zero read the inject and zero figures that it prints. The model's ring
 parameters, its supply sensitivity among them, come from the extracted ring's benches at the
@@ -190,6 +197,7 @@ make layout-png  # redraws doc/ring_osc_layout.png from the GDS
 make lock    # block runs, loop model and transistor runs at tt, prints their figures
 make blocks  # block runs and the loop model at tt
 make zero    # detector zero against the injection zero at tt
+make crossings  # the loop bench at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C, side by side
 ```
 
 `make` builds the loop measurement, the logic's co-simulation library
@@ -220,4 +228,4 @@ signed off.
 | `tests/` | Reset test and logic testbench, typical model parameters, planted faults |
 | `layout/` | The ring's layout script (gdstk), its make rules and the script that draws its picture |
 | `signoff/` | Sign-off configurations (`merilo.toml`, `ring_osc.toml`), locked limits and the pending list |
-| `doc/` | Design review table, design notes and the ring's layout picture (`ring_osc_layout.png`, generated by `layout/plot_layout.py`) |
+| `doc/` | Design review table, design notes, the ring's layout picture (`ring_osc_layout.png`, generated by `layout/plot_layout.py`) and a candidate detector not in the product (`candidates/`) |
