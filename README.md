@@ -31,44 +31,51 @@ equal segments whose enables are decoded in the logic and buffered like the othe
 
 The ring oscillator is drawn (`layout/ring_osc.py`, picture in `doc/ring_osc_layout.png`) and
 every bench that holds it simulates its extraction; the other blocks are schematics with
-estimated wire loads. The extracted columns come from one run of `.ci/run` on a clean clone of
-this revision (`signoff run` on `signoff/ring_osc.toml` and `signoff/merilo.toml`). The
-schematic columns are the previous revision's clean-clone run, on the ring before it was drawn
-(5 um injection switch, 192 um tail, fixed caps and estimated wire loads), and are kept for
-comparison. Figures marked model come from the C++ loop model fitted to that run's block
-benches. The blocks bench runs the inject and zero decks and prints their figures, so the
-standalone `inject` and `zero` benches are not run in sign-off (no row reads them).
+estimated wire loads. The columns for this revision come from one run of `.ci/run` on a clean
+clone of it (`signoff run` on `signoff/ring_osc.toml` and `signoff/merilo.toml`). The fourth-cut
+columns are the previous revision's clean-clone run, before the DAC's charge-balanced steering,
+run T and the warm fraction, and are kept for comparison. Figures marked model come from the C++
+loop model fitted to that run's block benches. The blocks bench runs the inject and zero decks
+and prints their figures; the standalone inject bench runs only at the supply and temperature
+crossings, and the standalone zero bench not at all.
 
-| Figure | Limit | Schematic tt / ss_hot / ff_cold | Extracted ring tt / ss_hot / ff_cold | Bench |
+| Figure | Limit | Fourth cut tt / ss_hot / ff_cold | This revision tt / ss_hot / ff_cold | Bench |
 |---|---|---|---|---|
-| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.505 / 0.402 / 0.677 | 0.523 / 0.426 / 0.672 | ring |
-| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.492 / 1.243 / 1.876 | 1.533 / 1.336 / 1.822 | ring |
-| Least band overlap (%) | ≥ 5 | 13.5 / 10.6 / 15.2 | 13.9 / 10.4 / 16.7 | ring |
-| Ring supply sensitivity, band 3, code 128 (%/V) | 15 aim | 0.845 / 0.580 / 0.634 | 0.114 / -0.220 / 0.159 | ring |
-| Injection β, late / early | 0.5 to 1.2 | 1.00, 0.93 / 0.78, 0.77 / 1.19, 1.09 | 0.94, 0.88 / 0.73, 0.73 / 1.10, 0.99 | blocks (inject) |
+| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.523 / 0.426 / 0.672 | 0.523 / 0.426 / 0.672 | ring |
+| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.533 / 1.336 / 1.822 | 1.533 / 1.335 / 1.822 | ring |
+| Least band overlap (%) | ≥ 5 | 13.9 / 10.4 / 16.7 | 13.8 / 10.3 / 16.7 | ring |
+| Injection β, late / early | 0.5 to 1.2 | 0.94, 0.88 / 0.73, 0.73 / 1.10, 0.99 | 0.94, 0.88 / 0.73, 0.73 / 1.10, 1.00 | blocks (inject) |
 | Restoring zeros over one ring period | 1 | 1 / 1 / 1 | 1 / 1 / 1 | blocks (inject) |
-| Detector zero from the injection zero, worst (ps) | ≤ 10 | 24.2 / 20.9 / 33.2 (missed) | 21.1 / 20.8 / 30.6 (missed) | blocks (zero) |
+| Detector zero from the injection zero, worst (ps) | ≤ 10 | 21.1 / 20.8 / 30.6 (missed) | 21.1 / 20.8 / 30.7 (missed) | blocks (zero) |
 | Detector polarity at ±30 ps, N = 8 and 12 | 1 | 1 / 1 / 1 | 1 / 1 / 1 | blocks (zero) |
-| Injection pulse width at the switch gate (ps) | ≤ 200 | 114.0 / 139.9 / 94.9 | 112.1 / 137.9 / 95.3 | pulse |
-| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.79 / 8.82 / 9.75 | 8.85 / 8.92 / 9.54 | blocks |
-| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 5.23 / 7.82 / 2.83 | 3.36 / 10.52 / 2.24 | blocks |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 112.1 / 137.9 / 95.3 | 112.1 / 138.0 / 95.3 | pulse |
+| Code step kick beyond one LSB's share, 127/128 and 119/120 (ps) | ≤ 5 | 13.9 / 11.2 / 18.3 (scratch runs) | 1.80 / 2.91 / 1.92 | dac_step |
+| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 8.85 / 8.92 / 9.54 | 8.83 / 8.92 / 9.49 | blocks |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 3.36 / 10.52 / 2.24 | 3.36 / 8.00 / 2.25 | blocks |
 | Closed loop locked (settling run and transistor cycles) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | loop |
-| Run A, first error asked 30 ps, after its aim runs (ps) | 25 to 35 | 31.3 / 31.1 / 31.2 | 31.1 / 31.0 / 31.6 | loop |
-| Transistor step response, pre-injection error (ps) | | -49.8, -8.7, -0.2 / -52.5, -15.8, -6.2 / -50.6, -14.2, -1.7 | -50.0, -6.9, -0.1 / -51.6, -15.6, -5.4 / -50.2, -16.3, -3.0 | loop |
-| Model against transistors on the 50 ps step (%) | ≤ 20 | 4.4 / 6.3 / 10.0 | 9.7 / 3.1 / 7.9 | loop |
-| Toggle codes on transistors (late, early) | | 133, 134 / 186, 187 / 102, 103 | 107, 108 / 116, 117 / 115, 116 | loop |
-| Deterministic jitter on transistors (ps pp) | ≤ 30 | 14.5 / 25.6 / 23.6 | 19.1 / 28.7 / 17.0 | loop |
-| Output move 9 to 12 edges after +20 mV on vddr (ps) | | -9.6 / -11.6 / -6.0 | -7.5 / -9.7 / -5.0 | loop |
-| The same in the model (ps, model) | | -6.4 / -22.9 / -5.1 | -6.9 / -10.6 / -4.8 | loop |
-| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.01 | 4.02 | loop |
-| Ring area (µm², bounding box) | stretch, none | | 4842 | ring_osc.toml |
+| Run A, first error asked 30 ps, after its aim runs (ps) | 25 to 35 | 31.1 / 31.0 / 31.6 | 31.1 / 30.8 / 30.8 | loop |
+| Transistor step response, pre-injection error (ps) | | -50.0, -6.9, -0.1 / -51.6, -15.6, -5.4 / -50.2, -16.3, -3.0 | -49.6, -9.8, -0.8 / -51.0, -14.5, -4.4 / -50.9, -12.9, -2.6 | loop |
+| Model against transistors on the 50 ps step (%) | ≤ 20 | 9.7 / 3.1 / 7.9 | 10.1 / 2.0 / 13.5 | loop |
+| Toggle codes on transistors (late, early) | | 107, 108 / 116, 117 / 115, 116 | 108, 109 / 117, 118 / 116, 117 | loop |
+| Code changes in run T's 16-cycle window | ≥ 2 | | 4 / 4 / 5 | loop |
+| Run T's mean code less the free-running balance (codes) | ≤ 1 | | -0.89 / -1.28 (missed) / +0.54 | loop |
+| Time-interval error, run T (ps pp) | | | 15.9 / 17.8 / 17.7 | loop |
+| The same over the two fixed toggle codes (ps pp) | | 16.4 / 21.8 / 14.8 | 15.7 / 16.4 / 14.6 | loop |
+| β times the worst detector mismatch deviation (ps) | | 2.7 / 6.9 / 2.2 | 2.7 / 6.9 / 2.2 | loop |
+| Deterministic jitter on transistors (ps pp) | ≤ 30 | 19.1 / 28.7 / 17.0 (fixed codes) | 18.6 / 24.7 / 19.9 (run T) | loop |
+| Output move 9 to 12 edges after +20 mV on vddr (ps) | | -7.5 / -9.7 / -5.0 | -7.5 / -9.6 / -5.0 | loop |
+| The same in the model (ps, model) | | -6.9 / -10.6 / -4.8 | -6.8 / -15.6 / -4.6 | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.02 | 4.02 | loop |
+| Ring area (µm², bounding box) | stretch, none | 4842 | 4842 | ring_osc.toml |
 
-Figures the layout leaves alone, from the same run: the DAC's worst carry error over 30 mismatch
-samples is 0.285 LSB (limit 0.5, `dac_carry`), the detector's offset is 31.6 to 37.9 ps at 3σ
-of 30 samples (stretch, no limit, `detector`), and the worst deviation of the loop bench's 30
-detector seeds from nominal is 2.86, 9.42 and 2.01 ps. The divider counts exactly 8 and 12 at
-both band ends at every corner. The logic bench passes all 14 cases (two of them cases where
-calibration cannot succeed and the fail flag is checked), and the reset test finds no unknown
+The fourth-cut kick figures come from the dac_step bench run on a copy of that revision, not
+from its CI run. In this revision the DAC's worst carry error over 30 mismatch samples is 0.272
+LSB (limit 0.5, `dac_carry`), its major-carry settling 1.5 ns at tt (5.9 before), the
+detector's offset 31.6 to 37.9 ps at 3σ of 30 samples (stretch, no limit, `detector`), and the
+worst deviation of the loop bench's 30 detector seeds from nominal 2.86, 9.42 and 2.01 ps. The
+divider counts exactly 8 and 12 at both band ends at every corner. The logic bench passes 13 of
+its 14 cases: `divclk_near_sample` drops lock with the parameters regenerated after the DAC
+fix, and is listed in `signoff/pending` with what was found. The reset test finds no unknown
 output bit. The logic bench reads `tests/cases/merilo_tt.params`, made by
 `model/make_params.sh` from tt runs on the extracted ring, as its first line says.
 
@@ -88,20 +95,25 @@ ff_cold (design notes, Fourth cut). The planted layout fault, a missing via stac
 band switch and its capacitor, fails LVS.
 
 The crossings of the supply and temperature ranges are rows too: on the extracted ring the
-bands cover 0.404 to 1.327 GHz with 12.2 % least overlap at ss, 1.71 V and -40 °C, and 0.701
-to 1.806 GHz with 14.6 % at ff, 1.71 V and 125 °C. The loop bench, run once outside CI at those
-two points, locked at both; β was 1.35 and 1.32 (ss, -40 °C, above the 1.2 limit, against 1.47
-and 1.42 on the schematic ring) and 0.57 and 0.55 (ff, 125 °C), the detector zero 29.0 and
-40.0 ps from the injection zero, and the polarity 1 at both. The ring's supply sensitivity is
+bands cover 0.404 to 1.326 GHz with 12.1 % least overlap at ss, 1.71 V and -40 °C, and 0.701
+to 1.806 GHz with 14.6 % at ff, 1.71 V and 125 °C. β is judged there as well: 1.35 and 1.32 at
+ss, 1.71 V and -40 °C, above the 1.2 limit after three recorded attempts (design notes, Fifth
+cut), and 0.58 and 0.54 at ff, 1.71 V and 125 °C. The loop bench at those two points (`make
+crossings`) was run on the fourth cut, where it locked at both; on this revision its run was
+stopped to leave the host to the CI run and is not recorded. The ring's supply sensitivity is
 read with a resolution 22 to 134 times finer than the figure.
 
-The deterministic jitter still comes from runs at fixed codes, so it leaves out the kick of a
-code step (T6 in the design review), and the detector still decides on what the switch leaves
-(T2); its margin at ss_hot is 1.3 ps. The jitter figure adds β times the worst detector
-mismatch deviation to the time-interval error of the two toggle codes. The model's supply
-path, fitted to the inject bench's locked step, is checked against a transistor run with
-+20 mV on vddr in lock at every corner (the two rows above); the supply row uses the extracted
-ring's sensitivity.
+The deterministic jitter now comes from run T, a closed-loop transistor run in which tracking
+changes the code four or five times inside its window, plus β times the worst detector
+mismatch deviation. The DAC's charge-balanced steering brought the kick of a code step from
+11 to 18 ps down to 1.8 to 2.9 ps, and the margin at ss_hot from 1.3 to 5.3 ps. The detector
+still decides on what the switch leaves (T2): run T's toggle sits 0.89 codes below the
+free-running balance at tt, 1.28 below at ss_hot and 0.54 above at ff_cold, where β is above 1.
+A detector on the switch's own charge, kept as a candidate patch with its figures in the
+design notes, puts its zero within 7.5 ps at every corner and crossing, but its mismatch at
+ss_hot is still too large. The model's supply path is checked against a transistor run with
++20 mV on vddr in lock at every corner (the two rows above); at ss_hot the model now moves
+6 ps more than the transistors, which is listed as a find.
 
 The planted faults are caught: the logic's dropped saturation fail, the miswired pulse chain
 (width over 5 ns), the weak detector clock (the held-on NMOS of pd_clk's gate copy at 0.6 µm)
@@ -110,22 +122,28 @@ stands in `signoff/pending`.
 
 ### Run time
 
-On this 8-core host (AMD EPYC) a whole `.ci/run` on a clean clone with an empty HOME took
-7.6 minutes of wall time and 43 CPU minutes: 38 s in the ring's own spec check, 282 s in the
-merilo spec check and 94 s in its fault runs.
+On this 8-core host (AMD EPYC, 2.2 GHz) a whole `.ci/run` on a clean clone with an empty HOME
+took 56.0 minutes of wall time and 329 CPU minutes, over the 40 minutes allowed: 353 s in the
+ring's own spec check, 2284 s in the merilo spec check and 656 s in its fault runs. For its
+first 17 minutes the host also ran two loop benches of `make crossings`, which were then
+stopped. That run ended `SIGNOFF FAIL` on the logic bench's `divclk_near_sample` case and on
+the saturation fault that needs it, both now on the pending list; every other figure is the
+one in the table above.
 
 | Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
 |---|---|---|---|
-| blocks | 1.72 to 1.78 (1.75 to 2.63 on two cores) | 1.86 to 2.23 | 8 |
-| loop | 4.15 to 4.55 (6.57 to 7.73 on two cores) | 6.00 to 8.45 | 24 |
+| blocks | 9.55 to 13.60 | 12.92 to 15.00 | 20 |
+| loop | 35.07 to 36.65 | 51.49 to 58.92 | 48 |
 | logic | 0.1, once | 0.01 | none |
 
 Each corner's loop bench is one serial chain of at most four parallel ngspice runs (block
-decks, presets, one to three batches of transistor runs, and the model), and its longest chain
-took 4.6 minutes. The bench times are taken by the bench itself while the whole run shares the
-cores. The revision before, with the same figures, run under `taskset -c 0,1` as on a two-core
-host, took 22.8 minutes of wall time (1047 s in the merilo spec check, 210 s in its fault runs)
-and ended the same way; `minutes` is about three times a bench's time there.
+decks, presets, two or three batches of transistor runs, and the model), and at 35 minutes it is
+well over the 15 allowed a serial chain. The bench times are taken by the bench itself while the
+whole run shares the cores. The fourth cut's clean-clone run took 7.6 minutes and 43 CPU minutes
+on a host that ran the ring deck at least 1.9 times faster than this one. The loop bench also
+added run T, a third run B and the dac_step deck; how much of the rest comes from twelve loop
+workers sharing eight cores was not measured. Cutting the loop bench's cost is the first open
+item.
 
 ## How the closed loop is judged
 
