@@ -625,8 +625,8 @@ if [ -n "$pair" ]; then
   tie_high=$(awk -v a="$(figure "${previous}_meas" tie_high_ps)" -v b="$(figure "${current}_meas" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
   echo "dj_fixed_codes_pp_ps = $(awk "BEGIN{printf \"%.2f\", $tie_high - $tie_low}")"
 
-  # The ring's free-running balance lies between the pair's codes, from the
-  # periods that their phase runs measured before any pulse.
+  # The ring's free-running balance is interpolated from the periods that the
+  # pair's phase runs measured before any pulse, so it may lie outside the pair.
   report run_t
   counts_ok=$(awk -v a="$counts_ok" -v t="$(figure run_t_meas count_ok)" 'BEGIN{print (a == 1 && t == 1) ? 1 : 0}')
   balance=$(awk -v low="$1" -v p_low="$(figure "$(phase_of "$1")" period_ps)" -v p_high="$(figure "$(phase_of "$2")" period_ps)" \
