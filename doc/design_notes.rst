@@ -1240,3 +1240,50 @@ Loop bench run time
    by side on eight cores, the blocks part alone took 9.6 to 13.6 minutes and the detector
    trial's 31 decks of 27 s each would add 14 CPU minutes a corner. The time-outs were raised to
    48 minutes (loop) and 20 (blocks), and the bench's cost is the next thing to cut.
+
+Closed loop at the crossings
+   ``make crossings`` (the loop bench at both points side by side, on this revision's design;
+   16.1 and 16.4 minutes of wall time, 48 CPU minutes each):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss, 1.71 V, -40 C
+        - ff, 1.71 V, 125 C
+      * - locked
+        - 1
+        - 1
+      * - β late / early
+        - 1.35 / 1.32
+        - 0.58 / 0.54
+      * - detector zero from the injection zero (ps)
+        - 29.0
+        - 40.1
+      * - toggle codes, code changes in run T's window
+        - 139, 140, 5
+        - 97, 98, 2
+      * - run T's mean code less the free-running balance (codes)
+        - -0.41
+        - +0.94
+      * - run T's time-interval error (ps pp)
+        - 20.4
+        - 32.5
+      * - the same over the two fixed toggle codes (ps pp)
+        - 31.5
+        - 28.2
+      * - β times the worst detector deviation (ps)
+        - 5.4
+        - 1.3
+      * - deterministic jitter (ps pp, limit 30)
+        - 25.7
+        - 33.7 (missed)
+      * - model against transistors on the step (%)
+        - 16.7
+        - 6.9
+      * - supply move, transistors / model (ps)
+        - -7.0 / -7.6
+        - -9.2 / -0.9
+
+   At ff, 1.71 V and 125 C the injection is weakest (β 0.58), and both the fixed toggle codes
+   and run T exceed the jitter limit there. It is listed as a case in the pending file.

@@ -99,8 +99,10 @@ bands cover 0.404 to 1.326 GHz with 12.1 % least overlap at ss, 1.71 V and -40 �
 to 1.806 GHz with 14.6 % at ff, 1.71 V and 125 °C. β is judged there as well: 1.35 and 1.32 at
 ss, 1.71 V and -40 °C, above the 1.2 limit after three recorded attempts (design notes, Fifth
 cut), and 0.58 and 0.54 at ff, 1.71 V and 125 °C. The loop bench at those two points (`make
-crossings`) was run on the fourth cut, where it locked at both; on this revision its run was
-stopped to leave the host to the CI run and is not recorded. The ring's supply sensitivity is
+crossings`, outside CI) locks at both. Its deterministic jitter is 25.7 ps at ss, 1.71 V and
+-40 °C and 33.7 ps at ff, 1.71 V and 125 °C, over the 30 ps limit where the injection is
+weakest (β 0.58); the toggle sits 0.41 and 0.94 codes from the free-running balance (design
+notes, Closed loop at the crossings). The ring's supply sensitivity is
 read with a resolution 22 to 134 times finer than the figure.
 
 The deterministic jitter now comes from run T, a closed-loop transistor run in which tracking
