@@ -290,20 +290,20 @@ register_bits() {  # code [fraction] -> n, warm, band preset, DAC preset and fra
 # six of them come every 2 ns to keep idle cycles out of the transient; every
 # edge from the seventh on is 10 ns apart. At 1 ns apart the first pulse finds
 # the ring's period still settling, which moves ref_to_out_ps by 3 ps at ss_hot.
-reference_edge() {  # k [shift_ns] -> time of rising edge k in ns, edges after the fast ones shifted
-  awk -v k="$1" -v shift="${2:-0}" -v delay="$ref_delay_ns" -v fast="$fast_edges" 'BEGIN {
+reference_edge() {  # k -> time of rising edge k in ns, before any delay
+  awk -v k="$1" -v delay="$ref_delay_ns" -v fast="$fast_edges" 'BEGIN {
     if (k == 0) t = delay
     else if (k <= fast) t = delay + 2 + 2 * k
-    else t = delay + 2 + 2 * fast + 10 * (k - fast) + shift
+    else t = delay + 2 + 2 * fast + 10 * (k - fast)
     printf "%.4f", t
   }'
 }
 
-reference_pwl() {  # cycles step_cycle shift_ns
+reference_pwl() {  # cycles step_cycle
   local k t high
   printf "0 0"
   for ((k = 0; k < $1; k++)); do
-    t=$(reference_edge "$k" "$3")
+    t=$(reference_edge "$k")
     [ "$2" -gt 0 ] && [ "$k" -ge "$2" ] && t=$(awk "BEGIN{printf \"%.4f\", $t + $step_ps / 1000}")
     high=$([ "$k" -le "$fast_edges" ] && echo 1 || echo 5)
     printf " %sn 0 %sn %s %sn %s %sn 0" "$t" "$(awk "BEGIN{print $t + 0.1}")" "$vdd" \
@@ -311,11 +311,13 @@ reference_pwl() {  # cycles step_cycle shift_ns
   done
 }
 
-loop_deck() {  # name code cycles step_cycle shift_ns [supply_step_ns] [fraction], then the control lines on stdin
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 shift=$5 fraction=${7:-8} ring_supply="$vdd"
-  if [ -n "${6:-}" ]; then
-    ring_supply="pwl(0 $vdd ${6}n $vdd $(awk "BEGIN{print $6 + 0.1}")n $(awk "BEGIN{print $vdd + $supply_step_v}"))"
-  fi
+supply_pwl() {  # step_ns -> vddr stepped by supply_step_v at step_ns
+  echo "0 $vdd ${1}n $vdd $(awk "BEGIN{print $1 + 0.1}")n $(awk "BEGIN{print $vdd + $supply_step_v}")"
+}
+
+loop_deck() {  # name code cycles step_cycle [supply_step_ns] [fraction], then the control lines on stdin
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 fraction=${6:-8} ring_supply="$vdd"
+  [ -z "${5:-}" ] || ring_supply="pwl($(supply_pwl "$5"))"
   cat > "$name.sp" <<DECK
 merilo closed loop
 .include $header
@@ -326,7 +328,7 @@ merilo closed loop
 * SUPPLIES AND REFERENCE
 vvdd vdd 0 $vdd
 vvddr vddr 0 $ring_supply
-vref ref_src 0 pwl($(reference_pwl "$cycles" "$step_cycle" "$shift"))
+vref ref_src 0 pwl($(reference_pwl "$cycles" "$step_cycle"))
 rref ref_src ref_in 100
 vrst rst_n 0 pwl(0 0 ${reset_ns}n 0 $(awk "BEGIN{print $reset_ns + 0.05}")n $vdd)
 vhi hi 0 $vdd
@@ -368,33 +370,38 @@ $(cat)
 DECK
 }
 
-# Every run starts in lock with a chosen phase error. The ring free-runs from
-# its operating point until the first pulse at edge fast_edges + 2, so a short
-# run up to there gives its q0 edges, and the normal reference edges are shifted
-# to put the first pulse at the injection's zero plus the error.
-# The phase run must use the same maximum step as the run it aims, because the
-# ring's free-running phase at 33 ns moves by up to 10 ps between steps of 5 and
-# 7 ps. Against 5 ps, a 6 ps step moves no figure by 1 ps, while 7 ps moves the
-# step response at ss_hot by 2 ps.
-phase_run() {  # name code -> name.log with the ring's free-running period_ps and rise_ns
-  local name=$1 code=$2 first_ns from_ns stop_ns
-  first_ns=$(reference_edge $((fast_edges + 2)))
-  from_ns=$(awk "BEGIN{print $first_ns - 5}")
-  # Four q0 rises fit before the first pulse for a ring down to 0.95 GHz.
-  stop_ns=$(awk "BEGIN{print $from_ns + 4.8}")
-  loop_deck "$name" "$code" $((fast_edges + 2)) 0 0 <<CONTROL
-save v(xdut.q0)
-tran $max_step ${stop_ns}n 0 $max_step
+# FREE-RUNNING PHASE
+# The ring free-runs from its operating point until the first pulse at edge
+# fast_edges + 2. Four q0 rises from 5 ns before that edge fit before it for a
+# ring down to 0.95 GHz, and give the ring's period and phase there.
+phase_lines() {  # -> control lines that print the free run's period_ps and rise_ns
+  local from_ns
+  from_ns=$(awk "BEGIN{print $(reference_edge $((fast_edges + 2))) - 5}")
+  cat <<LINES
 meas tran q0_rise when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=1 td=${from_ns}n
 meas tran q0_next when v(xdut.q0)=$(awk "BEGIN{print $vdd / 2}") rise=4 td=${from_ns}n
 let period_ps = (q0_next - q0_rise)*1e12/3
 let rise_ns = q0_rise*1e9
 echo "period_ps = \$&period_ps"
 echo "rise_ns = \$&rise_ns"
+LINES
+}
+
+phase_stop_ns() { awk "BEGIN{print $(reference_edge $((fast_edges + 2))) - 0.2}"; }
+
+period_ok() {  # name -> fails the bench unless the run printed a ring period
+  awk -v period="$(figure "$1" period_ps)" 'BEGIN{exit !(period > 500 && period < 2000)}' \
+    || { echo "loop: run $1 gave no ring period at band $band, code $2, $corner" >&2; exit 1; }
+}
+
+phase_run() {  # name code -> name.log with the ring's free-running period_ps and rise_ns
+  loop_deck "$1" "$2" $((fast_edges + 2)) 0 <<CONTROL
+save v(xdut.q0)
+tran $max_step $(phase_stop_ns)n 0 $max_step
+$(phase_lines)
 CONTROL
-  simulate "$name" "the phase run"
-  awk -v period="$(figure "$name" period_ps)" 'BEGIN{exit !(period > 500 && period < 2000)}' \
-    || { echo "loop: the phase run $name gave no ring period at band $band, code $code, $corner" >&2; exit 1; }
+  simulate "$1" "the phase run"
+  period_ok "$1" "$2"
 }
 
 # The DAC's inputs give the code of every cycle.
@@ -404,26 +411,43 @@ for ((k = 1; k <= 15; k++)); do
   code_saves="$code_saves v(s${k}_in)"
   code_bits="$code_bits code_bit=16:v(s${k}_in)"
 done
+run_saves="v(xdut.q0) v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr) $code_saves"
 
-# The last reference edge only closes the last judged cycle, and the lock flag
-# moves only on rising edges, so a run ends 1 ns after that edge.
-transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] [fraction] -> uses name_phase.log if it exists
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5 supply_edge=${6:-} fraction=${7:-8} first_ns stop_ns shift supply_ns=""
-  first_ns=$(reference_edge $((fast_edges + 2)))
-  [ -f "${name}_phase.log" ] || phase_run "${name}_phase" "$code"
-  shift=$(awk -v rise="$(figure "${name}_phase" rise_ns)" -v period="$(figure "${name}_phase" period_ps)" \
-    -v first="$first_ns" -v zero="$zero_phase_ps" -v error="$error" 'BEGIN {
-      d = (rise - first) * 1e3 - zero - error
-      d = d - period * int(d / period); if (d < 0) d += period
-      printf "%.4f", d / 1e3 }')
-  stop_ns=$(awk "BEGIN{print $(reference_edge $((cycles - 1)) "$shift") + 1}")
-  [ -z "$supply_edge" ] || supply_ns=$(awk "BEGIN{print $(reference_edge "$supply_edge" "$shift") + 2}")
-  loop_deck "$name" "$code" "$cycles" "$step_cycle" "$shift" "$supply_ns" "$fraction" <<CONTROL
-save v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr) $code_saves
+# Every run starts in lock with a chosen phase error. It stops just before the
+# first pulse, reads the ring's free-running phase, and delays the later
+# reference edges, and the supply step with them, to put the first pulse at the
+# injection's zero plus the error. The last reference edge only closes the last
+# judged cycle, and the lock flag moves only on rising edges, so a run ends 1 ns
+# after that edge plus the longest delay, one ring period.
+transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] [fraction]
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5 supply_edge=${6:-} fraction=${7:-8} stop_ns supply_ns="" delay_supply=""
+  stop_ns=$(awk "BEGIN{print $(reference_edge $((cycles - 1))) + 1 + 2}")
+  if [ -n "$supply_edge" ]; then
+    supply_ns=$(awk "BEGIN{print $(reference_edge "$supply_edge") + 2}")
+    delay_supply="compose supply values $(supply_pwl "$supply_ns")
+let supply_times = (vector(length(supply)) - 2*floor(vector(length(supply))/2)) eq 0
+let supply_delayed = supply + delay*supply_times*(supply gt 0)
+alter @vvddr[pwl] = supply_delayed"
+  fi
+  loop_deck "$name" "$code" "$cycles" "$step_cycle" "$supply_ns" "$fraction" <<CONTROL
+save $run_saves
+stop when time = $(phase_stop_ns)n
 tran $max_step ${stop_ns}n 0 $max_step
-write $name.raw
+$(phase_lines)
+let lead = (rise_ns - $(reference_edge $((fast_edges + 2))))*1e3 - $zero_phase_ps - ($error)
+let delay_ps = lead - period_ps*floor(lead/period_ps)
+let delay = delay_ps*1e-12
+echo "delay_ps = \$&delay_ps"
+compose reference values $(reference_pwl "$cycles" "$step_cycle")
+let reference_times = (vector(length(reference)) - 2*floor(vector(length(reference))/2)) eq 0
+let reference_delayed = reference + delay*reference_times*(reference ge $(phase_stop_ns)e-9)
+alter @vref[pwl] = reference_delayed
+$delay_supply
+resume
+write $name.raw $run_saves
 CONTROL
   simulate "$name" "the transistor run"
+  period_ok "$name" "$code"
 }
 
 measure() {  # name window step_cycle [offset_ps] [supply_step_cycle]
@@ -439,13 +463,15 @@ report() {  # name -> its figures with the run's name in front
 
 side_of() { awk -v share="$(figure "$1_meas" late_share)" 'BEGIN{print (share >= 0.5 ? 1 : -1)}'; }
 
-# RUN A
-# Run A starts from the preset code with a 30 ps late error, its first pulse at
-# edge 8. At ss_hot one pulse leaves 0.36 of the error, so only from edge 11 is
-# it within 2 ps of its settled value; edges 11 to 13 are judged and the
-# reference steps at edge 15. The first error is read against where the run
-# settles, which the aim cannot know, so a run that misses the aim by more than
-# 5 ps is aimed again from its measured first error.
+# RUNS
+# Runs B start at the zero on neighbouring codes, four at once: the toggle has
+# sat one to two codes below the preset. Run A then starts from the preset code
+# with a 30 ps late error, its first pulse at edge 8. At ss_hot one pulse leaves
+# 0.36 of the error, so only from edge 11 is it within 2 ps of its settled value;
+# edges 11 to 13 are judged and the reference steps at edge 15. Its first error
+# is read against where it settles, so run B at the same code, started at the
+# zero, aims it, and a run that still misses by more than 5 ps is aimed again
+# from its own first error.
 zero_phase_ps=$(figure inject zero_phase_ps)
 run_a_cycles=19
 run_a_step=15
@@ -463,15 +489,12 @@ moved=$(awk -v period="$(figure preset_phase period_ps)" -v table="$(table_ghz "
 echo "preset_offset_codes = $moved"
 code=$((code + moved))
 echo "run_a_code = $code"
-phase_run run_a1_phase "$code"
-for name in run_a2 run_a3; do cp run_a1_phase.log "${name}_phase.log"; done
 part_time presets
 
-# RUNS B
-# Runs B start at the zero on neighbouring codes. Tracking toggles between two
-# neighbouring codes where the lower reads late and the upper early, so the
-# search stops at the first such pair. Without one it walks three codes a batch
-# from the end of the tried codes where the decisions point.
+# Tracking toggles between two neighbouring codes where the lower reads late and
+# the upper early, so the search stops at the first such pair. Without one it
+# walks three codes a batch from the end of the tried codes where the decisions
+# point.
 declare -A side_at=()
 pair=""
 find_pair() {
@@ -499,7 +522,6 @@ a_job() {  # attempt error_ps
 toggle_cycles=26
 toggle_window=16
 toggle_started=0
-phase_of() { if [ "$1" = "$code" ]; then echo run_a1_phase; else echo "run_b$1_phase"; fi; }
 
 t_job() {  # code
   transistor_run run_t "$1" "$toggle_cycles" 0 0 "" 15
@@ -508,54 +530,63 @@ t_job() {  # code
 
 start_toggle() {
   [ -n "$pair" ] && [ "$toggle_started" = 0 ] || return 0
-  local low=${pair%% *}
-  cp "$(phase_of "$low").log" run_t_phase.log
-  spawn run_t t_job "$low"
+  spawn run_t t_job "${pair%% *}"
   toggle_started=1
 }
 
 # SUPPLY RUNS
 # Two runs at run A's code with the integrator at half a code, started at the
 # zero like runs B, one of them with +20 mV on vddr 2 ns after edge 12. They
-# run in the second batch, beside run T.
+# run in the second batch, beside runs A and T.
 supply_cycles=26
 supply_edge=12
-supply_started=0
 
 supply_job() {  # name [supply_step_edge]
   transistor_run "$1" "$code" "$supply_cycles" 0 0 "${2:-}"
   measure "$1" 4 0 "" "$supply_edge"
 }
 
-start_supply() {
-  [ "$supply_started" = 0 ] || return 0
-  cp run_a1_phase.log run_supply_phase.log
-  cp run_a1_phase.log run_quiet_phase.log
-  spawn run_supply supply_job run_supply "$supply_edge"
-  spawn run_quiet supply_job run_quiet
-  supply_started=1
+walk() {  # -> spawns runs B three codes on from the tried end that the decisions point past
+  local low high next
+  codes=""
+  low=$(printf '%s\n' "${!side_at[@]}" | sort -n | head -1)
+  high=$(printf '%s\n' "${!side_at[@]}" | sort -n | tail -1)
+  if [ "${side_at[$high]}" = 1 ]; then
+    codes="$((high + 1)) $((high + 2)) $((high + 3))"
+  elif [ "${side_at[$low]}" = -1 ]; then
+    codes="$((low - 1)) $((low - 2)) $((low - 3))"
+  fi
+  for next in $codes; do spawn "run_b$next" b_job "$next"; done
 }
 
-spawn run_a1 a_job 1 "$start_error_ps"
-# The toggle has sat one to two codes below run A's code, so the first batch
-# tries two codes below it and one above, which fills the four workers.
-for next in $((code - 2)) $((code - 1)) $((code + 1)); do
+# FIRST BATCH
+for next in $((code - 2)) $((code - 1)) "$code" $((code + 1)); do
   spawn "run_b$next" b_job "$next"
 done
 join
-for next in $((code - 2)) $((code - 1)) $((code + 1)); do
+for next in $((code - 2)) $((code - 1)) "$code" $((code + 1)); do
   side_at[$next]=$(side_of "run_b$next")
 done
-side_at[$code]=$(side_of run_a1)
 find_pair
 
+# SECOND AND LATER BATCHES
 attempt=1
-aim=$start_error_ps
+aim=$(awk -v asked="$start_error_ps" -v first="$(figure "run_b${code}_meas" initial_error_ps)" \
+  'BEGIN{printf "%.2f", asked - first}')
+spawn run_a1 a_job 1 "$aim"
+spawn run_supply supply_job run_supply "$supply_edge"
+spawn run_quiet supply_job run_quiet
+start_toggle
+codes=""
+[ -n "$pair" ] || walk
+join
 aim_missed() {
   awk -v first="$(figure "run_a${attempt}_meas" initial_error_ps)" -v asked="$start_error_ps" -v tolerance="$aim_tolerance_ps" \
     'BEGIN{d = first - asked; exit !((d < 0 ? -d : d) > tolerance)}'
 }
 for batch_count in 1 2; do
+  for next in $codes; do side_at[$next]=$(side_of "run_b$next"); done
+  find_pair
   again=0
   if [ -n "$pair" ] && [ "$toggle_started" = 0 ]; then
     start_toggle
@@ -568,31 +599,13 @@ for batch_count in 1 2; do
     spawn "run_a$attempt" a_job "$attempt" "$aim"
     again=1
   fi
+  codes=""
   if [ -z "$pair" ]; then
-    low=$(printf '%s\n' "${!side_at[@]}" | sort -n | head -1)
-    high=$(printf '%s\n' "${!side_at[@]}" | sort -n | tail -1)
-    if [ "${side_at[$high]}" = 1 ]; then
-      codes="$((high + 1)) $((high + 2)) $((high + 3))"
-    elif [ "${side_at[$low]}" = -1 ]; then
-      codes="$((low - 1)) $((low - 2)) $((low - 3))"
-    else
-      codes=""
-    fi
-    for next in $codes; do
-      spawn "run_b$next" b_job "$next"
-    done
+    walk
     [ -z "$codes" ] || again=1
-  else
-    codes=""
-  fi
-  if [ "$supply_started" = 0 ]; then
-    start_supply
-    again=1
   fi
   [ "$again" = 1 ] || break
   join
-  for next in $codes; do side_at[$next]=$(side_of "run_b$next"); done
-  find_pair
 done
 if [ -n "$pair" ] && [ "$toggle_started" = 0 ]; then
   start_toggle
@@ -609,27 +622,26 @@ part_time transistors
 # TOGGLE PAIR
 # The pair's time-interval error is read against run A's settled offset.
 offset=$(figure "${run_a}_meas" ref_to_out_ps)
-run_at() { if [ "$1" = "$code" ]; then echo "$run_a"; else echo "run_b$1"; fi; }
 counts_ok=0
 if [ -n "$pair" ]; then
   set -- $pair
   echo "toggle_codes = $pair"
-  previous=$(run_at "$1")
-  current=$(run_at "$2")
-  [ "$previous" = "$run_a" ] || measure "$previous" 3 0 "$offset"
-  [ "$current" = "$run_a" ] || measure "$current" 3 0 "$offset"
-  [ "$previous" = "$run_a" ] || report "$previous"
-  [ "$current" = "$run_a" ] || report "$current"
+  previous=run_b$1
+  current=run_b$2
+  measure "$previous" 3 0 "$offset"
+  measure "$current" 3 0 "$offset"
+  report "$previous"
+  report "$current"
   counts_ok=$(awk -v a="$(figure "${previous}_meas" count_ok)" -v b="$(figure "${current}_meas" count_ok)" 'BEGIN{print (a == 1 && b == 1) ? 1 : 0}')
   tie_low=$(awk -v a="$(figure "${previous}_meas" tie_low_ps)" -v b="$(figure "${current}_meas" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
   tie_high=$(awk -v a="$(figure "${previous}_meas" tie_high_ps)" -v b="$(figure "${current}_meas" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
   echo "dj_fixed_codes_pp_ps = $(awk "BEGIN{printf \"%.2f\", $tie_high - $tie_low}")"
 
   # The ring's free-running balance is interpolated from the periods that the
-  # pair's phase runs measured before any pulse, so it may lie outside the pair.
+  # pair's runs B measured before their first pulse, so it may lie outside the pair.
   report run_t
   counts_ok=$(awk -v a="$counts_ok" -v t="$(figure run_t_meas count_ok)" 'BEGIN{print (a == 1 && t == 1) ? 1 : 0}')
-  balance=$(awk -v low="$1" -v p_low="$(figure "$(phase_of "$1")" period_ps)" -v p_high="$(figure "$(phase_of "$2")" period_ps)" \
+  balance=$(awk -v low="$1" -v p_low="$(figure "run_b$1" period_ps)" -v p_high="$(figure "run_b$2" period_ps)" \
     -v target="$(awk "BEGIN{print 1e4 / $n}")" 'BEGIN {
       if (p_low <= p_high) exit 1
       printf "%.2f", low + (p_low - target) / (p_low - p_high) }') \

@@ -163,22 +163,24 @@ two runs in its place, and `benches/loop.sh` makes them at every corner:
 - The transistor runs hold every block as transistors and the logic co-simulated through
   d_cosim, warm-started at the band from the ring table and the low code of the model's toggle.
   A free run at that code measures how far the ring inside the whole IP runs from the table
-  (7 to 8 codes, about 1 %, faster at the three corners), and the code moves by that offset. Each run starts
-  in lock: a short run up to the first pulse gives the free-running ring's q0 edges, and the
-  reference is shifted so that the first pulse finds the ring at the inject bench's zero phase
-  plus a chosen error.
-  - Run A asks for 30 ps late. Its first error is read against where the run settles, and a
-    run more than 5 ps off is aimed again from that error (three runs at most). It is judged
-    over edges 11 to 13 and takes the 50 ps reference step at edge 15.
-  - Runs B start at the zero on other codes: two codes below run A's code and one above it
-    side by side with run A, then up to two batches of three codes further along the side
-    where the decisions point, until a code reading late sits next to the code above it
+  (7 to 8 codes, about 1 %, faster at the three corners), and the code moves by that offset.
+  Each run starts in lock. It stops 0.2 ns before the first pulse, reads the free-running
+  ring's q0 edges, and delays the reference edges from the first pulse on (and the supply step
+  with them) so that the first pulse finds the ring at the inject bench's zero phase plus a
+  chosen error.
+  - Runs B start at the zero, four side by side at two codes below the moved code, the code
+    itself and one above it, then if needed up to two batches of three codes further along the
+    side where the decisions point, until a code reading late sits next to the code above it
     reading early. Those two codes are the tracking toggle.
+  - Run A asks for 30 ps late at the moved code. Its first error is read against where the run
+    settles, so it is aimed from the first error of run B at the same code, and a run still
+    more than 5 ps off is aimed again from its own (three runs at most). It is judged over
+    edges 11 to 13 and takes the 50 ps reference step at edge 15.
   - Run T starts at the zero on the toggle's lower code with the integrator's fraction at
     15/16 (the warm preset carries it), so tracking moves the code from its first decision,
     and runs 26 reference cycles. Its window is every cycle after the first pulse.
   - Two more runs at run A's code start at the zero, one of them taking +20 mV on vddr 2 ns
-    after edge 12. They run in the second batch, beside run T.
+    after edge 12. They run in the second batch, beside runs A and T.
   - Up to four ngspice runs go at once, one thread and one folder each. The logic spends seven
     reference edges in start-up, so six of them come every 2 ns. The transistor runs take a
     6 ps maximum step with the KLU solver, which moves no figure of run A by 1 ps against a
@@ -197,8 +199,8 @@ worst deviation of 30 fixed-seed detector mismatch samples from the nominal offs
 of the inject bench's two). It is printed only when tracking changed the code at least twice in
 that window; the code is read from the DAC's input lines at every reference edge.
 `loop.toggle_offset_codes` is run T's mean code over its window less the ring's free-running
-balance, interpolated between the free-running periods of the two toggle codes read before
-their first pulse. `loop.supply_move_ps` is the move of the
+balance, interpolated between the free-running periods that the two toggle codes' runs B read
+before their first pulse. `loop.supply_move_ps` is the move of the
 pre-injection error over edges 21 to 24, nine to twelve edges after the vddr step, against the
 run without the step, printed beside the model's `model_supply_move_ps`, read the same way. `loop.power_mw` is taken over run A's judged cycles.
 
