@@ -71,6 +71,7 @@ destroy all
 * FASTEST BAND AT CODE 255, SLOWEST AT CODE 0
 * The third pulse is measured, after the DAC and vgnd have settled.
 set width_worst = 0
+set lead_worst = 1e4
 foreach slow 0 1
   if $slow = 0
     alter vb0 dc = 0
@@ -120,9 +121,13 @@ foreach slow 0 1
   if width > $width_worst
     set width_worst = $&width
   end
+  if clock_to_gate < $lead_worst
+    set lead_worst = $&clock_to_gate
+  end
   destroy all
 end
 echo "width_ps = $width_worst"
+echo "clock_lead_ps = $lead_worst"
 .endc
 
 .end
