@@ -279,16 +279,22 @@ Result divclk_near_sample(const Blocks& blocks) {
   auto loop = locked(blocks, 10, before);
   if (!settled(*loop, 10)) return {false, "no settled lock before the sweep"};
 
-  // The divider is slipped by one ring edge first, so divclk comes from the edge
-  // before the reference edge and its delay stays positive over the sweep.
-  loop->slip_divider(1);
-  loop->run_cycles(2);
+  // The divider is slipped so that divclk comes from the ring edge before the
+  // reference edge and its delay stays positive over the sweep. The cold start
+  // leaves divclk on any ring edge, so it is moved later within its reference
+  // cycle and crosses no sampling edge before the sweep.
+  const double span_ps = 100, slot = loop->reference_period_ps / 10;
   double offset = wrap(loop->last_divclk_ps() - loop->last_reference_ps(), 1e4);
+  double target = loop->divider_delay_ps - slot + (offset > 0 ? 1e4 : 0);
+  loop->slip_divider(static_cast<int>(std::lround((offset - target) / slot)));
+  loop->run_cycles(2);
+  offset = wrap(loop->last_divclk_ps() - loop->last_reference_ps(), 1e4);
   double base = loop->divider_delay_ps - offset;
+  if (base - span_ps <= 0) return {false, "divclk not placed before the sweep"};
   std::vector<Sample> samples;
   double earliest = 1e9, latest = -1e9;
   for (int k = 0; k <= 1000; ++k) {
-    loop->divider_delay_ps = base - 100 + 0.2 * k;
+    loop->divider_delay_ps = base - span_ps + 0.2 * k;
     auto step = watch(*loop, loop->now_ps() + 1e4);
     samples.insert(samples.end(), step.begin(), step.end());
     double seen = wrap(loop->last_divclk_ps() - loop->last_reference_ps(), 1e4);
@@ -298,7 +304,9 @@ Result divclk_near_sample(const Blocks& blocks) {
   auto hold = watch(*loop, loop->now_ps() + 20 * us);
   samples.insert(samples.end(), hold.begin(), hold.end());
   std::printf("divclk_offset_low_ps = %.1f\ndivclk_offset_high_ps = %.1f\n", earliest, latest);
-  return verdict({{std::all_of(samples.begin(), samples.end(), [](const Sample& s) { return s.status.locked; }),
+  return verdict({{earliest < 0 && latest > 0 && earliest > -2 * span_ps && latest < 2 * span_ps,
+                   "divclk did not cross the reference edge"},
+                  {std::all_of(samples.begin(), samples.end(), [](const Sample& s) { return s.status.locked; }),
                    "lock dropped"},
                   {!ever(samples, &Status::lol), "lol raised"},
                   {!ever(samples, &Status::fail), "fail raised"}});

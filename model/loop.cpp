@@ -128,6 +128,14 @@ void Loop::ring_edge(double time_ps) {
   last_edge_ += 1;
   cycle_edges_.push_back(time_ps + blocks_.supply.output_shift_ps(vddr(time_ps)));
 
+  if (uncounted_edges_ > 0) {
+    --uncounted_edges_;
+    return;
+  }
+  count_edge(time_ps);
+}
+
+void Loop::count_edge(double time_ps) {
   int n = 8 + logic_->top.n_out;
   ++divider_count_;
   if (divider_count_ >= n) {
@@ -139,9 +147,12 @@ void Loop::ring_edge(double time_ps) {
   }
 }
 
+// A slip forward counts extra edges at once and a slip back leaves ring edges
+// uncounted. The count must pass N / 2 rather than jump over it, or divclk misses
+// its fall, stays high through its next rise and the lock windows lose a count.
 void Loop::slip_divider(int edges) {
-  int n = 8 + logic_->top.n_out;
-  divider_count_ = ((divider_count_ + edges) % n + n) % n;
+  if (edges < 0) uncounted_edges_ -= edges;
+  for (int k = 0; k < edges; ++k) count_edge(time_ps_);
 }
 
 // EVENTS

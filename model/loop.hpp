@@ -94,6 +94,7 @@ class Loop {
   void drop_reference_rise();
   bool advance_ring(double until_ps);
   void ring_edge(double time_ps);
+  void count_edge(double time_ps);
   void reference_rise();
   void evaluate();
   double frequency_ghz(double time_ps) const;
@@ -108,6 +109,7 @@ class Loop {
   double phase_ = 0;          // ring cycles, the injection zero at whole numbers
   double last_edge_ = 0;      // last whole phase counted as an output edge
   int divider_count_ = 0;
+  int uncounted_edges_ = 0;   // ring edges the divider lets pass after a slip back
   bool reference_on_ = true;
   double next_reference_ps_ = 0;
   double last_reference_ps_ = -1;
