@@ -304,12 +304,12 @@ Result divclk_near_sample(const Blocks& blocks) {
   auto hold = watch(*loop, loop->now_ps() + 20 * us);
   samples.insert(samples.end(), hold.begin(), hold.end());
   std::printf("divclk_offset_low_ps = %.1f\ndivclk_offset_high_ps = %.1f\n", earliest, latest);
-  return verdict({{earliest < 0 && latest > 0 && earliest > -2 * span_ps && latest < 2 * span_ps,
-                   "divclk did not cross the reference edge"},
-                  {std::all_of(samples.begin(), samples.end(), [](const Sample& s) { return s.status.locked; }),
+  return verdict({{std::all_of(samples.begin(), samples.end(), [](const Sample& s) { return s.status.locked; }),
                    "lock dropped"},
                   {!ever(samples, &Status::lol), "lol raised"},
-                  {!ever(samples, &Status::fail), "fail raised"}});
+                  {!ever(samples, &Status::fail), "fail raised"},
+                  {earliest < 0 && latest > 0 && earliest > -2 * span_ps && latest < 2 * span_ps,
+                   "divclk did not cross the reference edge"}});
 }
 
 // RESET DURING THE SEARCH
