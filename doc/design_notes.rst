@@ -1216,12 +1216,24 @@ Planted detector fault with the charge front end
 
 Logic bench after the DAC fix
    *Symptom:* with ``tests/cases/merilo_tt.params`` regenerated from tt runs with the new DAC,
-   the logic bench's ``divclk_near_sample`` case drops lock, and the other 13 cases pass.
-   *Cause:* not yet found. The same file with ``dac.settle_ns`` set back to the landed DAC's
-   5.9 ns (the new DAC settles in 1.5 ns) passes the case, and the file with the four kicks at
-   zero still fails it, so the faster settling is what the case reacts to. The case sweeps
-   divclk across the reference edge while tracking toggles.
-   *Fix:* none yet; the row is pending.
+   the logic bench's ``divclk_near_sample`` case dropped lock. The same file with
+   ``dac.settle_ns`` at 5.9 ns passed, and the kicks made no difference.
+   *Cause:* two faults in the model and the case, none in the logic. The case slipped the
+   divider by one ring edge and assumed divclk then came from the ring edge before the
+   reference edge. Where the cold start leaves the divider is arbitrary. With every earlier
+   parameter file the sweep's delays came out negative (-3998 ps with the 5.9 ns DAC), divclk
+   stayed 3992 to 3998 ps after the reference edge, and the case passed without sweeping. The
+   1.5 ns DAC's cold start left the divider one ring edge later, and the sweep ran for the
+   first time. The model's slip also jumped the divider count from 4 to N / 2 = 5, which
+   skipped divclk's fall. The next rise found divclk high, the window closing at 30.64 us
+   read 63, and the lock detector's drift sum went to -1. The sweep's crossing of the
+   sampling edge then read 63 again at 35.12 us, the sum reached -2, and the lock flag fell.
+   *Fix:* a slip now counts extra ring edges, or leaves edges uncounted, so divclk keeps
+   every edge its count reaches. The case moves divclk onto the ring edge before the
+   reference edge without crossing a sampling edge, and fails unless the sweep crosses the
+   reference edge. The case now sweeps -110.4 to +114.3 ps and holds lock, and all 14 cases
+   pass (``bash benches/logic.sh``). With the planted saturation fault the bench fails
+   ``override_near_miss``.
 
 Model's supply step after the DAC fix
    The model's move 9 to 12 edges after +20 mV on vddr is now -15.6 ps at ss_hot against
