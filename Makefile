@@ -27,9 +27,13 @@ include layout/layout.mk
 test-meas: $(BIN)/test_meas
 	cd build && ./bin/test_meas
 
-# every configuration in signoff/; both run, and either failing fails
+# Every configuration in signoff/, side by side. Both run, and either failing
+# fails; the ring's log follows the IP's.
 signoff: all
-	signoff run signoff/ring_osc.toml; a=$$?; signoff run signoff/merilo.toml; b=$$?; test $$a -eq 0 && test $$b -eq 0
+	@mkdir -p build
+	signoff run signoff/ring_osc.toml > build/ring_osc_signoff.log 2>&1 & ring=$$!; \
+	signoff run signoff/merilo.toml; ip=$$?; \
+	wait $$ring; cell=$$?; cat build/ring_osc_signoff.log; test $$cell -eq 0 && test $$ip -eq 0
 
 test: all test-meas test-model test-logic signoff
 
