@@ -1242,16 +1242,19 @@ Model's supply step after the DAC fix
    kicks has not been compared cycle by cycle with the transistor run; it is listed as a find.
 
 Loop bench run time
-   The loop bench now runs the dac_step deck with its block decks, a third run B in its first
-   batch and run T in its second. In the clean-clone CI run of this revision, with the three
-   corners and the other benches sharing the eight cores, it took 35.1 to 36.7 minutes of wall
-   time and 51.5 to 58.9 CPU minutes a corner, against 4.2 to 4.6 and 6.0 to 8.5 in the fourth
-   cut's run. That host was at least 1.9 times faster: its whole blocks bench, ring deck
-   included, took 1.72 to 1.78 minutes, while the same ring deck alone took 197 s here. Its
-   serial chain is well over the 15 minutes allowed. With three corners side
-   by side on eight cores, the blocks part alone took 9.6 to 13.6 minutes and the detector
-   trial's 31 decks of 27 s each would add 14 CPU minutes a corner. The time-outs were raised to
-   48 minutes (loop) and 20 (blocks), and the bench's cost is the next thing to cut.
+   *Symptom:* a clean-clone ``.ci/run`` took 56 minutes, with the loop bench at 35 to 37
+   minutes a corner.
+   *Cause:* every transistor run needed a phase run of its own up to the first pulse, run A
+   missed its aim on its first try at most corners because its settled error was unknown, and
+   the planted weak detector clock reran the blocks bench at every corner.
+   *Fix:* each transistor run stops 0.2 ns before the first pulse, reads the free-running ring
+   there and moves the later reference edges by altering its own source, so the phase runs
+   are gone. Four runs B go first, and run A is aimed from run B at its own code, which put
+   its first error at 28.9, 33.3 and within 5 ps of 30 ps at the first try. The weak detector
+   clock is caught by the pulse bench's new ``clock_lead_ps`` (pd_clk leads the switch gate by
+   15 to 31 ps, and trails it by 22 to 67 ps with the fault). The two configurations run side
+   by side. The clean-clone run then took 39 minutes; the loop bench alone takes 12.4 to 14.9
+   minutes a corner and 35 to 36 in CI.
 
 Closed loop at the crossings
    ``make crossings`` (the loop bench at both points side by side, on this revision's design;

@@ -125,27 +125,22 @@ stands in `signoff/pending`.
 ### Run time
 
 On this 8-core host (AMD EPYC, 2.2 GHz) a whole `.ci/run` on a clean clone with an empty HOME
-took 56.0 minutes of wall time and 329 CPU minutes, over the 40 minutes allowed: 353 s in the
-ring's own spec check, 2284 s in the merilo spec check and 656 s in its fault runs. For its
-first 17 minutes the host also ran two loop benches of `make crossings`, which were then
-stopped. That run ended `SIGNOFF FAIL` on the logic bench's `divclk_near_sample` case and on
-the saturation fault that needs it, both now on the pending list; every other figure is the
-one in the table above.
+took 39 minutes of wall time, within the 40 allowed but over the 30 aimed at. `make signoff`
+runs the ring's configuration beside the IP's: the IP's spec check took 2280 s and its fault
+runs 42 s, the ring's spec check 1007 s alongside. It ended `SIGNOFF OPEN` (IP) and
+`SIGNOFF PASS` (ring).
 
 | Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
 |---|---|---|---|
-| blocks | 9.55 to 13.60 | 12.92 to 15.00 | 20 |
-| loop | 35.07 to 36.65 | 51.49 to 58.92 | 48 |
+| blocks | 13.48 to 15.92 | 16.03 to 19.74 | 20 |
+| loop | 34.97 to 36.18 | 50.43 to 56.44 | 48 |
 | logic | 0.1, once | 0.01 | none |
 
-Each corner's loop bench is one serial chain of at most four parallel ngspice runs (block
-decks, presets, two or three batches of transistor runs, and the model), and at 35 minutes it is
-well over the 15 allowed a serial chain. The bench times are taken by the bench itself while the
-whole run shares the cores. The fourth cut's clean-clone run took 7.6 minutes and 43 CPU minutes
-on a host that ran the ring deck at least 1.9 times faster than this one. The loop bench also
-added run T, a third run B and the dac_step deck; how much of the rest comes from twelve loop
-workers sharing eight cores was not measured. Cutting the loop bench's cost is the first open
-item.
+The bench times are taken by the bench itself while the whole run shares the eight cores. Run
+alone at one corner with one other corner beside it, the loop bench's serial chain took 13.8
+(tt), 14.9 (ss_hot) and 12.4 minutes (ff_cold), under the 15 allowed; in CI, three corners of
+four workers each share the host with the block benches, so each takes about 35 minutes. The
+run's CPU time was not summed.
 
 ## How the closed loop is judged
 
