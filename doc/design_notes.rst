@@ -1250,7 +1250,8 @@ Loop bench run time
    *Fix:* each transistor run stops 0.2 ns before the first pulse, reads the free-running ring
    there and moves the later reference edges by altering its own source, so the phase runs
    are gone. Four runs B go first, and run A is aimed from run B at its own code, which put
-   its first error at 28.9, 33.3 and within 5 ps of 30 ps at the first try. The weak detector
+   its first error at 28.9 ps (tt), 33.3 ps (ss_hot) and 29.2 ps (ff_cold) on the first try in
+   the clean-clone run, against the 30 ps asked. The weak detector
    clock is caught by the pulse bench's new ``clock_lead_ps`` (pd_clk leads the switch gate by
    15 to 31 ps, and trails it by 22 to 67 ps with the fault). The two configurations run side
    by side. The clean-clone run then took 39 minutes; the loop bench alone takes 12.4 to 14.9
