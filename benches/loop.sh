@@ -166,8 +166,8 @@ if [ "$mode" = loop ]; then
 fi
 worst_deviation=$(awk -v w="$worst" 'BEGIN{print (w < 0 ? -w : w)}')
 
-# The rows on injection and the detector zero read these, so the standalone
-# inject and zero decks need not run a second time.
+# The rows on injection, the detector zero and the code-step kick read these, so
+# the standalone inject, zero and dac_step decks need not run a second time.
 # A figure that a run did not print is named on stderr and left out, so its row
 # fails as missing while the model still runs.
 for name in beta_late beta_early stable_zeros zero_phase_ps; do
@@ -176,6 +176,7 @@ done
 for name in offset_ps polarity_ok; do
   if value=$(figure zero "$name"); then echo "zero_$name = $value"; fi
 done
+if value=$(figure dac_step kick_ps); then echo "dac_step_kick_ps = $value"; fi
 part_time blocks
 
 # MODEL PARAMETERS
