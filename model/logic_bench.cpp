@@ -29,8 +29,9 @@ std::vector<Sample> watch(Loop& loop, double stop_ps) {
   return samples;
 }
 
-bool ever(const std::vector<Sample>& samples, bool Status::*flag) {
-  return std::any_of(samples.begin(), samples.end(), [&](const Sample& s) { return s.status.*flag; });
+bool ever(const std::vector<Sample>& samples, bool Status::*flag, double from_ps = -1) {
+  return std::any_of(samples.begin(), samples.end(),
+                     [&](const Sample& s) { return s.time_ps >= from_ps && s.status.*flag; });
 }
 
 double first_time(const std::vector<Sample>& samples, bool Status::*flag, bool value = true) {
@@ -346,6 +347,63 @@ Result new_n_while_locked(const Blocks& blocks) {
                   {counts_right(*loop, 11), "wrong output count at N = 11"}});
 }
 
+// N ABOVE THE RANGE
+// An N of 13 to 15 fits the register and the divider, but the spine must never run
+// above 1.2 GHz. The logic raises fail with injection off and the codes held, and
+// a valid N written afterwards starts over and locks.
+bool below_range(const Loop& loop, size_t first) {
+  const auto& cycles = loop.cycles();
+  for (size_t k = first; k + 1 < cycles.size(); ++k)
+    if (cycles[k].edges > 12) return false;
+  return true;
+}
+
+Result refused(Loop& loop, int n, size_t first_cycle, const Status& before, bool from_lock) {
+  double written = loop.now_ps();
+  auto samples = watch(loop, written + 20 * us);
+  double failed_at = first_time(samples, &Status::fail);
+  Status held = loop.status();
+  bool same_codes = !from_lock || (held.band == before.band && held.code == before.code);
+  std::printf("refused_n%d_fail_ns = %.0f\n", n, failed_at > 0 ? (failed_at - written) * 1e-3 : -1);
+
+  Registers registers;
+  registers.n = 10;
+  loop.set_registers(registers);
+  auto after = watch(loop, loop.now_ps() + 30 * us);
+  return verdict({{failed_at > 0 && failed_at - written <= 1 * us, "fail not raised within 1 us"},
+                  {codes_held(samples, failed_at), "codes moved after fail"},
+                  {same_codes, "codes not held at the locked trim"},
+                  {!ever(samples, &Status::inj_en, failed_at), "injection on after fail"},
+                  {!ever(samples, &Status::locked, failed_at), "lock flag up after fail"},
+                  {below_range(loop, first_cycle), "output above 12 edges a reference cycle"},
+                  {!after.back().status.fail, "fail held after N = 10 was written"},
+                  {loop.status().locked, "no lock at N = 10 afterwards"},
+                  {counts_right(loop, 10), "wrong output count at N = 10"}});
+}
+
+Result n_above_range_cold(const Blocks& blocks, int n) {
+  Registers registers;
+  registers.n = n;
+  auto loop = std::make_unique<Loop>(blocks, registers, 0.3);
+  loop->set_reset(true);
+  loop->run_until(release_ps);
+  Status before = loop->status();
+  loop->set_reset(false);
+  return refused(*loop, n, 0, before, false);
+}
+
+Result n_above_range_locked(const Blocks& blocks, int n) {
+  std::vector<Sample> before;
+  auto loop = locked(blocks, 10, before);
+  if (!settled(*loop, 10)) return {false, "no settled lock at N = 10"};
+  Status held = loop->status();
+  size_t first = loop->cycles().size();
+  Registers registers;
+  registers.n = n;
+  loop->set_registers(registers);
+  return refused(*loop, n, first, held, true);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -370,6 +428,8 @@ int main(int argc, char** argv) {
     cases.push_back({"divclk_near_sample", [&] { return divclk_near_sample(blocks); }});
     cases.push_back({"reset_during_search", [&] { return reset_during_search(blocks); }});
     cases.push_back({"new_n_while_locked", [&] { return new_n_while_locked(blocks); }});
+    cases.push_back({"n13_from_reset", [&] { return n_above_range_cold(blocks, 13); }});
+    cases.push_back({"n15_while_locked", [&] { return n_above_range_locked(blocks, 15); }});
     const int fail_cases = 2;
 
     int failures = 0;

@@ -51,6 +51,7 @@ module merilo_seq (
     localparam logic [7:0] DAC_TOP       = 8'd248;
     localparam logic [7:0] FINE_SPAN     = 8'd12;
     localparam logic [5:0] FINE_MOST     = 6'd24;
+    localparam logic [2:0] N_TOP         = 3'd4;     // n of N = 12, the highest N accepted
 
     typedef enum logic [2:0] {
         START,
@@ -257,6 +258,20 @@ module merilo_seq (
                     end else if (trimmed && !changed) begin
                         fresh_next = 1'b0;
                         go_arm     = 1'b1;
+                    end else if (n > N_TOP) begin
+                        // An N above 12 would drive the spine past its range, so it is
+                        // refused with injection off and the codes held where they are.
+                        applied_n_next    = n;
+                        applied_en_next   = band_override_en;
+                        applied_band_next = band_override_en ? band_override : 3'd0;
+                        lol_next          = 1'b0;
+                        trimmed_next      = 1'b0;
+                        go_fail           = 1'b1;
+                        if (!loaded) begin
+                            band_next   = start_band;
+                            load        = 1'b1;
+                            loaded_next = 1'b1;
+                        end
                     end else begin
                         applied_n_next    = n;
                         applied_en_next   = band_override_en;

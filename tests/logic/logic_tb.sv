@@ -500,6 +500,42 @@ module logic_tb;
               $sformatf("lock at N = 11 after %0d cycles, band %0d code %0d", taken, band, dac));
     endtask
 
+    // An N above 12 is refused with fail raised, injection off and the codes held.
+    task automatic n_above_range(input int multiple, input bit from_lock);
+        int taken;
+        int moved = 0;
+        int on = 0;
+        logic [2:0] band_before;
+        logic [7:0] code_before;
+        defaults();
+        if (from_lock) begin
+            start(10);
+            wait_locked(2000, taken);
+            wait_cycles(100);
+            n = 3'(multiple - 8);
+        end else begin
+            start(multiple);
+        end
+        wait_fail(20, taken);
+        #1;
+        band_before = band;
+        code_before = dac;
+        repeat (500) begin
+            @(posedge refclk);
+            if (band != band_before || dac != code_before) moved++;
+            if (inj_en || locked) on++;
+        end
+        check($sformatf("N = %0d refused%0s", multiple, from_lock ? " while locked" : ""),
+              taken >= 0 && fail && moved == 0 && on == 0,
+              $sformatf("fail after %0d cycles, band %0d code %0d, %0d cycles moved, %0d with injection or lock",
+                        taken, band, dac, moved, on));
+        n = 3'd2;
+        wait_locked(2000, taken);
+        wait_cycles(100);
+        check($sformatf("N = 10 after N = %0d", multiple), taken >= 0 && locked && !fail,
+              $sformatf("lock after %0d cycles, band %0d code %0d", taken, band, dac));
+    endtask
+
     initial begin
         warm_start();
         warm_fraction(1'b1);
@@ -513,6 +549,8 @@ module logic_tb;
         injection_pull();
         drift();
         new_n();
+        n_above_range(13, 1'b0);
+        n_above_range(15, 1'b1);
         check("segment lines follow the code", segment_errors == 0,
               $sformatf("%0d half cycles off", segment_errors));
         $display("%0d passed, %0d failed", passed, failed);
