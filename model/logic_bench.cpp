@@ -78,7 +78,15 @@ Result cold_start_case(const Blocks& blocks, int n) {
   auto samples = watch(*loop, release_ps + 30 * us);
   double locked_at = first_time(samples, &Status::locked);
   auto lock_ps = lock_time_ps(ties(loop->cycles()), n, 30, 64);
-  return verdict({{locked_at > 0 && locked_at - release_ps <= 20 * us, "lock flag not up within 20 us"},
+
+  // The band search waits 2.56 us for the bias, so the start codes stand until then.
+  double searched_at = -1;
+  for (const auto& s : samples)
+    if (searched_at < 0 && (s.status.band != samples.front().status.band || s.status.code != samples.front().status.code))
+      searched_at = s.time_ps;
+  if (n == 10) std::printf("cold_start_first_move_us = %.2f\n", (searched_at - release_ps) / us);
+  return verdict({{searched_at - release_ps >= 2.5 * us, "band search before the bias wait"},
+                  {locked_at > 0 && locked_at - release_ps <= 20 * us, "lock flag not up within 20 us"},
                   {loop->status().locked, "not locked at the end"},
                   {!ever(samples, &Status::fail), "fail raised"},
                   {counts_right(*loop, n), "wrong output count"},
@@ -318,7 +326,7 @@ Result reset_during_search(const Blocks& blocks) {
   Registers registers;
   registers.n = 10;
   auto loop = power_up(blocks, registers, 0.3);
-  loop->run_until(release_ps + 3 * us);
+  loop->run_until(release_ps + 4 * us);
   loop->set_reset(true);
   Status in_reset = loop->status();
   loop->run_until(loop->now_ps() + 0.1 * us);
@@ -363,7 +371,8 @@ Result refused(Loop& loop, int n, size_t first_cycle, const Status& before, bool
   auto samples = watch(loop, written + 20 * us);
   double failed_at = first_time(samples, &Status::fail);
   Status held = loop.status();
-  bool same_codes = !from_lock || (held.band == before.band && held.code == before.code);
+  // Tracking can still toggle the code in the cycles that the register's synchroniser takes.
+  bool same_codes = !from_lock || (held.band == before.band && std::abs(held.code - before.code) <= 1);
   std::printf("refused_n%d_fail_ns = %.0f\n", n, failed_at > 0 ? (failed_at - written) * 1e-3 : -1);
 
   Registers registers;

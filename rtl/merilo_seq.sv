@@ -53,6 +53,13 @@ module merilo_seq (
     localparam logic [5:0] FINE_MOST     = 6'd24;
     localparam logic [2:0] N_TOP         = 3'd4;     // n of N = 12, the highest N accepted
 
+    // The DAC's bias and the ring's tail take about 2 us to settle after power-up,
+    // so a cold start waits this many reference cycles from reset before its band
+    // search. A warm start keeps its four cycles, because it serves restarts with
+    // the supplies and bias already up, and the closed-loop transistor runs use it.
+    localparam int         STARTUP_CYCLES = 256;
+    localparam int         STARTUP_BITS   = $clog2(STARTUP_CYCLES + 1);
+
     typedef enum logic [2:0] {
         START,
         SETTLE,
@@ -109,8 +116,10 @@ module merilo_seq (
     logic [2:0] applied_n, applied_n_next;
     logic       applied_en, applied_en_next;
     logic [2:0] applied_band, applied_band_next;
+    logic [STARTUP_BITS-1:0] startup;          // reference cycles since reset, saturating
 
     logic       changed;
+    logic       started;
     logic [2:0] start_band;
     logic [7:0] start_code;
     logic       slow;
@@ -145,6 +154,8 @@ module merilo_seq (
 
     assign changed = n != applied_n || band_override_en != applied_en
                   || (band_override_en && band_override != applied_band);
+
+    assign started = startup == STARTUP_BITS'(STARTUP_CYCLES);
 
     assign start_band = band_override_en ? band_override
                       : warm             ? band_preset
@@ -272,6 +283,8 @@ module merilo_seq (
                             load        = 1'b1;
                             loaded_next = 1'b1;
                         end
+                    end else if (!warm && !started) begin
+                        timer_next = timer;
                     end else begin
                         applied_n_next    = n;
                         applied_en_next   = band_override_en;
@@ -577,6 +590,7 @@ module merilo_seq (
             applied_n    <= '0;
             applied_en   <= 1'b0;
             applied_band <= '0;
+            startup      <= '0;
         end else begin
             band         <= band_next;
             loaded       <= loaded_next;
@@ -588,6 +602,7 @@ module merilo_seq (
             applied_n    <= applied_n_next;
             applied_en   <= applied_en_next;
             applied_band <= applied_band_next;
+            if (!started) startup <= startup + 1'b1;
         end
     end
 

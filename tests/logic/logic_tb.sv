@@ -316,10 +316,17 @@ module logic_tb;
         int taken;
         int ideal;
         int start_cycle;
+        int searched;
         defaults();
         start(multiple);
         start_cycle = cycles;
-        while (!inj_en && cycles < 100000) @(negedge refclk);
+        searched = -1;
+        while (!inj_en && cycles < 100000) begin
+            @(negedge refclk);
+            if (searched < 0 && (band != 3'd4 || dac != 8'd128)) searched = cycles - start_cycle;
+        end
+        check($sformatf("bias wait N = %0d", multiple), searched >= 255,
+              $sformatf("first code change %0d reference cycles after reset", searched));
         #1;
         ideal = nearest_code(band, multiple);
         check($sformatf("fine step N = %0d", multiple), int'(dac) - ideal <= 2 && ideal - int'(dac) <= 2,

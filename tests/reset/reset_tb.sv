@@ -57,10 +57,10 @@ module reset_tb;
         #1000;
         rst_n = 1'b0;
 
-        // cold start, then warm start with presets and an override
+        // cold start past the bias wait, then warm start with presets and an override
         #30000 checking = 1'b1;
         #50000 rst_n = 1'b1;
-        #3000000;
+        #6000000;
         rst_n = 1'b0;
         warm = 1'b1;
         band_override_en = 1'b1;
