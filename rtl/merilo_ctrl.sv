@@ -190,7 +190,9 @@ module merilo_ctrl (
     // OUTPUTS
     // Until the first load the codes come straight from the register inputs,
     // because a flop's reset value cannot follow them. The mux switches on the
-    // edge that loads the same values, to keep glitches off the ring's controls.
+    // edge that loads the same values into the integrator, a cycle after the
+    // sequencer's own flag, to keep glitches off the ring's controls.
+    logic       codes_loaded;
     logic [2:0] start_band;
     logic [7:0] start_code;
     logic [14:0] start_segments;
@@ -205,9 +207,14 @@ module merilo_ctrl (
         .segments (start_segments)
     );
 
-    assign band  = loaded ? band_held  : start_band;
-    assign dac   = loaded ? track_code : start_code;
-    assign dac_segments = loaded ? track_segments : start_segments;
+    always_ff @(posedge refclk or negedge ref_rst_n) begin
+        if (!ref_rst_n) codes_loaded <= 1'b0;
+        else            codes_loaded <= loaded;
+    end
+
+    assign band  = codes_loaded ? band_held  : start_band;
+    assign dac   = codes_loaded ? track_code : start_code;
+    assign dac_segments = codes_loaded ? track_segments : start_segments;
     assign b     = ~band;
     assign code  = dac;
     assign n_out = n;

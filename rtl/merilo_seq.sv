@@ -96,7 +96,10 @@ module merilo_seq (
     logic [7:0] centre, centre_next;
     logic [6:0] beats_low, beats_low_next;
     logic [6:0] beats_mid, beats_mid_next;
-    logic [6:0] beats_high, beats_high_next;
+    logic       below, below_next;            // the low side beats less, so the code moves down
+    logic       flat, flat_next;              // no slope to divide by
+    logic [7:0] slope, slope_next;
+    logic [12:0] shifted, shifted_next;       // divisor at the current quotient bit
     logic [12:0] remainder, remainder_next;
     logic [5:0] quotient, quotient_next;
     logic [7:0] sar_best;
@@ -142,11 +145,11 @@ module merilo_seq (
     logic       go_fine;
     logic [2:0] last_bit;
     logic [7:0] neighbour;
-    logic       below;
+    logic       below_now;
     logic [6:0] beats_far;
-    logic [7:0] slope;
     logic [12:0] numerator;
-    logic [12:0] divisor;
+    logic        borrow;
+    logic [12:0] reduced;
     logic [7:0] fine_centre;
     logic [5:0] fine_step;
     logic [8:0] fine_sum;
@@ -195,16 +198,17 @@ module merilo_seq (
     // The beat count is V-shaped in code around the target, so the side with fewer
     // beats tells the sign. The outer point on the other side lies on the same arm
     // as the centre, and their difference gives the slope that scales the centre's
-    // beats into codes. The quotient is rounded and held to twice the span.
+    // beats into codes. The quotient is rounded and held to twice the span. The
+    // slope is taken as the last count arrives, and the divisor is shifted one
+    // bit a cycle, to keep both off the same cycle as the division.
     always_comb begin
         fine_centre = pick < FINE_SPAN          ? FINE_SPAN
                     : pick > 8'd255 - FINE_SPAN ? 8'd255 - FINE_SPAN
                     :                             pick;
-        below       = beats_low < beats_high;
-        beats_far   = below ? beats_high : beats_low;
-        slope       = {1'b0, beats_far} - {1'b0, beats_mid};
+        below_now   = beats_low < beats;
+        beats_far   = below_now ? beats : beats_low;
         numerator   = 13'(2 * FINE_SPAN) * 13'(beats_mid) + 13'(slope);
-        divisor     = {4'd0, slope, 1'b0};
+        {borrow, reduced} = {1'b0, remainder} - {1'b0, shifted};
         fine_step   = quotient > FINE_MOST ? FINE_MOST : quotient;
     end
 
@@ -240,7 +244,10 @@ module merilo_seq (
         centre_next       = centre;
         beats_low_next    = beats_low;
         beats_mid_next    = beats_mid;
-        beats_high_next   = beats_high;
+        below_next        = below;
+        flat_next         = flat;
+        slope_next        = slope;
+        shifted_next      = shifted;
         remainder_next    = remainder;
         quotient_next     = quotient;
         settled_next      = settled;
@@ -329,7 +336,9 @@ module merilo_seq (
                             load_code      = centre + FINE_SPAN;
                         end
                         default: begin
-                            beats_high_next = beats;
+                            below_next      = below_now;
+                            flat_next       = beats_low == beats || beats_far <= beats_mid;
+                            slope_next      = {1'b0, beats_far} - {1'b0, beats_mid};
                             load            = 1'b0;
                             state_next      = DIVIDE;
                             bit_next        = 3'd6;
@@ -379,20 +388,21 @@ module merilo_seq (
                 end
             end
 
-            // Restoring division of the centre's beats by the slope, one quotient bit a
-            // cycle from bit 5 down. A slope that is not positive leaves the centre.
+            // Restoring division of the centre's beats by twice the slope, one quotient
+            // bit a cycle from bit 5 down. A slope that is not positive leaves the centre.
             DIVIDE: begin
                 if (bit_index == 3'd6) begin
                     remainder_next = numerator;
+                    shifted_next   = 13'(slope) << 6;
                     quotient_next  = '0;
-                    bit_next       = 3'd5;
-                    if (beats_low == beats_high || beats_far <= beats_mid) bit_next = 3'd7;
+                    bit_next       = flat ? 3'd7 : 3'd5;
                 end else if (bit_index != 3'd7) begin
-                    if (remainder >= divisor << bit_index) begin
-                        remainder_next = remainder - (divisor << bit_index);
+                    if (!borrow) begin
+                        remainder_next = reduced;
                         quotient_next  = quotient | 6'(1 << bit_index);
                     end
-                    bit_next = bit_index == 3'd0 ? 3'd7 : bit_index - 3'd1;
+                    shifted_next = shifted >> 1;
+                    bit_next     = bit_index == 3'd0 ? 3'd7 : bit_index - 3'd1;
                 end else begin
                     fine_phase_next = 1'b0;
                     load            = 1'b1;
@@ -449,7 +459,7 @@ module merilo_seq (
                 end
             end
 
-            FAILED: ;
+            FAILED: fail_next = 1'b1;
 
             default: state_next = START;
         endcase
@@ -515,8 +525,10 @@ module merilo_seq (
             timer_next = 3'd0;
         end
 
+        // A code loaded on the way to FAILED reaches the DAC a cycle later, so the
+        // flag waits for it and rises with the held codes.
         if (go_fail) begin
-            fail_next  = 1'b1;
+            fail_next  = !load;
             state_next = FAILED;
         end
 
@@ -548,7 +560,10 @@ module merilo_seq (
             centre     <= '0;
             beats_low  <= '0;
             beats_mid  <= '0;
-            beats_high <= '0;
+            below      <= 1'b0;
+            flat       <= 1'b0;
+            slope      <= '0;
+            shifted    <= '0;
             remainder  <= '0;
             quotient   <= '0;
             settled    <= 1'b0;
@@ -570,7 +585,10 @@ module merilo_seq (
             centre     <= centre_next;
             beats_low  <= beats_low_next;
             beats_mid  <= beats_mid_next;
-            beats_high <= beats_high_next;
+            below      <= below_next;
+            flat       <= flat_next;
+            slope      <= slope_next;
+            shifted    <= shifted_next;
             remainder  <= remainder_next;
             quotient   <= quotient_next;
             settled    <= settled_next;

@@ -2,7 +2,7 @@
 module merilo_track (
     input  logic       refclk,
     input  logic       rst_n,
-    input  logic       load,            // take load_code and load_fraction
+    input  logic       load,            // take load_code and load_fraction on the next cycle
     input  logic       enable,          // one decision this cycle
     input  logic       late,
     input  logic [7:0] load_code,
@@ -20,6 +20,23 @@ module merilo_track (
     logic [11:0] integ_next;
     logic        clip;
 
+    // LOAD
+    // A load is taken one cycle after the sequencer asks for it, because the
+    // search's arithmetic and the segment decode do not fit one slow-corner cycle
+    // together. The code outputs follow the same delay.
+    logic        load_held;
+    logic [11:0] load_value;
+
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            load_held  <= 1'b0;
+            load_value <= '0;
+        end else begin
+            load_held  <= load;
+            load_value <= {load_code, load_fraction};
+        end
+    end
+
     // INTEGRATOR
     // Every code comes from a count or an earlier lock, so the loop starts at the
     // fine gain. Whole-LSB steps while the first pulses pull the phase in read the
@@ -36,8 +53,8 @@ module merilo_track (
 
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n)      integ <= '0;
-        else if (load)   integ <= {load_code, load_fraction};
-        else if (enable) integ <= integ_next;
+        else if (load_held) integ <= load_value;
+        else if (enable)    integ <= integ_next;
     end
 
     // SATURATION
@@ -46,7 +63,7 @@ module merilo_track (
             saturated      <= 1'b0;
             saturated_high <= 1'b0;
         end else begin
-            saturated      <= enable && !load && clip;
+            saturated      <= enable && !load_held && clip;
             saturated_high <= late;
         end
     end
@@ -57,7 +74,7 @@ module merilo_track (
     logic [3:0]  nibble_next;
     logic [14:0] segments_next;
 
-    assign nibble_next = load ? load_code[7:4] : integ_next[11:8];
+    assign nibble_next = load_held ? load_value[11:8] : integ_next[11:8];
 
     merilo_thermo decode (
         .nibble   (nibble_next),
@@ -66,7 +83,7 @@ module merilo_track (
 
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n)               segments <= '0;
-        else if (load || enable)  segments <= segments_next;
+        else if (load_held || enable) segments <= segments_next;
     end
 
     assign code = integ[11:4];
