@@ -22,6 +22,7 @@ include model/model.mk
 include tests/reset/reset.mk
 include tests/logic/logic.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # TESTS
 test-meas: $(BIN)/test_meas

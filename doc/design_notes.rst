@@ -1303,3 +1303,35 @@ Closed loop at the crossings
 
    At ff, 1.71 V and 125 C the injection is weakest (β 0.58), and both the fixed toggle codes
    and run T exceed the jitter limit there. It is listed as a case in the pending file.
+
+Fourth round: the logic through the stock OpenROAD flow
+-------------------------------------------------------
+
+``flow/run.sh`` (``make flow``, and the ``flow`` bench) takes ``merilo_ctrl`` through
+OpenROAD-flow-scripts on sky130hd with refclk at 10 ns and divclk at 4 ns, then times the
+routed design with one library loaded at a time: ss at 100 C and 1.60 V, and ff at -40 C and
+1.95 V, with 5 % derates. The flow's ``make lvs`` fails as installed and is not run.
+
+- Setup at the slow library. After clock tree synthesis in the first run of ``make flow``,
+  with placement parasitics, the slow library left 4.9 ns short into the fine step's
+  remainder and 3.3 ns short into the tracking integrator and its segment flops. One cycle
+  held the beat counts' compare, the slope, the numerator, a variable shift of the divisor and
+  the restoring subtract, while the search's pick and the fine code fed the integrator's load
+  and the thermometer decode. The slope is now taken as the third beat count arrives, the
+  divisor sits in a register that shifts one bit a step, and the integrator takes its load a
+  cycle after the sequencer asks for it. The code outputs switch from the register inputs on
+  that later edge, so the ring's controls still see no glitch, and a fail that comes with a
+  loaded rail code waits the same cycle, so the flag still rises with the codes held. The
+  warm start's outputs are unchanged cycle for cycle in an Icarus comparison, and the search
+  now settles seven cycles before each window instead of eight.
+- Ripple adders. The next run's routed layout, timed on its extracted parasitics, was still
+  0.24 ns short at the slow library, through a 13-bit chain of the kit's full-adder cells at
+  0.8 ns each. The flow maps adders onto those cells
+  by default, so ``ADDER_MAP_FILE`` is left empty and ABC builds them, and the compare and
+  subtract of the division share one borrow.
+- Unconstrained endpoints. ``check_setup`` found 26, because the register inputs and rst_n
+  were false paths with no input delay, so neither their synchronisers' first flops nor
+  ``n_out`` were timed. Each asynchronous input now has a zero input delay on refclk, a
+  maximum delay of one reference period and no hold check.
+- The router's antenna report file is empty when no net fails, so the antenna count is read
+  from the route log beside the router's own violation count.

@@ -1,0 +1,6 @@
+read_sdc $::env(MERILO_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
