@@ -131,6 +131,10 @@ spawn inject run_deck inject benches/inject.sp
 spawn dac run_deck dac benches/dac.sp
 spawn dac_step run_deck dac_step benches/dac_step.sp
 
+# The start-up deck buffers the DAC's lines through the kit's buf_2, as the IP does.
+{ echo ".include $header"; echo ".include $run/stdcells.spice"; } > header_startup.spice
+spawn startup run_deck startup benches/startup.sp header_startup.spice
+
 # DETECTOR MISMATCH
 # The nominal offset at this corner, then fixed seeds with the kit's mismatch on.
 if [ "$mode" = loop ]; then
@@ -176,6 +180,7 @@ done
 for name in offset_ps polarity_ok; do
   if value=$(figure zero "$name"); then echo "zero_$name = $value"; fi
 done
+if value=$(figure startup startup_us); then echo "startup_us = $value"; fi
 part_time blocks
 
 # MODEL PARAMETERS
@@ -183,7 +188,7 @@ part_time blocks
 {
   echo "corner.vdd = $vdd"
   echo "corner.temp_c = $temperature"
-  for bench in ring inject zero dac dac_step; do
+  for bench in ring inject zero dac dac_step startup; do
     awk -v bench="$bench" '$2 == "=" && NF == 3 && $1 ~ /^[a-z][a-z0-9_]*$/ && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ {
       value[$1] = $3; if (!($1 in seen)) { seen[$1] = 1; names[++count] = $1 } }
       END { for (k = 1; k <= count; ++k) print bench "." names[k] " = " value[names[k]] }' "$bench.log"

@@ -23,6 +23,13 @@ Ring::Ring(const Parameters& parameters) {
   temp_c = parameters.get("corner.temp_c");
 }
 
+// START-UP
+Startup::Startup(const Parameters& parameters) {
+  double startup_us = parameters.get("startup.startup_us");
+  if (!(startup_us >= 0)) throw std::runtime_error("start-up time negative");
+  ring_ps = startup_us * 1e6;
+}
+
 // Quadratic in ln f through codes 0, 128 and 255.
 double Ring::frequency_ghz(int band, double code, double vddr, double temp) const {
   if (band < 0 || band > 7) throw std::runtime_error("band out of range");

@@ -17,6 +17,16 @@ struct Ring {
   double frequency_ghz(int band, double code, double vddr, double temp_c) const;
 };
 
+// START-UP
+// Time from the supplies reaching their level until the ring's tail current at the
+// reset code is within one LSB of its settled value (start-up bench, read in the
+// blocks bench). A cold start keeps the ring stopped until then.
+struct Startup {
+  double ring_ps;
+
+  explicit Startup(const Parameters& parameters);
+};
+
 // INJECTION
 // Phase moved by one pulse against the pre-injection error, over a whole ring period.
 class Transfer {

@@ -26,6 +26,9 @@ Loop::Loop(const Blocks& blocks, const Registers& registers, double start_phase)
   vddr = [this](double) { return blocks_.ring.vdd; };
   temperature = [this](double) { return blocks_.ring.temp_c; };
 
+  // A warm start serves restarts with the bias already up, so only a cold start
+  // waits for it.
+  if (!registers.warm) ring_start_ps_ = blocks.startup.ring_ps;
   phase_ = start_phase;
   last_edge_ = std::floor(phase_);
   dac_.start(reset_code, 0);
@@ -98,7 +101,13 @@ Status Loop::status() const {
 double Loop::ring_ghz() const { return frequency_ghz(time_ps_); }
 
 // RING
+// Before its start-up the ring is taken as stopped. On silicon it runs slow while
+// its tail current rises, and either way a count taken then is wrong.
 double Loop::frequency_ghz(double time_ps) const {
+  return time_ps < ring_start_ps_ ? 0 : settled_ghz(time_ps);
+}
+
+double Loop::settled_ghz(double time_ps) const {
   return blocks_.ring.frequency_ghz(band_, dac_.code(time_ps), vddr(time_ps), temperature(time_ps));
 }
 
@@ -181,7 +190,8 @@ void Loop::evaluate() {
 // finds the ring early by as much, and so does the detector's clock.
 void Loop::reference_rise() {
   auto& top = logic_->top;
-  double period_ps = 1e3 / frequency_ghz(time_ps_);
+  bool running = time_ps_ >= ring_start_ps_;
+  double period_ps = 1e3 / settled_ghz(time_ps_);
   double error_ps = -wrap(phase_, 1.0) * period_ps;
   double supply_v = vddr(time_ps_);
   double pulse_error_ps = error_ps - blocks_.supply.pulse_shift_ps(supply_v);
@@ -212,7 +222,7 @@ void Loop::reference_rise() {
 
   // INJECTION
   bool injected = top.inj_en;
-  if (injected) {
+  if (injected && running) {
     phase_ += blocks_.transfer.moved_ps(pulse_error_ps, period_ps) / period_ps;
     while (phase_ >= last_edge_ + 1) ring_edge(time_ps_);
   }

@@ -36,6 +36,7 @@ struct Cycle {
 
 struct Blocks {
   Ring ring;
+  Startup startup;
   Transfer transfer;
   SupplyTiming supply;
   Detector detector;
@@ -44,6 +45,7 @@ struct Blocks {
 
   Blocks(const Parameters& parameters, double mismatch_ps)
       : ring(parameters),
+        startup(parameters),
         transfer(parameters),
         supply(parameters, ring, transfer),
         detector(parameters, mismatch_ps),
@@ -98,6 +100,7 @@ class Loop {
   void reference_rise();
   void evaluate();
   double frequency_ghz(double time_ps) const;
+  double settled_ghz(double time_ps) const;
 
   const Blocks& blocks_;
   std::unique_ptr<Logic> logic_;
@@ -106,6 +109,7 @@ class Loop {
   long order_ = 0;
 
   double time_ps_ = 0;
+  double ring_start_ps_ = 0;  // the ring is stopped before this
   double phase_ = 0;          // ring cycles, the injection zero at whole numbers
   double last_edge_ = 0;      // last whole phase counted as an output edge
   int divider_count_ = 0;

@@ -4,7 +4,7 @@ set -euo pipefail
 corner=${1:?usage: model/make_params.sh CORNER [PROJECT_ROOT]}
 root=${2:-.}
 runs=$root/build/signoff
-benches=(ring inject dac dac_step)
+benches=(ring inject dac dac_step startup)
 
 # CORNER
 deck=$runs/merilo.sim.ring/spec/ring/$corner/run.sp
@@ -14,8 +14,13 @@ read -r vdd temp < <(awk 'NR == 1 && /^\* run at / {gsub(/,/, ""); print $5, $7;
 
 # The inject bench's rows sit at the crossings only, so its run at the corner's
 # own point is made with --at temp=T and lands in a folder named for it.
+# The start-up deck runs only inside the blocks bench, whose run folder keeps its log.
 log_of() {
   local folder=$runs/merilo.sim.$1/spec/$1 candidate at
+  if [ "$1" = startup ]; then
+    echo "$runs/merilo.sim.blocks/spec/blocks/$corner/startup.log"
+    return
+  fi
   if [ ! -f "$folder/$corner/run.log" ]; then
     for candidate in "$folder/${corner}_temp_"*/run.log; do
       at=${candidate#"$folder/${corner}_temp_"}
@@ -28,7 +33,7 @@ log_of() {
 }
 
 for bench in "${benches[@]}"; do
-  [ -f "$(log_of "$bench")" ] || { echo "make_params: no $bench run at $corner, run: signoff sim signoff/merilo.toml $bench --corner $corner (inject: add --at temp=T)" >&2; exit 1; }
+  [ -f "$(log_of "$bench")" ] || { echo "make_params: no $bench run at $corner, run: signoff sim signoff/merilo.toml $bench --corner $corner (inject: add --at temp=T, startup: the blocks bench)" >&2; exit 1; }
 done
 
 # FIGURES
@@ -78,7 +83,7 @@ body=$(
 
 # REQUIRED NAMES
 need=(ring.supply_pct_per_v ring.drift_pct inject.points inject.f_ghz inject.gate_shift_ps_per_v inject.locked_move_ps_per_v
-      inject.restorer_shift_ps_per_v dac.settle_ns
+      inject.restorer_shift_ps_per_v dac.settle_ns startup.startup_us
       dac_step.kick_up_major_ps dac_step.kick_down_major_ps dac_step.kick_up_minor_ps dac_step.kick_down_minor_ps
       zero.offset_ps_n8_fast zero.offset_ps_n8_slow zero.offset_ps_n12_fast zero.offset_ps_n12_slow)
 for band in 0 1 2 3 4 5 6 7; do

@@ -244,6 +244,14 @@ Parameters blocks() {
 void block_models() {
   Parameters p = blocks();
   Ring ring(p);
+
+  Parameters startup;
+  check(throws([&] { Startup none(startup); }), "missing start-up time fails");
+  startup.set("startup.startup_us", 2.1);
+  check(near(Startup(startup).ring_ps, 2.1e6, 1e-6), "start-up time in ps");
+  startup.set("startup.startup_us", -0.5);
+  check(throws([&] { Startup negative(startup); }), "negative start-up time fails");
+
   check(near(ring.frequency_ghz(2, 0, 1.8, 27), 0.8, 1e-12), "ring at code 0");
   check(near(ring.frequency_ghz(2, 128, 1.8, 27), 0.88, 1e-12), "ring at mid code");
   check(near(ring.frequency_ghz(2, 255, 1.8, 27), 0.96, 1e-12), "ring at code 255");
@@ -387,7 +395,7 @@ void warm_program(const std::string& program, const std::string& typical) {
 }
 
 // MISSED LOCK
-// With the ring table scaled to start at 0.86 GHz, no band reaches down to 0.8 GHz: the
+// The ring starts with the supplies in these runs. With the ring table scaled to start at 0.86 GHz, no band reaches down to 0.8 GHz: the
 // eight cold starts at N = 8 miss lock and read the 40 us run, while the others lock
 // and read their own time. Scaled to end at 0.7 GHz, no N locks, the runs that need a
 // settled lock leave their figures out, and the program still exits 0.
@@ -447,7 +455,8 @@ std::pair<double, double> ring_span(const std::string& typical) {
 
 void missed_lock(const std::string& program, const std::string& typical) {
   auto [low, high] = ring_span(typical);
-  ModelRun fast = run_model(program, typical, 0.86 / low);
+  const std::map<std::string, double> started = {{"startup.startup_us", 0}};
+  ModelRun fast = run_model(program, typical, 0.86 / low, started);
   check(fast.exited_clean, "a missed cold start ends the program cleanly");
   check(figure(fast, "lock_time_us") == 40 && figure(fast, "lock_time_us_n8") == 40,
         "a missed cold start reads the run length");
@@ -462,7 +471,7 @@ void missed_lock(const std::string& program, const std::string& typical) {
   check(fast.errors.find("N = 8 not locked") != std::string::npos, "missed cold starts named on stderr");
   check(figure(fast, "supply_jitter_pp_ps") >= 0, "runs at N = 10 still give their figures");
 
-  ModelRun slow = run_model(program, typical, 0.7 / high);
+  ModelRun slow = run_model(program, typical, 0.7 / high, started);
   check(slow.exited_clean, "no lock at all still ends the program cleanly");
   check(figure(slow, "cold_start_missed") == 40 && figure(slow, "lock_time_us") == 40, "every cold start missed");
   check(!slow.figures.count("supply_jitter_pp_ps") && !slow.figures.count("step_response_ps_0"),
@@ -471,14 +480,15 @@ void missed_lock(const std::string& program, const std::string& typical) {
 }
 
 // SUPPLY STEP MOVE
-// With the ring's frequency held off vddr, the pulse term is the locked move itself, and
+// The ring starts with the supplies. With the ring's frequency held off vddr, the pulse term is the locked move itself, and
 // the 20 mV step moves the output only by the direct terms: a pulse 1000 ps/V late makes
 // the loop follow 20 ps late, and q0 at -250 ps/V reads 5 ps early. Against the same run
 // without them the toggle cancels, but for the few decisions that the pulse's jump changes.
 void supply_move(const std::string& program, const std::string& typical) {
   auto run = [&](double pulse, double restorer) {
     return run_model(program, typical, 1,
-                     {{"ring.supply_pct_per_v", 0},
+                     {{"startup.startup_us", 0},
+                      {"ring.supply_pct_per_v", 0},
                       {"inject.locked_move_ps_per_v", pulse},
                       {"inject.restorer_shift_ps_per_v", restorer}});
   };
@@ -501,6 +511,34 @@ void supply_move(const std::string& program, const std::string& typical) {
   double pulse_early = early(run(1000, 0));
   check(pulse_early > 10 && pulse_early <= 20.5, "a late pulse moves the output late within nine edges, at most its own shift");
   check(near(early(run(0, -250)), -5, 0.1), "an early restorer moves the output early at once");
+}
+
+// START-UP
+// Reset is released at 50 ns and the logic then waits at least four reference
+// cycles, so a ring that starts at 10 ns still locks every cold start. Its phase
+// at the first count moves, so each N's worst lock time may move by the spread
+// over start phases (about 0.2 us at tt), and no more. A ring that starts at
+// 6 us, past the logic's wait, gives the band search counts of a stopped ring:
+// no cold start locks before the ring runs, and the worst one is later than with
+// no start-up.
+void startup_wait(const std::string& program, const std::string& typical) {
+  ModelRun none = run_model(program, typical, 1, {{"startup.startup_us", 0}});
+  ModelRun inside = run_model(program, typical, 1, {{"startup.startup_us", 0.01}});
+  ModelRun past = run_model(program, typical, 1, {{"startup.startup_us", 6}});
+  check(none.exited_clean && inside.exited_clean && past.exited_clean, "start-up runs end cleanly");
+
+  bool close = figure(none, "cold_start_missed") == 0 && figure(inside, "cold_start_missed") == 0, after = true;
+  for (int n = 8; n <= 12; ++n) {
+    std::string name = "lock_time_us_n" + std::to_string(n);
+    close &= figure(none, name) > 0 && near(figure(inside, name), figure(none, name), 0.5);
+    after &= figure(past, name) >= 6 - 0.05;
+  }
+  check(close, "a start-up within the logic's wait still locks every cold start in about the same time");
+  check(after, "no cold start locks before the ring has started");
+  check(figure(past, "lock_time_us") > figure(none, "lock_time_us"), "a start-up past the wait delays the worst cold start");
+
+  ModelRun negative = run_model(program, typical, 1, {{"startup.startup_us", -1}});
+  check(!negative.exited_clean, "a negative start-up time fails");
 }
 
 }  // namespace
@@ -530,6 +568,7 @@ int main(int argc, char** argv) {
         warm_program(program, path);
         missed_lock(program, path);
         supply_move(program, path);
+        startup_wait(program, path);
       }
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;
