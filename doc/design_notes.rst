@@ -1303,3 +1303,116 @@ Closed loop at the crossings
 
    At ff, 1.71 V and 125 C the injection is weakest (β 0.58), and both the fixed toggle codes
    and run T exceed the jitter limit there. It is listed as a case in the pending file.
+
+Fourth round: start-up of the DAC and the ring's tail
+-----------------------------------------------------
+
+The logic's cold start must not count the ring before its bias has settled (U4 of the design
+review). The start-up deck ramps vdd from 0 to its level in 1 us, holds the DAC at its reset
+code 128 through the kit's buf_2 cells, whose inputs rise with the supply as a flop's high
+output does, and loads it with a copy of the ring's tail bias and the replica's filtered tail.
+Its figure ``startup_us`` is the time from the end of the ramp until the ring's tail current
+stays within one LSB of its operating point at that code, with the LSB taken as the mean step
+of the tail current from code 0 to 255. A tail that is not within half an LSB over the last
+quarter of the 7 us run reads the whole run, 7 us. The blocks bench runs the deck at every
+corner, prints the figure and passes it to the model, and the ``startup`` row holds it to the
+logic's wait of 256 reference cycles (2.56 us). The band does not enter the figure, because
+the band bits switch only the ring's capacitors.
+
+In the model a cold start keeps the ring stopped until ``startup.startup_us`` has passed, and a
+warm start is unchanged. On silicon the ring runs slow while its tail current rises, and either
+way a count taken then is wrong.
+
+.. list-table:: Start-up deck, schematic DAC, 1 us ramp
+   :header-rows: 1
+
+   * - Point
+     - startup_us
+     - Settled tail (uA)
+     - Tail LSB (uA)
+   * - tt
+     - 1.75
+     - 480.6
+     - 0.670
+   * - ss_hot
+     - 2.13
+     - 420.4
+     - 0.582
+   * - ff_cold
+     - 1.36
+     - 553.5
+     - 0.773
+   * - ss, 1.71 V, -40 C
+     - 2.32
+     - 448.5
+     - 0.624
+   * - ff, 1.71 V, 125 C
+     - 1.44
+     - 511.8
+     - 0.714
+
+The figures come from the deck run alone by ``signoff sim`` at each point, through a scratch
+configuration that lists it as a bench of its own, with the crossings through ``--at`` as for
+the ring bench; the blocks bench at tt printed the same 1.7463 us. The
+deck takes 7 to 9 CPU seconds a corner. With a 100 ns ramp it gave 1.92 us at tt and 2.45 us at
+ss, 1.71 V and -40 C, and with a 3 us ramp 2.01 us at the latter. The passive crossings and
+mismatch were not run.
+
+Tail current against the ring's frequency
+   The deck reads the tail current rather than the ring, because a ring running for 8 us costs
+   about 12 CPU minutes a corner. The two were compared once on scratch decks that ramp the
+   whole extracted ring with pulse_gen and the DAC the same way (band 4, code 128, injection
+   off), with the frequency of q1 taken over 50 ns windows against its mean from 4 to 5 us
+   after the start. The last window outside one LSB of frequency (0.112 % of f, from the tt
+   ring table at band 4) ended 1.75 us after the ramp at tt, where the tail current took
+   1.746 us. At ss, 1.71 V and -40 C it ended 2.25 to 2.30 us after the ramp for an LSB of
+   0.106 to 0.121 %, where the tail current took 2.32 us. The ring at that point still moved
+   by about one LSB from 2.3 to 4 us, so the tail current is the later reading at both points
+   but not by much.
+
+Tail current ringing under trap
+   *Symptom:* the tail current stepped up and down by about one LSB from one time step to the
+   next for microseconds after the ramp, and still sat 0.6 LSB from the operating point 7 us
+   after it, so the first runs read 2.17 to 2.35 us at tt.
+   *Cause:* trap integration rings on the current through a meter source once the ramp's
+   corner has passed, and nothing in that slow circuit damps it.
+   *Fix:* the start-up run alone uses Gear integration. The tail current then settles
+   monotonically to within 0.001 LSB of its operating point at tt.
+
+Cold start with the four-cycle wait
+   *Symptom:* with the ring stopped until 1.75 us, the model's 40 cold starts at tt missed lock
+   at N = 8 and 9 from every start phase and took 21.7 us at worst at N = 10, with the logic
+   starting its band search four reference cycles after reset. The logic bench's cold starts
+   at N = 8 to 10 failed the same way.
+   *Cause:* the first band windows counted a ring that was not yet running, so the search read
+   zero and walked to the wrong band.
+   *Fix:* the logic's cold start waits 256 reference cycles before its band search. With that
+   logic and this model, the blocks bench's parameters at tt give a worst cold start of
+   11.41 us and every logic bench case passes. Against the same logic the model's worst cold
+   start at tt stays at 11.3 to 11.4 us for start-ups up to 2.6 us, reads 15.7 us at 3 us, and
+   misses lock in 16 of 40 cold starts at 4 us and in all of them from 6 us.
+
+Margin of the 256-cycle wait
+   The slowest point is ss, 1.71 V and -40 C, at 2.32 us against 2.56 us, and a 100 ns ramp
+   brings it to 2.45 us. A wait of 384 cycles (3.84 us) would cover that with about 1.4 us to
+   spare and add 1.28 us to every cold start, which leaves about 12.7 us at worst at tt against
+   the 20 us of the specification. The ``startup`` row follows the logic's wait, so its limit
+   moves with it.
+
+Weight-bias boost no longer shortens the start-up (find, not mended)
+   With the gate of the boost's kick sink tied to vss, so that the boost never acts, the deck
+   gave 1.60 us at tt against 1.75 us with it. The weights' bias node now settles through the
+   diode's own gm after the core starts near the end of the ramp, and the boost's release
+   leaves it a little further to go. Nothing else was run on it.
+
+Planted start-up fault
+   The fault ties the gate of the core's start-up pull-up to vdd. The operating point still
+   finds the core biased, so the other benches are unchanged (β, the detector zero and the
+   ring table came out the same at tt), while from a ramp the tail current stays near zero.
+   The deck reads 7 us at tt, ss_hot and ff_cold, and a blocks bench run at tt on a patched
+   copy printed ``startup_us = 7`` and ``lock_time_us = 40`` with all 40 cold starts missed.
+   The model on that run's parameters, built with the 256-cycle wait, also missed all 40,
+   where the unpatched parameters give 11.41 us. With the four-cycle wait the unpatched
+   bench already reads 40 us, so the fault is only a catch once the wait is in. The blocks
+   bench took 9.3 CPU minutes at tt with one worker, of which the start-up deck took
+   6.8 seconds.
