@@ -1,9 +1,9 @@
 tune_dac and ring tail start-up from a supply ramp
 
 * SUPPLIES
-* Both rails rise together from 0 in a linear 1 us ramp. A slower ramp lets the
-* bias start during the ramp, so a fast one is the harder case for a time taken
-* from the end of the ramp.
+* vdd rises from 0 in a linear 1 us ramp. A slower ramp lets the bias start
+* during the ramp, so a fast one is the harder case for a time taken from its
+* end. vddr feeds only the ring's inverters, which this deck leaves out.
 .param ramp=1u
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vss vss 0 0
