@@ -1362,7 +1362,8 @@ Tail current against the ring's frequency
    The deck reads the tail current rather than the ring, because a ring running for 8 us costs
    about 12 CPU minutes a corner. The two were compared once on scratch decks that ramp vdd
    and vddr together in 1 us under the whole extracted ring with pulse_gen and the DAC, the
-   logic's lines buffered as in the deck (band 4, code 128, injection off), with the frequency of q1 taken over 50 ns windows against its mean from 4 to 5 us
+   DAC's lines fed through 1 kohm from sources that follow the ramp and the band bits through
+   buf_2 (band 4, code 128, injection off), with the frequency of q1 taken over 50 ns windows against its mean from 4 to 5 us
    after the start. The last window outside one LSB of frequency (0.112 % of f, from the tt
    ring table at band 4) ended 1.75 us after the ramp at tt, where the tail current took
    1.746 us. At ss, 1.71 V and -40 C it ended 2.25 to 2.30 us after the ramp for an LSB of
