@@ -1410,12 +1410,13 @@ Planted start-up fault
    The fault ties the gate of the core's start-up pull-up to vdd. The operating point still
    finds the core biased, so the other benches are unchanged (β, the detector zero and the
    ring table came out the same at tt), while from a ramp the tail current stays near zero.
-   The deck reads 7 us at tt, ss_hot and ff_cold, and blocks bench runs at tt and ss_hot on a
+   The deck reads 7 us at tt, ss_hot and ff_cold, and blocks bench runs at each of them on a
    patched copy printed ``startup_us = 7`` and ``lock_time_us = 40`` with all 40 cold starts
    missed.
    The model on those runs' parameters, built with the 256-cycle wait, also missed all 40,
-   where the unpatched start-up gives 11.41 us at tt and 11.45 us at ss_hot (the ss_hot
-   parameters of the patched run with its start-up replaced by the unpatched 2.13 us). With the four-cycle wait the unpatched
+   where the unpatched start-up gives 11.41 us at tt, 11.45 us at ss_hot and 12.02 us at
+   ff_cold (at ss_hot and ff_cold, the patched run's parameters with its start-up replaced by
+   the unpatched 2.13 and 1.36 us). With the four-cycle wait the unpatched
    bench already reads 40 us, so the fault is only a catch once the wait is in. The blocks
-   bench took 9.3 CPU minutes at tt and 9.0 at ss_hot with one worker, of which the start-up
-   deck took 6.8 seconds at tt.
+   bench took 9.3, 9.0 and 11.6 CPU minutes at tt, ss_hot and ff_cold with one worker, of
+   which the start-up deck took 6 to 7 seconds.
