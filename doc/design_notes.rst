@@ -1353,8 +1353,8 @@ way a count taken then is wrong.
 
 The figures come from the deck run alone by ``signoff sim`` at each point, through a scratch
 configuration that lists it as a bench of its own, with the crossings through ``--at`` as for
-the ring bench; the blocks bench at tt printed the same 1.7463 us. The
-deck takes 7 to 9 CPU seconds a corner. With a 100 ns ramp it gave 1.92 us at tt and 2.45 us at
+the ring bench. The blocks bench at tt printed the same 1.7463 us. The deck takes 6 to 9 CPU
+seconds a corner. With a 100 ns ramp it gave 1.92 us at tt and 2.45 us at
 ss, 1.71 V and -40 C, and with a 3 us ramp 2.01 us at the latter. The passive crossings and
 mismatch were not run.
 
@@ -1363,13 +1363,13 @@ Tail current against the ring's frequency
    about 12 CPU minutes a corner. The two were compared once on scratch decks that ramp vdd
    and vddr together in 1 us under the whole extracted ring with pulse_gen and the DAC, the
    DAC's lines fed through 1 kohm from sources that follow the ramp and the band bits through
-   buf_2 (band 4, code 128, injection off), with the frequency of q1 taken over 50 ns windows against its mean from 4 to 5 us
-   after the start. The last window outside one LSB of frequency (0.112 % of f, from the tt
+   buf_2 (band 4, code 128, injection off). The frequency of q1 was taken over 50 ns windows
+   against its mean from 4 to 5 us after the start. The last window outside one LSB of frequency (0.112 % of f, from the tt
    ring table at band 4) ended 1.75 us after the ramp at tt, where the tail current took
    1.746 us. At ss, 1.71 V and -40 C it ended 2.25 to 2.30 us after the ramp for an LSB of
-   0.106 to 0.121 %, where the tail current took 2.32 us. The ring at that point still moved
-   by about one LSB from 2.3 to 4 us, so the tail current is the later reading at both points
-   but not by much.
+   0.106 to 0.121 %, where the tail current took 2.32 us, and the ring there still crept by
+   nearly one LSB over the next 1.5 us. The two readings agree within the 50 ns windows at
+   tt, and the tail current reads later at ss, 1.71 V and -40 C.
 
 Tail current ringing under trap
    *Symptom:* the tail current stepped up and down by about one LSB from one time step to the
@@ -1387,8 +1387,8 @@ Cold start with the four-cycle wait
    at N = 8 to 10 failed the same way.
    *Cause:* the first band windows counted a ring that was not yet running, so the search read
    zero and walked to the wrong band.
-   *Fix:* the logic's cold start waits 256 reference cycles before its band search. With that
-   logic and this model, the blocks bench's parameters at tt give a worst cold start of
+   *Fix:* the logic's cold start is given a wait of 256 reference cycles before its band
+   search, in a change of its own. With that logic and this model, the blocks bench's parameters at tt give a worst cold start of
    11.41 us and every logic bench case passes. Against the same logic the model's worst cold
    start at tt stays at 11.3 to 11.4 us for start-ups up to 2.6 us, reads 15.7 us at 3 us, and
    misses lock in 16 of 40 cold starts at 4 us and in all of them from 6 us.
@@ -1402,21 +1402,20 @@ Margin of the 256-cycle wait
 
 Weight-bias boost no longer shortens the start-up (find, not mended)
    With the gate of the boost's kick sink tied to vss, so that the boost never acts, the deck
-   gave 1.60 us at tt against 1.75 us with it. The weights' bias node now settles through the
-   diode's own gm after the core starts near the end of the ramp, and the boost's release
-   leaves it a little further to go. Nothing else was run on it.
+   gave 1.60 us at tt against 1.75 us with it. The weights' bias node settles mostly through
+   the diode's own gm after the core starts near the end of the ramp. Why the boost now costs
+   0.15 us was not looked into, and no other point was run.
 
 Planted start-up fault
    The fault ties the gate of the core's start-up pull-up to vdd. The operating point still
-   finds the core biased, so the other benches are unchanged (β, the detector zero and the
-   ring table came out the same at tt), while from a ramp the tail current stays near zero.
+   finds the core biased, so the benches that start from it are unchanged (β and the detector
+   zero came out as without the fault), while from a ramp the tail current stays near zero.
    The deck reads 7 us at tt, ss_hot and ff_cold, and blocks bench runs at each of them on a
    patched copy printed ``startup_us = 7`` and ``lock_time_us = 40`` with all 40 cold starts
-   missed.
-   The model on those runs' parameters, built with the 256-cycle wait, also missed all 40,
+   missed. The model on those runs' parameters, built with the 256-cycle wait, also missed all 40,
    where the unpatched start-up gives 11.41 us at tt, 11.45 us at ss_hot and 12.02 us at
    ff_cold (at ss_hot and ff_cold, the patched run's parameters with its start-up replaced by
-   the unpatched 2.13 and 1.36 us). With the four-cycle wait the unpatched
-   bench already reads 40 us, so the fault is only a catch once the wait is in. The blocks
+   the unpatched 2.13 and 1.36 us). With the four-cycle wait the unpatched bench already
+   reads 40 us, so the fault is only a catch once the wait is in. The blocks
    bench took 9.3, 9.0 and 11.6 CPU minutes at tt, ss_hot and ff_cold with one worker, of
    which the start-up deck took 6 to 7 seconds.
