@@ -79,13 +79,13 @@ Result cold_start_case(const Blocks& blocks, int n) {
   double locked_at = first_time(samples, &Status::locked);
   auto lock_ps = lock_time_ps(ties(loop->cycles()), n, 30, 64);
 
-  // The band search waits 2.56 us for the bias, so the start codes stand until then.
+  // The band search waits 3.84 us for the bias, so the start codes stand until then.
   double searched_at = -1;
   for (const auto& s : samples)
     if (searched_at < 0 && (s.status.band != samples.front().status.band || s.status.code != samples.front().status.code))
       searched_at = s.time_ps;
   if (n == 10) std::printf("cold_start_first_move_us = %.2f\n", (searched_at - release_ps) / us);
-  return verdict({{searched_at - release_ps >= 2.5 * us, "band search before the bias wait"},
+  return verdict({{searched_at - release_ps >= 3.8 * us, "band search before the bias wait"},
                   {locked_at > 0 && locked_at - release_ps <= 20 * us, "lock flag not up within 20 us"},
                   {loop->status().locked, "not locked at the end"},
                   {!ever(samples, &Status::fail), "fail raised"},

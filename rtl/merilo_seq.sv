@@ -53,11 +53,11 @@ module merilo_seq (
     localparam logic [5:0] FINE_MOST     = 6'd24;
     localparam logic [2:0] N_TOP         = 3'd4;     // n of N = 12, the highest N accepted
 
-    // The DAC's bias and the ring's tail take about 2 us to settle after power-up,
+    // The DAC's bias and the ring's tail take up to 2.5 us to settle after power-up,
     // so a cold start waits this many reference cycles from reset before its band
     // search. A warm start keeps its four cycles, because it serves restarts with
     // the supplies and bias already up, and the closed-loop transistor runs use it.
-    localparam int         STARTUP_CYCLES = 256;
+    localparam int         STARTUP_CYCLES = 384;
     localparam int         STARTUP_BITS   = $clog2(STARTUP_CYCLES + 1);
 
     typedef enum logic [2:0] {

@@ -325,7 +325,7 @@ module logic_tb;
             @(negedge refclk);
             if (searched < 0 && (band != 3'd4 || dac != 8'd128)) searched = cycles - start_cycle;
         end
-        check($sformatf("bias wait N = %0d", multiple), searched >= 255,
+        check($sformatf("bias wait N = %0d", multiple), searched >= 383,
               $sformatf("first code change %0d reference cycles after reset", searched));
         #1;
         ideal = nearest_code(band, multiple);
@@ -366,9 +366,11 @@ module logic_tb;
         int saw_rail = 0;
         int start_cycle;
         defaults();
-        mid_ghz   = 0.9566;
+        // Band 4 counts 60 or 61 at mid-code and deaf band 5 counts 65 or 66, so
+        // the band search picks band 5 whatever phase the wait leaves.
+        mid_ghz   = 0.94;
         deaf_band = 5;
-        deaf_ghz  = 1.035;
+        deaf_ghz  = 1.03;
         start(10);
         start_cycle = cycles;
         while (!locked && !fail && cycles - start_cycle < 3000) begin
