@@ -325,6 +325,74 @@ if $supply_failed = 0
   echo "supply_resolution_pct_per_v = $&supply_resolution_pct_per_v"
 end
 
+* SETTLING AT A FIXED CODE
+* Band 3 at mid-code, free-running to 600 ns with the supply still. Periods are fitted
+* to 20 q1 rises from 30 ns and to the 20 rises that end near 600 ns, at a fixed 20 ps
+* maximum step, and the change is given in band 3's mean LSB from its code 0 and code
+* 255 runs. A positive figure is a ring that speeds up. The halves of the late window,
+* each fitted alone, give the resolution.
+let settle_rises = 20
+let settle_half = settle_rises/2
+set settle_failed = $failed
+if $band3_mid le 0
+  set settle_failed = 1
+end
+if $settle_failed = 0
+  let settle_period = 1/($band3_mid*1e9)
+  let late_start = 600e-9 - (settle_rises + 1)*settle_period
+  let settle_stop = 600e-9 + 2*settle_period
+  save v(q1) v(temperature)
+  tran 5p $&settle_stop 0 20p
+  let settle_fit = vector(4)
+  let window = 0
+  while window lt 2
+    let window_start = 30e-9 + window*(late_start - 30e-9)
+    let rise = vector(settle_rises + 1)
+    let index = 0
+    while index le settle_rises
+      let count = index + 1
+      let crossing = 0
+      meas tran crossing when v(q1)=$half rise=$&count td=$&window_start
+      if crossing le window_start
+        set settle_failed = 1
+      end
+      if index gt 0
+        let previous = index - 1
+        if crossing le rise[$&previous]
+          set settle_failed = 1
+        end
+      end
+      let rise[$&index] = crossing
+      let index = index + 1
+    end
+    let part = 0
+    while part lt 1 + 2*window
+      let first = (part eq 2)*settle_half
+      let last = settle_rises - (part eq 1)*settle_half
+      let times = rise[$&first,$&last]
+      let cycle = vector(last - first + 1)
+      let cycle_mean = mean(cycle)
+      let time_mean = mean(times)
+      let slot = window + part
+      let settle_fit[slot] = mean((cycle - cycle_mean)*(times - time_mean))/mean((cycle - cycle_mean)^2)
+      let part = part + 1
+    end
+    let window = window + 1
+  end
+  if $settle_failed = 1
+    echo "ring: too few q1 rises to fit the settling windows at band 3, code 128, $corner_temp C"
+  else
+    let band3_high = $dac_span*$band3_low
+    let lsb_rel = (band3_high - $band3_low)/255/$band3_mid
+    let drift_codes = (settle_fit[0]/settle_fit[1] - 1)/lsb_rel
+    let drift_resolution_codes = abs(settle_fit[2]/settle_fit[1] - settle_fit[3]/settle_fit[1])/lsb_rel
+    echo "drift_codes = $&drift_codes"
+    echo "drift_resolution_codes = $&drift_resolution_codes"
+  end
+  destroy all
+  delete all
+end
+
 * DRIFT OVER TEMPERATURE
 * The same band and code at both ends of the temperature range, at this
 * corner's process, supply and passives. The probe confirms the devices moved.

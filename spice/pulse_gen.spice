@@ -49,6 +49,9 @@ xrepband2 rep repbank2 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=1.23 $ half of the ri
 xrepsw0 repbank0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the ring's 1C band switch
 xrepsw1 repbank1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the ring's 2C band switch
 xrepsw2 repbank2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the ring's 4C band switch
+xrephold0 repbank0 b0 rep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the ring's plate holds, already minimum; keeps the first firing like the rest
+xrephold1 repbank1 b1 rep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xrephold0
+xrephold2 repbank2 b2 rep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xrephold0
 xrepdn repdummy rep repgnd vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ gate load of the next ring stage, as xrepn
 xrepdp repdummy rep vddr vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xrepdn
 crep rep vss 3f

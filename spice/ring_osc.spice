@@ -53,6 +53,22 @@ xsw20 bank20 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsw21 bank21 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsw01
 xsw22 bank22 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw02
 
+* OFF PLATE HOLDS
+* A plate whose switch is off would float, and the ring pumps it through the
+* switch's junction whenever it dips below vss, so the ring sped up for over
+* 600 ns after a start. Each PMOS ties its plate to the plate's own ring node
+* while the band bit is low and is off while the switch conducts, so it never
+* loads the ring through an on switch.
+xhold00 bank00 b0 ph0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least junction on the node; evens the plate in a few cycles
+xhold01 bank01 b1 ph0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold00
+xhold02 bank02 b2 ph0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold00
+xhold10 bank10 b0 ph1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold00
+xhold11 bank11 b1 ph1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold00
+xhold12 bank12 b2 ph1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold00
+xhold20 bank20 b0 ph2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold00
+xhold21 bank21 b1 ph2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold00
+xhold22 bank22 b2 ph2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold00
+
 * INJECTION SWITCH
 * Across xn2/xp2, acting where ph2 falls and ph0 rises near 0.7 V: a late ring
 * has ph2 still high and ph0 still low, so the switch pulls both toward the
@@ -73,7 +89,9 @@ xidleser1 idlemid1 ph0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=0.15 ad=1.334
 * The ring's low level is vgnd, not vss. The first inverter's NMOS sits
 * just below threshold at vgnd, and its PMOS is sized to win there. q2 drives
 * nothing: it stays so that ph2 is loaded as ph0 and ph1 are, and ph1 carries a
-* copy of the detector's input device, which ph0 and ph2 drive.
+* copy of the detector's input device, which ph0 and ph2 drive. The copy's drain
+* and source sit at vdd, as the precharged detector's do outside its window, so
+* its channel stays off instead of inverting whenever ph1 is high.
 xra0 qa0 ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only subthreshold current at vgnd
 xrp0 qa0 ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.5x n, lifts the trip point toward mid-swing
 xrb0 q0 qa0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the next block
@@ -86,6 +104,6 @@ xra2 qa2 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xrp2 qa2 ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrp0
 xrb2 q2 qa2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrb0
 xrq2 q2 qa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrq0
-xdetload vss ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the detector's xinp
+xdetload vdd ph1 vdd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the detector's xinp
 
 .ends
