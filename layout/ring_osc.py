@@ -209,6 +209,11 @@ ROW = [19.6, 23.0, 26.4]        # band switch diffusion bottoms, rows b0..b2
 W_INJ = 4.6                     # injection switch and its series device
 CAPX = 5.0                      # band capacitors' left edge
 BAND = [(4.22, 1.8, 1, 1, 1), (8.59, 1.8, 2, 2, 1), (8.665, 1.8, 4, 4, 2)]  # w, l, switch w, fingers, caps
+HOLD_X = [10.5, 9.4, 8.3]        # plate risers, bit 0 rightmost so that no riser crosses another bit's plate
+HOLD_Y = [33.0, 35.2, 37.4]      # hold PMOS diffusion bottoms, stepped so the jogs stay apart
+HOLD_TAP = (38.7, 39.11)         # their well tap
+HOLD_VDD = 39.9                  # met2 vdd over the holds
+PH1_STUB = 10.0                  # dead-end met3 on ph1
 
 def slice_(d, k, X):
     ph = ["ph0", "ph1", "ph2"]
@@ -231,7 +236,6 @@ def slice_(d, k, X):
         d.rect("m1", m.s[0], Y_PTAP[0] + 0.06, m.s[2], m.s[3])
     if k == 1:
         xdl = Mos(d, X + 8.8, YN, 2, 0.15, 1, "n", lvt=True)  # detector input copy on ph1
-        d.rect("m1", xdl.s[0], Y_PTAP[0] + 0.06, xdl.s[2], xdl.s[3])
         d.rect("m1", xdl.xend + 0.2, xdl.s[1], xdl.xend + 0.47, xdl.dr[3])
         d.rect("m1", xdl.s[0], xdl.s[1], xdl.xend + 0.47, xdl.s[3])
         d.rect("m1", xdl.dr[0], xdl.dr[1], xdl.xend + 0.47, xdl.dr[3])
@@ -239,6 +243,12 @@ def slice_(d, k, X):
         d.via(gx, gy, "m1", "m2")
         d.wire("m2", [(gx, gy), (gx, TRACK["ph1"])], W2)
         d.via(gx, TRACK["ph1"], "m2", "m3")
+        nc = (NTAP[0] + NTAP[1]) / 2                          # drain and source up to the restorer's vdd tap
+        yv = (xdl.dr[1] + xdl.dr[3]) / 2
+        d.rect("m1", xdl.dr[0], yv - 0.16, xdl.xend + 0.47, yv + 0.16)
+        d.via(X + 9.78, yv, "m1", "m2")
+        d.wire("m2", [(X + 9.78, yv), (X + 9.78, nc), (X + 10.5, nc)], W2)
+        d.via(X + 10.5, nc, "m1", "m2")
     # injection gate: the pulse on slice 2, vss on the idle copies
     gx, gy = xa.g
     if k == 2:
@@ -300,10 +310,40 @@ def slice_(d, k, X):
         d.via(x, y, "m1", "m3")
         gx, gy = m.g
         d.via(gx, gy, "m1", "m2")
-    # top plates to the node's track
-    d.rect("m4", X + CAPX, TRACK[node] - 0.25, X + CAPX + 0.6, ROW[2] + 4.94)
+        holds(d, k, j, X, m)
+    # top plates to the node's track, and up to the plate holds
+    d.rect("m4", X + CAPX, TRACK[node] - 0.25, X + CAPX + 0.6, HOLD_Y[2] + 1.1)
     d.via(X + CAPX + 0.3, TRACK[node], "m3", "m4")
+    d.rect("nwell", X + 7.3, HOLD_Y[0] - 0.4, X + 11.5, HOLD_TAP[1] + 0.25)
+    tap(d, X + 7.6, HOLD_TAP[0], X + 11.2, HOLD_TAP[1], "n")
+    nc = (HOLD_TAP[0] + HOLD_TAP[1]) / 2
+    d.via(X + 10.5, nc, "m1", "m2")
+    d.wire("m2", [(X + 10.5, nc), (X + 10.5, HOLD_VDD)], W2)
     return qx
+
+
+def holds(d, k, j, X, switch):
+    """PMOS that ties bit j's plate to the slice's node while the bit is low,
+    above the bank. The plate rises on met1 from the switch drain, the bit on
+    met1 from its met2 line; the risers go in the order that keeps them apart."""
+    xr = X + HOLD_X[j]
+    xg = X + HOLD_X[0] + 0.7 + 0.5 * j
+    y0 = HOLD_Y[j]
+    _, yd = switch.reach("d", xr)
+    h = Mos(d, xr - 0.145, y0, 0.42, 0.15, 1, "p")
+    d.rect("m1", xr - 0.115, yd, xr + 0.115, h.s[1] + 0.01)
+    gx, gy = h.g
+    yb = ROW[j] - 0.365
+    d.via(xg, yb, "m1", "m2")
+    d.rect("m1", xg - 0.115, yb, xg + 0.115, gy)
+    d.via(xg, gy, "m1", "m2")
+    d.via(gx, gy, "m1", "m2")
+    d.wire("m2", [(gx, gy), (xg, gy)], W2)
+    xd = h.x0 + 0.585
+    yd = (h.dr[1] + h.dr[3]) / 2
+    d.via(xd, yd, "m1", "m2")
+    d.wire("m2", [(xd, yd), (X + CAPX + 0.3, yd)], W2)
+    d.via(X + CAPX + 0.3, yd, "m2", "m4")
 
 
 def ring(d):
@@ -312,11 +352,15 @@ def ring(d):
     x0t, x1t = 1.8, 2 * WS + 10.6
     for net in ("ph0", "ph1", "ph2"):
         d.wire("m3", [(x0t, TRACK[net]), (x1t, TRACK[net])], W3)
+    # ph0 and ph2 each run 10 um of met3 to the phase detector beside the ring, and
+    # ph1 gets the same length as a dead end so that the three nodes stay loaded alike
+    d.wire("m3", [(x1t, TRACK["ph1"]), (x1t + PH1_STUB, TRACK["ph1"])], W3)
     d.rect("m2", -2.5, VGND[0], 2 * WS + 8.0, VGND[1])
     for net in ("vddr", "vdd"):
         d.wire("m2", [(-1.0, RAIL[net]), (x1, RAIL[net])], 0.4)
     for y in ROW:
-        d.wire("m2", [(1.15, y - 0.365), (2 * WS + 1.15, y - 0.365)], W2)
+        d.wire("m2", [(1.15, y - 0.365), (2 * WS + HOLD_X[0] + 1.9, y - 0.365)], W2)
+    d.wire("m2", [(-0.8, RAIL["vdd"]), (-0.8, HOLD_VDD), (x1 - 0.5, HOLD_VDD)], W2)
     d.rect("m1", -2.5, Y_PTAP[0] + 0.06, x1, Y_PTAP[1] - 0.06)
     return qs
 
