@@ -213,6 +213,7 @@ HOLD_X = [10.5, 9.4, 8.3]        # plate risers, bit 0 rightmost so that no rise
 HOLD_Y = [33.0, 35.2, 37.4]      # hold PMOS diffusion bottoms, stepped so the jogs stay apart
 HOLD_TAP = (38.7, 39.11)         # their well tap
 HOLD_VDD = 39.9                  # met2 vdd over the holds
+HOLD_M4 = 40.7                   # met4 from the top plates to the holds, far from the substrate
 PH1_STUB = 10.0                  # dead-end met3 on ph1
 
 def slice_(d, k, X):
@@ -312,7 +313,8 @@ def slice_(d, k, X):
         d.via(gx, gy, "m1", "m2")
         holds(d, k, j, X, m)
     # top plates to the node's track, and up to the plate holds
-    d.rect("m4", X + CAPX, TRACK[node] - 0.25, X + CAPX + 0.6, HOLD_Y[2] + 1.1)
+    d.rect("m4", X + CAPX, TRACK[node] - 0.25, X + CAPX + 0.6, HOLD_M4 + 0.25)
+    d.rect("m4", X + CAPX, HOLD_M4 - 0.25, X + HOLD_X[0] + 0.69, HOLD_M4 + 0.25)
     d.via(X + CAPX + 0.3, TRACK[node], "m3", "m4")
     d.rect("nwell", X + 7.3, HOLD_Y[0] - 0.4, X + 11.5, HOLD_TAP[1] + 0.25)
     tap(d, X + 7.6, HOLD_TAP[0], X + 11.2, HOLD_TAP[1], "n")
@@ -327,7 +329,7 @@ def holds(d, k, j, X, switch):
     above the bank. The plate rises on met1 from the switch drain, the bit on
     met1 from its met2 line; the risers go in the order that keeps them apart."""
     xr = X + HOLD_X[j]
-    xg = X + HOLD_X[0] + 0.7 + 0.5 * j
+    xg = X + HOLD_X[0] + 1.7 + 0.5 * j                          # clear of the plate risers, which they would load
     y0 = HOLD_Y[j]
     _, yd = switch.reach("d", xr)
     h = Mos(d, xr - 0.145, y0, 0.42, 0.15, 1, "p")
@@ -341,9 +343,8 @@ def holds(d, k, j, X, switch):
     d.wire("m2", [(gx, gy), (xg, gy)], W2)
     xd = h.x0 + 0.585
     yd = (h.dr[1] + h.dr[3]) / 2
-    d.via(xd, yd, "m1", "m2")
-    d.wire("m2", [(xd, yd), (X + CAPX + 0.3, yd)], W2)
-    d.via(X + CAPX + 0.3, yd, "m2", "m4")
+    d.via(xd, yd, "m1", "m4")
+    d.rect("m4", xd - 0.25, yd, xd + 0.25, HOLD_M4 + 0.25)
 
 
 def ring(d):
@@ -359,7 +360,7 @@ def ring(d):
     for net in ("vddr", "vdd"):
         d.wire("m2", [(-1.0, RAIL[net]), (x1, RAIL[net])], 0.4)
     for y in ROW:
-        d.wire("m2", [(1.15, y - 0.365), (2 * WS + HOLD_X[0] + 1.9, y - 0.365)], W2)
+        d.wire("m2", [(1.15, y - 0.365), (2 * WS + HOLD_X[0] + 2.9, y - 0.365)], W2)
     d.wire("m2", [(-0.8, RAIL["vdd"]), (-0.8, HOLD_VDD), (x1 - 0.5, HOLD_VDD)], W2)
     d.rect("m1", -2.5, Y_PTAP[0] + 0.06, x1, Y_PTAP[1] - 0.06)
     return qs
