@@ -225,10 +225,9 @@ if $failed = 0
 end
 
 * BAND 3 AT MID-CODE, RING SUPPLY STEPS
-* Both runs are identical up to a step of vddr by -50 or +50 mV at 5 ns. The bottom
-* plates of the band capacitors that are off float, and the charge they hold depends
-* on how the ring started, so runs started at each supply moved the figure by up to
-* 0.17 %/V at tt. The step kicks the cascode bias, which takes about 25 ns to
+* Both runs are identical up to a step of vddr by -50 or +50 mV at 5 ns, because runs
+* started at each supply moved the figure by up to 0.17 %/V at tt while the off band
+* plates floated. The step kicks the cascode bias, which takes about 25 ns to
 * recover on the schematic ring and longer on the extracted one (a window from
 * 30 ns gave a resolution only 3.3 times finer than the figure at ss_hot), so
 * the period is fitted to 20 q1 rises from 60 ns on, at a fixed 10 ps maximum

@@ -1303,3 +1303,114 @@ Closed loop at the crossings
 
    At ff, 1.71 V and 125 C the injection is weakest (β 0.58), and both the fixed toggle codes
    and run T exceed the jitter limit there. It is listed as a case in the pending file.
+
+Fourth round: ring settling
+---------------------------
+
+Every band capacitor whose switch is off now has its bottom plate held to its own ring node by
+a minimum PMOS whose gate is the band bit (``xhold`` in ``ring_osc``, ``xrephold`` on the replica's
+plates in ``pulse_gen``). While the bit is low, the PMOS conducts during the high half of every
+cycle, so the plate follows its node and the off switch's drain junction is never forward biased.
+While the bit is high, the PMOS is off and the switch alone holds the plate at vss, so there is
+no DC path from the node. Figures below are from the ring bench (``signoff sim
+signoff/ring_osc.toml ring``, or ``signoff/merilo.toml`` at the crossings) on the extracted ring
+unless named otherwise.
+
+Ring still speeding up 600 ns after the start
+   *Symptom:* at band 3 and code 128 the ring's period fell by 204 ppm (tt) and 272 ppm
+   (ss_hot) between 30 and 575 ns, and was still falling, while vgnd, itune, vcas and tmid
+   stayed within 0.2 mV from 30 ns on (scratch deck of the ring bench saving the candidate
+   nodes over 620 ns).
+   *Cause:* the off plates of ph1's band capacitors (bank10 and bank11). The operating point
+   holds ph0 low, so ph1 starts high and its first fall pushes its floating plates below vss,
+   where the off switch clamps them. At ss_hot their swing went from -0.40 to 0.72 V at 30 ns
+   and from -0.28 to 0.82 V at 575 ns. Each dip below vss turns the off switch on backwards in
+   weak inversion and adds charge to the plate, and that current falls off exponentially as
+   the dip shrinks, so the plate creeps up for microseconds and its junction capacitance with
+   it. The plates of ph0 (0.44 to 1.54 V) and ph2 (-0.01 to 1.11 V) did not move, so the
+   three nodes also ran with unequal loads. The replica's plates float the same way, which
+   made pd_clk late on a run's first reference edge.
+   *Fix:* the hold PMOS on every plate, in the ring and in the replica. On the schematic at
+   ss_hot the ring bench's drift figure fell from 0.408 to 0.011 codes with the holds, and to
+   0.006 codes with a 0.5 um long hold, which moved the supply figure from 0.14 to -1.61 %/V,
+   so the holds stay at minimum length. The replica's holds are the ring's size, since
+   minimum width cannot be halved.
+
+Drift figure
+   The ring bench runs band 3 at code 128 to 600 ns after its supply runs and fits the period
+   to 20 q1 rises from 30 ns and to the 20 rises that end near 600 ns, at a fixed 20 ps maximum
+   step. ``drift_codes`` is the relative change of the period, positive for a ring that speeds
+   up, in band 3's mean LSB, (f_high - f_low)/255 over f_mid. ``drift_resolution_codes`` is the
+   difference of fits to the two halves of the late window. The run adds about 1.2 CPU minutes
+   a corner to the ring bench, which now takes 4.1 to 5.0 CPU minutes a corner on this host.
+
+Plate wiring on the ring nodes
+   The holds sit above the bank in one well a slice, with the plates and bits brought up on
+   met1 and the nodes on met4. The extracted wiring on each node grew by about 6 fF (28.8 to
+   35.1 fF at ph0 with every band off), because an off plate follows its node and its wiring
+   loads the node. Band 7 is therefore 7.6 % slower, and the top of the range now clears the
+   1.2 GHz row by only 2.4 % at ss, 1.71 V and -40 C. Band overlap grew at every point.
+
+   .. list-table:: Ring bench on the extracted ring, before and after the holds
+      :header-rows: 1
+
+      * - Point
+        - f_min (GHz)
+        - f_max (GHz)
+        - Overlap (%)
+        - Supply (%/V)
+        - Drift (codes)
+      * - tt
+        - 0.523 / 0.514
+        - 1.533 / 1.415
+        - 13.83 / 15.79
+        - 0.114 / -0.574
+        - 0.186 / 0.002
+      * - ss_hot
+        - 0.426 / 0.419
+        - 1.335 / 1.232
+        - 10.33 / 12.86
+        - -0.222 / -0.987
+        - 0.254 / 0.007
+      * - ff_cold
+        - 0.672 / 0.659
+        - 1.822 / 1.682
+        - 16.70 / 17.95
+        - 0.159 / -0.516
+        - 0.139 / 0.013
+      * - ss, 1.71 V, -40 C
+        - 0.404 / 0.397
+        - 1.326 / 1.229
+        - 12.07 / 14.42
+        - -0.845 / -1.459
+        - 0.122 / -0.010
+      * - ff, 1.71 V, 125 C
+        - 0.701 / 0.687
+        - 1.806 / 1.667
+        - 14.58 / 15.65
+        - 0.728 / -0.211
+        - 0.268 / -0.006
+
+   The supply figure moved by -0.6 to -0.9 %/V at every point. Its resolution stays under
+   0.02 %/V, so the move is real, and it is small against the sensitivity that the supply
+   jitter row allows. After the fix the drift is 0.013 codes or less at every point, against
+   0.12 to 0.27 codes before. At ss_hot the two halves of the late window fit the same period
+   to about 1e-12 codes in both runs, which says that the solver fell into a periodic step
+   pattern rather than what the figure can resolve. Elsewhere the resolution is 0.001 to
+   0.05 codes.
+
+Replica's first firing
+   At tt with every band off, pd_clk lagged the pulse node by 171.7 ps on a run's first
+   reference edge and 155.7 ps on later ones (schematic, scratch copy of the pulse bench).
+   With the replica's holds the four edges lag 157.85, 157.82, 157.82 and 157.83 ps. The later
+   edges are 2.1 ps later than before because the holds load the replica's node.
+
+Detector load copy on ph1
+   ``xdetload`` had its drain and source at vss, so its channel inverted whenever ph1 was high,
+   while the detector's own input pair sits precharged to vdd and off outside its window. Its
+   drain and source now go to vdd at the restorer's well tap, so it loads ph1 with its
+   overlap and junction only, as the detector does. In the layout ph1 also gets a dead-end
+   met3 stub of 10 um at the width of the node tracks, to match the 10 um that ph0 and ph2 run
+   to the detector beside the ring.
+
+   Inject bench at tt: INJECT_ROW
