@@ -1413,4 +1413,6 @@ Detector load copy on ph1
    met3 stub of 10 um at the width of the node tracks, to match the 10 um that ph0 and ph2 run
    to the detector beside the ring.
 
-   Inject bench at tt: INJECT_ROW
+The inject bench at tt (``signoff sim signoff/merilo.toml inject --corner tt --at temp=27
+--at vdd=1.8``, extracted ring) gives β 0.938 late and 0.877 early before the holds and the
+detector load change, and 0.931 and 0.885 after, at band 5 in both runs.
