@@ -38,8 +38,9 @@ max_step=6p         # transistor runs
 workers=4           # ngspice runs at once, one thread and one deck each
 
 cd "$run"
-# Same start-up settings as signoff's own decks: the kit's models need them.
-printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set ngbehavior=hsa' > .spiceinit
+# Same start-up settings as signoff's own decks: the kit's models need them. The
+# model reads no drift, so the ring deck skips its 600 ns settling run here.
+printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set ngbehavior=hsa' 'set ring_no_drift' > .spiceinit
 awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' "$cells" > stdcells.spice
 grep -q '^\.ends' stdcells.spice || { echo "loop: buf_2 not found in the kit" >&2; exit 1; }
 rm -f ./*.cpu ./*.done

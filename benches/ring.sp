@@ -333,6 +333,11 @@ end
 let settle_rises = 20
 let settle_half = settle_rises/2
 set settle_failed = $failed
+* The blocks and loop benches set ring_no_drift in their .spiceinit, because the
+* model reads no drift, and skip this run.
+if $?ring_no_drift
+  set settle_failed = 1
+end
 if $band3_mid le 0
   set settle_failed = 1
 end
