@@ -1341,8 +1341,9 @@ Drift figure
    to 20 q1 rises from 30 ns and to the 20 rises that end near 600 ns, at a fixed 20 ps maximum
    step. ``drift_codes`` is the relative change of the period, positive for a ring that speeds
    up, in band 3's mean LSB, (f_high - f_low)/255 over f_mid. ``drift_resolution_codes`` is the
-   difference of fits to the two halves of the late window. The run adds about 1.2 CPU minutes
-   a corner to the ring bench, which now takes 4.1 to 5.0 CPU minutes a corner on this host.
+   difference of fits to the two halves of the late window. The run adds 1.2 CPU minutes to
+   the ring bench at tt (2.9 to 4.1 minutes on the old ring), and with the holds the bench
+   takes 4.6 to 5.0 CPU minutes a corner on this host, crossings included.
 
 Plate wiring on the ring nodes
    The holds sit above the bank in one well a slice, with the plates and bits brought up on
@@ -1415,4 +1416,25 @@ Detector load copy on ph1
 
 The inject bench at tt (``signoff sim signoff/merilo.toml inject --corner tt --at temp=27
 --at vdd=1.8``, extracted ring) gives β 0.938 late and 0.877 early before the holds and the
-detector load change, and 0.931 and 0.885 after, at band 5 in both runs.
+detector load change, and 0.931 and 0.885 after, at band 5 in both runs. At the crossings
+the same bench gives:
+
+.. list-table:: β on the extracted ring, before and after the holds
+   :header-rows: 1
+
+   * - Point
+     - Band and code, before / after
+     - β late, before / after
+     - β early, before / after
+   * - ss, 1.71 V, -40 C
+     - 6, 149 / 7, 63
+     - 1.352 / 1.391
+     - 1.317 / 1.334
+   * - ff, 1.71 V, 125 C
+     - 3, 102 / 3, 148
+     - 0.575 / 0.577
+     - 0.543 / 0.559
+
+At ss, 1.71 V and -40 C the slower band 7 now reaches 1.0 GHz near code 63, where the ring
+runs on less tail current and the pulse moves it further, so β late rose by 0.04 above the
+1.2 limit that this point already missed.
