@@ -1435,6 +1435,6 @@ the same bench gives:
      - 0.575 / 0.577
      - 0.543 / 0.559
 
-At ss, 1.71 V and -40 C the slower band 7 now reaches 1.0 GHz near code 63, where the ring
-runs on less tail current and the pulse moves it further, so β late rose by 0.04 above the
-1.2 limit that this point already missed.
+At ss, 1.71 V and -40 C the bench now finds 1.0 GHz in band 7 near code 63 instead of band 6,
+and β late rose by 0.04 above the 1.2 limit that this point already missed. We have not
+checked which of the two moved it.
