@@ -1437,4 +1437,4 @@ the same bench gives:
 
 At ss, 1.71 V and -40 C the bench now finds 1.0 GHz in band 7 near code 63 instead of band 6,
 and β late rose by 0.04 above the 1.2 limit that this point already missed. We have not
-checked which of the two moved it.
+checked whether the band change or the holds moved it.
