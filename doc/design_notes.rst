@@ -1326,12 +1326,13 @@ Ring still speeding up 600 ns after the start
    where the off switch clamps them. At ss_hot their swing went from -0.40 to 0.72 V at 30 ns
    and from -0.28 to 0.82 V at 575 ns. Each dip below vss turns the off switch on backwards in
    weak inversion and adds charge to the plate, and that current falls off exponentially as
-   the dip shrinks, so the plate creeps up for microseconds and its junction capacitance with
-   it. The plates of ph0 (0.44 to 1.54 V) and ph2 (-0.01 to 1.11 V) did not move, so the
+   the dip shrinks, so the plate and its junction capacitance were still creeping up at
+   600 ns. The plates of ph0 (0.44 to 1.54 V) and ph2 (-0.01 to 1.11 V) did not move, so the
    three nodes also ran with unequal loads. The replica's plates float the same way, which
    made pd_clk late on a run's first reference edge.
    *Fix:* the hold PMOS on every plate, in the ring and in the replica. On the schematic at
-   ss_hot the ring bench's drift figure fell from 0.408 to 0.011 codes with the holds, and to
+   ss_hot the ring bench's drift figure fell from 0.408 to 0.011 codes with the holds (and the detector load
+   change below), and to
    0.006 codes with a 0.5 um long hold, which moved the supply figure from 0.14 to -1.61 %/V,
    so the holds stay at minimum length. The replica's holds are the ring's size, since
    minimum width cannot be halved.
@@ -1349,7 +1350,7 @@ Plate wiring on the ring nodes
    The holds sit above the bank in one well a slice, with the plates and bits brought up on
    met1 and the nodes on met4. The extracted wiring on each node grew by about 6 fF (28.8 to
    35.1 fF at ph0 with every band off), because an off plate follows its node and its wiring
-   loads the node. Band 7 is therefore 7.6 % slower, and the top of the range now clears the
+   loads the node. Band 7 is therefore 7.6 to 7.7 % slower, and the top of the range now clears the
    1.2 GHz row by only 2.4 % at ss, 1.71 V and -40 C. Band overlap grew at every point.
 
    .. list-table:: Ring bench on the extracted ring, before and after the holds
