@@ -1474,12 +1474,13 @@ Ring still speeding up 600 ns after the start
    where the off switch clamps them. At ss_hot their swing went from -0.40 to 0.72 V at 30 ns
    and from -0.28 to 0.82 V at 575 ns. Each dip below vss turns the off switch on backwards in
    weak inversion and adds charge to the plate, and that current falls off exponentially as
-   the dip shrinks, so the plate creeps up for microseconds and its junction capacitance with
-   it. The plates of ph0 (0.44 to 1.54 V) and ph2 (-0.01 to 1.11 V) did not move, so the
+   the dip shrinks, so the plate and its junction capacitance were still creeping up at
+   600 ns. The plates of ph0 (0.44 to 1.54 V) and ph2 (-0.01 to 1.11 V) did not move, so the
    three nodes also ran with unequal loads. The replica's plates float the same way, which
    made pd_clk late on a run's first reference edge.
    *Fix:* the hold PMOS on every plate, in the ring and in the replica. On the schematic at
-   ss_hot the ring bench's drift figure fell from 0.408 to 0.011 codes with the holds, and to
+   ss_hot the ring bench's drift figure fell from 0.408 to 0.011 codes with the holds (and the detector load
+   change below), and to
    0.006 codes with a 0.5 um long hold, which moved the supply figure from 0.14 to -1.61 %/V,
    so the holds stay at minimum length. The replica's holds are the ring's size, since
    minimum width cannot be halved.
@@ -1489,14 +1490,15 @@ Drift figure
    to 20 q1 rises from 30 ns and to the 20 rises that end near 600 ns, at a fixed 20 ps maximum
    step. ``drift_codes`` is the relative change of the period, positive for a ring that speeds
    up, in band 3's mean LSB, (f_high - f_low)/255 over f_mid. ``drift_resolution_codes`` is the
-   difference of fits to the two halves of the late window. The run adds about 1.2 CPU minutes
-   a corner to the ring bench, which now takes 4.1 to 5.0 CPU minutes a corner on this host.
+   difference of fits to the two halves of the late window. The run adds 1.2 CPU minutes to
+   the ring bench at tt (2.9 to 4.1 minutes on the old ring), and with the holds the bench
+   takes 4.6 to 5.0 CPU minutes a corner on this host, crossings included.
 
 Plate wiring on the ring nodes
    The holds sit above the bank in one well a slice, with the plates and bits brought up on
    met1 and the nodes on met4. The extracted wiring on each node grew by about 6 fF (28.8 to
    35.1 fF at ph0 with every band off), because an off plate follows its node and its wiring
-   loads the node. Band 7 is therefore 7.6 % slower, and the top of the range now clears the
+   loads the node. Band 7 is therefore 7.6 to 7.7 % slower, and the top of the range now clears the
    1.2 GHz row by only 2.4 % at ss, 1.71 V and -40 C. Band overlap grew at every point.
 
    .. list-table:: Ring bench on the extracted ring, before and after the holds
@@ -1563,4 +1565,25 @@ Detector load copy on ph1
 
 The inject bench at tt (``signoff sim signoff/merilo.toml inject --corner tt --at temp=27
 --at vdd=1.8``, extracted ring) gives β 0.938 late and 0.877 early before the holds and the
-detector load change, and 0.931 and 0.885 after, at band 5 in both runs.
+detector load change, and 0.931 and 0.885 after, at band 5 in both runs. At the crossings
+the same bench gives:
+
+.. list-table:: β on the extracted ring, before and after the holds
+   :header-rows: 1
+
+   * - Point
+     - Band and code, before / after
+     - β late, before / after
+     - β early, before / after
+   * - ss, 1.71 V, -40 C
+     - 6, 149 / 7, 63
+     - 1.352 / 1.391
+     - 1.317 / 1.334
+   * - ff, 1.71 V, 125 C
+     - 3, 102 / 3, 148
+     - 0.575 / 0.577
+     - 0.543 / 0.559
+
+At ss, 1.71 V and -40 C the bench now finds 1.0 GHz in band 7 near code 63 instead of band 6,
+and β late rose by 0.04 above the 1.2 limit that this point already missed. We have not
+checked whether the band change or the holds moved it.
