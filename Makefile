@@ -3,7 +3,7 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 BIN := build/bin
 MEAS := meas/raw.cpp meas/loop.cpp
 
-.PHONY: all test test-meas signoff lock blocks zero crossings clean
+.PHONY: all test test-meas signoff lock blocks zero supply crossings clean
 
 all: $(BIN)/loopmeas $(BIN)/test_meas cosim
 
@@ -49,6 +49,11 @@ clean:
 # DESIGN BENCHES OUTSIDE SIGN-OFF
 zero:
 	signoff sim signoff/merilo.toml zero --corner tt
+
+# The two transistor runs at run A's code with and without +20 mV on vddr,
+# against the model's supply step, outside CI. Figures in build/supply/.
+supply: all
+	LOOP_PART=supply signoff sim signoff/merilo.toml loop --corner tt --out build/supply
 
 # The closed loop at the supply and temperature crossings, outside CI. The two
 # points run side by side; each one's figures land in build/crossings/.

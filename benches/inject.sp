@@ -1,22 +1,26 @@
 merilo injection phase transfer of one pulse
+.include $ROOT/spice/merilo.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddr vddr_dc 0 {vdd}
 vddr_step vddr vddr_dc pwl(0 0 1 0) $ stepped in the ring supply section
-vdac vdd_dac 0 {vdd}
 vss vss 0 0
 
 * REFERENCE
-* One rising edge at ref_ps; the free run puts it past the end.
+* One rising edge at ref_ps; the free run puts it past the end. A first edge at
+* 0.2 ns, before inj_en rises, fires the replica stage once, because its first
+* firing after power-up comes about 12 ps late and the IP never sees it in lock.
 .param ref_ps=1e6
-vref ref_src 0 pulse(0 {vdd} {ref_ps*1e-12} 100p 100p 4.9n 10n)
+vprime ref_src ref_mid pwl(0 0 0.2n 0 0.3n {vdd} 1.2n {vdd} 1.3n 0)
+vref ref_mid 0 pulse(0 {vdd} {ref_ps*1e-12} 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
-venable enable_src 0 {vdd}
+venable enable_src 0 pwl(0 0 1.8n 0 1.9n {vdd})
 renable enable_src inj_en 1k
 
 * BAND BITS AND DAC CODE
-* Each bit comes from a buf_2 in the loop; 1 kohm stands in for its output.
+* Each line comes from a buf_2 in the IP; 1 kohm stands in for its output,
+* which moves no figure here by 0.03 ps.
 .param band_bits=0 code=128
 vb0 b0_src 0 {vdd*(band_bits%2)}
 vb1 b1_src 0 {vdd*(floor(band_bits/2)%2)}
@@ -69,18 +73,21 @@ rs15 s15_src s15 1k
 .param vgnd_start=0.6
 .ic v(ph0)=0.3 v(xring.vgnd)={vgnd_start}
 
+* BLOCKS AS IN THE IP
 xpulse ref_in inj_en b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
-xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
 xring gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss ring_osc
+xpd pd_clk ph2 ph0 refclk late vdd vss phase_detector
+xout q0 clk_out vdd vss output_buffer
+cspine clk_out vss 0.5p
+xwires gate vcas itune ph0 ph2 q0 q1 pd_clk refclk divclk late inj_en b0 b1 b2 d0 d1 d2 d3
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vss vss vss vss merilo_wires
 
-* WIRES AND NEXT-STAGE LOADS
-citune itune vss 10f $ wire between the DAC and the ring
-cpd_clk pd_clk vss 15f $ StrongARM clock input
-crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
-cq0 q0 vss 6f $ output_buffer input
-cq1 q1 vss 10f $ divider clock gates
-cdet0 ph0 vss 3f $ detector input
-cdet2 ph2 vss 3f $ detector input
+* DIVIDER
+* Its clock gates stand in for it, because it moves no figure here by 0.03 ps
+* and costs nearly half the bench's time.
+cdivider q1 vss 10f
+rdivclk divclk vss 1meg
 
 .control
 set num_threads=1
@@ -254,11 +261,13 @@ let f_ghz = 1e3/period_ps
 
 * PULSES
 * Sixteen edges spread over one period, then six at 10, 20 and 30 ps either
-* side of the zero that the first sixteen show. The move is read 3 ns after
+* side of the zero that the first sixteen show, then six around the strongest
+* pull on each side, which sets the lock range. The move is read 3 ns after
 * the edge, when the pulse's disturbance has died away.
 let read_delay_ps = 3000
 let coarse = 16
-let points = coarse + 6
+let fine = coarse + 6
+let points = fine + 6
 let ref_at = vector(points)*0
 let phase = vector(points)*0
 let moved = vector(points)*0
@@ -321,6 +330,82 @@ while k lt points
       let slot = coarse + i
       let ref_at[$&slot] = base_ps + edge - period_ps*floor(edge/period_ps)
       let i = i + 1
+    end
+  end
+
+* PEAKS
+* On each side the strongest pull so far and its nearest points below and
+* above. The first round halves both gaps beside it, the second runs once at
+* the vertex of a parabola through the three, or halves the wider gap where
+* the vertex falls within 1 ps of a point already run.
+  if (k eq fine) or (k eq fine + 4)
+    let peak_slot = k
+    foreach side 1 -1
+      let side_sign = $side
+      let peak_error = 0
+      let peak_pull = 0
+      let i = 0
+      while i lt k
+        let offset = phase[$&i] - zero_phase + period_ps/2
+        let error_now = offset - period_ps*floor(offset/period_ps) - period_ps/2
+        if (error_now*side_sign gt 0) and (moved[$&i]*side_sign gt peak_pull)
+          let peak_error = error_now
+          let peak_pull = moved[$&i]*side_sign
+        end
+        let i = i + 1
+      end
+      if peak_pull le 0
+        echo "inject: no pull on one side of the zero"
+        quit 1
+      end
+      let below_error = -1e9
+      let below_pull = 0
+      let above_error = 1e9
+      let above_pull = 0
+      let i = 0
+      while i lt k
+        let offset = phase[$&i] - zero_phase + period_ps/2
+        let error_now = offset - period_ps*floor(offset/period_ps) - period_ps/2
+        if (error_now lt peak_error) and (error_now gt below_error)
+          let below_error = error_now
+          let below_pull = moved[$&i]*side_sign
+        end
+        if (error_now gt peak_error) and (error_now lt above_error)
+          let above_error = error_now
+          let above_pull = moved[$&i]*side_sign
+        end
+        let i = i + 1
+      end
+      if (below_error lt -1e8) or (above_error gt 1e8)
+        echo "inject: the strongest pull lies at the end of the period"
+        quit 1
+      end
+      if k eq fine
+        let wanted_first = (below_error + peak_error)/2
+        let wanted_second = (peak_error + above_error)/2
+      else
+        let wanted_first = (below_error + peak_error)/2
+        if above_error - peak_error gt peak_error - below_error
+          let wanted_first = (peak_error + above_error)/2
+        end
+        let span_below = peak_error - below_error
+        let span_above = peak_error - above_error
+        let curvature = span_below*(peak_pull - above_pull) - span_above*(peak_pull - below_pull)
+        if curvature ne 0
+          let vertex = peak_error - 0.5*(span_below^2*(peak_pull - above_pull) - span_above^2*(peak_pull - below_pull))/curvature
+          if (vertex gt below_error + 1) and (vertex lt above_error - 1) and (abs(vertex - peak_error) gt 1)
+            let wanted_first = vertex
+          end
+        end
+      end
+      let edge = free[0] - zero_phase - wanted_first - base_ps
+      let ref_at[$&peak_slot] = base_ps + edge - period_ps*floor(edge/period_ps)
+      let peak_slot = peak_slot + 1
+      if k eq fine
+        let edge = free[0] - zero_phase - wanted_second - base_ps
+        let ref_at[$&peak_slot] = base_ps + edge - period_ps*floor(edge/period_ps)
+        let peak_slot = peak_slot + 1
+      end
     end
   end
 
@@ -446,14 +531,17 @@ end
 * 50 mV off, with vgnd started as far off its free-run level, which keeps the ring
 * within about 20 ps of the free run's phase. Both reference edges come where the
 * injection's zero puts them in lock, because the gate's delay moves by up to 0.8 ps
-* over the ring's cycle. The gate is read on the second edge, because the first
-* firing still pulls the replica's floating band plates down to their clamped level
-* and is about 12 ps slower at tt. The restorer delay is the mean over the crossings
-* from 2 ns after the first edge up to the second.
+* over the ring's cycle. The gate is read on the second edge after the priming
+* one, as before the priming edge was added. The restorer delay is the mean over
+* the crossings from 2 ns after the first edge up to the second.
 let restorer_ps = vector(2)
 let gate_ps = vector(2)
 let supply_index = 0
-let first_edge_ps = floor((free[0] - zero_phase)*10 + 0.5)/10
+let first_edge_ps = free[0] - zero_phase
+if first_edge_ps lt base_ps
+  let first_edge_ps = first_edge_ps + period_ps*(0 - floor((first_edge_ps - base_ps)/period_ps))
+end
+let first_edge_ps = floor(first_edge_ps*10 + 0.5)/10
 let second_edge_ps = first_edge_ps + 10000
 let supply_stop = (second_edge_ps + 800)*1e-12
 let crossing_from = (first_edge_ps + 2000)*1e-12
@@ -490,7 +578,7 @@ foreach supply_step -0.05 0.05
 
   * SWITCH GATE
   let ref_rise = -1
-  meas tran ref_rise when v(ref_in)=$&half rise=2
+  meas tran ref_rise when v(ref_in)=$&half rise=3
   let gate_rise = -1
   meas tran gate_rise when v(gate)=$&half rise=1 td=$&ref_rise
 
@@ -615,6 +703,22 @@ while i lt points
   let i = i + 1
 end
 echo "points = $&points"
+let pull_late = 0
+let pull_early = 0
+let i = 0
+while i lt points
+  if error[$&i]*moved[$&i] gt 0
+    if moved[$&i] gt pull_late
+      let pull_late = moved[$&i]
+    end
+    if moved[$&i] lt pull_early
+      let pull_early = moved[$&i]
+    end
+  end
+  let i = i + 1
+end
+echo "pull_late_ps = $&pull_late"
+echo "pull_early_ps = $&pull_early"
 echo "stable_zeros = $&stable_zeros"
 echo "zero_phase_ps = $&zero_phase"
 if (late_norm gt 0) and (early_norm gt 0) and (zero_phase ge 0)

@@ -4,7 +4,13 @@
 set -euo pipefail
 
 mode=${1:-}
-[ "$mode" = blocks ] || [ "$mode" = loop ] || { echo "usage: benches/loop.sh blocks|loop" >&2; exit 2; }
+# make supply runs the loop bench with LOOP_PART=supply, which keeps only what
+# the two supply runs at run A's code need.
+[ "$mode" = loop ] && [ "${LOOP_PART:-}" = supply ] && mode=supply
+case $mode in
+  blocks | loop | supply) ;;
+  *) echo "usage: benches/loop.sh blocks|loop|supply" >&2; exit 2 ;;
+esac
 
 root=$PWD
 run=${SIGNOFF_DIR:?}
@@ -35,7 +41,7 @@ settled_ps=2        # run A's pre-injection error before the step
 supply_step_v=0.02
 detector_seeds=30
 max_step=6p         # transistor runs
-workers=4           # ngspice runs at once, one thread and one deck each
+workers=${LOOP_WORKERS:-4}  # ngspice runs at once, one thread and one deck each
 
 cd "$run"
 # Same start-up settings as signoff's own decks: the kit's models need them.
@@ -110,10 +116,12 @@ bench_time() {
 # and the cells, then the rest of the deck.
 run_deck() {  # name deck [header]
   # The netlist holds every cell, so a deck's own fixture copies of them are
-  # dropped, as signoff drops them for its listed cells.
+  # dropped, as signoff drops them for its listed cells. The top merilo stays,
+  # and the kit's buf_2 comes from the copy made above.
   local name=$1 deck=$2 head=${3:-$header}
-  { head -n 1 "$root/$deck"; echo ".include $head"; echo ".include $netlist"
-    tail -n +2 "$root/$deck" | grep -v '^\.include \$ROOT/spice/'; } > "$name.sp"
+  { head -n 1 "$root/$deck"; echo ".include $head"; echo ".include $netlist"; echo ".include $run/stdcells.spice"
+    tail -n +2 "$root/$deck" | grep -v -E '^\.include \$ROOT/spice/(pulse_gen|ring_osc|tune_dac|divider|phase_detector|output_buffer)\.spice' \
+      | sed "s|\\\$ROOT|$root|g"; } > "$name.sp"
   simulate "$name" "$deck"
 }
 
@@ -536,8 +544,8 @@ start_toggle() {
 
 # SUPPLY RUNS
 # Two runs at run A's code with the integrator at half a code, started at the
-# zero like runs B, one of them with +20 mV on vddr 2 ns after edge 12. They
-# run in the second batch, beside runs A and T.
+# zero like runs B, one of them with +20 mV on vddr 2 ns after edge 12. Only
+# make supply runs them, and the bench ends after them.
 supply_cycles=26
 supply_edge=12
 
@@ -545,6 +553,24 @@ supply_job() {  # name [supply_step_edge]
   transistor_run "$1" "$code" "$supply_cycles" 0 0 "${2:-}"
   measure "$1" 4 0 "" "$supply_edge"
 }
+
+if [ "$mode" = supply ]; then
+  spawn run_supply supply_job run_supply "$supply_edge"
+  spawn run_quiet supply_job run_quiet
+  join
+  # Tracking may step the code within the two runs, so the move is the mean
+  # pre-injection error over edges 21 to 24 of the stepped run less the same
+  # edges of the other, and the model reads its own the same way.
+  report run_supply
+  report run_quiet
+  echo "supply_move_ps = $(awk -v step="$(figure run_supply_meas supply_move_ps)" -v quiet="$(figure run_quiet_meas supply_move_ps)" \
+    'BEGIN{printf "%.2f", step - quiet}')"
+  echo "model_supply_move_ps = $(figure model supply_step_early_ps)"
+  echo "model_supply_settled_ps = $(figure model supply_step_move_ps)"
+  part_time supply
+  bench_time
+  exit 0
+fi
 
 walk() {  # -> spawns runs B three codes on from the tried end that the decisions point past
   local low high next
@@ -574,8 +600,6 @@ attempt=1
 aim=$(awk -v asked="$start_error_ps" -v first="$(figure "run_b${code}_meas" initial_error_ps)" \
   'BEGIN{printf "%.2f", asked - first}')
 spawn run_a1 a_job 1 "$aim"
-spawn run_supply supply_job run_supply "$supply_edge"
-spawn run_quiet supply_job run_quiet
 start_toggle
 codes=""
 [ -n "$pair" ] || walk
@@ -612,6 +636,55 @@ if [ -n "$pair" ] && [ "$toggle_started" = 0 ]; then
   join
 fi
 run_a=run_a$attempt
+
+# ZERO IN THE IP
+# Runs B start at the inject bench's zero, so each settles at minus its first
+# error from that zero. Two neighbouring codes whose free-running periods
+# straddle N periods a reference cycle are interpolated to zero detuning; if
+# none is tried yet, runs B go on toward it, two codes a batch, twice at most.
+target_period=$(awk "BEGIN{print 1e4 / $n}")
+straddle=""
+find_straddle() {
+  local tried
+  straddle=""
+  for tried in "${!side_at[@]}"; do
+    [ -n "${side_at[$((tried + 1))]:-}" ] || continue
+    if awk -v low="$(figure "run_b$tried" period_ps)" -v high="$(figure "run_b$((tried + 1))" period_ps)" \
+      -v target="$target_period" 'BEGIN{exit !(low >= target && high < target)}'; then
+      straddle="$tried $((tried + 1))"
+    fi
+  done
+}
+find_straddle
+for batch_count in 1 2; do
+  [ -z "$straddle" ] || break
+  low=$(printf '%s\n' "${!side_at[@]}" | sort -n | head -1)
+  high=$(printf '%s\n' "${!side_at[@]}" | sort -n | tail -1)
+  if awk -v period="$(figure "run_b$high" period_ps)" -v target="$target_period" 'BEGIN{exit !(period >= target)}'; then
+    codes="$((high + 1)) $((high + 2))"
+  else
+    codes="$((low - 1)) $((low - 2))"
+  fi
+  for next in $codes; do spawn "run_b$next" b_job "$next"; done
+  join
+  for next in $codes; do side_at[$next]=$(side_of "run_b$next"); done
+  find_straddle
+done
+if [ -n "$straddle" ]; then
+  set -- $straddle
+  echo "zero_codes = $straddle"
+  for tried in "$1" "$2"; do
+    echo "zero_detuning_ps_code$tried = $(awk -v period="$(figure "run_b$tried" period_ps)" -v n="$n" 'BEGIN{printf "%.2f", n * period - 1e4}')"
+    echo "zero_settled_ps_code$tried = $(awk -v first="$(figure "run_b${tried}_meas" initial_error_ps)" 'BEGIN{printf "%.2f", -first}')"
+  done
+  echo "zero_in_ip_ps = $(awk -v n="$n" -v p_low="$(figure "run_b$1" period_ps)" -v p_high="$(figure "run_b$2" period_ps)" \
+    -v e_low="$(figure "run_b${1}_meas" initial_error_ps)" -v e_high="$(figure "run_b${2}_meas" initial_error_ps)" 'BEGIN {
+      d_low = n * p_low - 1e4; d_high = n * p_high - 1e4
+      printf "%.2f", -(e_low + (e_high - e_low) * (0 - d_low) / (d_high - d_low)) }')"
+else
+  echo "loop: no two neighbouring runs B straddle the free-running balance at $corner, so zero_in_ip_ps is not printed" >&2
+fi
+
 for tried in $(printf '%s\n' "${!side_at[@]}" | sort -n); do
   echo "decision_code$tried = ${side_at[$tried]}"
 done
@@ -701,13 +774,8 @@ else
   echo "loop: run A's error before the step spreads $spread ps, more than $settled_ps ps, so the step is not compared at $corner" >&2
 fi
 
-# SUPPLY STEP
-# Tracking may step the code within the two supply runs, so the move is the
-# mean pre-injection error over edges 21 to 24 of the stepped run less the same
-# edges of the other, and the model reads its own the same way.
-supply_move=$(awk -v step="$(figure run_supply_meas supply_move_ps)" -v quiet="$(figure run_quiet_meas supply_move_ps)" \
-  'BEGIN{printf "%.2f", step - quiet}')
-echo "supply_move_ps = $supply_move"
+# SUPPLY STEP IN THE MODEL
+# The transistor runs that it is checked against run in make supply.
 echo "model_supply_move_ps = $(figure model supply_step_early_ps)"
 echo "model_supply_settled_ps = $(figure model supply_step_move_ps)"
 

@@ -1,21 +1,25 @@
 merilo detector zero against the injection zero
+.include $ROOT/spice/merilo.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
-vdac vdd_dac 0 {vdd}
 vss vss 0 0
 
 * REFERENCE
-* One rising edge at ref_ps.
+* One rising edge at ref_ps. A first edge at 0.2 ns, before inj_en rises,
+* fires the replica stage once, because its first firing after power-up comes
+* about 12 ps late and the IP never sees it in lock.
 .param ref_ps=1e6
-vref ref_src 0 pulse(0 {vdd} {ref_ps*1e-12} 100p 100p 4.9n 10n)
+vprime ref_src ref_mid pwl(0 0 0.2n 0 0.3n {vdd} 1.2n {vdd} 1.3n 0)
+vref ref_mid 0 pulse(0 {vdd} {ref_ps*1e-12} 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
-venable enable_src 0 {vdd}
+venable enable_src 0 pwl(0 0 1.8n 0 1.9n {vdd})
 renable enable_src inj_en 1k
 
 * BAND BITS AND DAC CODE
-* Each bit comes from a buf_2 in the loop; 1 kohm stands in for its output.
+* Each line comes from a buf_2 in the IP; 1 kohm stands in for its output,
+* which moves no figure here by 0.03 ps.
 .param band_bits=0 code=128
 vb0 b0_src 0 {vdd*(band_bits%2)}
 vb1 b1_src 0 {vdd*(floor(band_bits/2)%2)}
@@ -68,17 +72,21 @@ rs15 s15_src s15 1k
 .param vgnd_start=0.6
 .ic v(ph0)=0.3 v(xring.vgnd)={vgnd_start}
 
+* BLOCKS AS IN THE IP
 xpulse ref_in inj_en b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
-xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd_dac vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
 xring gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss ring_osc
 xpd pd_clk ph2 ph0 refclk late vdd vss phase_detector
+xout q0 clk_out vdd vss output_buffer
+cspine clk_out vss 0.5p
+xwires gate vcas itune ph0 ph2 q0 q1 pd_clk refclk divclk late inj_en b0 b1 b2 d0 d1 d2 d3
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vss vss vss vss merilo_wires
 
-* WIRES AND NEXT-STAGE LOADS
-citune itune vss 10f $ wire between the DAC and the ring
-crefclk refclk vss 25f $ adc bridge, flip-flop clocks, retclk
-cq0 q0 vss 6f $ output_buffer input
-cq1 q1 vss 10f $ divider clock gates
-clate late vss 10f $ logic input
+* DIVIDER
+* Its clock gates stand in for it, because it moves no figure here by 0.03 ps
+* and costs nearly half the bench's time.
+cdivider q1 vss 10f
+rdivclk divclk vss 1meg
 
 .control
 set num_threads=1

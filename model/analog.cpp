@@ -60,24 +60,29 @@ Transfer::Transfer(const Parameters& parameters) {
     moved_.push_back(point.second);
   }
 
-  // RESTORING ZERO
+  // RESTORING ZEROS
   // The pull turns from later to earlier as the error rises through it. A move under 2 ps
   // counts as none, as in the inject bench, so the part of the period where the switch never
-  // closes adds no zero of its own.
+  // closes adds no zero of its own. Inside the IP the detector's clock and input pair kick
+  // the ring at every reference edge, which can leave a weak second zero far from the
+  // switch's, so the steepest one is the injection's zero, as in the inject bench.
   const double dead_ps = 2;
   std::vector<size_t> moving;
   for (size_t k = 0; k < moved_.size(); ++k)
     if (std::fabs(moved_[k]) > dead_ps) moving.push_back(k);
-  int zeros = 0;
+  double steepest = 0;
   for (size_t i = 0; i < moving.size(); ++i) {
     size_t a = moving[i], b = moving[(i + 1) % moving.size()];
     if (!(moved_[a] < 0 && moved_[b] > 0)) continue;
     double to = b > a ? error_[b] : error_[b] + period_ps_;
+    ++zeros_;
+    double slope = (moved_[b] - moved_[a]) / (to - error_[a]);
+    if (slope <= steepest) continue;
+    steepest = slope;
     zero_ps_ = error_[a] - moved_[a] * (to - error_[a]) / (moved_[b] - moved_[a]);
     if (zero_ps_ > error_.back()) zero_ps_ -= period_ps_;
-    ++zeros;
   }
-  if (zeros != 1) throw std::runtime_error("inject transfer has " + std::to_string(zeros) + " restoring zeros");
+  if (zeros_ == 0) throw std::runtime_error("inject transfer has no restoring zero");
 }
 
 double Transfer::zero_ps(double period_ps) const { return zero_ps_ * period_ps / period_ps_; }

@@ -24,7 +24,8 @@ class Transfer {
   explicit Transfer(const Parameters& parameters);
   double moved_ps(double error_ps, double period_ps) const;
   double strongest_ps(double period_ps) const;  // largest pull, either sign
-  double zero_ps(double period_ps) const;       // the restoring zero
+  double zero_ps(double period_ps) const;       // the steepest restoring zero
+  int restoring_zeros() const { return zeros_; }
   double error_for_ps(double moved_ps, double period_ps) const;  // on the restoring slope
 
  private:
@@ -32,6 +33,7 @@ class Transfer {
   std::vector<double> moved_;
   double period_ps_ = 0;
   double zero_ps_ = 0;
+  int zeros_ = 0;
 };
 
 // SUPPLY TIMING

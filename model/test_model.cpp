@@ -327,11 +327,27 @@ void block_models() {
   wiggle.set("inject.moved_ps_18", -0.6);
   check(near(Transfer(wiggle).zero_ps(1000), 30, 2), "small wiggle in the other order");
 
+  check(Transfer(wiggle).restoring_zeros() == 1, "one restoring zero counted");
+
+  // A weak second zero half a period away, as the detector's kick leaves inside the IP,
+  // is counted, and the steepest zero is kept whichever comes first in the table.
+  Parameters weak = shifted;
+  weak.set("inject.moved_ps_2", -3);
+  weak.set("inject.moved_ps_3", 3);
+  check(Transfer(weak).restoring_zeros() == 2, "weak second zero counted");
+  check(near(Transfer(weak).zero_ps(1000), 30, 2), "steepest zero kept, weak one first");
+  Parameters weak_late = shifted;
+  weak_late.set("inject.moved_ps_17", -3);
+  weak_late.set("inject.moved_ps_18", 3);
+  check(near(Transfer(weak_late).zero_ps(1000), 30, 2), "steepest zero kept, weak one last");
+
   for (int k = 0; k < 20; ++k) {
     double error = -500 + 50 * k;
     shifted.set("inject.moved_ps_" + std::to_string(k), 40 * std::sin(4 * M_PI * error / 1000));
   }
-  check(throws([&] { Transfer t(shifted); }), "two restoring zeros fail");
+  check(Transfer(shifted).restoring_zeros() == 2, "two restoring zeros counted");
+  for (int k = 0; k < 20; ++k) shifted.set("inject.moved_ps_" + std::to_string(k), 1);
+  check(throws([&] { Transfer t(shifted); }), "no restoring zero fails");
 
   Dac dac(p);
   dac.start(100, 0);
