@@ -670,7 +670,15 @@ for batch_count in 1 2; do
   for next in $codes; do side_at[$next]=$(side_of "run_b$next"); done
   find_straddle
 done
+# A run whose code moved before its window did not settle at its own code.
+held=1
 if [ -n "$straddle" ]; then
+  for tried in $straddle; do
+    [ "$(figure "run_b${tried}_meas" code_changes)" = 0 ] && [ "$(figure "run_b${tried}_meas" code_changes_before)" = 0 ] \
+      || { held=0; echo "loop: run B at code $tried changed its code, so zero_in_ip_ps is not printed at $corner" >&2; }
+  done
+fi
+if [ -n "$straddle" ] && [ "$held" = 1 ]; then
   set -- $straddle
   echo "zero_codes = $straddle"
   for tried in "$1" "$2"; do
@@ -681,7 +689,7 @@ if [ -n "$straddle" ]; then
     -v e_low="$(figure "run_b${1}_meas" initial_error_ps)" -v e_high="$(figure "run_b${2}_meas" initial_error_ps)" 'BEGIN {
       d_low = n * p_low - 1e4; d_high = n * p_high - 1e4
       printf "%.2f", -(e_low + (e_high - e_low) * (0 - d_low) / (d_high - d_low)) }')"
-else
+elif [ -z "$straddle" ]; then
   echo "loop: no two neighbouring runs B straddle the free-running balance at $corner, so zero_in_ip_ps is not printed" >&2
 fi
 
