@@ -1303,3 +1303,337 @@ Closed loop at the crossings
 
    At ff, 1.71 V and 125 C the injection is weakest (β 0.58), and both the fixed toggle codes
    and run T exceed the jitter limit there. It is listed as a case in the pending file.
+
+Fourth round: the injection zero inside the IP
+----------------------------------------------
+
+The inject and zero benches now load the ring as the IP does, and the loop bench checks their
+zero against the whole IP on transistors. Figures are from the extracted ring at tt, from
+scratch runs of the inject and zero decks against the tt corner header (``signoff sim
+signoff/merilo.toml loop --corner tt`` made the header and the netlist), or from the loop bench
+where named.
+
+Placement and wires between the blocks
+   ``merilo.spice`` estimated wires for pd_clk, refclk, itune, divclk and late only, so gate,
+   ph0, ph2, q0 and q1 saw nothing but the next block's devices. Every net between blocks now
+   carries an estimate, from the placement below. The ring sits in the middle with the phase
+   detector directly beside its ph0 and ph2 pins, the pulse generator under its gate pin next
+   to the detector, the DAC beside the pulse generator and the ring's bias, the output buffer
+   at the q0 end and the divider at the q1 end. The logic's buf_2 row faces the DAC, the pulse
+   generator and the divider.
+
+   The estimates take the kit's substrate capacitance of a minimum-width line from its Magic
+   technology file (sky130A, extraction style ngspice): metal3 12.37 aF/um² of area and
+   40.99 aF/um of fringe an edge, about 0.09 fF/um at 0.3 um, and metal2 17.5 aF/um² and
+   37.76 aF/um, about 0.08 fF/um at 0.14 um. Coupling to neighbours is left out, and a line
+   over other metal carries more.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Neighbour
+        - Net
+        - Length (um)
+        - Layer
+        - Estimate (fF)
+      * - pulse_gen
+        - ring_osc
+        - gate
+        - 20
+        - met3
+        - 1.8
+      * - ring_osc
+        - pulse_gen (replica)
+        - vcas
+        - 55
+        - met3
+        - 5
+      * - tune_dac
+        - ring_osc, pulse_gen
+        - itune
+        - 110
+        - met3
+        - 10
+      * - ring_osc
+        - phase_detector
+        - ph0, ph2
+        - 10 each
+        - met3
+        - 0.9 each
+      * - ring_osc
+        - none, a dead-end stub inside the drawn ring
+        - ph1
+        - 10
+        - met3
+        - 0.9, drawn, so the extraction carries it
+      * - ring_osc
+        - output_buffer
+        - q0
+        - 30
+        - met3
+        - 2.7
+      * - ring_osc
+        - divider
+        - q1
+        - 30
+        - met3
+        - 2.7
+      * - pulse_gen
+        - phase_detector
+        - pd_clk
+        - 55
+        - met3
+        - 5
+      * - pulse_gen
+        - phase_detector, logic
+        - refclk
+        - 100
+        - met2
+        - 8
+      * - divider
+        - logic
+        - divclk
+        - 60
+        - met2
+        - 5
+      * - phase_detector
+        - logic
+        - late
+        - 35
+        - met2
+        - 3
+      * - logic buffers
+        - pulse_gen
+        - inj_en
+        - 40
+        - met2
+        - 3.2
+      * - logic buffers
+        - pulse_gen, ring_osc
+        - b0 to b2
+        - 60 each
+        - met2
+        - 4.8 each
+      * - logic buffers
+        - tune_dac
+        - d0 to d3, s1 to s15
+        - 30 each
+        - met2
+        - 2.4 each
+      * - logic buffers
+        - divider
+        - n0 to n2
+        - 50 each
+        - met2
+        - 4 each
+
+   The estimates live in one subcircuit, ``merilo_wires``, which the top and the inject and
+   zero benches instantiate. The three ring nodes carry the same wire once the ph1 stub is
+   drawn; until then ph1 is 0.9 fF lighter than ph0 and ph2 in every run. The ring, pulse,
+   DAC, code-step, divider and buffer benches keep their own stand-in caps (citune 10 fF,
+   cq0 6 fF, cdet0 and cdet2 3 fF, cpd_clk 15 fF), which were not changed here.
+
+Injection zero early inside the IP
+   *Symptom:* the whole IP on transistors settled 20.4 ps early of the inject bench's zero at
+   zero detuning (loop bench at tt, runs B at codes 109 and 110, interpolated between their
+   free-running detunings of +5.7 and -5.5 ps a reference cycle). The model and the
+   ``detector_zero`` row both read their zero from that bench.
+   *Cause:* two parts, each found by a run of the inject deck at tt. Every pulse run of the
+   bench was the replica stage's first firing after power-up, which comes late because the
+   replica's open band plates float until the first fall clamps them (Slow first firing of
+   the replica, above); in the IP the replica fires on every reference edge. The rest came
+   from the blocks around the ring, which the bench held as stand-in caps, and from the wires
+   of the placement above. The divider and the logic's buffers moved the zero by 0.03 ps or
+   less.
+   *Fix:* the inject and zero decks fire the reference once at 0.2 ns, before inj_en rises,
+   and instantiate the IP's own pulse generator, DAC, ring, phase detector and output buffer
+   with its 0.5 pF spine, with ``merilo_wires`` between them. The divider stays a 10 fF
+   stand-in on q1, and the logic's buffers 1 kohm on each line, because together they cost
+   about 60 % of the deck's time and move nothing. The loop bench prints ``zero_in_ip_ps``,
+   a row held to ±5 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Inject deck at tt
+        - Zero (q0 rise after the reference edge, ps)
+        - Move (ps)
+      * - stand-in caps, first firing (as before)
+        - 701.76
+        -
+      * - stand-in caps, primed
+        - 687.82
+        - -13.9
+      * - the IP's blocks, first wire set, primed
+        - 678.96
+        - -22.8
+      * - the IP's blocks, new wires, first firing
+        - 703.38
+        - +1.6
+      * - the IP's blocks, new wires, primed
+        - 689.42
+        - -12.3
+      * - the same, divider as 6 fF on q1
+        - 689.43
+        - -12.3
+      * - the same, logic buffers as 1 kohm
+        - 689.39
+        - -12.4
+      * - both stand-ins (the deck as committed)
+        - 689.39
+        - -12.4
+
+   With the first wire set the IP itself settled at 681.35 ps, 2.4 ps from the primed deck
+   with the IP's blocks, and the new wires move both by about 10 ps. Loop bench at tt before
+   and after (the supply runs left out of both):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure at tt
+        - Before
+        - After
+      * - inject zero (ps)
+        - 701.76
+        - 689.39
+      * - β late / early
+        - 0.938 / 0.877
+        - 0.947 / 0.901
+      * - strongest pull late / early (ps)
+        - +49.4 / -75.1 (22 points)
+        - +60.8 / -81.8 (28 points)
+      * - restoring zeros over the period
+        - 1
+        - 2 (see below)
+      * - detector zero from the injection zero, worst (ps)
+        - 21.1
+        - 15.4
+      * - ``zero_in_ip_ps``
+        - -20.41
+        - +2.17
+      * - toggle codes, run T's offset from the balance (codes)
+        - 108, 109 / 0.89
+        - 113, 114 / 0.43
+      * - deterministic jitter (ps pp)
+        - 18.62
+        - 14.89
+      * - model against transistors on the step (%)
+        - 10.1
+        - 8.9
+      * - inject / zero deck CPU time (min)
+        - 2.30 / 2.24
+        - 3.52 / 2.50
+      * - loop bench CPU / wall time, three workers (min)
+        - 20.37 / 9.15
+        - 24.02 / 10.88
+
+   The whole IP with every block as in the top, the divider and the buffers included, took
+   8.97 and 7.94 CPU minutes for the inject and zero decks.
+
+Lock range missed between the transfer's points
+   *Symptom:* the IP held +51 and -84 ps of detuning a reference cycle at tt, while the inject
+   bench's strongest pulls were +49.4 and -75.1 ps.
+   *Cause:* the sixteen coarse points sit 62 ps apart and missed both peaks.
+   *Fix:* two rounds of runs near each peak: the gaps on either side of the strongest point
+   are halved, then one run goes to the vertex of a parabola through the strongest point and
+   its neighbours. Six runs more (28 in all) give +60.8 and -81.8 ps at tt. The model reads
+   the table by the same names, so it follows without change.
+
+Weak second zero from the IP's own kicks
+   *Symptom:* with the IP's blocks around the ring, the pulse moves the ring by -6.2 to
+   +5.7 ps at errors where the switch is gated off, and the move turns from earlier to later
+   near -380 ps with a slope of about 0.08, so the inject bench counts two restoring zeros at
+   tt. The stand-in deck had moves of 0.5 to 15 ps there, all of one sign.
+   *Cause:* the phase detector. Its clock and input pair kick ph2 and ph0 at every reference
+   edge, whatever the ring's phase. With the detector replaced by its old stand-ins (3 fF on
+   each input, 15 fF on pd_clk) and everything else as committed, the far moves are 0.5 to
+   14.5 ps, all of one sign, and one zero is counted. The detector moves the zero itself by
+   only 1.2 ps (690.60 ps without it), and β from 0.930 and 0.860 to 0.947 and 0.901.
+   *Fix:* none in the design yet. The row ``injection_single_zero`` is pending with its
+   figure. The model took only one restoring zero and stopped on a second; it now counts
+   them and takes the steepest as the injection's zero, as the inject bench does, so a weak
+   second zero stays in the transfer that it simulates.
+
+Zero inside the IP at every corner
+   Loop bench on the committed decks (``signoff sim signoff/merilo.toml loop``, three workers,
+   supply runs left out), extracted ring:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - ``zero_in_ip_ps`` (limit ±5)
+        - +2.17
+        - -0.67
+        - +3.62
+      * - runs B interpolated (codes)
+        - 113, 114
+        - 123, 124
+        - 119, 120
+      * - β late / early
+        - 0.947 / 0.901
+        - 0.801 / 0.781
+        - 1.102 / 0.938
+      * - strongest pull late / early (ps)
+        - +60.8 / -81.8
+        - +47.6 / -70.0
+        - +69.0 / -79.0
+      * - restoring zeros over the period
+        - 2
+        - 1
+        - 2
+      * - detector zero from the injection zero, worst (ps)
+        - 15.4
+        - 15.8
+        - 28.2
+      * - toggle offset from the balance (codes, limit 1)
+        - 0.43
+        - 1.38
+        - 0.74
+      * - deterministic jitter (ps pp)
+        - 14.89
+        - 24.07
+        - 21.79
+      * - model against transistors on the step (%)
+        - 8.9
+        - 4.0
+        - 9.2
+      * - inject / zero deck CPU time (min)
+        - 3.52 / 2.50
+        - 3.37 / 2.41
+        - 3.92 / 3.47
+      * - loop bench CPU / wall time (min)
+        - 24.02 / 10.88
+        - 20.80 / 9.03
+        - 24.46 / 13.18 (two workers)
+
+   The standalone inject bench at ss, 1.71 V and -40 C gives β 1.353 and 1.341 and two
+   restoring zeros, in 3.78 CPU minutes. It was not run at ff, 1.71 V and 125 C, and the
+   zero bench was not run at either crossing.
+
+Supply runs out of the loop bench
+   The two transistor runs at run A's code, with and without +20 mV on vddr 2 ns after edge
+   12, left the loop bench, which still prints the model's ``model_supply_move_ps``. ``make
+   supply`` runs the loop bench with ``LOOP_PART=supply``, which keeps the block runs, the
+   model and the presets and then makes only these two runs. They cost 5.9 CPU minutes a
+   corner (173 and 181 s at tt). Its one run so far, at tt on the committed decks (band 5,
+   code 113), in 16.4 CPU and 7.3 wall minutes with three workers:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure at tt
+        - Value
+      * - move 9 to 12 edges after the step, stepped run less quiet run (ps)
+        - -12.97
+      * - the stepped run's move alone / the quiet run's drift (ps)
+        - -14.58 / -1.61
+      * - the same in the model (ps)
+        - -6.82
+
+   The transistor figure was -7.5 ps at tt on the previous revision, before the wires between
+   blocks. The difference from the model is not explained yet.
