@@ -116,8 +116,8 @@ bench_time() {
 # and the cells, then the rest of the deck.
 run_deck() {  # name deck [header]
   # The netlist holds every cell, so a deck's own fixture copies of them are
-  # dropped, as signoff drops them for its listed cells. The top merilo stays,
-  # and the kit's buf_2 comes from the copy made above.
+  # dropped, as signoff drops them for its listed cells. merilo.spice stays,
+  # since the inject and zero decks take their wires from it.
   local name=$1 deck=$2 head=${3:-$header}
   { head -n 1 "$root/$deck"; echo ".include $head"; echo ".include $netlist"; echo ".include $run/stdcells.spice"
     tail -n +2 "$root/$deck" | grep -v -E '^\.include \$ROOT/spice/(pulse_gen|ring_osc|tune_dac|divider|phase_detector|output_buffer)\.spice' \
