@@ -45,8 +45,9 @@ xwires gate vcas itune ph0 ph2 q0 q1 pd_clk refclk divclk late inj_en b0 b1 b2 d
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 n0 n1 n2 vss merilo_wires
 .ends merilo
 
-* Lengths from the placement in the design notes, at 0.09 fF/um on met3 and
-* 0.08 fF/um on met2. ph1 carries its matching 10 um stub inside the drawn ring.
+* Lengths from the placement in the design notes (Placement and wires between
+* the blocks), at 0.09 fF/um on met3 and 0.08 fF/um on met2. ph1 carries its
+* matching 10 um stub inside the drawn ring.
 * The inject and zero benches load the ring with this same subcircuit.
 .subckt merilo_wires gate vcas itune ph0 ph2 q0 q1 pd_clk refclk divclk late inj_en b0 b1 b2 d0 d1 d2 d3
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 n0 n1 n2 vss
