@@ -1611,9 +1611,10 @@ Zero inside the IP at every corner
         - 20.80 / 9.03
         - 24.46 / 13.18 (two workers)
 
-   The standalone inject bench at ss, 1.71 V and -40 C gives β 1.353 and 1.341 and two
-   restoring zeros, in 3.78 CPU minutes. It was not run at ff, 1.71 V and 125 C, and the
-   zero bench was not run at either crossing.
+   The standalone inject bench gives β 1.353 and 1.341 at ss, 1.71 V and -40 C (3.78 CPU
+   minutes), and 0.575 and 0.545 with pulls of +41.6 and -43.0 ps at ff, 1.71 V and 125 C,
+   with two restoring zeros at both. The zero bench and the loop bench were not run at the
+   crossings.
 
 Supply runs out of the loop bench
    The two transistor runs at run A's code, with and without +20 mV on vddr 2 ns after edge
