@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. A second reading of the plan added five cases (R1 to R5). After the
 first cut locked on transistors, a second round on the plan revised for two-sided injection added
-S1 to S5 and X1, and a third round on the landed second cut added T1 to T6. Each row gives the
+S1 to S5 and X1, a third round on the landed second cut added T1 to T6, and a fourth round
+on the drawn ring and the toggling loop added U1 to U8. Each row gives the
 failing case, its severity, what the design does about it and the run that covers it. A bench named as not yet built is listed in the pending list of the
 sign-off configuration.
 
@@ -312,8 +313,9 @@ Its confirmations came from a clean-clone CI run and from closed-loop runs outsi
        bench, with and without +20 mV on vddr, give the move that the model is compared
        with: -10.9, -14.0 and -6.2 ps against -11.3, -11.4 and -6.6 ps in scratch runs at
        tt, ss_hot and ff_cold.
-     - ``ring`` (``supply_pct_per_v``, ``supply_resolution_pct_per_v``), ``loop``
-       (``supply_move_ps`` against ``model_supply_move_ps``).
+     - ``ring`` (``supply_pct_per_v``, ``supply_resolution_pct_per_v``), ``make supply``
+       outside CI (``supply_move_ps`` against ``model_supply_move_ps``), recorded in the
+       design notes.
    * - T6
      - A code step moves the ring by up to 20 ps beyond its steady share within its cycle,
        which fixed-code runs never see.
@@ -325,3 +327,98 @@ Its confirmations came from a clean-clone CI run and from closed-loop runs outsi
        at least twice, and the model carries the measured kicks.
      - ``dac_step`` at every corner (row ``dac_kick``), ``loop`` (row
        ``deterministic_jitter``).
+
+Fourth round: the drawn ring and the toggling loop
+--------------------------------------------------
+
+The fourth round read the landed netlists, benches, model and logic with a clean-clone CI run
+of them, after the ring was drawn and the DAC's steering charge-balanced. Its confirmations
+came from closed loops of 100 reference cycles on transistors and from free runs of the whole
+IP at a fixed code, both outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``dj_pp_ps`` adds β times the worst detector seed's deviation, which holds only for a
+       detector deciding on the pre-injection error. Deciding on the switch's residual, the
+       landed detector moves the ring's detuning by 1.3 to 1.8 ps a reference cycle per ps of
+       offset in the loop (the pd_clk lead table), against the 0.73 to 0.94 credited. At
+       ss_hot the detector bench's latch also started in the wrong state in six seeds.
+     - serious for the figure
+     - Open. The loop bench is to move the detector's offset by the worst seeds' deviation,
+       applied to the detector alone, and add the toggle's measured move.
+     - ``loop`` at every corner (row ``deterministic_jitter``, figure ``detector_term_ps``),
+       not yet built.
+   * - U2
+     - Run T toggles only at the pair that each corner lands on, never across a major carry,
+       while a locked loop rides temperature across segment boundaries. At ss_hot a toggle
+       across 127/128 adds about 3.4 ps of carry error and up to 2.9 ps of kick.
+     - serious for the figure
+     - Open. A second toggling run a corner, with the reference set to put the balance on the
+       127/128 carry, the worse of the two counting.
+     - ``loop`` at every corner (row ``deterministic_jitter``), not yet built.
+   * - U3
+     - N = 8 + n with a 3-bit n accepts N = 13 to 15, and at tt band 7 reaches 1.53 GHz, so the
+       spine could be driven above 1.2 GHz with no flag.
+     - serious
+     - An N above 12 raises the failure flag, keeps injection off and holds the codes. A
+       new N, a reset or a cleared override restarts the start-up.
+     - ``logic`` bench cases at N = 13 and 15.
+   * - U4
+     - The band search starts four reference cycles after reset, and the model starts with the
+       DAC settled, while the DAC's bias was changed after the one measured start-up.
+     - risk for ``cold_start``
+     - A start-up deck ramps the supplies in 1 us and reads the ring's tail current at the
+       reset code: 1.36 to 2.13 us at the three corners, 2.32 us at ss, 1.71 V and -40 C.
+       The cold start waits 384 reference cycles (3.84 us) before its band search, and the
+       model keeps its ring stopped until the measured start-up has passed, so a start-up
+       longer than the wait moves ``cold_start``. A planted fault on the DAC's start-up
+       pull-up shows it.
+     - ``blocks`` at every corner (``startup_us``, row ``startup``).
+   * - U5
+     - ``merilo.spice`` carried no wire on gate, ph0, ph2, q0 and q1, and the detector's load
+       copy on ph1 was inverted whenever ph1 was high, while the detector's pair sits off.
+     - risk for the detector zero and β
+     - Estimated wire loads on every net between the blocks, from a placement table in the
+       design notes. ph1 carries a drawn dead-end stub as long as the runs of ph0 and ph2 to
+       the detector. The load copy's drain and source sit at vdd, as the precharged
+       detector's pair does outside its window.
+     - ``ring``, ``inject`` (through ``blocks``) and ``loop`` at every corner.
+   * - U6
+     - The whole IP at a fixed code with injection off sped up by 0.48 (tt), 0.56 (ff_cold)
+       and 1.70 codes (ss_hot) between 30 and 600 ns, so every short run was judged on a ring
+       still settling.
+     - serious
+     - The cause was the bottom plates of the band capacitors whose switches are off. They
+       floated, the ring pumped them through the off switch's junction, and they crept up for
+       microseconds. A minimum PMOS on the band bit now ties each off plate to its own ring
+       node, in the ring and in the replica. The drift fell from 0.12 to 0.27 codes to 0.013
+       codes or less at every corner and both crossings.
+     - ``ring`` at every corner (``drift_codes``).
+   * - U7
+     - CI's transistor runs last 17 to 26 cycles and never reach the lock flag, though 100
+       cycles of the whole IP fit in 15 to 18 CPU minutes a corner.
+     - serious
+     - Open. One closed-loop run a corner from the preset codes with a phase error, through
+       the lock flag and 20 or more cycles of settled toggling.
+     - ``loop`` at every corner (rows ``lock_typical``, ``lock_corners``), not yet built.
+   * - U8
+     - The whole IP at tt settled 18.9 ps early of the inject bench's zero at every code, and
+       held detuning of +51 and -84 ps a cycle against the bench's largest transfer of +49.4
+       and -75.1 ps, read from points 62 ps apart.
+     - serious
+     - The inject and zero benches load the ring as the IP does: the real pulse generator,
+       DAC, detector and output buffer with the spine, the wires between the blocks from one
+       subcircuit, and a priming reference edge so the measured pulse is not the replica's
+       first firing. Six more pulse runs sample the transfer beside its peaks. The loop bench
+       interpolates the settled error of two runs B to zero detuning. With the real detector
+       on ph2 and ph0 the inject bench now counts a weak second restoring zero (slope near
+       0.08) from the detector's kick, listed in the pending file.
+     - ``loop`` at every corner (``zero_in_ip_ps``, row ``zero_in_ip``).
