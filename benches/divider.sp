@@ -168,15 +168,21 @@ foreach slow 0 1
       end
       let freq = (clk_count - 1)/(clk_edges[clk_count - 1] - clk_edges[0])/1e9
 
-      * CLOCK EDGES IN EACH DIVIDER PERIOD
-      let used = clk_edges[0, clk_count - 1]
+      * CLOCK CYCLES IN EACH DIVIDER PERIOD
+      * Each period is taken in clock periods. The divider's delay can equal a whole
+      * clock period, so a clock edge may land within a picosecond of a divider edge,
+      * and counting the edges between divider edges then read 9 and 8 by turns at
+      * ss_hot. A period more than a quarter cycle off the clock's grid counts as 0.
       let count_min = 1e3
       let k = 0
       while k < div_count - 1
         let start = div_edges[k]
         let stop = div_edges[k + 1]
-        let inside = (used gt start)*(used lt stop)
-        let edges = floor(mean(inside)*length(inside) + 0.5)
+        let cycles = (stop - start)*freq*1e9
+        let edges = floor(cycles + 0.5)
+        if abs(cycles - edges) > 0.25
+          let edges = 0
+        end
         if edges < count_min
           let count_min = edges
         end

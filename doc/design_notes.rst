@@ -1922,3 +1922,18 @@ Supply runs out of the loop bench
 
    The transistor figure was -7.5 ps at tt on the previous revision, before the wires between
    blocks. The difference from the model is not explained yet.
+
+Fourth round: divider bench
+---------------------------
+
+Divider counted 9 at ss_hot
+   *Symptom:* after the plate holds the divider bench read ``count_max_top_n8 = 9`` at ss_hot
+   (band 7, code 255, 1.231 GHz) in the clean-clone CI run, so ``divider_count`` fell to 0.
+   *Cause:* the bench, not the divider. Every divider period was 6.49 to 6.52 ns, eight clock
+   periods of 0.812 ns, but the divider's delay from its clock was also about one clock
+   period, so a q1 rise landed 0.0 to 3.6 ps from each div rise. Counting q1 rises strictly
+   between two div rises then read 8, 8, 8, 9 as the coincidence drifted by a fraction of a
+   picosecond (scratch copy of the CI run's deck, saving q1 and div).
+   *Fix:* each divider period is taken in clock periods from the mean clock frequency and
+   rounded, and a period more than a quarter cycle off the clock's grid counts as 0. The
+   bench then reads 8 and 12 at both band ends at every corner.
