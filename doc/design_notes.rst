@@ -1937,3 +1937,41 @@ Divider counted 9 at ss_hot
    *Fix:* each divider period is taken in clock periods from the mean clock frequency and
    rounded, and a period more than a quarter cycle off the clock's grid counts as 0. The
    bench then reads 8 and 12 at both band ends at every corner.
+
+Fourth round: the clean-clone run
+---------------------------------
+
+Run T with one code change at tt
+   *Symptom:* in the clean-clone CI run of the merged revision, run T at tt changed the code
+   once in its 16-cycle window (163 to 164, mean 163.94), so the loop bench printed no
+   ``dj_pp_ps`` there. ss_hot and ff_cold changed it four and five times.
+   *Cause:* with the plate holds and the IP's loads the balance moved to code 164.68, above
+   the toggle pair that runs B found (163 late, 164 early), so after the first late decision
+   the integrator sat on 164 for the rest of a short window. The detector still decides on
+   what the switch leaves (T2 of the design review).
+   *Fix:* none in this revision. The row is listed with the fixed-code figure (18.57 ps plus
+   2.70 ps of the detector term). The closed loop through the lock flag (U7) replaces run T's
+   short window.
+
+Model's step response at ff_cold
+   *Symptom:* ``step_error_pct`` rose from 13.5 to 25.9 % at ff_cold. The model followed run
+   A over the first cycle after the 50 ps step (-18.7 against -20.4 ps) and then overshot to
+   +5.4 ps, where run A read -7.6 ps.
+   *Cause:* not found. The inject bench's transfer, which the model reads, changed with the
+   IP's loads and the finer points near its peaks, and at ff_cold it now reads a slope of 1.04
+   to 1.08 from 18 to 51 ps late, while run A's first cycle removes only 31 of 51 ps.
+   *Fix:* none yet; the row is listed.
+
+CPU time over the budget
+   *Symptom:* the first clean-clone run of the merged revision took 40.1 minutes of wall time
+   and 275 CPU minutes on this 8-core host, against 40 and 200. The loop bench took 31 to 38
+   CPU minutes a corner, the blocks bench 15 to 16, and the start-up fault reran the blocks
+   bench at every corner.
+   *Cause:* the inject deck grew from 2.3 to 3.5 CPU minutes with the IP's loads and six more
+   pulse runs, and it runs in the blocks and loop benches at every corner. The ring deck gained
+   a 600 ns settling run, and the decks' CPU time grows by about a third while the whole run
+   shares the host.
+   *Fix, in part:* the blocks and loop benches skip the ring deck's settling run, the code-step
+   row reads the blocks bench's own dac_step run, the supply runs moved to ``make supply``, and
+   the start-up fault is judged on a typical-corner copy of the cold-start row. The rest waits
+   for the loop bench's rewrite, whose long closed loop replaces runs B and run T.
