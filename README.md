@@ -39,13 +39,13 @@ estimated wire loads, which one subcircuit (`merilo_wires` in `spice/merilo.spic
 the whole IP and for the inject and zero benches. The columns come from `.ci/run` on clean
 clones (`signoff run` on `signoff/ring_osc.toml` and `signoff/merilo.toml`). The previous
 revision's column is the clean-clone run of 08cde13. This revision's column is the clean-clone
-run of @HASH@, which added the plate holds, the IP's loads in the inject and zero benches, the
+run of 5040521, which added the plate holds, the IP's loads in the inject and zero benches, the
 start-up wait, the N register and the logic's flow. Figures marked model come from the C++
 loop model fitted to that run's block benches. The blocks bench runs the inject, zero and
 dac_step decks and prints their figures, so the standalone inject deck runs only at the supply
 and temperature crossings, and the standalone zero and dac_step decks not at all.
 
-| Figure | Limit | Previous revision (run of 08cde13) tt / ss_hot / ff_cold | This revision (run of @HASH@) tt / ss_hot / ff_cold | Bench |
+| Figure | Limit | Previous revision (run of 08cde13) tt / ss_hot / ff_cold | This revision (run of 5040521) tt / ss_hot / ff_cold | Bench |
 |---|---|---|---|---|
 | Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.523 / 0.426 / 0.672 | 0.514 / 0.419 / 0.659 | ring |
 | Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.533 / 1.335 / 1.822 | 1.415 / 1.232 / 1.682 | ring |
@@ -81,13 +81,13 @@ non-convergence cases that the specification asks for, and the new N = 13 and N 
 and the reset test finds no unknown output bit. The logic's flow, new in this revision, runs
 once and prints its figures from the routed design (`flow/run.sh`, extracted parasitics):
 
-| Flow figure | Limit | This revision (run of @HASH@) |
+| Flow figure | Limit | This revision (run of 5040521) |
 |---|---|---|
-| Routing and antenna violations | 0 | @FLOWV@ |
-| Worst setup / hold slack, slow library (ss, 100 °C, 1.60 V), 5 % derate (ns) | ≥ 0 | @FLOWSS@ / @FLOWHS@ |
-| Worst setup / hold slack, fast library (ff, -40 °C, 1.95 V), 5 % derate (ns) | ≥ 0 | @FLOWSF@ / @FLOWHF@ |
-| Cells, cell area, core | | @FLOWCELLS@ |
-| Flow run time (min) | | @FLOWMIN@ |
+| Routing and antenna violations | 0 | 0 |
+| Worst setup / hold slack, slow library (ss, 100 °C, 1.60 V), 5 % derate (ns) | ≥ 0 | 0.425 / 0.152 |
+| Worst setup / hold slack, fast library (ff, -40 °C, 1.95 V), 5 % derate (ns) | ≥ 0 | 1.502 / 0.106 |
+| Cells, cell area, core | | 2389 cells, 22 160 µm² of cells in a 219.4 × 217.6 µm core |
+| Flow run time (min) | | 10.9 |
 
 The kit's sky130_fd_sc_hd has no 125 °C library, so the slow timing is at 100 °C. The flow's
 `make lvs` fails as installed and is left out, so the logic's layout is not checked by LVS.
@@ -145,21 +145,25 @@ Random jitter is not estimated yet. Every row not met stands in `signoff/pending
 
 ### Run time
 
-On this 8-core host (AMD EPYC, 2.2 GHz) the whole `.ci/run` of @HASH@ on a clean clone with an
-empty HOME took @WALL@ minutes of wall time and @CPU@ CPU minutes, over the 30 minutes aimed at
+On this 8-core host (AMD EPYC, 2.2 GHz) the whole `.ci/run` of 5040521 on a clean clone with an
+empty HOME took 34.0 minutes of wall time and 238 CPU minutes (user and system time of
+`.ci/run` and everything it started), within the 40 minutes allowed but over the 30 aimed at,
 and over the 200 CPU minutes allowed. `make signoff` runs the ring's configuration beside the
-IP's: the IP's spec check took @SPEC@ s and its fault runs @FAULTS@ s, the ring's spec check
-@RINGSPEC@ s alongside. It ended `SIGNOFF OPEN` (IP) and `SIGNOFF PASS` (ring).
+IP's: the IP's spec check took 1751 s and its fault runs 242 s, the ring's spec check
+989 s alongside. It ended `SIGNOFF OPEN` (IP) and `SIGNOFF PASS` (ring).
 
 | Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
 |---|---|---|---|
-| blocks | @BLW@ | @BLC@ | 20 |
-| loop | @LPW@ | @LPC@ | 48 |
-| flow | @FLOWMIN@, once | | 30 |
+| blocks | 10.3 to 12.4 | 12.2 to 16.1 | 20 |
+| loop | 23.9 to 26.7 | 28.7 to 37.0 | 48 |
+| flow | 10.9, once | | 30 |
 | logic | 0.1, once | 0.01 | none |
 
 The bench times are taken by the bench itself while the whole run shares the eight cores, which
-inflates the CPU time of each deck by about a third against a run alone. The fault runs rerun
+inflates the CPU time of a deck (the inject deck took 5.1 CPU minutes at tt in an earlier
+clean-clone run of the same decks, against 3.5 alone). The loop bench's chain at a corner, from
+its first block deck to its last transistor run, stays under 27 minutes of wall time. The flow
+took 8.8 CPU minutes when run alone on two threads. The fault runs rerun
 the pulse bench, the logic bench, and the blocks bench at tt for the start-up fault, which is
 judged on a typical-corner copy of the cold-start row to keep its cost to one corner.
 
