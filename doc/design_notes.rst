@@ -1974,5 +1974,5 @@ CPU time over the budget
    *Fix, in part:* the blocks and loop benches skip the ring deck's settling run, the code-step
    row reads the blocks bench's own dac_step run, the supply runs moved to ``make supply``, and
    the start-up fault is judged on a typical-corner copy of the cold-start row. The clean-clone
-   run of 5040521, with the last two of these, took 34.0 minutes and 238 CPU minutes. The rest
+   run of 5040521, with the last of these, took 34.0 minutes and 238 CPU minutes. The rest
    waits for the loop bench's rewrite, whose long closed loop replaces runs B and run T.
