@@ -86,12 +86,34 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
       throw std::runtime_error("no settled reference edge after the supply step");
     last = settings.supply_step_cycle;
   }
-  if (last < first + settings.window) throw std::runtime_error("window starts before the injection");
-  size_t window_start = last - settings.window;
-  double period = (reference[last] - reference[window_start]) / settings.window;
+  // LOCK FLAG
+  auto lock_rises = rising_edges(waves.time, waves.lock, half);
+  bool lock_dropped = false;
+  if (!lock_rises.empty())
+    for (size_t i = 0; i < waves.time.size(); ++i)
+      if (waves.time[i] > lock_rises.front() && waves.lock[i] < half) lock_dropped = true;
+
+  // A run that never raises the flag is judged over its last min_window cycles, unlocked.
+  int window = settings.window;
+  bool long_enough = true;
+  if (settings.from_lock) {
+    if (settings.step_cycle > 0 || settings.supply_step_cycle > 0)
+      throw std::runtime_error("a window from the lock flag in a stepped run");
+    int after_flag = 0;
+    if (!lock_rises.empty()) {
+      size_t after = first_at_or_after(reference, lock_rises.front());
+      after_flag = after < last ? static_cast<int>(last - after) : 0;
+    }
+    long_enough = after_flag >= settings.min_window;
+    window = long_enough ? after_flag : settings.min_window;
+  }
+  if (last < first + window) throw std::runtime_error("window starts before the injection");
+  size_t window_start = last - window;
+  double period = (reference[last] - reference[window_start]) / window;
   double slot = period / settings.n;
 
   LoopFigures figures;
+  figures.window_cycles = window;
 
   // COUNTS
   figures.count_ok = 1;
@@ -145,7 +167,7 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
       size_t i = std::lower_bound(waves.time.begin(), waves.time.end(), reference[k]) - waves.time.begin();
       if (waves.late[std::min(i, waves.time.size() - 1)] >= half) ++high_count;
     }
-    figures.late_share = static_cast<double>(high_count) / settings.window;
+    figures.late_share = static_cast<double>(high_count) / window;
   }
 
   // ERROR AT THE INJECTION INSTANTS
@@ -155,7 +177,7 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   // taken from the window's mean, where the run has settled.
   auto before_pulse = [&](size_t k) { return nearest_error(output, reference[k] + offset - slot, slot); };
   double mean = 0;
-  for (size_t k = window_start; k < last; ++k) mean += before_pulse(k) / settings.window;
+  for (size_t k = window_start; k < last; ++k) mean += before_pulse(k) / window;
   std::vector<double> errors;
   for (size_t k = first; k + 1 < reference.size(); ++k) errors.push_back(before_pulse(k) - mean);
   figures.initial_error_ps = errors.front() * 1e12;
@@ -167,12 +189,7 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   while (settled > 0 && std::fabs(errors[settled - 1]) * 1e12 <= settings.limit_ps) --settled;
   figures.settle_cycles = static_cast<int>(settled);
 
-  // LOCK FLAG
-  auto lock_rises = rising_edges(waves.time, waves.lock, half);
-  bool lock_dropped = false;
-  if (!lock_rises.empty())
-    for (size_t i = 0; i < waves.time.size(); ++i)
-      if (waves.time[i] > lock_rises.front() && waves.lock[i] < half) lock_dropped = true;
+  // LOCK HELD
   figures.lock_held = !lock_rises.empty() && !lock_dropped && waves.lock.back() >= half;
   if (!lock_rises.empty())
     figures.lock_cycle = static_cast<int>(first_at_or_after(reference, lock_rises.front())) - 1 - static_cast<int>(first);
@@ -218,12 +235,32 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
       if (k < window_start) continue;
       figures.code_low = std::min(figures.code_low, code);
       figures.code_high = std::max(figures.code_high, code);
-      figures.code_mean += static_cast<double>(code) / settings.window;
+      figures.code_mean += static_cast<double>(code) / window;
+    }
+
+    // TOGGLE
+    // The late decision of cycle k is read at edge k + 1 with the cycle's code.
+    if (!waves.late.empty()) {
+      int low_cycles = 0, low_late = 0, high_cycles = 0, high_late = 0;
+      for (size_t k = window_start; k < last; ++k) {
+        size_t i = std::min<size_t>(std::lower_bound(waves.time.begin(), waves.time.end(), reference[k + 1]) -
+                                        waves.time.begin(), waves.time.size() - 1);
+        int code = code_at(reference[k + 1]);
+        bool late = waves.late[i] >= half;
+        if (code == figures.code_low) ++low_cycles, low_late += late;
+        if (code == figures.code_high) ++high_cycles, high_late += late;
+      }
+      if (low_cycles > 0) figures.late_share_low = static_cast<double>(low_late) / low_cycles;
+      if (high_cycles > 0) figures.late_share_high = static_cast<double>(high_late) / high_cycles;
+      figures.toggle_ok = figures.code_high - figures.code_low == 1 && figures.code_changes >= 2 &&
+                          figures.late_share_low > 0.5 && figures.late_share_high < 0.5;
     }
   }
 
   figures.power_mw = mean_power_mw(waves, reference[window_start], reference[last]);
   figures.locked = figures.lock_held && figures.count_ok &&
                    std::fabs(figures.worst_error_ps) <= settings.limit_ps;
+  if (settings.from_lock)
+    figures.locked = figures.locked && !lock_rises.empty() && long_enough && figures.toggle_ok;
   return figures;
 }

@@ -28,6 +28,8 @@ struct LoopWaves {
 struct LoopSettings {
   int n = 10;
   int window = 64;          // reference cycles judged, ending at the step or at the run's end
+  bool from_lock = false;   // judge every cycle from the lock flag's rise to the run's end instead
+  int min_window = 20;      // cycles after the flag that a lock needs
   int step_cycle = 0;       // reference edge from which the reference steps, 0 for none
   int supply_step_cycle = 0;  // reference edge just before vddr steps, 0 for none
   bool fixed_offset = false;  // judge against offset_ps instead of the window's own offset
@@ -58,6 +60,10 @@ struct LoopFigures {
   int code_low = 0;
   int code_high = 0;
   double code_mean = 0;      // over the window's cycles
+  int window_cycles = 0;     // cycles judged
+  double late_share_low = -1;   // late decisions among the window's cycles on its lower code
+  double late_share_high = -1;  // the same on its upper code
+  int toggle_ok = 0;         // two neighbouring codes, changed at least twice, late on the lower only
 };
 
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,

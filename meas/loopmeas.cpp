@@ -10,7 +10,7 @@
 namespace {
 
 const char* usage =
-    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64] [step_cycle=K | supply_step_cycle=K] [late=VEC] [offset_ps=X] [code_bit=WEIGHT:VEC ...]\n";
+    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64 | window=lock [min_window=20]] [step_cycle=K | supply_step_cycle=K] [late=VEC] [offset_ps=X] [code_bit=WEIGHT:VEC ...]\n";
 
 }  // namespace
 
@@ -33,7 +33,9 @@ int main(int argc, char** argv) {
       std::string key = argument.substr(0, equals), value = argument.substr(equals + 1);
       if (key == "n") settings.n = std::stoi(value), have_n = true;
       else if (key == "vdd") settings.vdd = std::stod(value), have_vdd = true;
+      else if (key == "window" && value == "lock") settings.from_lock = true;
       else if (key == "window") settings.window = std::stoi(value);
+      else if (key == "min_window") settings.min_window = std::stoi(value);
       else if (key == "step_cycle") settings.step_cycle = std::stoi(value);
       else if (key == "supply_step_cycle") settings.supply_step_cycle = std::stoi(value);
       else if (key == "late") waves.late = raw.at(value);
@@ -62,6 +64,7 @@ int main(int argc, char** argv) {
     std::printf("count_ok = %d\n", figures.count_ok);
     std::printf("lock_held = %d\n", figures.lock_held);
     std::printf("lock_cycle = %d\n", figures.lock_cycle);
+    std::printf("window_cycles = %d\n", figures.window_cycles);
     std::printf("settle_cycles = %d\n", figures.settle_cycles);
     std::printf("initial_error_ps = %.2f\n", figures.initial_error_ps);
     std::printf("worst_error_ps = %.2f\n", figures.worst_error_ps);
@@ -83,6 +86,11 @@ int main(int argc, char** argv) {
       std::printf("code_low = %d\n", figures.code_low);
       std::printf("code_high = %d\n", figures.code_high);
       std::printf("code_mean = %.3f\n", figures.code_mean);
+      if (!waves.late.empty()) {
+        if (figures.late_share_low >= 0) std::printf("late_share_low = %.3f\n", figures.late_share_low);
+        if (figures.late_share_high >= 0) std::printf("late_share_high = %.3f\n", figures.late_share_high);
+        std::printf("toggle_ok = %d\n", figures.toggle_ok);
+      }
     }
   } catch (const std::exception& error) {
     std::cerr << "loopmeas: " << error.what() << "\n";

@@ -140,6 +140,47 @@ int main() {
     check(g.code_changes == -1, "no code figures without code bits");
   }
 
+  // WINDOW FROM THE LOCK FLAG
+  // Cycles 0, 3, 6, ... on code 17 and the rest on 16, late on 16 only; the flag
+  // rises before edge 1, so edges 1 to 13 hold 12 judged cycles.
+  {
+    auto toggling = [&](double lock_rise, bool late_on_low) {
+      auto w = waves(output_rises(none, none), lock_rise);
+      CodeBit lsb{1, std::vector<double>(w.time.size(), 0.0)};
+      CodeBit segment{16, std::vector<double>(w.time.size(), vdd)};
+      w.late.assign(w.time.size(), 0.0);
+      for (size_t i = 0; i < w.time.size(); ++i) {
+        int cycle = static_cast<int>(std::floor((w.time[i] - 1.2e-9) / ref_period));
+        bool upper = cycle >= 0 && cycle % 3 == 0;
+        if (upper) lsb.value[i] = vdd;
+        if (upper != late_on_low) w.late[i] = vdd;
+      }
+      w.code_bits = {lsb, segment};
+      return w;
+    };
+    auto s = settings();
+    s.from_lock = true;
+    s.min_window = 10;
+    auto f = loop_figures(toggling(3e-9, true), s);
+    check(f.window_cycles == 12 && f.toggle_ok == 1 && f.locked == 1, "toggle late on its lower code is locked from the flag on");
+    check(near(f.late_share_low, 1, 1e-9) && near(f.late_share_high, 0, 1e-9), "late shares by code");
+    auto wrong = loop_figures(toggling(3e-9, false), s);
+    check(wrong.toggle_ok == 0 && wrong.locked == 0, "toggle late on its upper code is not locked");
+    auto late_flag = loop_figures(toggling(95e-9, true), s);
+    check(late_flag.window_cycles == 10 && late_flag.locked == 0, "flag three cycles before the run's end is not locked");
+    auto w = toggling(3e-9, true);
+    w.lock.assign(w.time.size(), 0.0);
+    auto never = loop_figures(w, s);
+    check(never.lock_held == 0 && never.locked == 0 && never.window_cycles == 10, "no flag, judged over the last cycles, not locked");
+    auto held = toggling(3e-9, true);
+    for (size_t i = 0; i < held.time.size(); ++i)
+      if (held.time[i] > 1e-9 && held.time[i] < 10e-9) held.late[i] = 0.0;
+    check(loop_figures(held, s).locked == 1, "decisions before the flag are not judged");
+    auto stepped = s;
+    stepped.step_cycle = 10;
+    check(throws([&] { loop_figures(toggling(3e-9, true), stepped); }), "window from the flag in a stepped run fails");
+  }
+
   // INITIAL ERROR, BOTH SIGNS
   {
     auto late = loop_figures(waves(output_rises([](int k) { return 100e-12 * std::pow(0.1, k); }, [](int) { return 0.0; })), settings());
