@@ -2,10 +2,11 @@ CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 BIN := build/bin
 MEAS := meas/raw.cpp meas/loop.cpp
+CALC := meas/calc.cpp meas/figures.cpp
 
-.PHONY: all test test-meas signoff lock blocks zero supply crossings clean
+.PHONY: all test test-meas test-calc signoff lock blocks zero supply crossings clean
 
-all: $(BIN)/loopmeas $(BIN)/test_meas cosim
+all: $(BIN)/loopmeas $(BIN)/test_meas $(BIN)/loopcalc $(BIN)/test_calc cosim
 
 # MEASUREMENT
 $(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS) meas/raw.hpp meas/loop.hpp
@@ -15,6 +16,14 @@ $(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS) meas/raw.hpp meas/loop.hpp
 $(BIN)/test_meas: meas/test_meas.cpp $(MEAS) meas/raw.hpp meas/loop.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/test_meas.cpp $(MEAS)
+
+$(BIN)/loopcalc: meas/loopcalc.cpp $(CALC) meas/calc.hpp meas/figures.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ meas/loopcalc.cpp $(CALC)
+
+$(BIN)/test_calc: meas/test_calc.cpp $(CALC) meas/calc.hpp meas/figures.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ meas/test_calc.cpp $(CALC)
 
 # LOGIC CO-SIMULATION
 include rtl/cosim.mk
@@ -28,6 +37,10 @@ include flow/flow.mk
 test-meas: $(BIN)/test_meas
 	cd build && ./bin/test_meas
 
+# The tests run the built loopcalc beside them.
+test-calc: $(BIN)/test_calc $(BIN)/loopcalc
+	./$(BIN)/test_calc
+
 # Every configuration in signoff/, side by side. Both run, and either failing
 # fails; the ring's log follows the IP's.
 signoff: all
@@ -36,7 +49,7 @@ signoff: all
 	signoff run signoff/merilo.toml; ip=$$?; \
 	wait $$ring; cell=$$?; cat build/ring_osc_signoff.log; test $$cell -eq 0 && test $$ip -eq 0
 
-test: all test-meas test-model test-logic signoff
+test: all test-meas test-calc test-model test-logic signoff
 
 lock: all
 	signoff sim signoff/merilo.toml loop --corner tt
