@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <stdexcept>
 
 namespace {
@@ -13,6 +14,12 @@ constexpr double reference_ps = 1e4;
 void check_table(const BandTable& band) {
   for (double ghz : {band.low, band.middle, band.high})
     if (!(std::isfinite(ghz) && ghz > 0)) throw std::invalid_argument("ring table frequency not above zero");
+}
+
+std::string ghz_text(double ghz) {
+  std::ostringstream text;
+  text << ghz;
+  return text.str();
 }
 
 void check_beta(double beta, const char* name) {
@@ -42,7 +49,7 @@ double fitted_slope(const BandTable& band, double code) {
 double table_balance(const BandTable& band, double target_ghz) {
   check_table(band);
   if (!(target_ghz >= band.low && target_ghz <= band.high))
-    throw std::invalid_argument("the band does not hold the target frequency");
+    throw std::invalid_argument("the band does not hold " + ghz_text(target_ghz) + " GHz");
   double target = std::log(target_ghz), lower = 0, upper = code_max;
   for (int step = 0; step < bisection_steps; ++step) {
     double code = (lower + upper) / 2;
@@ -73,7 +80,7 @@ double lsb_ps(double slope) { return reference_ps * slope; }
 Preset preset(const RingTable& table, double target_ghz) {
   if (!(std::isfinite(target_ghz) && target_ghz > 0)) throw std::invalid_argument("target frequency not above zero");
   int band = nearest_band(table, target_ghz);
-  if (band < 0) throw std::invalid_argument("no band holds the target frequency");
+  if (band < 0) throw std::invalid_argument("no band holds " + ghz_text(target_ghz) + " GHz");
 
   double balance = table_balance(table[band], target_ghz);
   double slope = fitted_slope(table[band], balance);

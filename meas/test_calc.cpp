@@ -373,6 +373,12 @@ int main(int, char** argv) {
     check(throws([] { read_figures(folder + "/absent.log"); }), "missing file fails");
     check(throws([] { read_figures(folder); }), "a folder fails");
     check(near(read_figures(write("read.log", "x = 3\n")).at("x"), 3, 0), "file read back");
+    Figures long_line(std::string(200000, 'a') + " = 1\nb = " + std::string(200000, '7') + "\n", "long.log");
+    check(long_line.has(std::string(200000, 'a')) && throws([&] { long_line.at("b"); }), "very long lines");
+    for (const char* text : {"1", "-1.", "+.5", "2.5E+3", "0e0"})
+      check(!throws([&] { parse_number(text); }), std::string("number ") + text);
+    for (const char* text : {".", "-", "1e", "e5", "1e+", "1.5x", " 1", "1 ", "NaN", "-inf", "infinity"})
+      check(throws([&] { parse_number(text); }), std::string("not a number '") + text + "'");
     check(near(parse_number("-1e-3"), -1e-3, 0) && throws([] { parse_number("0x10"); }) && throws([] { parse_number(""); }),
           "number parsing");
   });
@@ -452,6 +458,9 @@ int main(int, char** argv) {
                     + " step_ps=50 settled_ps=2"), "step_response_ps_1"),
           "a missing model response fails");
 
+    Result tiny = run("toggle balance=1.001 code_mean=1");
+    check(tiny.status == 0 && tiny.out == "toggle_offset_signed_codes = 0.00\ntoggle_offset_codes = 0.00\n",
+          "a rounded zero prints without its sign");
     Result toggle_run = run("toggle balance=110.25 code_mean=108.75");
     check(toggle_run.status == 0 && toggle_run.out == "toggle_offset_signed_codes = -1.50\ntoggle_offset_codes = 1.50\n",
           "toggle prints its figures");
