@@ -21,10 +21,11 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 cosim=$root/build/cosim/merilo_cosim.so
 loopmeas=$root/build/bin/loopmeas
+loopcalc=$root/build/bin/loopcalc
 model=$root/build/bin/merilo_model
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-for file in "$cosim" "$loopmeas" "$model" "$cells" "$header" "$netlist"; do
+for file in "$cosim" "$loopmeas" "$loopcalc" "$model" "$cells" "$header" "$netlist"; do
   [ -f "$file" ] || { echo "loop: missing $file" >&2; exit 1; }
 done
 
@@ -34,12 +35,11 @@ step_ps=50
 reset_ns=5
 ref_delay_ns=3.02   # first reference edge, sets the starting phase error
 fast_edges=6        # reference edges at 2 ns through the logic's start-up
-start_error_ps=30   # run A's first pulse finds the ring this late
-aim_tolerance_ps=5
-aim_attempts=3
+start_error_ps=30   # the first pulse finds the ring this late
 settled_ps=2        # run A's pre-injection error before the step
 supply_step_v=0.02
 detector_seeds=30
+skew_probe_v=0.01   # detector skew runs that give its offset per volt
 max_step=6p         # transistor runs
 workers=${LOOP_WORKERS:-4}  # ngspice runs at once, one thread and one deck each
 
@@ -119,37 +119,89 @@ run_deck() {  # name deck [header]
   # The netlist holds every cell, so a deck's own fixture copies of them are
   # dropped, as signoff drops them for its listed cells. merilo.spice stays,
   # since the inject and zero decks take their wires from it.
-  local name=$1 deck=$2 head=${3:-$header}
-  { head -n 1 "$root/$deck"; echo ".include $head"; echo ".include $netlist"; echo ".include $run/stdcells.spice"
-    tail -n +2 "$root/$deck" | grep -v -E '^\.include \$ROOT/spice/(pulse_gen|ring_osc|tune_dac|divider|phase_detector|output_buffer)\.spice' \
+  local name=$1 deck=$2 head=${3:-$header} source=$root/$2
+  case $deck in /*) source=$deck ;; esac
+  { head -n 1 "$source"; echo ".include $head"; echo ".include $netlist"; echo ".include $run/stdcells.spice"
+    tail -n +2 "$source" | grep -v -E '^\.include \$ROOT/spice/(pulse_gen|ring_osc|tune_dac|divider|phase_detector|output_buffer)\.spice' \
       | sed "s|\\\$ROOT|$root|g"; } > "$name.sp"
-  simulate "$name" "$deck"
+  cached "$name" "$deck"
+}
+
+# DECK CACHE
+# The blocks and loop benches run the same block decks at a corner, side by
+# side. Whichever starts a deck first runs it, and the other takes its log.
+# The key covers the deck, every project file it includes and the start-up
+# settings, so a patched cell or another corner never matches.
+cache=$root/build/deck_cache
+deck_text() {  # file -> its text and that of the files it includes, the kit's left out
+  local include
+  sed "s|$run|RUN|g" "$1"
+  for include in $(awk 'tolower($1) == ".include" {print $2}' "$1"); do
+    case $include in
+      "$PDK_ROOT"/*) ;;
+      *) [ -f "$include" ] || { echo "loop: $1 includes a missing $include" >&2; exit 1; }
+         deck_text "$include" ;;
+    esac
+  done
+}
+
+cached() {  # name what -> name.log from the cache or from a run
+  local key
+  mkdir -p "$cache"
+  key=$( { deck_text "$1.sp"; cat .spiceinit; } | sha256sum | cut -c1-32)
+  {
+    flock 9
+    if [ -f "$cache/$key.log" ]; then
+      cp "$cache/$key.log" "$1.log"
+      echo 0 > "$1.cpu"
+      echo "$1" > "$1.cached"
+    else
+      simulate "$1" "$2"
+      cp "$1.log" "$cache/$key.tmp" && mv "$cache/$key.tmp" "$cache/$key.log"
+    fi
+  } 9> "$cache/$key.lock"
 }
 
 figure() {  # run name -> the last value printed as "name = value"
-  awk -v name="$2" '$1 == name && $2 == "=" {value = $3; found = 1} END {if (!found) exit 1; print value}' "$1.log" \
+  awk -v name="$2" '$1 == name && $2 == "=" && NF == 3 {value = $3; found = 1} END {if (!found) exit 1; print value}' "$1.log" \
     || { echo "loop: run $1 printed no $2 at $corner" >&2; exit 1; }
 }
 
+calc() {  # log subcommand key=value... -> log.log from loopcalc, shown on stdout
+  local log=$1
+  shift
+  "$loopcalc" "$@" > "$log.log" || { echo "loop: loopcalc $1 failed at $corner" >&2; exit 1; }
+  cat "$log.log"
+}
+
 # RING, INJECTION, DETECTOR ZERO, DAC AND CODE STEP
-# The detector's mismatch seeds serve only the loop's jitter figure, so the
-# blocks bench leaves them out and its model takes the nominal detector.
 spawn ring run_deck ring benches/ring.sp
-spawn zero run_deck zero benches/zero.sp
 spawn inject run_deck inject benches/inject.sp
-spawn dac run_deck dac benches/dac.sp
+spawn zero run_deck zero benches/zero.sp
 spawn dac_step run_deck dac_step benches/dac_step.sp
+spawn dac run_deck dac benches/dac.sp
 
 # The start-up deck buffers the DAC's lines through the kit's buf_2, as the IP does.
 { echo ".include $header"; echo ".include $run/stdcells.spice"; } > header_startup.spice
 spawn startup run_deck startup benches/startup.sp header_startup.spice
 
-# DETECTOR MISMATCH
-# The nominal offset at this corner, then fixed seeds with the kit's mismatch on.
+# DETECTOR MISMATCH AND SKEW
+# The nominal offset at this corner, fixed seeds with the kit's mismatch on,
+# and the nominal detector with a dc source in series with one input gate. The
+# seeds serve only the loop's jitter figure, so the blocks bench leaves them out
+# and its model takes the nominal detector.
+skewed() {  # name volts -> the detector deck with its input skewed
+  grep -q '^\.param skew_v=0$' "$root/benches/detector.sp" || { echo "loop: the detector deck has no skew_v" >&2; exit 1; }
+  sed "s/^\.param skew_v=0$/.param skew_v=$2/" "$root/benches/detector.sp" > "$1.deck"
+  run_deck "$1" "$run/$1.deck"
+}
+
 if [ "$mode" = loop ]; then
   grep -q '^\.param MC_MM_SWITCH=0' "$header" && grep -q '^\.option seed=' "$header" \
     || { echo "loop: the corner header has no mismatch switch or seed" >&2; exit 1; }
   spawn detector_nominal run_deck detector_nominal benches/detector.sp
+  spawn detector_skew_plus skewed detector_skew_plus "$skew_probe_v"
+  spawn detector_skew_minus skewed detector_skew_minus "-$skew_probe_v"
   for ((seed = 1; seed <= detector_seeds; seed++)); do
     sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e "s/^\.option seed=[0-9]*/.option seed=$seed/" \
       "$header" > "header_seed$seed.spice"
@@ -168,16 +220,11 @@ done
 
 worst=0
 if [ "$mode" = loop ]; then
-  nominal=$(figure detector_nominal offset_ps)
-  for ((seed = 1; seed <= detector_seeds; seed++)); do
-    [ "$(figure "detector_seed$seed" bracket_ok)" = 1 ] || { echo "loop: detector seed $seed outside its bracket at $corner" >&2; exit 1; }
-    worst=$(awk -v offset="$(figure "detector_seed$seed" offset_ps)" -v nominal="$nominal" -v w="$worst" \
-      'BEGIN{d = offset - nominal; print ((d < 0 ? -d : d) > (w < 0 ? -w : w) ? d : w)}')
-  done
-  echo "detector_nominal_ps = $nominal"
-  echo "detector_worst_deviation_ps = $(awk -v w="$worst" 'BEGIN{print (w < 0 ? -w : w)}')"
+  seeds=detector_seed1.log
+  for ((seed = 2; seed <= detector_seeds; seed++)); do seeds="$seeds,detector_seed$seed.log"; done
+  calc worst worst nominal=detector_nominal.log seeds="$seeds"
+  worst=$(figure worst detector_worst_deviation_ps)
 fi
-worst_deviation=$(awk -v w="$worst" 'BEGIN{print (w < 0 ? -w : w)}')
 
 # The rows on injection, the detector zero and the code-step kick read these, so
 # the standalone inject, zero and dac_step decks need not run a second time.
@@ -235,56 +282,14 @@ if [ "$mode" = blocks ]; then
 fi
 # PRESETS
 # The ring table stands in for the band and DAC search, which the cold start
-# runs in the model: of the bands that hold the target, the one with the target
-# nearest its mid-code frequency, then the code from a quadratic fit of ln f
-# through codes 0, 128 and 255.
-ln_fit='function ln_f(c) {
-  return y0 * (c - 128) * (c - 255) / (128 * 255) - y1 * c * (c - 255) / (128 * 127) + y2 * c * (c - 128) / (255 * 127) }'
-band=-1
-best=1e9
-for candidate in 7 6 5 4 3 2 1 0; do
-  low=$(figure ring "f_low_ghz_band$candidate")
-  middle=$(figure ring "f_mid_ghz_band$candidate")
-  high=$(figure ring "f_high_ghz_band$candidate")
-  distance=$(awk "BEGIN{
-    if ($low > $target_ghz || $high < $target_ghz) { print -1; exit }
-    d = log($target_ghz / $middle); print (d < 0 ? -d : d) }")
-  if awk "BEGIN{exit !($distance >= 0 && $distance < $best)}"; then
-    band=$candidate
-    best=$distance
-    code=$(awk -v low="$low" -v middle="$middle" -v high="$high" -v target="$target_ghz" "$ln_fit"'
-      BEGIN {
-        y0 = log(low); y1 = log(middle); y2 = log(high); y = log(target)
-        lo = 0; hi = 255
-        for (i = 0; i < 30; i++) {
-          c = (lo + hi) / 2
-          if (ln_f(c) < y) lo = c; else hi = c
-        }
-        printf "%d", (lo + hi) / 2 + 0.5 }')
-  fi
-done
-[ "$band" -ge 0 ] || { echo "loop: no band reaches $target_ghz GHz at $corner" >&2; exit 1; }
-
-table_ghz() {  # code -> the table's frequency at the preset band, from the same fit
-  awk -v c="$1" -v low="$(figure ring "f_low_ghz_band$band")" -v middle="$(figure ring "f_mid_ghz_band$band")" \
-    -v high="$(figure ring "f_high_ghz_band$band")" "$ln_fit"'
-    BEGIN { y0 = log(low); y1 = log(middle); y2 = log(high); printf "%.6f", exp(ln_f(c)) }'
-}
-echo "table_code = $code"
-
-# The model, fitted to this corner, settles from the table's code and names the
-# two codes that tracking toggles between; the transistor runs start there.
-if ! "$model" --warm "$band" "$code" 0 model.params > toggle.log 2> toggle_error.log; then
-  echo "loop: the model's toggle run failed at $corner" >&2
-  cat toggle_error.log >&2
-  exit 1
-fi
-code=$(figure toggle settle_codes_low)
-model_code=$code
-echo "preset_band = $band"
-echo "preset_code = $code"
-
-beta=$(awk "BEGIN{late = $(figure inject beta_late); early = $(figure inject beta_early); print (late > early ? late : early)}")
+# runs in the model. The whole IP runs off the table at the same code, so a
+# free run at the table's code places the IP's own balance.
+calc preset preset ring=ring.log target_ghz="$target_ghz"
+band=$(figure preset preset_band)
+table_code=$(figure preset table_code)
+beta_late=$(figure inject beta_late)
+beta_early=$(figure inject beta_early)
+zero_phase_ps=$(figure inject zero_phase_ps)
 
 # TRANSISTOR CYCLES
 # The whole IP on transistors with the co-simulated logic, warm-started at the
@@ -404,7 +409,7 @@ LINES
 
 phase_stop_ns() { awk "BEGIN{print $(reference_edge $((fast_edges + 2))) - 0.2}"; }
 
-period_ok() {  # name -> fails the bench unless the run printed a ring period
+period_ok() {  # name code -> fails the bench unless the run printed a ring period
   awk -v period="$(figure "$1" period_ps)" 'BEGIN{exit !(period > 500 && period < 2000)}' \
     || { echo "loop: run $1 gave no ring period at band $band, code $2, $corner" >&2; exit 1; }
 }
@@ -428,15 +433,21 @@ for ((k = 1; k <= 15; k++)); do
 done
 run_saves="v(xdut.q0) v(ref_src) v(clk_out) v(locked) v(inj_en_in) v(late) i(vvdd) i(vvddr) $code_saves"
 
-# Every run starts in lock with a chosen phase error. It stops just before the
-# first pulse, reads the ring's free-running phase, and delays the later
-# reference edges, and the supply step with them, to put the first pulse at the
-# injection's zero plus the error. The last reference edge only closes the last
-# judged cycle, and the lock flag moves only on rising edges, so a run ends 1 ns
-# after that edge plus the longest delay, one ring period.
-transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] [fraction]
-  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5 supply_edge=${6:-} fraction=${7:-8} stop_ns supply_ns="" delay_supply=""
-  stop_ns=$(awk "BEGIN{print $(reference_edge $((cycles - 1))) + 1 + 2}")
+# Every run starts with a chosen phase error. It stops just before the first
+# pulse, reads the ring's free-running phase, and delays the later reference
+# edges, and the supply step with them, to put the first pulse at the
+# injection's zero plus the error. A run given a reference period stretches
+# every edge after the stop to it first. The last reference edge only closes
+# the last judged cycle, and the lock flag moves only on rising edges, so a run
+# ends 1 ns after that edge plus the longest delay, one ring period, and the
+# longest stretch.
+max_stretch=1.1
+transistor_run() {  # name code cycles step_cycle error_ps [supply_step_edge] [fraction] [reference period in ps, a control expression]
+  local name=$1 code=$2 cycles=$3 step_cycle=$4 error=$5 supply_edge=${6:-} fraction=${7:-8} period=${8:-1e4}
+  local stop_ns supply_ns="" delay_supply="" first_ns most=1
+  [ -z "${8:-}" ] || most=$max_stretch
+  first_ns=$(reference_edge $((fast_edges + 2)))
+  stop_ns=$(awk "BEGIN{print $(phase_stop_ns) + ($(reference_edge $((cycles - 1))) + 3 - $(phase_stop_ns))*$most}")
   if [ -n "$supply_edge" ]; then
     supply_ns=$(awk "BEGIN{print $(reference_edge "$supply_edge") + 2}")
     delay_supply="compose supply values $(supply_pwl "$supply_ns")
@@ -449,13 +460,17 @@ save $run_saves
 stop when time = $(phase_stop_ns)n
 tran $max_step ${stop_ns}n 0 $max_step
 $(phase_lines)
-let lead = (rise_ns - $(reference_edge $((fast_edges + 2))))*1e3 - $zero_phase_ps - ($error)
+let stretch = ($period)/1e4
+echo "reference_stretch = \$&stretch"
+let first_edge_ns = $(phase_stop_ns) + ($first_ns - $(phase_stop_ns))*stretch
+let lead = (rise_ns - first_edge_ns)*1e3 - $zero_phase_ps - ($error)
 let delay_ps = lead - period_ps*floor(lead/period_ps)
 let delay = delay_ps*1e-12
 echo "delay_ps = \$&delay_ps"
 compose reference values $(reference_pwl "$cycles" "$step_cycle")
 let reference_times = (vector(length(reference)) - 2*floor(vector(length(reference))/2)) eq 0
-let reference_delayed = reference + delay*reference_times*(reference ge $(phase_stop_ns)e-9)
+let later = reference_times*(reference ge $(phase_stop_ns)e-9)
+let reference_delayed = reference + ((reference - $(phase_stop_ns)e-9)*(stretch - 1) + delay)*later
 alter @vref[pwl] = reference_delayed
 $delay_supply
 resume
@@ -463,6 +478,8 @@ write $name.raw $run_saves
 CONTROL
   simulate "$name" "the transistor run"
   period_ok "$name" "$code"
+  awk -v stretch="$(figure "$name" reference_stretch)" -v most="$max_stretch" 'BEGIN{exit !(stretch > 2 - most && stretch < most)}' \
+    || { echo "loop: run $name asks a reference period outside the run's length at $corner" >&2; exit 1; }
 }
 
 measure() {  # name window step_cycle [offset_ps] [supply_step_cycle]
@@ -476,88 +493,23 @@ report() {  # name -> its figures with the run's name in front
   sed "s/^/$1_/" "$1_meas.log"
 }
 
-side_of() { awk -v share="$(figure "$1_meas" late_share)" 'BEGIN{print (share >= 0.5 ? 1 : -1)}'; }
-
-# RUNS
-# Runs B start at the zero on neighbouring codes, four at once: the toggle has
-# sat one to two codes below the preset. Run A then starts from the preset code
-# with a 30 ps late error, its first pulse at edge 8. At ss_hot one pulse leaves
-# 0.36 of the error, so only from edge 11 is it within 2 ps of its settled value;
-# edges 11 to 13 are judged and the reference steps at edge 15. Its first error
-# is read against where it settles, so run B at the same code, started at the
-# zero, aims it, and a run that still misses by more than 5 ps is aimed again
-# from its own first error.
-zero_phase_ps=$(figure inject zero_phase_ps)
-run_a_cycles=19
-run_a_step=15
-run_b_cycles=13
-
-# The ring inside the whole IP runs 0.5 to 1 % off the ring bench's table at
-# the same code, which is more than one pulse pulls back, so the preset moves
-# by the offset that a free run at the preset code shows.
-lsb_ps=$(awk -v low="$(figure ring "f_low_ghz_band$band")" -v high="$(figure ring "f_high_ghz_band$band")" \
-  'BEGIN{print 1e4 * log(high / low) / 255}')
-phase_run preset_phase "$code"
-moved=$(awk -v period="$(figure preset_phase period_ps)" -v table="$(table_ghz "$code")" -v lsb="$lsb_ps" 'BEGIN {
-  codes = 1e4 * log(period * table / 1e3) / lsb
-  printf "%d", codes < 0 ? codes - 0.5 : codes + 0.5 }')
-echo "preset_offset_codes = $moved"
-code=$((code + moved))
-echo "run_a_code = $code"
+phase_run preset_phase "$table_code"
+calc balance balance ring=ring.log band="$band" code="$table_code" period_ps="$(figure preset_phase period_ps)" \
+  target_ghz="$target_ghz"
+balance=$(figure balance ip_balance_code)
+lsb_ps=$(figure balance lsb_ps)
+low_code=${balance%.*}
 part_time presets
 
-# Tracking toggles between two neighbouring codes where the lower reads late and
-# the upper early, so the search stops at the first such pair. Without one it
-# walks three codes a batch from the end of the tried codes where the decisions
-# point.
-declare -A side_at=()
-pair=""
-find_pair() {
-  local tried
-  pair=""
-  for tried in "${!side_at[@]}"; do
-    if [ "${side_at[$tried]}" = 1 ] && [ "${side_at[$((tried + 1))]:-0}" = -1 ]; then pair="$tried $((tried + 1))"; fi
-  done
-}
-
-b_job() {  # code
-  transistor_run "run_b$1" "$1" "$run_b_cycles" 0 0
-  measure "run_b$1" 3 0
-}
-
-a_job() {  # attempt error_ps
-  transistor_run "run_a$1" "$code" "$run_a_cycles" "$run_a_step" "$2"
-  measure "run_a$1" 3 "$run_a_step"
-}
-
-# RUN T
-# Run T starts at the zero on the pair's lower code, with the integrator one
-# decision short of the upper code, so tracking moves the code from its first
-# decision on. Its window holds every cycle after the first pulse.
-toggle_cycles=26
-toggle_window=16
-toggle_started=0
-
-t_job() {  # code
-  transistor_run run_t "$1" "$toggle_cycles" 0 0 "" 15
-  measure run_t "$toggle_window" 0
-}
-
-start_toggle() {
-  [ -n "$pair" ] && [ "$toggle_started" = 0 ] || return 0
-  spawn run_t t_job "${pair%% *}"
-  toggle_started=1
-}
-
 # SUPPLY RUNS
-# Two runs at run A's code with the integrator at half a code, started at the
-# zero like runs B, one of them with +20 mV on vddr 2 ns after edge 12. Only
-# make supply runs them, and the bench ends after them.
+# Two runs at the code below the IP's balance with the integrator at half a
+# code, started at the zero, one of them with +20 mV on vddr 2 ns after edge
+# 12. Only make supply runs them, and the bench ends after them.
 supply_cycles=26
 supply_edge=12
 
 supply_job() {  # name [supply_step_edge]
-  transistor_run "$1" "$code" "$supply_cycles" 0 0 "${2:-}"
+  transistor_run "$1" "$low_code" "$supply_cycles" 0 0 "${2:-}"
   measure "$1" 4 0 "" "$supply_edge"
 }
 
@@ -579,237 +531,112 @@ if [ "$mode" = supply ]; then
   exit 0
 fi
 
-walk() {  # -> spawns runs B three codes on from the tried end that the decisions point past
-  local low high next
-  codes=""
-  low=$(printf '%s\n' "${!side_at[@]}" | sort -n | head -1)
-  high=$(printf '%s\n' "${!side_at[@]}" | sort -n | tail -1)
-  if [ "${side_at[$high]}" = 1 ]; then
-    codes="$((high + 1)) $((high + 2)) $((high + 3))"
-  elif [ "${side_at[$low]}" = -1 ]; then
-    codes="$((low - 1)) $((low - 2)) $((low - 3))"
-  fi
-  for next in $codes; do spawn "run_b$next" b_job "$next"; done
+# RUNS
+# Run L is the closed loop from the presets: two codes or more below the IP's
+# balance, 30 ps late and at half a code, through the lock flag, which rises
+# about 65 cycles after the first pulse, and 25 or more cycles of toggling.
+# Run A starts 30 ps late at the code below the balance, which holds through
+# its 19 cycles, and the reference steps 50 ps late at edge 15 for the model's
+# comparison; edges 11 to 13 are its settled window. Run K toggles across the
+# 127/128 carry: it starts on 127 one decision short of 128, and stretches the
+# reference to the period that puts the ring's balance halfway between them.
+long_cycles=100
+long_code=$((low_code - 2))
+run_a_cycles=19
+run_a_step=15
+carry_cycles=28
+carry_window=16
+carry_code=127
+
+calc carry_slope balance ring=ring.log band="$band" code="$carry_code" period_ps=1000 target_ghz="$target_ghz" > /dev/null
+carry_lsb_ps=$(figure carry_slope lsb_ps)
+
+long_job() {
+  transistor_run run_l "$long_code" "$long_cycles" 0 "$start_error_ps"
+  measure run_l lock 0
 }
 
-# FIRST BATCH
-for next in $((code - 2)) $((code - 1)) "$code" $((code + 1)); do
-  spawn "run_b$next" b_job "$next"
-done
+a_job() {
+  transistor_run run_a "$low_code" "$run_a_cycles" "$run_a_step" "$start_error_ps"
+  measure run_a 3 "$run_a_step"
+}
+
+carry_job() {
+  transistor_run run_k "$carry_code" "$carry_cycles" 0 0 "" 15 "$n*period_ps*exp(-0.5*$carry_lsb_ps/1e4)"
+  measure run_k "$carry_window" 0
+}
+
+# DETECTOR TERM
+# The zero bench's own deck at the loop's N finds the detector's zero with no
+# skew and with the skews that the detector bench reads as the worst seeds'
+# deviations, late and early.
+calc skew skew plus=detector_skew_plus.log minus=detector_skew_minus.log nominal=detector_nominal.log \
+  volts="$skew_probe_v" late_ps="$(figure worst detector_late_deviation_ps)" early_ps="$(figure worst detector_early_deviation_ps)"
+term_job() {
+  local line
+  for line in '^let term_n = 0$' '^let term_late_v = 0$' '^let term_early_v = 0$'; do
+    grep -q "$line" "$root/benches/zero.sp" || { echo "loop: the zero deck has no line $line" >&2; exit 1; }
+  done
+  sed -e "s/^let term_n = 0$/let term_n = $n/" -e "s/^let term_late_v = 0$/let term_late_v = $(figure skew skew_late_v)/" \
+    -e "s/^let term_early_v = 0$/let term_early_v = $(figure skew skew_early_v)/" "$root/benches/zero.sp" > zero_term.deck
+  run_deck zero_term "$run/zero_term.deck"
+}
+
+spawn run_l long_job
+spawn run_a a_job
+spawn run_k carry_job
+spawn zero_term term_job
 join
-for next in $((code - 2)) $((code - 1)) "$code" $((code + 1)); do
-  side_at[$next]=$(side_of "run_b$next")
-done
-find_pair
-
-# SECOND AND LATER BATCHES
-attempt=1
-aim=$(awk -v asked="$start_error_ps" -v first="$(figure "run_b${code}_meas" initial_error_ps)" \
-  'BEGIN{printf "%.2f", asked - first}')
-spawn run_a1 a_job 1 "$aim"
-start_toggle
-codes=""
-[ -n "$pair" ] || walk
-join
-aim_missed() {
-  awk -v first="$(figure "run_a${attempt}_meas" initial_error_ps)" -v asked="$start_error_ps" -v tolerance="$aim_tolerance_ps" \
-    'BEGIN{d = first - asked; exit !((d < 0 ? -d : d) > tolerance)}'
-}
-for batch_count in 1 2; do
-  for next in $codes; do side_at[$next]=$(side_of "run_b$next"); done
-  find_pair
-  again=0
-  if [ -n "$pair" ] && [ "$toggle_started" = 0 ]; then
-    start_toggle
-    again=1
-  fi
-  if aim_missed && [ "$attempt" -lt "$aim_attempts" ]; then
-    aim=$(awk -v aim="$aim" -v first="$(figure "run_a${attempt}_meas" initial_error_ps)" -v asked="$start_error_ps" \
-      'BEGIN{printf "%.2f", aim - (first - asked)}')
-    attempt=$((attempt + 1))
-    spawn "run_a$attempt" a_job "$attempt" "$aim"
-    again=1
-  fi
-  codes=""
-  if [ -z "$pair" ]; then
-    walk
-    [ -z "$codes" ] || again=1
-  fi
-  [ "$again" = 1 ] || break
-  join
-done
-if [ -n "$pair" ] && [ "$toggle_started" = 0 ]; then
-  start_toggle
-  join
-fi
-run_a=run_a$attempt
-
-# ZERO IN THE IP
-# Runs B start at the inject bench's zero, so each settles at minus its first
-# error from that zero. Two neighbouring codes whose free-running periods
-# straddle N periods a reference cycle are interpolated to zero detuning; if
-# none is tried yet, runs B go on toward it, two codes a batch, twice at most.
-target_period=$(awk "BEGIN{print 1e4 / $n}")
-straddle=""
-find_straddle() {
-  local tried
-  straddle=""
-  for tried in "${!side_at[@]}"; do
-    [ -n "${side_at[$((tried + 1))]:-}" ] || continue
-    if awk -v low="$(figure "run_b$tried" period_ps)" -v high="$(figure "run_b$((tried + 1))" period_ps)" \
-      -v target="$target_period" 'BEGIN{exit !(low >= target && high < target)}'; then
-      straddle="$tried $((tried + 1))"
-    fi
-  done
-}
-find_straddle
-for batch_count in 1 2; do
-  [ -z "$straddle" ] || break
-  low=$(printf '%s\n' "${!side_at[@]}" | sort -n | head -1)
-  high=$(printf '%s\n' "${!side_at[@]}" | sort -n | tail -1)
-  if awk -v period="$(figure "run_b$high" period_ps)" -v target="$target_period" 'BEGIN{exit !(period >= target)}'; then
-    codes="$((high + 1)) $((high + 2))"
-  else
-    codes="$((low - 1)) $((low - 2))"
-  fi
-  for next in $codes; do spawn "run_b$next" b_job "$next"; done
-  join
-  for next in $codes; do side_at[$next]=$(side_of "run_b$next"); done
-  find_straddle
-done
-# A run whose code moved before its window did not settle at its own code.
-held=1
-if [ -n "$straddle" ]; then
-  for tried in $straddle; do
-    [ "$(figure "run_b${tried}_meas" code_changes)" = 0 ] && [ "$(figure "run_b${tried}_meas" code_changes_before)" = 0 ] \
-      || { held=0; echo "loop: run B at code $tried changed its code, so zero_in_ip_ps is not printed at $corner" >&2; }
-  done
-fi
-if [ -n "$straddle" ] && [ "$held" = 1 ]; then
-  set -- $straddle
-  echo "zero_codes = $straddle"
-  for tried in "$1" "$2"; do
-    echo "zero_detuning_ps_code$tried = $(awk -v period="$(figure "run_b$tried" period_ps)" -v n="$n" 'BEGIN{printf "%.2f", n * period - 1e4}')"
-    echo "zero_settled_ps_code$tried = $(awk -v first="$(figure "run_b${tried}_meas" initial_error_ps)" 'BEGIN{printf "%.2f", -first}')"
-  done
-  echo "zero_in_ip_ps = $(awk -v n="$n" -v p_low="$(figure "run_b$1" period_ps)" -v p_high="$(figure "run_b$2" period_ps)" \
-    -v e_low="$(figure "run_b${1}_meas" initial_error_ps)" -v e_high="$(figure "run_b${2}_meas" initial_error_ps)" 'BEGIN {
-      d_low = n * p_low - 1e4; d_high = n * p_high - 1e4
-      printf "%.2f", -(e_low + (e_high - e_low) * (0 - d_low) / (d_high - d_low)) }')"
-elif [ -z "$straddle" ]; then
-  echo "loop: no two neighbouring runs B straddle the free-running balance at $corner, so zero_in_ip_ps is not printed" >&2
-fi
-
-for tried in $(printf '%s\n' "${!side_at[@]}" | sort -n); do
-  echo "decision_code$tried = ${side_at[$tried]}"
-done
-echo "run_a_attempts = $attempt"
-report "$run_a"
 part_time transistors
 
-# TOGGLE PAIR
-# The pair's time-interval error is read against run A's settled offset.
-offset=$(figure "${run_a}_meas" ref_to_out_ps)
-counts_ok=0
-if [ -n "$pair" ]; then
-  set -- $pair
-  echo "toggle_codes = $pair"
-  previous=run_b$1
-  current=run_b$2
-  measure "$previous" 3 0 "$offset"
-  measure "$current" 3 0 "$offset"
-  report "$previous"
-  report "$current"
-  counts_ok=$(awk -v a="$(figure "${previous}_meas" count_ok)" -v b="$(figure "${current}_meas" count_ok)" 'BEGIN{print (a == 1 && b == 1) ? 1 : 0}')
-  tie_low=$(awk -v a="$(figure "${previous}_meas" tie_low_ps)" -v b="$(figure "${current}_meas" tie_low_ps)" 'BEGIN{print (a < b ? a : b)}')
-  tie_high=$(awk -v a="$(figure "${previous}_meas" tie_high_ps)" -v b="$(figure "${current}_meas" tie_high_ps)" 'BEGIN{print (a > b ? a : b)}')
-  echo "dj_fixed_codes_pp_ps = $(awk "BEGIN{printf \"%.2f\", $tie_high - $tie_low}")"
+# LOCK
+# Locked when the flag rises and holds, every cycle after it counts exactly N
+# and the code toggles between two neighbouring codes, late on the lower one.
+report run_l
+echo "long_start_code = $long_code"
+echo "locked = $(figure run_l_meas locked)"
+echo "lock_cycle = $(figure run_l_meas lock_cycle)"
+echo "power_mw = $(figure run_l_meas power_mw)"
+calc toggle toggle balance="$balance" code_mean="$(figure run_l_meas code_mean)"
 
-  # The ring's free-running balance is interpolated from the periods that the
-  # pair's runs B measured before their first pulse, so it may lie outside the pair.
-  report run_t
-  counts_ok=$(awk -v a="$counts_ok" -v t="$(figure run_t_meas count_ok)" 'BEGIN{print (a == 1 && t == 1) ? 1 : 0}')
-  balance=$(awk -v low="$1" -v p_low="$(figure "run_b$1" period_ps)" -v p_high="$(figure "run_b$2" period_ps)" \
-    -v target="$(awk "BEGIN{print 1e4 / $n}")" 'BEGIN {
-      if (p_low <= p_high) exit 1
-      printf "%.2f", low + (p_low - target) / (p_low - p_high) }') \
-    || { echo "loop: the ring's period does not fall from code $1 to $2 at $corner" >&2; exit 1; }
-  echo "free_running_balance_code = $balance"
-  echo "toggle_offset_codes = $(awk -v mean="$(figure run_t_meas code_mean)" -v balance="$balance" \
-    'BEGIN{d = mean - balance; printf "%.2f", d < 0 ? -d : d}')"
-else
-  echo "loop: no code reading late next to one reading early near $code at $corner, so the toggle is not found" >&2
-fi
+# ZERO IN THE IP
+# Run A's settled error before the step, taken back to zero detuning along
+# the injection's transfer.
+report run_a
+calc zero_ip zero_ip run=run_a_meas.log asked_ps="$start_error_ps" balance="$balance" lsb_ps="$lsb_ps" \
+  beta_late="$beta_late" beta_early="$beta_early"
 
 # SETTLING RUN
-# The model, fitted to this corner's block runs, takes the loop from the preset
-# codes and run A's starting error to lock, then through the same reference
-# step. Its ring is the ring bench's table, so it starts at the preset code
-# without the free run's offset.
-initial=$(figure "${run_a}_meas" initial_error_ps)
-if ! "$model" --warm "$band" "$model_code" "$initial" model.params > settle.log 2> settle_error.log; then
+# The model, fitted to this corner's block runs, takes the loop from run A's
+# code less the IP's offset from the table and its starting error to lock, then
+# through the same reference step.
+model_code=$(printf '%.0f' "$(figure balance ip_offset_codes)")
+model_code=$((low_code - model_code))
+if ! "$model" --warm "$band" "$model_code" "$(figure run_a_meas initial_error_ps)" model.params > settle.log 2> settle_error.log; then
   echo "loop: the model's settling run failed at $corner" >&2
   cat settle_error.log >&2
   exit 1
 fi
 sed 's/^/settle_run_/' settle.log | grep -v '_step_response_'
-
-# LOCK
-# Locked when the settling run locks and holds, the transistor cycles count
-# exactly N in every judged cycle, run A's aimed start error is at least halved
-# and the step pulled back, and the tracking pair reads late on its lower code
-# and early on its upper one.
-aimed=1
-aim_missed && aimed=0
-echo "run_a_aimed = $aimed"
-locked=$(awk -v settle="$(figure settle settle_locked)" -v initial="$initial" -v aimed="$aimed" \
-  -v settled="$(figure "${run_a}_meas" worst_error_ps)" -v step0="$(figure "${run_a}_meas" step_error_ps_0)" \
-  -v step2="$(figure "${run_a}_meas" step_error_ps_2)" -v count_a="$(figure "${run_a}_meas" count_ok)" \
-  -v counts_ok="$counts_ok" 'BEGIN {
-    abs_i = initial < 0 ? -initial : initial; abs_s = settled < 0 ? -settled : settled
-    pulled = aimed == 1 && abs_s < abs_i / 2
-    stepped = step0 < -30 && step2 > step0 / 2
-    print (settle == 1 && count_a == 1 && counts_ok == 1 && pulled && stepped) ? 1 : 0 }')
-echo "locked = $locked"
-
-# MODEL AGAINST TRANSISTORS
-# The largest difference between the two step responses over the transistor
-# cycles after the step, in percent of the step. Both are taken against the
-# settled error before the step, so the step is compared only once run A's
-# error has settled.
-spread=$(figure "${run_a}_meas" worst_error_ps)
-if awk -v spread="$spread" -v limit="$settled_ps" 'BEGIN{exit !((spread < 0 ? -spread : spread) <= limit)}'; then
-  step_error=$(for ((k = 0; k < 3; k++)); do
-    echo "$(figure "${run_a}_meas" "step_error_ps_$k") $(figure settle "step_response_ps_$k")"
-  done | awk -v step="$step_ps" 'NF == 2 {d = $1 - $2; d = d < 0 ? -d : d; if (d > worst) worst = d; count++}
-    END {if (count != 3) exit 1; printf "%.1f", worst / step * 100}') \
-    || { echo "loop: a step response is missing at $corner" >&2; exit 1; }
-  echo "step_error_pct = $step_error"
-else
-  echo "loop: run A's error before the step spreads $spread ps, more than $settled_ps ps, so the step is not compared at $corner" >&2
-fi
+calc step step run=run_a_meas.log model=settle.log step_ps="$step_ps" settled_ps="$settled_ps"
 
 # SUPPLY STEP IN THE MODEL
 # The transistor runs that it is checked against run in make supply.
 echo "model_supply_move_ps = $(figure model supply_step_early_ps)"
 echo "model_supply_settled_ps = $(figure model supply_step_move_ps)"
 
-# DETERMINISTIC JITTER WITH THE DETECTOR'S MISMATCH
-# An offset of the detector's zero moves the tracking zero, so the ring is left
-# detuned by beta times that offset each reference cycle.
-dj_detector=$(awk "BEGIN{printf \"%.2f\", $beta * $worst_deviation}")
-echo "beta = $beta"
-echo "dj_detector_pp_ps = $dj_detector"
-if [ -n "$pair" ]; then
-  changes=$(figure run_t_meas code_changes)
-  if [ "$changes" -ge 2 ]; then
-    dj_toggle=$(figure run_t_meas dj_loop_pp_ps)
-    echo "dj_toggle_pp_ps = $dj_toggle"
-    echo "dj_pp_ps = $(awk "BEGIN{printf \"%.2f\", $dj_toggle + $dj_detector}")"
-  else
-    echo "loop: tracking changed the code $changes times in run T's window at $corner, so its jitter is not judged" >&2
-  fi
-fi
-echo "power_mw = $(figure "${run_a}_meas" power_mw)"
+# DETERMINISTIC JITTER
+# The worse toggle of runs L and K, plus the detuning that the detector's
+# worst offset leaves, from the zero's moves in the term runs. The detector
+# bench's offset times beta, the figure this term replaces, is printed beside it.
+report run_k
+for side in "" _late _early; do
+  echo "offset_ps = $(figure zero_term "term_offset_ps$side")" > "zero_term$side.values.log"
+done
+calc term term zero=zero_term.values.log late=zero_term_late.values.log early=zero_term_early.values.log \
+  beta_late="$beta_late" beta_early="$beta_early"
+echo "dj_detector_beta_ps = $(awk -v late="$beta_late" -v early="$beta_early" -v worst="$worst" \
+  'BEGIN{printf "%.2f", (late > early ? late : early) * worst}')"
+calc jitter jitter long=run_l_meas.log carry=run_k_meas.log term_ps="$(figure term detector_term_ps)"
 part_time finish
 bench_time
