@@ -79,3 +79,15 @@ crossings: all
 	> build/crossings/ff_1v71_125.log 2>&1 & b=$$!; \
 	wait $$a; x=$$?; wait $$b; y=$$?; \
 	grep -h -E '^row ' build/crossings/*.log; test $$x -eq 0 && test $$y -eq 0
+
+# The loop bench at the typical corner on a copy of the project whose detector
+# inputs are swapped, outside CI: it must print locked = 0. Figures in
+# build/polarity/.
+polarity:
+	rm -rf build/polarity
+	mkdir -p build/polarity/project
+	git ls-files | rsync -a --files-from=- . build/polarity/project
+	cd build/polarity/project && patch -p1 < tests/faults/detector_inputs_swapped.patch && $(MAKE) all
+	cd build/polarity/project && signoff sim signoff/merilo.toml loop --corner tt --out ../run > ../loop.log 2>&1
+	grep -h -E '^(locked|lock_cycle|run_l_(lock_held|count_ok|toggle_ok|code_low|code_high)) = ' build/polarity/run/spec/loop/tt/command.log
+	grep -q '^locked = 0$$' build/polarity/run/spec/loop/tt/command.log
