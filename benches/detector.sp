@@ -3,6 +3,7 @@ phase_detector offset bench
 .param tau=0
 .param start=2n
 .param retime=1.5n
+.param skew_v=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -32,7 +33,11 @@ cretclk retclk vss 20f $ logic clock pins and bridge
 vinp inp 0 pulse({vdd} 0.5 {start+tau-75p} 150p 150p 350p 1n)
 vinn inn 0 pulse(0.5 {vdd} {start+tau-75p} 150p 150p 350p 1n)
 
-xdut clk inp inn retclk late vdd vss phase_detector
+* INPUT SKEW
+* vskew shifts the inp pin off its ramp to move the detector's offset as a
+* mismatch seed would, for the loop's detector term.
+vskew inp_pin inp {skew_v}
+xdut clk inp_pin inn retclk late vdd vss phase_detector
 clate late vss 10f $ d_cosim adc bridge
 
 .control
