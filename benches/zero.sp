@@ -70,13 +70,17 @@ rs15 s15_src s15 1k
 * Every run starts with vgnd at the level it settles to at this band and code,
 * so the ring runs at its final frequency within three periods instead of 15 ns.
 .param vgnd_start=0.6
+.param skew_v=0
 .ic v(ph0)=0.3 v(xring.vgnd)={vgnd_start}
 
 * BLOCKS AS IN THE IP
 xpulse ref_in inj_en b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
 xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
 xring gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss ring_osc
-xpd pd_clk ph2 ph0 refclk late vdd vss phase_detector
+* vskew moves the detector's offset as a mismatch seed would, for the loop's
+* detector term.
+vskew ph2_pin ph2 {skew_v}
+xpd pd_clk ph2_pin ph0 refclk late vdd vss phase_detector
 xout q0 clk_out vdd vss output_buffer
 cspine clk_out vss 0.5p
 xwires gate vcas itune ph0 ph2 q0 q1 pd_clk refclk divclk late inj_en b0 b1 b2 d0 d1 d2 d3
@@ -91,6 +95,16 @@ rdivclk divclk vss 1meg
 .control
 set num_threads=1
 option method=trap
+* TERM MODE (a copy sets N and the two skews for the loop's detector term)
+let term_n = 0
+let term_late_v = 0
+let term_early_v = 0
+set n_list = ( 8 12 )
+set end_list = ( 0 1 )
+if term_n gt 0
+  set n_list = ( $&term_n )
+  set end_list = ( 0 )
+end
 let supply = @vdd[dc]
 let half = supply/2
 save v(q0) v(ph0) v(ph2) v(gate) v(xring.vgnd) v(pd_clk) v(xpd.late_b) v(xpd.early_b)
@@ -110,7 +124,7 @@ let fast_bits = vector(2)
 let slow_bits = vector(2)
 let band_runs = 0
 let target_index = 0
-foreach n_ratio 8 12
+foreach n_ratio $n_list
   let target_ghz = $n_ratio/10
   foreach code_end 0 255
     let bits_low = 0
@@ -213,14 +227,15 @@ let polarity_ok = 1
 let polarity_cases = 0
 
 * CASES
-* N = 8 and 12, each on the fastest and the slowest band that holds it
+* N = 8 and 12, each on the fastest and the slowest band that holds it. In
+* term mode only N = term_n runs, on its fastest band.
 let offset_worst = 0
 let injection_bias = 0
 let detector_bias = 0
 let total_runs = band_runs
 let target_index = 0
-foreach n_ratio 8 12
-  foreach slow_end 0 1
+foreach n_ratio $n_list
+  foreach slow_end $end_list
     set band_end = fast
     let bits_pick = fast_bits[$&target_index]
     if $slow_end eq 1
@@ -360,9 +375,9 @@ foreach n_ratio 8 12
 * Every run also gives the sense amplifier's split, early_b minus late_b as
 * their sum falls through 1.5 vdd, which is positive for a late ring.
     let split_level = 1.5*supply
-    let tried_phase = vector(16)*0
-    let tried_moved = vector(16)*0
-    let tried_split = vector(16)*0
+    let tried_phase = vector(40)*0
+    let tried_moved = vector(40)*0
+    let tried_split = vector(40)*0
     let runs = 0
     let next_phase = guess_injection + injection_bias
     let injection_done = 0
@@ -434,7 +449,7 @@ foreach n_ratio 8 12
 * only if exactly one of them fell and the latch holds that side.
 * These runs go ahead of the detector zero's, because the next case's secant
 * runs keep the last reference edge.
-    if $slow_end eq 0
+    if ($slow_end eq 0) and (term_n eq 0)
       foreach ring_late 1 0
         set ring_side = early
         if $ring_late eq 1
@@ -519,94 +534,129 @@ foreach n_ratio 8 12
 * DETECTOR ZERO
 * The split saturates a few ps from the zero, so it is interpolated only
 * once both ends of the bracket are within 0.1 V of balance.
-    let phase_below = -1e9
-    let phase_above = 1e9
-    let value_below = 0
-    let value_above = 0
-    let stride = 8
-    let next_phase = guess_detector + detector_bias
-    let i = 0
-    while i lt runs
-      if (tried_split[$&i] lt 0) and (tried_phase[$&i] gt phase_below)
-        let phase_below = tried_phase[$&i]
-        let value_below = tried_split[$&i]
-      end
-      if (tried_split[$&i] ge 0) and (tried_phase[$&i] lt phase_above)
-        let phase_above = tried_phase[$&i]
-        let value_above = tried_split[$&i]
-      end
-      let i = i + 1
+* In term mode the zero is found again with each skew on the detector's pin.
+* The injection runs' splits hold at zero skew only, so a skewed search
+* starts afresh from the nominal zero with its own bracket and 12 runs.
+    set skew_list = ( 0 )
+    if term_n gt 0
+      set skew_list = ( 0 1 2 )
     end
-    let balanced = 0
-    while (phase_above - phase_below gt 1) and (runs lt 16) and (balanced eq 0)
-      if (phase_below gt -1e8) and (phase_above lt 1e8)
-        let next_phase = (phase_below + phase_above)/2
-        if (abs(value_below) lt 0.1) and (abs(value_above) lt 0.1)
-          let next_phase = phase_below - value_below*(phase_above - phase_below)/(value_above - value_below)
-          if (next_phase - phase_below lt 0.25) or (phase_above - next_phase lt 0.25)
-            let next_phase = (phase_below + phase_above)/2
+    foreach skew_pick $skew_list
+      let skew_now = 0
+      if $skew_pick eq 1
+        let skew_now = term_late_v
+      end
+      if $skew_pick eq 2
+        let skew_now = term_early_v
+      end
+      alterparam skew_v = $&skew_now
+      let phase_below = -1e9
+      let phase_above = 1e9
+      let value_below = 0
+      let value_above = 0
+      let stride = 8
+      if $skew_pick eq 0
+        let run_limit = 16
+        let next_phase = guess_detector + detector_bias
+        let i = 0
+        while i lt runs
+          if (tried_split[$&i] lt 0) and (tried_phase[$&i] gt phase_below)
+            let phase_below = tried_phase[$&i]
+            let value_below = tried_split[$&i]
           end
+          if (tried_split[$&i] ge 0) and (tried_phase[$&i] lt phase_above)
+            let phase_above = tried_phase[$&i]
+            let value_above = tried_split[$&i]
+          end
+          let i = i + 1
         end
       else
-        if phase_above lt 1e8
-          let next_phase = phase_above - stride
-          let stride = 2*stride
+        let run_limit = runs + 12
+        let next_phase = zero_nominal
+      end
+      let balanced = 0
+      while (phase_above - phase_below gt 1) and (runs lt run_limit) and (balanced eq 0)
+        if (phase_below gt -1e8) and (phase_above lt 1e8)
+          let next_phase = (phase_below + phase_above)/2
+          if (abs(value_below) lt 0.1) and (abs(value_above) lt 0.1)
+            let next_phase = phase_below - value_below*(phase_above - phase_below)/(value_above - value_below)
+            if (next_phase - phase_below lt 0.25) or (phase_above - next_phase lt 0.25)
+              let next_phase = (phase_below + phase_above)/2
+            end
+          end
+        else
+          if phase_above lt 1e8
+            let next_phase = phase_above - stride
+            let stride = 2*stride
+          end
+          if phase_below gt -1e8
+            let next_phase = phase_below + stride
+            let stride = 2*stride
+          end
         end
-        if phase_below gt -1e8
-          let next_phase = phase_below + stride
-          let stride = 2*stride
+        let edge = free[0] - next_phase - base_ps
+        let edge_ps = base_ps + edge - period_ps*floor(edge/period_ps)
+        let edge_ps = floor(edge_ps*10 + 0.5)/10
+        alterparam ref_ps = $&edge_ps
+        reset
+        let stop_at = (edge_ps + 1500)*1e-12
+        let clock_at = (edge_ps - 100)*1e-12
+        tran 5p $&stop_at 0 10p
+        let split_sum = v(xpd.late_b) + v(xpd.early_b)
+        let split_difference = v(xpd.early_b) - v(xpd.late_b)
+        meas tran split_time when split_sum=$&split_level fall=1 td=$&clock_at
+        meas tran split_value find split_difference at=split_time
+        set run_plot = $curplot
+        setplot const
+        let split_now = -1e9
+        let split_now = {$run_plot}.split_value
+        destroy all
+        if split_now lt -1e8
+          echo "zero: no split at N = $n_ratio, $band_end band"
+          quit 1
+        end
+        let lead = free[0] - edge_ps - guess_injection + period_ps/2
+        let tried_phase[$&runs] = guess_injection + lead - period_ps*floor(lead/period_ps) - period_ps/2
+        let tried_split[$&runs] = split_now
+        let runs = runs + 1
+        let last = runs - 1
+        if abs(tried_split[$&last]) lt 0.005
+          let balanced = 1
+          let zero_balanced = tried_phase[$&last]
+        end
+        if (tried_split[$&last] lt 0) and (tried_phase[$&last] gt phase_below)
+          let phase_below = tried_phase[$&last]
+          let value_below = tried_split[$&last]
+        end
+        if (tried_split[$&last] ge 0) and (tried_phase[$&last] lt phase_above)
+          let phase_above = tried_phase[$&last]
+          let value_above = tried_split[$&last]
         end
       end
-      let edge = free[0] - next_phase - base_ps
-      let edge_ps = base_ps + edge - period_ps*floor(edge/period_ps)
-      let edge_ps = floor(edge_ps*10 + 0.5)/10
-      alterparam ref_ps = $&edge_ps
-      reset
-      let stop_at = (edge_ps + 1500)*1e-12
-      let clock_at = (edge_ps - 100)*1e-12
-      tran 5p $&stop_at 0 10p
-      let split_sum = v(xpd.late_b) + v(xpd.early_b)
-      let split_difference = v(xpd.early_b) - v(xpd.late_b)
-      meas tran split_time when split_sum=$&split_level fall=1 td=$&clock_at
-      meas tran split_value find split_difference at=split_time
-      set run_plot = $curplot
-      setplot const
-      let split_now = -1e9
-      let split_now = {$run_plot}.split_value
-      destroy all
-      if split_now lt -1e8
-        echo "zero: no split at N = $n_ratio, $band_end band"
+      if (phase_above - phase_below gt 1) and (balanced eq 0)
+        echo "zero: the detector zero is not bracketed within 1 ps at N = $n_ratio, $band_end band, skew $&skew_now V"
         quit 1
       end
-      let lead = free[0] - edge_ps - guess_injection + period_ps/2
-      let tried_phase[$&runs] = guess_injection + lead - period_ps*floor(lead/period_ps) - period_ps/2
-      let tried_split[$&runs] = split_now
-      let runs = runs + 1
-      let last = runs - 1
-      if abs(tried_split[$&last]) lt 0.005
-        let balanced = 1
-        let zero_balanced = tried_phase[$&last]
+      let zero_detector = (phase_below + phase_above)/2
+      if (abs(value_below) lt 0.1) and (abs(value_above) lt 0.1)
+        let zero_detector = phase_below - value_below*(phase_above - phase_below)/(value_above - value_below)
       end
-      if (tried_split[$&last] lt 0) and (tried_phase[$&last] gt phase_below)
-        let phase_below = tried_phase[$&last]
-        let value_below = tried_split[$&last]
+      if balanced eq 1
+        let zero_detector = zero_balanced
       end
-      if (tried_split[$&last] ge 0) and (tried_phase[$&last] lt phase_above)
-        let phase_above = tried_phase[$&last]
-        let value_above = tried_split[$&last]
+      if $skew_pick eq 0
+        let zero_nominal = zero_detector
+        let term_offset_nominal = zero_detector - zero_injection
+      end
+      if $skew_pick eq 1
+        let term_offset_late = zero_detector - zero_injection
+      end
+      if $skew_pick eq 2
+        let term_offset_early = zero_detector - zero_injection
       end
     end
-    if (phase_above - phase_below gt 1) and (balanced eq 0)
-      echo "zero: the detector zero is not bracketed within 1 ps at N = $n_ratio, $band_end band"
-      quit 1
-    end
-    let zero_detector = (phase_below + phase_above)/2
-    if (abs(value_below) lt 0.1) and (abs(value_above) lt 0.1)
-      let zero_detector = phase_below - value_below*(phase_above - phase_below)/(value_above - value_below)
-    end
-    if balanced eq 1
-      let zero_detector = zero_balanced
-    end
+    alterparam skew_v = 0
+    let zero_detector = zero_nominal
     let injection_bias = zero_injection - guess_injection
     let detector_bias = zero_detector - guess_detector
     let total_runs = total_runs + runs
@@ -621,19 +671,30 @@ foreach n_ratio 8 12
     echo "injection_lead_ps_n{$n_ratio}_$band_end = $&zero_injection"
     echo "detector_lead_ps_n{$n_ratio}_$band_end = $&zero_detector"
     echo "offset_ps_n{$n_ratio}_$band_end = $&offset_now"
+    if term_n gt 0
+      echo "term_band = $&band"
+      echo "term_code = $&code_best"
+      echo "term_offset_ps = $&term_offset_nominal"
+      echo "term_offset_ps_late = $&term_offset_late"
+      echo "term_offset_ps_early = $&term_offset_early"
+    end
     if abs(offset_now) gt offset_worst
       let offset_worst = abs(offset_now)
     end
   end
   let target_index = target_index + 1
 end
-echo "runs = $&total_runs"
-echo "offset_ps = $&offset_worst"
-* A wrong reading fails polarity_ok whatever the other runs gave.
-if (polarity_cases eq 4) or (polarity_ok eq 0)
-  echo "polarity_ok = $&polarity_ok"
+if term_n gt 0
+  echo "term_runs = $&total_runs"
 else
-  echo "zero: late read in $&polarity_cases of 4 polarity runs, so no polarity_ok"
+  echo "runs = $&total_runs"
+  echo "offset_ps = $&offset_worst"
+* A wrong reading fails polarity_ok whatever the other runs gave.
+  if (polarity_cases eq 4) or (polarity_ok eq 0)
+    echo "polarity_ok = $&polarity_ok"
+  else
+    echo "zero: late read in $&polarity_cases of 4 polarity runs, so no polarity_ok"
+  end
 end
 .endc
 
