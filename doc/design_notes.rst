@@ -1976,3 +1976,155 @@ CPU time over the budget
    the start-up fault is judged on a typical-corner copy of the cold-start row. The clean-clone
    run of 5040521, with the last of these, took 34.0 minutes and 238 CPU minutes. The rest
    waits for the loop bench's rewrite, whose long closed loop replaces runs B and run T.
+
+Fourth round: the detector's offset as the ring drives it
+---------------------------------------------------------
+
+The loop's detector term is now measured on the zero bench, which drives the detector from
+the extracted ring, the switch and the IP's loads and wires. Both the detector and the zero
+bench carry a dc source ``vskew`` (``.param skew_v``) in series with the detector's first
+input (``inp`` on the detector bench, ``ph2`` on the zero bench), which moves the detector's
+offset as a mismatch seed would. The loop bench finds the source that reproduces each worst
+seed from two detector-bench runs, then runs a copy of the zero deck in term mode.
+
+Term mode is set by three lines at the top of the zero deck's control block (``term_n``,
+``term_late_v`` and ``term_early_v``). With ``term_n`` at 0 the deck runs as before. Otherwise
+only N = ``term_n`` runs, on its fastest band, with no polarity runs, and after the injection
+zero the detector zero is found at zero skew and again at each of the two skews. The split
+values of the injection runs hold at zero skew only, so each skewed search starts from the
+nominal detector zero with its own bracket and at most 12 runs. The deck prints
+``term_band``, ``term_code``, ``term_offset_ps``, ``term_offset_ps_late``,
+``term_offset_ps_early`` and ``term_runs``.
+
+With ``skew_v`` at 0 the detector bench prints the same figures to the last digit at tt
+(``offset_ps = 34.284``). The zero deck at tt moves by at most 0.006 ps (``offset_ps`` 12.5672
+before, 12.5653 after, ``offset_ps_n8_slow`` 10.5881 and 10.5934), and ``polarity_ok`` and
+the run count are unchanged. The extra node changes the solver's rounding, and the searches
+stop at a 1 ps bracket and 0.3 ps steps, well above it.
+
+Detector bench against the skew
+   Nominal detector (schematic, no mismatch), scratch copies of the deck that ``signoff sim
+   signoff/merilo.toml detector --samples 0`` writes, one run for each value.
+
+   .. list-table:: Detector-bench offset (ps) against skew_v
+      :header-rows: 1
+
+      * - skew_v (mV)
+        - tt
+        - ss_hot
+      * - -100
+        - 43.47
+        - 59.30
+      * - -50
+        - 38.98
+        - 54.27
+      * - -20
+        - 36.24
+        - 51.29
+      * - -10
+        - 35.26
+        - 50.33
+      * - 0
+        - 34.28
+        - 49.38
+      * - +10
+        - 33.52
+        - 48.39
+      * - +20
+        - 32.52
+        - 47.24
+      * - +50
+        - 29.78
+        - 44.27
+      * - +70
+        -
+        - 42.30
+      * - +80
+        -
+        - 48.20
+      * - +100
+        - 25.29
+        - 46.24
+
+   The offset is linear in the skew. A straight line fits -0.0912 ps/mV at tt and
+   -0.1000 ps/mV at ss_hot (from -100 to +70 mV), and no point lies more than 0.09 ps off it,
+   which is within the bisection's 0.2 ps step. So 5 ps of detector-bench offset takes 54.8 mV
+   at tt and 50.0 mV at ss_hot, and a late offset takes a negative source.
+
+Bench offset jumps at ss_hot above +70 mV
+   *Symptom:* at ss_hot the detector bench read 42.30 ps at +70 mV and 48.20 ps at +80 mV,
+   6.9 ps above the line, and stayed about that far above it up to +110 mV.
+   *Cause:* not traced. The step is the size that the pending list gives for the bench's
+   latch starting in the wrong state, and the operating point is the same on both sides of
+   it.
+   *Fix:* none here. The sources below come from the straight line, and a loop bench that
+   reads the gain from two runs must keep them below +70 mV at ss_hot.
+
+Zero's move in the loop
+   Term mode at N = 10 with the sources for ±5 and ±10 ps of detector-bench offset, and at tt
+   also ±2.5 and ±7.5 ps. The runs are scratch copies of the deck that ``signoff sim
+   signoff/merilo.toml zero`` writes, with the ring extracted from its layout and the other
+   blocks as schematics. tt runs on band 6 at code 44 and ss_hot on band 7 at code 41, and
+   the nominal detector zero sits -7.31 ps (tt) and -3.51 ps (ss_hot) from the injection zero.
+   A move is the skewed zero less the nominal one. The skewed searches end on a 1 ps bracket,
+   so every move is good to about 0.5 ps.
+
+   .. list-table:: Move of the detector zero (ps) against the detector-bench offset
+      :header-rows: 1
+
+      * - Detector-bench offset (ps)
+        - tt source (mV)
+        - tt move (ps)
+        - ss_hot source (mV)
+        - ss_hot move (ps)
+      * - +10
+        - -109.7
+        - +17.0
+        - -100.0
+        - +15.4
+      * - +7.5
+        - -82.3
+        - +13.3
+        -
+        -
+      * - +5
+        - -54.9
+        - +9.3
+        - -50.0
+        - +8.0
+      * - +2.5
+        - -27.4
+        - +4.9
+        -
+        -
+      * - -2.5
+        - +27.4
+        - -6.0
+        -
+        -
+      * - -5
+        - +54.9
+        - -13.2
+        - +50.0
+        - -9.3
+      * - -7.5
+        - +82.3
+        - -21.8
+        -
+        -
+      * - -10
+        - +109.7
+        - -32.6
+        - +100.0
+        - -21.0
+
+   The zero moves 1.7 to 2.0 ps for each ps of bench offset on the late side, at both
+   corners. On the early side it moves 2.4 to 3.3 ps a ps at tt, rising with the offset,
+   and 1.9 to 2.1 at ss_hot. The detector's gain in the loop is therefore well above β,
+   larger for an early offset than a late one, and not linear at tt, so the term must be
+   taken from the zero's move at each worst seed's own source and not scaled from one of
+   them.
+
+A term-mode run takes 24 to 30 transient runs and 69 to 82 CPU seconds on this host (tt
+79 s and ss_hot 74 s at ±10 ps). The standard zero deck took 167 s at tt and 141 s at ss_hot,
+as before, and the detector deck about 5 s.
