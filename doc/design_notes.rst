@@ -2054,10 +2054,10 @@ Detector bench against the skew
 Bench offset jumps at ss_hot above +70 mV
    *Symptom:* at ss_hot the detector bench read 42.30 ps at +70 mV and 48.20 ps at +80 mV,
    6.9 ps above the line, and stayed about that far above it up to +110 mV.
-   *Cause:* not traced. The step is the size that the pending list gives for the bench's
-   latch starting in the wrong state, and the operating point is the same on both sides of
-   it.
-   *Fix:* none here. The sources below come from the straight line, and a loop bench that
+   *Cause:* the bench's start. The operating point holds the latch's decision at 1.71 V up
+   to +70 mV and near 0 V from +80 mV, so from there every run starts in the wrong state,
+   as the pending list already records for the high mismatch seeds at ss_hot.
+   *Fix:* none here, since the bench's start is outside this change. The sources below come from the straight line, and a loop bench that
    reads the gain from two runs must keep them below +70 mV at ss_hot.
 
 Zero's move in the loop
