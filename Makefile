@@ -88,6 +88,6 @@ polarity:
 	mkdir -p build/polarity/project
 	git ls-files | rsync -a --files-from=- . build/polarity/project
 	cd build/polarity/project && patch -p1 < tests/faults/detector_inputs_swapped.patch && $(MAKE) all
-	cd build/polarity/project && signoff sim signoff/merilo.toml loop --corner tt --out ../run > ../loop.log 2>&1
+	-cd build/polarity/project && signoff sim signoff/merilo.toml loop --corner tt --out ../run > ../loop.log 2>&1
 	grep -h -E '^(locked|lock_cycle|run_l_(lock_held|count_ok|toggle_ok|code_low|code_high)) = ' build/polarity/run/spec/loop/tt/command.log
 	grep -q '^locked = 0$$' build/polarity/run/spec/loop/tt/command.log

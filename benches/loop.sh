@@ -539,7 +539,8 @@ fi
 # its 19 cycles, and the reference steps 50 ps late at edge 15 for the model's
 # comparison; edges 11 to 13 are its settled window. Run K toggles across the
 # 127/128 carry: it starts on 127 one decision short of 128, and stretches the
-# reference to the period that puts the ring's balance halfway between them.
+# reference so that the toggle, which run L finds off the ring's balance by the
+# detector's zero, sits halfway between them.
 long_cycles=100
 long_code=$((low_code - 2))
 run_a_cycles=19
@@ -561,8 +562,8 @@ a_job() {
   measure run_a 3 "$run_a_step"
 }
 
-carry_job() {
-  transistor_run run_k "$carry_code" "$carry_cycles" 0 0 "" 15 "$n*period_ps*exp(-0.5*$carry_lsb_ps/1e4)"
+carry_job() {  # toggle offset of run L in codes
+  transistor_run run_k "$carry_code" "$carry_cycles" 0 0 "" 15 "$n*period_ps*exp(-(0.5 - ($1))*$carry_lsb_ps/1e4)"
   measure run_k "$carry_window" 0
 }
 
@@ -574,20 +575,19 @@ calc skew skew plus=detector_skew_plus.log minus=detector_skew_minus.log nominal
   volts="$skew_probe_v" late_ps="$(figure worst detector_late_deviation_ps)" early_ps="$(figure worst detector_early_deviation_ps)"
 term_job() {
   local line
-  for line in '^let term_n = 0$' '^let term_late_v = 0$' '^let term_early_v = 0$'; do
+  for line in '^let term_n = 0$' '^let term_band = -1$' '^let term_late_v = 0$' '^let term_early_v = 0$'; do
     grep -q "$line" "$root/benches/zero.sp" || { echo "loop: the zero deck has no line $line" >&2; exit 1; }
   done
-  sed -e "s/^let term_n = 0$/let term_n = $n/" -e "s/^let term_late_v = 0$/let term_late_v = $(figure skew skew_late_v)/" \
+  sed -e "s/^let term_n = 0$/let term_n = $n/" -e "s/^let term_band = -1$/let term_band = $band/" \
+    -e "s/^let term_late_v = 0$/let term_late_v = $(figure skew skew_late_v)/" \
     -e "s/^let term_early_v = 0$/let term_early_v = $(figure skew skew_early_v)/" "$root/benches/zero.sp" > zero_term.deck
   run_deck zero_term "$run/zero_term.deck"
 }
 
 spawn run_l long_job
 spawn run_a a_job
-spawn run_k carry_job
 spawn zero_term term_job
 join
-part_time transistors
 
 # LOCK
 # Locked when the flag rises and holds, every cycle after it counts exactly N
@@ -598,6 +598,17 @@ echo "locked = $(figure run_l_meas locked)"
 echo "lock_cycle = $(figure run_l_meas lock_cycle)"
 echo "power_mw = $(figure run_l_meas power_mw)"
 calc toggle toggle balance="$balance" code_mean="$(figure run_l_meas code_mean)"
+
+# Without a lock run K has no toggle to place, so it and the jitter are left out.
+carry=0
+if [ "$(figure run_l_meas locked)" = 1 ]; then
+  spawn run_k carry_job "$(figure toggle toggle_offset_signed_codes)"
+  join
+  carry=1
+else
+  echo "loop: run L did not lock at $corner, so run K and the jitter figure are left out" >&2
+fi
+part_time transistors
 
 # ZERO IN THE IP
 # Run A's settled error before the step, taken back to zero detuning along
@@ -629,7 +640,6 @@ echo "model_supply_settled_ps = $(figure model supply_step_move_ps)"
 # The worse toggle of runs L and K, plus the detuning that the detector's
 # worst offset leaves, from the zero's moves in the term runs. The detector
 # bench's offset times beta, the figure this term replaces, is printed beside it.
-report run_k
 for side in "" _late _early; do
   echo "offset_ps = $(figure zero_term "term_offset_ps$side")" > "zero_term$side.values.log"
 done
@@ -637,6 +647,9 @@ calc term term zero=zero_term.values.log late=zero_term_late.values.log early=ze
   beta_late="$beta_late" beta_early="$beta_early"
 echo "dj_detector_beta_ps = $(awk -v late="$beta_late" -v early="$beta_early" -v worst="$worst" \
   'BEGIN{printf "%.2f", (late > early ? late : early) * worst}')"
-calc jitter jitter long=run_l_meas.log carry=run_k_meas.log term_ps="$(figure term detector_term_ps)"
+if [ "$carry" = 1 ]; then
+  report run_k
+  calc jitter jitter long=run_l_meas.log carry=run_k_meas.log term_ps="$(figure term detector_term_ps)"
+fi
 part_time finish
 bench_time

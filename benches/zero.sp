@@ -99,11 +99,16 @@ option method=trap
 let term_n = 0
 let term_late_v = 0
 let term_early_v = 0
+let term_band = -1
 set n_list = ( 8 12 )
 set end_list = ( 0 1 )
+set band_search = 1
 if term_n gt 0
   set n_list = ( $&term_n )
   set end_list = ( 0 )
+end
+if term_band ge 0
+  set band_search = 0
 end
 let supply = @vdd[dc]
 let half = supply/2
@@ -124,7 +129,12 @@ let fast_bits = vector(2)
 let slow_bits = vector(2)
 let band_runs = 0
 let target_index = 0
-foreach n_ratio $n_list
+if $band_search eq 0
+  set n_list_searched = ( )
+else
+  set n_list_searched = ( $n_list )
+end
+foreach n_ratio $n_list_searched
   let target_ghz = $n_ratio/10
   foreach code_end 0 255
     let bits_low = 0
@@ -228,7 +238,7 @@ let polarity_cases = 0
 
 * CASES
 * N = 8 and 12, each on the fastest and the slowest band that holds it. In
-* term mode only N = term_n runs, on its fastest band.
+* term mode only N = term_n runs, on its fastest band or on term_band.
 let offset_worst = 0
 let injection_bias = 0
 let detector_bias = 0
@@ -243,6 +253,9 @@ foreach n_ratio $n_list
       let bits_pick = slow_bits[$&target_index]
     end
     let target_ghz = $n_ratio/10
+    if term_band ge 0
+      let bits_pick = 7 - term_band
+    end
     alterparam band_bits = $&bits_pick
     let band = 7 - bits_pick
 
@@ -254,6 +267,10 @@ foreach n_ratio $n_list
     let code_high = 255
     let ghz_high = ghz_code255[$&bits_pick]
     let vgnd_high = vgnd_code255
+    if (ghz_low lt 0) and (ghz_high lt 0)
+      let ghz_low = target_ghz/1.15
+      let ghz_high = target_ghz*1.15
+    end
     if ghz_low lt 0
       let ghz_low = ghz_high/1.3
     end
