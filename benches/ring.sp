@@ -89,10 +89,9 @@ rtemperature temperature 0 1meg
 * after 5 ns.
 .ic v(ph0)=0 v(xring.vgnd)=0.5
 
-.tran 5p 19n 0 10p
-
 .control
 set num_threads=1
+option klu
 
 * SUPPLY AND TEMPERATURE
 op
@@ -108,11 +107,24 @@ destroy all
 * Band B has b = 7 - B, so band 7 has every capacitor off. A band's overlap
 * with the next faster one is taken once its top is known. A run that gives
 * no period is named, and the range figures are then not printed.
+* Each run stops 5.5 estimated periods after 5 ns, which covers the fifth q1
+* rise. A code's estimate is the slower code before it in the same band, and
+* code 0's is the band above scaled by the last band-to-band ratio (at least
+* 1.25). A run that still ends before its fifth rise is repeated to 19 ns, so
+* a point fails only where a 19 ns run would. Band 3, whose currents and
+* levels are printed, still runs to 19 ns and averages from 5 to 19 ns,
+* because its tail current is still settling there and four whole periods
+* read it 0.2% high.
 set overlap = 1e3
 set failed = 0
 set f_min = 1e3
 set f_max = 0
 set previous_low = 0
+let full_stop = 19e-9
+set period_estimate = 0
+set low_period = 0
+set band_ratio = 1.25
+save v(q1) v(ph0) v(xring.vgnd) i(vddr) i(vdd)
 foreach band 7 6 5 4 3 2 1 0
   let bits = 7 - $band
   let bit2 = floor(bits/4)
@@ -137,19 +149,58 @@ foreach band 7 6 5 4 3 2 1 0
       alter $source dc = $&level
       let segment = segment + 1
     end
-    run
+
+    * RUN LENGTH
+    if $code = 0
+      let estimate = $low_period*$band_ratio
+      set period_estimate = $&estimate
+    end
+    let run_stop = full_stop
+    if $period_estimate > 0
+      if $band ne 3
+        let run_stop = 5e-9 + 5.5*$period_estimate
+      end
+    end
+    if run_stop > full_stop
+      let run_stop = full_stop
+    end
+    tran 5p $&run_stop 0 10p
     let start = 0
     let stop = 0
     meas tran start when v(q1)=$half rise=1 td=5n
     meas tran stop when v(q1)=$half rise=5 td=5n
+    if stop le start
+      if run_stop < full_stop
+        destroy all
+        tran 5p 19n 0 10p
+        let start = 0
+        let stop = 0
+        meas tran start when v(q1)=$half rise=1 td=5n
+        meas tran stop when v(q1)=$half rise=5 td=5n
+      end
+    end
+
     if stop > start
       let freq = 4/(stop - start)/1e9
-      meas tran ring_current avg i(vddr) from=5n to=19n
-      let tail_ua = -ring_current*1e6
+      let period = (stop - start)/4
     else
       let freq = -1
+      let period = 0
       set failed = 1
       echo "ring: no oscillation at band $band (b = $&bit2$&bit1$&bit0), code $code, $supply V, $corner_temp C"
+    end
+    set period_estimate = $&period
+    if $code = 0
+      if $low_period > 0
+        if period > 0
+          let ratio = period/$low_period
+          if ratio < 1.25
+            let ratio = 1.25
+          end
+          set band_ratio = $&ratio
+        end
+      end
+      set low_period = $&period
     end
     if freq > 0
       if $code = 0
@@ -182,6 +233,8 @@ foreach band 7 6 5 4 3 2 1 0
     end
     if $band = 3
       if freq > 0
+        meas tran ring_current avg i(vddr) from=5n to=19n
+        let tail_ua = -ring_current*1e6
         echo "tail_ua_code$code = $&tail_ua"
       end
       if $code = 0
@@ -254,6 +307,8 @@ alter vs12 dc = 0
 alter vs13 dc = 0
 alter vs14 dc = 0
 alter vs15 dc = 0
+delete all
+save v(q1)
 let window_start = 60e-9
 let window_rises = 20
 let half_rises = window_rises/2
@@ -345,7 +400,6 @@ if $settle_failed = 0
   let settle_period = 1/($band3_mid*1e9)
   let late_start = 600e-9 - (settle_rises + 1)*settle_period
   let settle_stop = 600e-9 + 2*settle_period
-  save v(q1) v(temperature)
   tran 5p $&settle_stop 0 20p
   let settle_fit = vector(4)
   let window = 0
@@ -394,19 +448,40 @@ if $settle_failed = 0
     echo "drift_resolution_codes = $&drift_resolution_codes"
   end
   destroy all
-  delete all
 end
 
 * DRIFT OVER TEMPERATURE
 * The same band and code at both ends of the temperature range, at this
 * corner's process, supply and passives. The probe confirms the devices moved.
+* Each run stops as a band point does, from band 3's mid-code period with a
+* quarter's margin for the temperature, and is repeated to 19 ns if it ends
+* before its fifth q1 rise.
+delete all
+save v(q1) v(temperature)
+let temperature_stop = full_stop
+if $band3_mid > 0
+  let temperature_stop = 5e-9 + 5.5*1.25/($band3_mid*1e9)
+end
+if temperature_stop > full_stop
+  let temperature_stop = full_stop
+end
 foreach temperature -40 125
   option temp = $temperature
-  run
+  tran 5p $&temperature_stop 0 10p
   let start = 0
   let stop = 0
   meas tran start when v(q1)=$half rise=1 td=5n
   meas tran stop when v(q1)=$half rise=5 td=5n
+  if stop le start
+    if temperature_stop < full_stop
+      destroy all
+      tran 5p 19n 0 10p
+      let start = 0
+      let stop = 0
+      meas tran start when v(q1)=$half rise=1 td=5n
+      meas tran stop when v(q1)=$half rise=5 td=5n
+    end
+  end
   meas tran device_temp avg v(temperature) from=0 to=1n
   let freq = -1
   if stop > start
