@@ -83,6 +83,7 @@ cdiv div vss 10f $ d_cosim bridge input and a flop clock pin
 
 .control
 set num_threads=1
+option klu
 
 * SUPPLY LEVEL
 op
@@ -91,6 +92,7 @@ let half_op = supply_op/2
 set supply = $&supply_op
 set half = $&half_op
 destroy all
+save v(q1) v(div) vdiv#branch
 
 * FOUR RUNS
 * The fastest band at code 255 and the slowest band at code 0, each at N = 8
