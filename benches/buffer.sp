@@ -56,10 +56,12 @@ xrp q0 clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xbuffer q0 spine vdd_buffer vss output_buffer
 cspine spine vss 0.5p $ core clock spine
 
-.tran 1p 40n 0 2p
+* Every edge that a figure reads comes between 30 and 31.4 ns, at ss_hot too.
+.tran 1p 32n 0 2p
 
 .control
 set num_threads=1
+option klu
 run
 
 meas tran supply_v find v(vdd) at=0.5n
