@@ -85,6 +85,11 @@ cq1 q1 vss 10f $ divider clock gates
 cdet0 ph0 vss 3f $ detector input
 cdet2 ph2 vss 3f $ detector input
 
+* SOLVER
+* KLU is chosen by a card, because the control block's resets drop an option
+* set there.
+.option klu
+
 .control
 set num_threads=1
 option method=trap

@@ -88,6 +88,11 @@ xwires gate vcas itune ph0 ph2 q0 q1 pd_clk refclk divclk late inj_en b0 b1 b2 d
 cdivider q1 vss 10f
 rdivclk divclk vss 1meg
 
+* SOLVER
+* KLU is chosen by a card, because the control block's resets drop an option
+* set there.
+.option klu
+
 .control
 set num_threads=1
 option method=trap
