@@ -389,7 +389,8 @@ let settle_rises = 20
 let settle_half = settle_rises/2
 set settle_failed = $failed
 * The blocks and loop benches set ring_no_drift in their .spiceinit, because the
-* model reads no drift, and skip this run.
+* model reads no drift, and so does the ring cell's own configuration, because
+* the IP's ring bench prints the drift at every corner. They skip this run.
 if $?ring_no_drift
   set settle_failed = 1
 end

@@ -1976,3 +1976,126 @@ CPU time over the budget
    the start-up fault is judged on a typical-corner copy of the cold-start row. The clean-clone
    run of 5040521, with the last of these, took 34.0 minutes and 238 CPU minutes. The rest
    waits for the loop bench's rewrite, whose long closed loop replaces runs B and run T.
+
+Fourth round: cheaper block decks
+---------------------------------
+
+The block decks run many times in one CI run (the ring deck about twelve times), so we cut
+what their figures do not need. No circuit, stimulus or figure changed. The ring deck's band
+points stop once their fifth q1 rise after 5 ns is in, from an estimate of their period, and a
+point that ends short is rerun to the old 19 ns, so a point fails only where it failed before.
+Band 3 keeps its 19 ns runs because its currents are printed. The ring cell's own
+configuration skips the 600 ns settling run, which the IP's ring bench prints at every corner.
+The buffer deck stops at 32 ns, after the last edge that it reads (31.35 ns at ss_hot). Every
+deck now uses KLU, and the divider deck saves only the three vectors that it reads.
+
+``option klu`` dropped by ``reset``
+   *Symptom:* ``option klu`` in the control block sped up the ring deck by a fifth and did
+   nothing for the inject and zero decks.
+   *Cause:* ``reset`` parses the deck again and drops options and saves set in the control
+   block. Every run of those decks follows a ``reset``, so they still ran on the sparse
+   solver (the log names the solver of each run).
+   *Fix:* the inject, zero and code-step decks set ``.option klu`` as a card, which a reset
+   keeps. Saving only the vectors read, after each reset, gave no measurable gain there.
+
+Band 3 currents still settling at 19 ns
+   *Symptom:* averaged over four whole periods from 5 ns instead of 5 to 19 ns, the tail
+   current at band 3 read 0.19 % higher at code 0 and ``ring_power_mw`` 0.16 % higher
+   (1.08136 against 1.07968 mW at tt).
+   *Cause:* the tail and bias currents are still settling between 5 and 19 ns, so a shorter
+   window is not a whole-period copy of the old one.
+   *Fix:* band 3 runs to 19 ns and averages from 5 to 19 ns as before. The other 21 points
+   print frequencies only.
+
+The times below are user CPU seconds of one ngspice thread on this 8-core EPYC host, from
+scratch runs of the deck that signoff writes (extracted ring, schematic blocks), old and new
+decks in separate folders while the host was shared. The same deck varied by up to 12 %
+between runs, so the zero and code-step decks at tt were timed again as an old and new pair
+started together (first runs 153 against 162 s and 69 against 67 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Before (s)
+     - After (s)
+   * - ring, with the settling run
+     - tt
+     - 274
+     - 195
+   * - ring, with the settling run
+     - ss_hot
+     - 281
+     - 194
+   * - ring, with the settling run
+     - ff_cold
+     - 300
+     - 210
+   * - ring, settling run skipped
+     - tt
+     - 185
+     - 124
+   * - ring, settling run skipped
+     - ss, 1.71 V, -40 C
+     - 213
+     - 158
+   * - ring, settling run skipped
+     - ff, 1.71 V, 125 C
+     - 209
+     - 108
+   * - inject
+     - tt
+     - 224
+     - 206
+   * - inject
+     - ss_hot
+     - 230
+     - 208
+   * - zero
+     - tt
+     - 188
+     - 172
+   * - zero
+     - ss_hot
+     - 140
+     - 134
+   * - divider
+     - tt
+     - 238
+     - 191
+   * - divider
+     - ss_hot
+     - 220
+     - 184
+   * - buffer
+     - tt
+     - 50
+     - 37
+   * - buffer
+     - ss_hot
+     - 53
+     - 38
+   * - dac_step
+     - tt
+     - 83
+     - 77
+   * - dac_step
+     - ss_hot
+     - 71
+     - 67
+
+KLU moves a few figures in their last digits. At tt the ring deck gave ``f_cold_ghz`` 0.751674
+against 0.751664, ``drift_pct`` 3.43846 against 3.43983 and ``drift_codes`` 0.00193 against
+0.00177 (resolution 0.0094 against 0.0075), and two band frequencies moved by one in the
+sixth digit. At ss_hot four band frequencies and ``tail_ua_code255`` moved by one or two in
+the sixth digit, and ``drift_codes`` stayed at 0.00659. ff_cold moved nothing. At both
+crossings the range and overlap figures are unchanged, and ``supply_pct_per_v`` moved by
+0.00005 %/V at most, well inside its resolution (0.0021 to 0.0031 %/V at ff, 1.71 V, 125 C). The inject
+deck moved ``beta_early`` from 0.885115 to 0.885136 at tt and nothing at ss_hot. The zero deck
+moved ``offset_ps`` by 0.004 ps at most (12.7795 against 12.7751 ps at ss_hot, N = 8, fast
+band). The divider, buffer and code-step decks print the same figures as before.
+
+The settling run alone took 92.5 s at tt and 77.1 s at ss_hot on the sparse solver and 72.9
+and 65.3 s with KLU. A 20 ps print step instead of 5 ps gave the same figures and no gain,
+because the 20 ps maximum step already sets the time points, so the print step stays.
