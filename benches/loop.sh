@@ -212,9 +212,12 @@ fi
 # Run A starts 30 ps late at the code below the balance, which holds through
 # its 19 cycles, and the reference steps 50 ps late at edge 15 for the model's
 # comparison; edges 11 to 13 are its settled window. Run K toggles across the
-# 127/128 carry: it starts on 127 one decision short of 128, and stretches the
-# reference so that the toggle, which run L finds off the ring's balance by the
-# detector's zero, sits halfway between them.
+# 127/128 carry, starting on 127 one decision short of 128. The loop toggles
+# where the detector's zero meets the settled error, not at the ring's balance,
+# and the IP's locked phase moves with frequency, so run P, a probe at 127 with
+# the reference at N times the two codes' mean period, gives the locked phase
+# there, and run L's toggle gives the detector's zero in the loop; together
+# they set run K's reference period.
 long_cycles=100
 long_code=$((low_code - 2))
 run_a_cycles=19
@@ -222,9 +225,6 @@ run_a_step=15
 carry_cycles=28
 carry_window=16
 carry_code=127
-
-calc carry_slope balance ring=ring.log band="$band" code="$carry_code" period_ps=1000 target_ghz="$target_ghz" > /dev/null
-carry_lsb_ps=$(figure carry_slope lsb_ps)
 
 long_job() {
   transistor_run run_l "$long_code" "$long_cycles" 0 "$start_error_ps"
@@ -236,8 +236,14 @@ a_job() {
   measure run_a 3 "$run_a_step"
 }
 
-carry_job() {  # toggle offset of run L in codes
-  transistor_run run_k "$carry_code" "$carry_cycles" 0 0 "" 15 "$n*period_ps*exp(-(0.5 - ($1))*$carry_lsb_ps/1e4)"
+probe_job() {
+  phase_run carry_phase $((carry_code + 1))
+  transistor_run run_p "$carry_code" 13 0 0 "" 8 "$n*(period_ps + $(figure carry_phase period_ps))/2"
+  measure run_p 3 0
+}
+
+carry_job() {  # reference period in ps
+  transistor_run run_k "$carry_code" "$carry_cycles" 0 0 "" 15 "$1"
   measure run_k "$carry_window" 0
 }
 
@@ -261,6 +267,7 @@ term_job() {
 spawn run_l long_job
 spawn run_a a_job
 spawn zero_term term_job
+spawn run_p probe_job
 join
 
 # LOCK
@@ -273,23 +280,29 @@ echo "lock_cycle = $(figure run_l_meas lock_cycle)"
 echo "power_mw = $(figure run_l_meas power_mw)"
 calc toggle toggle balance="$balance" code_mean="$(figure run_l_meas code_mean)"
 
-# Without a lock run K has no toggle to place, so it and the jitter are left out.
-carry=0
-if [ "$(figure run_l_meas locked)" = 1 ]; then
-  spawn run_k carry_job "$(figure toggle toggle_offset_signed_codes)"
-  join
-  carry=1
-else
-  echo "loop: run L did not lock at $corner, so run K and the jitter figure are left out" >&2
-fi
-part_time transistors
-
 # ZERO IN THE IP
 # Run A's settled error before the step, taken back to zero detuning along
 # the injection's transfer.
 report run_a
 calc zero_ip zero_ip run=run_a_meas.log asked_ps="$start_error_ps" balance="$balance" lsb_ps="$lsb_ps" \
   beta_late="$beta_late" beta_early="$beta_early"
+
+# Without a lock run K has no toggle to place, so it and the jitter are left out.
+carry=0
+report run_p
+if [ "$(figure run_p_meas code_changes)" != 0 ] || [ "$(figure run_p_meas code_changes_before)" != 0 ]; then
+  echo "loop: run P changed its code at $corner, so run K and the jitter figure are left out" >&2
+elif [ "$(figure run_l_meas locked)" = 1 ]; then
+  calc carry carry low=run_p.log high=carry_phase.log probe=run_p_meas.log asked_ps=0 n="$n" \
+    toggle_codes="$(figure toggle toggle_offset_signed_codes)" lsb_ps="$lsb_ps" \
+    zero_in_ip_ps="$(figure zero_ip zero_in_ip_ps)" beta_late="$beta_late" beta_early="$beta_early"
+  spawn run_k carry_job "$(figure carry carry_reference_ps)"
+  join
+  carry=1
+else
+  echo "loop: run L did not lock at $corner, so run K and the jitter figure are left out" >&2
+fi
+part_time transistors
 
 # SETTLING RUN
 # The model, fitted to this corner's block runs, takes the loop from run A's

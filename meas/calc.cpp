@@ -156,6 +156,28 @@ ZeroInIp zero_in_ip(double asked_ps, double initial_error_ps, double code_mean, 
   return zero;
 }
 
+// CARRY RUN PLACEMENT
+CarryPlacement carry_placement(int n, double low_period_ps, double high_period_ps, double probe_settled_ps,
+                               double toggle_codes, double lsb_ps, double zero_in_ip_ps, double beta_late,
+                               double beta_early) {
+  check_beta(beta_late, "beta_late");
+  check_beta(beta_early, "beta_early");
+  if (n < 1) throw std::invalid_argument("n below 1");
+  if (!(lsb_ps > 0)) throw std::invalid_argument("lsb_ps not above zero");
+  if (!(low_period_ps > high_period_ps && high_period_ps > 0))
+    throw std::invalid_argument("the lower carry code's period is not above the upper one's");
+
+  CarryPlacement placement;
+  placement.lsb_ps = n * (low_period_ps - high_period_ps);
+  placement.zero_in_ip_ps = probe_settled_ps - placement.lsb_ps / 2 / beta_late;
+  double loop_detuning = -toggle_codes * lsb_ps;
+  placement.detector_zero_ps = zero_in_ip_ps + loop_detuning / (loop_detuning > 0 ? beta_late : beta_early);
+  double error = placement.detector_zero_ps - placement.zero_in_ip_ps;
+  placement.toggle_detuning_ps = error * (error > 0 ? beta_late : beta_early);
+  placement.reference_ps = n * (low_period_ps + high_period_ps) / 2 - placement.toggle_detuning_ps;
+  return placement;
+}
+
 // STEP AND JITTER
 double step_error_pct(const std::array<double, 3>& run_ps, const std::array<double, 3>& model_ps, double step_ps) {
   if (!(step_ps > 0)) throw std::invalid_argument("step not above zero");

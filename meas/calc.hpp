@@ -79,6 +79,23 @@ struct ZeroInIp {
 ZeroInIp zero_in_ip(double asked_ps, double initial_error_ps, double code_mean, double balance_code, double lsb_ps,
                     double beta_late, double beta_early);
 
+// CARRY RUN PLACEMENT
+// A probe at the lower carry code with the reference at N times the two codes'
+// mean period gives the IP's locked phase at that frequency. The detector's zero
+// in the loop, from run L's toggle, then sets the reference period that puts
+// the toggle halfway between the two codes.
+struct CarryPlacement {
+  double lsb_ps;               // detuning of the carry's code step, a reference cycle
+  double zero_in_ip_ps;        // probe's locked phase at zero detuning against the inject bench's zero
+  double detector_zero_ps;     // pre-injection error at which run L toggled
+  double toggle_detuning_ps;   // detuning at which the carry run will toggle
+  double reference_ps;         // reference period for the carry run
+};
+
+CarryPlacement carry_placement(int n, double low_period_ps, double high_period_ps, double probe_settled_ps,
+                               double toggle_codes, double lsb_ps, double zero_in_ip_ps, double beta_late,
+                               double beta_early);
+
 // STEP AND JITTER
 double step_error_pct(const std::array<double, 3>& run_ps, const std::array<double, 3>& model_ps, double step_ps);
 

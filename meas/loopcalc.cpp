@@ -24,6 +24,7 @@ const char* usage =
     "  zero_ip run=FILE asked_ps=A balance=B lsb_ps=L beta_late=BL beta_early=BE\n"
     "  step run=FILE model=FILE step_ps=S settled_ps=T\n"
     "  toggle balance=B code_mean=M\n"
+    "  carry low=FILE high=FILE probe=FILE asked_ps=A n=N toggle_codes=T lsb_ps=L zero_in_ip_ps=Z beta_late=BL beta_early=BE\n"
     "  jitter long=FILE carry=FILE term_ps=T\n";
 
 // ARGUMENTS
@@ -194,6 +195,22 @@ void run_zero_ip(const Arguments& arguments, Output& output) {
   output.number("zero_in_ip_ps", result.zero_ps);
 }
 
+void run_carry(const Arguments& arguments, Output& output) {
+  Figures low = arguments.figures("low"), high = arguments.figures("high"), probe = arguments.figures("probe");
+  double n = arguments.number("n");
+  if (n != std::floor(n)) throw std::runtime_error("n is not a whole number");
+  CarryPlacement result = carry_placement(static_cast<int>(n), low.at("period_ps"), high.at("period_ps"),
+                                          arguments.number("asked_ps") - probe.at("initial_error_ps"),
+                                          arguments.number("toggle_codes"), arguments.number("lsb_ps"),
+                                          arguments.number("zero_in_ip_ps"), arguments.number("beta_late"),
+                                          arguments.number("beta_early"));
+  output.number("carry_lsb_ps", result.lsb_ps);
+  output.number("carry_zero_in_ip_ps", result.zero_in_ip_ps);
+  output.number("detector_zero_in_loop_ps", result.detector_zero_ps);
+  output.number("carry_toggle_detuning_ps", result.toggle_detuning_ps);
+  output.number("carry_reference_ps", result.reference_ps, 3);
+}
+
 void run_step(const Arguments& arguments, Output& output) {
   Figures run = arguments.figures("run"), model = arguments.figures("model");
   std::array<double, 3> run_ps, model_ps;
@@ -248,6 +265,8 @@ const std::map<std::string, Subcommand> subcommands = {
     {"skew", {{"plus", "minus", "nominal", "volts", "late_ps", "early_ps"}, run_skew}},
     {"term", {{"zero", "late", "early", "beta_late", "beta_early"}, run_term}},
     {"zero_ip", {{"run", "asked_ps", "balance", "lsb_ps", "beta_late", "beta_early"}, run_zero_ip}},
+    {"carry", {{"low", "high", "probe", "asked_ps", "n", "toggle_codes", "lsb_ps", "zero_in_ip_ps", "beta_late",
+                "beta_early"}, run_carry}},
     {"step", {{"run", "model", "step_ps", "settled_ps"}, run_step}},
     {"toggle", {{"balance", "code_mean"}, run_toggle}},
     {"jitter", {{"long", "carry", "term_ps"}, run_jitter}},

@@ -317,6 +317,25 @@ int main(int, char** argv) {
     check(throws([] { step_error_pct({0, 0, 0}, {0, 0, 0}, 0); }), "zero step fails");
   });
 
+  // Periods 1041 and 1039.8 ps at N = 10 make a 12 ps step and a 10404 ps mid reference. The probe
+  // settles 10 ps late, 6 ps of it from half a step at beta 1, so the IP's zero is +4 ps. Run L
+  // toggled 1.5 codes of 10 ps below its balance, 15 ps of detuning, with the IP's zero at 4 ps
+  // there, so the detector's zero is 4 + 15 = 19 ps late, and the carry run toggles 15 ps slow.
+  group("carry placement", [] {
+    CarryPlacement p = carry_placement(10, 1041, 1039.8, 10, -1.5, 10, 4, 1, 0.5);
+    check(near(p.lsb_ps, 12, 1e-9) && near(p.zero_in_ip_ps, 4, 1e-9), "step and the probe's zero");
+    check(near(p.detector_zero_ps, 19, 1e-9), "detector zero from run L's toggle at the late beta");
+    check(near(p.toggle_detuning_ps, 15, 1e-9) && near(p.reference_ps, 10404 - 15, 1e-9),
+          "toggle detuning and reference period");
+    CarryPlacement early = carry_placement(10, 1041, 1039.8, 10, 1.5, 10, 4, 1, 0.5);
+    check(near(early.detector_zero_ps, 4 - 30, 1e-9) && near(early.toggle_detuning_ps, -15, 1e-9),
+          "a toggle above the balance uses the early beta both ways");
+    check(near(early.reference_ps, 10404 + 15, 1e-9), "and lengthens the reference");
+    check(throws([] { carry_placement(10, 1039.8, 1041, 10, -1.5, 10, 4, 1, 0.5); }), "periods in the wrong order fail");
+    check(throws([] { carry_placement(10, 1041, 1039.8, 10, -1.5, 0, 4, 1, 0.5); }), "zero lsb fails");
+    check(throws([] { carry_placement(10, 1041, 1039.8, 10, -1.5, 10, 4, 0, 0.5); }), "zero beta fails");
+  });
+
   group("toggle and jitter", [] {
     check(near(toggle_offset(110.25, 108.75), -1.5, 1e-12), "toggle below its balance");
     check(near(toggle_offset(108.75, 110.25), 1.5, 1e-12), "toggle above its balance");
