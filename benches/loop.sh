@@ -211,7 +211,8 @@ fi
 # about 65 cycles after the first pulse, and 25 or more cycles of toggling.
 # Run A starts 30 ps late at the code below the balance, which holds through
 # its 19 cycles, and the reference steps 50 ps late at edge 15 for the model's
-# comparison; edges 11 to 13 are its settled window. Run K toggles across the
+# comparison; edges 11 to 13 are its settled window. Run B starts at the zero a
+# code above it, for the IP's locked phase at zero detuning. Run K toggles across the
 # 127/128 carry, starting on 127 one decision short of 128. The loop toggles
 # where the detector's zero meets the settled error, not at the ring's balance,
 # and the IP's locked phase moves with frequency, so run P, a probe at 127 with
@@ -234,6 +235,11 @@ long_job() {
 a_job() {
   transistor_run run_a "$low_code" "$run_a_cycles" "$run_a_step" "$start_error_ps"
   measure run_a 3 "$run_a_step"
+}
+
+b_job() {
+  transistor_run run_b $((low_code + 1)) 13 0 0
+  measure run_b 3 0
 }
 
 probe_job() {
@@ -266,6 +272,7 @@ term_job() {
 
 spawn run_l long_job
 spawn run_a a_job
+spawn run_b b_job
 spawn zero_term term_job
 spawn run_p probe_job
 join
@@ -281,11 +288,16 @@ echo "power_mw = $(figure run_l_meas power_mw)"
 calc toggle toggle balance="$balance" code_mean="$(figure run_l_meas code_mean)"
 
 # ZERO IN THE IP
-# Run A's settled error before the step, taken back to zero detuning along
-# the injection's transfer.
+# The settled errors of run A and of run B, a code above it and started at
+# the zero, interpolated to zero detuning between their free-running periods.
+# Run K's placement takes run A's alone back along the injection's transfer,
+# which needs no second code.
 report run_a
-calc zero_ip zero_ip run=run_a_meas.log asked_ps="$start_error_ps" balance="$balance" lsb_ps="$lsb_ps" \
-  beta_late="$beta_late" beta_early="$beta_early"
+report run_b
+calc zero_pair zero_pair low=run_a.log low_meas=run_a_meas.log low_asked_ps="$start_error_ps" \
+  high=run_b.log high_meas=run_b_meas.log high_asked_ps=0 n="$n"
+"$loopcalc" zero_ip run=run_a_meas.log asked_ps="$start_error_ps" balance="$balance" lsb_ps="$lsb_ps" \
+  beta_late="$beta_late" beta_early="$beta_early" > zero_ip.log || { echo "loop: loopcalc zero_ip failed at $corner" >&2; exit 1; }
 
 # Without a lock run K has no toggle to place, so it and the jitter are left out.
 carry=0

@@ -156,6 +156,21 @@ ZeroInIp zero_in_ip(double asked_ps, double initial_error_ps, double code_mean, 
   return zero;
 }
 
+ZeroPair zero_pair(int n, double low_period_ps, double low_settled_ps, double high_period_ps, double high_settled_ps) {
+  if (n < 1) throw std::invalid_argument("n below 1");
+  if (!(low_period_ps > high_period_ps && high_period_ps > 0))
+    throw std::invalid_argument("the lower code's period is not above the upper one's");
+  ZeroPair pair;
+  pair.low_detuning_ps = n * low_period_ps - 1e4;
+  pair.high_detuning_ps = n * high_period_ps - 1e4;
+  pair.low_settled_ps = low_settled_ps;
+  pair.high_settled_ps = high_settled_ps;
+  pair.zero_ps = low_settled_ps + (high_settled_ps - low_settled_ps) * (0 - pair.low_detuning_ps) /
+                                      (pair.high_detuning_ps - pair.low_detuning_ps);
+  pair.straddled = pair.low_detuning_ps >= 0 && pair.high_detuning_ps < 0;
+  return pair;
+}
+
 // CARRY RUN PLACEMENT
 CarryPlacement carry_placement(int n, double low_period_ps, double high_period_ps, double probe_settled_ps,
                                double toggle_codes, double lsb_ps, double zero_in_ip_ps, double beta_late,

@@ -79,6 +79,19 @@ struct ZeroInIp {
 ZeroInIp zero_in_ip(double asked_ps, double initial_error_ps, double code_mean, double balance_code, double lsb_ps,
                     double beta_late, double beta_early);
 
+// Two fixed-code runs at neighbouring codes, each with its free-running period and
+// its settled error against the inject bench's zero, interpolated to zero detuning.
+struct ZeroPair {
+  double low_detuning_ps;
+  double high_detuning_ps;
+  double low_settled_ps;
+  double high_settled_ps;
+  double zero_ps;
+  int straddled;  // the two detunings lie on either side of zero
+};
+
+ZeroPair zero_pair(int n, double low_period_ps, double low_settled_ps, double high_period_ps, double high_settled_ps);
+
 // CARRY RUN PLACEMENT
 // A probe at the lower carry code with the reference at N times the two codes'
 // mean period gives the IP's locked phase at that frequency. The detector's zero

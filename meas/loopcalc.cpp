@@ -24,6 +24,7 @@ const char* usage =
     "  zero_ip run=FILE asked_ps=A balance=B lsb_ps=L beta_late=BL beta_early=BE\n"
     "  step run=FILE model=FILE step_ps=S settled_ps=T\n"
     "  toggle balance=B code_mean=M\n"
+    "  zero_pair low=FILE low_meas=FILE low_asked_ps=A high=FILE high_meas=FILE high_asked_ps=A n=N\n"
     "  carry low=FILE high=FILE probe=FILE asked_ps=A n=N toggle_codes=T lsb_ps=L zero_in_ip_ps=Z beta_late=BL beta_early=BE\n"
     "  jitter long=FILE carry=FILE term_ps=T\n";
 
@@ -195,6 +196,35 @@ void run_zero_ip(const Arguments& arguments, Output& output) {
   output.number("zero_in_ip_ps", result.zero_ps);
 }
 
+// A pair that does not straddle zero detuning is extrapolated, said on stderr, and
+// its zero_in_ip_ps left out, so the row fails as missing.
+void run_zero_pair(const Arguments& arguments, Output& output) {
+  Figures low = arguments.figures("low"), low_meas = arguments.figures("low_meas");
+  Figures high = arguments.figures("high"), high_meas = arguments.figures("high_meas");
+  double n = arguments.number("n");
+  if (n != std::floor(n)) throw std::runtime_error("n is not a whole number");
+  bool held = true;
+  for (const Figures* run : {&low_meas, &high_meas})
+    if (run->at("code_changes") != 0 || run->at("code_changes_before") != 0) {
+      std::cerr << "loopcalc: " << run->source() << " changed its code, so zero_in_ip_ps is left out\n";
+      held = false;
+    }
+  ZeroPair pair = zero_pair(static_cast<int>(n), low.at("period_ps"),
+                            arguments.number("low_asked_ps") - low_meas.at("initial_error_ps"), high.at("period_ps"),
+                            arguments.number("high_asked_ps") - high_meas.at("initial_error_ps"));
+  output.number("zero_detuning_low_ps", pair.low_detuning_ps);
+  output.number("zero_detuning_high_ps", pair.high_detuning_ps);
+  output.number("zero_settled_low_ps", pair.low_settled_ps);
+  output.number("zero_settled_high_ps", pair.high_settled_ps);
+  if (!held) return;
+  if (!pair.straddled) {
+    std::cerr << "loopcalc: " << low.source() << " and " << high.source()
+              << " do not straddle zero detuning, so zero_in_ip_ps is left out\n";
+    return;
+  }
+  output.number("zero_in_ip_ps", pair.zero_ps);
+}
+
 void run_carry(const Arguments& arguments, Output& output) {
   Figures low = arguments.figures("low"), high = arguments.figures("high"), probe = arguments.figures("probe");
   double n = arguments.number("n");
@@ -265,6 +295,7 @@ const std::map<std::string, Subcommand> subcommands = {
     {"skew", {{"plus", "minus", "nominal", "volts", "late_ps", "early_ps"}, run_skew}},
     {"term", {{"zero", "late", "early", "beta_late", "beta_early"}, run_term}},
     {"zero_ip", {{"run", "asked_ps", "balance", "lsb_ps", "beta_late", "beta_early"}, run_zero_ip}},
+    {"zero_pair", {{"low", "low_meas", "low_asked_ps", "high", "high_meas", "high_asked_ps", "n"}, run_zero_pair}},
     {"carry", {{"low", "high", "probe", "asked_ps", "n", "toggle_codes", "lsb_ps", "zero_in_ip_ps", "beta_late",
                 "beta_early"}, run_carry}},
     {"step", {{"run", "model", "step_ps", "settled_ps"}, run_step}},

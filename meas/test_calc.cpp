@@ -321,6 +321,21 @@ int main(int, char** argv) {
   // settles 10 ps late, 6 ps of it from half a step at beta 1, so the IP's zero is +4 ps. Run L
   // toggled 1.5 codes of 10 ps below its balance, 15 ps of detuning, with the IP's zero at 4 ps
   // there, so the detector's zero is 4 + 15 = 19 ps late, and the carry run toggles 15 ps slow.
+  // Periods of 1001 and 999 ps at N = 10 are 10 ps slow and fast; errors of 12 and 2 ps
+  // settled there meet zero detuning at 7 ps.
+  group("zero pair", [] {
+    ZeroPair pair = zero_pair(10, 1001, 12, 999, 2);
+    check(near(pair.low_detuning_ps, 10, 1e-9) && near(pair.high_detuning_ps, -10, 1e-9), "detunings");
+    check(near(pair.zero_ps, 7, 1e-9) && pair.straddled == 1, "interpolated zero");
+    ZeroPair outside = zero_pair(10, 1003, 12, 1001, 2);
+    check(outside.straddled == 0 && near(outside.zero_ps, 12 + (2 - 12) * (0 - 30.0) / (10 - 30.0), 1e-9),
+          "a pair on one side is flagged");
+    ZeroPair edge = zero_pair(10, 1000, 5, 999, 2);
+    check(edge.straddled == 1 && near(edge.zero_ps, 5, 1e-9), "the lower code at zero detuning straddles");
+    check(throws([] { zero_pair(10, 999, 2, 1001, 12); }), "periods in the wrong order fail");
+    check(throws([] { zero_pair(0, 1001, 12, 999, 2); }), "n of zero fails");
+  });
+
   group("carry placement", [] {
     CarryPlacement p = carry_placement(10, 1041, 1039.8, 10, -1.5, 10, 4, 1, 0.5);
     check(near(p.lsb_ps, 12, 1e-9) && near(p.zero_in_ip_ps, 4, 1e-9), "step and the probe's zero");

@@ -169,65 +169,72 @@ judged on a typical-corner copy of the cold-start row to keep its cost to one co
 
 ## How the closed loop is judged
 
-The whole loop on transistors costs about 15 CPU seconds a reference cycle on a 2 GHz host, so
-the 64 cycles that the lock flag needs alone take 16 minutes a corner. The specification allows
-two runs in its place, and `benches/loop.sh` makes them at every corner:
+`benches/loop.sh loop` runs the whole IP on transistors with the logic co-simulated through
+d_cosim (Verilator through ngspice's `vlnggen`) at every corner, N = 10 at 1.0 GHz. The block
+decks that the model needs (ring, inject, zero, DAC, code step, start-up) are the blocks bench's
+own, run once a corner: whichever of the two benches starts a deck first runs it and the other
+takes its log from `build/deck_cache`, under a key that covers the deck, every project file it
+includes and the ngspice start-up lines. The loop bench then runs:
 
-- The settling run is the C++ loop model (`model/`), which wraps the Verilated logic and is
-  fitted to block runs made in the same bench at the same corner (ring table and supply
-  sensitivity, one-pulse phase transfer, the switch gate's and the restorer's moves with vddr,
-  detector zero, DAC settling and code-step kick, detector mismatch). It starts from the preset codes and the
-  transistor run's starting error, reaches the lock flag, holds it for 64 cycles and takes a
-  50 ps reference step. Its step response is its difference from a second run from the same
-  start without the step, so the model's own code toggle drops out.
-- The transistor runs hold every block as transistors and the logic co-simulated through
-  d_cosim, warm-started at the band from the ring table and the low code of the model's toggle.
-  A free run at that code measures how far the ring inside the whole IP runs from the table
-  (2 to 3 codes faster at the three corners), and the code moves by that offset.
-  Each run starts in lock. It stops 0.2 ns before the first pulse, reads the free-running
-  ring's q0 edges, and delays the reference edges from the first pulse on so that the first pulse finds the ring at the inject bench's zero phase plus a
-  chosen error.
-  - Runs B start at the zero, four side by side at two codes below the moved code, the code
-    itself and one above it, then if needed up to two batches of three codes further along the
-    side where the decisions point, until a code reading late sits next to the code above it
-    reading early. Those two codes are the tracking toggle.
-  - Run A asks for 30 ps late at the moved code. Its first error is read against where the run
-    settles, so it is aimed from the first error of run B at the same code, and a run still
-    more than 5 ps off is aimed again from its own (three runs at most). It is judged over
-    edges 11 to 13 and takes the 50 ps reference step at edge 15.
-  - Run T starts at the zero on the toggle's lower code with the integrator's fraction at
-    15/16 (the warm preset carries it), so tracking moves the code from its first decision,
-    and runs 26 reference cycles. Its window is every cycle after the first pulse.
-  - Up to four ngspice runs go at once, one thread and one folder each. The logic spends seven
-    reference edges in start-up, so six of them come every 2 ns. The transistor runs take a
-    6 ps maximum step with the KLU solver, which moves no figure of run A by 1 ps against a
-    5 ps step at any corner.
+| Run | Start | Cycles | What it gives |
+|---|---|---|---|
+| Phase run | table code for 1.0 GHz | to the first pulse | the IP's free-running period there, so the IP's own balance code (2 to 3 codes below the ring bench's table) |
+| L | two codes or more below the IP's balance, 30 ps late, integrator at half a code | 100 reference edges | the lock flag (about 65 cycles after the first pulse), then 20 or more cycles of toggling |
+| A | the code below the balance, 30 ps late | 19, reference 50 ps late from edge 15 | the step response against the model, and the IP's locked phase |
+| P | code 127 at half a code, reference at N times the mean free-running period of codes 127 and 128 | 13, window 3 | the IP's locked phase at that frequency, to place run K |
+| K | code 127 one decision short of 128, reference period from run P and run L's toggle | 28, window 16 | the toggle across the DAC's major carry |
+| Zero term | the zero bench's deck at N = 10 on the loop's band | 17 to 30 short transients | the detector's zero with its input skewed by the worst mismatch seeds |
+
+Every transistor run stops 0.2 ns before its first pulse, reads the free-running ring's q0 edges
+and delays the later reference edges so that the first pulse finds the ring at the inject
+bench's zero plus the chosen error. The logic spends seven reference edges in start-up, so six
+of them come every 2 ns. The transistor runs take a 6 ps maximum step with the KLU solver; a
+10 ps step moved run A's first error by 1.9 ps at tt, so it is not used. Up to four ngspice runs
+go at once, one thread and one folder each.
 
 Every error is the pre-injection error, the last output edge before a reference edge against
-its slot, taken from its mean over the judged window. `loop.locked` is 1 when the settling run
-locks and holds, every judged transistor cycle counts exactly N output cycles, run A's first
-error lies within 5 ps of 30 ps and is at least halved in its window, the error after the step
-is at least halved within two cycles, and the toggle pair is found with the late decision on
-the lower code. `loop.step_error_pct` is the largest difference between the transistor and
-model step responses over the three cycles after the step, in percent of the 50 ps step. It is
-printed only when run A's window lies within 2 ps of its mean. `loop.dj_pp_ps` is the
-time-interval error of every output edge over run T's window, peak to peak, plus β times the
-worst deviation of 30 fixed-seed detector mismatch samples from the nominal offset (β the larger
-of the inject bench's two). It is printed only when tracking changed the code at least twice in
-that window; the code is read from the DAC's input lines at every reference edge.
-`loop.toggle_offset_codes` is run T's mean code over its window less the ring's free-running
-balance, interpolated between the free-running periods that the two toggle codes' runs B read
-before their first pulse. `loop.zero_in_ip_ps` is the settled pre-injection error of two runs B
-whose codes straddle that balance and held their code, interpolated to zero detuning, so it
-is the whole IP's locked phase against the inject bench's zero. `loop.power_mw` is taken over
-run A's judged cycles. The model's `model_supply_move_ps` is still printed; the transistor runs
-with and without +20 mV on vddr at run A's code run under `make supply`, outside CI.
+its slot. The arithmetic on the runs' figures is C++ with its own tests: `loopmeas` reads a
+run's waveforms (`meas/loop.cpp`) and `loopcalc` combines the runs' figures (`meas/calc.cpp`).
 
-The blocks bench runs the same ring, inject, zero, DAC, code-step and start-up decks and the model, without the
-detector's mismatch seeds, so its model takes the nominal detector. The rows on injection and
-the detector zero read the inject and zero figures that it prints. The model's ring
-parameters, its supply sensitivity among them, come from the extracted ring's benches at the
-same corner.
+- `loop.locked` is run L's judgement from the cycle after the lock flag rises to the run's end:
+  the flag rises and holds, at least 20 cycles follow it, every one of them counts exactly N
+  output cycles, and the code toggles between two neighbouring codes with the late decision on
+  the lower one more often than not and on the upper one less often. `make polarity` runs the
+  same bench on a copy whose detector inputs are swapped (`tests/faults/detector_inputs_swapped.patch`)
+  and must print `locked = 0`; it runs outside CI.
+- Run K's reference is placed from measured figures, since the loop toggles where the
+  detector's zero meets the settled pre-injection error, not at the ring's balance, and the
+  IP's locked phase moves with the frequency. Run L's toggle gives the detector's zero in the
+  loop (its toggle's detuning through β, from run A's locked phase at 1.0 GHz), run P the
+  locked phase at run K's frequency, and the two codes' free-running periods the step; run K's
+  reference period is N times their mean less the detuning at which it will then toggle.
+- `loop.dj_pp_ps` is the larger time-interval error, peak to peak over every output edge of the
+  judged window, of run L (after its flag) and run K, plus the detector term. Each run must have
+  changed its code at least twice in its window and toggled as above, or the figure is not
+  printed.
+- The detector term is the detuning that the detector's worst mismatch leaves. The detector
+  bench's 30 fixed seeds give the worst deviation of its offset from nominal, late and early. A
+  dc source in series with the detector's ph2 pin moves the nominal detector's offset in the
+  detector bench linearly (two runs at ±10 mV give the gain), so the source for each worst
+  deviation is known. The zero bench's deck, driving the detector from the ring through the
+  IP's loads at N = 10 on the loop's band, finds the detector's zero with each source. The
+  loop's toggle settles where the settled pre-injection error meets that zero, so each move of
+  the zero times β (the inject bench's, on the side it moved) is the toggle's detuning a
+  reference cycle. `detector_term_ps` is the larger of the two; `dj_detector_beta_ps` is the
+  previous term, β times the worst deviation, printed beside it.
+- `loop.step_error_pct` compares run A with the model's settling run: the model, fitted to the
+  same corner's block runs, starts at run A's code less the IP's offset from the table with run
+  A's first error, locks, and takes the same 50 ps step. It is the largest difference over the
+  three cycles after the step, in percent of the step, printed only when run A's window lies
+  within 2 ps of its mean.
+- `loop.zero_in_ip_ps` is run A's settled error before the step, against the inject bench's zero,
+  taken back to zero detuning along the injection's transfer (β on the side of the detuning).
+- `loop.toggle_offset_codes` is run L's mean code after the flag less the IP's balance, and
+  `toggle_offset_signed_codes` keeps its sign.
+- `loop.power_mw` is taken over run L's cycles after the flag.
+
+The model's `model_supply_move_ps` is still printed; the transistor runs with and without
++20 mV on vddr run under `make supply`, outside CI.
 
 ## Use
 
@@ -236,6 +243,7 @@ make test    # the project's own tests, then signoff run on ring_osc.toml and me
 make layout  # build/layout/ring_osc.gds from layout/ring_osc.py
 make layout-png  # redraws doc/ring_osc_layout.png from the GDS
 make lock    # block runs, loop model and transistor runs at tt, prints their figures
+make polarity  # the loop bench at tt on a copy with the detector's inputs swapped, must print locked = 0
 make blocks  # block runs and the loop model at tt
 make zero    # detector zero against the injection zero at tt
 make crossings  # the loop bench at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C, side by side
@@ -243,10 +251,10 @@ make supply  # the two supply runs in lock at tt against the model's supply step
 make flow    # the logic through the stock OpenROAD flow, timed at the slow and fast libraries
 ```
 
-`make` builds the loop measurement, the logic's co-simulation library
+`make` builds the loop measurement (`loopmeas` and `loopcalc`), the logic's co-simulation library
 (`build/cosim/merilo_cosim.so`, Verilator through ngspice's `vlnggen`), the loop model and the
-logic bench. `make test-meas`, `make test-model`, `make test-logic` and `make reset-test` run the
-short tests alone.
+logic bench. `make test-meas`, `make test-calc`, `make test-model`, `make test-logic` and
+`make reset-test` run the short tests alone.
 
 ## Tools
 
@@ -269,8 +277,8 @@ signed off.
 | `spice/` | One hand-written subcircuit per block, and the top `merilo` |
 | `rtl/` | Control logic in SystemVerilog and its co-simulation wrapper |
 | `model/` | Event-driven C++ loop model around the Verilated logic, logic bench cases, tests |
-| `benches/` | ngspice benches; `loop.sh` runs the block runs, the model and the transistor runs |
-| `meas/` | Transistor loop measurement in C++ and its tests |
+| `benches/` | ngspice benches; `loop.sh` runs the block runs, the model and the transistor runs, with its functions in `loop_lib.sh` |
+| `meas/` | Transistor loop measurement (`loopmeas`) and the loop bench's arithmetic (`loopcalc`) in C++, with their tests |
 | `tests/` | Reset test and logic testbench, typical model parameters, planted faults |
 | `layout/` | The ring's layout script (gdstk), its make rules and the script that draws its picture |
 | `flow/` | The logic's OpenROAD flow: design configuration, SDC, post-CTS repair and the slack script |
