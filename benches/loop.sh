@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Block benches and the loop model at one corner (blocks), then the transistor
 # cycles with the co-simulated logic, N = 10 at 1.0 GHz, against the model (loop).
+# The start-up deck alone with the model's cold start on the typical corner's
+# committed parameters (coldstart).
 set -euo pipefail
 
 mode=${1:-}
@@ -8,8 +10,8 @@ mode=${1:-}
 # the two supply runs at run A's code need.
 [ "$mode" = loop ] && [ "${LOOP_PART:-}" = supply ] && mode=supply
 case $mode in
-  blocks | loop | supply) ;;
-  *) echo "usage: benches/loop.sh blocks|loop|supply" >&2; exit 2 ;;
+  blocks | loop | supply | coldstart) ;;
+  *) echo "usage: benches/loop.sh blocks|loop|supply|coldstart" >&2; exit 2 ;;
 esac
 
 root=$PWD
@@ -56,15 +58,39 @@ bench_start=$(date +%s)
 
 . "$root/benches/loop_lib.sh"
 
+# START-UP ALONE
+# The start-up deck at this corner, then the cold start of the model fitted to
+# the typical block runs in tests/cases with this run's start-up in place of
+# theirs, so a start-up that outlasts the logic's wait shows without the other
+# block decks.
+# The start-up deck buffers the DAC's lines through the kit's buf_2, as the IP does.
+{ echo ".include $header"; echo ".include $run/stdcells.spice"; } > header_startup.spice
+if [ "$mode" = coldstart ]; then
+  typical=$root/tests/cases/merilo_tt.params
+  [ -f "$typical" ] || { echo "loop: missing $typical" >&2; exit 1; }
+  run_deck startup benches/startup.sp header_startup.spice
+  startup=$(figure startup startup_us)
+  echo "startup_us = $startup"
+  { grep -v '^startup\.' "$typical"; echo "startup.startup_us = $startup"; } > model.params
+  if ! "$model" model.params > model.log 2> model_error.log; then
+    echo "loop: the loop model failed at $corner" >&2
+    cat model_error.log >&2
+    exit 1
+  fi
+  sed 's/^/loop: /' model_error.log >&2
+  for name in lock_time_us cold_start_missed; do
+    if value=$(figure model "$name"); then echo "$name = $value"; fi
+  done
+  bench_time
+  exit 0
+fi
+
 # RING, INJECTION, DETECTOR ZERO, DAC AND CODE STEP
 spawn ring run_deck ring benches/ring.sp
 spawn inject run_deck inject benches/inject.sp
 spawn zero run_deck zero benches/zero.sp
 spawn dac_step run_deck dac_step benches/dac_step.sp
 spawn dac run_deck dac benches/dac.sp
-
-# The start-up deck buffers the DAC's lines through the kit's buf_2, as the IP does.
-{ echo ".include $header"; echo ".include $run/stdcells.spice"; } > header_startup.spice
 spawn startup run_deck startup benches/startup.sp header_startup.spice
 
 # DETECTOR MISMATCH AND SKEW
