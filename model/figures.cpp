@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "cases.hpp"
+#include "noise.hpp"
 #include "options.hpp"
 
 namespace {
@@ -324,15 +325,107 @@ int warm_settling(const Blocks& blocks, const WarmStart& start) {
   return 0;
 }
 
+
+// INTEGRATED JITTER
+// An estimate from the isf deck's simulated sensitivities and device noise, since
+// ngspice has no periodic noise analysis and its devices are silent in transient.
+// The tracking loop's gain is linearised on its own error spread in a locked run,
+// taken over the last 256 cycles. Repeats and doubled kicks that miss by more than
+// a tenth of the node's peak fail the estimate.
+int noise_figures(const Blocks& blocks, const Parameters& parameters) {
+  const double reference_dbc = -150, ring_hz = 1e9, band_low = 1e4, band_high = 5e7;
+  const size_t span = 256;
+  auto loop = locked_loop(blocks, 10, 0, 300, blocks.ring.temp_c);
+  const auto& cycles = loop->cycles();
+  double mean = 0, square = 0;
+  for (size_t k = cycles.size() - span; k < cycles.size(); ++k) mean += cycles[k].error_ps / span;
+  for (size_t k = cycles.size() - span; k < cycles.size(); ++k) square += std::pow(cycles[k].error_ps - mean, 2) / span;
+  Status status = loop->status();
+  const Ring& ring = blocks.ring;
+  double f_code = ring.frequency_ghz(status.band, status.code, ring.vdd, ring.temp_c);
+  double f_next = ring.frequency_ghz(status.band, status.code + 1, ring.vdd, ring.temp_c);
+
+  JitterInputs inputs;
+  inputs.beta = (parameters.get("inject.beta_late") + parameters.get("inject.beta_early")) / 2;
+  inputs.lsb_fraction = f_next / f_code - 1;
+  inputs.error_rms_ps = std::sqrt(square);
+  inputs.reference_dbc = reference_dbc;
+  JitterEstimate estimate = estimate_jitter(parameters, inputs);
+  if (estimate.repeat_error > 0.1) throw std::runtime_error("isf kicks at one phase do not repeat");
+  if (estimate.linearity_error > 0.1) throw std::runtime_error("isf kicks of twice the charge do not move twice as far");
+
+  std::printf("noise_note = estimate from simulated sensitivities and device noise\n");
+  print("noise_beta", inputs.beta);
+  print("noise_tracking_error_rms_ps", inputs.error_rms_ps);
+  print("noise_tracking_gain", estimate.tracking_gain);
+  print("noise_tuning_gain", estimate.tuning_gain);
+  print("isf_repeat_pct", estimate.repeat_error * 100);
+  print("isf_linearity_pct", estimate.linearity_error * 100);
+  for (size_t node = 0; node < estimate.nodes.size(); ++node) {
+    const auto& sensitivity = estimate.nodes[node];
+    std::string name = "isf_ph" + std::to_string(node);
+    print(name + "_points", static_cast<double>(sensitivity.phases().size()));
+    for (size_t k = 0; k < sensitivity.phases().size(); ++k) {
+      print(name + "_phase_" + std::to_string(k), sensitivity.phases()[k]);
+      print(name + "_ps_per_fc_" + std::to_string(k), sensitivity.values()[k]);
+    }
+  }
+  print("ring_pn_1mhz_dbc", estimate.ring_pn_1mhz_dbc);
+  print("reference_floor_dbc", reference_dbc);
+
+  // CONTRIBUTIONS
+  double ip = 0, all = 0;
+  for (const auto& part : estimate.parts) {
+    double rms = integrated_rms(part.output, band_low, band_high) * 1e12;
+    print(std::string("jitter_") + part.name + "_ps", rms);
+    all += rms * rms;
+    if (std::string(part.name) != "reference") ip += rms * rms;
+  }
+  print("jitter_ip_ps", std::sqrt(ip));
+  print("jitter_rms_ps", std::sqrt(all));
+
+  // SPECTRA
+  // Output phase noise at 1 GHz, five points a decade across the band, and the
+  // free-running ring's own.
+  int points = 0;
+  for (double f = band_low; f <= band_high * 1.0001; f *= std::pow(10.0, 0.2), ++points) {
+    std::string k = std::to_string(points);
+    double total = 0;
+    print("pn_f_hz_" + k, f);
+    for (const auto& part : estimate.parts) {
+      double psd = part.output(f);
+      total += psd;
+      print(std::string("pn_") + part.name + "_dbc_" + k, phase_noise_dbc(psd, ring_hz));
+    }
+    print("pn_total_dbc_" + k, phase_noise_dbc(total, ring_hz));
+    print("pn_free_dbc_" + k, phase_noise_dbc(estimate.ring.at(f), ring_hz));
+  }
+  print("pn_points", points);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   std::vector<std::string> arguments(argv + 1, argv + argc);
   bool warm = !arguments.empty() && arguments[0] == "--warm";
-  size_t first_file = warm ? 4 : 0;
+  bool noise = !arguments.empty() && arguments[0] == "--noise";
+  size_t first_file = warm ? 4 : noise ? 1 : 0;
   if (arguments.size() <= first_file) {
-    std::cerr << "usage: merilo_model [--warm BAND CODE ERROR_PS] PARAMETERS [PARAMETERS ...]\n";
+    std::cerr << "usage: merilo_model [--warm BAND CODE ERROR_PS | --noise] PARAMETERS [PARAMETERS ...]\n";
     return 2;
+  }
+
+  if (noise) {
+    try {
+      Parameters parameters;
+      for (size_t i = first_file; i < arguments.size(); ++i) parameters.read(arguments[i]);
+      Blocks blocks(parameters, parameters.get("detector.mismatch_ps"));
+      return noise_figures(blocks, parameters);
+    } catch (const std::exception& error) {
+      std::cerr << "merilo_model: " << error.what() << "\n";
+      return 1;
+    }
   }
 
   if (warm) {

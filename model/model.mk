@@ -6,7 +6,7 @@ MODEL_CXX     := g++
 MODEL_FLAGS   := -O2 -std=c++17 -Wall -Wextra
 MODEL_INCLUDE := -isystem $(MODEL_VDIR) -isystem $(MODEL_ROOT)/include -isystem $(MODEL_ROOT)/include/vltstd
 MODEL_LOGIC   := $(MODEL_VDIR)/Vmerilo_ctrl__ALL.a $(MODEL_VDIR)/libverilated.a
-MODEL_BLOCKS  := model/params.cpp model/measure.cpp model/analog.cpp model/options.cpp
+MODEL_BLOCKS  := model/params.cpp model/measure.cpp model/analog.cpp model/options.cpp model/noise.cpp
 MODEL_HEADERS := $(wildcard model/*.hpp)
 MODEL_LOOP    := $(MODEL_BLOCKS) model/loop.cpp model/cases.cpp
 

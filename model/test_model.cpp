@@ -14,6 +14,7 @@
 
 #include "analog.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 #include "options.hpp"
 #include "params.hpp"
 
@@ -557,9 +558,173 @@ void startup_wait(const std::string& program, const std::string& typical) {
   check(!negative.exited_clean, "a negative start-up time fails");
 }
 
+
+
+// PHASE NOISE ARITHMETIC
+void noise_integration() {
+  // A flat 1e-30 s^2/Hz from 10 kHz to 50 MHz is sqrt(1e-30 * (5e7 - 1e4)) s rms.
+  auto flat = [](double) { return 1e-30; };
+  check(near(integrated_rms(flat, 1e4, 5e7), std::sqrt(1e-30 * (5e7 - 1e4)), 1e-4 * 7.07e-12), "flat profile rms");
+  // 1e-17 s^2 Hz / f^2 gives sqrt(1e-17 * (1/1e4 - 1/5e7)).
+  auto falling = [](double f) { return 1e-17 / (f * f); };
+  double expected = std::sqrt(1e-17 * (1 / 1e4 - 1 / 5e7));
+  check(near(integrated_rms(falling, 1e4, 5e7), expected, 1e-4 * expected), "1/f^2 profile rms");
+  check(!near(integrated_rms(falling, 1e4, 5e7), 2 * expected, 0.5 * expected), "1/f^2 profile not doubled");
+  check(throws([&] { integrated_rms(falling, 5e7, 1e4); }), "reversed band fails");
+  check(throws([] { integrated_rms([](double) { return -1e-30; }, 1e4, 5e7); }), "negative density fails");
+  check(throws([] { integrated_rms([](double) { return std::nan(""); }, 1e4, 5e7); }), "density not a number fails");
+
+  // -150 dBc/Hz at 100 MHz is 2e-15 rad^2/Hz over (2 pi 1e8)^2.
+  double psd = timing_psd(-150, 1e8);
+  check(near(psd, 2e-15 / std::pow(2 * M_PI * 1e8, 2), 1e-6 * psd), "timing PSD of a dBc floor");
+  check(near(phase_noise_dbc(psd, 1e8), -150, 1e-9), "dBc back from the timing PSD");
+  check(near(phase_noise_dbc(psd, 1e9), -130, 1e-9), "ten times the carrier adds 20 dB");
+
+  // Densities from two frequencies, white and 1/f.
+  Density density = fit_density(1e4, 1e-20 + 1e-16 / 1e4, 1e9, 1e-20 + 1e-16 / 1e9);
+  check(near(density.white, 1e-20, 1e-26) && near(density.flicker, 1e-16, 1e-22), "white and flicker parts");
+  check(fit_density(1e4, 1e-22, 1e9, 2e-22).flicker == 0, "a rising density has no flicker");
+  check(throws([] { fit_density(1e4, -1e-20, 1e9, 1e-22); }), "negative density fails");
+  check(throws([] { fit_density(1e9, 1e-20, 1e4, 1e-22); }), "frequencies out of order fail");
+
+  // A table falling a decade a decade reads 1/f between its points and holds flat outside.
+  Tabulated table({1e4, 1e5, 1e6}, {1e-18, 1e-19, 1e-20});
+  check(near(table.at(3e4), 1e-18 / 3, 1e-9 * 1e-18), "log-log between points");
+  check(table.at(1e3) == 1e-18 && table.at(1e8) == 1e-20, "flat beyond the table");
+  check(throws([] { Tabulated({1e4, 1e4}, {1e-18, 1e-19}); }), "repeated frequency fails");
+  check(throws([] { Tabulated({1e4, 1e5}, {1e-18, 0}); }), "zero density fails");
+  check(throws([] { Tabulated({1e4}, {1e-18}); }), "one point fails");
+}
+
+// An ideal ring of 1 ns whose ph0 rises at whole ns, kicked once every 4 ns at
+// the given phases. A kick of q fC at phase x moves every later rise early by
+// q sin(2 pi x) ps, which it reaches at once.
+struct IdealKicks {
+  std::vector<double> apart, kicked;
+  std::vector<KickPlan> plan;
+};
+
+IdealKicks ideal_kicks(const std::vector<double>& phases, const std::vector<double>& charges) {
+  IdealKicks ideal;
+  const int rises = 4 * static_cast<int>(phases.size()) + 8;
+  std::vector<double> moved(rises, 0);
+  for (size_t j = 0; j < phases.size(); ++j) {
+    int cycle = 4 + 4 * static_cast<int>(j);
+    double time = 1000.0 * cycle - moved[cycle] + 1000 * phases[j];
+    ideal.plan.push_back({static_cast<int>(j % 3), charges[j], time});
+    for (int k = cycle + 1; k < rises; ++k) moved[k] += charges[j] * std::sin(2 * M_PI * phases[j]);
+  }
+  for (int k = 0; k < rises; ++k) {
+    ideal.apart.push_back(moved[k]);
+    ideal.kicked.push_back(1000.0 * k - moved[k]);
+  }
+  return ideal;
+}
+
+void impulse_sensitivity() {
+  std::vector<double> phases, charges;
+  for (int k = 0; k < 15; ++k) phases.push_back(0.05 + k / 15.0 * 0.95), charges.push_back(2);
+  auto ideal = ideal_kicks(phases, charges);
+  auto moves = kick_moves(ideal.apart, ideal.kicked, ideal.plan);
+  check(moves.size() == 15, "one move a kick");
+  bool right = true;
+  for (size_t j = 0; j < moves.size(); ++j) {
+    double expected = std::sin(2 * M_PI * phases[j]);
+    right &= near(moves[j].per_fc(), expected, 1e-9) && near(moves[j].residual_ps, 0, 1e-9);
+    right &= near(moves[j].phase, phases[j], 1e-9);
+  }
+  check(right, "ideal kicks give the known sensitivity at their phases");
+  check(moves[3].per_fc() > 0 && moves[10].per_fc() < 0, "an early move reads positive, a late one negative");
+
+  Sensitivity sensitivity(moves, 0, 2);
+  check(sensitivity.phases().size() == 5, "a node keeps its own kicks");
+  double largest = 0;
+  for (size_t j = 0; j < phases.size(); j += 3) largest = std::max(largest, std::fabs(std::sin(2 * M_PI * phases[j])));
+  check(near(sensitivity.peak(), largest, 1e-9), "peak sensitivity");
+  double between = (phases[0] + phases[3]) / 2;
+  check(near(sensitivity.at(between), (moves[0].per_fc() + moves[3].per_fc()) / 2, 1e-9), "linear between kicks");
+  check(near(sensitivity.at(between + 1), sensitivity.at(between), 1e-12), "periodic over the cycle");
+
+  // Repeats and doubled charge at one phase.
+  std::vector<double> pair_phases = phases, pair_charges = charges;
+  for (int node = 0; node < 3; ++node) pair_phases.push_back(phases[node]), pair_charges.push_back(2);
+  for (int node = 0; node < 3; ++node) pair_phases.push_back(phases[node]), pair_charges.push_back(4);
+  auto paired = ideal_kicks(pair_phases, pair_charges);
+  auto paired_moves = kick_moves(paired.apart, paired.kicked, paired.plan);
+  check(near(repeat_error(paired_moves, 0, 2), 0, 1e-9), "ideal repeat agrees");
+  check(near(linearity_error(paired_moves, 0, 2), 0, 1e-9), "ideal doubled kick is linear");
+  check(throws([&] { repeat_error(moves, 0, 2); }), "no repeated phase fails");
+
+  // One kick moved 1 ps further, half a fC's peak sensitivity, breaks the repeat.
+  auto broken = paired;
+  int repeat = 15;
+  for (size_t k = 4 + 4 * repeat + 1; k < broken.apart.size(); ++k) {
+    double extra = 1.0;
+    broken.apart[k] += extra;
+    broken.kicked[k] -= extra;
+  }
+  auto broken_moves = kick_moves(broken.apart, broken.kicked, broken.plan);
+  check(repeat_error(broken_moves, 0, 2) > 0.2, "a kick that does not repeat is seen");
+
+  // Ring noise with a flat sensitivity of 1 ps/fC (1000 s/C) and 1e-22 A^2/Hz white
+  // on one node is 1e6 * 1e-22 / (2 pi)^2 s^2 Hz.
+  std::vector<double> flat_phases = {0.1, 0.35, 0.6, 0.85};
+  std::vector<KickMove> flat;
+  for (double phase : flat_phases) flat.push_back({0, 1, phase, 1, 0});
+  std::vector<Sensitivity> nodes = {Sensitivity(flat, 0, 1)};
+  std::vector<std::vector<Density>> points(6, std::vector<Density>{Density{1e-22, 4e-18}});
+  RingNoise ring = ring_noise(nodes, points);
+  check(near(ring.white_s2, 1e6 * 1e-22 / std::pow(2 * M_PI, 2), 1e-9 * ring.white_s2), "white ring noise");
+  check(near(ring.flicker_s2, 1e6 * 4e-18 / std::pow(2 * M_PI, 2), 1e-9 * ring.flicker_s2), "flicker ring noise");
+  for (auto& move : flat) move.move_ps = move.phase < 0.5 ? 1 : -1;
+  check(ring_noise({Sensitivity(flat, 0, 1)}, points).flicker_s2 < 1e-3 * ring.flicker_s2,
+        "a sensitivity of zero mean takes no flicker");
+
+  // Garbled kicks.
+  auto short_apart = ideal.apart;
+  short_apart.pop_back();
+  check(throws([&] { kick_moves(short_apart, ideal.kicked, ideal.plan); }), "rise counts that differ fail");
+  auto falling = ideal.kicked;
+  std::swap(falling[5], falling[6]);
+  check(throws([&] { kick_moves(ideal.apart, falling, ideal.plan); }), "rises out of order fail");
+  auto crowded = ideal.plan;
+  crowded[1].time_ps = crowded[0].time_ps + 1500;
+  check(throws([&] { kick_moves(ideal.apart, ideal.kicked, crowded); }), "kicks too close fail");
+  auto wrong_node = ideal.plan;
+  wrong_node[2].node = 3;
+  check(throws([&] { kick_moves(ideal.apart, ideal.kicked, wrong_node); }), "an unknown node fails");
+  check(throws([&] { Sensitivity(moves, 0, 5); }), "a node without kicks of that charge fails");
+}
+
+// LOOP TRANSFER
+void locked_ring() {
+  LockedRing loop{1e8, 0.8, 0};
+  double f = 1e4, theta = 2 * M_PI * f / 1e8;
+  check(near(std::abs(loop.injection(f)), 1, 1e-3), "reference passes at low offsets");
+  check(near(std::abs(loop.free_running(f)) * 2 * std::sin(theta / 2), theta / 0.8, 1e-3 * theta),
+        "free-running noise high-passed by beta");
+  // Free-running white FM folds into a white increment: 2 pi^2 h T each cycle,
+  // a one-sided density of 4 pi^2 h T^2.
+  double h = 1e-17;
+  double increment = loop.aliased_increment([h](double x) { return h / (x * x); }, 2e7);
+  check(near(increment, 4 * M_PI * M_PI * h * 1e-16, 1e-2 * increment), "aliased white FM increment");
+  LockedRing tracked{1e8, 0.8, 0.05};
+  check(std::abs(tracked.free_running(1e4)) < 0.1 * std::abs(loop.free_running(1e4)), "tracking trims slow noise");
+  check(near(std::abs(tracked.injection(1)), 1, 1e-6), "tracking follows the reference at DC");
+
+  Parameters empty;
+  check(throws([&] { estimate_jitter(empty, JitterInputs{0.9, 1e-3, 5, -150}); }), "missing isf figures fail");
+  check(throws([&] { estimate_jitter(empty, JitterInputs{0, 1e-3, 5, -150}); }), "beta of zero fails");
+  std::string garbled = write("isf_garbled", "isf.kicks = 36\nisf.rises = many\n");
+  check(throws([&] { Parameters p; p.read(garbled); }), "a garbled isf figure fails");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
+  noise_integration();
+  impulse_sensitivity();
+  locked_ring();
   edge_times();
   interval_error();
   lock_time();
