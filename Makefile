@@ -31,6 +31,7 @@ include model/model.mk
 include tests/reset/reset.mk
 include tests/logic/logic.mk
 include layout/layout.mk
+include doc/plot/plot.mk
 include flow/flow.mk
 
 # TESTS

@@ -354,7 +354,6 @@ int noise_figures(const Blocks& blocks, const Parameters& parameters) {
   if (estimate.repeat_error > 0.1) throw std::runtime_error("isf kicks at one phase do not repeat");
   if (estimate.linearity_error > 0.1) throw std::runtime_error("isf kicks of twice the charge do not move twice as far");
 
-  std::printf("noise_note = estimate from simulated sensitivities and device noise\n");
   print("noise_beta", inputs.beta);
   print("noise_tracking_error_rms_ps", inputs.error_rms_ps);
   print("noise_tracking_gain", estimate.tracking_gain);
@@ -385,11 +384,12 @@ int noise_figures(const Blocks& blocks, const Parameters& parameters) {
   print("jitter_rms_ps", std::sqrt(all));
 
   // SPECTRA
-  // Output phase noise at 1 GHz, five points a decade across the band, and the
-  // free-running ring's own.
-  int points = 0;
-  for (double f = band_low; f <= band_high * 1.0001; f *= std::pow(10.0, 0.2), ++points) {
-    std::string k = std::to_string(points);
+  // Output phase noise at 1 GHz, about five points a decade across the band, and
+  // the free-running ring nodes' own.
+  int points = static_cast<int>(std::ceil(5 * std::log10(band_high / band_low))) + 1;
+  for (int n = 0; n < points; ++n) {
+    double f = band_low * std::pow(band_high / band_low, static_cast<double>(n) / (points - 1));
+    std::string k = std::to_string(n);
     double total = 0;
     print("pn_f_hz_" + k, f);
     for (const auto& part : estimate.parts) {
