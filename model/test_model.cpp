@@ -398,6 +398,8 @@ void warm_program(const std::string& program, const std::string& typical) {
   check(exit_code("--warm x 148 70 " + typical) != 0, "--warm with a garbled BAND fails");
   check(exit_code("--warm 4 1480 70 " + typical) != 0, "--warm with CODE out of range fails");
   check(exit_code("--warm 4 148 7O " + typical) != 0, "--warm with a garbled ERROR_PS fails");
+  check(exit_code("--noise") != 0, "--noise without a parameter file fails");
+  check(exit_code("--noise " + typical) != 0, "--noise without the isf figures fails");
 
   std::string output = "/tmp/test_model_warm.txt";
   bool ran = std::system((program + " --warm 4 148 70 " + typical + " > " + output + " 2>/dev/null").c_str()) == 0;
