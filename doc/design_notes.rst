@@ -2128,3 +2128,224 @@ Zero's move in the loop
 A term-mode run takes 24 to 30 transient runs and 69 to 82 CPU seconds on this host (tt
 79 s and ss_hot 74 s at ±10 ps). The standard zero deck took 167 s at tt and 141 s at ss_hot,
 as before, and the detector deck about 5 s.
+
+Fourth round: integrated jitter estimate
+----------------------------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+integrated jitter is an estimate from simulated sensitivities and device noise. The isf deck
+(``benches/isf.sp``) measures the ring's impulse sensitivity and the noise of every source,
+and the loop model (``merilo_model --noise``) combines them. The blocks bench runs the deck at
+tt only, at the band and code that its inject run found for 1.0 GHz, because the row is judged
+there alone. Every figure below comes from one scratch run of the blocks bench at tt with those
+lines applied, on the extracted ring with the other blocks as schematics (band 5, code 164,
+0.9997 GHz), unless another run is named.
+
+Impulse sensitivity
+   The ring free-runs inside the inject bench's fixtures (DAC, pulse generator with injection
+   off, detector, output buffer with the spine, the wires between the blocks). A bench current
+   source on each ring node (ph1 is reached as ``xring.ph1``) puts 36 kicks of 2 fC, each a
+   20 ps triangle, into one transient, four ring periods apart and on ph0, ph1 and ph2 in
+   turn. Per node, ten kicks are spread over the cycle by the golden ratio, one repeats the
+   third kick's phase and one gives that phase 4 fC. A free run without kicks gives the
+   reference, and each kick's move is the change of the free run's lead over the kicked run's
+   ph0 rises, from the rise before the kick to the last rise before the next kick. The phase is
+   read against the kicked run's own rises.
+
+   .. list-table:: Sensitivity, ps of advance per fC, against the phase of the cycle from a ph0 rise (extracted ring, tt)
+      :header-rows: 1
+
+      * - Node
+        - 0.10
+        - 0.15
+        - 0.32
+        - 0.37
+        - 0.53
+        - 0.60
+        - 0.71
+        - 0.76
+        - 0.92
+        - 0.99
+      * - ph0
+        - +0.35
+        - 0.00
+        - -1.70
+        - -2.05
+        - -1.93
+        - -1.70
+        - -1.60
+        - -1.35
+        - +0.71
+        - +0.40
+      * - ph1
+        - -1.97
+        - -1.85
+        - -1.66
+        - -1.65
+        - +0.78
+        - +0.65
+        - +0.43
+        - +0.35
+        - -0.90
+        - -1.70
+      * - ph2
+        - -1.33
+        - -0.40
+        - +0.49
+        - +0.50
+        - -0.25
+        - -1.00
+        - -2.00
+        - -1.95
+        - -1.77
+        - -1.70
+
+   The phases are those of ph0's kicks; ph1's and ph2's lie within 0.01 of them. The peak is
+   about 2 ps/fC on every node, and the sensitivity has a large negative mean, so a charge
+   into a node delays the ring over most of the cycle and flicker is converted strongly. The
+   repeated kicks agree within 3.7 % of the node's peak and the doubled ones within 8.4 %; the
+   model fails the estimate beyond 10 %. The ring's free-running phase noise from the ring
+   nodes alone is -94.0 dBc/Hz at 1 MHz (``ring_pn_1mhz_dbc``).
+
+Sources
+   The node voltages at 12 even points of the free run's last period freeze the ring: noiseless
+   1 ohm resistors to dc sources hold ph0, ph1, ph2 and the virtual ground, and ``.noise`` with
+   the sparse solver reads each node's noise current at 10 kHz and 1 GHz, fitted as white plus
+   1/f. All 36 points converged. With every ring node held low no ring NMOS conducts, so the
+   virtual ground's hold then takes the tail current (499 µA) and its noise, which carries the
+   DAC's and its bias's. Its frequency gain, d ln f / d ln I = 0.79, comes from the ring bench's
+   band 3 at codes 0 and 255. The reference buffer and the pulse path are taken at their
+   operating point just before a reference edge, as the noise of refclk and of the switch gate
+   over 10 kHz to 100 GHz, divided by their slopes (44.5 and 48.9 mV/ps) from one edge with
+   injection on.
+
+   .. list-table:: Tail current noise (A²/Hz), extracted ring, tt
+      :header-rows: 1
+
+      * - 10 kHz
+        - 100 kHz
+        - 1 MHz
+        - 10 MHz
+        - 100 MHz
+        - 1 GHz
+      * - 2.5e-18
+        - 4.8e-19
+        - 1.4e-19
+        - 6.3e-20
+        - 8.3e-21
+        - 2.3e-22
+
+Model
+   The ring's free-running timing noise is white (mean over the cycle of sensitivity squared
+   times the white density) and 1/f³ (square of the mean of sensitivity times the flicker
+   amplitude), after Hajimiri and Lee, section III. The tail adds its fractional current noise
+   through the tuning gain as frequency noise. The ring is sampled once a reference cycle: the
+   increment of its free-running timing over the cycle, with every band of the reference
+   rate folded in, goes through 1/(z - 1 + β) to the pre-injection error, and the reference
+   path's timing through β/(z - 1 + β). Tracking is linearised as a gain K per cycle on the
+   error against the detector's clock, K = (LSB/16)·√(2/π)/σ, with σ = 4.91 ps the error
+   spread of the model's own locked loop over 256 cycles, which gives K = 0.106. β is the mean
+   of the inject bench's two (0.914). The reference clock is assumed flat at -150 dBc/Hz at
+   100 MHz (``reference_floor_dbc``). The pre-injection error is taken as the output's, which
+   is the worst edge of the cycle.
+
+   .. list-table:: Integrated jitter, 10 kHz to 50 MHz at 1.0 GHz (model estimate from the extracted ring's isf deck, tt)
+      :header-rows: 1
+
+      * - Source
+        - Budget (ps rms)
+        - Estimate (ps rms)
+      * - Ring nodes, thermal and flicker, high-passed by injection
+        - 1.5
+        - 1.37
+      * - Reference buffer (refclk)
+        - 0.5 with the pulse path
+        - 0.009
+      * - Pulse path (switch gate)
+        -
+        - 0.007
+      * - DAC and tail current
+        - 0.5
+        - 23.15
+      * - Restorers and output buffer
+        - 0.3
+        - not estimated
+      * - Detector
+        -
+        - not estimated
+      * - IP (``jitter_ip_ps``)
+        -
+        - 23.19
+      * - Reference clock, assumed
+        -
+        - 0.47
+      * - Total (``jitter_rms_ps``)
+        - 8 (stretch 6)
+        - 23.19, missed
+
+The row is missed by about three times, and the DAC is the whole of it. Per-device
+contributions of ``.noise`` at 10 MHz put the DAC's bias core first (``xna``, ``xnb``,
+``xma``, ``xnc``, ``xmp3`` and ``xmp4``), ahead of the ring's own tail devices: the bias
+current's noise reaches the tail through the weights and the 13.5 times tail mirror, whose
+power gain alone is about 180. It stays nearly flat up to about 10 MHz, well above the
+tracking loop's corner near 2 MHz, so the walk that it leaves in each reference cycle reaches
+the output. Scratch runs of the tail's ``.noise`` alone on copies of the netlist, with the
+model rerun on the changed table, show where it can be cut:
+
+- 100 pF on ``vpw`` and ``vpf`` leave 10.8 ps of tail and 10.9 ps in all, and adding 100 pF on
+  ``vbn`` 10.4 ps, because the weights' own noise then rules from 1 to 100 MHz.
+- A 200 kohm and 20 pF low-pass between itune and the tail's gates (about 40 kHz) leaves
+  3.1 ps of tail and 3.4 ps in all, but it would slow every code step and the start-up far
+  beyond the tracking loop's and the cold start's needs.
+
+So the fix is a DAC with less output noise, a smaller tail mirror ratio, or a filter that
+leaves code steps fast; none of it is in this revision. The reference buffer's and the pulse
+path's figures are the noise at their held operating points and leave out noise gained up
+while earlier stages switch, so they read low.
+
+Failures met while building the deck, all on the extracted ring at tt:
+
+Kicks that moved nothing
+   *Symptom:* the kicked run repeated the free run to the last digit.
+   *Cause:* the kick sources' PWL was altered before ``reset``, which restores the netlist's own.
+   *Fix:* ``reset`` first, then ``alter``.
+
+Noise that did not run
+   *Symptom:* ``no data saved for Noise analysis`` and no spectrum.
+   *Cause:* the transients' ``save`` lists still held, and the noise input source had no AC
+   value.
+   *Fix:* ``delete all`` before the noise runs, and a separate source with ``ac 1`` that drives
+   only a noiseless resistor.
+
+Sensitivity in steps of 0.05 ps/fC
+   *Symptom:* every move was a multiple of 0.1 ps.
+   *Cause:* ``echo`` prints six digits, so a rise at 100 ns resolves 1 ps.
+   *Fix:* the deck prints the two runs' difference at each rise on its own.
+
+Kick phases that bunched
+   *Symptom:* the ten spread phases of a node came out in five groups 0.2 of a cycle apart.
+   *Cause:* the kicks were timed from the period of a 16 ns first run, 0.15 % off the ring's
+   later period, and the kicks' own moves (up to 60 ps over the run) shifted the rest.
+   *Fix:* the kicks are timed from the free run's own rises. The moves still shift them, and
+   the largest gap between phases is 0.17 of a cycle, which linear interpolation spans.
+
+A move not settled when read
+   *Symptom:* with kicks three periods apart the lead still changed by 0.2 to 0.5 ps over the
+   last rise read, and a kick on ph2 at phase 0.35 read 4.1 ps where its neighbours read about
+   1 ps.
+   *Cause:* a kick's move settles by about 0.3 a period, and the ring drifted 45 ps late under
+   the kicks, so one kick came before the third rise after the one before it.
+   *Fix:* four periods apart, each move read at the last rise before the next kick.
+
+Repeats that missed each other
+   *Symptom:* a repeat 24 kicks after the kick it repeated landed 0.07 of a cycle away.
+   *Cause:* the same drift under the kicks.
+   *Fix:* the repeat and the doubled kick follow right after the kick they repeat.
+
+The isf deck took 116 CPU seconds at tt in that run (one thread), and the model's estimate
+well under a second. The whole blocks bench at tt took 13.5 CPU minutes and 8.1 minutes of
+wall time on two workers, against 12.2 to 16.1 CPU minutes a corner in the last clean-clone
+run. Its pictures are ``doc/phase_noise.png`` (from that run), ``doc/tuning_curves.png``
+(the ring bench logs of the clean-clone CI run of 5040521) and ``doc/lock_transient.png``
+(run L of a scratch loop bench run at tt); ``make plots`` redraws them from the run folders
+that it is given.
