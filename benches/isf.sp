@@ -65,7 +65,6 @@ rs13 s13_src s13 1k
 rs14 s14_src s14 1k
 rs15 s15_src s15 1k
 
-
 * START
 .ic v(ph0)=0.3 v(xring.vgnd)=0.6
 
@@ -110,7 +109,6 @@ rnoise noise_in 0 1k noisy=0
 set num_threads=1
 option method=trap
 let half = @vdd[dc]/2
-let failed = 0
 
 * PERIOD
 * A first run gives the period and a ph0 rise, which set the free run's length.
@@ -314,7 +312,6 @@ let tail_ua = tail_noise[6]
 * crossings, from one reference edge with injection on, and the noise of each
 * node at the operating point just before that edge.
 let slopes = vector(2)*0
-reset
 alterparam ref_ps = 2000
 alterparam enable = 1
 reset
@@ -375,8 +372,8 @@ while j lt kicks
   echo "kick_ps_$&j = $&at_ps"
   let j = j + 1
 end
-* Rise times to 6 digits resolve 1 ps, so the runs' difference is printed
-* on its own.
+* A rise time to six digits resolves 1 ps, so the runs' difference at each
+* rise is printed on its own.
 let i = 0
 while i lt rises
   let kicked_ps = rise_1[i]*1e12
