@@ -105,6 +105,12 @@ vholdg holdg 0 0
 vnoise noise_in 0 0 ac 1
 rnoise noise_in 0 1k noisy=0
 
+* SOLVER
+* KLU runs the transients, chosen by a card because the control block's
+* resets drop an option set there. KLU breaks .noise, so each group of noise
+* runs sets the sparse solver again after the last reset.
+.option klu
+
 .control
 set num_threads=1
 option method=trap
@@ -252,8 +258,7 @@ end
 * NOISE AT THE CYCLE POINTS
 * The ring is frozen at each point by holding its three nodes and the virtual
 * ground. Each node's noise current is read at 10 kHz, where flicker rules,
-* and at 1 GHz, where it is white. KLU breaks .noise, so the sparse solver
-* runs it.
+* and at 1 GHz, where it is white.
 option sparse
 delete all
 alter rhold0 = 1
@@ -339,6 +344,7 @@ if (refclk_v_per_ps le 0) or (gate_v_per_ps le 0)
   echo "isf: no rising refclk or switch gate edge"
   quit 1
 end
+option sparse
 let path_noise = vector(4)*0
 let slot = 0
 foreach node refclk gate

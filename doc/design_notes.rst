@@ -2466,7 +2466,10 @@ Repeats that missed each other
    *Fix:* the repeat and the doubled kick follow right after the kick they repeat.
 
 The isf deck took 116 CPU seconds at tt in that run (one thread), and the model's estimate
-well under a second. The whole blocks bench at tt took 13.5 CPU minutes and 8.1 minutes of
+well under a second. KLU, set by a card as in the other block decks, then took the deck's
+transients, with the sparse solver set again before each group of noise runs: a scratch run
+of that deck on the same netlist took 98 CPU seconds against 115 for the sparse one beside it,
+and every figure that it prints agreed to the last digit. The whole blocks bench at tt took 13.5 CPU minutes and 8.1 minutes of
 wall time on two workers, against 12.2 to 16.1 CPU minutes a corner in the last clean-clone
 run. Its pictures are ``doc/phase_noise.png`` (from that run), ``doc/tuning_curves.png``
 (the ring bench logs of the clean-clone CI run of 5040521) and ``doc/lock_transient.png``
