@@ -2467,14 +2467,18 @@ Repeats that missed each other
 
 The isf deck took 116 CPU seconds at tt in that run (one thread), and the model's estimate
 well under a second. KLU, set by a card as in the other block decks, then took the deck's
-transients, with the sparse solver set again before each group of noise runs: a scratch run
-of that deck on the same netlist took 98 CPU seconds against 115 for the sparse one beside it,
-and every figure that it prints agreed to the last digit. The whole blocks bench at tt took 13.5 CPU minutes and 8.1 minutes of
-wall time on two workers in that run. A second scratch run at tt, on the tree merged with the
-cheaper block decks and with KLU in the isf deck, printed the same figures; the isf deck took
-93 CPU seconds there and the whole blocks bench 10.6 CPU minutes and 4.8 minutes of wall time
-on three workers. The isf deck waits for the inject run's band and code, so it adds its own
-time to the bench's wall time at tt, and it runs at no other corner. Its pictures are ``doc/phase_noise.png`` (from that run), ``doc/tuning_curves.png``
-(the ring bench logs of the clean-clone CI run of 5040521) and ``doc/lock_transient.png``
-(run L of a scratch loop bench run at tt); ``make plots`` redraws them from the run folders
-that it is given.
+transients, with the sparse solver set again before each group of noise runs. A scratch run
+of that deck on the same netlist took 98 CPU seconds against 115 for the sparse one beside
+it, and every figure that it prints agreed to the last digit. The whole blocks bench at tt
+took 13.5 CPU minutes and 8.1 minutes of wall time on two workers in that run.
+
+A second scratch run of the blocks bench at tt, on the tree merged with the cheaper block
+decks and with KLU in the isf deck, printed the same figures. The isf deck took 93 CPU seconds
+there, and the whole bench 10.6 CPU minutes and 4.8 minutes of wall time on three workers.
+The isf deck waits for the inject run's band and code, so it adds its own time to the
+bench's wall time at tt. It runs at no other corner.
+
+The pictures are ``doc/phase_noise.png`` (the first of those two runs),
+``doc/tuning_curves.png`` (the ring bench logs of the clean-clone CI run of 5040521) and
+``doc/lock_transient.png`` (run L of a scratch loop bench run at tt). ``make plots`` redraws
+them from the run folders that it is given.
