@@ -140,6 +140,19 @@ for name in offset_ps polarity_ok; do
 done
 if value=$(figure dac_step kick_ps); then echo "dac_step_kick_ps = $value"; fi
 if value=$(figure startup startup_us); then echo "startup_us = $value"; fi
+
+# IMPULSE SENSITIVITY AND DEVICE NOISE
+# The integrated jitter row is judged at tt alone, so the isf deck runs there
+# only, at the band and code that the inject run found for 1.0 GHz.
+noise_benches=""
+if [ "$mode" = blocks ] && [ "$corner" = tt ]; then
+  grep -q '^\.param band_bits=[0-9]* code=[0-9]*$' "$root/benches/isf.sp" \
+    || { echo "loop: the isf deck has no band_bits and code line" >&2; exit 1; }
+  sed "s/^\.param band_bits=[0-9]* code=[0-9]*$/.param band_bits=$((7 - $(figure inject band))) code=$(figure inject code)/" \
+    "$root/benches/isf.sp" > isf.deck
+  run_deck isf "$run/isf.deck"
+  noise_benches=isf
+fi
 part_time blocks
 
 # MODEL PARAMETERS
@@ -147,7 +160,7 @@ part_time blocks
 {
   echo "corner.vdd = $vdd"
   echo "corner.temp_c = $temperature"
-  for bench in ring inject zero dac dac_step startup; do
+  for bench in ring inject zero dac dac_step startup $noise_benches; do
     awk -v bench="$bench" '$2 == "=" && NF == 3 && $1 ~ /^[a-z][a-z0-9_]*$/ && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ {
       value[$1] = $3; if (!($1 in seen)) { seen[$1] = 1; names[++count] = $1 } }
       END { for (k = 1; k <= count; ++k) print bench "." names[k] " = " value[names[k]] }' "$bench.log"
@@ -176,6 +189,20 @@ for name in lock_time_us cold_start_missed supply_jitter_pp_ps dj_pp_ps supply_s
 done
 if [ -s model_error.log ]; then
   sed 's/^/loop: /' model_error.log >&2
+fi
+
+# INTEGRATED JITTER
+# An estimate from simulated sensitivities and device noise: ngspice has no
+# periodic noise analysis and its devices are silent in transient. A failed
+# estimate prints no figure, so its row fails as missing.
+if [ -n "$noise_benches" ]; then
+  echo "noise: integrated jitter below is an estimate from simulated sensitivities and device noise"
+  if "$model" --noise model.params > noise.log 2> noise_error.log; then
+    cat noise.log
+  else
+    echo "loop: the jitter estimate failed at $corner" >&2
+    cat noise_error.log >&2
+  fi
 fi
 part_time model
 if [ "$mode" = blocks ]; then
