@@ -282,7 +282,7 @@ carry_code=127
 
 long_job() {
   transistor_run run_l "$long_code" "$long_cycles" 0 "$start_error_ps"
-  measure run_l lock 0
+  measure_extra=cycles=1 measure run_l lock 0
 }
 
 a_job() {

@@ -322,7 +322,7 @@ CONTROL
 measure() {  # name window step_cycle [offset_ps] [supply_step_cycle]
   "$loopmeas" "$1.raw" n=$n vdd="$vdd" ref="v(ref_src)" out="v(clk_out)" lock="v(locked)" inj="v(inj_en_in)" \
     late="v(late)" supply="$vdd:i(vvdd)" supply="$vdd:i(vvddr)" window="$2" step_cycle="$3" ${4:+offset_ps=$4} \
-    ${5:+supply_step_cycle=$5} $code_bits > "$1_meas.log" \
+    ${5:+supply_step_cycle=$5} ${measure_extra:-} $code_bits > "$1_meas.log" \
     || { echo "loop: measurement of run $1 failed at $corner" >&2; cat "$1_meas.log" >&2; exit 1; }
 }
 

@@ -181,6 +181,8 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
   std::vector<double> errors;
   for (size_t k = first; k + 1 < reference.size(); ++k) errors.push_back(before_pulse(k) - mean);
   figures.initial_error_ps = errors.front() * 1e12;
+  for (size_t k = first; k + 1 < reference.size(); ++k) figures.cycle_error_ps.push_back(errors[k - first] * 1e12);
+  figures.cycle_code.assign(figures.cycle_error_ps.size(), -1);
   double worst = 0;
   for (size_t k = window_start; k < last; ++k)
     if (std::fabs(errors[k - first]) > std::fabs(worst)) worst = errors[k - first];
@@ -224,6 +226,7 @@ LoopFigures loop_figures(const LoopWaves& waves, const LoopSettings& settings) {
     };
     for (const auto& bit : waves.code_bits)
       if (bit.value.size() != waves.time.size()) throw std::runtime_error("code bit of unequal length");
+    for (size_t k = first; k + 1 < reference.size(); ++k) figures.cycle_code[k - first] = code_at(reference[k + 1]);
     figures.code_changes = 0;
     figures.code_changes_before = 0;
     figures.code_low = figures.code_high = code_at(reference[window_start + 1]);

@@ -64,6 +64,8 @@ struct LoopFigures {
   double late_share_low = -1;   // late decisions among the window's cycles on its lower code
   double late_share_high = -1;  // the same on its upper code
   int toggle_ok = 0;         // two neighbouring codes, changed at least twice, late on the lower only
+  std::vector<int> cycle_code;          // from the first injection, -1 without code bits
+  std::vector<double> cycle_error_ps;   // pre-injection error from the window's mean, the same cycles
 };
 
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,

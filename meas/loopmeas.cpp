@@ -10,7 +10,7 @@
 namespace {
 
 const char* usage =
-    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64 | window=lock [min_window=20]] [step_cycle=K | supply_step_cycle=K] [late=VEC] [offset_ps=X] [code_bit=WEIGHT:VEC ...]\n";
+    "usage: loopmeas RAW n=N vdd=V ref=VEC out=VEC lock=VEC inj=VEC supply=VOLTS:VEC [supply=...] [window=64 | window=lock [min_window=20]] [cycles=1] [step_cycle=K | supply_step_cycle=K] [late=VEC] [offset_ps=X] [code_bit=WEIGHT:VEC ...]\n";
 
 }  // namespace
 
@@ -24,6 +24,7 @@ int main(int argc, char** argv) {
     LoopSettings settings;
     LoopWaves waves;
     waves.time = raw.at("time");
+    bool cycles = false;
     bool have_ref = false, have_out = false, have_lock = false, have_inj = false, have_n = false, have_vdd = false;
 
     for (int i = 2; i < argc; ++i) {
@@ -36,6 +37,7 @@ int main(int argc, char** argv) {
       else if (key == "window" && value == "lock") settings.from_lock = true;
       else if (key == "window") settings.window = std::stoi(value);
       else if (key == "min_window") settings.min_window = std::stoi(value);
+      else if (key == "cycles" && (value == "0" || value == "1")) cycles = value == "1";
       else if (key == "step_cycle") settings.step_cycle = std::stoi(value);
       else if (key == "supply_step_cycle") settings.supply_step_cycle = std::stoi(value);
       else if (key == "late") waves.late = raw.at(value);
@@ -92,6 +94,11 @@ int main(int argc, char** argv) {
         std::printf("toggle_ok = %d\n", figures.toggle_ok);
       }
     }
+    if (cycles)
+      for (size_t k = 0; k < figures.cycle_error_ps.size(); ++k) {
+        if (figures.cycle_code[k] >= 0) std::printf("cycle_code_%zu = %d\n", k, figures.cycle_code[k]);
+        std::printf("cycle_error_ps_%zu = %.2f\n", k, figures.cycle_error_ps[k]);
+      }
   } catch (const std::exception& error) {
     std::cerr << "loopmeas: " << error.what() << "\n";
     return 1;

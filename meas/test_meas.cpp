@@ -164,6 +164,8 @@ int main() {
     auto f = loop_figures(toggling(3e-9, true), s);
     check(f.window_cycles == 12 && f.toggle_ok == 1 && f.locked == 1, "toggle late on its lower code is locked from the flag on");
     check(near(f.late_share_low, 1, 1e-9) && near(f.late_share_high, 0, 1e-9), "late shares by code");
+    check(f.cycle_code.size() == 13 && f.cycle_error_ps.size() == 13 && f.cycle_code[3] == 17 && f.cycle_code[4] == 16,
+          "code of every cycle from the first injection");
     auto wrong = loop_figures(toggling(3e-9, false), s);
     check(wrong.toggle_ok == 0 && wrong.locked == 0, "toggle late on its upper code is not locked");
     auto late_flag = loop_figures(toggling(95e-9, true), s);
