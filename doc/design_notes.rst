@@ -2482,3 +2482,115 @@ The pictures are ``doc/phase_noise.png`` (the first of those two runs),
 ``doc/tuning_curves.png`` (the ring bench logs of the clean-clone CI run of 5040521) and
 ``doc/lock_transient.png`` (run L of a scratch loop bench run at tt). ``make plots`` redraws
 them from the run folders that it is given.
+
+Fourth round: the closed loop through the lock flag
+---------------------------------------------------
+
+The loop bench now runs the whole IP on transistors through the lock flag at every corner (run
+L, 100 reference edges from two codes below the IP's balance and 30 ps late), replacing runs B
+and run T. Run A stays for the model's comparison, a toggle across the 127/128 carry (run K)
+was added, and the detector's term is measured on the zero bench's deck with the detector's
+input skewed. The bench's arithmetic moved into ``loopcalc`` (``meas/calc.cpp``) and the
+window from the lock flag into ``loopmeas``.
+
+The first long run, at tt from code 162 with the presets of the clean-clone run of 5040521,
+raised the flag 65 cycles after the first pulse, held it, counted exactly 10 in every one of
+the 25 cycles after it and toggled between 163 and 164 (late on 163 in 62 % of its cycles, on
+164 in 33 %). It took 13.4 CPU minutes alone.
+
+* **Run K never toggled across the carry.**
+  Symptom: run K, placed with the ring's free-running balance halfway between 127 and 128 by
+  the ring table's slope, held 127 for its 16 judged cycles at tt, with the late decision in
+  only 19 % of them.
+  Cause: the tracking loop does not toggle at the ring's balance but where the detector's
+  zero meets the settled pre-injection error, 1.41 codes below the balance at tt in run L.
+  From 127 at 15/16 the integrator needs 16 early decisions to reach 126.
+  Second attempt: the reference also moved by run L's toggle offset in codes. Run K then
+  went up to 128 and read late on it and on 129 (late in every cycle). Its settled error
+  was 17.5 ps late at 128, about 7 ps more than the ILO law gives for its detuning, since
+  the IP's locked phase moves with the frequency (run K runs at 0.96 GHz), and the carry's
+  step measured 12.3 ps of detuning against the table's 11.2.
+  Fix: run P, a probe at 127 with the reference at N times the mean free-running period
+  of codes 127 and 128, gives the IP's locked phase at that frequency (4.5 ps at tt against
+  0.7 ps at 1.0 GHz). The detector's zero in the loop comes from run L's toggle (16.4 ps
+  late at tt), and ``loopcalc carry`` sets run K's reference period to N times the two
+  codes' mean period less the detuning at which the loop then toggles. Run K then toggled
+  127/128 at tt and ss_hot (4 changes in its window, late on 127 in 67 % of its cycles and
+  on 128 in 40 %).
+* **The detector term at the wrong band.**
+  Symptom: the zero bench's term mode on the fastest band that holds 1.0 GHz (band 6, code
+  44 at tt) put the nominal detector zero 7.3 ps early of the injection zero, while on the
+  loop's band 5 at code 163 it sits 2.5 ps early, and the moves with the skews differ too.
+  Cause: the detector's offset depends on the band and code, as the zero bench's four cases
+  already show.
+  Fix: the loop bench passes its preset band to the term mode (``term_band``), which then
+  skips the band search and finds the code in that band.
+* **A longer maximum step.**
+  A 10 ps maximum step cut run A's CPU time by 21 % at tt but moved its first error by
+  1.9 ps and its output offset by 1 ps, so the transistor runs keep 6 ps.
+
+The block decks of the loop and blocks benches are the same decks at the same corner, and
+they ran twice a corner in CI (about 13 CPU minutes each time). They now run once: the first
+bench to start a deck takes a lock on its key in ``build/deck_cache``, runs it and stores the
+log, and the other waits and copies it. The key is a hash of the deck, every project file it
+includes (with the run folder's path taken out) and the ngspice start-up lines, so a patched
+cell, another corner or another deck never matches.
+* **zero_in_ip from one run.**
+  Taking run A's settled error back to zero detuning along the inject bench's β gave -5.34
+  ps at ss_hot, where the two runs B of the previous revision had given -4.08 ps. The IP's
+  own slope near its zero differs from the inject bench's fit over 30 ps. Run B, a code above
+  run A and started at the zero, is back, and the row is the two runs' settled errors
+  interpolated to zero detuning, as the row was defined. Run A's one-run figure still places
+  run K, where a 1 ps error costs nothing.
+* **The start-up fault on the blocks bench.**
+  The planted start-up fault reran the whole blocks bench at tt (about 10 CPU minutes) to
+  move one model row, although it changes only the start-up deck's figure. The coldstart
+  bench runs the start-up deck and the model's cold start on the committed typical block
+  parameters (``tests/cases/merilo_tt.params``) with this run's start-up, and the fault is
+  judged on its row ``cold_start_startup``: 12.54 us without the fault and 40 us (all 40
+  cold starts missed) with it, at tt. In the main run its start-up deck is the blocks
+  bench's, from the deck cache.
+* **The swapped detector.**
+  ``make polarity`` ran the loop bench at tt on a copy with ph2 and ph0 swapped at the
+  detector. The logic's lock flag still rose at cycle 65 and held, because a loop that
+  walks the code slowly keeps its count windows within one count, but the cycles after it
+  missed exactly 10 and the code toggled 157/158 with the late decision on the upper code
+  (33 %) and never on the lower one, so ``locked = 0``.
+
+Scratch loop-bench runs of this revision, one corner each with three workers and the block
+decks run in the bench (no deck cache yet in that folder):
+
+.. list-table:: Closed loop on transistors, scratch runs
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Run L start code, lock cycle, locked
+     - 162, 65, 1
+     - 178, 65, 1
+     - 159, 65, 1
+   * - Run L toggle offset from the IP's balance (codes)
+     - -1.41
+     - -2.15
+     - -0.18
+   * - Run L / run K time-interval error (ps pp)
+     - 12.62 / 19.24
+     - 13.32 / 22.64
+     - 15.05 / 14.56
+   * - Detector term, late / early (ps); β times the worst deviation
+     - 4.99 / 3.54; 2.69
+     - 11.56 / 5.30; 7.46
+     - 6.04 / 4.06; 2.13
+   * - ``dj_pp_ps``
+     - 24.23
+     - 34.20
+     - 21.09
+   * - Bench CPU / wall time (min)
+     - 32.6 / 22.1
+     - 32.7 / 20.4
+     - 37.8 / 22.4
+
+``zero_in_ip_ps`` from runs A and B was -4.84 ps at ss_hot (run B made by hand from run A's
+deck, with the same window) and 4.85 ps at ff_cold. Run L alone took 819 CPU seconds at tt.

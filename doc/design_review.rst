@@ -334,7 +334,8 @@ Fourth round: the drawn ring and the toggling loop
 The fourth round read the landed netlists, benches, model and logic with a clean-clone CI run
 of them, after the ring was drawn and the DAC's steering charge-balanced. Its confirmations
 came from closed loops of 100 reference cycles on transistors and from free runs of the whole
-IP at a fixed code, both outside the project.
+IP at a fixed code, both outside the project. Every row is now built; the figures are in the
+README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -352,18 +353,25 @@ IP at a fixed code, both outside the project.
        offset in the loop (the pd_clk lead table), against the 0.73 to 0.94 credited. At
        ss_hot the detector bench's latch also started in the wrong state in six seeds.
      - serious for the figure
-     - Open. The loop bench is to move the detector's offset by the worst seeds' deviation,
-       applied to the detector alone, and add the toggle's measured move.
-     - ``loop`` at every corner (row ``deterministic_jitter``, figure ``detector_term_ps``),
-       not yet built.
+     - A dc source in series with the detector's ph2 pin reproduces the worst seeds'
+       deviations, late and early, in the detector bench. The zero bench's deck, driving the
+       detector from the ring on the loop's band at N = 10, finds the detector's zero with
+       each, and each move times β is the detuning that the toggle settles at. The zero moves
+       1.7 to 3.3 ps per ps of bench offset. ``dj_pp_ps`` adds the larger as
+       ``detector_term_ps`` and prints the old β product beside it. The detector bench's
+       start state is not mended (pending).
+     - ``loop`` at every corner (``detector_term_ps``, row ``deterministic_jitter``).
    * - U2
      - Run T toggles only at the pair that each corner lands on, never across a major carry,
        while a locked loop rides temperature across segment boundaries. At ss_hot a toggle
        across 127/128 adds about 3.4 ps of carry error and up to 2.9 ps of kick.
      - serious for the figure
-     - Open. A second toggling run a corner, with the reference set to put the balance on the
-       127/128 carry, the worse of the two counting.
-     - ``loop`` at every corner (row ``deterministic_jitter``), not yet built.
+     - Run K toggles across 127/128 at every corner. Its reference period comes from the two
+       codes' free-running periods, the IP's locked phase at that frequency (run P) and the
+       detector's zero in the loop (run L's toggle), because the loop toggles where the
+       detector's zero meets the settled error, not at the ring's balance. ``dj_pp_ps`` takes
+       the worse of runs L and K.
+     - ``loop`` at every corner (``dj_carry_pp_ps``, row ``deterministic_jitter``).
    * - U3
      - N = 8 + n with a 3-bit n accepts N = 13 to 15, and at tt band 7 reaches 1.53 GHz, so the
        spine could be driven above 1.2 GHz with no flag.
@@ -406,9 +414,14 @@ IP at a fixed code, both outside the project.
      - CI's transistor runs last 17 to 26 cycles and never reach the lock flag, though 100
        cycles of the whole IP fit in 15 to 18 CPU minutes a corner.
      - serious
-     - Open. One closed-loop run a corner from the preset codes with a phase error, through
-       the lock flag and 20 or more cycles of settled toggling.
-     - ``loop`` at every corner (rows ``lock_typical``, ``lock_corners``), not yet built.
+     - Run L starts two codes or more below the IP's balance and 30 ps late, and runs 100
+       reference edges. ``locked`` needs the flag to rise and hold, at least 20 cycles after
+       it, exactly N in every one of them, and a toggle between neighbouring codes with the
+       late decision on the lower. The flag rose at cycle 65 at every corner. A copy with
+       ph2 and ph0 swapped at the detector gives ``locked = 0`` (``make polarity``, outside
+       CI). Runs B and run T are gone; run A stays for the model's step and, with run B a
+       code above it, for ``zero_in_ip``. The block decks are shared with the blocks bench.
+     - ``loop`` at every corner (rows ``lock_typical``, ``lock_corners``).
    * - U8
      - The whole IP at tt settled 18.9 ps early of the inject bench's zero at every code, and
        held detuning of +51 and -84 ps a cycle against the bench's largest transfer of +49.4
@@ -418,7 +431,8 @@ IP at a fixed code, both outside the project.
        DAC, detector and output buffer with the spine, the wires between the blocks from one
        subcircuit, and a priming reference edge so the measured pulse is not the replica's
        first firing. Six more pulse runs sample the transfer beside its peaks. The loop bench
-       interpolates the settled error of two runs B to zero detuning. With the real detector
+       interpolates the settled errors of runs A and B, at neighbouring codes, to zero
+       detuning. With the real detector
        on ph2 and ph0 the inject bench now counts a weak second restoring zero (slope near
        0.08) from the detector's kick, listed in the pending file.
      - ``loop`` at every corner (``zero_in_ip_ps``, row ``zero_in_ip``).
