@@ -25,5 +25,17 @@ def need(figures, name, path):
     return figures[name]
 
 
-def caption(figure, text):
+def arguments(usage):
+    """The run folder, the picture's path and the run's name for its caption, if given."""
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: " + usage)
+    return sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else None
+
+
+def source(path, name):
+    return path if name is None else f"{name} ({path})"
+
+
+def save(figure, out, text):
     figure.text(0.01, 0.01, text, fontsize=7, ha="left", va="bottom", color="0.3")
+    figure.savefig(out, dpi=110)
