@@ -90,6 +90,44 @@ spawn ring run_deck ring benches/ring.sp
 spawn inject run_deck inject benches/inject.sp
 spawn zero run_deck zero benches/zero.sp
 spawn dac_step run_deck dac_step benches/dac_step.sp
+
+# PRESETS
+# The ring table stands in for the band and DAC search, which the cold start
+# runs in the model. The whole IP runs off the table at the same code, so a
+# free run at the table's code places the IP's own balance. Run L needs only
+# these, so it starts here, beside the other block decks.
+if [ "$mode" != blocks ]; then
+  await ring inject
+  calc preset preset ring=ring.log target_ghz="$target_ghz"
+  band=$(figure preset preset_band)
+  table_code=$(figure preset table_code)
+  beta_late=$(figure inject beta_late)
+  beta_early=$(figure inject beta_early)
+  zero_phase_ps=$(figure inject zero_phase_ps)
+
+  phase_run preset_phase "$table_code"
+  calc balance balance ring=ring.log band="$band" code="$table_code" period_ps="$(figure preset_phase period_ps)" \
+    target_ghz="$target_ghz"
+  balance=$(figure balance ip_balance_code)
+  lsb_ps=$(figure balance lsb_ps)
+  low_code=${balance%.*}
+  part_time presets
+fi
+
+# RUN L
+# The closed loop from the presets: two codes or more below the IP's balance,
+# 30 ps late and at half a code, through the lock flag, which rises about 65
+# cycles after the first pulse, and 25 or more cycles of toggling.
+long_cycles=100
+long_job() {
+  transistor_run run_l "$long_code" "$long_cycles" 0 "$start_error_ps"
+  measure_extra=cycles=1 measure run_l lock 0
+}
+if [ "$mode" = loop ]; then
+  long_code=$((low_code - 2))
+  spawn run_l long_job
+fi
+
 spawn dac run_deck dac benches/dac.sp
 spawn startup run_deck startup benches/startup.sp header_startup.spice
 
@@ -110,7 +148,7 @@ if [ "$mode" = loop ]; then
     spawn "detector_seed$seed" run_deck "detector_seed$seed" benches/detector.sp "header_seed$seed.spice"
   done
 fi
-join
+await_others run_l
 
 for band in 7 6 5 4 3 2 1 0; do
   for point in "low 0" "mid 128" "high 255"; do
@@ -209,25 +247,6 @@ if [ "$mode" = blocks ]; then
   bench_time
   exit 0
 fi
-# PRESETS
-# The ring table stands in for the band and DAC search, which the cold start
-# runs in the model. The whole IP runs off the table at the same code, so a
-# free run at the table's code places the IP's own balance.
-calc preset preset ring=ring.log target_ghz="$target_ghz"
-band=$(figure preset preset_band)
-table_code=$(figure preset table_code)
-beta_late=$(figure inject beta_late)
-beta_early=$(figure inject beta_early)
-zero_phase_ps=$(figure inject zero_phase_ps)
-
-phase_run preset_phase "$table_code"
-calc balance balance ring=ring.log band="$band" code="$table_code" period_ps="$(figure preset_phase period_ps)" \
-  target_ghz="$target_ghz"
-balance=$(figure balance ip_balance_code)
-lsb_ps=$(figure balance lsb_ps)
-low_code=${balance%.*}
-part_time presets
-
 # SUPPLY RUNS
 # Two runs at the code below the IP's balance with the integrator at half a
 # code, started at the zero, one of them with +20 mV on vddr 2 ns after edge
@@ -259,9 +278,6 @@ if [ "$mode" = supply ]; then
 fi
 
 # RUNS
-# Run L is the closed loop from the presets: two codes or more below the IP's
-# balance, 30 ps late and at half a code, through the lock flag, which rises
-# about 65 cycles after the first pulse, and 25 or more cycles of toggling.
 # Run A starts 30 ps late at the code below the balance, which holds through
 # its 19 cycles, and the reference steps 50 ps late at edge 15 for the model's
 # comparison; edges 11 to 13 are its settled window. Run B starts at the zero a
@@ -272,18 +288,11 @@ fi
 # the reference at N times the two codes' mean period, gives the locked phase
 # there, and run L's toggle gives the detector's zero in the loop; together
 # they set run K's reference period.
-long_cycles=100
-long_code=$((low_code - 2))
 run_a_cycles=19
 run_a_step=15
 carry_cycles=28
 carry_window=16
 carry_code=127
-
-long_job() {
-  transistor_run run_l "$long_code" "$long_cycles" 0 "$start_error_ps"
-  measure_extra=cycles=1 measure run_l lock 0
-}
 
 a_job() {
   transistor_run run_a "$low_code" "$run_a_cycles" "$run_a_step" "$start_error_ps"
@@ -323,7 +332,6 @@ term_job() {
   run_deck zero_term "$run/zero_term.deck"
 }
 
-spawn run_l long_job
 spawn run_a a_job
 spawn run_b b_job
 spawn zero_term term_job

@@ -41,6 +41,22 @@ join() {
   [ "$failed" = 0 ] || exit 1
 }
 
+await() {  # name... -> waits for the named jobs, failing the bench if one failed
+  local name
+  for name; do
+    while [ ! -f "$name.done" ]; do sleep 2; done
+    [ "$(cat "$name.done")" = 0 ] || { echo "loop: job $name failed at $corner" >&2; exit 1; }
+  done
+}
+
+await_others() {  # name... -> waits for every job of the batch but the named ones
+  local name skip
+  for name in "${batch[@]}"; do
+    for skip; do [ "$name" = "$skip" ] && continue 2; done
+    await "$name"
+  done
+}
+
 cpu_min() {  # CPU minutes of every ngspice run so far
   cat ./*.cpu 2>/dev/null | awk '{sum += $1} END {printf "%.2f", sum / 60}'
 }
