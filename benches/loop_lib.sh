@@ -93,11 +93,14 @@ run_deck() {  # name deck [header]
 # The blocks and loop benches run the same block decks at a corner, side by
 # side. Whichever starts a deck first runs it, and the other takes its log.
 # The key covers the deck, every project file it includes and the start-up
-# settings, so a patched cell or another corner never matches.
+# settings, comment lines aside, so a patched cell or another corner never
+# matches.
 cache=$root/build/deck_cache
 deck_text() {  # file -> its text and that of the files it includes, the kit's left out
   local include
-  sed "s|$run|RUN|g" "$1"
+  # signoff names the bench in a comment at the top of the netlist it hands
+  # over, so comment lines, which never change a run, are left out.
+  sed -e "s|$run|RUN|g" -e '/^\*/d' "$1"
   for include in $(awk 'tolower($1) == ".include" {print $2}' "$1"); do
     case $include in
       "$PDK_ROOT"/*) ;;
