@@ -150,11 +150,11 @@ if [ "$mode" = loop ]; then
 fi
 await_others run_l
 
-for band in 7 6 5 4 3 2 1 0; do
+for checked in 7 6 5 4 3 2 1 0; do
   for point in "low 0" "mid 128" "high 255"; do
     set -- $point
-    awk -v name="f_$1_ghz_band$band" '$1 == name && $2 == "=" && $3 > 0 {found = 1} END {exit !found}' ring.log \
-      || { echo "loop: the ring does not oscillate at band $band, code $2, corner $corner" >&2; exit 1; }
+    awk -v name="f_$1_ghz_band$checked" '$1 == name && $2 == "=" && $3 > 0 {found = 1} END {exit !found}' ring.log \
+      || { echo "loop: the ring does not oscillate at band $checked, code $2, corner $corner" >&2; exit 1; }
   done
 done
 
