@@ -43,10 +43,11 @@ test-calc: $(BIN)/test_calc $(BIN)/loopcalc
 	./$(BIN)/test_calc
 
 # Every configuration in signoff/, side by side. Both run, and either failing
-# fails; the ring's log follows the IP's.
+# fails; the ring's log follows the IP's. The ring's run takes two cores, so
+# that the IP's closed-loop chain is not slowed by more runs than cores.
 signoff: all
 	@mkdir -p build
-	signoff run signoff/ring_osc.toml > build/ring_osc_signoff.log 2>&1 & ring=$$!; \
+	signoff run -j 2 signoff/ring_osc.toml > build/ring_osc_signoff.log 2>&1 & ring=$$!; \
 	signoff run signoff/merilo.toml; ip=$$?; \
 	wait $$ring; cell=$$?; cat build/ring_osc_signoff.log; test $$cell -eq 0 && test $$ip -eq 0
 
