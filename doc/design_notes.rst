@@ -2557,6 +2557,22 @@ cell, another corner or another deck never matches.
   missed exactly 10 and the code toggled 157/158 with the late decision on the upper code
   (33 %) and never on the lower one, so ``locked = 0``.
 
+* **The deck cache never hit in CI.**
+  Symptom: in the first clean-clone run with the cache (7733c44) every block deck ran in both
+  the blocks and the loop bench, the loop bench spent 11.4 to 12.6 minutes on its block decks
+  instead of about 4, and CI took 234 CPU minutes and 38.9 minutes of wall time.
+  Cause: signoff writes the name of the bench into a comment at the top of the netlist it hands
+  over, so the key of every deck differed between the two benches.
+  Fix: comment lines are left out of the key.
+* **Run L waited for every block deck.**
+  Symptom: in the same run run L started 13 to 15 minutes into the loop bench, and the bench
+  ended after 34 to 36 minutes.
+  Fix: run L needs only the ring table, the inject bench's zero and the preset phase run, so
+  it starts as soon as those are done, beside the other block decks and the detector seeds.
+  The first version of this order set the preset band before a later loop over the ring
+  table's bands reused the same name, so runs A, B and P started on band 0, where the ring did
+  not oscillate at their codes, and failed; the loop's variable was renamed.
+
 Scratch loop-bench runs of this revision, one corner each with three workers and the block
 decks run in the bench (no deck cache yet in that folder):
 
