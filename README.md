@@ -39,45 +39,45 @@ estimated wire loads, which one subcircuit (`merilo_wires` in `spice/merilo.spic
 the whole IP and for the inject and zero benches. The columns come from `.ci/run` on clean
 clones (`signoff run` on `signoff/ring_osc.toml` and `signoff/merilo.toml`). The previous
 revision's column is the clean-clone run of 5040521. This revision's column is the clean-clone
-run of REV, which added the closed loop through the lock flag at every corner, the toggle
+run of 7733c44, which added the closed loop through the lock flag at every corner, the toggle
 across the 127/128 carry, the detector term measured as the ring drives the detector, the
 integrated jitter estimate and the shared block decks. Figures marked model come from the C++
 loop model fitted to that run's block benches. The blocks bench runs the inject, zero and
 dac_step decks and prints their figures, so the standalone inject deck runs only at the supply
 and temperature crossings, and the standalone zero and dac_step decks not at all.
 
-| Figure | Limit | Previous revision (run of 5040521) tt / ss_hot / ff_cold | This revision (run of REV) tt / ss_hot / ff_cold | Bench |
+| Figure | Limit | Previous revision (run of 5040521) tt / ss_hot / ff_cold | This revision (run of 7733c44) tt / ss_hot / ff_cold | Bench |
 |---|---|---|---|---|
-| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.514 / 0.419 / 0.659 | {ring.f_min_ghz} | ring |
-| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.415 / 1.232 / 1.682 | {ring.f_max_ghz} | ring |
-| Least band overlap (%) | ≥ 5 | 15.8 / 12.9 / 18.0 | {ring.overlap_pct} | ring |
-| Period drift at band 3, code 128, 30 to 600 ns (codes) | | 0.002 / 0.007 / 0.013 | {ring.drift_codes} | ring |
-| Injection β, late / early | 0.5 to 1.2 | 0.94, 0.89 / 0.79, 0.76 / 1.06, 0.97 | {beta} | blocks (inject) |
-| Restoring zeros over one ring period | 1 | 2 / 1 / 2 (missed) | {blocks.inject_stable_zeros} (missed) | blocks (inject) |
-| Detector zero from the injection zero, worst (ps) | ≤ 10 | 12.6 / 18.1 / 26.6 (missed) | {blocks.zero_offset_ps} (missed) | blocks (zero) |
-| Detector polarity at ±30 ps, N = 8 and 12 | 1 | 1 / 1 / 1 | {blocks.zero_polarity_ok} | blocks (zero) |
-| Injection pulse width at the switch gate (ps) | ≤ 200 | 111.2 / 139.2 / 93.7 | {pulse.width_ps} | pulse |
-| Lead of pd_clk over the switch gate, least (ps) | ≥ 0 | 18.3 / 22.8 / 14.9 | {pulse.clock_lead_ps} | pulse |
-| Code step kick beyond one LSB's share, 127/128 and 119/120 (ps) | ≤ 5 | 1.60 / 3.03 / 2.18 | {blocks.dac_step_kick_ps} | blocks (dac_step) |
-| Start-up from a 1 µs supply ramp to within one LSB (µs) | ≤ 3.84 | 1.75 / 2.13 / 1.36 | {blocks.startup_us} | blocks (startup) |
-| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 12.48 / 12.46 / 13.46 | {blocks.lock_time_us} | blocks |
-| The same on the committed typical block parameters with this run's start-up (µs, model, tt) | ≤ 20 | | {coldstart.lock_time_us} | coldstart |
-| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 2.21 / 3.79 / 1.74 | {blocks.supply_jitter_pp_ps} | blocks |
-| Integrated jitter 10 kHz to 50 MHz, estimate (ps rms, model, tt) | ≤ 8 (stretch 6) | not built | {blocks.jitter_rms_ps} (missed) | blocks |
-| Ring free-running phase noise at 1 MHz, estimate (dBc/Hz, tt) | | | {blocks.ring_pn_1mhz_dbc} | blocks |
-| Closed loop locked on transistors (run L through the lock flag) | 1 | 1 / 1 / 1 (short runs, no flag) | {loop.locked} | loop |
-| Run L: start code, lock flag's cycle after the first pulse, cycles judged after it | | | {runl} | loop |
-| Run L toggle codes, code changes after the flag | | | {runl_toggle} | loop |
-| Run L mean code less the IP's balance (codes, signed) | ≤ 1 (magnitude) | run T: -0.74 / -1.03 / +0.77 | {loop.toggle_offset_signed_codes} (missed at tt and ss_hot) | loop |
-| Run K toggle codes, code changes in its window | | | {runk_toggle} | loop |
-| Time-interval error, run L after the flag / run K (ps pp) | | run T: 17.3 / 14.1 / 18.8 | {tie} | loop |
-| Detector term, late / early (ps a reference cycle) | | | {term} | loop |
-| β times the worst detector mismatch deviation (ps) | | 2.7 / 7.5 / 2.1 | {loop.dj_detector_beta_ps} | loop |
-| Deterministic jitter on transistors (ps pp) | ≤ 30 | not printed / 21.5 / 20.9 | {loop.dj_pp_ps} (missed at ss_hot) | loop |
-| Locked phase of the whole IP at zero detuning less the inject bench's zero (ps) | ±5 | -0.5 / -4.1 / +4.7 | {loop.zero_in_ip_ps} | loop |
-| Transistor step response, pre-injection error (ps) | | -49.2, -6.4, +0.1 / -49.9, -12.0, -2.3 / -51.3, -20.4, -7.6 | {step} | loop |
-| Model against transistors on the 50 ps step (%) | ≤ 20 | 11.1 / 0.7 / 25.9 (missed) | {loop.step_error_pct} (missed at ff_cold) | loop |
-| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.11 | {power} | loop |
+| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.514 / 0.419 / 0.659 | 0.514 / 0.419 / 0.659 | ring |
+| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.415 / 1.232 / 1.682 | 1.415 / 1.232 / 1.682 | ring |
+| Least band overlap (%) | ≥ 5 | 15.8 / 12.9 / 18.0 | 15.8 / 12.9 / 18.0 | ring |
+| Period drift at band 3, code 128, 30 to 600 ns (codes) | | 0.002 / 0.007 / 0.013 | 0.002 / 0.007 / 0.013 | ring |
+| Injection β, late / early | 0.5 to 1.2 | 0.94, 0.89 / 0.79, 0.76 / 1.06, 0.97 | 0.94, 0.89 / 0.79, 0.76 / 1.06, 0.97 | blocks (inject) |
+| Restoring zeros over one ring period | 1 | 2 / 1 / 2 (missed) | 2 / 1 / 2 (missed) | blocks (inject) |
+| Detector zero from the injection zero, worst (ps) | ≤ 10 | 12.6 / 18.1 / 26.6 (missed) | 12.6 / 18.1 / 26.6 (missed) | blocks (zero) |
+| Detector polarity at ±30 ps, N = 8 and 12 | 1 | 1 / 1 / 1 | 1 / 1 / 1 | blocks (zero) |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 111.2 / 139.2 / 93.7 | 111.2 / 139.2 / 93.7 | pulse |
+| Lead of pd_clk over the switch gate, least (ps) | ≥ 0 | 18.3 / 22.8 / 14.9 | 18.2 / 22.8 / 14.9 | pulse |
+| Code step kick beyond one LSB's share, 127/128 and 119/120 (ps) | ≤ 5 | 1.60 / 3.03 / 2.18 | 1.60 / 3.03 / 2.18 | blocks (dac_step) |
+| Start-up from a 1 µs supply ramp to within one LSB (µs) | ≤ 3.84 | 1.75 / 2.13 / 1.36 | 1.75 / 2.13 / 1.36 | blocks (startup) |
+| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 12.48 / 12.46 / 13.46 | 12.48 / 12.46 / 13.46 | blocks |
+| The same on the committed typical block parameters with this run's start-up (µs, model, tt) | ≤ 20 | | 12.54 | coldstart |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 2.21 / 3.79 / 1.74 | 2.21 / 3.79 / 1.74 | blocks |
+| Integrated jitter 10 kHz to 50 MHz, estimate (ps rms, model, tt) | ≤ 8 (stretch 6) | not built | 23.2 (missed) | blocks |
+| Ring free-running phase noise at 1 MHz, estimate (dBc/Hz, tt) | | | -94.0 | blocks |
+| Closed loop locked on transistors (run L through the lock flag) | 1 | 1 / 1 / 1 (short runs, no flag) | 1 / 1 / 1 | loop |
+| Run L: start code, lock flag's cycle after the first pulse, cycles judged after it | | | 162, 65, 25 / 178, 65, 25 / 159, 65, 25 | loop |
+| Run L toggle codes, code changes after the flag | | | 163/164, 7 / 178/179, 5 / 161/162, 8 | loop |
+| Run L mean code less the IP's balance (codes, signed) | ≤ 1 (magnitude) | run T: -0.74 / -1.03 / +0.77 | -1.41 / -2.15 / -0.18 (missed at tt and ss_hot) | loop |
+| Run K toggle codes, code changes in its window | | | 127/128, 4 / 127/128, 4 / 127/128, 2 | loop |
+| Time-interval error, run L after the flag / run K (ps pp) | | run T: 17.3 / 14.1 / 18.8 | 12.6, 19.2 / 13.3, 22.6 / 15.1, 14.6 | loop |
+| Detector term, late / early (ps a reference cycle) | | | 4.99, 3.54 / 11.56, 5.30 / 6.04, 4.06 | loop |
+| β times the worst detector mismatch deviation (ps) | | 2.7 / 7.5 / 2.1 | 2.69 / 7.46 / 2.13 | loop |
+| Deterministic jitter on transistors (ps pp) | ≤ 30 | not printed / 21.5 / 20.9 | 24.23 / 34.20 / 21.09 (missed at ss_hot) | loop |
+| Locked phase of the whole IP at zero detuning less the inject bench's zero (ps) | ±5 | -0.5 / -4.1 / +4.7 | -0.13 / -4.19 / +4.85 | loop |
+| Transistor step response, pre-injection error (ps) | | -49.2, -6.4, +0.1 / -49.9, -12.0, -2.3 / -51.3, -20.4, -7.6 | -49.2, -6.4, +0.1 / -49.9, -13.6, -3.0 / -51.4, -7.0, -2.4 | loop |
+| Model against transistors on the 50 ps step (%) | ≤ 20 | 11.1 / 0.7 / 25.9 (missed) | 11.1 / 0.4 / 31.3 (missed at ff_cold) | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.11 | 4.11 | loop |
 | Ring area (µm², bounding box) | stretch, none | 5154 | 5154 | ring_osc.toml |
 
 The logic's rows are met in both runs: its bench passes all of its 16 cases (two of them the
@@ -85,11 +85,11 @@ non-convergence cases that the specification asks for, and the N = 13 and N = 15
 the reset test finds no unknown output bit. The logic's flow runs once and prints its figures
 from the routed design (`flow/run.sh`, extracted parasitics):
 
-| Flow figure | Limit | Previous revision (run of 5040521) | This revision (run of REV) |
+| Flow figure | Limit | Previous revision (run of 5040521) | This revision (run of 7733c44) |
 |---|---|---|---|
-| Routing and antenna violations | 0 | 0 | {flow.violations} |
-| Worst setup / hold slack, slow library (ss, 100 °C, 1.60 V), 5 % derate (ns) | ≥ 0 | 0.425 / 0.152 | {flow.slow} |
-| Worst setup / hold slack, fast library (ff, -40 °C, 1.95 V), 5 % derate (ns) | ≥ 0 | 1.502 / 0.106 | {flow.fast} |
+| Routing and antenna violations | 0 | 0 | 0 |
+| Worst setup / hold slack, slow library (ss, 100 °C, 1.60 V), 5 % derate (ns) | ≥ 0 | 0.425 / 0.152 | 0.425 / 0.152 |
+| Worst setup / hold slack, fast library (ff, -40 °C, 1.95 V), 5 % derate (ns) | ≥ 0 | 1.502 / 0.106 | 1.502 / 0.106 |
 
 The kit's sky130_fd_sc_hd has no 125 °C library, so the slow timing is at 100 °C. The flow's
 `make lvs` fails as installed and is left out, so the logic's layout is not checked by LVS.
@@ -97,15 +97,15 @@ The kit's sky130_fd_sc_hd has no 125 °C library, so the slow timing is at 100 �
 The closed loop now locks through the lock flag on transistors at every corner (run L), and the
 deterministic jitter is honest: the worse of run L's toggle and a toggle across the DAC's
 127/128 carry (run K), plus the detector term as the ring drives the detector. At ss_hot that
-is {dj_ss} ps, over the 30 ps limit, mostly from run K's toggle and a detector term {term_ratio}
+is 34.2 ps, over the 30 ps limit, mostly from run K's toggle and a detector term 1.5
 times the β product that the previous revision added; the row stands in `signoff/pending` with
-its figures. The toggle sits {toggle_tt} codes (tt) and {toggle_ss} codes (ss_hot) below the IP's
+its figures. The toggle sits 1.41 codes (tt) and 2.15 codes (ss_hot) below the IP's
 free-running balance, where the detector's zero meets the settled error, so `toggle_offset`
 stays pending too, as do the model's agreement at ff_cold, the second restoring zero, the
 detector zero and the integrated jitter. The DAC's worst carry error over 30 mismatch samples
 is 0.272 LSB (limit 0.5, `dac_carry`), the detector's offset 31.6 to 37.9 ps at 3σ of 30
 samples (stretch, no limit, `detector`), and the worst deviation of the loop bench's 30
-detector seeds from nominal {seeds} ps. The divider counts exactly 8 and 12 at both band ends
+detector seeds from nominal 2.86, 9.42, 2.01 ps. The divider counts exactly 8 and 12 at both band ends
 at every corner. The logic bench and the coldstart bench read `tests/cases/merilo_tt.params`,
 made by `model/make_params.sh` from tt runs on the extracted ring before the plate holds, as its
 first line says, with the start-up line added by the same generator from a later tt run; the
@@ -160,11 +160,11 @@ bench runs `benches/isf.sp` at tt on the extracted ring at 1.0 GHz: 36 charge ki
 4 fC on the three ring nodes in one transient give each node's impulse sensitivity, and
 `.noise` at 12 frozen points of the cycle, at the tail and at the reference path gives the
 sources. The loop model combines them with the injection's β and the linearised tracking loop
-(design notes, Fourth round: integrated jitter estimate). In the clean-clone run of REV it
-gives {jit.total} ps rms from 10 kHz to 50 MHz against the specification's 8 ps, {jit.ring} ps of it
-from the ring's own nodes and {jit.tail} ps from the DAC and tail current, with the reference
-clock assumed flat at -150 dBc/Hz at 100 MHz ({jit.ref} ps; {jit.ip} ps without it); the ring
-alone reads {jit.pn} dBc/Hz at 1 MHz.
+(design notes, Fourth round: integrated jitter estimate). In the clean-clone run of 7733c44 it
+gives 23.2 ps rms from 10 kHz to 50 MHz against the specification's 8 ps, 1.4 ps of it
+from the ring's own nodes and 23.1 ps from the DAC and tail current, with the reference
+clock assumed flat at -150 dBc/Hz at 100 MHz (0.5 ps; 23.2 ps without it); the ring
+alone reads -94.0 dBc/Hz at 1 MHz.
 The DAC's bias noise, raised by the tail mirror, is the cause, and it is not yet mended.
 `doc/phase_noise.png`, `doc/tuning_curves.png` and `doc/lock_transient.png` are drawn by
 `make plots`, each naming its run.
