@@ -1,5 +1,6 @@
 import re
 import sys
+import textwrap
 
 
 def read_figures(path):
@@ -37,5 +38,6 @@ def source(path, name):
 
 
 def save(figure, out, text):
-    figure.text(0.01, 0.01, text, fontsize=7, ha="left", va="bottom", color="0.3")
+    lines = "\n".join(textwrap.fill(line, 125) for line in text.split("\n"))
+    figure.text(0.01, 0.01, lines, fontsize=6, ha="left", va="bottom", color="0.3")
     figure.savefig(out, dpi=110)
