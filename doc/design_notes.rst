@@ -2610,3 +2610,10 @@ decks run in the bench (no deck cache yet in that folder):
 
 ``zero_in_ip_ps`` from runs A and B was -4.84 ps at ss_hot (run B made by hand from run A's
 deck, with the same window) and 4.85 ps at ff_cold. Run L alone took 819 CPU seconds at tt.
+
+The clean-clone CI run of f6cc63f, with the deck cache's key fixed and run L started early,
+printed the same figures as the scratch runs and the run of 7733c44 (``zero_in_ip_ps`` -0.13,
+-4.19 and +4.85 ps with the bench's own run B), took 29.7 minutes of wall time and 169 CPU
+minutes (238 on 5040521), and ended ``SIGNOFF OPEN`` for the IP and ``SIGNOFF PASS`` for the
+ring. The loop bench took 25.4 to 27.4 minutes a corner, and its chain from the first block
+deck to the end of run L 22.5 to 24.1 minutes.

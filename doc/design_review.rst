@@ -277,8 +277,9 @@ Its confirmations came from a clean-clone CI run and from closed-loop runs outsi
      - The detector decides on the residual that the switch leaves, so the tracking balance
        sits at -δ/(1 - β) and changes sign where β crosses 1.
      - serious
-     - Open. On the extracted ring run T's toggle sits 0.89 codes (tt) and 1.28 codes
-       (ss_hot) below the free-running balance. A detector on the switch's own charge (two
+     - Open. On the extracted ring run L's toggle after the lock flag sits 1.41 codes (tt)
+       and 2.15 codes (ss_hot) below the whole IP's free-running balance in the clean-clone
+       run of f6cc63f (0.89 and 1.28 codes in run T's short window before). A detector on the switch's own charge (two
        switch copies onto equalised caps, compared after the pulse through an offset-stored
        preamplifier) put its zero within 7.5 ps of the injection zero at every corner and
        both crossings, but its mismatch at ss_hot (sigma 6.4 ps) and its run time kept it out

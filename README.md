@@ -39,14 +39,14 @@ estimated wire loads, which one subcircuit (`merilo_wires` in `spice/merilo.spic
 the whole IP and for the inject and zero benches. The columns come from `.ci/run` on clean
 clones (`signoff run` on `signoff/ring_osc.toml` and `signoff/merilo.toml`). The previous
 revision's column is the clean-clone run of 5040521. This revision's column is the clean-clone
-run of 7733c44, which added the closed loop through the lock flag at every corner, the toggle
+run of f6cc63f, which added the closed loop through the lock flag at every corner, the toggle
 across the 127/128 carry, the detector term measured as the ring drives the detector, the
 integrated jitter estimate and the shared block decks. Figures marked model come from the C++
 loop model fitted to that run's block benches. The blocks bench runs the inject, zero and
 dac_step decks and prints their figures, so the standalone inject deck runs only at the supply
 and temperature crossings, and the standalone zero and dac_step decks not at all.
 
-| Figure | Limit | Previous revision (run of 5040521) tt / ss_hot / ff_cold | This revision (run of 7733c44) tt / ss_hot / ff_cold | Bench |
+| Figure | Limit | Previous revision (run of 5040521) tt / ss_hot / ff_cold | This revision (run of f6cc63f) tt / ss_hot / ff_cold | Bench |
 |---|---|---|---|---|
 | Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.514 / 0.419 / 0.659 | 0.514 / 0.419 / 0.659 | ring |
 | Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.415 / 1.232 / 1.682 | 1.415 / 1.232 / 1.682 | ring |
@@ -85,7 +85,7 @@ non-convergence cases that the specification asks for, and the N = 13 and N = 15
 the reset test finds no unknown output bit. The logic's flow runs once and prints its figures
 from the routed design (`flow/run.sh`, extracted parasitics):
 
-| Flow figure | Limit | Previous revision (run of 5040521) | This revision (run of 7733c44) |
+| Flow figure | Limit | Previous revision (run of 5040521) | This revision (run of f6cc63f) |
 |---|---|---|---|
 | Routing and antenna violations | 0 | 0 | 0 |
 | Worst setup / hold slack, slow library (ss, 100 °C, 1.60 V), 5 % derate (ns) | ≥ 0 | 0.425 / 0.152 | 0.425 / 0.152 |
@@ -160,7 +160,7 @@ bench runs `benches/isf.sp` at tt on the extracted ring at 1.0 GHz: 36 charge ki
 4 fC on the three ring nodes in one transient give each node's impulse sensitivity, and
 `.noise` at 12 frozen points of the cycle, at the tail and at the reference path gives the
 sources. The loop model combines them with the injection's β and the linearised tracking loop
-(design notes, Fourth round: integrated jitter estimate). In the clean-clone run of 7733c44 it
+(design notes, Fourth round: integrated jitter estimate). In the clean-clone run of f6cc63f it
 gives 23.2 ps rms from 10 kHz to 50 MHz against the specification's 8 ps, 1.4 ps of it
 from the ring's own nodes and 23.1 ps from the DAC and tail current, with the reference
 clock assumed flat at -150 dBc/Hz at 100 MHz (0.5 ps; 23.2 ps without it); the ring
@@ -173,27 +173,26 @@ Every row not met stands in `signoff/pending`.
 
 ### Run time
 
-On this 8-core host (AMD EPYC, 2.2 GHz) the whole `.ci/run` of 5040521 on a clean clone with an
-empty HOME took 34.0 minutes of wall time and 238 CPU minutes (user and system time of
-`.ci/run` and everything it started), within the 40 minutes allowed but over the 30 aimed at,
-and over the 200 CPU minutes allowed. `make signoff` runs the ring's configuration beside the
-IP's: the IP's spec check took 1751 s and its fault runs 242 s, the ring's spec check
-989 s alongside. It ended `SIGNOFF OPEN` (IP) and `SIGNOFF PASS` (ring).
+On this 8-core host (AMD EPYC, 2.2 GHz) the whole `.ci/run` of f6cc63f on a clean clone with an
+empty HOME took 29.7 minutes of wall time and 169 CPU minutes (user and system time of
+`.ci/run` and everything it started), against the 40 minutes and 200 CPU minutes allowed. `make
+signoff` runs the ring's configuration on two cores beside the IP's. It ended `SIGNOFF OPEN` (IP)
+and `SIGNOFF PASS` (ring).
 
 | Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
 |---|---|---|---|
-| blocks | 10.3 to 12.4 | 12.2 to 16.1 | 20 |
-| loop | 23.9 to 26.7 | 28.7 to 37.0 | 48 |
-| flow | 10.9, once | | 30 |
-| logic | 0.1, once | 0.01 | none |
+| blocks | 1.6 to 8.0 | 0.3 to 2.0 | 20 |
+| loop | 25.4 to 27.4 | 33.7 to 37.9 | 48 |
+| coldstart | 0.1, tt | 0.0 | 5 |
 
-The bench times are taken by the bench itself while the whole run shares the eight cores, which
-inflates the CPU time of a deck (the inject deck took 5.1 CPU minutes at tt in an earlier
-clean-clone run of the same decks, against 3.5 alone). The loop bench's chain at a corner, from
-its first block deck to its last transistor run, stays under 27 minutes of wall time. The flow
-took 8.8 CPU minutes when run alone on two threads. The fault runs rerun
-the pulse bench, the logic bench, and the blocks bench at tt for the start-up fault, which is
-judged on a typical-corner copy of the cold-start row to keep its cost to one corner.
+The bench times are taken by the bench itself while the whole run shares the eight cores. The
+blocks and loop benches share their block decks through the deck cache, and a deck's CPU time
+counts in the bench that ran it; in this run the loop bench ran most of them, and the blocks
+bench mostly waited for their logs.
+The loop bench's chain at a corner, from its first block deck to the end of run L, took
+22.5 to 24.1 minutes of wall time. The flow took 8.8 CPU minutes when run alone on two threads, on
+an earlier revision. The fault runs rerun the pulse bench, the logic bench and the coldstart
+bench.
 
 ## How the closed loop is judged
 
