@@ -208,13 +208,16 @@ includes and the ngspice start-up lines. The loop bench then runs:
 | Phase run | table code for 1.0 GHz | to the first pulse | the IP's free-running period there, so the IP's own balance code (2 to 3 codes below the ring bench's table) |
 | L | two codes or more below the IP's balance, 30 ps late, integrator at half a code | 100 reference edges | the lock flag (about 65 cycles after the first pulse), then 20 or more cycles of toggling |
 | A | the code below the balance, 30 ps late | 19, reference 50 ps late from edge 15 | the step response against the model, and the IP's locked phase |
+| B | the code above run A, at the zero, integrator at half a code | 13, window 3 | with run A, the IP's locked phase at zero detuning |
 | P | code 127 at half a code, reference at N times the mean free-running period of codes 127 and 128 | 13, window 3 | the IP's locked phase at that frequency, to place run K |
 | K | code 127 one decision short of 128, reference period from run P and run L's toggle | 28, window 16 | the toggle across the DAC's major carry |
 | Zero term | the zero bench's deck at N = 10 on the loop's band | 17 to 30 short transients | the detector's zero with its input skewed by the worst mismatch seeds |
 
-Every transistor run stops 0.2 ns before its first pulse, reads the free-running ring's q0 edges
-and delays the later reference edges so that the first pulse finds the ring at the inject
-bench's zero plus the chosen error. The logic spends seven reference edges in start-up, so six
+Run L, the longest, starts as soon as the ring and inject decks and the phase run are done,
+beside the other block decks and the detector seeds. Runs A, B and P and the zero term follow
+the block decks, and run K follows run L. Every transistor run stops 0.2 ns before its first
+pulse, reads the free-running ring's q0 edges and delays the later reference edges so that the
+first pulse finds the ring at the inject bench's zero plus the chosen error. The logic spends seven reference edges in start-up, so six
 of them come every 2 ns. The transistor runs take a 6 ps maximum step with the KLU solver; a
 10 ps step moved run A's first error by 1.9 ps at tt, so it is not used. Up to four ngspice runs
 go at once, one thread and one folder each.
@@ -254,8 +257,10 @@ run's waveforms (`meas/loop.cpp`) and `loopcalc` combines the runs' figures (`me
   A's first error, locks, and takes the same 50 ps step. It is the largest difference over the
   three cycles after the step, in percent of the step, printed only when run A's window lies
   within 2 ps of its mean.
-- `loop.zero_in_ip_ps` is run A's settled error before the step, against the inject bench's zero,
-  taken back to zero detuning along the injection's transfer (β on the side of the detuning).
+- `loop.zero_in_ip_ps` is the settled error of runs A and B, each against the inject bench's zero,
+  interpolated to zero detuning between their free-running periods, so it is the whole IP's
+  locked phase against that zero. Run A's error alone, taken back along the injection's
+  transfer, places run K.
 - `loop.toggle_offset_codes` is run L's mean code after the flag less the IP's balance, and
   `toggle_offset_signed_codes` keeps its sign.
 - `loop.power_mw` is taken over run L's cycles after the flag.
