@@ -201,15 +201,14 @@ void run_zero_ip(const Arguments& arguments, Output& output) {
 void run_zero_pair(const Arguments& arguments, Output& output) {
   Figures low = arguments.figures("low"), low_meas = arguments.figures("low_meas");
   Figures high = arguments.figures("high"), high_meas = arguments.figures("high_meas");
-  double n = arguments.number("n");
-  if (n != std::floor(n)) throw std::runtime_error("n is not a whole number");
+  int n = arguments.integer("n");
   bool held = true;
   for (const Figures* run : {&low_meas, &high_meas})
     if (run->at("code_changes") != 0 || run->at("code_changes_before") != 0) {
       std::cerr << "loopcalc: " << run->source() << " changed its code, so zero_in_ip_ps is left out\n";
       held = false;
     }
-  ZeroPair pair = zero_pair(static_cast<int>(n), low.at("period_ps"),
+  ZeroPair pair = zero_pair(n, low.at("period_ps"),
                             arguments.number("low_asked_ps") - low_meas.at("initial_error_ps"), high.at("period_ps"),
                             arguments.number("high_asked_ps") - high_meas.at("initial_error_ps"));
   output.number("zero_detuning_low_ps", pair.low_detuning_ps);
@@ -227,9 +226,8 @@ void run_zero_pair(const Arguments& arguments, Output& output) {
 
 void run_carry(const Arguments& arguments, Output& output) {
   Figures low = arguments.figures("low"), high = arguments.figures("high"), probe = arguments.figures("probe");
-  double n = arguments.number("n");
-  if (n != std::floor(n)) throw std::runtime_error("n is not a whole number");
-  CarryPlacement result = carry_placement(static_cast<int>(n), low.at("period_ps"), high.at("period_ps"),
+  int n = arguments.integer("n");
+  CarryPlacement result = carry_placement(n, low.at("period_ps"), high.at("period_ps"),
                                           arguments.number("asked_ps") - probe.at("initial_error_ps"),
                                           arguments.number("toggle_codes"), arguments.number("lsb_ps"),
                                           arguments.number("zero_in_ip_ps"), arguments.number("beta_late"),
