@@ -42,7 +42,8 @@ revision's column is the clean-clone run of 5040521. This revision's column is t
 run of f6cc63f, which added the closed loop through the lock flag at every corner, the toggle
 across the 127/128 carry, the detector term measured as the ring drives the detector, the
 integrated jitter estimate and the shared block decks; the commits after it change only the
-documents, the pictures and a row's description. Figures marked model come from the C++
+documents, the pictures, a row's description and how `loopcalc` checks its N argument, which
+leaves every figure as it was. Figures marked model come from the C++
 loop model fitted to that run's block benches. The blocks bench runs the inject, zero and
 dac_step decks and prints their figures, so the standalone inject deck runs only at the supply
 and temperature crossings, and the standalone zero and dac_step decks not at all.
