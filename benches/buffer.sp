@@ -39,7 +39,7 @@ rs14 code_src s14 1k
 rs15 code_src s15 1k
 
 xpulse ref_in vss b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
-xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vcas vdd vss tune_dac
 xring gate b0 b1 b2 itune vcas ring_q0 ring_q1 ph0 ph2 vddr vdd vss ring_osc
 citune itune vss 10f $ wire between the DAC and the ring
 

@@ -48,7 +48,7 @@ rs13 s13_src s13 1k
 rs14 s14_src s14 1k
 rs15 s15_src s15 1k
 
-xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vcas vdd vss tune_dac
 vmeas itune ring_in 0
 citune itune vss 10f $ wire between the DAC and the ring
 

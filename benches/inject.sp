@@ -75,7 +75,7 @@ rs15 s15_src s15 1k
 
 * BLOCKS AS IN THE IP
 xpulse ref_in inj_en b0 b1 b2 itune vcas gate pd_clk refclk vddr vdd vss pulse_gen
-xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vcas vdd vss tune_dac
 xring gate b0 b1 b2 itune vcas q0 q1 ph0 ph2 vddr vdd vss ring_osc
 xpd pd_clk ph2 ph0 refclk late vdd vss phase_detector
 xout q0 clk_out vdd vss output_buffer

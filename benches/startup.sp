@@ -71,7 +71,7 @@ xbs13 s13_in vss vss vdd vdd s13 sky130_fd_sc_hd__buf_2
 xbs14 s14_in vss vss vdd vdd s14 sky130_fd_sc_hd__buf_2
 xbs15 s15_in vss vss vdd vdd s15 sky130_fd_sc_hd__buf_2
 
-xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vdd vss tune_dac
+xdac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 itune vcas vdd vss tune_dac
 vmeas itune ring_in 0
 cw_itune itune vss 10f $ wire between the DAC and the ring
 

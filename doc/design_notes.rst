@@ -2617,3 +2617,155 @@ printed the same figures as the scratch runs and the run of 7733c44 (``zero_in_i
 minutes (238 on 5040521), and ended ``SIGNOFF OPEN`` for the IP and ``SIGNOFF PASS`` for the
 ring. The loop bench took 25.4 to 27.4 minutes a corner, and its chain from the first block
 deck to the end of run L 22.5 to 24.1 minutes.
+
+Fourth round: a quieter DAC and tail bias
+-----------------------------------------
+
+The integrated jitter missed by three times, all of it from the DAC and the tail current
+(Fourth round: integrated jitter estimate). An injection-locked ring turns the tail's
+fractional current noise into timing once per reference cycle: a white density S of
+(δI/I)² a hertz leaves about (K² S T / 2)^½ of walk in a period T of 10 ns, K = 0.79 being
+the ring's tuning gain, and injection divides it by about (β(2 − β))^½. For 5 ps that asks
+for S under about 1e-14 /Hz from 1 to 50 MHz, which is the band that the model integrates
+most of its jitter from. The tail read 5.7e-13 /Hz at 1 MHz.
+
+Per-device ``.noise`` contributions at the tail, with the ring nodes held low as the isf deck
+does, on the clean-clone run's netlist at tt (scratch runs, model rerun on each table):
+
+.. list-table:: Tail noise by group (A²/Hz at the tail) and the model's integrated jitter
+   :header-rows: 1
+
+   * - Netlist
+     - DAC bias core and branches, 1 MHz
+     - Tail diode pair, 1 MHz
+     - Jitter, all sources (ps rms)
+   * - Clean-clone run of f6cc63f
+     - 1.24e-19
+     - 1.63e-20
+     - 22.9
+   * - Bias core removed from the table
+     - 0
+     - 1.63e-20
+     - 7.9
+   * - DAC at four times the current, a diode share, ideal caps on vbn, vpf, vpw
+     - 1.2e-20
+     - 3.0e-21 (share) and 9.1e-22 (pair)
+     - 5.4
+   * - This revision (filters behind resistors, timer, 2 pF on the cascode bias)
+     - 3.4e-21
+     - 3.6e-21 with the weights
+     - 5.2
+
+Two sources ruled. The bias core (``xna``, ``xnb``, ``xnc``, ``xmp3``, ``xmp4``) and the fixed
+current's branch (``xma``, ``xdf``) run at 4 to 8 uA, so their fractional noise is large, and
+the fixed current's gate line ``vpf`` had its pole near 14 MHz. The weights' line ``vpw``
+already sat near 0.6 MHz behind the weights' 24 pF. Even with that noise gone, the tail's
+diode pair (16 um at about 37 uA) left 7.8 ps, because its noise relative to its current is
+near the shot-noise floor of 37 uA and the mirror adds nothing to the current.
+
+The DAC now runs at four times the current, and three quarters of the tail's diode sits in the
+DAC (``xdsh`` and its cascode ``xdshc``, 48 um against the ring's 16 um, the same finger and
+length), so the drawn ring is unchanged and its own diode still takes 37 uA. ``tune_dac``
+gained the ``vcas`` port for the share's cascode. The weights keep their area at twice the
+width and half the length (0.84 x 10 um a finger), the fixed current is 4.125 times its
+diode, and the cascodes are four times wider. Each gate line, ``vpw`` and ``vpf``, is fed from
+its diode through a high-po resistor (66 and 134 kohm) that puts a pole near 100 kHz with
+the weights' gates and a 10 pF PMOS cap. An NMOS across each resistor shorts it until a timer
+runs out: 1 pF from ``timer`` to vdd, discharged by a 0.1 uA copy of the unit current. The
+timer passes 1.1 V, where the switches are nearly off, 3.5 to 7.5 us after the ramp over the
+three corners and both crossings, always after the bias has settled. 2 pF on the output cascode's bias keeps the half-unit
+``xmc`` off the sum node above 10 MHz. The DAC takes about 0.3 mW more.
+
+.. list-table:: Scratch runs of this revision's DAC on the clean-clone run's extracted ring
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, 1.71 V, -40 C
+     - ff, 1.71 V, 125 C
+   * - Start-up to within one LSB (us), before
+     - 1.75
+     - 2.13
+     - 1.36
+     -
+     -
+   * - Start-up (us), this revision
+     - 1.54
+     - 2.23
+     - 1.17
+     - 1.81
+     - 1.60
+   * - Settled tail at code 128 (uA), before / now
+     - 481 / 495
+     - 420 / 433
+     - 553 / 570
+     - now 461
+     - now 526
+   * - Highest frequency, fastest band (GHz), before / now
+     - 1.415 / 1.433
+     - 1.232 / 1.241
+     - 1.682 / 1.714
+     - 1.229 / 1.233
+     - 1.667 / 1.689
+   * - Lowest frequency, slowest band (GHz), now
+     - 0.526
+     - 0.427
+     - 0.680
+     - 0.405
+     - 0.705
+   * - Least band overlap (%), now
+     - 14.5
+     - 11.6
+     - 16.5
+     - 12.7
+     - 14.3
+   * - Code step kick (ps), now
+     - 1.33
+     - 1.07
+     - 2.36
+     -
+     -
+   * - DAC settling (ns), before / now
+     - 1.51 / 0.44
+     - 1.63 / 0.51
+     - 1.50 / 0.39
+     -
+     -
+
+The worst carry error over the 30 mismatch samples at tt is 0.281 LSB (0.272 before). The
+pulse bench at tt is unchanged to 0.1 ps. The planted start-up fault still holds the tail
+below 0.01 uA for the whole 7 us at the three corners.
+
+Failures met on the way:
+
+Weights that gave 2.5 times instead of four
+   *Symptom:* the tail's LSB fell from 0.67 to 0.41 uA at tt and from 0.77 to 0.38 uA at ff_cold.
+   *Cause:* the weights went to 10 um length while their diode stayed at 20 um. The kit bins its
+   models by length, and in moderate inversion the bins' threshold difference changed the
+   ratio.
+   *Fix:* the diode and the boost's replica are 10 um long as well.
+
+A timer that ran out too soon
+   *Symptom:* at ff, 1.71 V and 125 C the start-up took 2.06 us, against 1.60 once mended.
+   *Cause:* the first timer, a 0.2 uA charge on 1 pF into an inverter, opened the switches
+   1.2 us after the ramp, with the tail still 2.5 LSB short, and the rest settled through the
+   100 kHz poles.
+   *Fix:* a slower charge current.
+
+Switches that kicked the lines
+   *Symptom:* with the inverter driving the switches, the tail stepped by 0.4 LSB at ff_cold when
+   they opened (``late_error_lsb`` 0.40 against the bench's 0.5).
+   *Cause:* the inverter's fast edge pushed the switches' channel and overlap charge into the
+   filtered lines.
+   *Fix:* the timer node drives the switches' gates itself and falls slowly through their
+   threshold, so the charge leaves through the diodes. The step is now under 0.04 LSB.
+
+A top band that fell at ss and -40 C
+   *Symptom:* with exactly four times the DAC current the fastest band reached 1.213 GHz at ss,
+   1.71 V and -40 C, against 1.229 before, though the DAC bench's top current was unchanged
+   to 0.2 %.
+   *Cause:* not isolated. The DAC's share holds itune at four times lower impedance, so the
+   ring's ripple on itune, which raises the mean of a tail near weak inversion, is smaller.
+   *Fix:* the fixed current is 4.125 times its diode, which gives 1.233 GHz there.

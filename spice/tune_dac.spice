@@ -1,5 +1,5 @@
 .subckt tune_dac d0 d1 d2 d3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
-+ itune vdd vss
++ itune vcas vdd vss
 
 * PTAT CORE
 xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ weak inversion at 3.9 uA
@@ -26,54 +26,75 @@ xnc vbn va vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 
 xnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=0.87 as=0.87 pd=13.74 ps=13.74 $ 1.25x xmn1, sets the unit current
 
 * BIAS BRANCHES
-xma vpf vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 2 units
-xdf vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ quarter of xmf
-xmb vpw vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ 3.5 units, sets a 1.3x span in frequency
-xdw vpw vpw vdd vdd sky130_fd_pr__pfet_01v8 w=107.52 l=20 nf=256 ad=15.5904 as=15.7122 pd=181.76 ps=183.18 $ 256 weight units, gm for settling
-xmc vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ half unit
-xdc vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, leaves 0.4 V on the sources
+xma vpfd vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ 8 units, slews the filter cap within the start-up budget
+xdf vpfd vpfd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ quarter of xmf
+xmb vpwd vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ 3.5 units, sets a 1.3x span in frequency
+xdw vpwd vpwd vdd vdd sky130_fd_pr__pfet_01v8 w=53.76 l=10 nf=64 ad=7.7952 as=7.9171 pd=62.72 ps=63.98 $ 64 weight units, gm for settling
+xmc pcas vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ half unit
+xdc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, leaves 0.4 V on the sources
+xcpc vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=10 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ ~2 pF, keeps xmc's noise off sum above 10 MHz
 
 * WEIGHT BIAS BOOST
 * The weight gates hold about 24 pF, too much for xmb alone to slew within the
 * start-up budget.
-* xbst pulls vpw down until the replica outruns the kick sink, then lets go.
-xwr kick vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ 16 weight units
+* xbst pulls vpwd down until the replica outruns the kick sink, then lets go.
+xwr kick vpwd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=10 nf=4 ad=0.4872 as=0.7308 pd=5.68 ps=7.1 $ 4 weight units
 xmk kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 uA, under xwr at every corner
-xbst vss kick vpw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, still strong near the final vpw
+xbst vss kick vpwd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, still strong near the final vpw
 
 * FIXED CURRENT
-xmf sum vpf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ ~29 uA at tt, low vdsat
+xmf sum vpf vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=2 nf=66 ad=19.14 as=19.72 pd=151.14 ps=155.72 $ 4.125x xdf, ~120 uA at tt, low vdsat; the extra 3% keeps the top band above 1.2 GHz at ss, 1.71 V, -40 C
+
+* BIAS FILTERS
+* The bias core's and branches' noise reaches the ring's tail unfiltered up
+* to about 10 MHz, where the injection no longer removes it. Each gate line is
+* fed through a resistor that, with the line's own gates and a cap, puts a pole
+* near 100 kHz. A start-up that waited on these poles would take 10 us, so
+* each resistor is shorted until the timer below runs out.
+xrpw vpwd vpw vss sky130_fd_pr__res_high_po_0p35 l=64 $ ~66 kohm with the weights' 24 pF
+xrpf vpfd vpf vss sky130_fd_pr__res_high_po_0p35 l=128 $ ~134 kohm with xmf's gates and xcpf, 12 pF
+xcpf vdd vpf vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=10 nf=12 ad=17.4 as=17.4 pd=122.4 ps=122.4 $ ~10 pF, inverted at the line's 1.2 V
+xspw vpwd timer vpw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts xrpw during start-up
+xspf vpfd timer vpf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts xrpf during start-up
+
+* FILTER TIMER
+* timer starts at vdd through its cap and falls once the core conducts, about
+* 5 us after the supply ramp at tt. The switches turn off over about a microsecond
+* as it passes their threshold, so their channel charge leaves through the
+* diodes and barely moves the filtered lines.
+xtsink timer vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ~0.1 uA
+xtcap timer vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ ~1 pF
 
 * BINARY WEIGHTS
-* Every finger is 0.42 x 20 um, so each weight sits in the same model bin. The
+* Every finger is 0.84 x 10 um, so each weight sits in the same model bin. The
 * kit's ss and ff Vt shift grows as a device narrows, so the two lowest bits are
-* stacks of 1.68 um devices rather than single narrow ones. The low bits then
+* stacks of 3.36 um devices rather than single narrow ones. The low bits then
 * hold within 0.1 LSB of a segment at every corner.
-xw0a c0 vpw w0a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ 1 unit as four in series
-xw0b w0a vpw w0b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ as xw0a
-xw0c w0b vpw w0c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ as xw0a
-xw0d w0c vpw vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ as xw0a
-xw1a c1 vpw w1a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ 2 units as two in series
-xw1b w1a vpw vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ as xw1a
-xw2 c2 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ 4 units
-xw3 c3 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=20 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1 $ 8 units
+xw0a c0 vpw w0a vdd sky130_fd_pr__pfet_01v8 w=3.36 l=10 nf=4 ad=0.4872 as=0.7308 pd=2.84 ps=4.26 $ 1 unit as four in series
+xw0b w0a vpw w0b vdd sky130_fd_pr__pfet_01v8 w=3.36 l=10 nf=4 ad=0.4872 as=0.7308 pd=2.84 ps=4.26 $ as xw0a
+xw0c w0b vpw w0c vdd sky130_fd_pr__pfet_01v8 w=3.36 l=10 nf=4 ad=0.4872 as=0.7308 pd=2.84 ps=4.26 $ as xw0a
+xw0d w0c vpw vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=10 nf=4 ad=0.4872 as=0.7308 pd=2.84 ps=4.26 $ as xw0a
+xw1a c1 vpw w1a vdd sky130_fd_pr__pfet_01v8 w=3.36 l=10 nf=4 ad=0.4872 as=0.7308 pd=2.84 ps=4.26 $ 2 units as two in series
+xw1b w1a vpw vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=10 nf=4 ad=0.4872 as=0.7308 pd=2.84 ps=4.26 $ as xw1a
+xw2 c2 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=10 nf=4 ad=0.4872 as=0.7308 pd=2.84 ps=4.26 $ 4 units
+xw3 c3 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=10 nf=8 ad=0.9744 as=1.218 pd=5.68 ps=7.1 $ 8 units
 
 * SEGMENT WEIGHTS
-xu1 u1 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ 16 units, as the segments below
-xu2 u2 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu3 u3 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu4 u4 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu5 u5 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu6 u6 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu7 u7 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu8 u8 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu9 u9 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu10 u10 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu11 u11 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu12 u12 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu13 u13 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu14 u14 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
-xu15 u15 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ as xu1
+xu1 u1 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ 16 units, as the segments below
+xu2 u2 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu3 u3 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu4 u4 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu5 u5 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu6 u6 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu7 u7 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu8 u8 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu9 u9 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu10 u10 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu11 u11 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu12 u12 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu13 u13 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu14 u14 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
+xu15 u15 vpw vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=10 nf=16 ad=1.9488 as=2.1924 pd=11.36 ps=12.78 $ as xu1
 
 * BIT INVERTERS
 xin0 e0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, one switch gate
@@ -182,8 +203,16 @@ xsdu15 u15 s15 dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218
 xdmu15 sum s15 sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xdm0
 
 * CASCODES
-xcm itune vcas sum vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 nf=12 ad=2.088 as=2.436 pd=17.88 ps=20.86 $ wide lvt, low impedance at sum
-xcd vss dump_gate dump vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 nf=12 ad=2.088 as=2.436 pd=17.88 ps=20.86 $ as xcm, so its gate sits within the amplifier's range
+xcm itune pcas sum vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=0.35 nf=48 ad=8.352 as=8.7 pd=71.52 ps=74.5 $ wide lvt, low impedance at sum
+xcd vss dump_gate dump vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=0.35 nf=48 ad=8.352 as=8.7 pd=71.52 ps=74.5 $ as xcm, so its gate sits within the amplifier's range
+
+* TAIL DIODE SHARE
+* Three quarters of the ring's tail diode sits here, so the DAC runs at four
+* times the current that the ring's own diode pair takes. The diode's noise
+* power relative to its current falls by four, and the tail copies that
+* relative noise to the ring.
+xdshc itune vcas dshm vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=6.96 pd=55.74 ps=55.74 $ 3x the ring's xdcasc
+xdsh dshm itune vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=6.96 pd=55.74 ps=55.74 $ 3x the ring's xdiode, same finger
 
 * DUMP TRACKING
 * A weight's drain moves by the difference between dump and sum when it is
