@@ -287,7 +287,8 @@ fi
 # and the IP's locked phase moves with frequency, so run P, a probe at 127 with
 # the reference at N times the two codes' mean period, gives the locked phase
 # there, and run L's toggle gives the detector's zero in the loop; together
-# they set run K's reference period.
+# they set run K's reference period. That placement holds to about a code step,
+# so a run K that misses the carry runs once more a step or two over.
 run_a_cycles=19
 run_a_step=15
 carry_cycles=28
@@ -371,6 +372,13 @@ elif [ "$(figure run_l_meas locked)" = 1 ]; then
     zero_in_ip_ps="$(figure zero_ip zero_in_ip_ps)" beta_late="$beta_late" beta_early="$beta_early"
   spawn run_k carry_job "$(figure carry carry_reference_ps)"
   join
+  calc carry_again carry_again run=run_k_meas.log placement=carry.log code="$carry_code"
+  if [ "$(figure carry_again carry_again)" = 1 ]; then
+    for file in run_k.sp run_k.log run_k.cpu run_k_meas.log; do mv "$file" "${file/run_k/run_k_first}"; done
+    report run_k_first
+    spawn run_k carry_job "$(figure carry_again carry_again_reference_ps)"
+    join
+  fi
   carry=1
 else
   echo "loop: run L did not lock at $corner, so run K and the jitter figure are left out" >&2

@@ -164,6 +164,9 @@ foreach band 7 6 5 4 3 2 1 0
     if run_stop > full_stop
       let run_stop = full_stop
     end
+    * A stop time printed to ten digits can leave a last step of 1e-23 s, which
+    * ngspice aborts as too small, so every computed stop sits on a 10 ps grid.
+    let run_stop = ceil(run_stop*1e11 - 0.001)*1e-11
     tran 5p $&run_stop 0 10p
     let start = 0
     let stop = 0
@@ -313,6 +316,7 @@ let window_start = 60e-9
 let window_rises = 20
 let half_rises = window_rises/2
 let step_stop = window_start + (window_rises + 2)/($band3_mid*1e9)
+let step_stop = ceil(step_stop*1e11 - 0.001)*1e-11
 set supply_failed = 0
 if $band3_mid le 0
   set supply_failed = 1
@@ -401,6 +405,7 @@ if $settle_failed = 0
   let settle_period = 1/($band3_mid*1e9)
   let late_start = 600e-9 - (settle_rises + 1)*settle_period
   let settle_stop = 600e-9 + 2*settle_period
+  let settle_stop = ceil(settle_stop*5e10 - 0.001)*2e-11
   tran 5p $&settle_stop 0 20p
   let settle_fit = vector(4)
   let window = 0
@@ -466,6 +471,7 @@ end
 if temperature_stop > full_stop
   let temperature_stop = full_stop
 end
+let temperature_stop = ceil(temperature_stop*1e11 - 0.001)*1e-11
 foreach temperature -40 125
   option temp = $temperature
   tran 5p $&temperature_stop 0 10p

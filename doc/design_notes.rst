@@ -2769,3 +2769,32 @@ A top band that fell at ss and -40 C
    *Cause:* not isolated. The DAC's share holds itune at four times lower impedance, so the
    ring's ripple on itune, which raises the mean of a tail near weak inversion, is smaller.
    *Fix:* the fixed current is 4.125 times its diode, which gives 1.233 GHz there.
+
+The first clean-clone run of this revision (ba6087c) failed in two places that the scratch runs
+had not reached:
+
+A ring run that ended in a too-small step
+   *Symptom:* the ring cell's sign-off at ff_cold failed ``band_overlap`` with ``Timestep too
+   small`` at 13.08 ns, though every figure that the deck printed matched a rerun.
+   *Cause:* a band point's run stops at a time computed from its period, and signoff's
+   ``numdgt=10`` prints it to ten digits. The DAC's change moved that time to a value whose last
+   step came out at 1e-23 s, which ngspice aborts. The scratch reruns lacked ``numdgt`` and
+   passed.
+   *Fix:* every computed stop time in the ring bench is rounded up to a 10 ps grid (20 ps for
+   the drift run). The rerun of that deck with the fix prints the same figures and no abort.
+
+A carry run placed a code too high
+   *Symptom:* run K at tt went from 127 to 128 and 129, late at every decision, and at
+   ff_cold it stayed on 128, so neither corner printed ``dj_pp_ps``.
+   *Cause:* the placement from run P and run L's toggle holds to about a code step, and the
+   carry's step shrank from 12.3 to 9.3 ps at tt with the new DAC (``dnl_major_lsb`` -0.09).
+   Phase runs of the whole IP at run L's toggle codes (147 and 148 at tt) gave a detuning of
+   11.2 ps at their mean, against 11.0 ps from the balance code, so the balance was not the
+   error.
+   *Fix:* a run K that does not toggle across 127/128 runs once more with its reference moved
+   toward the carry (``loopcalc carry_again``), by the larger of its mean code's distance from
+   127.5 and twice its late share's distance from a half, in carry steps, and at least half a
+   step. The first run's figures are printed as ``run_k_first_*``. Scratch reruns of run K on
+   the clean-clone run's decks: at tt a whole step longer toggled 127/128 (late share 0.625,
+   11.7 ps), and at ff_cold a whole step gave a toggle with a late share of exactly 0.5 on 127,
+   which the toggle judgement refuses, so the move there is half a step.

@@ -193,6 +193,23 @@ CarryPlacement carry_placement(int n, double low_period_ps, double high_period_p
   return placement;
 }
 
+CarryRetry carry_retry(int carry_code, double reference_ps, double lsb_ps, double code_low, double code_high,
+                       double code_mean, double code_changes, double toggle_ok, double late_share) {
+  if (!(lsb_ps > 0)) throw std::invalid_argument("lsb_ps not above zero");
+  if (!(reference_ps > 0)) throw std::invalid_argument("reference_ps not above zero");
+  if (!(late_share >= 0 && late_share <= 1)) throw std::invalid_argument("late_share outside 0 to 1");
+  CarryRetry retry{false, reference_ps};
+  if (code_low == carry_code && code_high == carry_code + 1 && code_changes >= 2 && toggle_ok == 1) return retry;
+  // The move is the larger of the run's distance from the carry's middle and
+  // twice its late share's distance from a half, and at least half a step.
+  double above = code_mean - (carry_code + 0.5);
+  double direction = above > 0 ? 1 : above < 0 ? -1 : late_share > 0.5 ? 1 : -1;
+  double steps = std::max({0.5, std::fabs(above), 2 * std::fabs(late_share - 0.5)});
+  retry.again = true;
+  retry.reference_ps = reference_ps + direction * steps * lsb_ps;
+  return retry;
+}
+
 // STEP AND JITTER
 double step_error_pct(const std::array<double, 3>& run_ps, const std::array<double, 3>& model_ps, double step_ps) {
   if (!(step_ps > 0)) throw std::invalid_argument("step not above zero");

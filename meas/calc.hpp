@@ -109,6 +109,17 @@ CarryPlacement carry_placement(int n, double low_period_ps, double high_period_p
                                double toggle_codes, double lsb_ps, double zero_in_ip_ps, double beta_late,
                                double beta_early);
 
+// A carry run that did not toggle across its two codes had its reference off by
+// up to a code step or more, so it runs once more with the reference moved by
+// carry steps: longer when it sat above the carry, so the ring sits lower.
+struct CarryRetry {
+  bool again;           // the run missed the carry
+  double reference_ps;  // reference period for the next run
+};
+
+CarryRetry carry_retry(int carry_code, double reference_ps, double lsb_ps, double code_low, double code_high,
+                       double code_mean, double code_changes, double toggle_ok, double late_share);
+
 // STEP AND JITTER
 double step_error_pct(const std::array<double, 3>& run_ps, const std::array<double, 3>& model_ps, double step_ps);
 

@@ -26,6 +26,7 @@ const char* usage =
     "  toggle balance=B code_mean=M\n"
     "  zero_pair low=FILE low_meas=FILE low_asked_ps=A high=FILE high_meas=FILE high_asked_ps=A n=N\n"
     "  carry low=FILE high=FILE probe=FILE asked_ps=A n=N toggle_codes=T lsb_ps=L zero_in_ip_ps=Z beta_late=BL beta_early=BE\n"
+    "  carry_again run=FILE placement=FILE code=C\n"
     "  jitter long=FILE carry=FILE term_ps=T\n";
 
 // ARGUMENTS
@@ -239,6 +240,16 @@ void run_carry(const Arguments& arguments, Output& output) {
   output.number("carry_reference_ps", result.reference_ps, 3);
 }
 
+void run_carry_again(const Arguments& arguments, Output& output) {
+  Figures run = arguments.figures("run"), placement = arguments.figures("placement");
+  CarryRetry retry = carry_retry(arguments.integer("code"), placement.at("carry_reference_ps"),
+                                 placement.at("carry_lsb_ps"), run.at("code_low"), run.at("code_high"),
+                                 run.at("code_mean"), run.at("code_changes"), run.at("toggle_ok"),
+                                 run.at("late_share"));
+  output.integer("carry_again", retry.again ? 1 : 0);
+  output.number("carry_again_reference_ps", retry.reference_ps, 3);
+}
+
 void run_step(const Arguments& arguments, Output& output) {
   Figures run = arguments.figures("run"), model = arguments.figures("model");
   std::array<double, 3> run_ps, model_ps;
@@ -296,6 +307,7 @@ const std::map<std::string, Subcommand> subcommands = {
     {"zero_pair", {{"low", "low_meas", "low_asked_ps", "high", "high_meas", "high_asked_ps", "n"}, run_zero_pair}},
     {"carry", {{"low", "high", "probe", "asked_ps", "n", "toggle_codes", "lsb_ps", "zero_in_ip_ps", "beta_late",
                 "beta_early"}, run_carry}},
+    {"carry_again", {{"run", "placement", "code"}, run_carry_again}},
     {"step", {{"run", "model", "step_ps", "settled_ps"}, run_step}},
     {"toggle", {{"balance", "code_mean"}, run_toggle}},
     {"jitter", {{"long", "carry", "term_ps"}, run_jitter}},

@@ -351,6 +351,23 @@ int main(int, char** argv) {
     check(throws([] { carry_placement(10, 1041, 1039.8, 10, -1.5, 10, 4, 0, 0.5); }), "zero beta fails");
   });
 
+  group("carry retry", [] {
+    CarryRetry hit = carry_retry(127, 10200, 9, 127, 128, 127.5, 4, 1, 0.5);
+    check(!hit.again && near(hit.reference_ps, 10200, 1e-12), "a toggle across the carry is kept");
+    CarryRetry high = carry_retry(127, 10200, 9, 128, 129, 128.06, 1, 0, 1);
+    check(high.again && near(high.reference_ps, 10209, 1e-9), "a run late throughout moves a whole step longer");
+    CarryRetry stuck = carry_retry(127, 10200, 9, 128, 128, 128, 0, 0, 0.75);
+    check(stuck.again && near(stuck.reference_ps, 10204.5, 1e-9), "a run held on the upper code moves half a step");
+    CarryRetry low = carry_retry(127, 10200, 9, 125, 126, 125.4, 3, 1, 0.5);
+    check(low.again && near(low.reference_ps, 10200 - 2.1 * 9, 1e-9), "a run two codes below moves that far shorter");
+    CarryRetry level = carry_retry(127, 10200, 9, 127, 128, 127.5, 1, 0, 0.8);
+    check(level.again && near(level.reference_ps, 10200 + 0.6 * 9, 1e-9), "at the carry's middle the late share decides");
+    CarryRetry once = carry_retry(127, 10200, 9, 127, 128, 127.5, 4, 0, 0.5);
+    check(once.again && near(once.reference_ps, 10195.5, 1e-9), "a balanced run not judged a toggle moves half a step");
+    check(throws([] { carry_retry(127, 10200, 0, 128, 129, 128.06, 1, 0, 1); }), "zero lsb fails");
+    check(throws([] { carry_retry(127, 10200, 9, 128, 129, 128.06, 1, 0, 1.5); }), "a late share above one fails");
+  });
+
   group("toggle and jitter", [] {
     check(near(toggle_offset(110.25, 108.75), -1.5, 1e-12), "toggle below its balance");
     check(near(toggle_offset(108.75, 110.25), 1.5, 1e-12), "toggle above its balance");
@@ -513,6 +530,17 @@ int main(int, char** argv) {
     Result wrong_sign = run("jitter long=" + wrong + " carry=" + carry + " term_ps=3");
     check(wrong_sign.status == 0 && wrong_sign.out.empty() && wrong_sign.err.find("wrong.log") != std::string::npos,
           "a run with toggle_ok 0 prints nothing and says which");
+    std::string placed = write("placed.log", "carry_lsb_ps = 9.30\ncarry_reference_ps = 10208.438\n");
+    std::string above = write("above.log", "code_low = 128\ncode_high = 129\ncode_mean = 128.062\ncode_changes = 1\n"
+                                           "toggle_ok = 0\nlate_share = 1.000\n");
+    Result again = run("carry_again run=" + above + " placement=" + placed + " code=127");
+    check(again.status == 0 && again.out == "carry_again = 1\ncarry_again_reference_ps = 10217.738\n",
+          "carry_again moves the reference one carry step longer for a run late throughout");
+    std::string across = write("across.log", "code_low = 127\ncode_high = 128\ncode_mean = 127.500\ncode_changes = 4\n"
+                                             "toggle_ok = 1\nlate_share = 0.500\n");
+    Result kept = run("carry_again run=" + across + " placement=" + placed + " code=127");
+    check(kept.status == 0 && kept.out == "carry_again = 0\ncarry_again_reference_ps = 10208.438\n",
+          "carry_again keeps a run that toggled across the carry");
 
     // Failures of input
     check(fails(run("preset ring=" + folder + "/absent.log target_ghz=1.0"), "absent.log"), "missing file fails");

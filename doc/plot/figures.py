@@ -34,7 +34,10 @@ def arguments(usage):
 
 
 def source(path, name):
-    return path if name is None else f"{name} ({path})"
+    """The run's name and its folder from the project's build/ on, so no machine path shows."""
+    marker = path.find("build/")
+    folder = path[marker:] if marker >= 0 else path
+    return folder if name is None else f"{name} ({folder})"
 
 
 def save(figure, out, text):
