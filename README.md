@@ -212,7 +212,7 @@ includes and the ngspice start-up lines. The loop bench then runs:
 | A | the code below the balance, 30 ps late | 19, reference 50 ps late from edge 15 | the step response against the model, and the IP's locked phase |
 | B | the code above run A, at the zero, integrator at half a code | 13, window 3 | with run A, the IP's locked phase at zero detuning |
 | P | code 127 at half a code, reference at N times the mean free-running period of codes 127 and 128 | 13, window 3 | the IP's locked phase at that frequency, to place run K |
-| K | code 127 one decision short of 128, reference period from run P and run L's toggle | 28, window 16 | the toggle across the DAC's major carry |
+| K | code 127 one decision short of 128, reference period from run P and run L's toggle | 28, window 16 | the toggle across the DAC's major carry; a run K that misses it runs once more |
 | Zero term | the zero bench's deck at N = 10 on the loop's band | 17 to 30 short transients | the detector's zero with its input skewed by the worst mismatch seeds |
 
 Run L, the longest, starts as soon as the ring and inject decks and the phase run are done,
@@ -239,7 +239,12 @@ run's waveforms (`meas/loop.cpp`) and `loopcalc` combines the runs' figures (`me
   IP's locked phase moves with the frequency. Run L's toggle gives the detector's zero in the
   loop (its toggle's detuning through β, from run A's locked phase at 1.0 GHz), run P the
   locked phase at run K's frequency, and the two codes' free-running periods the step; run K's
-  reference period is N times their mean less the detuning at which it will then toggle.
+  reference period is N times their mean less the detuning at which it will then toggle. That
+  placement holds to about a code step, so a run K that does not toggle across 127/128 runs
+  once more with its reference moved toward the carry (`loopcalc carry_again`): by the larger
+  of its mean code's distance from 127.5 and twice its late share's distance from a half, in
+  carry steps, and at least half a step. The first run's figures are printed as
+  `run_k_first_*`, and only the second one's enter the jitter.
 - `loop.dj_pp_ps` is the larger time-interval error, peak to peak over every output edge of the
   judged window, of run L (after its flag) and run K, plus the detector term. Each run must have
   changed its code at least twice in its window and toggled as above, or the figure is not
