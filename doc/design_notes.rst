@@ -2798,3 +2798,44 @@ A carry run placed a code too high
    the clean-clone run's decks: at tt a whole step longer toggled 127/128 (late share 0.625,
    11.7 ps), and at ff_cold a whole step gave a toggle with a late share of exactly 0.5 on 127,
    which the toggle judgement refuses, so the move there is half a step.
+   In the clean-clone run of d085b79 run K ran twice at tt (reference 10217.738 ps) and at
+   ff_cold (10145.566 ps), and both second runs toggled 127/128 (5 code changes each), with
+   11.7 and 16.2 ps of time-interval error; ss_hot toggled on its first run.
+
+A clean-clone run that outlasted the loop bench's time-out
+   *Symptom:* the first clean-clone run of 2984e38, on a 2.0 GHz EPYC host with eight cores,
+   was 49 minutes in with the loop bench still in run L at every corner, a minute before the
+   bench's 48-minute time-out, and the host had spent about 390 CPU minutes. The run was
+   stopped there.
+   *Cause:* the host, not the design. Decks of that run rerun alone on it: the isf deck at tt
+   took 203 CPU seconds against 93 on the 2.2 GHz host of the earlier runs, and the ring deck
+   that the loop bench runs took 303 s. The same ring deck and run B at tt, each with the DAC
+   of this revision and with the DAC before it (2c5daa3) side by side, took 303 against 300 s
+   and 186 against 181 s, so the DAC's redesign costs about 2 %. While the whole run shares the
+   host, a deck takes another 20 to 45 % (431 s for that ring deck, 216 s for run B).
+   *Fix, in part:* both sign-off configurations set ``patience = 2``, which doubles every
+   time-out. The clean-clone run of d085b79 that followed ended ``SIGNOFF OPEN`` (IP) and
+   ``SIGNOFF PASS`` (ring) in 93.7 minutes of wall time and 500 CPU minutes, against 40 and
+   200, so the run time is not met on this host. The loop bench took 72 to 87 minutes of wall
+   time and 95 to 119 CPU minutes a corner, run L alone 32 to 36 CPU minutes; at ff_cold it
+   came within 9 minutes of its doubled time-out, so the IP's configuration now sets
+   ``patience = 3``. No figure depends on the time-outs. Cutting the run's CPU time, for
+   example by running the IP's ring bench through the deck cache that the blocks and loop
+   benches share, is not done yet.
+
+Supply-induced jitter at tt after the DAC's change
+   *Symptom:* the model's ``supply_jitter_pp_ps`` (5 mV at 1 MHz) rose at tt from 2.21 to
+   10.68 ps in the clean-clone runs of ba6087c and after, while ss_hot went from 3.79 to 2.72
+   and ff_cold from 1.74 to 1.65 ps. It stays under the 50 ps limit.
+   *Cause:* not isolated. The figure is the model's peak-to-peak time-interval error with the
+   ripple (23.9 ps at tt) less that without it (13.2 ps), and the difference is close to one
+   code step at tt (10.3 ps), so the ripple seems to carry the toggle across a third code for
+   part of the run; the model's supply sensitivities were not compared code by code with the
+   previous revision's.
+   *Fix:* none; the figure is printed as it comes.
+
+A phase-noise caption that named a source as the run
+   *Symptom:* ``doc/phase_noise.png`` drawn with a run's name read "from reference (...)".
+   *Cause:* the script's loop over the sources reused the variable that held the run's name,
+   so the caption took the last source's key.
+   *Fix:* the loop has its own variable; the picture was redrawn from the same run.

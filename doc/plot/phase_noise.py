@@ -27,9 +27,9 @@ def main():
     frequency = [need(figures, f"pn_f_hz_{k}", log) for k in range(points)]
 
     figure, axes = plt.subplots(figsize=(8.0, 4.4))
-    for name, label in PARTS:
-        rms = need(figures, f"jitter_{name}_ps", log)
-        values = [need(figures, f"pn_{name}_dbc_{k}", log) for k in range(points)]
+    for part, label in PARTS:
+        rms = need(figures, f"jitter_{part}_ps", log)
+        values = [need(figures, f"pn_{part}_dbc_{k}", log) for k in range(points)]
         axes.semilogx(frequency, values, linewidth=1.2, label=f"{label}, {rms:.2f} ps rms")
     total = [need(figures, f"pn_total_dbc_{k}", log) for k in range(points)]
     free = [need(figures, f"pn_free_dbc_{k}", log) for k in range(points)]

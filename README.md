@@ -38,48 +38,49 @@ every bench that holds it simulates its extraction. The other blocks are schemat
 estimated wire loads, which one subcircuit (`merilo_wires` in `spice/merilo.spice`) holds for
 the whole IP and for the inject and zero benches. The columns come from `.ci/run` on clean
 clones (`signoff run` on `signoff/ring_osc.toml` and `signoff/merilo.toml`). The previous
-revision's column is the clean-clone run of 5040521. This revision's column is the clean-clone
-run of f6cc63f, which added the closed loop through the lock flag at every corner, the toggle
-across the 127/128 carry, the detector term measured as the ring drives the detector, the
-integrated jitter estimate and the shared block decks; the commits after it change only the
-documents, the pictures, a row's description and how `loopcalc` checks its N argument, which
-leaves every figure as it was. Figures marked model come from the C++
+revision's column is the clean-clone run of f6cc63f. This revision's column is the clean-clone
+run of d085b79, which redesigned the DAC (four times the current, a share of the ring's tail
+diode, bias lines filtered near 100 kHz behind a start-up timer), runs run K once more when it
+misses the carry, puts the ring bench's computed stop times on a 10 ps grid and doubles
+signoff's time-outs; the commits after it change only the documents, the pictures, the pending
+list's reasons and the IP configuration's time-out multiplier (`patience`, 2 to 3), which leave
+every figure as it was. Figures marked model come from the C++
 loop model fitted to that run's block benches. The blocks bench runs the inject, zero and
 dac_step decks and prints their figures, so the standalone inject deck runs only at the supply
 and temperature crossings, and the standalone zero and dac_step decks not at all.
 
-| Figure | Limit | Previous revision (run of 5040521) tt / ss_hot / ff_cold | This revision (run of f6cc63f) tt / ss_hot / ff_cold | Bench |
+| Figure | Limit | Previous revision (run of f6cc63f) tt / ss_hot / ff_cold | This revision (run of d085b79) tt / ss_hot / ff_cold | Bench |
 |---|---|---|---|---|
-| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.514 / 0.419 / 0.659 | 0.514 / 0.419 / 0.659 | ring |
-| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.415 / 1.232 / 1.682 | 1.415 / 1.232 / 1.682 | ring |
-| Least band overlap (%) | ≥ 5 | 15.8 / 12.9 / 18.0 | 15.8 / 12.9 / 18.0 | ring |
-| Period drift at band 3, code 128, 30 to 600 ns (codes) | | 0.002 / 0.007 / 0.013 | 0.002 / 0.007 / 0.013 | ring |
-| Injection β, late / early | 0.5 to 1.2 | 0.94, 0.89 / 0.79, 0.76 / 1.06, 0.97 | 0.94, 0.89 / 0.79, 0.76 / 1.06, 0.97 | blocks (inject) |
-| Restoring zeros over one ring period | 1 | 2 / 1 / 2 (missed) | 2 / 1 / 2 (missed) | blocks (inject) |
-| Detector zero from the injection zero, worst (ps) | ≤ 10 | 12.6 / 18.1 / 26.6 (missed) | 12.6 / 18.1 / 26.6 (missed) | blocks (zero) |
+| Lowest frequency, slowest band (GHz) | ≤ 0.8 | 0.514 / 0.419 / 0.659 | 0.526 / 0.427 / 0.680 | ring |
+| Highest frequency, fastest band (GHz) | ≥ 1.2 | 1.415 / 1.232 / 1.682 | 1.433 / 1.241 / 1.714 | ring |
+| Least band overlap (%) | ≥ 5 | 15.8 / 12.9 / 18.0 | 14.5 / 11.6 / 16.5 | ring |
+| Period drift at band 3, code 128, 30 to 600 ns (codes) | | 0.002 / 0.007 / 0.013 | 0.000 / 0.001 / 0.002 | ring |
+| Injection β, late / early | 0.5 to 1.2 | 0.94, 0.89 / 0.79, 0.76 / 1.06, 0.97 | 0.94, 0.88 / 0.79, 0.76 / 1.07, 0.97 | blocks (inject) |
+| Restoring zeros over one ring period | 1 | 2 / 1 / 2 (missed) | 2 / 1 / 2 (missed at tt and ff_cold) | blocks (inject) |
+| Detector zero from the injection zero, worst (ps) | ≤ 10 | 12.6 / 18.1 / 26.6 (missed) | 12.7 / 18.0 / 27.1 (missed) | blocks (zero) |
 | Detector polarity at ±30 ps, N = 8 and 12 | 1 | 1 / 1 / 1 | 1 / 1 / 1 | blocks (zero) |
-| Injection pulse width at the switch gate (ps) | ≤ 200 | 111.2 / 139.2 / 93.7 | 111.2 / 139.2 / 93.7 | pulse |
-| Lead of pd_clk over the switch gate, least (ps) | ≥ 0 | 18.3 / 22.8 / 14.9 | 18.2 / 22.8 / 14.9 | pulse |
-| Code step kick beyond one LSB's share, 127/128 and 119/120 (ps) | ≤ 5 | 1.60 / 3.03 / 2.18 | 1.60 / 3.03 / 2.18 | blocks (dac_step) |
-| Start-up from a 1 µs supply ramp to within one LSB (µs) | ≤ 3.84 | 1.75 / 2.13 / 1.36 | 1.75 / 2.13 / 1.36 | blocks (startup) |
-| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 12.48 / 12.46 / 13.46 | 12.48 / 12.46 / 13.46 | blocks |
-| The same on the committed typical block parameters with this run's start-up (µs, model, tt) | ≤ 20 | | 12.54 | coldstart |
-| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 2.21 / 3.79 / 1.74 | 2.21 / 3.79 / 1.74 | blocks |
-| Integrated jitter 10 kHz to 50 MHz, estimate (ps rms, model, tt) | ≤ 8 (stretch 6) | not built | 23.2 (missed) | blocks |
-| Ring free-running phase noise at 1 MHz, estimate (dBc/Hz, tt) | | | -94.0 | blocks |
-| Closed loop locked on transistors (run L through the lock flag) | 1 | 1 / 1 / 1 (short runs, no flag) | 1 / 1 / 1 | loop |
-| Run L: start code, lock flag's cycle after the first pulse, cycles judged after it | | | 162, 65, 25 / 178, 65, 25 / 159, 65, 25 | loop |
-| Run L toggle codes, code changes after the flag | | | 163/164, 7 / 178/179, 5 / 161/162, 8 | loop |
-| Run L mean code less the IP's balance (codes, signed) | ≤ 1 (magnitude) | run T: -0.74 / -1.03 / +0.77 | -1.41 / -2.15 / -0.18 (missed at tt and ss_hot) | loop |
-| Run K toggle codes, code changes in its window | | | 127/128, 4 / 127/128, 4 / 127/128, 2 | loop |
-| Time-interval error, run L after the flag / run K (ps pp) | | run T: 17.3 / 14.1 / 18.8 | 12.6, 19.2 / 13.3, 22.6 / 15.1, 14.6 | loop |
-| Detector term, late / early (ps a reference cycle) | | | 4.99, 3.54 / 11.56, 5.30 / 6.04, 4.06 | loop |
-| β times the worst detector mismatch deviation (ps) | | 2.7 / 7.5 / 2.1 | 2.69 / 7.46 / 2.13 | loop |
-| Deterministic jitter on transistors (ps pp) | ≤ 30 | not printed / 21.5 / 20.9 | 24.23 / 34.20 / 21.09 (missed at ss_hot) | loop |
-| Locked phase of the whole IP at zero detuning less the inject bench's zero (ps) | ±5 | -0.5 / -4.1 / +4.7 | -0.13 / -4.19 / +4.85 | loop |
-| Transistor step response, pre-injection error (ps) | | -49.2, -6.4, +0.1 / -49.9, -12.0, -2.3 / -51.3, -20.4, -7.6 | -49.2, -6.4, +0.1 / -49.9, -13.6, -3.0 / -51.4, -7.0, -2.4 | loop |
-| Model against transistors on the 50 ps step (%) | ≤ 20 | 11.1 / 0.7 / 25.9 (missed) | 11.1 / 0.4 / 31.3 (missed at ff_cold) | loop |
-| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.11 | 4.11 | loop |
+| Injection pulse width at the switch gate (ps) | ≤ 200 | 111.2 / 139.2 / 93.7 | 111.2 / 137.6 / 95.1 | pulse |
+| Lead of pd_clk over the switch gate, least (ps) | ≥ 0 | 18.2 / 22.8 / 14.9 | 18.2 / 21.3 / 15.1 | pulse |
+| Code step kick beyond one LSB's share, 127/128 and 119/120 (ps) | ≤ 5 | 1.60 / 3.03 / 2.18 | 1.33 / 1.06 / 2.36 | blocks (dac_step) |
+| Start-up from a 1 µs supply ramp to within one LSB (µs) | ≤ 3.84 | 1.75 / 2.13 / 1.36 | 1.54 / 2.23 / 1.17 | blocks (startup) |
+| Cold start to within 30 ps, worst of N = 8 to 12 and 8 phases (µs, model) | ≤ 20 | 12.48 / 12.46 / 13.46 | 12.49 / 12.66 / 13.18 | blocks |
+| The same on the committed typical block parameters with this run's start-up (µs, model, tt) | ≤ 20 | 12.54 | 12.54 | coldstart |
+| Supply-induced jitter, 5 mV at 1 MHz (ps pp, model) | ≤ 50 | 2.21 / 3.79 / 1.74 | 10.68 / 2.71 / 1.65 | blocks |
+| Integrated jitter 10 kHz to 50 MHz, estimate (ps rms, model, tt) | ≤ 8 (stretch 6) | 23.2 (missed) | 5.21 (stretch met) | blocks |
+| Ring free-running phase noise at 1 MHz, estimate (dBc/Hz, tt) | | -94.0 | -94.0 | blocks |
+| Closed loop locked on transistors (run L through the lock flag) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | loop |
+| Run L: start code, lock flag's cycle after the first pulse, cycles judged after it | | 162, 65, 25 / 178, 65, 25 / 159, 65, 25 | 146, 65, 25 / 166, 65, 25 / 138, 65, 25 | loop |
+| Run L toggle codes, code changes after the flag | | 163/164, 7 / 178/179, 5 / 161/162, 8 | 147/148, 8 / 167/168, 8 / 140/141, 8 | loop |
+| Run L mean code less the IP's balance (codes, signed) | ≤ 1 (magnitude) | -1.41 / -2.15 / -0.18 (missed at tt and ss_hot) | -1.07 / -0.97 / -0.23 (missed at tt) | loop |
+| Run K toggle codes, code changes in its window | | 127/128, 4 / 127/128, 4 / 127/128, 2 | 127/128, 5 / 127/128, 3 / 127/128, 5 | loop |
+| Time-interval error, run L after the flag / run K (ps pp) | | 12.6, 19.2 / 13.3, 22.6 / 15.1, 14.6 | 15.6, 11.7 / 17.0, 17.6 / 13.9, 16.2 | loop |
+| Detector term, late / early (ps a reference cycle) | | 4.99, 3.54 / 11.56, 5.30 / 6.04, 4.06 | 5.10, 3.53 / 11.65, 5.21 / 6.21, 4.08 | loop |
+| β times the worst detector mismatch deviation (ps) | | 2.69 / 7.46 / 2.13 | 2.70 / 7.47 / 2.15 | loop |
+| Deterministic jitter on transistors (ps pp) | ≤ 30 | 24.23 / 34.20 / 21.09 (missed at ss_hot) | 20.67 / 29.27 / 22.37 | loop |
+| Locked phase of the whole IP at zero detuning less the inject bench's zero (ps) | ±5 | -0.13 / -4.19 / +4.85 | +2.55 / -0.45 / +4.27 | loop |
+| Transistor step response, pre-injection error (ps) | | -49.2, -6.4, +0.1 / -49.9, -13.6, -3.0 / -51.4, -7.0, -2.4 | -48.6, -5.3, +1.2 / -47.6, -9.5, +0.8 / -50.7, -6.3, -1.0 | loop |
+| Model against transistors on the 50 ps step (%) | ≤ 20 | 11.1 / 0.4 / 31.3 (missed at ff_cold) | 14.7 / 8.5 / 20.7 (missed at ff_cold) | loop |
+| Power at 1.0 GHz into 0.5 pF (mW) | ≤ 10 | 4.11 | 4.38 | loop |
 | Ring area (µm², bounding box) | stretch, none | 5154 | 5154 | ring_osc.toml |
 
 The logic's rows are met in both runs: its bench passes all of its 16 cases (two of them the
@@ -87,7 +88,7 @@ non-convergence cases that the specification asks for, and the N = 13 and N = 15
 the reset test finds no unknown output bit. The logic's flow runs once and prints its figures
 from the routed design (`flow/run.sh`, extracted parasitics):
 
-| Flow figure | Limit | Previous revision (run of 5040521) | This revision (run of f6cc63f) |
+| Flow figure | Limit | Previous revision (run of f6cc63f) | This revision (run of d085b79) |
 |---|---|---|---|
 | Routing and antenna violations | 0 | 0 | 0 |
 | Worst setup / hold slack, slow library (ss, 100 °C, 1.60 V), 5 % derate (ns) | ≥ 0 | 0.425 / 0.152 | 0.425 / 0.152 |
@@ -96,25 +97,28 @@ from the routed design (`flow/run.sh`, extracted parasitics):
 The kit's sky130_fd_sc_hd has no 125 °C library, so the slow timing is at 100 °C. The flow's
 `make lvs` fails as installed and is left out, so the logic's layout is not checked by LVS.
 
-The closed loop now locks through the lock flag on transistors at every corner (run L), and the
-deterministic jitter is honest: the worse of run L's toggle and a toggle across the DAC's
-127/128 carry (run K), plus the detector term as the ring drives the detector. At ss_hot that
-is 34.2 ps, over the 30 ps limit, mostly from run K's toggle and a detector term 1.5
-times the β product that the previous revision added; the row stands in `signoff/pending` with
-its figures. The toggle sits 1.41 codes (tt) and 2.15 codes (ss_hot) below the IP's
-free-running balance, where the detector's zero meets the settled error, so `toggle_offset`
-stays pending too, as do the model's agreement at ff_cold, the second restoring zero, the
-detector zero and the integrated jitter. The DAC's worst carry error over 30 mismatch samples
-is 0.272 LSB (limit 0.5, `dac_carry`), the detector's offset 31.6 to 37.9 ps at 3σ of 30
-samples (stretch, no limit, `detector`), and the worst deviation of the loop bench's 30
-detector seeds from nominal 2.86, 9.42, 2.01 ps. The divider counts exactly 8 and 12 at both band ends
-at every corner. The logic bench and the coldstart bench read `tests/cases/merilo_tt.params`,
-made by `model/make_params.sh` from tt runs on the extracted ring before the plate holds, as its
-first line says, with the start-up line added by the same generator from a later tt run; the
-coldstart bench replaces that line with its own run's start-up.
+The closed loop locks through the lock flag on transistors at every corner (run L), and the
+deterministic jitter, the worse of run L's toggle and a toggle across the DAC's 127/128 carry
+(run K) plus the detector term as the ring drives the detector, meets the 30 ps limit at every
+corner: 20.67, 29.27 and 22.37 ps, with 0.7 ps of margin at ss_hot, where the detector term is
+11.65 ps. Run K missed the carry on its first run at tt (128/129) and ff_cold (held on 128), and
+its second run, a step and half a step over, toggled 127/128 at both; its first run's figures
+are printed as `run_k_first_*`. The toggle sits 1.07 codes (tt), 0.97 (ss_hot) and 0.23
+(ff_cold) below the IP's free-running balance, where the detector's zero meets the settled
+error, so `toggle_offset` stays pending at tt, as do the model's agreement at ff_cold (20.7 %),
+the second restoring zero, the detector zero and β at ss, 1.71 V and -40 °C. The DAC's worst
+carry error over 30 mismatch samples is 0.281 LSB (limit 0.5, `dac_carry`), the detector's
+offset 31.6 to 37.9 ps at 3σ of 30 samples (stretch, no limit, `detector`), and the worst
+deviation of the loop bench's 30 detector seeds from nominal 2.86, 9.42, 2.01 ps. The divider
+counts exactly 8 and 12 at both band ends at every corner. The logic bench and the coldstart
+bench read `tests/cases/merilo_tt.params`, made by `model/make_params.sh` from tt runs on the
+extracted ring before the plate holds, as its first line says, with the start-up line added by
+the same generator from a later tt run; the coldstart bench replaces that line with its own
+run's start-up, so its 12.54 µs rests on block parameters from before the DAC's redesign.
 
 `make polarity` ran the loop bench at tt on a copy with ph2 and ph0 swapped at the detector,
-outside CI (about 31 CPU minutes): the lock flag still rose at cycle 65 and held, but the
+outside CI, on an earlier revision with the DAC before its redesign (about 31 CPU minutes
+then), and was not rerun on this one: the lock flag still rose at cycle 65 and held, but the
 cycles after it did not count exactly 10 and the code toggled 157/158 with the late decision on
 the upper code, so it printed `locked = 0`.
 
@@ -136,10 +140,11 @@ drain and source at vdd, as the precharged detector's pair does outside its wind
 planted layout fault, a missing via stack between a band switch and its capacitor, fails LVS.
 
 The crossings of the supply and temperature ranges are rows too. On the extracted ring the
-bands cover 0.397 to 1.229 GHz with 14.4 % least overlap at ss, 1.71 V and -40 °C, and 0.687 to
-1.667 GHz with 15.6 % at ff, 1.71 V and 125 °C. β is judged there as well: 1.32 and 1.31 at ss,
+bands cover 0.405 to 1.233 GHz with 12.7 % least overlap at ss, 1.71 V and -40 °C, and 0.705 to
+1.689 GHz with 14.3 % at ff, 1.71 V and 125 °C. β is judged there as well: 1.32 and 1.32 at ss,
 1.71 V and -40 °C, above the 1.2 limit after three recorded attempts (design notes, Fifth cut),
-and 0.57 and 0.55 at ff, 1.71 V and 125 °C. The loop bench at those two points (`make
+and 0.58 and 0.54 at ff, 1.71 V and 125 °C; the inject bench counts two restoring zeros at the
+first and one at the second, where no row judges them. The loop bench at those two points (`make
 crossings`, outside CI) was last run on the revision before the previous one, where it locked
 at both, with 25.7 ps of deterministic jitter at ss, 1.71 V and -40 °C and 33.7 ps at ff,
 1.71 V and 125 °C (design notes, Closed loop at the crossings); it was not run on this
@@ -152,8 +157,9 @@ The whole IP's locked phase at zero detuning then lies within 5 ps of the inject
 at every corner, where the whole IP settled 18.9 ps early of it before. The real detector's
 clock and input pair kick the ring at every reference edge by a few picoseconds, which leaves
 a weak second restoring zero (slope near 0.08) about 380 ps early of the switch's at tt and
-ff_cold. The two supply runs in lock left the loop bench for `make supply`, whose one run at tt
-moved -12.97 ps nine to twelve edges after +20 mV on vddr against the model's -6.82 ps
+ff_cold. The two supply runs in lock left the loop bench for `make supply`, whose one run at tt,
+on an earlier revision with the DAC before its redesign and not rerun since, moved -12.97 ps
+nine to twelve edges after +20 mV on vddr against the model's -6.82 ps
 (design notes, Supply runs out of the loop bench).
 
 The integrated jitter is an estimate from simulated sensitivities and device noise, because
@@ -162,12 +168,14 @@ bench runs `benches/isf.sp` at tt on the extracted ring at 1.0 GHz: 36 charge ki
 4 fC on the three ring nodes in one transient give each node's impulse sensitivity, and
 `.noise` at 12 frozen points of the cycle, at the tail and at the reference path gives the
 sources. The loop model combines them with the injection's β and the linearised tracking loop
-(design notes, Fourth round: integrated jitter estimate). In the clean-clone run of f6cc63f it
-gives 23.2 ps rms from 10 kHz to 50 MHz against the specification's 8 ps, 1.4 ps of it
-from the ring's own nodes and 23.1 ps from the DAC and tail current, with the reference
-clock assumed flat at -150 dBc/Hz at 100 MHz (0.5 ps; 23.2 ps without it); the ring
-alone reads -94.0 dBc/Hz at 1 MHz.
-The DAC's bias noise, raised by the tail mirror, is the cause, and it is not yet mended.
+(design notes, Fourth round: integrated jitter estimate). In the clean-clone run of d085b79 it
+gives 5.21 ps rms from 10 kHz to 50 MHz against the specification's 8 ps and the stretch 6 ps:
+1.37 ps from the ring's own nodes, 5.01 ps from the DAC and the tail current, and 0.47 ps from
+the reference clock, assumed flat at -150 dBc/Hz at 100 MHz (5.19 ps without it); the ring
+alone reads -94.0 dBc/Hz at 1 MHz. On f6cc63f the DAC and the tail gave 23.1 of 23.2 ps. The
+DAC now runs at four times the current, holds three quarters of the ring's tail diode, and
+feeds its bias lines through poles near 100 kHz that a start-up timer bypasses for the first
+3.5 to 7.5 µs (design notes, Fourth round: a quieter DAC and tail bias).
 `doc/phase_noise.png`, `doc/tuning_curves.png` and `doc/lock_transient.png` are drawn by
 `make plots`, each naming its run.
 
@@ -175,26 +183,31 @@ Every row not met stands in `signoff/pending`.
 
 ### Run time
 
-On this 8-core host (AMD EPYC, 2.2 GHz) the whole `.ci/run` of f6cc63f on a clean clone with an
-empty HOME took 29.7 minutes of wall time and 169 CPU minutes (user and system time of
-`.ci/run` and everything it started), against the 40 minutes and 200 CPU minutes allowed. `make
-signoff` runs the ring's configuration on two cores beside the IP's. It ended `SIGNOFF OPEN` (IP)
-and `SIGNOFF PASS` (ring).
+On this 8-core host (AMD EPYC, 2.0 GHz) the whole `.ci/run` of d085b79 on a clean clone with an
+empty HOME took 93.7 minutes of wall time and 500 CPU minutes (user and system time of
+`.ci/run` and everything it started), against the 40 minutes and 200 CPU minutes allowed, so
+the run time is not met here. `make signoff` runs the ring's configuration on two cores beside
+the IP's. It ended `SIGNOFF OPEN` (IP) and `SIGNOFF PASS` (ring). The same decks run alone on
+this host take about 2.2 times their CPU time on the 2.2 GHz host where the run of f6cc63f took
+29.7 minutes and 169 CPU minutes, and the DAC's redesign costs about 2 % (design notes, A
+clean-clone run that outlasted the loop bench's time-out).
 
 | Command bench | Wall time a corner (min) | CPU time a corner (min) | `minutes` |
 |---|---|---|---|
-| blocks | 1.6 to 8.0 | 0.3 to 2.0 | 20 |
-| loop | 25.4 to 27.4 | 33.7 to 37.9 | 48 |
+| blocks | 5.1 to 25.0 | 0.8 to 6.3 | 20 |
+| loop | 72.1 to 87.4 | 94.8 to 118.5 | 48 |
 | coldstart | 0.1, tt | 0.0 | 5 |
 
-The bench times are taken by the bench itself while the whole run shares the eight cores. The
-blocks and loop benches share their block decks through the deck cache, and a deck's CPU time
-counts in the bench that ran it; in this run the loop bench ran most of them, and the blocks
-bench mostly waited for their logs.
-The loop bench's chain at a corner, from its first block deck to the end of run L, took
-22.5 to 24.1 minutes of wall time. The flow took 8.8 CPU minutes when run alone on two threads, on
-an earlier revision. The fault runs rerun the pulse bench, the logic bench and the coldstart
-bench.
+signoff multiplies each `minutes` by the configuration's `patience`: 2 in this run, 3 since, as
+the loop bench at ff_cold came within 9 minutes of its doubled time-out. The bench times are
+taken by the bench itself while the whole run shares the eight cores. The blocks and loop
+benches share their block decks through the deck cache, and a deck's CPU time counts in the
+bench that ran it; in this run the loop bench ran most of them, and the blocks bench mostly
+waited for their logs. The loop bench's chain at a corner, from its first block deck to the
+end of run L, took 63 to 68 minutes of wall time, and run L alone 32 to 36 CPU minutes; run K
+took 8 to 9 CPU minutes, twice at tt and ff_cold. The flow took 8.8 CPU minutes when run alone
+on two threads, on an earlier revision and host. The fault runs rerun the pulse bench, the
+logic bench and the coldstart bench.
 
 ## How the closed loop is judged
 
