@@ -2827,12 +2827,16 @@ Supply-induced jitter at tt after the DAC's change
    *Symptom:* the model's ``supply_jitter_pp_ps`` (5 mV at 1 MHz) rose at tt from 2.21 to
    10.68 ps in the clean-clone runs of ba6087c and after, while ss_hot went from 3.79 to 2.72
    and ff_cold from 1.74 to 1.65 ps. It stays under the 50 ps limit.
-   *Cause:* not isolated. The figure is the model's peak-to-peak time-interval error with the
-   ripple (23.9 ps at tt) less that without it (13.2 ps), and the difference is close to one
-   code step at tt (10.3 ps), so the ripple seems to carry the toggle across a third code for
-   part of the run; the model's supply sensitivities were not compared code by code with the
-   previous revision's.
-   *Fix:* none; the figure is printed as it comes.
+   *Cause:* the figure is the model's peak-to-peak time-interval error with the ripple (23.9 ps
+   at tt) less that without it (13.2 ps). A scratch copy of the model that prints the codes of
+   both runs, on the block parameters of the clean-clone run of d085b79, shows the toggle at tt
+   spanning 151 to 153 with the ripple against 152/153 without, so one more code step (10.3 ps)
+   enters the peak to peak; at ss_hot (171/172) and ff_cold (145/146) the ripple leaves the
+   toggle on its two codes. On the committed typical parameters, from before the DAC's
+   redesign, the ripple also left the toggle on 117/118 (3.35 ps). The ring bench's supply
+   sensitivity at band 3 went from +0.11 %/V there to -0.59 %/V at tt; which of the model's
+   supply paths moves the toggle was not traced.
+   *Fix:* none; the figure is printed as it comes, under its limit.
 
 A phase-noise caption that named a source as the run
    *Symptom:* ``doc/phase_noise.png`` drawn with a run's name read "from reference (...)".
