@@ -277,9 +277,9 @@ Its confirmations came from a clean-clone CI run and from closed-loop runs outsi
      - The detector decides on the residual that the switch leaves, so the tracking balance
        sits at -δ/(1 - β) and changes sign where β crosses 1.
      - serious
-     - Open. On the extracted ring run L's toggle after the lock flag sits 1.41 codes (tt)
-       and 2.15 codes (ss_hot) below the whole IP's free-running balance in the clean-clone
-       run of f6cc63f (0.89 and 1.28 codes in run T's short window before). A detector on the switch's own charge (two
+     - Open. On the extracted ring run L's toggle after the lock flag sits 1.07 codes (tt)
+       and 0.97 codes (ss_hot) below the whole IP's free-running balance in the clean-clone
+       run of d085b79 (1.41 and 2.15 in the run of f6cc63f, before the DAC's redesign). A detector on the switch's own charge (two
        switch copies onto equalised caps, compared after the pulse through an offset-stored
        preamplifier) put its zero within 7.5 ps of the injection zero at every corner and
        both crossings, but its mismatch at ss_hot (sigma 6.4 ps) and its run time kept it out
@@ -370,8 +370,10 @@ README's results table.
      - Run K toggles across 127/128 at every corner. Its reference period comes from the two
        codes' free-running periods, the IP's locked phase at that frequency (run P) and the
        detector's zero in the loop (run L's toggle), because the loop toggles where the
-       detector's zero meets the settled error, not at the ring's balance. ``dj_pp_ps`` takes
-       the worse of runs L and K.
+       detector's zero meets the settled error, not at the ring's balance. That placement
+       holds to about a code step, so a run K that misses the carry runs once more with its
+       reference moved toward it (twice at tt and ff_cold in the run of d085b79). ``dj_pp_ps``
+       takes the worse of runs L and K.
      - ``loop`` at every corner (``dj_carry_pp_ps``, row ``deterministic_jitter``).
    * - U3
      - N = 8 + n with a 3-bit n accepts N = 13 to 15, and at tt band 7 reaches 1.53 GHz, so the
