@@ -199,7 +199,9 @@ CarryRetry carry_retry(int carry_code, double reference_ps, double lsb_ps, doubl
   if (!(reference_ps > 0)) throw std::invalid_argument("reference_ps not above zero");
   if (!(late_share >= 0 && late_share <= 1)) throw std::invalid_argument("late_share outside 0 to 1");
   CarryRetry retry{false, reference_ps};
-  if (code_low == carry_code && code_high == carry_code + 1 && code_changes >= 2 && toggle_ok == 1) return retry;
+  // Kept when it toggled across the carry and passes the jitter's own toggle judgement.
+  if (code_low == carry_code && code_high == carry_code + 1 && toggle_run_fault(code_changes, toggle_ok).empty())
+    return retry;
   // The move is the larger of the run's distance from the carry's middle and
   // twice its late share's distance from a half, and at least half a step.
   double above = code_mean - (carry_code + 0.5);

@@ -43,8 +43,9 @@ run of d085b79, which redesigned the DAC (four times the current, a share of the
 diode, bias lines filtered near 100 kHz behind a start-up timer), runs run K once more when it
 misses the carry, puts the ring bench's computed stop times on a 10 ps grid and doubles
 signoff's time-outs; the commits after it change only the documents, the pictures, the pending
-list's reasons and the IP configuration's time-out multiplier (`patience`, 2 to 3), which leave
-every figure as it was. Figures marked model come from the C++
+list's reasons, the IP configuration's time-out multiplier (`patience`, 2 to 3) and run K's
+keep test, which now calls the jitter's own toggle judgement with the same outcome, so they
+leave every figure as it was. Figures marked model come from the C++
 loop model fitted to that run's block benches. The blocks bench runs the inject, zero and
 dac_step decks and prints their figures, so the standalone inject deck runs only at the supply
 and temperature crossings, and the standalone zero and dac_step decks not at all.
